@@ -36,8 +36,8 @@ behavioural:
 	$(PYTHON) benches/loopmeas.py $(RUNS)/behavioural/lock_behavioural.dat --columns 3 --level 0.5
 
 design-point:
-	$(SIGNOFF) sim $(CONFIG) vco --corner ss --out $(RUNS)/vco_ss
-	$(PYTHON) model/design_point.py --vco-log $(RUNS)/vco_ss/spec/vco/ss/run.log
+	for bench in vco pump lpf; do $(SIGNOFF) sim $(CONFIG) $$bench --corner ss --out $(RUNS)/ss_$$bench || exit 1; done
+	$(PYTHON) model/design_point.py --runs $(RUNS)/ss_vco $(RUNS)/ss_pump $(RUNS)/ss_lpf
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py $(CONFIG)

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below was worked through as a concrete case, and the plan was changed before any
-circuit was drawn. A second reading of the plan later added the cases R1 to R6. The last column
-names the test or run that covers each case, or says that it is not built yet.
+circuit was drawn. A second reading of the plan later added the cases R1 to R6. The first loop
+and the changes it brought to the plan were reviewed the same way, which gave the cases L1 to L11
+and P1 to P5 in the sections below. In every table the last column names the test or run that
+covers each case, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -50,12 +52,14 @@ names the test or run that covers each case, or says that it is not built yet.
      - major
      - Kvco is measured in the chosen band at 0.65 and 1.05 V and the pump current set from it; r0 = 4 with
        C1 + C2 and tau2 = 0.25 us.
-     - The ``lock`` and ``cycles`` benches set the pump code this way at each corner. The model rows
+     - The ``settle``, ``lock`` and ``cycles`` benches set the pump code from Kvco measured at 0.65 and
+       1.05 V in the chosen band, through the oscillator preset. The model rows
        ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` need the model, not built yet.
    * - F6
      - Fast and hot at low supply with passives low gives r = 2.45 and 2.13 dB of peaking with b = 20.
      - major
-     - b = 40 (C2 = 0.78 pF).
+     - b = 40, with every capacitance on vctrl now counted in C2 (b = C1/(C2 + loads) = 40 with
+       C1 = 50 pF).
      - Crossing runs of the model bench; not built yet.
    * - F7
      - 4 mA into the Q = 10 tank gives 0.38 V single-ended at ss, short of the divider's 0.5 V.
@@ -115,3 +119,197 @@ names the test or run that covers each case, or says that it is not built yet.
      - major
      - Specify the window in ps and hold the flag until the logic samples it, over both reference cycles.
      - Not built yet (pending ``pwin-hold``); ``pfd`` states in its netlist that pwin is a pulse.
+
+First loop
+----------
+
+The first loop placed every block as a first transistor netlist and closed the loop at typical.
+Its lock run at tt pulled in from 560 ps, overshot to -137 ps and then crept back with a time
+constant near 200 ns, so it still sat at -25 ps after 660 ns (``lock_typical_phase`` read 34.8 ps
+against 30 ps). For the review every netlist was read, and the blocks were run apart at tt and ss:
+the oscillator with a step on vctrl, the pump into the real filter beside an ideal current source,
+and short runs of the whole top level for its CPU cost. Loop gain at 3.5 MHz was then built up
+from those measurements. It comes to 0.62 of the design point near lock and 0.30 to 0.51 during
+pull-in, which agrees with the lock run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The pump delivers only 25 to 75 % of Icp t. Each steered node (nup, ndn) carries the junctions of
+       360 source and cascode fingers, about 2.5 pF, behind switches of about 330 ohm. At code 12 a 560 ps
+       lead puts 103 fC into the filter where an ideal 481 uA source puts 269 fC, and a 321 ps lead puts
+       92 fC against 204 fC.
+     - blocker
+     - A single cascode per polarity after the DAC, with the switches at the output, shrinks the steered
+       node to a few tens of fF. The dummy branch is held at vctrl by a buffer that can carry the full Icp.
+     - ``pump`` bench, row ``pump_charge_gain`` ((Q(+t) - Q(-t))/(2 Icp t) at least 0.95 for t = 30 to
+       600 ps at the lowest, preset and highest codes, every corner); fault ``cp_dummy_sense``.
+   * - L2
+     - Near lock the net charge of coincident 196 ps pulses (ss, code 16) is 11.0, 6.1 and 15.3 fC at vctrl
+       0.40, 0.85 and 1.30 V. That is a static offset of 23 to 32 ps, more than ``lock_phase`` allows on its
+       own. At tt the net charge crosses zero near -20 ps, close to where the lock run ends (-25 ps).
+     - major
+     - The fix of L1, with the dummy branch's buffer under 1 mV of offset and the up and down halves
+       matched.
+     - Row ``pump_offset`` (at most 10 ps over vctrl 0.40 to 1.30 V, every corner); ``lock_typical_phase``,
+       ``lock_phase``.
+   * - L3
+     - Writing a new pump code pulls the bias lines down, because the gates of up to 144 idle fingers dump
+       their charge and only about 20 uA restores it. A step from code 12 to 16 drops the currents to 9 and
+       1 uA at tt. At ss up and down still differ by 7 % after 1 us and settle after 3 us, where the
+       lock-time budget allows 2 us.
+     - major
+     - Buffer the bias lines, or precharge the gates of the unused bits from a replica, and write the code
+       while the filter is held.
+     - Row ``pump_code_settle`` (within 2 % in 300 ns, every corner); ``lock_time`` (model, not built yet).
+   * - L4
+     - Gate oxide is overstressed. The NMOS gates used as fixed capacitance sit on the tank (centred at vdd)
+       over a body at vss and see 2.3 to 3.0 V peak. Band switches that are off see 2.3 to 2.7 V from drain
+       to gate, and the pair's Vgs reaches about 2.3 V at ff. An amplitude loop cannot remove the 1.8 V DC
+       across the fixed capacitors.
+     - blocker
+     - Fixed capacitance from MIM or 5 V devices, off switch nodes biased to keep drain to gate low, and a
+       swing, tank common mode or device class that keeps every 1.8 V device at 1.95 V or less.
+     - ``vco`` bench, row ``vco_overstress`` (worst excess over a kit rating, at most 0 V, every corner).
+   * - L5
+     - The varactor's gate bias (57 kohm into about 1 pF) makes the oscillator gain a lag-lead close to the
+       loop bandwidth. A 20 mV step on vctrl gives 100 MHz/V at once and 137 MHz/V after about 50 ns, so
+       Kvco at 3.5 MHz is 0.86 of its static value with -10 degrees of phase. vvar comes from the bias
+       ladder (69 kohm, 1 MHz corner) and adds a tail of 230 to 290 ns, which is the slow creep of the lock
+       run.
+     - major
+     - Move the bias pole at least ten times above the bandwidth (a smaller bias resistor or a larger
+       coupling capacitor), and stiffen vvar with a buffer or a much larger decoupling capacitor.
+     - Row ``vco_kvco_step`` (Kvco over 5 to 25 ns after a 20 mV step over its settled value, at least 0.95,
+       every corner).
+   * - L6
+     - C2 (0.78 pF) was sized without the other loads on vctrl: the oscillator (0.35 to 0.49 pF), the idle
+       pump (0.22 pF) and the varactor n-wells (an estimated 0.1 to 0.95 pF that the kit's model leaves
+       out). b is then 13 to 23 instead of 40, and the fast-hot crossing peaks at 2.17 dB, which undoes F6.
+       The design point script also assumed R = 8 kohm and Iu = 22.5 uA where the netlists have 6.39 kohm
+       and 28.7 uA (tau2 0.20 us rather than 0.25 us).
+     - major
+     - C2 counts every load on vctrl, the n-well junction is estimated from the kit's diode model and the
+       drawn well, and R, C1, Iu and the loads are taken from bench measurements.
+     - ``model/design_point.py`` reads R, C1 and the vctrl loads measured by the ``lpf``, ``vco`` and
+       ``pump`` benches; rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` (model, not built yet).
+   * - L7
+     - Supply pushing is -133 MHz/V through the tail reference and -94 MHz/V through vvar (7/11 of vdd). A
+       90 mV drift after calibration then moves the oscillator by 20 MHz, while the plan's band budget
+       allowed 11.5 MHz, and band 7 reaches only 50 MHz above its frequency at 0.85 V.
+     - major
+     - Reference the tail current and vvar away from vdd.
+     - Row ``drift_margin_v`` on the ``vco`` bench; pending ``supply-drift`` while it is not built.
+   * - L8
+     - The plan estimated 25 minutes a corner for the lock run. The first loop has 4157 equations and takes
+       6.6 to 6.8 s of CPU per simulated ns, so its 660 ns run took about 75 minutes and CI 93 minutes,
+       against an aim of 30 minutes and a limit of 120. KLU from a known start state saves about a fifth.
+     - major
+     - A loop at its design point settles in about 300 ns, run with KLU from a known start state. At every
+       corner the settling run and ten transistor cycles stand in for the whole run, which is kept at
+       typical.
+     - CPU time of the ``lock``, ``settle`` and ``cycles`` runs recorded in the README; CI time.
+   * - L9
+     - The cp, lpf, iqdiv, iqbuf, tspc16 and refbuf benches ran at no corner and had no rows, so nothing in
+       CI guarded L1 to L3. The README's figures came from an older commit, and two pending reasons were
+       out of date: the crossings (tspc16 and iqdiv had been run there) and ``lock_typical_phase``, whose
+       reason expected 140 to 280 ps while CI read 34.8 ps.
+     - major
+     - Give each block a row on its shortest bench at every corner, and refresh the figures from the CI run
+       of the commit that lands.
+     - Project rows on each block's shortest bench at every corner: ``pfd_reset``, ``pfd_pd_clear``,
+       ``tspc16_fmax``, ``refbuf_edge``, ``refbuf_delay``, ``iqdiv_fmax``, ``lpf_hold_settle``,
+       ``lpf_hold_level`` and ``lpf_leak``. README figures from the CI run of the commit that lands.
+   * - L10
+     - With vctrl fixed the tank frequency falls by 3.6 MHz over about 200 ns after start-up. A frequency
+       read 3 to 5 ns after start (the ``vco`` bench and the lock preset) is high by the equivalent of
+       about 26 mV on vctrl.
+     - minor
+     - Read frequencies once the drift has settled, and let calibration count only after that.
+     - The ``vco`` bench and the preset read frequencies after one start-up wait. The logic's wait after a
+       band change is not built yet.
+   * - L11
+     - The whole top level has more than one DC solution. One operating point left a PFD flip-flop at
+       mid-rail and another solver left a divider stage there, which moved the first feedback edge and
+       changed the entire run.
+     - major
+     - pd resets the PFD and the gate resets the divider, so both start in known states. Every loop bench
+       starts from pd released instead of from an operating point.
+     - ``pd`` of the PFD resets both flip-flops and the divider's gate resets its stages. The ``lock``,
+       ``settle`` and ``cycles`` benches start from pd released.
+
+Changes to the plan
+-------------------
+
+The fixes for L1 to L11 were written into the plan, and the changed plan was reviewed once more
+against the specification, its limits and the earlier findings. Each case was worked by arithmetic
+and by short device runs on the first-cut oscillator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With C1 = 31 pF, C2 and the loads together must come to 0.775 pF, yet the loads on vctrl alone are
+       0.75 to 1.74 pF. The MIM shunt would have to be +0.03 to -0.97 pF, and b lands anywhere from 13 to
+       41 depending on an n-well that is not measured. At b = 13 to 18 the ff bandwidth reaches 4.76 to
+       4.95 MHz and the fast-hot crossing peaks at 2.23 dB.
+     - major
+     - Size C1 from the measured loads as 40 (C2 + loads), about 45 to 70 pF, with R = tau2/C1 and Icp up
+       to about 1.2 mA (about 2 mW). Each varactor side sits in one n-well.
+     - Filter with C1 = 50 pF, R = 5 kohm and the shunt MIM sized from the measured loads; ``pump`` DAC up
+       to about 1.2 mA; bandwidth and peaking rows through the model (not built yet); the crossing in
+       ``doc/crossings.md`` (not built yet, pending ``corner-crossings``).
+   * - P2
+     - A critically damped loop (wn = 2/tau2 = 8 Mrad/s) started 500 ps off is still at -66 ps after
+       300 ns and comes inside 30 ps only after 474 ns. The typical run with its last ten cycles therefore
+       needs 500 to 650 ns, about 60 minutes of CPU, not 300 ns. On 2 cores the other benches as built
+       (96 oscillator decks that each wait out the start-up drift, and three ten-cycle runs with whole-top
+       presets) would take CI past its limit.
+     - major
+     - Budget the typical run at about 650 ns. One oscillator deck per corner reads every band after a
+       single wait, presets come from the oscillator with its real loads, and the ten-cycle run follows a
+       held pre-roll. CI stays under 90 minutes on 8 cores and 180 minutes of CPU.
+     - The ``lock`` run at tt to about 650 ns with KLU from a reset; ``settle`` at every corner;
+       ``cycles`` after a held pre-roll; CPU times in the README.
+   * - P3
+     - A floor of 90 % delivered charge at 30 ps cannot hold together with a 10 ps offset, because the
+       fraction is 1 - t_os/t. The 90 % pump floor with the 0.9 floor on step Kvco also allows r = 3.08,
+       about 3.0 MHz at ss against the 3.0 MHz limit, which a calibration from static slopes cannot see.
+     - major
+     - Measure charge gain differentially as (Q(+t) - Q(-t))/(2 Icp t) with a floor of 0.95, and require
+       Kvco over 5 to 25 ns after a step to be at least 0.95 of its static value. The design point and
+       the model use the delivered gain and the dynamic Kvco.
+     - Rows ``pump_charge_gain`` (0.95) and ``vco_kvco_step`` (0.95). The design point and the model use
+       the delivered gain and the dynamic Kvco.
+   * - P4
+     - While the tank sits at vdd no 1.8 V device can keep every terminal pair under 1.95 V, because the
+       pair's gate and drain reach vdd + A over a grounded body. The kit rates nfet_01v8 at 0 to 1.95 V
+       for Vds and Vgs and -1.95 to +0.3 V for Vbs. In the first cut the pair reaches a Vgs of 2.03 V at
+       ff in band 0, the fixed-capacitance gates 2.85 V and the off band switches 2.65 V to their gates.
+     - blocker
+     - State the rule as the kit's ratings per terminal pair (Vgs, Vgd, Vds, Vbs). Hold the swing between
+       0.5 V at ss and about 0.85 V at ff through the tail reference or an amplitude loop, re-bias the
+       off switch nodes, and take the fixed capacitance off 1.8 V gates.
+     - Row ``vco_overstress`` at every corner.
+   * - P5
+     - With fixed capacitance from MIM alone (about 70 % of the tank together with the band bank), every
+       band moves about -4 % at ss and +4 % at ff. A coverage of 4.50 to 5.15 GHz at tt then ends near
+       4.96 GHz at ss and starts near 4.69 GHz at ff, which leaves 60 and 10 MHz before any other shift.
+     - major
+     - Build the fixed part from the kit's 5 V devices in inversion. Their gate capacitance moves about
+       5 % against the MIM bank and keeps 96 % of its value at the trough of the swing at ss, for 2.8
+       times the area. The other way out is to widen the coverage to about 4.30 to 5.40 GHz.
+     - Rows ``range_low``, ``range_high`` and ``band_overlap`` at every corner.

@@ -1,55 +1,82 @@
-"""Loop design point: pump current and filter from the measured oscillator gain.
+"""Loop design point: pump current and filter from the measured oscillator, pump and filter.
 
 Pump and filter map onto the perfect second-order loop F(s) = (1 + tau2 s)/(tau1 s) of Lindsey,
 Synchronization Systems in Communication and Control, sections 4-3 and 4-6:
 
-    tau2 = R C1                      K/tau1 = Icp Kvco / (N (C1 + C2))     (Kvco in Hz/V)
-    r = K tau2^2 / tau1 = Icp Kvco R tau2 / N x C1 / (C1 + C2)
+    tau2 = R C1                      K/tau1 = g Icp Kvco / (N (C1 + C2))   (Kvco in Hz/V)
+    r = K tau2^2 / tau1 = g Icp Kvco R tau2 / N x C1 / (C1 + C2)
     damping = sqrt(r) / 2            W_L = (1 + r) / (2 tau2)               (two-sided, Hz)
 
-r is fixed at r0 = 4 at the slow corner, in the band that holds 4.8 GHz. C2 = C1 / b adds a pole near
-b / tau2. The pump's sampling at the reference is taken as a delay of half a reference period.
+C2 is everything on vctrl besides C1: the shunt MIM, the oscillator's varactors and n-wells, the
+pump's output and the wires. It adds a pole near b / tau2 with b = C1 / C2 = 40. g is the pump's
+delivered charge gain times the oscillator's gain at the loop's frequencies over its static slope;
+calibration counts only the static slope, so g is a design constant measured on the benches.
+r is fixed at r0 = 4 at the slow corner, in the band that holds 4.8 GHz. The pump's sampling at
+the reference is taken as a delay of half a reference period.
 """
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 N = 32
-TAU2 = 0.25e-6
 B = 40
 R0 = 4.0
-# 8 kohm keeps the resistor's noise under the pump's and C1 near 31 pF (about 0.016 mm2 of MIM).
-R = 8e3
-# Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31.
-OFFSET = 9
-IU_TT = 22.5e-6
-CODES = range(32)
 FREF = 150e6
 
+# DESIGN VALUES
+# Each is replaced by its bench measurement where the design point is computed from runs.
+R = 5e3
+C1 = 50e-12
+C2 = C1 / B
+GAIN = 1.0
 
-def filter_values(r=R, tau2=TAU2, b=B):
-    c1 = tau2 / r
-    return c1, c1 / b
+# Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31.
+OFFSET = 9
+IU_TT = 30e-6
+CODES = range(32)
+
+# BENCH FIGURES
+# (bench, figure) for each measured input; the vctrl loads add up into C2 with the shunt MIM.
+SOURCES = {
+    "kvco": ("vco", "kvco_mhz_per_v"),
+    "step_ratio": ("vco", "kvco_step_ratio"),
+    "charge_gain": ("pump", "charge_gain_min"),
+    "r_kohm": ("lpf", "r_kohm"),
+    "c1_pf": ("lpf", "c1_pf"),
+}
+LOADS = {
+    "oscillator": ("vco", "vctrl_load_pf"),
+    "pump": ("pump", "vctrl_load_pf"),
+    "filter": ("lpf", "vctrl_self_pf"),
+}
 
 
-def pump_current(kvco, r=R, tau2=TAU2, b=B, r0=R0, n=N):
-    """The pump current that puts the loop at r0 with this oscillator gain."""
-    c1, c2 = filter_values(r, tau2, b)
-    return r0 * n * (c1 + c2) / (kvco * r * tau2 * c1)
+class DesignError(ValueError):
+    pass
 
 
-def loop_r(icp, kvco, r=R, c1=None, c2=None, n=N):
-    c1, c2 = (c1, c2) if c1 else filter_values(r)
-    return icp * kvco * r * (r * c1) / n * c1 / (c1 + c2)
+def pump_current(kvco, r=R, c1=C1, c2=C2, gain=GAIN, r0=R0, n=N):
+    """The pump current that puts the loop at r0 with this static oscillator gain."""
+    return r0 * n * (c1 + c2) / (gain * kvco * r * (r * c1) * c1)
 
 
-def noise_bandwidth(r_loop, tau2=TAU2):
+def loop_r(icp, kvco, r=R, c1=C1, c2=C2, gain=GAIN, n=N):
+    return gain * icp * kvco * r * (r * c1) / n * c1 / (c1 + c2)
+
+
+def noise_bandwidth(r_loop, tau2=R * C1):
     """W_L in Hz, two-sided."""
     return (1 + r_loop) / (2 * tau2)
+
+
+def shunt_capacitance(loads, c1=C1, b=B):
+    """The MIM shunt that brings everything on vctrl to C1 / b."""
+    return c1 / b - loads
 
 
 def pump_code(icp, iu=IU_TT, offset=OFFSET):
@@ -57,58 +84,101 @@ def pump_code(icp, iu=IU_TT, offset=OFFSET):
     return min(max(round(icp / iu - offset), CODES[0]), CODES[-1])
 
 
-def closed_loop(icp, kvco, r=R, c1=None, c2=None, n=N, fref=None):
+def closed_loop(icp, kvco, r=R, c1=C1, c2=C2, gain=GAIN, n=N, fref=None):
     """(-3 dB bandwidth in Hz, peaking in dB) of the phase transfer; fref adds the pump's sampling delay."""
-    c1, c2 = (c1, c2) if c1 else filter_values(r)
     freq = np.logspace(4, 9, 20001)
     s = 2j * np.pi * freq
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    gain = icp * kvco * impedance / (n * s / (2 * np.pi)) / (2 * np.pi)
+    # Icp / 2 pi per radian of phase error, 2 pi Kvco / s radians per volt.
+    open_loop = gain * icp * kvco * impedance / (n * s)
     if fref:
-        gain = gain * np.exp(-s / (2 * fref))
-    magnitude = np.abs(gain / (1 + gain))
+        open_loop = open_loop * np.exp(-s / (2 * fref))
+    magnitude = np.abs(open_loop / (1 + open_loop))
     below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
     if not len(below):
-        raise ValueError("the closed loop never falls 3 dB in the sweep")
+        raise DesignError("the closed loop never falls 3 dB in the sweep")
     return float(freq[below[0]]), float(20 * np.log10(magnitude.max()))
 
 
-def design(kvco_ss, vdd_ratio=1.71 / 1.8):
-    """Every figure of the design point from the slow corner's oscillator gain."""
-    c1, c2 = filter_values()
-    icp0 = pump_current(kvco_ss)
-    code = pump_code(icp0, IU_TT * vdd_ratio)
-    r_loop = loop_r(icp0, kvco_ss)
-    bw, peak = closed_loop(icp0, kvco_ss)
-    bw_s, peak_s = closed_loop(icp0, kvco_ss, fref=FREF)
+def design(kvco, r=R, c1=C1, c2=C2, gain=GAIN, vdd_ratio=1.71 / 1.8):
+    """Every figure of the design point from the slow corner's measured values."""
+    icp0 = pump_current(kvco, r, c1, c2, gain)
+    r_loop = loop_r(icp0, kvco, r, c1, c2, gain)
+    bw, peak = closed_loop(icp0, kvco, r, c1, c2, gain)
+    bw_s, peak_s = closed_loop(icp0, kvco, r, c1, c2, gain, fref=FREF)
     return {
-        "r_kohm": R / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "kvco_mhz_per_v": kvco_ss / 1e6,
-        "icp_ua": icp0 * 1e6, "icp_r_v": icp0 * R, "code": code, "r": r_loop, "damping": math.sqrt(r_loop) / 2,
-        "wl_mhz": noise_bandwidth(r_loop) / 1e6, "bw_mhz": bw / 1e6, "peaking_db": peak,
+        "r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "b": c1 / c2, "tau2_us": r * c1 * 1e6,
+        "kvco_mhz_per_v": kvco / 1e6, "gain": gain, "icp_ua": icp0 * 1e6, "icp_r_v": icp0 * r,
+        "code": pump_code(icp0, IU_TT * vdd_ratio), "r": r_loop, "damping": math.sqrt(r_loop) / 2,
+        "wl_mhz": noise_bandwidth(r_loop, r * c1) / 1e6, "bw_mhz": bw / 1e6, "peaking_db": peak,
         "bw_sampled_mhz": bw_s / 1e6, "peaking_sampled_db": peak_s,
     }
+
+
+# READING THE BENCHES
+
+def figures(text):
+    """name = number lines of a bench log; a later line overrides an earlier one."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise DesignError(f"{name} = {value} is not a number") from None
+    return found
+
+
+def measured(logs):
+    """The design point's inputs from bench logs, given as {bench: log text}."""
+    read = {bench: figures(text) for bench, text in logs.items()}
+
+    def take(bench, name):
+        try:
+            value = read[bench][name]
+        except KeyError:
+            raise DesignError(f"{bench} bench: no {name} in its log") from None
+        if not math.isfinite(value) or value <= 0:
+            raise DesignError(f"{bench} bench: {name} = {value} is not usable")
+        return value
+
+    values = {key: take(*source) for key, source in SOURCES.items()}
+    loads = sum(take(*source) for source in LOADS.values())
+    return {
+        "kvco": values["kvco"] * 1e6, "r": values["r_kohm"] * 1e3, "c1": values["c1_pf"] * 1e-12,
+        "c2": values["c1_pf"] * 1e-12 / B, "loads": loads * 1e-12,
+        "gain": values["charge_gain"] * values["step_ratio"],
+    }
+
+
+def bench_log(folders, bench):
+    for folder in folders:
+        path = Path(folder) / "spec" / bench / "ss" / "run.log"
+        if path.is_file():
+            return path.read_text()
+    raise DesignError(f"no run.log of the {bench} bench at ss in {' '.join(folders)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     source = parser.add_mutually_exclusive_group(required=True)
-    source.add_argument("--kvco", type=float, help="oscillator gain at the slow corner, MHz/V")
-    source.add_argument("--vco-log", help="run.log of the vco bench at the slow corner")
+    source.add_argument("--kvco", type=float, help="static oscillator gain at the slow corner, MHz/V (design values elsewhere)")
+    source.add_argument("--runs", nargs="+", help="signoff output folders holding the vco, pump and lpf benches at ss")
     args = parser.parse_args(argv)
-    if args.vco_log:
-        sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
-        import vco_post
-        try:
-            kvco = vco_post.analyse(Path(args.vco_log).read_text())["kvco_mhz_per_v"] * 1e6
-        except (OSError, ValueError, KeyError) as error:
-            print(f"design_point: {error}", file=sys.stderr)
-            return 1
-    else:
-        kvco = args.kvco * 1e6
-    if not 0 < kvco < 1e10:
-        print(f"design_point: no usable oscillator gain ({kvco:g} Hz/V)", file=sys.stderr)
+    try:
+        if args.runs:
+            logs = {bench: bench_log(args.runs, bench) for bench in ("vco", "pump", "lpf")}
+            inputs = measured(logs)
+            table = design(inputs["kvco"], inputs["r"], inputs["c1"], inputs["c2"], inputs["gain"])
+            table["loads_pf"] = inputs["loads"] * 1e12
+            table["shunt_mim_pf"] = shunt_capacitance(inputs["loads"], inputs["c1"]) * 1e12
+        else:
+            if not 0 < args.kvco < 1e4:
+                raise DesignError(f"no usable oscillator gain ({args.kvco:g} MHz/V)")
+            table = design(args.kvco * 1e6)
+    except (OSError, DesignError) as error:
+        print(f"design_point: {error}", file=sys.stderr)
         return 1
-    for name, value in design(kvco).items():
+    for name, value in table.items():
         print(f"{name} = {value:.4g}")
     return 0
 

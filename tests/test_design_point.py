@@ -8,16 +8,26 @@ sys.path.insert(0, str(Path(__file__).parents[1] / "model"))
 import design_point as dp  # noqa: E402
 
 
-def test_filter_values_follow_tau2_and_b():
-    c1, c2 = dp.filter_values()
-    assert c1 == pytest.approx(31.25e-12)
-    assert c2 == pytest.approx(31.25e-12 / 40)
+def test_design_filter_is_tau2_and_b():
+    assert dp.R * dp.C1 == pytest.approx(0.25e-6)
+    assert dp.C1 / dp.C2 == pytest.approx(40)
 
 
 def test_pump_current_puts_the_loop_at_r0():
+    # 4 x 32 x 51.25 pF / (150 MHz/V x 5 kohm x 0.25 us x 50 pF)
     icp = dp.pump_current(150e6)
-    assert icp == pytest.approx(437.3e-6, rel=1e-3)
+    assert icp == pytest.approx(699.7e-6, rel=1e-3)
     assert dp.loop_r(icp, 150e6) == pytest.approx(4.0)
+
+
+def test_lower_delivered_gain_asks_for_more_current():
+    assert dp.pump_current(150e6, gain=0.5) == pytest.approx(2 * dp.pump_current(150e6))
+    assert dp.loop_r(dp.pump_current(150e6), 150e6, gain=0.5) == pytest.approx(2.0)
+
+
+def test_shunt_takes_what_the_loads_leave():
+    assert dp.shunt_capacitance(0.9e-12) == pytest.approx(0.35e-12)
+    assert dp.shunt_capacitance(0.9e-12, c1=60e-12) == pytest.approx(0.6e-12)
 
 
 def test_pump_current_is_inverse_to_kvco():
@@ -31,8 +41,8 @@ def test_noise_bandwidth_of_the_design_point():
 def test_bandwidth_of_the_perfect_loop():
     # With no C2 and no sampling the loop is the perfect second-order one: damping 1 and
     # wn = 2 / tau2 give a -3 dB bandwidth of wn sqrt(3 + sqrt(10)) / (2 pi).
-    icp = dp.pump_current(150e6, b=1e9)
-    bandwidth, peaking = dp.closed_loop(icp, 150e6, c1=31.25e-12, c2=31.25e-21)
+    icp = dp.pump_current(150e6, c2=50e-21)
+    bandwidth, peaking = dp.closed_loop(icp, 150e6, c2=50e-21)
     assert bandwidth == pytest.approx(8e6 * math.sqrt(3 + math.sqrt(10)) / (2 * math.pi), rel=2e-3)
     assert 1.0 < peaking < 1.4
 
@@ -46,10 +56,10 @@ def test_c2_and_sampling_raise_peaking():
 
 
 def test_pump_code_rounds_and_clips_both_ways():
-    assert dp.pump_code(22.5e-6 * 20) == 11
-    assert dp.pump_code(22.5e-6 * 20.6) == 12
+    assert dp.pump_code(30e-6 * 20) == 11
+    assert dp.pump_code(30e-6 * 20.6) == 12
     assert dp.pump_code(1e-6) == 0
-    assert dp.pump_code(1e-3) == 31
+    assert dp.pump_code(2e-3) == 31
 
 
 def test_design_table(capsys):
@@ -59,8 +69,49 @@ def test_design_table(capsys):
     assert float(printed["icp_r_v"]) == pytest.approx(3.5, rel=0.01)
 
 
+LOGS = {
+    "vco": "kvco_mhz_per_v = 120\nkvco_step_ratio = 0.98\nvctrl_load_pf = 0.5\n",
+    "pump": "charge_gain_min = 0.96\nvctrl_load_pf = 0.3\n",
+    "lpf": "r_kohm = 5.2\nc1_pf = 52\nvctrl_self_pf = 0.1\n",
+}
+
+
+def test_measured_values_reach_the_design():
+    inputs = dp.measured(LOGS)
+    assert inputs["kvco"] == pytest.approx(120e6)
+    assert inputs["r"] == pytest.approx(5.2e3)
+    assert inputs["c1"] == pytest.approx(52e-12)
+    assert inputs["loads"] == pytest.approx(0.9e-12)
+    assert inputs["gain"] == pytest.approx(0.96 * 0.98)
+    table = dp.design(inputs["kvco"], inputs["r"], inputs["c1"], inputs["c2"], inputs["gain"])
+    assert table["r"] == pytest.approx(4.0)
+    assert table["tau2_us"] == pytest.approx(0.2704)
+
+
+def write_runs(root, logs):
+    for bench, text in logs.items():
+        folder = root / "spec" / bench / "ss"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+
+
+def test_runs_folder(tmp_path, capsys):
+    write_runs(tmp_path, LOGS)
+    assert dp.main(["--runs", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["shunt_mim_pf"]) == pytest.approx(1.3 - 0.9)
+    assert float(printed["r"]) == pytest.approx(4.0, rel=1e-3)
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
-    assert dp.main(["--vco-log", str(tmp_path / "absent.log")]) == 1
-    (tmp_path / "bad.log").write_text("no frequencies here\n")
-    assert dp.main(["--vco-log", str(tmp_path / "bad.log")]) == 1
+    assert dp.main(["--runs", str(tmp_path / "absent")]) == 1
+    broken = dict(LOGS, pump="charge_gain_min = 0.96\n")
+    write_runs(tmp_path / "a", broken)
+    assert dp.main(["--runs", str(tmp_path / "a")]) == 1
+    garbled = dict(LOGS, lpf="r_kohm = five\nc1_pf = 52\nvctrl_self_pf = 0.1\n")
+    write_runs(tmp_path / "b", garbled)
+    assert dp.main(["--runs", str(tmp_path / "b")]) == 1
+    negative = dict(LOGS, vco="kvco_mhz_per_v = -120\nkvco_step_ratio = 0.98\nvctrl_load_pf = 0.5\n")
+    write_runs(tmp_path / "c", negative)
+    assert dp.main(["--runs", str(tmp_path / "c")]) == 1
     assert dp.main(["--kvco", "-5"]) == 1
