@@ -18,7 +18,7 @@
 
 * REFERENCE AND DETECTOR
 xrefbuf ref_clk pd ref_d ref_logic vdd_cp vss refbuf
-xpfd ref_d fb_clk up upb dn dnb pwin vdd_cp vss pfd
+xpfd ref_d fb_clk pd up upb dn dnb pwin vdd_cp vss pfd
 
 * PUMP, BIAS AND FILTER
 xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ibias vctrl vdd_cp vss cp

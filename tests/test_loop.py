@@ -1,61 +1,59 @@
+import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
 import loop  # noqa: E402
 
-
-def falling_bands(top, step):
-    """A fake top level: band b at vctrl v runs at top - b step + 140 MHz/V (v - 0.85)."""
-    visited = []
-
-    def frequencies(name, band, volts):
-        visited.append(band)
-        return [top - band * step + 140e6 * (volts_ - 0.85) for volts_ in volts]
-
-    return frequencies, visited
+CALIBRATION = SimpleNamespace(band=6, code=13, vlock=0.9125)
 
 
-@pytest.mark.parametrize("top, nearer", [(4.8e9 + 7 * 40e6 + 10e6, 7), (4.8e9 + 7 * 40e6 + 30e6, 8)])
-def test_band_search_takes_the_nearer_bracketing_band(monkeypatch, top, nearer):
-    frequencies, visited = falling_bands(top, 40e6)
-    monkeypatch.setattr(loop, "top_frequencies", frequencies)
-    assert loop.band_search() == nearer
-    assert len(visited) == len(set(visited)) <= 5
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(name, value)
 
 
-def test_band_search_at_both_ends(monkeypatch):
-    frequencies, _ = falling_bands(4.7e9, 40e6)
-    monkeypatch.setattr(loop, "top_frequencies", frequencies)
-    assert loop.band_search() == 0
-    frequencies, _ = falling_bands(5.6e9, 40e6)
-    monkeypatch.setattr(loop, "top_frequencies", frequencies)
-    assert loop.band_search() == 15
+def control(lines, name):
+    return next(line for line in lines if line.startswith(f"vc_{name} "))
 
 
-def test_preset_interpolates_the_lock_voltage_and_sets_the_pump(monkeypatch):
-    frequencies, _ = falling_bands(4.8e9 + 5 * 40e6 - 14e6, 40e6)
-    monkeypatch.setattr(loop, "top_frequencies", frequencies)
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    band, code, vlock, kvco = loop.preset()
-    assert band == 5
-    assert kvco == pytest.approx(140e6)
-    assert vlock == pytest.approx(0.95)
-    # r = 4 at 140 MHz/V needs 469 uA, which is 20.8 units of 22.5 uA, so code 12.
-    assert code == 12
+def test_deck_starts_from_a_reset_and_releases_pd_before_the_reference(signoff_env):
+    lines = loop.loop_deck(CALIBRATION, ref_at=12e-9, pd_release=11e-9, stop=20e-9, save=["v(fb_clk)"])
+    pd = re.search(r"pwl\((.*)\)", control(lines, "pd")).group(1).split()
+    assert pd[:4] == ["0", "{vdd}", "1.10000e-08", "{vdd}"]
+    assert pd[5] == "0" and float(pd[4]) > 11e-9
+    assert any(line.startswith(".ic v(vctrl)=0.9125 ") for line in lines)
+    assert any(line.startswith(".options") and "klu" in line for line in lines)
 
 
-def test_preset_refuses_a_falling_tuning_curve(monkeypatch):
-    monkeypatch.setattr(loop, "top_frequencies", lambda name, band, volts: [4.8e9 - 1e8 * (v - 0.85) for v in volts])
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_deck_sets_band_and_code_bits(signoff_env):
+    lines = loop.loop_deck(CALIBRATION, 12e-9, 11e-9, 20e-9, ["v(fb_clk)"])
+    # band 6 is 0110, code 13 is 01101, least significant bit first
+    assert [control(lines, f"band{bit}").endswith("{1*vdd}") for bit in range(4)] == [False, True, True, False]
+    assert [control(lines, f"icp{bit}").endswith("{1*vdd}") for bit in range(5)] == [True, False, True, True, False]
+
+
+def test_pump_is_disabled_only_where_asked(signoff_env):
+    on = loop.loop_deck(CALIBRATION, 12e-9, 11e-9, 20e-9, ["v(fb_clk)"])
+    off = loop.loop_deck(CALIBRATION, 12e-9, 11e-9, 20e-9, ["v(fb_clk)"], pump_on=False)
+    assert control(on, "cp_en").endswith("{1*vdd}")
+    assert control(off, "cp_en").endswith("{0*vdd}")
+
+
+def test_lock_refuses_other_corners(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     with pytest.raises(loop.RunError):
-        loop.preset()
+        loop.lock()
 
 
-def test_missing_setting_fails(monkeypatch):
+def test_missing_setting_and_usage_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(loop.RunError):
         loop.setting("SIGNOFF_DIR")
     assert loop.main(["loop.py", "neither"]) == 2
+    assert loop.main(["loop.py"]) == 2
