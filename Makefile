@@ -4,7 +4,7 @@ JOBS ?= 8
 PYTHON ?= python3
 RUNS ?= build/runs
 
-.PHONY: setup test unit signoff lock cycles vco behavioural design-point plots
+.PHONY: setup test unit signoff lock cycles vco behavioural design-point plots crossings
 
 test: setup unit signoff
 
@@ -42,3 +42,7 @@ design-point:
 plots:
 	$(PYTHON) scripts/plot_tuning.py $(CONFIG)
 	$(PYTHON) scripts/plot_lock.py $(CONFIG)
+
+# Each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py --config $(CONFIG)
