@@ -1,92 +1,107 @@
-Loop filter hold levels, hold settling and released leakage
-.options method=trap
+Loop filter: held levels, hold settling, released leakage and element values
 .include ../ip/lpf.sp
-.include ../ip/cp.sp
-.include ../ip/bias.sp
 
 vsup vdd 0 {vdd}
 vlo lo 0 0
 
-* HELD LEVELS
-* hold1 hold0 = 01, 10, 11; controls through 1 k
-rh1a vdd h1a 1k
-rh1b lo h1b 1k
-xh1 vh1 h1a h1b vdd 0 lpf
-rh2a lo h2a 1k
-rh2b vdd h2b 1k
-xh2 vh2 h2a h2b vddh 0 lpf
-vddh vddh 0 {vdd}
-rh3a vdd h3a 1k
-rh3b vdd h3b 1k
-xh3 vh3 h3a h3b vdd 0 lpf
+* HOLD SEQUENCE
+* hold1 hold0: 10 (0.85 V) from the start, 01 (0.65 V) at 0.3 us, 11 (1.05 V) at 1.3 us,
+* 01 at 2.5 us, 10 at 3.7 us, released at 4.4 us. Both far steps get 1.2 us to settle.
+vt0 t0 0 pwl(0 0 0.3u 0 0.3001u {vdd} 1.3u {vdd} 1.3001u {vdd} 3.7u {vdd} 3.7001u 0)
+vt1 t1 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0 1.3u 0 1.3001u {vdd} 2.5u {vdd} 2.5001u 0 3.7u 0 3.7001u {vdd} 4.4u {vdd} 4.4001u 0)
+rt0 t0 t0a 50
+rt1 t1 t1a 50
+vbuf vbuf 0 {vdd}
+xbt0 t0a 0 0 vbuf vbuf t0i sky130_fd_sc_hd__buf_4
+xbt1 t1a 0 0 vbuf vbuf t1i sky130_fd_sc_hd__buf_4
+xt vt t0i t1i vdd 0 lpf
+cvco vt 0 0.6p ; oscillator stand-in
+ccp vt 0 0.3p ; pump output stand-in
 
 * RELEASED, CONTROL VOLTAGE FORCED
-vleak vr 0 0.85
+vleak vr 0 dc 0.85 ac 1
 rr0 lo r0 1k
 rr1 lo r1 1k
-xrel vr r0 r1 vddr 0 lpf
-vddr vddr 0 {vdd}
+xrel vr r0 r1 vdd 0 lpf
 
-* HOLD SEQUENCE WITH THE PUMP DISABLED
-* 10 from the start, 01 at 0.1 us, 11 at 2.1 us, released at 4.1 us
-vt0 t0 0 pwl(0 0 100n 0 100.05n {vdd} 4100n {vdd} 4100.05n 0)
-vt1 t1 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 2100n 0 2100.05n {vdd} 4100n {vdd} 4100.05n 0)
-rt0 t0 t0i 1k
-rt1 t1 t1i 1k
-xt vt t0i t1i vdd 0 lpf
-xtbias lo ibt vvt vdd 0 bias
-xtcp lo vdd lo vdd lo vdd vdd lo vdd lo ibt vt vdd 0 cp
-cvar vt 0 0.5p ; oscillator varactor stand-in
-cvvar vvt 0 50f
-
-* FILTER ELEMENTS
-vac va 0 dc 0.85 ac 1
-rac0 lo a0 1k
-rac1 lo a1 1k
-xac va a0 a1 vdd 0 lpf
+.options method=trap
 
 .control
-dc vleak 0.4 1.3 0.9
-let hold_065_v = v(vh1)[0]
-let hold_085_v = v(vh2)[0]
-let hold_105_v = v(vh3)[0]
+* LEAKAGE
+dc vleak 0.4 1.3 0.05
 let leak = abs(i(vleak))*1e9
 let leak_na = vecmax(leak)
-let ihold_ua = -i(vddh)[0]*1e6
-let irel_ua = abs(i(vddr)[0])*1e6
+echo "leak_na = $&leak_na"
+set leak = "$&leak_na"
+
+* ELEMENT VALUES
+* R from the real part at 100 MHz, where C1 is a short; C1 plus the rest from the imaginary part
+* at 1 kHz; the rest (this block's own load on vctrl) from 100 MHz after removing the R C1 branch.
+ac dec 1 1k 100meg
+let y = -i(vleak)
+let w = 2*pi*frequency
+let rval = 1/real(y[5])
+let clow = imag(y[0])/w[0]
+let chigh = imag(y[5])/w[5]
+let c1 = clow - chigh
+let self = chigh - c1/(1 + (w[5]*rval*c1)^2)
+let c1 = clow - self
+let self = chigh - c1/(1 + (w[5]*rval*c1)^2)
+let r_kohm = rval*1e-3
+let c1_pf = c1*1e12
+let vctrl_self_pf = self*1e12
+* nA over pF is mV/us
+let leak_mv_per_us = $leak/(c1_pf + vctrl_self_pf)
+echo "r_kohm = $&r_kohm"
+echo "c1_pf = $&c1_pf"
+echo "vctrl_self_pf = $&vctrl_self_pf"
+echo "leak_mv_per_us = $&leak_mv_per_us"
+
+* HOLD
+tran 1n 4.6u
+meas tran vsup find v(vdd) at=0.2u
+meas tran low_end find v(vt) at=1.29u
+meas tran up_final find v(vt) at=2.49u
+meas tran down_final find v(vt) at=3.69u
+meas tran mid_end find v(vt) at=4.39u
+let hold_065_v = low_end
+let hold_085_v = mid_end
+let hold_105_v = up_final
 echo "hold_065_v = $&hold_065_v"
 echo "hold_085_v = $&hold_085_v"
 echo "hold_105_v = $&hold_105_v"
-echo "leak_na = $&leak_na"
-echo "ihold_ua = $&ihold_ua"
-echo "irel_ua = $&irel_ua"
 
-tran 1n 5u
-meas tran end065 find v(vt) at=2.09u
-meas tran end105 find v(vt) at=4.09u
-let near065 = end065+1e-3
-let near105 = end105-1e-3
-meas tran cross065 when v(vt)=$&near065 fall=1
-meas tran cross105 when v(vt)=$&near105 rise=1
-meas tran after find v(vt) at=5u
-let settle_065_ns = (cross065-100e-9)*1e9
-let settle_105_ns = (cross105-2100e-9)*1e9
-let release_step_mv = (after-end105)*1e3
-echo "settle_065_ns = $&settle_065_ns"
-echo "settle_105_ns = $&settle_105_ns"
+* errors from 13/36, 17/36 and 21/36 of the supply
+let err065 = 1e3*(hold_065_v - vsup*13/36)
+let err085 = 1e3*(hold_085_v - vsup*17/36)
+let err105 = 1e3*(hold_105_v - vsup*21/36)
+echo "hold_065_err_mv = $&err065"
+echo "hold_085_err_mv = $&err085"
+echo "hold_105_err_mv = $&err105"
+let e1 = abs(err065)
+let e2 = abs(err085)
+let e3 = abs(err105)
+let e12 = (e1 + e2 + abs(e1 - e2))/2
+let hold_err_mv = (e12 + e3 + abs(e12 - e3))/2
+echo "hold_err_mv = $&hold_err_mv"
+
+* settling of each far step: last time the error leaves 2 mV within its window
+let upwin = (time gt 1.3u) and (time lt 2.5u)
+let downwin = (time gt 2.5u) and (time lt 3.7u)
+let uperr = upwin*abs(v(vt) - up_final)
+let downerr = downwin*abs(v(vt) - down_final)
+meas tran up_settle when uperr=2m fall=last
+meas tran down_settle when downerr=2m fall=last
+let settle_up_ns = (up_settle - 1.3u)*1e9
+let settle_down_ns = (down_settle - 2.5u)*1e9
+let hold_settle_ns = (settle_up_ns + settle_down_ns + abs(settle_up_ns - settle_down_ns))/2
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
+echo "hold_settle_ns = $&hold_settle_ns"
+
+* step on release
+meas tran after find v(vt) at=4.6u
+let release_step_mv = 1e3*(after - hold_085_v)
 echo "release_step_mv = $&release_step_mv"
-
-ac dec 1 1k 100meg
-let y = -i(vac)
-let w = 2*pi*frequency
-let ctot = imag(y)/w
-let r_kohm = 1e-3/real(y[5])
-let c2_pf = ctot[5]*1e12
-let c1_pf = (ctot[0]-ctot[5])*1e12
-let b_ratio = c1_pf/c2_pf
-echo "r_kohm = $&r_kohm"
-echo "c1_pf = $&c1_pf"
-echo "c2_pf = $&c2_pf"
-echo "b_ratio = $&b_ratio"
 .endc
 .end

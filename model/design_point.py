@@ -29,8 +29,9 @@ R0 = 4.0
 FREF = 150e6
 
 # DESIGN VALUES
-# Each is replaced by its bench measurement where the design point is computed from runs.
-R = 5e3
+# Each is replaced by its bench measurement where the design point is computed from runs. R is six
+# units of the pump reference's xhigh_po resistor in parallel (32 kohm a unit at tt).
+R = 5.33e3
 C1 = 50e-12
 C2 = C1 / B
 GAIN = 1.0

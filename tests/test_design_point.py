@@ -9,15 +9,15 @@ import design_point as dp  # noqa: E402
 
 
 def test_design_filter_is_tau2_and_b():
-    assert dp.R * dp.C1 == pytest.approx(0.25e-6)
+    assert dp.R * dp.C1 == pytest.approx(0.2665e-6)
     assert dp.C1 / dp.C2 == pytest.approx(40)
 
 
 def test_pump_current_puts_the_loop_at_r0():
     # 4 x 32 x 51.25 pF / (150 MHz/V x 5 kohm x 0.25 us x 50 pF)
-    icp = dp.pump_current(150e6)
+    icp = dp.pump_current(150e6, r=5e3)
     assert icp == pytest.approx(699.7e-6, rel=1e-3)
-    assert dp.loop_r(icp, 150e6) == pytest.approx(4.0)
+    assert dp.loop_r(icp, 150e6, r=5e3) == pytest.approx(4.0)
 
 
 def test_lower_delivered_gain_asks_for_more_current():
@@ -35,14 +35,15 @@ def test_pump_current_is_inverse_to_kvco():
 
 
 def test_noise_bandwidth_of_the_design_point():
-    assert dp.noise_bandwidth(4.0) == pytest.approx(10e6)
+    assert dp.noise_bandwidth(4.0, tau2=0.25e-6) == pytest.approx(10e6)
+    assert dp.noise_bandwidth(4.0, tau2=0.5e-6) == pytest.approx(5e6)
 
 
 def test_bandwidth_of_the_perfect_loop():
     # With no C2 and no sampling the loop is the perfect second-order one: damping 1 and
     # wn = 2 / tau2 give a -3 dB bandwidth of wn sqrt(3 + sqrt(10)) / (2 pi).
-    icp = dp.pump_current(150e6, c2=50e-21)
-    bandwidth, peaking = dp.closed_loop(icp, 150e6, c2=50e-21)
+    icp = dp.pump_current(150e6, r=5e3, c2=50e-21)
+    bandwidth, peaking = dp.closed_loop(icp, 150e6, r=5e3, c2=50e-21)
     assert bandwidth == pytest.approx(8e6 * math.sqrt(3 + math.sqrt(10)) / (2 * math.pi), rel=2e-3)
     assert 1.0 < peaking < 1.4
 
@@ -66,7 +67,8 @@ def test_design_table(capsys):
     assert dp.main(["--kvco", "150"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["r"]) == pytest.approx(4.0, rel=1e-3)
-    assert float(printed["icp_r_v"]) == pytest.approx(3.5, rel=0.01)
+    # Icp R = r0 N (1 + 1/b) / (Kvco tau2) with tau2 = 5.33 kohm x 50 pF
+    assert float(printed["icp_r_v"]) == pytest.approx(4 * 32 * 1.025 / (150e6 * 0.2665e-6), rel=0.01)
 
 
 LOGS = {
