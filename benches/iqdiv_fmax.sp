@@ -55,10 +55,8 @@ cw_div_clk div_clk 0 10f
 * halvings of the last interval, so at most 14 runs and 0.1 GHz resolution.
 * A point passes when, over six output cycles after 6 ns, I and Q run at exactly half the input
 * (1 %), Q follows I by 90 +/- 10 degree, and the differential swing of I and of Q is at least
-* 0.8 of that at 4.8 GHz. The converted clocks are not judged: their coupling capacitors start
-* off their running charge and take tens of ns to settle. Until then the I converter misses
-* pulses at ss while the divider's own outputs divide correctly. A failed measure keeps its old value, so each one is
-* preset to a value that fails.
+* 0.8 of that at 4.8 GHz. The converted clocks are judged by the iqbuf_fmax bench.
+* A failed measure keeps its old value, so each one is preset to a value that fails.
 set lo = 0
 set hi = 0
 set phase = 1

@@ -1,98 +1,102 @@
-* FRONT END
-* Two AC-coupled self-biased inverters. Each one centres its own output on its own trip point, so
-* neither the CML common mode nor the threshold mismatch of the first two stages reaches the edges.
-* enb high opens the headers and pulls both outputs low, so no current flows.
-.subckt iqbuf_front in out enb preset vdd vss
-xcc1 in a1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrf1 a1 b1 vss sky130_fd_pr__res_xhigh_po_0p35 l=70
-xns1 a1 preset b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xph1 h1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp1 b1 a1 h1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd1 b1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* INPUT PAIR
+* DC-coupled, so the outputs follow the differential crossing of the CML pair from its first cycle
+* and no coupling capacitor carries a start-up state. The tail is a ratio of the bias diode, whose
+* current is set by a resistor, so the swing follows the load-to-bias resistor ratio.
+.subckt iqbuf_pair inp inn outp outn nbias vdd vss
+xrp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=6.8  ; 1.9 k, outputs down to about 0.63 V
+xrn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=6.8
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; steered fully by 0.3 V
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 mult=20  ; 20:1 of the bias diode
+cw_tail tail vss 2f
+.ends iqbuf_pair
 
-xcc2 b1 a2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrf2 a2 out vss sky130_fd_pr__res_xhigh_po_0p35 l=70
-xns2 a2 preset out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xph2 h2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 out a2 h2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd2 out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends iqbuf_front
+* CMOS CONVERTER
+* out rises while inp falls below inn. xpa pulls up and the mirror of xpb pulls down, so both edges
+* are timed by the crossing of inp and inn and not by an inverter trip. The pair's low level must
+* sit near 0.6 V: the kit's pfet passes only about 15 uA/um at 0.8 V of gate drive at ss.
+.subckt iqbuf_conv inp inn out en vdd vss wp=5 wn=2.5
+xpa out inp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb m inn vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xnd m m vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnm out m vss vss sky130_fd_pr__nfet_01v8 w={1.4*wn} l=0.15 nf=1 ad={1.4*wn*0.29} as={1.4*wn*0.29} pd={2.8*wn+0.58} ps={2.8*wn+0.58}  ; 1.4:1 evens the mirror's slower fall
+xpoff out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_m m vss 1f
+.ends iqbuf_conv
 
 * OUTPUT DRIVER
 .subckt iqbuf_drive in out vdd vss
-xp3 c in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn3 c in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 b in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 b in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 c b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn3 c b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp4 out c vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xn4 out c vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 .ends iqbuf_drive
 
 * DIVIDER CLOCK DRIVER
 .subckt iqbuf_divdrive in out vdd vss
-xp3 c in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 c in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 b in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 b in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp3 c b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 c b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4 out c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn4 out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends iqbuf_divdrive
 
 * TSPC INPUT STAND-IN
-* Gate load of the tspc16 clock input, for the outputs of the dummy converters.
+* Gate load of the tspc16 clock input, for the output of the dummy converter.
 .subckt iqbuf_gateload in vdd vss
-xp in vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn in vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp in vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn in vss vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=8.16 ps=8.16
 .ends iqbuf_gateload
 
 .subckt iqbuf ip in qp qn clk_i_p clk_i_n clk_q_p clk_q_n div_clk en vdd vss
 
-* PRESET PULSE
-* preset is high for about 2 ns after en rises. It shorts every front end input to its output, so
-* the coupling capacitors charge to the trip point at once instead of through Rf.
-xpt1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt1 enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrt enb enb_rc vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xct enb_rc vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xpt2 en_late enb_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnt2 en_late enb_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpt3 nor_mid enb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-xpt4 preset en_late nor_mid vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
-xnt3 preset enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnt4 preset en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BIAS
+* enb high opens the reference and grounds nbias, so no current flows and every output is low.
+xpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xbsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb rtop nbias vss sky130_fd_pr__res_xhigh_po_1p41 l=16  ; 23 k, about 40 uA at tt
+xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnboff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* INPUT PAIRS
+xpi ip in di_p di_n nbias vdd vss iqbuf_pair
+xpq qp qn dq_p dq_n nbias vdd vss iqbuf_pair
 
 * OUTPUT CONVERTERS
-xfip ip fip enb preset vdd vss iqbuf_front
-xfin in fin enb preset vdd vss iqbuf_front
-xfqp qp fqp enb preset vdd vss iqbuf_front
-xfqn qn fqn enb preset vdd vss iqbuf_front
+xcip di_p di_n fip en vdd vss iqbuf_conv
+xcin di_n di_p fin en vdd vss iqbuf_conv
+xcqp dq_p dq_n fqp en vdd vss iqbuf_conv
+xcqn dq_n dq_p fqn en vdd vss iqbuf_conv
 xdip fip clk_i_p vdd vss iqbuf_drive
 xdin fin clk_i_n vdd vss iqbuf_drive
 xdqp fqp clk_q_p vdd vss iqbuf_drive
 xdqn fqn clk_q_n vdd vss iqbuf_drive
 
-* DIVIDER CONVERTER AND DUMMIES
-* One on every input pin, so ip, in, qp and qn carry exactly the same load.
-xgip ip gip enb preset vdd vss iqbuf_front
-xgin in gin enb preset vdd vss iqbuf_front
-xgqp qp gqp enb preset vdd vss iqbuf_front
-xgqn qn gqn enb preset vdd vss iqbuf_front
-xhip gip div_clk vdd vss iqbuf_divdrive
-xhin gin dummy_in vdd vss iqbuf_divdrive
-xhqp gqp dummy_qp vdd vss iqbuf_divdrive
-xhqn gqn dummy_qn vdd vss iqbuf_divdrive
-xlin dummy_in vdd vss iqbuf_gateload
-xlqp dummy_qp vdd vss iqbuf_gateload
-xlqn dummy_qn vdd vss iqbuf_gateload
-cw_dummy_in dummy_in vss 10f
-cw_dummy_qp dummy_qp vss 10f
-cw_dummy_qn dummy_qn vss 10f
+* DIVIDER CONVERTER AND DUMMY
+* The dummy on Q gives both pairs three converters, so I and Q see the same load.
+xcdiv di_p di_n gdiv en vdd vss iqbuf_conv
+xcdum dq_p dq_n gdum en vdd vss iqbuf_conv
+xhdiv gdiv div_clk vdd vss iqbuf_divdrive
+xhdum gdum dummy vdd vss iqbuf_divdrive
+xldum dummy vdd vss iqbuf_gateload
+cw_dummy dummy vss 10f
 
 * WIRE LOADS
 cw_ip ip vss 4f
 cw_in in vss 4f
 cw_qp qp vss 4f
 cw_qn qn vss 4f
-cw_enb enb vss 20f
-cw_preset preset vss 10f
+cw_di_p di_p vss 4f
+cw_di_n di_n vss 4f
+cw_dq_p dq_p vss 4f
+cw_dq_n dq_n vss 4f
+cw_nbias nbias vss 5f
+cw_enb enb vss 10f
 cw_clk_i_p clk_i_p vss 3f
 cw_clk_i_n clk_i_n vss 3f
 cw_clk_q_p clk_q_p vss 3f

@@ -10,9 +10,11 @@ held high, so the converters' preset pulse never fires and their coupling capaci
 the operating point without a clock. At 4.8 GHz clk_i_p swings to 1.70 V from 6 ns, but the
 front-end output keeps drifting for about 20 ns (its peak rises from 1.16 to 1.48 V), and with
 the window moved to 6 ns clk_i_p still lost pulses at 4.9 to 5.2 GHz while clk_q_p and the
-divider's outputs did not. We have not found why the I side is slower than Q. It matters on the chip only if the feedback divider's clock, which is
-converted from I, is used within the first few ns after the divider starts.
+divider's outputs did not. The cause was in the converters, not the divider: their self-biased AC-coupled inverters did
+not reach the rails at ss, so each stage's duty hung on the charge of the next coupling
+capacitor. The converters were rebuilt as DC-coupled differential pairs (see the note on the
+converters' start-up), and their own bench now judges every converted clock.
 
-The bench now starts its window at 6 ns and judges only the divider's own outputs, with iqbuf
+This bench starts its window at 6 ns and judges the divider's own outputs, with iqbuf
 as the load: the ratio of I and of Q (2 within 1 %), Q 90 +/- 10 degree behind I, and a
 differential swing at least 0.8 of that at 4.8 GHz.
