@@ -1,5 +1,6 @@
 refbuf: ref_d delay and edges, power-down hold of ref_d, power at 150 MHz
 .include ../ip/refbuf.sp
+.include ../ip/pfd.sp
 
 .param tper={1/150e6}
 .param td=1n
@@ -9,9 +10,9 @@ vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
 
 * REFERENCE
-* A kit buffer on the chip side of the pad drives ref_clk.
+* A kit buffer on the chip side of the pad drives ref_clk, fed through 50 ohm.
 vref src 0 pulse(0 {vdd} {td} 100p 100p {tper/2-100p} {tper})
-rref src refa 100
+rref src refa 50
 xref refa 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_4
 
 * POWER-DOWN
@@ -23,9 +24,15 @@ xpd pda 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
 xdut ref_clk pd ref_d ref_logic vdut 0 refbuf
 
 * LOADS
-* PFD input on ref_d (about 5 fF), divider bypass and logic inputs on ref_logic (about 20 fF)
-cpfd ref_d 0 3f
-xlpfd ref_d 0 0 vdd vdd nref sky130_fd_sc_hd__inv_1
+* The PFD and the 8 fF of wire of the top level on ref_d, its feedback input
+* held low and its power-down shared with the buffer. Divider bypass and logic
+* inputs on ref_logic (about 20 fF).
+cw_ref_d ref_d 0 8f
+xpfd ref_d 0 pd up upb dn dnb pwin vdd 0 pfd
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
 clogic ref_logic 0 16f
 xllogic ref_logic 0 0 vdd vdd nlogic sky130_fd_sc_hd__inv_1
 

@@ -1,150 +1,203 @@
-tspc16: division by 16, supply current, gated hold and count sequence
+tspc16: start state after gate, count through a stop, highest count frequency
 .include ../ip/tspc16.sp
 
-.param tper=370p
+.param tper=417p
 .param td=0.2n
-.param kstop=96
-.param nhold=40
-.param ncount=37
-.param toff1={td+(kstop+0.25)*tper}
-.param ton={toff1+nhold*tper}
-.param toff2={ton+ncount*tper}
+.param tg1={td+6.25*417p}
+.param toff={td+43.25*417p}
+.param tg2={td+63.25*417p}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
 
 * INPUT CLOCK
-* A kit clock buffer stands in for the divider's converter in iqbuf.
+* A kit clock buffer stands in for the divider's converter in iqbuf. Each
+* divider has its own buffer from one source.
 vclk src 0 pulse(0 {vdd} {td} 40p 40p {tper/2-40p} {tper})
 rclk src clka 100
-xclk clka 0 0 vdd vdd div_clk sky130_fd_sc_hd__clkbuf_4
+xclk_a clka 0 0 vdd vdd div_clk_a sky130_fd_sc_hd__clkbuf_4
+xclk_b clka 0 0 vdd vdd div_clk_b sky130_fd_sc_hd__clkbuf_4
+cw_div_clk_a div_clk_a 0 10f
+cw_div_clk_b div_clk_b 0 10f
 
 * GATE
-* The same buffer as the clock puts gate edges in the middle of the high phase
-* of div_clk, so exactly ncount edges pass in the second window.
-vgate gsrc 0 pwl(0 {vdd} {toff1} {vdd} {toff1+30p} 0 {ton} 0 {ton+30p} {vdd} {toff2} {vdd} {toff2+30p} 0)
+* Low at the start, high at tg1, low at toff and high again at tg2. The same
+* buffer as the clock puts the gate edges in the middle of the high phase of
+* div_clk, so exactly toff - tg1 cycles are counted.
+vgate gsrc 0 pwl(0 0 {tg1} 0 {tg1+30p} {vdd} {toff} {vdd} {toff+30p} 0 {tg2} 0 {tg2+30p} {vdd})
 rgate gsrc gatea 100
-xgate gatea 0 0 vdd vdd gate sky130_fd_sc_hd__clkbuf_4
+xgate_a gatea 0 0 vdd vdd gate_a sky130_fd_sc_hd__clkbuf_4
+xgate_b gatea 0 0 vdd vdd gate_b sky130_fd_sc_hd__clkbuf_4
 
-xdut div_clk gate fb_clk state0 state1 state2 state3 vdut 0 tspc16
+* DIVIDERS
+* Two dividers start from different states, one stage of b at mid-rail.
+xdut_a div_clk_a gate_a fb_clk_a sa0 sa1 sa2 sa3 vdut 0 tspc16
+xdut_b div_clk_b gate_b fb_clk_b sb0 sb1 sb2 sb3 vdd 0 tspc16
+.ic v(xdut_a.out0)=0 v(xdut_a.out1)=1.7 v(xdut_a.out2)=0 v(xdut_a.out3)=1.7
+.ic v(xdut_b.out0)=1.7 v(xdut_b.out1)=0 v(xdut_b.out2)=0.9 v(xdut_b.out3)=0
 
 * LOADS
-* PFD input and wire on fb_clk, one logic input on every output
-cpfd fb_clk 0 10f
-xlfb fb_clk 0 0 vdd vdd nfb sky130_fd_sc_hd__inv_1
-xls0 state0 0 0 vdd vdd ns0 sky130_fd_sc_hd__inv_1
-xls1 state1 0 0 vdd vdd ns1 sky130_fd_sc_hd__inv_1
-xls2 state2 0 0 vdd vdd ns2 sky130_fd_sc_hd__inv_1
-xls3 state3 0 0 vdd vdd ns3 sky130_fd_sc_hd__inv_1
+* PFD input and 20 fF of wire on fb_clk, one logic input on every output
+cpfd_a fb_clk_a 0 10f
+cwire_a fb_clk_a 0 20f
+xlfb_a fb_clk_a 0 0 vdd vdd nfa sky130_fd_sc_hd__inv_1
+xls0_a sa0 0 0 vdd vdd na0 sky130_fd_sc_hd__inv_1
+xls1_a sa1 0 0 vdd vdd na1 sky130_fd_sc_hd__inv_1
+xls2_a sa2 0 0 vdd vdd na2 sky130_fd_sc_hd__inv_1
+xls3_a sa3 0 0 vdd vdd na3 sky130_fd_sc_hd__inv_1
+cpfd_b fb_clk_b 0 10f
+cwire_b fb_clk_b 0 20f
+xlfb_b fb_clk_b 0 0 vdd vdd nfb sky130_fd_sc_hd__inv_1
+xls0_b sb0 0 0 vdd vdd nb0 sky130_fd_sc_hd__inv_1
+xls1_b sb1 0 0 vdd vdd nb1 sky130_fd_sc_hd__inv_1
+xls2_b sb2 0 0 vdd vdd nb2 sky130_fd_sc_hd__inv_1
+xls3_b sb3 0 0 vdd vdd nb3 sky130_fd_sc_hd__inv_1
 
 .options method=trap
 
 .control
 let td = 0.2e-9
 let ncount = 37
-foreach fin 2.4 2.7 0.2
-  let tp = 1e-9 / $fin
-  let kstop = 96
-  let nhold = 40
-  set tag = "2g4"
-  set tag_v = "2g4_v"
-  set tag_ua = "2g4_ua"
-  if $fin > 2.5
-    set tag = "2g7"
-    set tag_v = "2g7_v"
-    set tag_ua = "2g7_ua"
+let nperiod = 4
+
+* SEARCH
+* Run 0 is at 2.4 GHz with a stop and a second start. Runs 1 to 7 halve the
+* interval from 2.4 to 6.4 GHz, gate rising once. A run passes when both
+* dividers give nperiod feedback periods of exactly 16 input cycles and their
+* first edges agree within a quarter cycle.
+let flow = 2.4
+let fhigh = 6.4
+let fmax = 0
+let pass_2g4 = 0
+let run = 0
+while run < 8
+  if run eq 0
+    let fin = 2.4
+  else
+    let fin = (flow + fhigh) / 2
   end
-  if $fin < 1
-    * slow run: count sequence, then a 2 us hold
-    let kstop = 40
-    let nhold = 400
-    set tag = "slow"
-    set tag_v = "slow_v"
+  let tp = 1e-9 / fin
+  let tg1 = td + 6.25 * tp
+  let toff = tg1 + ncount * tp
+  let tg2 = toff + 20 * tp
+  let tstart = tg1
+  let tstop = tg1 + (16 * nperiod + 10) * tp
+  if run eq 0
+    let tstart = tg2
+    let tstop = tg2 + (16 * nperiod + 10) * tp
+  else
+    let toff = 2 * tstop
+    let tg2 = 3 * tstop
   end
   alterparam tper = $&tp
-  alterparam kstop = $&kstop
-  alterparam nhold = $&nhold
+  alterparam tg1 = $&tg1
+  alterparam toff = $&toff
+  alterparam tg2 = $&tg2
   reset
-  let toff1 = td + (kstop + 0.25) * tp
-  let ton = toff1 + nhold * tp
-  let toff2 = ton + ncount * tp
   let tstep = tp / 50
-  let tstop = toff2 + 20 * tp
   tran $&tstep $&tstop
   meas tran vsup find v(vdd) at=1e-10
   let vth = vsup / 2
 
-  * STATES
-  * Samples late in every input cycle up to the first stop, then settled
-  * samples at the start and end of the hold and after the counted window.
-  let nsample = kstop - 2 + 3
-  let times = vector(nsample)
-  let values = vector(nsample)
+  * feedback edges after the last rise of gate; -1 marks an edge not found
+  let ta = vector(nperiod + 1)
+  let tb = vector(nperiod + 1)
   let k = 0
-  while k < kstop - 2
-    let times[k] = td + (k + 2.9) * tp
+  while k < nperiod + 1
+    let kr = k + 1
+    let edge_a = -1
+    let edge_b = -1
+    meas tran edge_a when v(fb_clk_a)=$&vth rise=$&kr td=$&tstart
+    meas tran edge_b when v(fb_clk_b)=$&vth rise=$&kr td=$&tstart
+    let ta[k] = edge_a
+    let tb[k] = edge_b
     let k = k + 1
   end
-  let times[k] = toff1 + 10 * tp
-  let times[k + 1] = ton - 0.5 * tp
-  let times[k + 2] = toff2 + 15 * tp
+  let pass = 1
   let k = 0
-  while k < nsample
-    let ts = times[k]
-    meas tran smp0 find v(state0) at=$&ts
-    meas tran smp1 find v(state1) at=$&ts
-    meas tran smp2 find v(state2) at=$&ts
-    meas tran smp3 find v(state3) at=$&ts
-    let values[k] = (smp0 gt vth) + 2 * (smp1 gt vth) + 4 * (smp2 gt vth) + 8 * (smp3 gt vth)
-    let k = k + 1
-  end
-  let nrun = kstop - 2
-  let hold_error = values[nrun + 1] - values[nrun]
-  let delta = values[nrun + 2] - values[nrun + 1] - ncount + 8
-  let count_error = delta - 16 * floor(delta / 16) - 8
-  let thold = times[nrun]
-  let tend = times[nrun + 1]
-  meas tran fbmax max v(fb_clk) from=$&thold to=$&tend
-  meas tran fbmin min v(fb_clk) from=$&thold to=$&tend
-  let fb_swing = fbmax - fbmin
-  let hold_us = (tend - thold) * 1e6
-  echo "state_hold_error_$tag = $&hold_error"
-  echo "fb_swing_gated_$tag_v = $&fb_swing"
-  echo "count_error_$tag = $&count_error"
-
-  if $fin < 1
-    * sequence: +1 per input edge, 0 in the cycle whose edge raises fb_clk
-    meas tran tfb when v(fb_clk)=$&vth rise=2
-    let kfb = floor((tfb - td) / tp) - 2
-    let errors = 0
-    let k = 1
-    while k < nrun
-      let expect = values[k - 1] + 1 - 16 * floor((values[k - 1] + 1) / 16)
-      if values[k] ne expect
-        let errors = errors + 1
+  while k < nperiod
+    if ta[k] < 0 or tb[k] < 0 or ta[k + 1] < 0 or tb[k + 1] < 0
+      let pass = 0
+    else
+      let pa = (ta[k + 1] - ta[k]) / tp
+      let pb = (tb[k + 1] - tb[k]) / tp
+      if abs(pa - 16) > 0.5 or abs(pb - 16) > 0.5
+        let pass = 0
       end
-      let k = k + 1
     end
-    let atfb = values[kfb]
-    echo "sequence_errors = $&errors"
-    echo "state_after_fb_rise = $&atfb"
-    echo "hold_time_slow_us = $&hold_us"
-  else
-    meas tran tin trig v(div_clk) val=$&vth rise=20 targ v(div_clk) val=$&vth rise=52
-    meas tran tfb trig v(fb_clk) val=$&vth rise=2 targ v(fb_clk) val=$&vth rise=5
-    meas tran tfb2 when v(fb_clk)=$&vth rise=2
-    meas tran tfb5 when v(fb_clk)=$&vth rise=5
-    meas tran irun avg i(vdut) from=$&tfb2 to=$&tfb5
-    meas tran ihold avg i(vdut) from=$&thold to=$&tend
-    let ratio = (tfb / 3) / (tin / 32)
-    let run_ua = -irun * 1e6
-    let hold_ua = -ihold * 1e6
-    echo "ratio_$tag = $&ratio"
-    echo "idd_$tag_ua = $&run_ua"
-    echo "idd_gated_$tag_ua = $&hold_ua"
+    let k = k + 1
   end
+  if abs(ta[0] - tb[0]) > 0.25 * tp
+    let pass = 0
+  end
+  echo "run $&run at $&fin GHz: pass $&pass"
+
+  if run eq 0
+    * count held through the stop, expected (15 + ncount) mod 16
+    let tread = toff + 10 * tp
+    let tlate = tg2 - 0.5 * tp
+    meas tran s0 find v(sa0) at=$&tread
+    meas tran s1 find v(sa1) at=$&tread
+    meas tran s2 find v(sa2) at=$&tread
+    meas tran s3 find v(sa3) at=$&tread
+    let count_read = (s0 gt vth) + 2 * (s1 gt vth) + 4 * (s2 gt vth) + 8 * (s3 gt vth)
+    meas tran s0 find v(sa0) at=$&tlate
+    meas tran s1 find v(sa1) at=$&tlate
+    meas tran s2 find v(sa2) at=$&tlate
+    meas tran s3 find v(sa3) at=$&tlate
+    let count_late = (s0 gt vth) + 2 * (s1 gt vth) + 4 * (s2 gt vth) + 8 * (s3 gt vth)
+    let expect = 15 + ncount - 16 * floor((15 + ncount) / 16)
+    let count_error = count_read - expect
+    let hold_error = count_late - count_read
+
+    * first edges after each rise of gate, in input cycles from the gate edge
+    let first1_a = -1
+    let first1_b = -1
+    meas tran first1_a when v(fb_clk_a)=$&vth rise=1 td=$&tg1
+    meas tran first1_b when v(fb_clk_b)=$&vth rise=1 td=$&tg1
+    let cycles1 = (first1_a - tg1) / tp
+    let cycles2 = (ta[0] - tg2) / tp
+    let skew1 = abs(first1_a - first1_b) * 1e12
+    let skew2 = abs(ta[0] - tb[0]) * 1e12
+    let skew = skew1
+    if skew2 > skew1
+      let skew = skew2
+    end
+    let shift = abs(cycles2 - cycles1)
+    echo "count_error = $&count_error"
+    echo "hold_error = $&hold_error"
+    echo "first_edge_cycles = $&cycles1"
+    echo "first_edge_shift_cycles = $&shift"
+    echo "reset_skew_ps = $&skew"
+    let pass_2g4 = pass
+    if pass eq 0
+      let run = 8
+    else
+      let tfrom = ta[0]
+      let tto = ta[nperiod]
+      meas tran irun avg i(vdut) from=$&tfrom to=$&tto
+      let idd_ua = -irun * 1e6
+      echo "idd_2g4_ua = $&idd_ua"
+      let vlow = 0.1 * vsup
+      let vhigh = 0.9 * vsup
+      meas tran trise trig v(fb_clk_a) val=$&vlow rise=2 td=$&tg2 targ v(fb_clk_a) val=$&vhigh rise=2 td=$&tg2
+      let fb_rise_ps = trise * 1e12
+      echo "fb_clk_rise_ps = $&fb_rise_ps"
+    end
+  else
+    if pass eq 1
+      let flow = fin
+    else
+      let fhigh = fin
+    end
+  end
+  let run = run + 1
 end
+if pass_2g4 eq 1
+  let fmax = flow
+end
+echo "fmax_ghz = $&fmax"
 .endc
 
 .end

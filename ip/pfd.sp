@@ -1,18 +1,22 @@
 * Dynamic flip-flop with D tied high. Node a precharges while clk is low and b
 * falls on the rising clock edge. Once q and the other flop's output qo are both
 * high, a is pulled low through the reset resistor at rtail, so b rises again.
-.subckt pfd_dff clk qo q rtail vdd vss
+* While pd is high, a is held low and its precharge is cut, so q stays low
+* whatever the clock does.
+.subckt pfd_dff clk qo q rtail pd vdd vss
 
 * PRECHARGE
 * The clk device sits next to a, so a shares no charge with the stack while clk
-* is high after a reset.
-xp_q na q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_qo na qo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* is high after a reset. The pd device sits at the rail, away from a.
+xp_pd np pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, in series with the precharge
+xp_q na q np vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_qo na qo np vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_clk a clk na vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET
 xn_q a q nr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide so the resistor sets the time
 xn_qo nr qo rtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_pd a pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, adds little to a
 
 * EVALUATE
 * The clk device sits next to b, so b is isolated from the stack while clk is low.
@@ -46,16 +50,17 @@ xp_ob outb sm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xn_ob outb sm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pfd_drv
 
-.subckt pfd ref_d fb_clk up upb dn dnb pwin vdd vss
+.subckt pfd ref_d fb_clk pd up upb dn dnb pwin vdd vss
 
 * FLIP-FLOPS
-xff_up ref_d qdn qup rtail vdd vss pfd_dff
-xff_dn fb_clk qup qdn rtail vdd vss pfd_dff
+xff_up ref_d qdn qup rtail pd vdd vss pfd_dff
+xff_dn fb_clk qup qdn rtail pd vdd vss pfd_dff
 
 * RESET RESISTOR
-* Both reset stacks discharge through this one resistor, which centres the reset
-* pulse near 140 ps at tt. It is shared so UP and DN see the same reset edge.
-xr_rst rtail vss vss sky130_fd_pr__res_high_po_0p69 l=1.2
+* Both reset stacks discharge through this one resistor, which sets equal
+* margins to 100 ps at ff and 200 ps at ss. It is shared so UP and DN see the
+* same reset edge.
+xr_rst rtail vss vss sky130_fd_pr__res_high_po_0p69 l=0.6
 
 * OUTPUT DRIVERS
 xdrv_up qup up upb vdd vss pfd_drv

@@ -4,15 +4,21 @@
 xpp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnp pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ref_clk sits next to the output of the nand for the shorter rising path of ref_d
-xpa gated ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb gated pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna gated ref_clk na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* nand, ref_clk next to the output
+xpa gatedb ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb gatedb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; only holds gatedb in power-down
+xna gatedb ref_clk na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xnb na pdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * PFD DRIVER
-xpd ref_d gated vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnd ref_d gated vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* Three stages, each skewed toward the devices that make the rising edge of
+* ref_d, which the PFD acts on. The falling edge is left slower.
+xp1 gated gatedb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.35 as=0.70 pd=2.98 ps=5.38
+xn1 gated gatedb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xp2 gatedd gated vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 ad=0.46 as=0.93 pd=3.78 ps=6.98
+xn2 gatedd gated vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.46 as=0.93 pd=3.78 ps=6.98
+xp3 ref_d gatedd vdd vdd sky130_fd_pr__pfet_01v8 w=9.0 l=0.15 nf=4 ad=1.31 as=1.96 pd=10.16 ps=15.24 ; PFD input and 8 fF of wire
+xn3 ref_d gatedd vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.46 as=0.93 pd=3.78 ps=6.98
 cw_ref_d ref_d vss 3f
 
 * LOGIC AND BYPASS DRIVER

@@ -14,5 +14,7 @@ and -17 % for an inverter. An RC share only helps the ss side, and the reset loo
 for it, since three stages already take about 120 ps at tt.
 
 We kept the resistor in the reset tail to centre the pulse and set it for equal margins at both
-ends: 144 ps at tt, 185 ps at ss and 110 ps at ff with the real pump as load. A flatter pulse
-would need a delay referenced to something that does not move with the corner.
+ends: 144 ps at tt, 185 ps at ss and 110 ps at ff with the real pump as load. The pd input later
+added load on node a, and the resistor was shortened to 0.6 um, which gives 147 ps at tt,
+187 ps at ss and 114 ps at ff. A flatter pulse would need a delay referenced to something that
+does not move with the corner.
