@@ -1,134 +1,86 @@
 .subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibias vctrl vdd vss
 
 * PMOS REFERENCE
-* Self-biased cascode: Iref R (about 0.21 V) between vbp and the cascode gate line (ibias) sets
-* Vds of every source device. high_po rather than xhigh_po here, because the xhigh_po model
-* turns negative beyond about 30 V and gave the operating point a false root at vbn = 593 V.
+* Low-voltage cascode. Iref R between vbp and the cascode line (ibias) sets the source Vds near
+* 0.2 V. The replica cascode runs at the current density of the shared cascode at code 14, so
+* the DAC node sits at vpr at the preset code, a little higher above it and lower below it.
+* high_po, because the xhigh_po model has a false root far outside the supply in this loop.
 xpref vpr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpcref vbp ibias vpr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrsp vbp ibias vss sky130_fd_pr__res_high_po_0p35 l=10.2
+xpcref vbp ibias vpr vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.15 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38 ; shared cascode density at code 14
+xrsp vbp ibias vss sky130_fd_pr__res_high_po_0p35 l=26
 
 * NMOS REFERENCE
 xpcopy vpc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpccopy vcn ibias vpc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrsn vcn vbn vss sky130_fd_pr__res_high_po_0p35 l=10.2
-xncref vbn vcn vnr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpccopy vcn ibias vpc vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.15 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xrsn vcn vbn vss sky130_fd_pr__res_high_po_0p35 l=22
+xncref vbn vcn vnr vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; shared cascode density at code 14
 xnref vnr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* UP SOURCES
-* One unit Iu is nine fingers against eight in the reference, so Iu = 9/8 Iref. A bit that is
-* off has its source and cascode gates parked at the rail and the node between them pulled to the
-* far rail, which leaves the cascode at a reverse Vgs. The lvt cascode of a bit cut at the gates
-* alone leaked up to 1 uA a unit into nup at ff and 125 C.
+* UP DAC
+* One unit Iu is nine source fingers against eight in the reference. Every source conducts at
+* every code: a bit steers its current to the DAC node or to the dump node, which a cascode like
+* the shared one holds near the DAC node's voltage. So a code write moves no source between
+* saturation and triode, and the gate lines keep their charge.
 xpsfix vpsfix vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=81 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpcfix nup ibias vpsfix vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=81 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xps0 vps0 psg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=9 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc0 nup pcg0 vps0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=9 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xps1 vps1 psg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=18 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc1 nup pcg1 vps1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=18 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xps2 vps2 psg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=36 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc2 nup pcg2 vps2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=36 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xps3 vps3 psg3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=72 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc3 nup pcg3 vps3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=72 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xps4 vps4 psg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=144 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc4 nup pcg4 vps4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=144 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpwfix pdac vss vpsfix vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, matches the bit switches
+xps0 vps0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=9 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw0 pdac icpb0 vps0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpx0 pdump icp0 vps0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps1 vps1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=18 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw1 pdac icpb1 vps1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpx1 pdump icp1 vps1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps2 vps2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=36 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw2 pdac icpb2 vps2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpx2 pdump icp2 vps2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps3 vps3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=72 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw3 pdac icpb3 vps3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpx3 pdump icp3 vps3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps4 vps4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=144 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpw4 pdac icpb4 vps4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=144 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpx4 pdump icp4 vps4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=144 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DOWN SINKS
-* An off bit has both gates at ground; pulling its middle node up as on the PMOS side would
-* only open a junction and GIDL path from vdd into ndn.
+* DOWN DAC
 xnsfix vnsfix vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=81 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncfix ndn vcn vnsfix vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=81 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns0 vns0 nsg0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc0 ndn ncg0 vns0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns1 vns1 nsg1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc1 ndn ncg1 vns1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns2 vns2 nsg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc2 ndn ncg2 vns2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns3 vns3 nsg3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc3 ndn ncg3 vns3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns4 vns4 nsg4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=144 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc4 ndn ncg4 vns4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=144 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnwfix ndac vdd vnsfix vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; always on, matches the bit switches
+xns0 vns0 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnw0 ndac icp0 vns0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnx0 ndump icpb0 vns0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns1 vns1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnw1 ndac icp1 vns1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnx1 ndump icpb1 vns1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns2 vns2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnw2 ndac icp2 vns2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=36 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnx2 ndump icpb2 vns2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=36 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns3 vns3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnw3 ndac icp3 vns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=72 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnx3 ndump icpb3 vns3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=72 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns4 vns4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=144 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnw4 ndac icp4 vns4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=144 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnx4 ndump icpb4 vns4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=144 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CODE SWITCHES
+* CODE INVERTERS
 xi0p icpb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi0n icpb0 icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtps0n psg0 icp0 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtps0p psg0 icpb0 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xups0 psg0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc0n pcg0 icp0 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc0p pcg0 icpb0 ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupc0 pcg0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdps0 vps0 icpb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns0n nsg0 icp0 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns0p nsg0 icpb0 vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdns0 nsg0 icpb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc0n ncg0 icp0 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc0p ncg0 icpb0 vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdnc0 ncg0 icpb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 xi1p icpb1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi1n icpb1 icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtps1n psg1 icp1 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtps1p psg1 icpb1 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xups1 psg1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc1n pcg1 icp1 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc1p pcg1 icpb1 ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupc1 pcg1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdps1 vps1 icpb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns1n nsg1 icp1 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns1p nsg1 icpb1 vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdns1 nsg1 icpb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc1n ncg1 icp1 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc1p ncg1 icpb1 vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdnc1 ncg1 icpb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 xi2p icpb2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2n icpb2 icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtps2n psg2 icp2 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtps2p psg2 icpb2 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xups2 psg2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc2n pcg2 icp2 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc2p pcg2 icpb2 ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupc2 pcg2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdps2 vps2 icpb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns2n nsg2 icp2 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns2p nsg2 icpb2 vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdns2 nsg2 icpb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc2n ncg2 icp2 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc2p ncg2 icpb2 vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdnc2 ncg2 icpb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 xi3p icpb3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3n icpb3 icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtps3n psg3 icp3 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtps3p psg3 icpb3 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xups3 psg3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc3n pcg3 icp3 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc3p pcg3 icpb3 ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupc3 pcg3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdps3 vps3 icpb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns3n nsg3 icp3 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns3p nsg3 icpb3 vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdns3 nsg3 icpb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc3n ncg3 icp3 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc3p ncg3 icpb3 vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdnc3 ncg3 icpb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 xi4p icpb4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4n icpb4 icp4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtps4n psg4 icp4 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtps4p psg4 icpb4 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xups4 psg4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc4n pcg4 icp4 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtpc4p pcg4 icpb4 ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupc4 pcg4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdps4 vps4 icpb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns4n nsg4 icp4 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtns4p nsg4 icpb4 vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdns4 nsg4 icpb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc4n ncg4 icp4 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtnc4p ncg4 icpb4 vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdnc4 ncg4 icpb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SHARED CASCODES
+* Sized for 1.2 mA at code 31 inside the headroom left at vctrl = 1.30 V at ss. nup and ndn sit on
+* the shared diffusions, but nup still carries about 0.4 pF with its switches.
+xpcas nup ibias pdac vdd sky130_fd_pr__pfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
+xncas ndn vcn ndac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+
+* DUMP CASCODES
+* The bits that are off return their current through the dummy node, whose buffer takes the
+* difference of the two dumps.
+xpdump vdum ibias pdump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xndump vdum vcn ndump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STEERING DRIVERS
 * gupv = nand(up, en), gupd = nor(upb, enb), gdnv = nor(dnb, enb), gdnd = nand(dn, en), each
@@ -163,7 +115,7 @@ xgnv4 dnv0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xgnv5 dnv1 dnv0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgnv6 dnv1 dnv0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgnv7 gdnv dnv1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnv8 gdnv dnv1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgnv8 gdnv dnv1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 xgnd1 dnd0 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgnd2 dnd0 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -175,47 +127,68 @@ xgnd7 gdnd dnd1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 
 xgnd8 gdnd dnd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STEERING PAIRS
-xsuv vctrl gupv nup vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xsud vdum gupd nup vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xsdv vctrl gdnv ndn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xsdd vdum gdnd ndn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xsuv vctrl gupv nup vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=18.85 as=17.4 pd=137.54 ps=126.96
+xsud vdum gupd nup vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=18.85 as=17.4 pd=137.54 ps=126.96
+xsdv vctrl gdnv ndn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=4.64 as=3.48 pd=34.32 ps=25.74
+xsdd vdum gdnd ndn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=4.64 as=3.48 pd=34.32 ps=25.74
 
 * CHARGE COMPENSATION
 * Half-width shorted devices driven in antiphase take back the channel and overlap charge of
 * the switches; one on each output keeps the four driver loads equal.
-xcuv vctrl gupd vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xcud vdum gupv vdum vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xcdv vctrl gdnd vctrl vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xcdd vdum gdnv vdum vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xcuv vctrl gupd vctrl vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcud vdum gupv vdum vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcdv vctrl gdnd vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdd vdum gdnv vdum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* DUMMY BUFFER BIAS
+* The buffer keeps long-channel cascodes for its gain, so it gets bias lines of its own at
+* their current density rather than the shared cascode lines.
+xbrn vcpbd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbrq1 vprb vbpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbrq2 vbpb vcpb vprb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbrr1 vbpb vcpb vss sky130_fd_pr__res_high_po_0p35 l=10.2
+xbrc vcpb vcn vcpbd vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xbrp vpcb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbrpc vcnb ibias vpcb vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.15 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xbrr2 vcnb vbnb vss sky130_fd_pr__res_high_po_0p35 l=10.2
+xbrq3 vbnb vcnb vnrb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbrq4 vnrb vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DUMMY BUFFER
-* Unity-gain follower from vctrl to vdum: NMOS and PMOS input pairs folded into one cascoded
-* output, so one pair covers each end of the 0.40 to 1.30 V window and both pair drains sit at
-* equal voltages (a plain 5T pair left up to 22 mV of systematic offset at the window ends).
-* Biased from the pump lines at the pump's own current density.
-xbnt vbnt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn1 vba1 vctrl vbnt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbn2 vba2 vdum vbnt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbpt vbpt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbp1 vbc1 vctrl vbpt vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbp2 vbc2 vdum vbpt vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Two stages from vctrl to vdum. The first is a folded cascode with NMOS and PMOS input pairs, so
+* one pair covers each end of the 0.40 to 1.30 V window. The second is an NMOS common source with
+* a PMOS source load, so vdum takes the up and down mismatch current at a low output impedance.
+* The second stage inverts, so the first stage's inputs are swapped against a plain follower.
+xbnt vbnt vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn1 vba1 vdum vbnt vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbn2 vba2 vctrl vbnt vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpt vbpt vbpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbp1 vbc1 vdum vbpt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbp2 vbc2 vctrl vbpt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-xbps1 vba1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbps2 vba2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbpc1 vbm ibias vba1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbpc2 vdum ibias vba2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbnc1 vbm vcn vbc1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbnc2 vdum vcn vbc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbps1 vba1 vbpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbps2 vba2 vbpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbpc1 vbm vcpb vba1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbpc2 vbo vcpb vba2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=24 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbnc1 vbm vcnb vbc1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbnc2 vbo vcnb vbc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbns1 vbc1 vbm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbns2 vbc2 vbm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xcdum vdum vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds vdum through a switching edge
+xbout vdum vbo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=64 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; density of xbns, so vbo sits at vbm
+xbsrc vdum vbpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=64 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbcc vbo vdum sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF Miller, for the 4 pF output load
+xcdum vdum vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF, the output source gives only 0.2 mA
 
 * WIRE LOADS
-cw_vctrl vctrl vss 30f
+cw_vctrl vctrl vss 20f
 cw_vdum vdum vss 30f
-cw_nup nup vss 40f
-cw_ndn ndn vss 40f
+cw_nup nup vss 10f
+cw_ndn ndn vss 10f
+cw_pdac pdac vss 60f
+cw_ndac ndac vss 60f
+cw_pdump pdump vss 60f
+cw_ndump ndump vss 60f
 cw_vbp vbp vss 60f
 cw_ibias ibias vss 60f
 cw_vbn vbn vss 60f

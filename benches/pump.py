@@ -1,0 +1,425 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PERIOD = 1 / 150e6
+START = 3e-9
+PD_RELEASE = 1.5e-9
+EDGE = 50e-12
+LEADS = (30e-12, 100e-12, 300e-12, 600e-12)
+CODES = (0, 14, 31)
+PRESET = 14
+WINDOW = (0.40, 0.85, 1.30)
+COINCIDENT = 2
+SETTLE_BAND = 0.02
+WRITES = ((0, 31, 100e-9), (31, 0, 500e-9))
+SETTLE_STOP = 900e-9
+IDEAL_WIDTH_PS = 10
+MAX_STEP = 20e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+# MEASUREMENT
+
+def charge_gain(q_lead, q_lag, icp, lead):
+    """(Q(+t) - Q(-t)) / (2 Icp t): net charge of a reference lead against a lag of the same size."""
+    if icp <= 0 or lead <= 0:
+        raise BenchError(f"charge gain needs a positive current and lead, got {icp} and {lead}")
+    return (q_lead - q_lag) / (2 * icp * lead)
+
+
+def worst_low(values):
+    """The smallest value of a mapping, with its key."""
+    if not values:
+        raise BenchError("no values to pick the worst from")
+    key = min(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its key."""
+    if not values:
+        raise BenchError("no values to pick the worst from")
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, values[key]
+
+
+def settle_time(time, value, written, band=SETTLE_BAND):
+    """Time after a write at `written` until value stays within band of its final value.
+
+    The final value is the last sample. A trace that leaves the band in its last tenth has not
+    settled, which is an error rather than a long time.
+    """
+    if len(time) != len(value) or len(time) < 10:
+        raise BenchError("settling trace is empty or its vectors differ in length")
+    final = value[-1]
+    if final == 0:
+        raise BenchError("settling trace ends at zero current")
+    after = [index for index, moment in enumerate(time) if moment >= written]
+    if len(after) < 10:
+        raise BenchError(f"settling trace holds too few samples after {written:g} s")
+    outside = [index for index in after if abs(value[index] - final) > band * abs(final)]
+    tail = time[after[0]] + 0.9 * (time[-1] - time[after[0]])
+    if outside and time[outside[-1]] > tail:
+        raise BenchError(f"current still moves in the last tenth of the window after {written:g} s")
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    return time[last + 1] - written
+
+
+def numbers(log, pattern):
+    """Every `name = value` line whose name matches pattern, as floats; a garbled value is an error."""
+    found = {}
+    for name, text in re.findall(rf"(?m)^\s*({pattern})\s*=\s*(\S+)", log):
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{name}: not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name}: not finite: {text!r}")
+        if name in found:
+            raise BenchError(f"{name}: printed twice")
+        found[name] = value
+    return found
+
+
+def need(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"missing from the log: {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def tag(volts):
+    return f"v{round(volts * 100):03d}"
+
+
+def event_list():
+    """Feedback delay of each reference cycle: start-up, leads and lags of each size, coincident cycles."""
+    delays = [0.0]
+    for lead in LEADS:
+        delays += [lead, -lead]
+    return delays + [0.0] * COINCIDENT
+
+
+def offset_list():
+    return [0.0] * (1 + COINCIDENT)
+
+
+def offset_chain(volts):
+    """The chain that gives the offset at volts, and its delays. It sees coincident edges only, so no
+    earlier lead or lag leaves the dummy side or the filter moving."""
+    return f"o{tag(volts)}", offset_list()
+
+
+def pump_figures(values, capacitance):
+    """Charge gain, offset and their parts from the charge deck's log values and the DC deck's currents.
+
+    values holds q_NAME_K (charge into the filter in cycle K), v_NAME_K (filter voltage at the
+    start of cycle K, K up to the last cycle plus one) and the static currents icp_cCODE_vTAG.
+    capacitance is the pump's own output capacitance, whose charge sits on the pump side of the
+    sense source.
+    """
+    figures = {}
+
+    def charge(chain, cycle, own):
+        q, v_start, v_end = need(values, [f"q_{chain}_{cycle}", f"v_{chain}_{cycle}", f"v_{chain}_{cycle + 1}"])
+        return q + (own * (v_end - v_start) if own else 0.0)
+
+    gains = {}
+    ideal = {}
+    for code in CODES:
+        icp = need(values, [f"icp_c{code}_v085"])[0]
+        for index, lead in enumerate(LEADS):
+            cycle = 1 + 2 * index
+            name = f"c{code}_t{round(lead * 1e12)}"
+            gains[name] = charge_gain(charge(f"p{code}", cycle, capacitance), charge(f"p{code}", cycle + 1, capacitance),
+                                      icp, lead)
+            if code == PRESET:
+                ideal[name] = charge_gain(charge(f"i{code}", cycle, 0), charge(f"i{code}", cycle + 1, 0), icp, lead)
+    # The ideal source sees the PFD's own width error (about 5 ps at tt), so it is held to an error in
+    # time rather than to a ratio.
+    for index, lead in enumerate(LEADS):
+        value = ideal[f"c{PRESET}_t{round(lead * 1e12)}"]
+        if abs(value - 1) * lead * 1e12 > IDEAL_WIDTH_PS:
+            raise BenchError(f"the ideal source reads a charge gain of {value:.4f} at {lead * 1e12:.0f} ps: the measure is broken")
+
+    offsets = {}
+    for volts in WINDOW:
+        chain, cycles = offset_chain(volts)
+        icp = need(values, [f"icp_c{PRESET}_{tag(volts)}"])[0]
+        net = [charge(chain, cycle, capacitance) for cycle in range(len(cycles) - COINCIDENT, len(cycles))]
+        offsets[tag(volts)] = sum(net) / len(net) / icp * 1e12
+
+    figures["charge_gain_min"] = worst_low(gains)[1]
+    figures["ideal_gain_min"] = worst_low(ideal)[1]
+    figures["ideal_gain_max"] = -worst_low({name: -value for name, value in ideal.items()})[1]
+    figures["offset_ps"] = abs(worst_magnitude(offsets)[1])
+    for name, value in gains.items():
+        figures[f"gain_{name}"] = value
+    for name, value in offsets.items():
+        figures[f"offset_{name}_ps"] = value
+    return figures
+
+
+# SIMULATION
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def run(name, lines):
+    folder = Path(setting("SIGNOFF_DIR"))
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{name}\n" + "\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n")
+           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice failed in {name}: {(bad or [f'exit {done.returncode}'])[0].strip()}")
+    return log
+
+
+def header():
+    return [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}"]
+
+
+def code_nets(code):
+    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5))
+
+
+def pfd_ports():
+    text = (ROOT / "ip" / "pfd.sp").read_text()
+    match = re.search(r"(?im)^\.subckt\s+pfd\s+(.*)$", text)
+    if not match:
+        raise BenchError("ip/pfd.sp holds no .subckt pfd line")
+    return match.group(1).split()
+
+
+def pfd_instance(name, ref, fb, suffix):
+    nets = {"ref_d": ref, "fb_clk": fb, "pd": "pd", "up": f"up_{suffix}", "upb": f"upb_{suffix}",
+            "dn": f"dn_{suffix}", "dnb": f"dnb_{suffix}", "pwin": f"pwin_{suffix}", "vdd": "vdd", "vss": "0"}
+    ports = pfd_ports()
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise BenchError(f"the PFD has ports this bench does not know: {unknown}")
+    return f"{name} " + " ".join(nets[port] for port in ports) + " pfd"
+
+
+def pump_instance(suffix, up, upb, dn, dnb, code, out, vdd="vdd"):
+    return [f"xbias_{suffix} 0 ibias_{suffix} vvar_{suffix} {vdd} 0 bias",
+            f"cvar_{suffix} vvar_{suffix} 0 50f",
+            f"xcp_{suffix} {up} {upb} {dn} {dnb} vdd {code_nets(code)} ibias_{suffix} {out} {vdd} 0 cp"]
+
+
+def dc_deck():
+    """Static currents held up and held down at each code over the window, and the idle pump."""
+    lines = header() + ["vsup vdd 0 {vdd}", "vctl vc 0 dc 0.85 ac 1"]
+    for code in CODES:
+        for side, levels in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
+            suffix = f"{side}{code}"
+            lines.append(f"vm_{suffix} vc out_{suffix} 0")
+            lines += pump_instance(suffix, *levels.split(), code, f"out_{suffix}")
+    lines += ["vm_idle vc out_idle 0", "vsup_idle vdd_idle 0 {vdd}", "vsup_bias vdd_bias 0 {vdd}",
+              "xbias_idle 0 ibias_idle vvar_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
+              f"xcp_idle 0 vdd 0 vdd vdd {code_nets(PRESET)} ibias_idle out_idle vdd_idle 0 cp",
+              "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", "xbias_off vdd ibias_off vvar_off vdd_off 0 bias",
+              "cvar_off vvar_off 0 50f", f"xcp_off 0 vdd 0 vdd vdd {code_nets(31)} ibias_off out_off vdd_off 0 cp"]
+    lines += [".control", "set num_threads=1", "dc vctl 0.4 1.3 0.45"]
+    for index, volts in enumerate(WINDOW):
+        for code in CODES:
+            lines += [f"let iup_c{code}_{tag(volts)} = -i(vm_up{code})[{index}]",
+                      f"let idn_c{code}_{tag(volts)} = i(vm_dn{code})[{index}]",
+                      f"echo \"iup_c{code}_{tag(volts)} = $&iup_c{code}_{tag(volts)}\"",
+                      f"echo \"idn_c{code}_{tag(volts)} = $&idn_c{code}_{tag(volts)}\""]
+        lines += [f"let dummy_{tag(volts)} = v(xcp_idle.vdum)[{index}] - v(vc)[{index}]",
+                  f"echo \"dummy_{tag(volts)} = $&dummy_{tag(volts)}\""]
+    lines += ["let supply = -i(vsup_idle)[1]", "let bias_supply = -i(vsup_bias)[1]",
+              "let off_supply = -i(vsup_off)[1]",
+              "echo \"supply = $&supply\"", "echo \"bias_supply = $&bias_supply\"", "echo \"off_supply = $&off_supply\"",
+              "ac lin 1 100meg 100meg",
+              "let cout = imag(i(vm_idle))/(2*pi*frequency)",
+              "echo \"cout = $&cout\"", ".endc"]
+    return lines
+
+
+def dc_figures(log):
+    values = numbers(log, r"(?:iup|idn)_c\d+_v\d{3}|dummy_v\d{3}|supply|bias_supply|off_supply|cout")
+    figures = {}
+    for code in CODES:
+        for volts in WINDOW:
+            up, down = need(values, [f"iup_c{code}_{tag(volts)}", f"idn_c{code}_{tag(volts)}"])
+            if up <= 0 or down <= 0:
+                raise BenchError(f"code {code} at {volts} V: up {up} A, down {down} A")
+            figures[f"icp_c{code}_{tag(volts)}"] = (up + down) / 2
+            figures[f"mismatch_c{code}_{tag(volts)}"] = (up - down) / ((up + down) / 2)
+    dummy = need(values, [f"dummy_{tag(volts)}" for volts in WINDOW])
+    figures["dummy_error_mv"] = max(abs(value) for value in dummy) * 1e3
+    names = ["supply", "bias_supply", "off_supply"]
+    figures.update({f"{name}_ua": value * 1e6 for name, value in zip(names, need(values, names))})
+    figures["cout_ff"] = need(values, ["cout"])[0] * 1e15
+    if not 0 < figures["cout_ff"] < 5000:
+        raise BenchError(f"pump output capacitance {figures['cout_ff']} fF")
+    return figures
+
+
+def clock_lines(name, source):
+    return [f"rsrc_{name} {source} in_{name} 50", f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_4",
+            f"cw_{name} {name} 0 8f"]
+
+
+def feedback_pwl(delays, vdd):
+    points = ["0 0"]
+    for cycle, delay in enumerate(delays):
+        rise = START + cycle * PERIOD + delay
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def chain_lines(chain, code, icp, vdd, with_ideal):
+    lines = clock_lines(f"ref_{chain}", "ref_src") + clock_lines(f"fb_{chain}", "fb_src")
+    lines.append(pfd_instance(f"xpfd_{chain}", f"ref_{chain}", f"fb_{chain}", chain))
+    lines += [f"cw_up_{chain} up_{chain} 0 3f", f"cw_upb_{chain} upb_{chain} 0 3f",
+              f"cw_dn_{chain} dn_{chain} 0 3f", f"cw_dnb_{chain} dnb_{chain} 0 3f"]
+    lines += pump_instance(chain, f"up_{chain}", f"upb_{chain}", f"dn_{chain}", f"dnb_{chain}", code, f"out_{chain}")
+    lines += filter_lines(chain)
+    if with_ideal:
+        ideal = f"i{code}"
+        lines.append(f"bsrc_{ideal} 0 out_{ideal} i={icp:.6e}*(v(up_{chain})-v(dn_{chain}))/{vdd}")
+        lines += filter_lines(ideal)
+    return lines
+
+
+def filter_lines(name):
+    return [f"vs_{name} out_{name} vc_{name} 0", f"xlpf_{name} vc_{name} 0 0 vdd 0 lpf",
+            f"cosc_{name} vc_{name} 0 0.6p ; oscillator vctrl load, measured in the vco bench"]
+
+
+def charge_deck(chains, delays):
+    """PFD, pump and filter chains of (name, code, vctrl, Icp of an ideal copy or None) driven by one pair of clocks."""
+    vdd = float(setting("SIGNOFF_VDD"))
+    stop = START + len(delays) * PERIOD
+    lines = header() + ["vsup vdd 0 {vdd}",
+                        f"vpd pd 0 pwl(0 {vdd} {PD_RELEASE:.3e} {vdd} {PD_RELEASE + EDGE:.3e} 0)",
+                        f"vref ref_src 0 pulse(0 {vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+                        f"vfb fb_src 0 {feedback_pwl(delays, vdd)}"]
+    initial = []
+    names = []
+    for chain, code, volts, ideal in chains:
+        lines += chain_lines(chain, code, ideal, vdd, ideal is not None)
+        names.append(chain)
+        if ideal is not None:
+            names.append(f"i{code}")
+    for name in names:
+        volts = [volts for chain, code, volts, ideal in chains if name in (chain, f"i{code}")][0]
+        initial += [f"v(vc_{name})={volts}", f"v(xlpf_{name}.vc1)={volts}"]
+    lines.append(".ic " + " ".join(initial))
+    lines += [".options method=trap", f".tran 2p {stop:.6e} 0 {MAX_STEP:.3e}"]
+    lines.append(".save " + " ".join(f"v(vc_{name}) i(vs_{name})" for name in names))
+    for name in names:
+        for cycle in range(len(delays) + 1):
+            moment = START + cycle * PERIOD - PERIOD / 4
+            lines.append(f".meas tran v_{name}_{cycle} find v(vc_{name}) at={moment:.6e}")
+        for cycle in range(len(delays)):
+            begin = START + cycle * PERIOD - PERIOD / 4
+            lines.append(f".meas tran q_{name}_{cycle} integ i(vs_{name}) from={begin:.6e} to={begin + PERIOD:.6e}")
+    return lines
+
+
+def gain_chains(dc):
+    return [(f"p{code}", code, 0.85, dc[f"icp_c{code}_v085"] if code == PRESET else None) for code in CODES]
+
+
+def offset_chains():
+    return [(offset_chain(volts)[0], PRESET, volts, None) for volts in WINDOW]
+
+
+def settle_deck():
+    """Two pumps held up and held down at 0.85 V through code writes."""
+    vdd = float(setting("SIGNOFF_VDD"))
+    lines = header() + ["vsup vdd 0 {vdd}", "vctl vc 0 0.85"]
+    for bit in range(5):
+        points = ["0", f"{vdd if (WRITES[0][0] >> bit) & 1 else 0}"]
+        for old, new, moment in WRITES:
+            before = vdd if (old >> bit) & 1 else 0
+            after = vdd if (new >> bit) & 1 else 0
+            points += [f"{moment:.6e}", f"{before}", f"{moment + 100e-12:.6e}", f"{after}"]
+        lines += [f"vcode{bit} code{bit}_src 0 pwl({' '.join(points)})", f"rcode{bit} code{bit}_src code{bit} 500"]
+    codes = " ".join(f"code{bit}" for bit in range(5))
+    for side, levels in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
+        lines += [f"vm_{side} vc out_{side} 0", f"xbias_{side} 0 ibias_{side} vvar_{side} vdd 0 bias",
+                  f"cvar_{side} vvar_{side} 0 50f",
+                  f"xcp_{side} {levels} vdd {codes} ibias_{side} out_{side} vdd 0 cp"]
+    lines += [".options method=trap", f".tran 0.5n {SETTLE_STOP:.6e} 0 0.5n",
+              ".control", "set num_threads=1", "run", "set wr_singlescale", "wrdata settle.dat i(vm_up) i(vm_dn)", ".endc"]
+    return lines
+
+
+def read_table(path, columns):
+    try:
+        rows = [[float(field) for field in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if len(rows) < 10 or any(len(row) != columns for row in rows):
+        raise BenchError(f"{path}: expected rows of {columns} columns")
+    return [list(column) for column in zip(*rows)]
+
+
+def settle_figures(time, up, down):
+    """Settling of both currents after each write, each judged up to the next write."""
+    figures = {}
+    worst = 0.0
+    ends = [moment for _, _, moment in WRITES[1:]] + [SETTLE_STOP]
+    for (old, new, moment), end in zip(WRITES, ends):
+        inside = [index for index, value in enumerate(time) if value < end - 1e-12]
+        for side, trace in (("up", up), ("dn", down)):
+            window_time = [time[index] for index in inside]
+            window_value = [abs(trace[index]) for index in inside]
+            settle = settle_time(window_time, window_value, moment)
+            figures[f"settle_{side}_c{old}_c{new}_ns"] = settle * 1e9
+            worst = max(worst, settle)
+    figures["code_settle_ns"] = worst * 1e9
+    return figures
+
+
+def main():
+    dc = dc_figures(run("pump_dc", dc_deck()))
+    run("pump_settle", settle_deck())
+    time, up, down = read_table(Path(setting("SIGNOFF_DIR")) / "settle.dat", 3)
+    settle = settle_figures(time, up, down)
+    values = numbers(run("pump_gain", charge_deck(gain_chains(dc), event_list())), r"[qv]_[a-z0-9]+_\d+")
+    values.update(numbers(run("pump_offset", charge_deck(offset_chains(), offset_list())), r"[qv]_[a-z0-9]+_\d+"))
+    values.update(dc)
+    charge = pump_figures(values, dc["cout_ff"] * 1e-15)
+
+    printed = {**charge, **settle}
+    printed |= {name: dc[name] for name in ("supply_ua", "bias_supply_ua", "off_supply_ua", "cout_ff", "dummy_error_mv")}
+    for code in CODES:
+        printed[f"icp_c{code}_ua"] = dc[f"icp_c{code}_v085"] * 1e6
+        printed[f"mismatch_c{code}_pct"] = 100 * max(abs(dc[f"mismatch_c{code}_{tag(volts)}"]) for volts in WINDOW)
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"pump bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,172 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import pump  # noqa: E402
+
+ICP = 500e-6
+CAPACITANCE = 100e-15
+
+
+def charge_values(gain=1.0, offset=0.0, step=0.0, lag_scale=1.0, ideal_gain=1.0, offsets=None):
+    """Log values of the charge deck for a pump of the given charge gain and offset charge per cycle.
+
+    step is the filter voltage change of each cycle, which the pump's own capacitance takes.
+    """
+    offsets = offsets or {}
+    values = {}
+    for code in pump.CODES:
+        values[f"icp_c{code}_v085"] = ICP
+    for volts in pump.WINDOW:
+        values[f"icp_c{pump.PRESET}_{pump.tag(volts)}"] = ICP
+    chains = [(f"p{code}", gain, True, pump.event_list()) for code in pump.CODES]
+    chains += [(f"i{pump.PRESET}", ideal_gain, False, pump.event_list())]
+    chains += [(*pump.offset_chain(volts)[:1], gain, True, pump.offset_list()) for volts in pump.WINDOW]
+    for chain, chain_gain, own, delays in chains:
+        extra = offsets.get(chain, offset) if own else 0.0
+        volts = 0.85
+        for cycle, delay in enumerate(delays):
+            values[f"v_{chain}_{cycle}"] = volts
+            charge = chain_gain * ICP * delay * (lag_scale if delay < 0 and own else 1.0) + extra
+            if own:
+                charge -= CAPACITANCE * step
+            values[f"q_{chain}_{cycle}"] = charge
+            volts += step
+        values[f"v_{chain}_{len(delays)}"] = volts
+    return values
+
+
+# KNOWN ANSWERS
+
+def test_charge_gain_known():
+    assert pump.charge_gain(60e-15, -40e-15, 500e-6, 100e-12) == pytest.approx(1.0)
+    assert pump.charge_gain(30e-15, -20e-15, 500e-6, 100e-12) == pytest.approx(0.5)
+
+
+def test_swapped_lead_and_lag_flips_sign():
+    assert pump.charge_gain(-50e-15, 50e-15, 500e-6, 100e-12) == pytest.approx(-1.0)
+
+
+def test_ideal_pump_reads_unity():
+    figures = pump.pump_figures(charge_values(), CAPACITANCE)
+    assert figures["charge_gain_min"] == pytest.approx(1.0)
+    assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_half_gain_reads_half():
+    figures = pump.pump_figures(charge_values(gain=0.5), CAPACITANCE)
+    assert figures["charge_gain_min"] == pytest.approx(0.5)
+
+
+def test_offset_known():
+    # 2.5 fC a coincident cycle at 500 uA is 5 ps
+    figures = pump.pump_figures(charge_values(offset=2.5e-15), CAPACITANCE)
+    assert figures["offset_ps"] == pytest.approx(5.0)
+    assert figures["offset_v085_ps"] == pytest.approx(5.0)
+    assert figures["charge_gain_min"] == pytest.approx(1.0)
+
+
+def test_own_capacitance_is_added_back():
+    figures = pump.pump_figures(charge_values(step=1e-3), CAPACITANCE)
+    assert figures["charge_gain_min"] == pytest.approx(1.0)
+    assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_short_lag_lowers_gain():
+    # a lag that delivers 0.8 of its charge: (1 + 0.8) / 2
+    figures = pump.pump_figures(charge_values(lag_scale=0.8), CAPACITANCE)
+    assert figures["charge_gain_min"] == pytest.approx(0.9)
+
+
+# WORST PICKED
+
+def test_worst_offset_either_order():
+    first = pump.pump_figures(charge_values(offsets={"ov040": -4e-15, "ov130": 1e-15}), CAPACITANCE)
+    second = pump.pump_figures(charge_values(offsets={"ov040": 1e-15, "ov130": -4e-15}), CAPACITANCE)
+    assert first["offset_ps"] == pytest.approx(8.0)
+    assert second["offset_ps"] == pytest.approx(8.0)
+
+
+def test_worst_low_either_order():
+    assert pump.worst_low({"a": 0.97, "b": 0.93}) == ("b", 0.93)
+    assert pump.worst_low({"a": 0.93, "b": 0.97}) == ("a", 0.93)
+
+
+def test_worst_magnitude_either_order():
+    assert pump.worst_magnitude({"a": -6.0, "b": 4.0}) == ("a", -6.0)
+    assert pump.worst_magnitude({"a": 4.0, "b": -6.0}) == ("b", -6.0)
+
+
+def test_settle_known():
+    time = [index * 1e-9 for index in range(400)]
+    value = [1.0 if moment < 100e-9 else (2.0 * 1.5 if moment < 130e-9 else 2.0) for moment in time]
+    assert pump.settle_time(time, value, 100e-9) * 1e9 == pytest.approx(30.0)
+
+
+def test_settle_figures_worst_either_order():
+    time = [index * 1e-9 for index in range(900)]
+
+    def trace(first, second):
+        result = []
+        for moment in time:
+            if moment < 100e-9:
+                result.append(1.0)
+            elif moment < 500e-9:
+                result.append(5.0 if moment < 100e-9 + first else 2.0)
+            else:
+                result.append(5.0 if moment < 500e-9 + second else 1.0)
+        return result
+
+    one = pump.settle_figures(time, trace(40e-9, 10e-9), trace(20e-9, 70e-9))
+    two = pump.settle_figures(time, trace(20e-9, 70e-9), trace(40e-9, 10e-9))
+    assert one["code_settle_ns"] == pytest.approx(70.0)
+    assert two["code_settle_ns"] == pytest.approx(70.0)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_unsettled_trace_fails():
+    time = [index * 1e-9 for index in range(400)]
+    value = [1.0 + (0.1 if index % 2 else 0.0) for index in range(400)]
+    with pytest.raises(pump.BenchError):
+        pump.settle_time(time, value, 100e-9)
+
+
+def test_missing_charge_fails():
+    values = charge_values()
+    del values["q_p14_5"]
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(values, CAPACITANCE)
+
+
+def test_broken_measure_fails():
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(charge_values(ideal_gain=0.8), CAPACITANCE)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(pump.BenchError):
+        pump.numbers("q_p0_1 = 1.2e-15\nq_p0_2 = nan\n", r"q_[a-z0-9]+_\d+")
+    with pytest.raises(pump.BenchError):
+        pump.numbers("q_p0_1 = 1.2x-15\n", r"q_[a-z0-9]+_\d+")
+
+
+def test_duplicate_number_fails():
+    with pytest.raises(pump.BenchError):
+        pump.numbers("q_p0_1 = 1e-15\nq_p0_1 = 2e-15\n", r"q_[a-z0-9]+_\d+")
+
+
+def test_missing_dc_value_fails():
+    log = "\n".join(f"iup_c{code}_v085 = 1e-4" for code in pump.CODES)
+    with pytest.raises(pump.BenchError):
+        pump.dc_figures(log)
+
+
+def test_outside_signoff_exits_nonzero():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "pump.py")], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
