@@ -36,9 +36,10 @@ C1 = 50e-12
 C2 = C1 / B
 GAIN = 1.0
 
-# Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31.
+# Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt (912 uA at
+# code 31).
 OFFSET = 9
-IU_TT = 30e-6
+IU_TT = 22.8e-6
 CODES = range(32)
 
 # BENCH FIGURES

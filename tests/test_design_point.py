@@ -57,8 +57,8 @@ def test_c2_and_sampling_raise_peaking():
 
 
 def test_pump_code_rounds_and_clips_both_ways():
-    assert dp.pump_code(30e-6 * 20) == 11
-    assert dp.pump_code(30e-6 * 20.6) == 12
+    assert dp.pump_code(dp.IU_TT * 20) == 11
+    assert dp.pump_code(dp.IU_TT * 20.6) == 12
     assert dp.pump_code(1e-6) == 0
     assert dp.pump_code(2e-3) == 31
 
