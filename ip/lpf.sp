@@ -11,7 +11,8 @@ xr5 vctrl vc1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
 xr6 vctrl vc1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
 
 * INTEGRATING CAPACITOR
-* 25 units of 2.0 pF, 50 pF
+* 18 units of 2.0 pF, 36 pF. R C1 is 0.19 us at tt and the design point's 0.25 us at ss, where
+* the resistor and capacitor corners are both high. 36 pF is over 40 times the loads on vctrl.
 xc1u01 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1u02 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1u03 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
@@ -30,18 +31,11 @@ xc1u15 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1u16 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1u17 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1u18 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u19 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u20 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u21 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u22 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u23 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u24 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u25 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * SHUNT CAPACITOR
-* Sized from the measured loads on vctrl (oscillator about 0.6 pF, pump about 0.3 pF) so that
-* everything on vctrl is C1/40; to be updated as those loads are measured again.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 ; 0.30 pF
+* Everything on vctrl is C1/40 = 0.90 pF: the oscillator 0.39 pF and the idle pump 0.22 pF as
+* their benches measure them at tt, this block's switches and wires 0.04 pF, and this MIM.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 ; 0.25 pF
 
 * HOLD DECODE
 xh0ip h0b hold0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -29,10 +29,12 @@ R0 = 4.0
 FREF = 150e6
 
 # DESIGN VALUES
-# Each is replaced by its bench measurement where the design point is computed from runs. R is six
-# units of the pump reference's xhigh_po resistor in parallel (32 kohm a unit at tt).
+# Each is replaced by its bench measurement where the design point is computed from runs. R and C1
+# are their tt values: six units of the pump reference's xhigh_po resistor in parallel (32 kohm
+# a unit) and 36 pF of MIM. Both move up at ss (res and cap high), so R C1 is TAU2 there.
+TAU2 = 0.25e-6
 R = 5.33e3
-C1 = 50e-12
+C1 = 36e-12
 C2 = C1 / B
 GAIN = 1.0
 
@@ -62,16 +64,19 @@ class DesignError(ValueError):
     pass
 
 
-def pump_current(kvco, r=R, c1=C1, c2=C2, gain=GAIN, r0=R0, n=N):
-    """The pump current that puts the loop at r0 with this static oscillator gain."""
-    return r0 * n * (c1 + c2) / (gain * kvco * r * (r * c1) * c1)
+def pump_current(kvco, r=R, tau2=TAU2, c1=C1, c2=C2, gain=GAIN, r0=R0, n=N):
+    """The pump current that puts the loop at r0 with this static oscillator gain and time constant.
+
+    The pump reference tracks R, so Icp R and not Icp is what carries from corner to corner.
+    """
+    return r0 * n * (c1 + c2) / (gain * kvco * r * tau2 * c1)
 
 
 def loop_r(icp, kvco, r=R, c1=C1, c2=C2, gain=GAIN, n=N):
     return gain * icp * kvco * r * (r * c1) / n * c1 / (c1 + c2)
 
 
-def noise_bandwidth(r_loop, tau2=R * C1):
+def noise_bandwidth(r_loop, tau2=TAU2):
     """W_L in Hz, two-sided."""
     return (1 + r_loop) / (2 * tau2)
 
@@ -104,7 +109,7 @@ def closed_loop(icp, kvco, r=R, c1=C1, c2=C2, gain=GAIN, n=N, fref=None):
 
 def design(kvco, r=R, c1=C1, c2=C2, gain=GAIN, vdd_ratio=1.71 / 1.8):
     """Every figure of the design point from the slow corner's measured values."""
-    icp0 = pump_current(kvco, r, c1, c2, gain)
+    icp0 = pump_current(kvco, r, r * c1, c1, c2, gain)
     r_loop = loop_r(icp0, kvco, r, c1, c2, gain)
     bw, peak = closed_loop(icp0, kvco, r, c1, c2, gain)
     bw_s, peak_s = closed_loop(icp0, kvco, r, c1, c2, gain, fref=FREF)

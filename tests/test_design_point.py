@@ -8,21 +8,30 @@ sys.path.insert(0, str(Path(__file__).parents[1] / "model"))
 import design_point as dp  # noqa: E402
 
 
-def test_design_filter_is_tau2_and_b():
-    assert dp.R * dp.C1 == pytest.approx(0.2665e-6)
+def test_design_filter_is_tau2_at_ss_and_b():
+    # res and cap high at ss: 1.15 x 1.115 of the typical R C1
+    assert dp.R * dp.C1 * 1.15 * 1.115 == pytest.approx(dp.TAU2, rel=0.03)
     assert dp.C1 / dp.C2 == pytest.approx(40)
 
 
 def test_pump_current_puts_the_loop_at_r0():
     # 4 x 32 x 51.25 pF / (150 MHz/V x 5 kohm x 0.25 us x 50 pF)
-    icp = dp.pump_current(150e6, r=5e3)
+    icp = dp.pump_current(150e6, r=5e3, c1=50e-12, c2=1.25e-12)
     assert icp == pytest.approx(699.7e-6, rel=1e-3)
-    assert dp.loop_r(icp, 150e6, r=5e3) == pytest.approx(4.0)
+    assert dp.loop_r(icp, 150e6, r=5e3, c1=50e-12, c2=1.25e-12) == pytest.approx(4.0)
+
+
+def test_icp_r_carries_across_corners_and_tau2_sets_r():
+    assert dp.pump_current(150e6, r=5e3) * 5e3 == pytest.approx(dp.pump_current(150e6, r=4e3) * 4e3)
+    icp = dp.pump_current(150e6)
+    # the same Icp R with a shorter R C1 gives a proportionally smaller r
+    assert dp.loop_r(icp, 150e6) == pytest.approx(4.0 * dp.R * dp.C1 / dp.TAU2)
 
 
 def test_lower_delivered_gain_asks_for_more_current():
     assert dp.pump_current(150e6, gain=0.5) == pytest.approx(2 * dp.pump_current(150e6))
-    assert dp.loop_r(dp.pump_current(150e6), 150e6, gain=0.5) == pytest.approx(2.0)
+    icp = dp.pump_current(150e6, tau2=dp.R * dp.C1)
+    assert dp.loop_r(icp, 150e6, gain=0.5) == pytest.approx(2.0)
 
 
 def test_shunt_takes_what_the_loads_leave():
@@ -42,8 +51,8 @@ def test_noise_bandwidth_of_the_design_point():
 def test_bandwidth_of_the_perfect_loop():
     # With no C2 and no sampling the loop is the perfect second-order one: damping 1 and
     # wn = 2 / tau2 give a -3 dB bandwidth of wn sqrt(3 + sqrt(10)) / (2 pi).
-    icp = dp.pump_current(150e6, r=5e3, c2=50e-21)
-    bandwidth, peaking = dp.closed_loop(icp, 150e6, r=5e3, c2=50e-21)
+    icp = dp.pump_current(150e6, r=5e3, c1=50e-12, c2=50e-21)
+    bandwidth, peaking = dp.closed_loop(icp, 150e6, r=5e3, c1=50e-12, c2=50e-21)
     assert bandwidth == pytest.approx(8e6 * math.sqrt(3 + math.sqrt(10)) / (2 * math.pi), rel=2e-3)
     assert 1.0 < peaking < 1.4
 
@@ -67,8 +76,8 @@ def test_design_table(capsys):
     assert dp.main(["--kvco", "150"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["r"]) == pytest.approx(4.0, rel=1e-3)
-    # Icp R = r0 N (1 + 1/b) / (Kvco tau2) with tau2 = 5.33 kohm x 50 pF
-    assert float(printed["icp_r_v"]) == pytest.approx(4 * 32 * 1.025 / (150e6 * 0.2665e-6), rel=0.01)
+    # Icp R = r0 N (1 + 1/b) / (Kvco tau2) with the design values' own R C1
+    assert float(printed["icp_r_v"]) == pytest.approx(4 * 32 * 1.025 / (150e6 * dp.R * dp.C1), rel=0.01)
 
 
 LOGS = {
@@ -88,6 +97,7 @@ def test_measured_values_reach_the_design():
     table = dp.design(inputs["kvco"], inputs["r"], inputs["c1"], inputs["c2"], inputs["gain"])
     assert table["r"] == pytest.approx(4.0)
     assert table["tau2_us"] == pytest.approx(0.2704)
+    assert table["icp_r_v"] == pytest.approx(4 * 32 * 1.025 / (0.96 * 0.98 * 120e6 * 0.2704e-6), rel=1e-3)
 
 
 def write_runs(root, logs):
