@@ -1,0 +1,364 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import design_point  # noqa: E402
+import loopmeas  # noqa: E402
+
+FREF = 150e6
+N = 32
+TARGET = N * FREF
+BANDS = 16
+HOLD_MID = 0.85
+KVCO_LOW, KVCO_HIGH = 0.65, 1.05
+CURVE_VOLTS = (0.40, 0.65, 0.85, 1.05, 1.30)
+STEP_VOLTS = 0.02
+
+# DECK TIMING
+# 4 ps is 52 steps a cycle at 4.8 GHz. Trapezoidal integration pulls the tank low by about
+# (2 pi f h)^2 / 12, 0.12 % here, so a bench that runs the transistor oscillator at another step
+# must preset at its own step.
+STEP = 4e-12
+# The oscillator's amplitude loop settles the frequency within 0.1 MHz in about 60 ns from start-up.
+START_WAIT = 70e-9
+# A band bit that turns on moves the frequency within about 2 ns. One that turns off waits for its
+# switch gate's slow fall, which takes up to 6 ns at ss, and the frequency then creeps for tens of ns
+# while the amplitude settles. The readings below are within about 4 MHz, a tenth of a band step,
+# which is enough to pick between two bands; the chosen band's curve is read after a full wait.
+BAND_SETTLE_ON = 4e-9
+BAND_SETTLE_OFF = 9e-9
+BAND_WINDOW = 2e-9
+WINDOW = 3e-9
+STEP_RECORD = 12e-9
+STEP_SLICE = 1e-9
+RAMP_VOLTS = 0.10
+RAMP_TIME = 8e-9
+RAMP_SETTLE = 10e-9
+LEVEL_SETTLE = 10e-9
+MIN_CYCLES = 8
+SUPPLIES = ("vdd_vco", "vdd_bias", "vdd_div", "vdd_buf", "vdd_load")
+
+
+class PresetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Preset:
+    band: int
+    code: int
+    curve: tuple  # (volts, Hz) pairs in the chosen band
+    kvco: float  # Hz/V between KVCO_LOW and KVCO_HIGH
+    vlock: float
+    step_fraction: float  # part of the static change that lags
+    step_tau: float
+    vctrl_load: float  # F
+    band_frequencies: dict = field(default_factory=dict)  # band -> Hz at HOLD_MID
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise PresetError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+# MEASUREMENT
+
+def window_frequency(edges, start, stop, min_cycles=MIN_CYCLES):
+    """Mean frequency of the edges inside start to stop, first to last edge."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < min_cycles + 1:
+        raise PresetError(f"{len(inside)} oscillator edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, "
+                          f"need {min_cycles + 1}")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def whole_cycles(edges, start, stop):
+    """The span from the first to the last oscillator edge inside start to stop."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 2:
+        raise PresetError(f"no whole oscillator cycle between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(inside[0]), float(inside[-1])
+
+
+def band_search(frequencies, target=TARGET, bands=BANDS):
+    """The band calibration picks from each band's frequency at the held level.
+
+    Frequency falls as the code rises, so the binary search keeps the highest code still at or above
+    the target, then takes the nearer of the two bands that bracket it.
+    """
+    def frequency(band):
+        value = frequencies.get(band)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise PresetError(f"band {band} has no frequency")
+        return value
+
+    code = 0
+    bit = bands >> 1
+    while bit:
+        if frequency(code | bit) >= target:
+            code |= bit
+        bit >>= 1
+    candidates = [code] + [code + 1] * (code < bands - 1)
+    return min(candidates, key=lambda band: (abs(frequency(band) - target), band))
+
+
+def check_curve(curve):
+    volts = np.array([point[0] for point in curve], dtype=float)
+    hertz = np.array([point[1] for point in curve], dtype=float)
+    if len(volts) < 2 or not np.all(np.isfinite(hertz)) or np.any(hertz <= 0):
+        raise PresetError(f"the tuning curve is missing a frequency: {curve}")
+    if np.any(np.diff(volts) <= 0):
+        raise PresetError(f"the tuning curve's voltages do not rise: {curve}")
+    return volts, hertz
+
+
+def kvco_between(curve, low=KVCO_LOW, high=KVCO_HIGH):
+    volts, hertz = check_curve(curve)
+    points = dict(zip(np.round(volts, 4), hertz))
+    if round(low, 4) not in points or round(high, 4) not in points:
+        raise PresetError(f"the tuning curve has no point at {low} or {high} V")
+    return (points[round(high, 4)] - points[round(low, 4)]) / (high - low)
+
+
+def lock_voltage(curve, target=TARGET):
+    """vctrl for the target, interpolated; the curve must rise through it."""
+    volts, hertz = check_curve(curve)
+    if np.any(np.diff(hertz) <= 0):
+        raise PresetError(f"the tuning curve does not rise with vctrl: {curve}")
+    if not hertz[0] <= target <= hertz[-1]:
+        raise PresetError(f"the band spans {hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz "
+                          f"and does not reach {target / 1e9:g} GHz")
+    return float(np.interp(target, hertz, volts))
+
+
+def fit_step(windows, hertz, before, volts):
+    """Fit f(t) = before + K volts (1 - a exp(-t/tau)) to mean frequencies over windows after a vctrl step.
+
+    windows holds (start, stop) pairs in seconds after the step, and each model value is the exact mean
+    over its window. Returns (K, a, tau). For a given tau the rest is linear, so tau is found on a log
+    grid refined three times around its best point.
+    """
+    windows = np.asarray(windows, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if volts == 0 or len(hertz) < 4 or windows.shape != (len(hertz), 2) or not np.all(np.isfinite(hertz)):
+        raise PresetError("the step response is missing or garbled")
+    starts, stops = windows[:, 0], windows[:, 1]
+    if np.any(starts < 0) or np.any(stops <= starts):
+        raise PresetError("the step response has windows before the step or of no length")
+
+    def solve(tau):
+        decay = tau * (np.exp(-starts / tau) - np.exp(-stops / tau)) / (stops - starts)
+        basis = np.column_stack([np.ones_like(decay), -decay])
+        coefficients, *_ = np.linalg.lstsq(basis, hertz - before, rcond=None)
+        return float(np.sum((basis @ coefficients - (hertz - before)) ** 2)), coefficients
+
+    grid = np.geomspace(stops[-1] / 2000, stops[-1] * 2, 400)
+    for _ in range(3):
+        best = int(np.argmin([solve(tau)[0] for tau in grid]))
+        grid = np.geomspace(grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)], 100)
+    tau = float(grid[int(np.argmin([solve(tau)[0] for tau in grid]))])
+    _, (final, lagging) = solve(tau)
+    if final / volts <= 0:
+        raise PresetError(f"the frequency moved {final / 1e6:.2f} MHz for {volts * 1e3:.0f} mV, not up with vctrl")
+    return float(final / volts), float(lagging / final), tau
+
+
+def ramp_capacitance(time, current, volts, quiet, ramp):
+    """Capacitance that the source charges over `ramp` (start, stop), less the leakage of `quiet`.
+
+    `current` is the source's own current as ngspice gives it, negative while the source charges the load.
+    """
+    if volts == 0:
+        raise PresetError("the ramp has no height")
+    charge = -loopmeas.average(time, current, *ramp) * (ramp[1] - ramp[0])
+    leakage = -loopmeas.average(time, current, *quiet) * (ramp[1] - ramp[0])
+    load = (charge - leakage) / volts
+    if not load > 0:
+        raise PresetError(f"the ramp drew {load * 1e12:.3f} pF")
+    return load
+
+
+# DECKS
+
+def netlist_ports(subckt):
+    """The port names of a subcircuit in signoff's netlist."""
+    text = Path(setting("SIGNOFF_NETLIST")).read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{subckt}\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise PresetError(f"no subcircuit {subckt} in {setting('SIGNOFF_NETLIST')}")
+    return [port for port in match.group(1).replace("\n+", " ").split() if "=" not in port]
+
+
+def oscillator_harness(band_lines, vctrl_line):
+    """Oscillator with its coil, the bias block and the CML divider and converters loaded as in the top level."""
+    lines = [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
+             f".include {ROOT / 'ip' / 'models' / 'coil.sp'}", ""]
+    lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
+    controls = {"bias_pd": 0, "vco_en": 1, "div_en": 1, "buf_en": 1, "bypass": 0, "ref_logic": 0,
+                "trimd0": 0, "trimd1": 0, "trimd2": 1, "trimq0": 0, "trimq1": 0, "trimq2": 1}
+    lines += [f"vc_{name} {name} 0 {{{level}*vdd}}" for name, level in controls.items()]
+    lines += band_lines + [vctrl_line]
+    lines += ["xcoil tank_p tank_n vdd_vco coil",
+              "xvco tank_p tank_n vctrl vvar band0 band1 band2 band3 vco_en vdd_vco 0 vco",
+              "xbias bias_pd ibias vvar vdd_bias 0 bias",
+              "xiqdiv tank_p tank_n ref_logic bypass ip in qp qn trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 div_en vdd_div 0 iqdiv",
+              "xiqbuf ip in qp qn clk_i_p clk_i_n clk_q_p clk_q_n div_clk buf_en vdd_buf 0 iqbuf",
+              # The converter's own model of the divider's clock input stands in for tspc16, which
+              # would add a third to the deck's time and nothing to the tank.
+              "xtspcload div_clk vdd_div 0 iqbuf_gateload"]
+
+    # A pfet diode like the pump's reference loads ibias in place of the idle pump, which would add
+    # a fifth to the deck's time. vvar's buffer takes its bias from the OTA's tail, not from ibias.
+    lines += ["xibias_load ibias ibias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4.27 l=0.15 nf=1 "
+              "ad=0.8236 as=0.8236 pd=6.26 ps=6.26"]
+    for name in ("clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n"):
+        lines += [f"xload_{name} {name} 0 0 vdd_load vdd_load load_{name} sky130_fd_sc_hd__clkinv_4",
+                  f"cload_{name} {name} 0 30f", f"cnext_{name} load_{name} 0 5f"]
+    lines += ["cw_vvar vvar 0 10f", "cw_ibias ibias 0 12f", "cw_div_clk div_clk 0 10f"]
+    lines += [f"cw_{name} {name} 0 6f" for name in ("ip", "in", "qp", "qn")]
+    lines += [".ic v(tank_p)={vdd+0.15} v(tank_n)={vdd-0.15}",
+              # A gmin of 0.1 nS keeps the kit varactor's charge expression in range while the
+              # operating point is searched.
+              ".options method=trap gmin=1e-10 klu"]
+    return lines
+
+
+def run(name, lines, folder=None):
+    folder = Path(folder or setting("SIGNOFF_DIR"))
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{name}\n" + "\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    # The kit varactor's charge expression overflows cosh at some trial points of gmin stepping. Such
+    # a message is harmless where the stepping then completes, and fatal everywhere else.
+    recovered = "stepping completed" in log
+    bad = [line for line in log.split("\n")
+           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)
+           and not (recovered and "out of range for cosh" in line)]
+    if done.returncode or bad:
+        raise PresetError(f"ngspice failed in {name}: {(bad or [f'exit {done.returncode}'])[0].strip()}")
+    return log
+
+
+def band_order(bands=BANDS):
+    """Gray order, so each change flips one bit and mostly the smallest."""
+    return [band ^ (band >> 1) for band in range(bands)]
+
+
+def band_schedule(order):
+    """(band, switch time, reading start) for each band, the first after the start-up wait."""
+    schedule = []
+    switch = START_WAIT
+    for index, band in enumerate(order):
+        previous = order[index - 1] if index else band
+        settle = 0 if not index else BAND_SETTLE_ON if band > previous else BAND_SETTLE_OFF
+        schedule.append((band, switch, switch + settle))
+        switch += settle + BAND_WINDOW
+    return schedule
+
+
+def band_frequencies(name="preset_bands", step=STEP):
+    """Every band's frequency at HOLD_MID, from one transient after one start-up wait."""
+    schedule = band_schedule(band_order())
+    band_lines = []
+    value = ["0", "{vdd}"]
+    for bit in range(4):
+        points = [f"0 {value[(schedule[0][0] >> bit) & 1]}"]
+        for (previous, _, _), (band, switch, _) in zip(schedule, schedule[1:]):
+            points += [f"{switch:.4e} {value[(previous >> bit) & 1]}", f"{switch + 50e-12:.4e} {value[(band >> bit) & 1]}"]
+        band_lines += [f"vc_band{bit} band{bit} 0 pwl({' '.join(points)})"]
+    stop = schedule[-1][2] + BAND_WINDOW
+    lines = oscillator_harness(band_lines, f"vc_vctrl vctrl 0 {HOLD_MID}")
+    lines += [".save v(tank_p) v(tank_n)", ".control", "set num_threads=1",
+              f"tran {step} {stop} 0 {step}", f"wrdata {name}.dat v(tank_p) v(tank_n)", "quit", ".endc"]
+    run(name, lines)
+    time, (tank_p, tank_n) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", 2)
+    edges = loopmeas.rising_edges(time, tank_p - tank_n, 0.0)
+    return {band: window_frequency(edges, start, start + BAND_WINDOW) for band, _, start in schedule}
+
+
+def curve_timeline():
+    """Times of the curve deck: the step, the ramp and the levels after the start-up wait."""
+    step_at = START_WAIT
+    ramp_at = step_at + STEP_RECORD
+    level_at = ramp_at + RAMP_TIME + RAMP_SETTLE
+    # From the ramp's top, so the large jump comes after the small ones
+    others = sorted((volts for volts in CURVE_VOLTS if volts != HOLD_MID),
+                    key=lambda volts: (volts < HOLD_MID, abs(volts - 1.0)))
+    levels = [(volts, level_at + index * (LEVEL_SETTLE + WINDOW)) for index, volts in enumerate(others)]
+    return step_at, ramp_at, levels, level_at + len(others) * (LEVEL_SETTLE + WINDOW)
+
+
+def band_curve(band, name="preset_curve", step=STEP):
+    """Tuning curve, step response and vctrl load of one band."""
+    step_at, ramp_at, levels, stop = curve_timeline()
+    high = HOLD_MID + STEP_VOLTS
+    points = [(0, HOLD_MID), (step_at, HOLD_MID), (step_at + 10e-12, high), (ramp_at, high),
+              (ramp_at + RAMP_TIME, high + RAMP_VOLTS)]
+    previous = high + RAMP_VOLTS
+    for volts, start in levels:
+        points += [(start, previous), (start + 50e-12, volts)]
+        previous = volts
+    source = "vc_vctrl vctrl 0 pwl(" + " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points) + ")"
+    band_lines = [f"vc_band{bit} band{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits(band, 4))]
+    lines = oscillator_harness(band_lines, source)
+    lines += [".save v(tank_p) v(tank_n) i(vc_vctrl)", ".control", "set num_threads=1",
+              f"tran {step} {stop} 0 {step}", f"wrdata {name}.dat v(tank_p) v(tank_n) i(vc_vctrl)", "quit", ".endc"]
+    run(name, lines)
+    time, (tank_p, tank_n, current) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", 3)
+    edges = loopmeas.rising_edges(time, tank_p - tank_n, 0.0)
+
+    before = window_frequency(edges, step_at - WINDOW, step_at)
+    curve = {HOLD_MID: before}
+    for volts, start in levels:
+        curve[volts] = window_frequency(edges, start + LEVEL_SETTLE, start + LEVEL_SETTLE + WINDOW)
+    curve = tuple(sorted(curve.items()))
+
+    # Each slice runs from edge to edge, so its mean frequency is the mean over exactly that span.
+    slices = np.arange(step_at, ramp_at - STEP_SLICE / 2, STEP_SLICE)
+    windows, hertz = [], []
+    for start in slices:
+        inside = edges[(edges >= start) & (edges <= start + STEP_SLICE)]
+        if len(inside) < 4:
+            raise PresetError(f"{len(inside)} oscillator edges in the step slice at {start * 1e9:.2f} ns")
+        windows.append((inside[0] - step_at, inside[-1] - step_at))
+        hertz.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    kvco_step, fraction, tau = fit_step(windows, hertz, before, STEP_VOLTS)
+
+    # The varactors draw about 1 mA of ripple at twice the tank frequency, which leaves up to 25 fC in
+    # a window cut mid-cycle against about 40 fC of load charge. Windows of whole tank cycles cancel it.
+    # Leakage is read before the step, where no lagging charge still flows.
+    quiet = whole_cycles(edges, step_at - 10e-9, step_at)
+    ramp = whole_cycles(edges, ramp_at - 0.5e-9, ramp_at + RAMP_TIME + RAMP_SETTLE)
+    return curve, (kvco_step, fraction, tau), ramp_capacitance(time, current, RAMP_VOLTS, quiet, ramp)
+
+
+def preset(step=STEP):
+    """Band, pump code, lock voltage and the fitted oscillator at this corner."""
+    frequencies = band_frequencies(step=step)
+    band = band_search(frequencies)
+    curve, (_, fraction, tau), load = band_curve(band, step=step)
+    kvco = kvco_between(curve)
+    if kvco <= 0:
+        raise PresetError(f"band {band} falls with vctrl: {curve}")
+    vlock = lock_voltage(curve)
+    vdd_ratio = float(setting("SIGNOFF_VDD")) / 1.8
+    code = design_point.pump_code(design_point.pump_current(kvco), design_point.IU_TT * vdd_ratio)
+    return Preset(band=band, code=code, curve=curve, kvco=kvco, vlock=vlock, step_fraction=fraction,
+                  step_tau=tau, vctrl_load=load, band_frequencies=frequencies)
