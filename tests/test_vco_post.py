@@ -6,23 +6,57 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).parents[1]
-CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_post  # noqa: E402
 
+TAG_VOLTS = {"040": 0.40, "085": 0.85, "130": 1.30}
 
-def make_log(centres, slope=150e6, slopes=None, swings=None):
+
+def stress_lines(overrides=None, root=ROOT):
+    """Stress records for every kit device of both netlists, each well inside its rating.
+
+    overrides maps (device, pair) to (largest, smallest).
+    """
+    overrides = overrides or {}
+    lines = []
+    for instance, (path, subckt, renamed) in vco_post.INSTANCES.items():
+        ports, devices = vco_post.netlist_devices(root / path, subckt)
+        for name, (model, nets) in devices.items():
+            nets = [renamed.get(n, n) if n in ports else f"{instance}.{n}" for n in nets]
+            if model.startswith("cap_var"):
+                nets = [nets[0], nets[1], "vss", "vss"]
+            device = f"{instance}.{name}"
+            for pair in vco_post.PAIRS:
+                high, low = overrides.get((device, pair), (0.1, -0.1))
+                lines.append(f"stress {device} {model} {' '.join(nets[:4])} {pair} {high} {low}")
+    return lines
+
+
+def make_log(centres, slope=150e6, swings=None, held=(4.80e9, 4.803e9, 4.8029e9),
+             charge=(1.0e-15, 1.012e-14), nearest=None, overrides=None, idd=None):
     """A log with straight tuning curves through the given band centres at 0.85 V."""
-    slopes = slopes or {}
     swings = swings or {}
+    idd = idd or {}
     lines = []
     for band, centre in enumerate(centres):
-        for tag in ("040", "080", "090", "130"):
-            vctrl = int(tag) / 100
-            frequency = centre + slopes.get(band, slope) * (vctrl - 0.85)
+        for tag, vctrl in TAG_VOLTS.items():
+            frequency = centre + slope * (vctrl - 0.85)
             lines.append(f"f_b{band:02d}_v{tag} = {frequency:.6e}")
             lines.append(f"swing_b{band:02d}_v{tag} = {swings.get((band, tag), 0.7)}")
-            lines.append(f"idd_b{band:02d}_v{tag} = -0.0065")
+            lines.append(f"idd_b{band:02d}_v{tag} = {idd.get((band, tag), -0.0060)}")
+    if nearest is None:
+        nearest = min(range(len(centres)), key=lambda b: (abs(centres[b] - 4.8e9), b))
+    lines.append(f"sweep_band_nearest = {nearest}")
+    lines.append(f"step_band = {nearest}")
+    lines.append(f"f_held_085 = {held[0]:.9e}")
+    lines.append(f"f_held_087 = {held[1]:.9e}")
+    lines.append(f"f_stepped_087 = {held[2]:.9e}")
+    lines.append(f"vctrl_charge_before = {charge[0]}")
+    lines.append(f"vctrl_charge_after = {charge[1]}")
+    lines.append("curve_v065 = 4.77e9")
+    lines.append("curve_v105 = 4.83e9")
+    lines.append("idd_off_ua = 0.5")
+    lines.extend(stress_lines(overrides))
     return "\n".join(lines) + "\n"
 
 
@@ -32,30 +66,36 @@ def even_centres(top=5.1e9, step=30e6):
 
 # KNOWN ANSWER
 
-def test_known_log():
-    result = vco_post.analyse((CASES / "vco_known.log").read_text())
-    assert result["fmin_ghz"] == pytest.approx(4.5525, abs=1e-6)
-    assert result["fmax_ghz"] == pytest.approx(5.1675, abs=1e-6)
-    assert result["overlap_mhz"] == pytest.approx(85.0, abs=1e-3)
-    # the 50 MHz step between bands 0 and 1 lies above 4.90 GHz and is not counted
-    assert result["band_step_mhz"] == pytest.approx(40.0, abs=1e-3)
-    assert result["kvco_band"] == 9
-    assert result["kvco_mhz_per_v"] == pytest.approx(160.0, abs=1e-3)
-    assert result["swing_v"] == pytest.approx(0.61)
-    assert result["idd_ma"] == pytest.approx(6.6)
+def test_known_answer():
+    # centres 5.10 GHz down by 30 MHz, 150 MHz/V: window ends 67.5 MHz either side
+    result = vco_post.analyse(make_log(even_centres()), root=ROOT)
+    assert result["fmin_ghz"] == pytest.approx(4.65 - 0.0675, abs=1e-6)
+    assert result["fmax_ghz"] == pytest.approx(5.10 + 0.0675, abs=1e-6)
+    assert result["overlap_mhz"] == pytest.approx(135.0 - 30.0, abs=1e-3)
+    assert result["band_step_mhz"] == pytest.approx(30.0, abs=1e-3)
+    assert result["kvco_band"] == 10
+    # 3.0 MHz over 20 mV is 150 MHz/V; the step reaches 2.9 MHz of it
+    assert result["kvco_mhz_per_v"] == pytest.approx(150.0, abs=1e-3)
+    assert result["kvco_step_ratio"] == pytest.approx(2.9 / 3.0, abs=1e-6)
+    # 9.12 fC over 20 mV
+    assert result["vctrl_load_pf"] == pytest.approx(0.456, abs=1e-6)
+    assert result["swing_v"] == pytest.approx(0.7)
+    assert result["idd_ma"] == pytest.approx(6.0)
+    assert result["curve"]["085"] == pytest.approx(4.8e9)
+    assert result["curve"]["040"] == pytest.approx(4.8e9 - 67.5e6)
+    # every pair sits 0.1 V from zero, so the nearest limit is the 0.3 V forward body bias
+    assert result["overstress_v"] == pytest.approx(0.1 - 0.3, abs=1e-9)
 
 
-def test_table_is_sorted_and_in_hertz():
-    table = vco_post.read_table((CASES / "vco_known.log").read_text())
-    assert len(table) == 64
-    assert table[0] == (0, 0.40, pytest.approx(5.0325e9))
-    assert table[-1] == (15, 1.30, pytest.approx(4.6875e9))
-    assert table == sorted(table)
+def test_kvco_falling_with_vctrl_fails():
+    with pytest.raises(vco_post.LogError, match="does not rise"):
+        vco_post.analyse(make_log(even_centres(), held=(4.80e9, 4.797e9, 4.798e9)), root=ROOT)
 
 
-def test_kvco_sign_follows_the_curve():
-    falling = make_log(even_centres(), slope=-150e6)
-    assert vco_post.analyse(falling)["kvco_mhz_per_v"] == pytest.approx(-150.0, abs=1e-3)
+def test_step_ratio_keeps_its_sign():
+    # a step that moves the frequency down while the static slope is up reads negative
+    result = vco_post.analyse(make_log(even_centres(), held=(4.80e9, 4.803e9, 4.7985e9)), root=ROOT)
+    assert result["kvco_step_ratio"] == pytest.approx(-0.5, abs=1e-6)
 
 
 # WORST CASES IN BOTH ORDERS
@@ -65,8 +105,7 @@ def test_overlap_is_the_smallest_pair(narrow):
     centres = even_centres(top=5.0e9)
     for band in range(narrow + 1, 16):
         centres[band] -= 40e6
-    # bands narrow and narrow+1 are 70 MHz apart; every other pair is 30 MHz apart
-    result = vco_post.analyse(make_log(centres))
+    result = vco_post.analyse(make_log(centres), root=ROOT)
     assert result["overlap_mhz"] == pytest.approx(135.0 - 70.0, abs=1e-3)
     assert result["band_step_mhz"] == pytest.approx(70.0, abs=1e-3)
 
@@ -75,7 +114,8 @@ def test_overlap_reports_a_gap_as_negative():
     centres = even_centres(top=5.0e9)
     for band in range(8, 16):
         centres[band] -= 150e6
-    assert vco_post.analyse(make_log(centres))["overlap_mhz"] == pytest.approx(135.0 - 180.0, abs=1e-3)
+    result = vco_post.analyse(make_log(centres), root=ROOT)
+    assert result["overlap_mhz"] == pytest.approx(135.0 - 180.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("wide", [5, 9])
@@ -83,79 +123,149 @@ def test_step_is_the_largest_pair_in_range(wide):
     centres = even_centres(top=5.0e9)
     for band in range(wide + 1, 16):
         centres[band] -= 12e6
-    result = vco_post.analyse(make_log(centres))
-    assert result["band_step_mhz"] == pytest.approx(42.0, abs=1e-3)
+    assert vco_post.analyse(make_log(centres), root=ROOT)["band_step_mhz"] == pytest.approx(42.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("low", [(2, "040"), (13, "130")])
-def test_swing_is_the_lowest_run(low):
-    result = vco_post.analyse(make_log(even_centres(), swings={low: 0.45, (7, "080"): 0.55}))
+def test_swing_is_the_lowest_point(low):
+    result = vco_post.analyse(make_log(even_centres(), swings={low: 0.45, (7, "085"): 0.55}), root=ROOT)
     assert result["swing_v"] == pytest.approx(0.45)
+    assert result["swing_max_v"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("high", [(0, "130"), (15, "040")])
+def test_current_is_the_largest_point(high):
+    result = vco_post.analyse(make_log(even_centres(), idd={high: -0.0071, (8, "085"): -0.0065}), root=ROOT)
+    assert result["idd_ma"] == pytest.approx(7.1)
+
+
+@pytest.mark.parametrize("pair_high, switch_high, worst", [
+    (5.3, 2.05, "xdut.xpair_p (nfet_g5v0d10v5) vgs"),
+    (5.1, 2.25, "xdut.xband0_sw (nfet_01v8) vgd"),
+])
+def test_overstress_picks_the_worst_excess(pair_high, switch_high, worst):
+    # a 5 V pair against a 1.8 V switch, one 0.3 V over and the other 0.1 V over, both ways
+    overrides = {("xdut.xpair_p", "gs"): (pair_high, 0.2), ("xdut.xband0_sw", "gd"): (switch_high, 0.0)}
+    result = vco_post.analyse(make_log(even_centres(), overrides=overrides), root=ROOT)
+    assert result["overstress_v"] == pytest.approx(0.3, abs=1e-9)
+    assert result["overstress_at"] == worst
+
+
+def test_overstress_sees_the_negative_side():
+    # a thin-oxide gate 2.0 V below its drain is 0.05 V over
+    overrides = {("xdut.xband1_sw", "gd"): (0.1, -2.0)}
+    result = vco_post.analyse(make_log(even_centres(), overrides=overrides), root=ROOT)
+    assert result["overstress_v"] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_forward_body_bias_counts():
+    overrides = {("xdut.xtail", "bd"): (0.45, -1.0)}
+    result = vco_post.analyse(make_log(even_centres(), overrides=overrides), root=ROOT)
+    assert result["overstress_v"] == pytest.approx(0.15, abs=1e-9)
+
+
+def test_varactor_is_rated_across_its_oxide_only():
+    overrides = {("xdut.xvar_p", "ds"): (3.0, 0.0), ("xdut.xvar_p", "gd"): (1.2, -2.15)}
+    result = vco_post.analyse(make_log(even_centres(), overrides=overrides), root=ROOT)
+    assert result["overstress_v"] == pytest.approx(0.2, abs=1e-9)
+    assert result["overstress_at"].startswith("xdut.xvar_p ")
 
 
 @pytest.mark.parametrize("offset, band", [(10e6, 10), (-10e6, 9)])
 def test_kvco_band_is_the_nearest_to_4p8(offset, band):
-    # bands 9 and 10 straddle 4.8 GHz, 5 MHz from it on one side and 25 MHz on the other
     centres = [4.8e9 + 30e6 * (9.5 - b) + offset for b in range(16)]
-    result = vco_post.analyse(make_log(centres, slopes={9: 170e6, 10: 130e6}))
-    assert result["kvco_band"] == band
-    assert result["kvco_mhz_per_v"] == pytest.approx({9: 170.0, 10: 130.0}[band], abs=1e-3)
+    assert vco_post.analyse(make_log(centres), root=ROOT)["kvco_band"] == band
 
 
 # BAD INPUT
 
-@pytest.mark.parametrize("name", ["vco_garbled.log", "vco_missing_point.log"])
-def test_bad_case_files_fail(name):
-    with pytest.raises(vco_post.LogError):
-        vco_post.analyse((CASES / name).read_text())
+def test_step_in_another_band_fails():
+    with pytest.raises(vco_post.LogError, match="nearest band"):
+        vco_post.analyse(make_log(even_centres(), nearest=3), root=ROOT)
 
 
-def test_missing_band_fails():
+def test_missing_point_fails():
     text = make_log(even_centres())
-    text = "\n".join(line for line in text.splitlines() if "_b15_" not in line)
-    with pytest.raises(vco_post.LogError, match="bands found"):
-        vco_post.analyse(text)
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("f_b07_v130"))
+    with pytest.raises(vco_post.LogError, match="no frequency"):
+        vco_post.analyse(text, root=ROOT)
+
+
+@pytest.mark.parametrize("name", ["f_held_087", "vctrl_charge_after", "curve_v065", "step_band"])
+def test_missing_scalar_fails(name):
+    text = make_log(even_centres())
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(vco_post.LogError, match="missing"):
+        vco_post.analyse(text, root=ROOT)
+
+
+def test_missing_device_fails():
+    text = make_log(even_centres())
+    text = "\n".join(line for line in text.splitlines() if "xdut.xband2_ip " not in line)
+    with pytest.raises(vco_post.LogError, match="xband2_ip"):
+        vco_post.analyse(text, root=ROOT)
+
+
+def test_wrong_net_fails():
+    text = make_log(even_centres()).replace("stress xdut.xtail nfet_01v8 xdut.tail",
+                                            "stress xdut.xtail nfet_01v8 xdut.bias")
+    with pytest.raises(vco_post.LogError, match="stress nets"):
+        vco_post.analyse(text, root=ROOT)
+
+
+@pytest.mark.parametrize("line", [
+    "f_b03_v085 = nan",
+    "f_b03_v085 = 4.8e9x",
+    "stress xdut.xtail nfet_01v8 a b c d gs 1.0",
+    "stress xdut.xtail nfet_01v8 a b c d gs 0.1 0.5",
+])
+def test_garbled_line_fails(line):
+    text = make_log(even_centres())
+    if line.startswith("f_b03"):
+        text = "\n".join(l for l in text.splitlines() if not l.startswith("f_b03_v085")) + "\n"
+    with pytest.raises(vco_post.LogError):
+        vco_post.analyse(text + line + "\n", root=ROOT)
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(vco_post.LogError, match="twice"):
+        vco_post.analyse(make_log(even_centres()) + "f_b03_v085 = 4.9e9\n", root=ROOT)
 
 
 def test_empty_log_fails():
     with pytest.raises(vco_post.LogError):
-        vco_post.read_table("ngspice stopped before the first run\n")
-
-
-def test_repeated_figure_fails():
-    text = make_log(even_centres())
-    with pytest.raises(vco_post.LogError, match="twice"):
-        vco_post.analyse(text + "f_b03_v080 = 4.9e9\n")
+        vco_post.analyse("ngspice stopped before the first run\n", root=ROOT)
 
 
 def test_no_band_in_range_fails():
     with pytest.raises(vco_post.LogError, match="reaches"):
-        vco_post.analyse(make_log(even_centres(top=6.0e9)))
+        vco_post.analyse(make_log(even_centres(top=6.0e9)), root=ROOT)
 
 
 # COMMAND LINE
 
 def run_post(*args, env=None):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "vco_post.py"), *args],
-                          capture_output=True, text=True, env=env)
+                          capture_output=True, text=True, env=env, cwd=ROOT)
 
 
 def test_command_reads_signoff_dir(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "vco_known.log").read_text())
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = run_post(env=env)
-    assert done.returncode == 0
-    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(printed["fmin_ghz"]) == pytest.approx(4.5525)
-    assert float(printed["band_step_mhz"]) == pytest.approx(40.0)
-    assert printed["kvco_band"] == "9"
+    (tmp_path / "run.log").write_text(make_log(even_centres()))
+    done = run_post(env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(printed["fmin_ghz"]) == pytest.approx(4.5825)
+    assert float(printed["kvco_step_ratio"]) == pytest.approx(0.9667, abs=1e-4)
+    assert float(printed["overstress_v"]) == pytest.approx(-0.2)
+    assert printed["kvco_band"] == "10"
 
 
 def test_command_fails_on_missing_file(tmp_path):
     assert run_post(str(tmp_path / "run.log")).returncode != 0
 
 
-def test_command_fails_on_garbled_log():
-    done = run_post(str(CASES / "vco_garbled.log"))
+def test_command_fails_on_garbled_log(tmp_path):
+    (tmp_path / "run.log").write_text(make_log(even_centres()).replace("f_held_087 = ", "f_held_087 = x"))
+    done = run_post(str(tmp_path / "run.log"))
     assert done.returncode != 0
     assert "fmin_ghz" not in done.stdout
