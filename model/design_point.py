@@ -36,7 +36,9 @@ TAU2 = 0.25e-6
 R = 5.33e3
 C1 = 36e-12
 C2 = C1 / B
-GAIN = 1.0
+# The pump's charge gain (0.953) times the oscillator's step Kvco over its static slope (0.981),
+# both from their benches at ss.
+GAIN = 0.935
 
 # Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt (912 uA at
 # code 31).
@@ -45,18 +47,19 @@ IU_TT = 22.8e-6
 CODES = range(32)
 
 # BENCH FIGURES
-# (bench, figure) for each measured input; the vctrl loads add up into C2 with the shunt MIM.
+# (bench, figure, scale) for each measured input. C2 is the sum of the loads on vctrl, the filter's
+# own shunt MIM and switches included.
 SOURCES = {
-    "kvco": ("vco", "kvco_mhz_per_v"),
-    "step_ratio": ("vco", "kvco_step_ratio"),
-    "charge_gain": ("pump", "charge_gain_min"),
-    "r_kohm": ("lpf", "r_kohm"),
-    "c1_pf": ("lpf", "c1_pf"),
+    "kvco": ("vco", "kvco_mhz_per_v", 1e6),
+    "step_ratio": ("vco", "kvco_step_ratio", 1),
+    "charge_gain": ("pump", "charge_gain_min", 1),
+    "r": ("lpf", "r_kohm", 1e3),
+    "c1": ("lpf", "c1_pf", 1e-12),
 }
 LOADS = {
-    "oscillator": ("vco", "vctrl_load_pf"),
-    "pump": ("pump", "vctrl_load_pf"),
-    "filter": ("lpf", "vctrl_self_pf"),
+    "oscillator": ("vco", "vctrl_load_pf", 1e-12),
+    "pump": ("pump", "cout_ff", 1e-15),
+    "filter": ("lpf", "vctrl_self_pf", 1e-12),
 }
 
 
@@ -79,11 +82,6 @@ def loop_r(icp, kvco, r=R, c1=C1, c2=C2, gain=GAIN, n=N):
 def noise_bandwidth(r_loop, tau2=TAU2):
     """W_L in Hz, two-sided."""
     return (1 + r_loop) / (2 * tau2)
-
-
-def shunt_capacitance(loads, c1=C1, b=B):
-    """The MIM shunt that brings everything on vctrl to C1 / b."""
-    return c1 / b - loads
 
 
 def pump_code(icp, iu=IU_TT, offset=OFFSET):
@@ -116,7 +114,7 @@ def design(kvco, r=R, c1=C1, c2=C2, gain=GAIN, vdd_ratio=1.71 / 1.8):
     return {
         "r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "b": c1 / c2, "tau2_us": r * c1 * 1e6,
         "kvco_mhz_per_v": kvco / 1e6, "gain": gain, "icp_ua": icp0 * 1e6, "icp_r_v": icp0 * r,
-        "code": pump_code(icp0, IU_TT * vdd_ratio), "r": r_loop, "damping": math.sqrt(r_loop) / 2,
+        "code": pump_code(icp0 * r / R, IU_TT * vdd_ratio), "r": r_loop, "damping": math.sqrt(r_loop) / 2,
         "wl_mhz": noise_bandwidth(r_loop, r * c1) / 1e6, "bw_mhz": bw / 1e6, "peaking_db": peak,
         "bw_sampled_mhz": bw_s / 1e6, "peaking_sampled_db": peak_s,
     }
@@ -139,30 +137,29 @@ def measured(logs):
     """The design point's inputs from bench logs, given as {bench: log text}."""
     read = {bench: figures(text) for bench, text in logs.items()}
 
-    def take(bench, name):
+    def take(bench, name, scale):
         try:
             value = read[bench][name]
         except KeyError:
             raise DesignError(f"{bench} bench: no {name} in its log") from None
         if not math.isfinite(value) or value <= 0:
             raise DesignError(f"{bench} bench: {name} = {value} is not usable")
-        return value
+        return value * scale
 
     values = {key: take(*source) for key, source in SOURCES.items()}
-    loads = sum(take(*source) for source in LOADS.values())
-    return {
-        "kvco": values["kvco"] * 1e6, "r": values["r_kohm"] * 1e3, "c1": values["c1_pf"] * 1e-12,
-        "c2": values["c1_pf"] * 1e-12 / B, "loads": loads * 1e-12,
-        "gain": values["charge_gain"] * values["step_ratio"],
-    }
+    c2 = sum(take(*source) for source in LOADS.values())
+    return {"kvco": values["kvco"], "r": values["r"], "c1": values["c1"], "c2": c2,
+            "gain": values["charge_gain"] * values["step_ratio"]}
 
 
 def bench_log(folders, bench):
+    """What a bench printed at ss: a deck's run.log and post.log, or a command bench's command.log."""
     for folder in folders:
-        path = Path(folder) / "spec" / bench / "ss" / "run.log"
-        if path.is_file():
-            return path.read_text()
-    raise DesignError(f"no run.log of the {bench} bench at ss in {' '.join(folders)}")
+        run = Path(folder) / "spec" / bench / "ss"
+        logs = [run / name for name in ("run.log", "post.log", "command.log") if (run / name).is_file()]
+        if logs:
+            return "\n".join(log.read_text() for log in logs)
+    raise DesignError(f"no log of the {bench} bench at ss in {' '.join(folders)}")
 
 
 def main(argv=None):
@@ -176,8 +173,6 @@ def main(argv=None):
             logs = {bench: bench_log(args.runs, bench) for bench in ("vco", "pump", "lpf")}
             inputs = measured(logs)
             table = design(inputs["kvco"], inputs["r"], inputs["c1"], inputs["c2"], inputs["gain"])
-            table["loads_pf"] = inputs["loads"] * 1e12
-            table["shunt_mim_pf"] = shunt_capacitance(inputs["loads"], inputs["c1"]) * 1e12
         else:
             if not 0 < args.kvco < 1e4:
                 raise DesignError(f"no usable oscillator gain ({args.kvco:g} MHz/V)")

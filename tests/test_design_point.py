@@ -16,9 +16,9 @@ def test_design_filter_is_tau2_at_ss_and_b():
 
 def test_pump_current_puts_the_loop_at_r0():
     # 4 x 32 x 51.25 pF / (150 MHz/V x 5 kohm x 0.25 us x 50 pF)
-    icp = dp.pump_current(150e6, r=5e3, c1=50e-12, c2=1.25e-12)
+    icp = dp.pump_current(150e6, r=5e3, c1=50e-12, c2=1.25e-12, gain=1.0)
     assert icp == pytest.approx(699.7e-6, rel=1e-3)
-    assert dp.loop_r(icp, 150e6, r=5e3, c1=50e-12, c2=1.25e-12) == pytest.approx(4.0)
+    assert dp.loop_r(icp, 150e6, r=5e3, c1=50e-12, c2=1.25e-12, gain=1.0) == pytest.approx(4.0)
 
 
 def test_icp_r_carries_across_corners_and_tau2_sets_r():
@@ -29,14 +29,9 @@ def test_icp_r_carries_across_corners_and_tau2_sets_r():
 
 
 def test_lower_delivered_gain_asks_for_more_current():
-    assert dp.pump_current(150e6, gain=0.5) == pytest.approx(2 * dp.pump_current(150e6))
-    icp = dp.pump_current(150e6, tau2=dp.R * dp.C1)
+    assert dp.pump_current(150e6, gain=0.5) == pytest.approx(2 * dp.pump_current(150e6, gain=1.0))
+    icp = dp.pump_current(150e6, tau2=dp.R * dp.C1, gain=1.0)
     assert dp.loop_r(icp, 150e6, gain=0.5) == pytest.approx(2.0)
-
-
-def test_shunt_takes_what_the_loads_leave():
-    assert dp.shunt_capacitance(0.9e-12) == pytest.approx(0.35e-12)
-    assert dp.shunt_capacitance(0.9e-12, c1=60e-12) == pytest.approx(0.6e-12)
 
 
 def test_pump_current_is_inverse_to_kvco():
@@ -77,12 +72,12 @@ def test_design_table(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["r"]) == pytest.approx(4.0, rel=1e-3)
     # Icp R = r0 N (1 + 1/b) / (Kvco tau2) with the design values' own R C1
-    assert float(printed["icp_r_v"]) == pytest.approx(4 * 32 * 1.025 / (150e6 * dp.R * dp.C1), rel=0.01)
+    assert float(printed["icp_r_v"]) == pytest.approx(4 * 32 * 1.025 / (dp.GAIN * 150e6 * dp.R * dp.C1), rel=0.01)
 
 
 LOGS = {
     "vco": "kvco_mhz_per_v = 120\nkvco_step_ratio = 0.98\nvctrl_load_pf = 0.5\n",
-    "pump": "charge_gain_min = 0.96\nvctrl_load_pf = 0.3\n",
+    "pump": "charge_gain_min = 0.96\ncout_ff = 300\n",
     "lpf": "r_kohm = 5.2\nc1_pf = 52\nvctrl_self_pf = 0.1\n",
 }
 
@@ -92,12 +87,12 @@ def test_measured_values_reach_the_design():
     assert inputs["kvco"] == pytest.approx(120e6)
     assert inputs["r"] == pytest.approx(5.2e3)
     assert inputs["c1"] == pytest.approx(52e-12)
-    assert inputs["loads"] == pytest.approx(0.9e-12)
+    assert inputs["c2"] == pytest.approx(0.9e-12)
     assert inputs["gain"] == pytest.approx(0.96 * 0.98)
     table = dp.design(inputs["kvco"], inputs["r"], inputs["c1"], inputs["c2"], inputs["gain"])
     assert table["r"] == pytest.approx(4.0)
     assert table["tau2_us"] == pytest.approx(0.2704)
-    assert table["icp_r_v"] == pytest.approx(4 * 32 * 1.025 / (0.96 * 0.98 * 120e6 * 0.2704e-6), rel=1e-3)
+    assert table["icp_r_v"] == pytest.approx(4 * 32 * (52.9 / 52) / (0.96 * 0.98 * 120e6 * 0.2704e-6), rel=1e-3)
 
 
 def write_runs(root, logs):
@@ -111,13 +106,13 @@ def test_runs_folder(tmp_path, capsys):
     write_runs(tmp_path, LOGS)
     assert dp.main(["--runs", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
-    assert float(printed["shunt_mim_pf"]) == pytest.approx(1.3 - 0.9)
+    assert float(printed["b"]) == pytest.approx(52 / 0.9, rel=1e-3)
     assert float(printed["r"]) == pytest.approx(4.0, rel=1e-3)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
     assert dp.main(["--runs", str(tmp_path / "absent")]) == 1
-    broken = dict(LOGS, pump="charge_gain_min = 0.96\n")
+    broken = dict(LOGS, pump="charge_gain_min = 0.96\nvctrl_load_pf = 0.3\n")
     write_runs(tmp_path / "a", broken)
     assert dp.main(["--runs", str(tmp_path / "a")]) == 1
     garbled = dict(LOGS, lpf="r_kohm = five\nc1_pf = 52\nvctrl_self_pf = 0.1\n")
