@@ -4,6 +4,8 @@ Run by signoff as a command bench: $SIGNOFF_HEADER loads the corner's models, $S
 the leaf blocks, and every file is written in $SIGNOFF_DIR.
 """
 
+import dataclasses
+import math
 import sys
 from pathlib import Path
 
@@ -14,8 +16,6 @@ import preset  # noqa: E402
 from preset import PresetError as RunError, run, setting  # noqa: E402
 
 FREF = preset.FREF
-# The loop runs at 5 ps steps, so the preset is read at the same step (trapezoidal integration pulls
-# the tank low by a step-dependent amount).
 STEP = 5e-12
 # The divider's gate opens after the oscillator has started; pd holds the PFD in reset until just
 # before the first reference edge.
@@ -90,8 +90,20 @@ def first_feedback_edge(calibration, name):
     return fb_edges[0], delay
 
 
+def step_error(step, frequency=preset.TARGET):
+    """Share of the tank frequency that trapezoidal integration loses at this time step."""
+    return (2 * math.pi * frequency * step) ** 2 / 12
+
+
 def calibrate():
-    calibration = preset.preset(step=STEP)
+    """The preset at its own step, with the lock voltage moved to where the loop's coarser step runs on frequency.
+
+    The preset's decks do not converge at the loop's 5 ps step at every corner, and the loop at the
+    preset's 4 ps would cost a quarter more CPU.
+    """
+    calibration = preset.preset()
+    shift = preset.TARGET * (step_error(STEP) - step_error(preset.STEP)) / calibration.kvco
+    calibration = dataclasses.replace(calibration, vlock=calibration.vlock + shift)
     print(f"preset_band = {calibration.band}\npreset_code = {calibration.code}\n"
           f"preset_vctrl = {calibration.vlock:.4f}\npreset_kvco_mhz_per_v = {calibration.kvco / 1e6:.2f}")
     return calibration
