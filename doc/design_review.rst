@@ -58,8 +58,9 @@ covers each case, or says that it is not built yet.
    * - F6
      - Fast and hot at low supply with passives low gives r = 2.45 and 2.13 dB of peaking with b = 20.
      - major
-     - b = 40, with every capacitance on vctrl now counted in C2 (b = C1/(C2 + loads) = 40 with
-       C1 = 50 pF).
+     - b = 40 at the design point, with every capacitance on vctrl counted in C2: C1 = 36 pF gives 43 at
+       ss, 38 at tt and about 33 at ff, where the oscillator's load on vctrl rises to 0.51 pF (pending
+       ``filter-ratio``).
      - Crossing runs of the model bench; not built yet.
    * - F7
      - 4 mA into the Q = 10 tank gives 0.38 V single-ended at ss, short of the divider's 0.5 V.
@@ -150,7 +151,10 @@ pull-in, which agrees with the lock run.
      - A single cascode per polarity after the DAC, with the switches at the output, shrinks the steered
        node to a few tens of fF. The dummy branch is held at vctrl by a buffer that can carry the full Icp.
      - ``pump`` bench, row ``pump_charge_gain`` ((Q(+t) - Q(-t))/(2 Icp t) at least 0.95 for t = 30 to
-       600 ps at the lowest, preset and highest codes, every corner); fault ``cp_dummy_sense``.
+       600 ps at the lowest, preset and highest codes, every corner), still open after two attempts: the
+       worst case, code 31 at 600 ps, swings vctrl past the window where the shared cascode holds its
+       current. At the preset code and 300 ps the gain is near 1. Faults ``cp_dummy_sense`` and
+       ``cp_dummy_sense_level``.
    * - L2
      - Near lock the net charge of coincident 196 ps pulses (ss, code 16) is 11.0, 6.1 and 15.3 fC at vctrl
        0.40, 0.85 and 1.30 V. That is a static offset of 23 to 32 ps, more than ``lock_phase`` allows on its
@@ -158,7 +162,9 @@ pull-in, which agrees with the lock run.
      - major
      - The fix of L1, with the dummy branch's buffer under 1 mV of offset and the up and down halves
        matched.
-     - Row ``pump_offset`` (at most 10 ps over vctrl 0.40 to 1.30 V, every corner); ``lock_typical_phase``,
+     - Row ``pump_offset`` (at most 10 ps over vctrl 0.40 to 1.30 V, every corner), still open after two
+       attempts at 11 to 12.5 ps at vctrl 0.40 V; row ``pump_dummy_error`` (dummy node within 1 mV of vctrl);
+       ``lock_typical_phase``,
        ``lock_phase``.
    * - L3
      - Writing a new pump code pulls the bias lines down, because the gates of up to 144 idle fingers dump
@@ -269,9 +275,10 @@ and by short device runs on the first-cut oscillator.
      - major
      - Size C1 from the measured loads as 40 (C2 + loads), about 45 to 70 pF, with R = tau2/C1 and Icp up
        to about 1.2 mA (about 2 mW). Each varactor side sits in one n-well.
-     - Filter with C1 = 50 pF, R = 5 kohm and the shunt MIM sized from the measured loads; ``pump`` DAC up
-       to about 1.2 mA; bandwidth and peaking rows through the model (not built yet); the crossing in
-       ``doc/crossings.md`` (not built yet, pending ``corner-crossings``).
+     - Filter with C1 = 36 pF and R = 5.33 kohm (R C1 = 0.25 us at ss), 43 times C2 and the loads at ss but
+       only 38 at tt and 33 at ff (pending ``filter-ratio``); ``pump`` DAC to 0.91 mA at tt and 1.13 mA at ff; bandwidth and peaking
+       rows through the model (not built yet); the crossing in the crossings document made by
+       ``make crossings`` (not yet run on the present blocks, pending ``corner-crossings``).
    * - P2
      - A critically damped loop (wn = 2/tau2 = 8 Mrad/s) started 500 ps off is still at -66 ps after
        300 ns and comes inside 30 ps only after 474 ns. The typical run with its last ten cycles therefore
