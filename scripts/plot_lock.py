@@ -1,5 +1,6 @@
 """Lock transient plot: runs the typical lock bench and draws vctrl and the phase error against time."""
 
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -15,12 +16,30 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loopmeas  # noqa: E402
 
 
+def run_lock(config, out):
+    """The lock bench at tt. signoff sim exits non-zero while a row of the bench (the model's
+    agreement) is not measured yet, so the bench's own figures decide whether the run worked."""
+    subprocess.run(["signoff", "sim", config, "lock", "--corner", "tt", "--out", str(out)], cwd=ROOT)
+
+
 def main(argv):
-    config = argv[1] if len(argv) > 1 else "signoff/clavenn.toml"
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", nargs="?", default="signoff/clavenn.toml")
+    parser.add_argument("--replot", action="store_true", help="draw again from this script's last run")
+    args = parser.parse_args(argv[1:])
     out = ROOT / "build" / "runs" / "plot_lock"
-    subprocess.run(["signoff", "sim", config, "lock", "--corner", "tt", "--out", str(out)], cwd=ROOT, check=True)
-    data = out / "spec" / "lock" / "tt" / "loop.dat"
-    time, (ref_d, fb, vctrl) = loopmeas.read_wrdata(data, 3)
+    if not args.replot:
+        run_lock(args.config, out)
+    folder = out / "spec" / "lock" / "tt"
+    try:
+        printed = (folder / "command.log").read_text()
+    except OSError as error:
+        print(f"plot_lock: {error}", file=sys.stderr)
+        return 1
+    if "phase_err_ps" not in printed:
+        print(f"plot_lock: the lock run printed no phase error; see {folder / 'command.log'}", file=sys.stderr)
+        return 1
+    time, (ref_d, fb, vctrl) = loopmeas.read_wrdata(folder / "loop.dat", 3)
     ref_edges = loopmeas.rising_edges(time, ref_d, 0.9)
     errors = loopmeas.phase_errors(ref_edges, loopmeas.rising_edges(time, fb, 0.9))
 

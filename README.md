@@ -8,98 +8,127 @@ and Control*, sections 4-3 and 4-6, and the pump current of the chosen band is s
 oscillator gain measured in that band, which keeps the loop at its design point in every band and
 corner.
 
-This is a first cut towards the first release. Every analog block is a first-cut transistor
-netlist, and the whole loop is closed in ngspice at the typical corner. The loop pulls in from a
-preset phase error but does not yet settle to the lock row's 30 ps within the run, so that row
-stands open.
+Every analog block is a transistor netlist, and the whole loop is closed in ngspice. At typical
+the whole transistor loop locks from a preset phase error; at every corner a settling run (the
+transistor PFD, pump, bias and filter around a behavioural oscillator and dividers fitted at that
+corner) and ten transistor cycles started in lock serve in place of the whole run.
 
 ```
                  +-----+ up/upb +----+       +-----+ vctrl +----------------+   +-------+   +-------+ clk_i_p/n
  ref_clk -[refbuf]-> pfd |------->| cp |------>| lpf |------>| vco + coil (pi)|-->| iqdiv |-->| iqbuf |-> clk_q_p/n
              |   |     |------->|    |       +-----+       +----------------+   +-------+   +-------+
              |   +-----+ dn/dnb +----+ icp[4:0]  ^ hold[1:0]   ^ band[3:0]         ^ trim      | div_clk
-             |      ^ fb_clk     ^ ibias          |             | vvar              | bypass    v
-             |      +------------|----------------|-------------|-------------------|------[tspc16 /16]
-             |                [bias]--------------|-------------+                   |      gate, state[3:0]
-             +--> ref_logic (control logic, second release: sequencer, band search, pump table, lock)
+             |    ^   ^ pd       ^ ibias          |             | vvar              | bypass    v
+             |    |   +----------|----------------|-------------|-------------------|------[tspc16 /16]
+             |    fb_clk      [bias]--------------|-------------+                   |      gate, state[3:0]
+             +--> ref_logic (control logic: sequencer, band search, pump table, lock)
 ```
 
 ## Results
 
-Every figure names the run that made it. "Schematic" means the transistor netlists in `ip/` with
-junction areas and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from
-an extracted layout. The model rows are not built yet and stand in `signoff/pending`.
+Every figure names its run. "Schematic" means the transistor netlists in `ip/` with junction areas
+and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from an extracted
+layout, and the model rows are not built yet. Run A is the sign-off run (`signoff run -j 8`) of a
+clean clone at commit 68a3f84. Its `vco` bench at tt ran out of its 40-minute time-out while other
+runs shared the machine, and its `lock` and `cycles` benches failed at tt because their preset did
+not converge at the loop's 5 ps step. Commit b8c2b9a moved the preset to its own 4 ps step, and
+runs B (`signoff sim ... vco --corner tt` by `make plots`, same netlists as A), C
+(`signoff sim ... cycles --corner tt` at b8c2b9a) and D (`make plots`, the `lock` bench at tt at
+b8c2b9a) stand in at tt.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.516 | 4.484 | 4.538 | `vco` bench, schematic |
-| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.049 | 5.109 | 4.982 | `vco` bench, schematic |
-| Smallest band overlap (band_overlap) | at least 10 MHz | 78.0 | 69.2 | 70.9 | `vco` bench, schematic |
-| Largest band step near 4.8 GHz (vco_band_step, own) | at most 45 MHz | 31.5 | 38.2 | 25.3 | `vco` bench, schematic |
-| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco, own) | 100 to 200 MHz/V | 148.0 | 124.8 | 149.4 | `vco` bench, schematic |
-| Single-ended tank swing (vco_swing, own) | at least 0.5 V | 0.739 | 0.557 | 0.938 | `vco` bench, schematic |
-| Oscillator supply current | (6.5 mA planned) | 6.52 mA | 5.32 mA | 8.13 mA | `vco` bench, schematic |
-| PFD reset pulse (pfd_reset, own) | 100 to 200 ps | 154.8 | 195.6 | 120.7 | `pfd` bench with the real pump, schematic |
-| Lock start error (lock_typical_start) | at least 500 ps | 560.0 | | | `lock` bench, 90 ns start of the run, schematic |
-| Lock phase error, last ten cycles (lock_typical_phase) | at most 30 ps | open (see below) | | | `lock` bench, schematic |
-| Lock period error, last ten cycles (lock_typical_period) | at most 5 ps | not yet recorded in a full run | | | `lock` bench, schematic |
-| Power in lock, outputs loaded (power) | at most 36 mW | 23.3 | | | `cycles` bench, schematic |
+| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.579 (B) | 4.526 | 4.624 | `vco`, A, schematic |
+| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.173 (B) | 5.185 | 5.135 | `vco`, A, schematic |
+| Smallest band overlap (band_overlap) | at least 10 MHz | 95.0 (B) | 71.2 | 96.7 | `vco`, A, schematic |
+| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 36.3 (B) | 42.7 | 28.0 | `vco`, A, schematic |
+| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 170.6 (B) | 147.0 | 173.0 | `vco`, A, schematic |
+| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.980 (B) | 0.981 | 0.976 | `vco`, A, schematic |
+| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.670 (B) | 0.580 | 0.723 | `vco`, A, schematic |
+| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.106 (B) | -0.143 | -0.011 | `vco`, A, schematic |
+| Oscillator load on vctrl | | 0.44 pF (B) | 0.37 pF | 0.51 pF | `vco`, A, schematic |
+| Pump charge gain, worst of 30 to 600 ps and codes 0, 14, 31 (pump_charge_gain) | at least 0.95 | 0.922 open | 0.945 open | 0.863 open | `pump`, A, schematic |
+| Pump static offset over 0.40 to 1.30 V (pump_offset) | at most 10 ps | 11.1 open | 12.5 open | 10.6 open | `pump`, A, schematic |
+| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 43 | 64 | 48 | `pump`, A, schematic |
+| Pump current at codes 0, 14, 31 | | 213, 535, 912 uA | 176, 442, 752 uA | 263, 663, 1134 uA | `pump`, A, schematic |
+| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, A, schematic |
+| Reference edge into the PFD (refbuf_edge), delay (refbuf_delay) | at most 60 ps, 250 ps | 29.2, 109.5 | 35.4, 142.2 | 24.6, 88.1 | `refbuf`, A, schematic |
+| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 3.90 | 3.37 | 4.46 | `tspc16`, A, schematic |
+| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, A, schematic |
+| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 7.3 | 6.0 | 8.8 | `iqbuf_fmax`, A, schematic |
+| Held filter level error, settling (lpf_hold_level, lpf_hold_settle) | at most 10 mV, 200 ns | 2.4, 69 | 2.9, 96 | 1.6, 48 | `lpf`, A, schematic |
+| Settling run start error (lock_start) | at least 500 ps | 540.0 | 540.1 | 539.6 | `settle`, A, transistor PFD, pump, bias and filter with a fitted behavioural oscillator |
+| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 22.9 | 36.0 open | 14.1 | `settle`, A, as above |
+| Settling run period error, last ten cycles (lock_period) | at most 5 ps | 0.31 | 0.43 | 0.04 | `settle`, A, as above |
+| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 (C) | 32 | 32 | `cycles`, A, schematic |
+| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | +1 (C) | +1 | +1 | `cycles`, A, schematic |
+| Power in lock, outputs loaded (power) | at most 36 mW | 25.85 (C) | | | `cycles`, schematic |
+| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.1 (D) | | | `lock`, schematic, every block on transistors |
+| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 4.6 (D) | | | `lock`, schematic |
+| Whole loop, period error over the last ten cycles (lock_typical_period) | at most 5 ps | 0.37 (D) | | | `lock`, schematic |
 
-The block benches' figures are from `signoff run signoff/clavenn.toml` at commit a1402b8. The
-first 90 ns of the transistor lock run at tt cost about 7 s of CPU per simulated ns, so the whole
-660 ns run is estimated near 75 minutes after a preset of about 10 minutes. That is over the
-30 minutes that a corner's run should take. The slow and fast corners of the lock run belong to
-the second release. In the `cycles` run the oscillator made 32 cycles in each of the
-ten reference cycles, a 40 ps reference lead raised vctrl (correction sign +1), and the power split
-as 11.6 mW oscillator, 5.6 mW dividers, 4.5 mW output converters and drivers, and 1.5 mW reference
-buffer, PFD, pump, bias and filter.
+The whole transistor loop at tt (run D, band 10, pump code 20, preset vctrl 0.909 V) pulls in from
+540 ps, undershoots to about -85 ps near 180 ns and ends at -1.7 ps after 660 ns
+(`doc/plots/lock_transient.png`, drawn by `scripts/plot_lock.py` from the run it starts). The
+settling runs at the corners creep towards an offset of about -20 ps instead; the note on the
+settling run at ss follows that up.
 
-The transistor loop pulls in from the preset error but settles slowly. Over the first 90 ns of the lock
-run (band 7, code 12, preset vctrl 0.875 V) the phase error fell from 560 ps to 327 ps, where the
-behavioural loop at the design point is near 60 ps. Fitting the behavioural loop to that start gives
-about half of the design-point gain, which leaves 140 to 280 ps at the end of the run, so
-lock_typical_phase stands open. The design notes carry the analysis. The lock transient plot waits
-for a full run.
+In the ten-cycle runs the power splits at tt as 10.1 mW oscillator, 5.6 mW dividers, 7.2 mW output
+converters and drivers, and 2.9 mW reference buffer, PFD, pump, bias and filter (run C); the whole
+is 22.2 mW at ss and 31.3 mW at ff (run A).
+
+The loop's gain near lock over the design point is the pump's delivered charge gain at the preset
+code (1.00 at code 14 and 300 ps, run A at tt) times the oscillator's gain at the loop's
+frequencies over its static slope (0.980, run B), so 0.98 at tt before the DAC's rounding of the
+pump code (up to 2 % at code 20).
+
+CPU time in run A, on 8 cores with two more runs beside it: `vco` 35 to 39 minutes a corner,
+`settle` 26 to 27 minutes (17 to 19 of them the oscillator preset), `cycles` 27 to 31 minutes,
+`pump` 8 to 9, `pfd` 8, `tspc16` 6 to 7, `iqbuf_fmax` 4 to 6, `iqdiv_fmax` 2 to 4, `lpf` and
+`refbuf` under a minute, and the two pump faults 9 minutes for their six runs; these are wall
+times of each bench with every core busy, so close to their CPU times. The whole transistor lock run at tt (run D) took 23 minutes for its
+preset with the machine shared, 3 for the first-edge run and 60 for the 675 ns loop run on a quiet
+core; the ten-cycle run at tt (run C) took about 35 minutes in all.
 
 ## Design point
 
-The loop filter and the preset pump current follow from the oscillator gain of the band that holds
-4.8 GHz at the slow corner, by `model/design_point.py` (`make design-point` runs the `vco` bench at
-ss and then the script).
+The loop filter and the pump current follow from the oscillator, pump and filter as their benches
+measure them at the slow corner, by `model/design_point.py` (`make design-point` runs the `vco`,
+`pump` and `lpf` benches at ss and then the script). The figures below come from those three benches
+at ss on the schematic and the design equations, not from the model, which is not built yet.
 
-| Design point (ss, band 7, from the `vco` bench at ss) | Value |
+| Design point (ss, band 8 holds 4.8 GHz) | Value |
 |---|---|
-| Kvco at 0.85 V | 124.8 MHz/V |
-| R, C1, C2 (b = 40) | 8 kohm, 31.25 pF, 0.78 pF |
-| tau2 = R C1 | 0.25 us |
-| Icp, Icp R | 526 uA, 4.2 V (code 16 at 1.71 V) |
+| Kvco at 0.85 V, static / over 5 to 25 ns after a step | 147.0 MHz/V / 0.981 of static |
+| Pump charge gain, worst of 30 to 600 ps and three codes | 0.945 |
+| R, C1 | 6.13 kohm, 40.5 pF (5.33 kohm, 36.1 pF at tt) |
+| C2, every load on vctrl (oscillator 0.37, pump 0.25, filter's shunt and switches 0.32 pF) | 0.94 pF, b = 43 |
+| tau2 = R C1 | 0.248 us |
+| Icp, Icp R | 632 uA, 3.87 V (code 25) |
 | r, damping | 4.0, 1.0 |
-| W_L (two-sided) | 10 MHz |
+| W_L (two-sided) | 10.1 MHz |
 | -3 dB bandwidth, peaking | 3.48 MHz, 1.35 dB |
-| with the pump's sampling | 3.71 MHz, 1.42 dB |
+| with the pump's sampling | 3.71 MHz, 1.41 dB |
 
-These figures come from the design equations and the measured Kvco, not from the model, which is
-not built yet. The kit's xhigh_po resistor shows no temperature coefficient in ngspice, so tau2 is
-about 1.28 and 0.75 of its typical value at ss and ff rather than the 1.0 and 0.88 that the plan
-assumed; the bandwidth and peaking rows over the corners are judged once the model exists.
-
-The pump reference is set by an xhigh_po resistor of the filter's own type, so Icp R moves only
-with the supply. At each corner the `lock` and `cycles` benches measure Kvco in the chosen band at
-0.65 and 1.05 V, as calibration will, and set the pump code so that r = 4 with that Kvco.
+The pump reference is set by an xhigh_po resistor of the filter's own type, so Icp R moves only with
+the supply. Calibration measures Kvco in the chosen band at 0.65 and 1.05 V and sets the code for
+r = 4 at the ss time constant. At tt R C1 is 0.193 us, so r is about 3.1 there, and about 2.3 at ff.
+The kit's xhigh_po resistor shows no temperature coefficient in ngspice, so tau2 follows the
+resistor and capacitor corners alone.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | refbuf | `ip/refbuf.sp` | reference buffer, gated to the PFD in power-down, ungated copy for the logic |
-| pfd | `ip/pfd.sp` | tri-state PFD of dynamic flip-flops with a resistor-set reset delay, phase-window flag |
-| cp | `ip/cp.sp` | current-steering pump, 5-bit DAC (Icp = Iu (9 + code)), buffer for the dummy branch, enable |
-| bias | `ip/bias.sp` | pump reference from an xhigh_po resistor, varactor bias |
-| lpf | `ip/lpf.sp` | R = 8 kohm, C1 = 31.25 pF, C2 = 0.78 pF, hold switches to 0.65, 0.85 and 1.05 V |
-| vco | `ip/vco.sp` | NMOS cross-coupled LC oscillator, AC-coupled varactors, 4-bit MIM bank |
+| pfd | `ip/pfd.sp` | tri-state PFD of dynamic flip-flops with a resistor-set reset delay, reset by pd, phase-window flag |
+| cp | `ip/cp.sp` | current-steering pump: 5-bit DAC (Icp = Iu (9 + code)) whose bits steer between the output and a dump, one shared cascode per polarity, switches at the output, two-stage dummy buffer, enable |
+| bias | `ip/bias.sp` | pump reference from an xhigh_po resistor of the filter's type, buffered varactor bias vvar |
+| lpf | `ip/lpf.sp` | R = 5.33 kohm, C1 = 36 pF, shunt 0.25 pF (C2 with every load on vctrl 0.90 pF), hold switches to 0.65, 0.85 and 1.05 V |
+| vco | `ip/vco.sp` | NMOS cross-coupled LC oscillator on 5 V tank devices with an amplitude loop, AC-coupled varactors in one n-well a side, 4-bit MIM bank |
 | iqdiv | `ip/iqdiv.sp` | CML divide-by-two for I and Q, bypass clock pair, duty and quadrature trim |
-| iqbuf | `ip/iqbuf.sp` | four CML-to-CMOS converters and drivers, a fifth for the divider with a dummy on Q |
-| tspc16 | `ip/tspc16.sp` | four TSPC divide-by-two stages with an input gate and readable states |
+| iqbuf | `ip/iqbuf.sp` | four DC-coupled CML-to-CMOS converters and drivers, a fifth for the divider with a dummy on Q |
+| tspc16 | `ip/tspc16.sp` | four TSPC divide-by-two stages with an input gate that also resets them, readable states |
 | coil | `ip/models/coil.sp` | coil pi model, 1.5 nH differential, Q = 10 at 4.8 GHz (outside the drawn block) |
 
 `ip/clavenn.sp` wires the leaves and carries the wire loads between them. The ports of each block
@@ -122,7 +151,9 @@ and the tests, with the whole sign-off run (this is what `.ci/run` calls):
 
 Other targets: `make vco` (tuning bench at tt), `make cycles` (ten reference cycles started in
 lock), `make behavioural` (the loop with behavioural oscillator and dividers), `make design-point`
-and `make plots` (tuning curves and lock transient in `doc/plots/`).
+(the oscillator, pump and filter benches at ss, then the design point from their figures),
+`make crossings` (each block's shortest bench at the crossings, into `doc/crossings.md`) and
+`make plots` (tuning curves and lock transient in `doc/plots/`).
 
 ## Open items
 

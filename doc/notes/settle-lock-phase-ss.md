@@ -20,5 +20,10 @@ loop the PFD's inputs differ: ref_d comes from refbuf with a 35 ps edge and fb_c
 buffer. The row measures both at half the supply, so a different trip point of the PFD's two
 flip-flops for edges of different slope reads as a static phase offset.
 
-Open: the pump's offset (its row is open too) and the matching of the two PFD input edges. The
-row stays in the pending list with its best figure.
+The whole transistor loop at tt, with the real divider driving fb_clk, ends at -1.7 ps after the
+same 660 ns (lock bench, run at b8c2b9a), where the settling run at tt ends at -20 ps. So most of
+the offset belongs to the settling bench's behavioural feedback path, whose kit buffer gives fb_clk
+another edge than tspc16 does, and not to the pump alone.
+
+Open: a feedback edge in the settling bench shaped like the divider's, and the pump's own offset
+(its row is open too). The row stays in the pending list with its best figure.
