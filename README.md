@@ -32,9 +32,9 @@ layout, and the model rows are not built yet. Run A is the sign-off run (`signof
 clean clone at commit 68a3f84. Its `vco` bench at tt ran out of its 40-minute time-out while other
 runs shared the machine, and its `lock` and `cycles` benches failed at tt because their preset did
 not converge at the loop's 5 ps step. Commit b8c2b9a moved the preset to its own 4 ps step, and
-runs B (`signoff sim ... vco --corner tt` by `make plots`, same netlists as A), C
-(`signoff sim ... cycles --corner tt` at b8c2b9a) and D (`make plots`, the `lock` bench at tt at
-b8c2b9a) stand in at tt.
+runs B (the `vco` bench at tt as `scripts/plot_tuning.py` runs it, same netlists as A), C
+(`signoff sim ... cycles --corner tt` at b8c2b9a) and D (the `lock` bench at tt as
+`scripts/plot_lock.py` runs it, at b8c2b9a) stand in at tt.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
