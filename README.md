@@ -145,6 +145,9 @@ On a fresh machine, the typical lock run (the main job):
 
     make lock
 
+It prints the three lock_typical rows. It exits non-zero while the model's row on the same bench
+(model_agreement) has no figure, since the model is not built yet.
+
 and the tests, with the whole sign-off run (this is what `.ci/run` calls):
 
     make test
