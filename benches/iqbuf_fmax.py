@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Highest oscillator frequency at which the converted clocks toggle once per CML cycle."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+from ngspice_run import BenchError, run_deck, setting
 
 JUDGED = ("clk_i_p", "clk_q_p", "div_clk")
 OUTPUTS = ("clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n", "div_clk")
@@ -23,10 +22,6 @@ HALVINGS = 2
 # Judged from 1.5 ns after the ring is released, over 24 CML cycles.
 JUDGE_FROM = 1.5e-9
 CYCLES = 24
-
-
-class BenchError(Exception):
-    pass
 
 
 # EDGES
@@ -195,13 +190,6 @@ def search(passes):
 
 # SIMULATION
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; this bench runs under signoff")
-    return value
-
-
 def deck(frequency, name):
     tstop = JUDGE_FROM + (CYCLES + 2) * 2 / frequency
     step = 0.02 / frequency
@@ -253,17 +241,9 @@ wrdata {name}.dat v(ip) v(in) v(qp) v(qn) v(clk_i_p) v(clk_i_n) v(clk_q_p) v(clk
 
 
 def simulate(frequency, index):
-    folder = Path(setting("SIGNOFF_DIR"))
     name = f"iqbuf_fmax_{index:02d}"
-    (folder / f"{name}.sp").write_text(deck(frequency, name))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice failed in {name}: {(bad or [f'exit {done.returncode}'])[0].strip()}")
-    return read_table(folder / f"{name}.dat")
+    run_deck(name, deck(frequency, name))
+    return read_table(Path(setting("SIGNOFF_DIR")) / f"{name}.dat")
 
 
 def information(table, edges, reference, vdd):

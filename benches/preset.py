@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import design_point  # noqa: E402
+import ngspice_run  # noqa: E402
 import loopmeas  # noqa: E402
 
 FREF = 150e6
@@ -48,8 +47,8 @@ MIN_CYCLES = 8
 SUPPLIES = ("vdd_vco", "vdd_bias", "vdd_div", "vdd_buf", "vdd_load")
 
 
-class PresetError(Exception):
-    pass
+PresetError = ngspice_run.BenchError
+setting = ngspice_run.setting
 
 
 @dataclass(frozen=True)
@@ -63,13 +62,6 @@ class Preset:
     step_tau: float
     vctrl_load: float  # F
     band_frequencies: dict = field(default_factory=dict)  # band -> Hz at HOLD_MID
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise PresetError(f"{name} is not set; this bench runs under signoff")
-    return value
 
 
 def bits(value, count):
@@ -238,22 +230,9 @@ def oscillator_harness(band_lines, vctrl_line):
     return lines
 
 
-def run(name, lines, folder=None):
-    folder = Path(folder or setting("SIGNOFF_DIR"))
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{name}\n" + "\n".join(lines) + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    # The kit varactor's charge expression overflows cosh at some trial points of gmin stepping. Such
-    # a message is harmless where the stepping then completes, and fatal everywhere else.
-    recovered = "stepping completed" in log
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)
-           and not (recovered and "out of range for cosh" in line)]
-    if done.returncode or bad:
-        raise PresetError(f"ngspice failed in {name}: {(bad or [f'exit {done.returncode}'])[0].strip()}")
-    return log
+def run(name, lines):
+    """A deck of the oscillator, whose varactors may trip a cosh overflow while gmin steps."""
+    return ngspice_run.run(name, lines, cosh_recovers=True)
 
 
 def band_order(bands=BANDS):

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from ngspice_run import BenchError, run, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -22,10 +22,6 @@ WRITES = ((0, 31, 100e-9), (31, 0, 500e-9))
 SETTLE_STOP = 900e-9
 IDEAL_WIDTH_PS = 10
 MAX_STEP = 20e-12
-
-
-class BenchError(Exception):
-    pass
 
 
 # MEASUREMENT
@@ -173,27 +169,6 @@ def pump_figures(values, capacitance):
 
 
 # SIMULATION
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; this bench runs under signoff")
-    return value
-
-
-def run(name, lines):
-    folder = Path(setting("SIGNOFF_DIR"))
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{name}\n" + "\n".join(lines) + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice failed in {name}: {(bad or [f'exit {done.returncode}'])[0].strip()}")
-    return log
-
 
 def header():
     return [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}"]
