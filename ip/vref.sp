@@ -1,0 +1,66 @@
+.subckt vref pd vout iout vdd vss
+
+* POWER-DOWN INVERTER
+xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CORE MIRROR
+* 7.5 uA a unit, in weak inversion, so the vout branch at 0.47 V of Vsd (ss, supply 90 mV low)
+* is still past the knee.
+xpa da pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
+xpb db pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
+xpv vout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
+xpi iout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32 m=5 ; 37.5 uA
+
+* BANDGAP CORE
+* Q2 is eight units of Q1. Each branch carries Vbe/R2 plus dVbe/R1. R2a/R1 sets the zero
+* temperature slope (the kit's xhigh_po has no temperature coefficient in simulation).
+* R2b is 8 % below R2a, so while both PNPs are off b sits below a and the OTA raises the
+* current. The core then cannot rest between zero and its operating point.
+* The drop resistors put the core drains near vout at tt, so every unit sees about the same
+* Vsd and the same change of it with the supply.
+xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
+xrda da a vss sky130_fd_pr__res_xhigh_po_1p41 l=44.5
+xrdb db b vss sky130_fd_pr__res_xhigh_po_1p41 l=44.5
+xr1 b e2 vss sky130_fd_pr__res_xhigh_po_1p41 l=11.4
+xr2a a vss vss sky130_fd_pr__res_xhigh_po_1p41 l=127.3
+xr2b b vss vss sky130_fd_pr__res_xhigh_po_1p41 l=117.2
+
+* OUTPUT RESISTOR
+* vout is a core unit's current into a resistor of the same kind, free of the resistor corner.
+xr3 vout vss vss sky130_fd_pr__res_xhigh_po_1p41 l=103.9
+xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, corner near 2 MHz with R3
+
+* OTA
+* An nfet pair with a pfet mirror, so the output follows vdd like the core gates. The pair is
+* lvt to work at the Vbe common mode, 0.56 V at 125 C. The load is short so its pole stays
+* well above the loop's crossing, which the large core gate sets.
+xotb obias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
+xond obias obias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xotail otail obias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 ; 15 uA
+xinb ld b otail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.9 ps=30.87
+xina pgate a otail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.9 ps=30.87
+xldd ld ld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xldo pgate ld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* START-UP
+* A weak pull-up holds st high until the OTA bias carries current, and st then pulls the core
+* gates down. The kill device sinks several times the pull-up once the core runs.
+xsup st pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xskill st obias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsoff st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xson pgate st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN
+xpgoff pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoboff obias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE LOADS
+cw_pgate pgate vss 20f
+cw_a a vss 5f
+cw_b b vss 5f
+cw_vout vout vss 20f
+cw_iout iout vss 20f
+cw_st st vss 2f
+.ends vref
