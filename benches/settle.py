@@ -14,10 +14,10 @@ FIRST_FEEDBACK = 5e-9
 PD_BEFORE = 1e-9
 SETTLE = 660e-9
 MAX_STEP = 10e-12
-# tanh gain of the behavioural divider's edge: about 40 ps from 10 to 90 %
+# tanh gain of the behavioural out3 edge: about 40 ps from 10 to 90 %
 EDGE_GAIN = 60
 PHASE_CAP = 1e-12
-SUPPLIES = ("vdd_cp", "vdd_load")
+SUPPLIES = ("vdd_cp", "vdd_div", "vdd_load")
 
 
 def cpu_seconds():
@@ -37,12 +37,12 @@ def instance(name, subckt, nets):
 def oscillator_model(fit):
     """Phase of the feedback clock integrated on a capacitor, in cycles of fb_clk.
 
-    The frequency follows the fitted tuning curve through a fast part and a lag, and the edges
-    pass through 50 ohm and a kit buffer to fb_clk.
+    The frequency follows the fitted tuning curve through a fast part and a lag. The edges stand in
+    for the last toggle stage's output and drive the divider's own output stage to fb_clk.
     """
     points = ", ".join(f"{volts:.4f}, {hertz / N * PHASE_CAP:.9e}" for volts, hertz in fit.curve)
-    # The phase starts a quarter cycle before a falling edge, so the first rising edge comes at
-    # FIRST_FEEDBACK and the output starts high, away from the edge.
+    # The phase starts a quarter cycle before a rising edge of out3, so the first rising edge of
+    # fb_clk, which follows a falling out3, comes at FIRST_FEEDBACK and fb_clk starts high.
     start = 0.5 - FIRST_FEEDBACK * FREF
     return [
         "elag lag_in 0 vctrl 0 1",
@@ -54,9 +54,28 @@ def oscillator_model(fit):
         "vrun run 0 pwl(0 0 1p 1)",
         f"bphase 0 phase i = v(run)*pwl(v(vmix), {points}) - (1 - v(run))*1e-3*v(phase)",
         f"cphase phase 0 {PHASE_CAP}",
-        f"bdiv fb_src 0 v = 0.5*vdd*(1 - tanh({EDGE_GAIN}*sin(2*pi*(v(phase) + {start:.6f}))))",
-        "rdiv fb_src fb_in 50",
-        "xfbdrv fb_in 0 0 vdd_load vdd_load fb_clk sky130_fd_sc_hd__buf_4",
+        f"bdiv out3_src 0 v = 0.5*vdd*(1 + tanh({EDGE_GAIN}*sin(2*pi*(v(phase) + {start:.6f}))))",
+        "rdiv out3_src out3 50",
+    ] + feedback_driver()
+
+
+def feedback_driver():
+    """The last toggle stage's output inverter and tspc16's feedback driver, at the divider's sizes.
+
+    A kit buffer in their place gave fb_clk a 119 ps rise at ss against 44 ps from the divider. The
+    PFD acts later on the slower edge, and the settled phase moved 27 ps towards the feedback leading.
+    """
+    return [
+        "xpo outb3 out3 vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+        "xno outb3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88",
+        "xps3 state3 outb3 vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+        "xns3 state3 outb3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+        "xpd1 fbm outb3 vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.36 as=0.73 pd=3.08 ps=5.58",
+        "xnd1 fbm outb3 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 nf=2 ad=0.73 as=1.45 pd=5.58 ps=10.58",
+        "xpd2 fb_clk fbm vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74",
+        "xnd2 fb_clk fbm 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58",
+        # keeper gates on outb3, the state buffer's load and the wire inside the divider
+        "cw_outb3 outb3 0 2f", "cw_state3 state3 0 5f", "cw_fb_clk_div fb_clk 0 5f",
     ]
 
 
@@ -90,7 +109,8 @@ def loop_deck(fit, ref_at, stop, save, name, pump=True):
 
     # Loads: the oscillator's measured vctrl load, the top level's wires and the logic's inputs.
     lines += [f"cvco_vctrl vctrl 0 {fit.vctrl_load:.4e}", "cw_vctrl vctrl 0 15f", "cw_vvar vvar 0 10f",
-              "cw_ibias ibias 0 12f", "cw_ref_d ref_d 0 8f", "cw_fb_clk fb_clk 0 20f", "cref_logic ref_logic 0 20f",
+              "cw_ibias ibias 0 12f", "cw_ref_d ref_d 0 8f", "cw_fb_clk fb_clk 0 20f", "cfb_logic fb_clk 0 10f",
+              "cref_logic ref_logic 0 20f",
               "cpwin pwin 0 5f"] + [f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb")]
 
     lines += [f".ic v(vctrl)={fit.vlock:.5f} v(xlpf.vc1)={fit.vlock:.5f}", ".options method=trap klu",

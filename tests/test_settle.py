@@ -59,8 +59,38 @@ def test_lag_follows_the_fit():
 def test_first_feedback_edge_is_a_rising_crossing():
     line = next(line for line in settle.oscillator_model(FIT) if line.startswith("bdiv"))
     start = float(re.search(r"v\(phase\) \+ (-?[0-9.]+)", line).group(1))
-    # The output rises where sin(2 pi (phase + start)) turns negative, at phase + start = 0.5.
+    # out3 falls, and fb_clk rises, where sin(2 pi (phase + start)) turns negative, at phase + start = 0.5.
     assert (0.5 - start) / 150e6 == pytest.approx(settle.FIRST_FEEDBACK)
+    assert "0.5*vdd*(1 + tanh(" in line
+
+
+def device_sizes(lines, names):
+    sizes = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0] in names:
+            sizes[words[0]] = (words[1:3] + words[5:6], dict(word.split("=") for word in words[6:] if "=" in word))
+    return sizes
+
+
+def test_feedback_driver_is_the_dividers_own():
+    text = (Path(__file__).parents[1] / "ip" / "tspc16.sp").read_text()
+    divider = text[text.index(".subckt tspc16 "):]
+    names = {"xpd1", "xnd1", "xpd2", "xnd2", "xps3", "xns3"}
+    bench = device_sizes(settle.feedback_driver(), names)
+    own = device_sizes(divider.split("\n"), names)
+    assert set(bench) == names
+    for name in names:
+        assert bench[name][1] == own[name][1], name
+        assert bench[name][0] == own[name][0], name
+
+    # the last stage's output inverter, from its wpo and wno
+    stage = re.search(r"^x3 .*wno=(\S+) wpo=(\S+)", divider, re.M)
+    inverter = device_sizes(settle.feedback_driver(), {"xpo", "xno"})
+    assert float(inverter["xpo"][1]["w"]) == float(stage.group(2))
+    assert float(inverter["xno"][1]["w"]) == float(stage.group(1))
+    assert inverter["xpo"][0] == ["outb3", "out3", "sky130_fd_pr__pfet_01v8"]
+    assert inverter["xno"][0] == ["outb3", "out3", "sky130_fd_pr__nfet_01v8"]
 
 
 def test_pfd_without_pd_is_refused(tmp_path, monkeypatch):

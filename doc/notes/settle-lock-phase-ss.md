@@ -25,5 +25,5 @@ same 660 ns (lock bench, run at b8c2b9a), where the settling run at tt ends at -
 the offset belongs to the settling bench's behavioural feedback path, whose kit buffer gives fb_clk
 another edge than tspc16 does, and not to the pump alone.
 
-Open: a feedback edge in the settling bench shaped like the divider's, and the pump's own offset
-(its row is open too). The row stays in the pending list with its best figure.
+The third attempt gave the settling bench the divider's own output stage in place of the kit
+buffer, and the row is met at every corner (the note on the settling bench's feedback edge).
