@@ -4,14 +4,15 @@
 * Low-voltage cascode. Iref R between vbp and the cascode line (ibias) sets the source Vds near
 * 0.2 V. The replica cascode runs at the current density of the shared cascode at code 14, so
 * the DAC node sits at vpr at the preset code, a little higher above it and lower below it.
+* Every cascode on ibias is lvt at L = 0.35 um, the shortest the kit models, at a low overdrive.
 * high_po, because the xhigh_po model has a false root far outside the supply in this loop.
 xpref vpr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpcref vbp ibias vpr vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.15 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38 ; shared cascode density at code 14
-xrsp vbp ibias vss sky130_fd_pr__res_high_po_0p35 l=26
+xpcref vbp ibias vpr vdd sky130_fd_pr__pfet_01v8_lvt w=7.42 l=0.35 nf=1 ad=2.152 as=2.152 pd=15.42 ps=15.42 ; shared cascode density at code 14
+xrsp vbp ibias vss sky130_fd_pr__res_high_po_0p35 l=12 ; the lvt cascodes need less Vsg than the regular ones did
 
 * NMOS REFERENCE
 xpcopy vpc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpccopy vcn ibias vpc vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.15 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xpccopy vcn ibias vpc vdd sky130_fd_pr__pfet_01v8_lvt w=7.42 l=0.35 nf=1 ad=2.152 as=2.152 pd=15.42 ps=15.42
 xrsn vcn vbn vss sky130_fd_pr__res_high_po_0p35 l=22
 xncref vbn vcn vnr vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; shared cascode density at code 14
 xnref vnr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -71,15 +72,17 @@ xi4p icpb4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xi4n icpb4 icp4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SHARED CASCODES
-* Sized for 1.2 mA at code 31 inside the headroom left at vctrl = 1.30 V at ss. nup and ndn sit on
-* the shared diffusions, but nup still carries about 0.4 pF with its switches.
-xpcas nup ibias pdac vdd sky130_fd_pr__pfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
+* The DAC node holds several pF of source charge and stays put during a pulse, so only the PMOS
+* cascode's own drain resistance holds the current while vctrl swings. It is lvt at a low
+* overdrive to stay saturated high on vctrl, and no wider, because nup follows vctrl through the
+* on switch and its charge goes to the dummy side when the pulse ends.
+xpcas nup ibias pdac vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5 ; 128 um gains more but loses 10 % of the up current at code 31
 xncas ndn vcn ndac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
 * DUMP CASCODES
 * The bits that are off return their current through the dummy node, whose buffer takes the
 * difference of the two dumps.
-xpdump vdum ibias pdump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdump vdum ibias pdump vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 m=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the shared cascode's 192 um
 xndump vdum vcn ndump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STEERING DRIVERS
@@ -133,12 +136,13 @@ xsdv vctrl gdnv ndn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=4.64 as=3.48
 xsdd vdum gdnd ndn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=4.64 as=3.48 pd=34.32 ps=25.74
 
 * CHARGE COMPENSATION
-* Half-width shorted devices driven in antiphase take back the channel and overlap charge of
-* the switches; one on each output keeps the four driver loads equal.
-xcuv vctrl gupd vctrl vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcud vdum gupv vdum vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcdv vctrl gdnd vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcdd vdum gdnv vdum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Shorted devices driven in antiphase take back the channel and overlap charge of the switches;
+* one on each output keeps the four driver loads equal. Their widths set the coincident-edge
+* charge and were chosen for the smallest offset over the window at the three corners.
+xcuv vctrl gupd vctrl vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcud vdum gupv vdum vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcdv vctrl gdnd vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcdd vdum gdnv vdum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DUMMY BUFFER BIAS
 * The buffer keeps long-channel cascodes for its gain, so it gets bias lines of its own at
@@ -149,7 +153,7 @@ xbrq2 vbpb vcpb vprb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 a
 xbrr1 vbpb vcpb vss sky130_fd_pr__res_high_po_0p35 l=10.2
 xbrc vcpb vcn vcpbd vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 xbrp vpcb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbrpc vcnb ibias vpcb vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.15 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xbrpc vcnb ibias vpcb vdd sky130_fd_pr__pfet_01v8_lvt w=7.42 l=0.35 nf=1 ad=2.152 as=2.152 pd=15.42 ps=15.42
 xbrr2 vcnb vbnb vss sky130_fd_pr__res_high_po_0p35 l=10.2
 xbrq3 vbnb vcnb vnrb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbrq4 vnrb vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

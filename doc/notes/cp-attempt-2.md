@@ -87,3 +87,6 @@ and down currents at code 31 differed by up to 8.1 %. The variant was dropped.
   inside the 20 ps the row allows.
 - A servo that holds the up current equal to the down current at the actual vctrl is not built
   yet. The DC mismatch it would remove accounts for only about 2 to 4 ps of the spread at ss.
+
+The third attempt (the note on the pump's third attempt) kept the low-overdrive lvt cascode of this
+attempt with its operating point fixed.
