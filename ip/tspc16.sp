@@ -55,67 +55,81 @@ xrkx kxc vss vss sky130_fd_pr__res_high_po_0p35 l=100
 .subckt tspc16 div_clk gate fb_clk state0 state1 state2 state3 vdd vss
 
 * INPUT CLOCK GATE
-* gate is retimed by a master-slave latch pair on div_clk. The master resolves
+* gate is retimed by a master-slave latch pair on clkd. The master resolves
 * for half a cycle before the slave opens, and the slave changes only while
-* div_clk is low, so an asynchronous gate never cuts a clock pulse short.
+* clkd is low, so an asynchronous gate never cuts a clock pulse short.
 * A second pair delays the clock enable by one more cycle, and the chain is
 * reset during that cycle after each rise of gate.
-xpi clkb div_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58 ; both latch pairs
-xni clkb div_clk vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.19 as=0.38 pd=1.88 ps=3.76
 
-* master latch, open while div_clk is high
-xnm master div_clk gate vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+* input clock restorer
+* div_clk drives this inverter alone, and the latches and the clock nand all
+* run on clkb and clkd, so the retiming is kept against one clock. At ss,
+* -40 C and 2.9 GHz div_clk swings only from 0.3 to 1.7 V with slow edges,
+* and latches gated by it directly opened too briefly.
+xpi clkb div_clk vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 nf=4 ad=1.02 as=1.52 pd=8.16 ps=12.24 ; threshold set for the clock duty at both ss ends
+xni clkb div_clk vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58
+xpd clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 ad=0.38 as=0.75 pd=3.18 ps=6.36
+xnd clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.19 as=0.38 pd=1.88 ps=3.76
+cw_clkb clkb vss 2f
+cw_clkd clkd vss 2f
+
+* master latch, open while clkd is high
+xnm master clkd gate vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xpm master clkb gate vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xpmi masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.24 as=0.49 pd=2.26 ps=4.52 ; drives the slave node through its pass gate
 xnmi masterb master vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpmk1 mk1 masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpmk2 master div_clk mk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpmk2 master clkd mk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnmk2 master clkb mk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnmk1 mk2 masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* slave latch, open while div_clk is low; enable = gate retimed
-xns slave clkb masterb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; settles in a 120 ps low phase at ss, -40 C
-xps slave div_clk masterb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slave latch, open while clkd is low; enable = gate retimed
+xns slave clkb masterb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; settles within a low phase of clkd at 2.9 GHz, ss, -40 C
+xps slave clkd masterb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsi enable slave vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58
 xnsi enable slave vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsk1 sk1 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpsk2 slave clkb sk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnsk2 slave div_clk sk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnsk2 slave clkd sk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnsk1 sk2 enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* second master, open while div_clk is high
-xnm2 master2 div_clk enable vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+* second master, open while clkd is high
+xnm2 master2 clkd enable vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xpm2 master2 clkb enable vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xpmi2 master2b master2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.24 as=0.49 pd=2.26 ps=4.52
 xnmi2 master2b master2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpmk3 mk3 master2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpmk4 master2 div_clk mk3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpmk4 master2 clkd mk3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnmk4 master2 clkb mk4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnmk3 mk4 master2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* second slave, open while div_clk is low; run is the clock enable
+* second slave, open while clkd is low; run is the clock enable
 xnt2 slave2 clkb master2b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpt2 slave2 div_clk master2b vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt2 slave2 clkd master2b vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsi2 run slave2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58
 xnsi2 run slave2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsk3 sk3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpsk4 slave2 clkb sk3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnsk4 slave2 div_clk sk4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnsk4 slave2 clkd sk4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnsk3 sk4 run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset while enable is high and run is still low
 * The count read while gate is low must survive, so the reset waits for the
 * rise of gate rather than acting while gate is low.
-xpr1 rstb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpr2 rstb slave2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The nand takes hold, the inverse of run, so slave2 drives the run inverter
+* alone and settles within the low phase at ss, -40 C.
+xph hold run vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh hold run vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xpr1 rstb enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; releases the chain before the first clk0 edge
+xpr2 rstb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xnr1 rstb enable nr vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr2 nr slave2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr2 nr hold vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_rstb rstb vss 2f
 
-* clock nand and driver; div_clk sits next to the output for the shorter path
-xpa clk0b div_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58 ; nand and driver keep the div_clk duty
+* clock nand and driver; clkd sits next to the output for the shorter path
+xpa clk0b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58 ; nand and driver keep the clkd duty
 xpb clk0b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; only holds clk0b while stopped
-xna clk0b div_clk na vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58
+xna clk0b clkd na vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=4.58
 xnb na run vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=2 ad=0.58 as=0.29 pd=4.58 ps=2.58
 xpc clk0 clk0b vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=2 ad=0.44 as=0.87 pd=3.58 ps=6.58
 xnc clk0 clk0b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.36 as=0.73 pd=3.08 ps=5.58
