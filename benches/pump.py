@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+from feedback_stage import feedback_stage
 from ngspice_run import BenchError, run, setting
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,13 +16,22 @@ EDGE = 50e-12
 LEADS = (30e-12, 100e-12, 300e-12, 600e-12)
 CODES = (0, 14, 31)
 PRESET = 14
+GAIN_LEVEL = 0.85
 WINDOW = (0.40, 0.85, 1.30)
+START_TOLERANCE = 0.05
 COINCIDENT = 2
 SETTLE_BAND = 0.02
 WRITES = ((0, 31, 100e-9), (31, 0, 500e-9))
 SETTLE_STOP = 900e-9
 IDEAL_WIDTH_PS = 10
 MAX_STEP = 20e-12
+# The reference reaches the PFD through a kit buffer and refbuf, the feedback through the divider's
+# output stage, which is quicker by 75 ps at tt and by about 170 ps at ss. A short run measures the
+# difference at the corner, and the feedback source then waits for it so that the edges meet at the
+# PFD. What is left is measured and taken out of the offset.
+FEEDBACK_WAIT = 75e-12
+ALIGN_CYCLES = 2
+EDGE_NAMES = r"t[rf]_[a-z0-9]+_\d+"
 
 
 # MEASUREMENT
@@ -127,6 +137,11 @@ def pump_figures(values, capacitance):
     sense source.
     """
     figures = {}
+    for chain, volts in start_levels():
+        start = need(values, [f"v_{chain}_0"])[0]
+        if abs(start - volts) > START_TOLERANCE:
+            raise BenchError(f"chain {chain} starts at {start:.3f} V instead of {volts} V: "
+                             "its initial conditions were lost in the operating point")
 
     def charge(chain, cycle, own):
         q, v_start, v_end = need(values, [f"q_{chain}_{cycle}", f"v_{chain}_{cycle}", f"v_{chain}_{cycle + 1}"])
@@ -154,8 +169,12 @@ def pump_figures(values, capacitance):
     for volts in WINDOW:
         chain, cycles = offset_chain(volts)
         icp = need(values, [f"icp_c{PRESET}_{tag(volts)}"])[0]
-        net = [charge(chain, cycle, capacitance) for cycle in range(len(cycles) - COINCIDENT, len(cycles))]
-        offsets[tag(volts)] = sum(net) / len(net) / icp * 1e12
+        # A reference edge that reaches the PFD first by `lead` adds Icp lead to the net charge.
+        errors = []
+        for cycle in range(len(cycles) - COINCIDENT, len(cycles)):
+            reference, feedback = need(values, [f"tr_{chain}_{cycle}", f"tf_{chain}_{cycle}"])
+            errors.append(charge(chain, cycle, capacitance) / icp - (feedback - reference))
+        offsets[tag(volts)] = sum(errors) / len(errors) * 1e12
 
     figures["charge_gain_min"] = worst_low(gains)[1]
     figures["ideal_gain_min"] = worst_low(ideal)[1]
@@ -166,6 +185,23 @@ def pump_figures(values, capacitance):
     for name, value in offsets.items():
         figures[f"offset_{name}_ps"] = value
     return figures
+
+
+def feedback_wait(values, first=FEEDBACK_WAIT):
+    """The feedback source's wait that brings both edges to the PFD together, from the last cycle of
+    an alignment run made with the wait `first`."""
+    cycle = ALIGN_CYCLES - 1
+    reference, feedback = need(values, [f"tr_a_{cycle}", f"tf_a_{cycle}"])
+    wait = first + reference - feedback
+    if not 0 <= wait < PERIOD / 4:
+        raise BenchError(f"the feedback would have to wait {wait * 1e12:.1f} ps to meet the reference")
+    return wait
+
+
+def start_levels():
+    """Each chain with the filter voltage it starts from."""
+    levels = [(f"p{code}", GAIN_LEVEL) for code in CODES] + [(f"i{PRESET}", GAIN_LEVEL)]
+    return levels + [(offset_chain(volts)[0], volts) for volts in WINDOW]
 
 
 # SIMULATION
@@ -253,22 +289,34 @@ def dc_figures(log):
     return figures
 
 
-def clock_lines(name, source):
-    return [f"rsrc_{name} {source} in_{name} 50", f"xbuf_{name} in_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_4",
-            f"cw_{name} {name} 0 8f"]
+def reference_lines(chain):
+    """The reference as the top level gets it: a kit buffer into refbuf, whose ref_d drives the PFD."""
+    return [f"rsrc_ref_{chain} ref_src in_ref_{chain} 50",
+            f"xbuf_ref_{chain} in_ref_{chain} 0 0 vdd vdd refclk_{chain} sky130_fd_sc_hd__buf_4",
+            f"cw_refclk_{chain} refclk_{chain} 0 8f",
+            f"xrefbuf_{chain} refclk_{chain} pd ref_{chain} reflogic_{chain} vdd 0 refbuf",
+            f"cw_ref_{chain} ref_{chain} 0 8f", f"creflogic_{chain} reflogic_{chain} 0 20f"]
 
 
-def feedback_pwl(delays, vdd):
-    points = ["0 0"]
+def feedback_lines(chain):
+    """The feedback as the divider gives it: the last toggle stage's output through its own output stage."""
+    return ([f"rsrc_fb_{chain} fb_src out3_{chain} 50"]
+            + feedback_stage(f"out3_{chain}", f"fb_{chain}", "vdd", suffix=f"_{chain}")
+            + [f"cw_fb_{chain} fb_{chain} 0 20f", f"cfblogic_{chain} fb_{chain} 0 10f"])
+
+
+def feedback_pwl(delays, vdd, wait):
+    """The last toggle stage's output, which falls where fb_clk is to rise."""
+    points = [f"0 {vdd}"]
     for cycle, delay in enumerate(delays):
-        rise = START + cycle * PERIOD + delay
+        rise = START + cycle * PERIOD + delay + wait
         fall = rise + PERIOD / 2
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
+        points += [f"{rise:.6e} {vdd}", f"{rise + EDGE:.6e} 0", f"{fall:.6e} 0", f"{fall + EDGE:.6e} {vdd}"]
     return "pwl(" + " ".join(points) + ")"
 
 
 def chain_lines(chain, code, icp, vdd, with_ideal):
-    lines = clock_lines(f"ref_{chain}", "ref_src") + clock_lines(f"fb_{chain}", "fb_src")
+    lines = reference_lines(chain) + feedback_lines(chain)
     lines.append(pfd_instance(f"xpfd_{chain}", f"ref_{chain}", f"fb_{chain}", chain))
     lines += [f"cw_up_{chain} up_{chain} 0 3f", f"cw_upb_{chain} upb_{chain} 0 3f",
               f"cw_dn_{chain} dn_{chain} 0 3f", f"cw_dnb_{chain} dnb_{chain} 0 3f"]
@@ -286,14 +334,15 @@ def filter_lines(name):
             f"cosc_{name} vc_{name} 0 0.6p ; oscillator vctrl load, measured in the vco bench"]
 
 
-def charge_deck(chains, delays):
-    """PFD, pump and filter chains of (name, code, vctrl, Icp of an ideal copy or None) driven by one pair of clocks."""
+def charge_deck(chains, delays, wait, edges=False):
+    """PFD, pump and filter chains of (name, code, vctrl, Icp of an ideal copy or None) driven by one pair of
+    clocks. With edges, the half-supply crossings of each chain's PFD inputs in every cycle are printed too."""
     vdd = float(setting("SIGNOFF_VDD"))
     stop = START + len(delays) * PERIOD
     lines = header() + ["vsup vdd 0 {vdd}",
                         f"vpd pd 0 pwl(0 {vdd} {PD_RELEASE:.3e} {vdd} {PD_RELEASE + EDGE:.3e} 0)",
                         f"vref ref_src 0 pulse(0 {vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-                        f"vfb fb_src 0 {feedback_pwl(delays, vdd)}"]
+                        f"vfb fb_src 0 {feedback_pwl(delays, vdd, wait)}"]
     initial = []
     names = []
     for chain, code, volts, ideal in chains:
@@ -305,7 +354,9 @@ def charge_deck(chains, delays):
         volts = [volts for chain, code, volts, ideal in chains if name in (chain, f"i{code}")][0]
         initial += [f"v(vc_{name})={volts}", f"v(xlpf_{name}.vc1)={volts}"]
     lines.append(".ic " + " ".join(initial))
-    lines += [".options method=trap", f".tran 2p {stop:.6e} 0 {MAX_STEP:.3e}"]
+    # Without the larger gmin the operating point at tt fails every stepping, and the transient
+    # operating point that follows drops the initial conditions of the filters.
+    lines += [".options method=trap gmin=1e-11", f".tran 2p {stop:.6e} 0 {MAX_STEP:.3e}"]
     lines.append(".save " + " ".join(f"v(vc_{name}) i(vs_{name})" for name in names))
     for name in names:
         for cycle in range(len(delays) + 1):
@@ -314,11 +365,17 @@ def charge_deck(chains, delays):
         for cycle in range(len(delays)):
             begin = START + cycle * PERIOD - PERIOD / 4
             lines.append(f".meas tran q_{name}_{cycle} integ i(vs_{name}) from={begin:.6e} to={begin + PERIOD:.6e}")
+    if edges:
+        for chain, code, volts, ideal in chains:
+            for cycle in range(len(delays)):
+                begin = START + cycle * PERIOD - PERIOD / 4
+                for kind, net in (("tr", f"ref_{chain}"), ("tf", f"fb_{chain}")):
+                    lines.append(f".meas tran {kind}_{chain}_{cycle} when v({net})={vdd / 2:.4f} rise=1 td={begin:.6e}")
     return lines
 
 
 def gain_chains(dc):
-    return [(f"p{code}", code, 0.85, dc[f"icp_c{code}_v085"] if code == PRESET else None) for code in CODES]
+    return [(f"p{code}", code, GAIN_LEVEL, dc[f"icp_c{code}_v085"] if code == PRESET else None) for code in CODES]
 
 
 def offset_chains():
@@ -378,12 +435,16 @@ def main():
     run("pump_settle", settle_deck())
     time, up, down = read_table(Path(setting("SIGNOFF_DIR")) / "settle.dat", 3)
     settle = settle_figures(time, up, down)
-    values = numbers(run("pump_gain", charge_deck(gain_chains(dc), event_list())), r"[qv]_[a-z0-9]+_\d+")
-    values.update(numbers(run("pump_offset", charge_deck(offset_chains(), offset_list())), r"[qv]_[a-z0-9]+_\d+"))
+    align = [("a", PRESET, GAIN_LEVEL, None)]
+    wait = feedback_wait(numbers(run("pump_align", charge_deck(align, [0.0] * ALIGN_CYCLES, FEEDBACK_WAIT, edges=True)),
+                                 EDGE_NAMES))
+    values = numbers(run("pump_gain", charge_deck(gain_chains(dc), event_list(), wait)), r"[qv]_[a-z0-9]+_\d+")
+    values.update(numbers(run("pump_offset", charge_deck(offset_chains(), offset_list(), wait, edges=True)),
+                          rf"(?:[qv]_[a-z0-9]+_\d+|{EDGE_NAMES})"))
     values.update(dc)
     charge = pump_figures(values, dc["cout_ff"] * 1e-15)
 
-    printed = {**charge, **settle}
+    printed = {**charge, **settle, "feedback_wait_ps": wait * 1e12}
     printed |= {name: dc[name] for name in ("supply_ua", "bias_supply_ua", "off_supply_ua", "cout_ff", "dummy_error_mv")}
     for code in CODES:
         printed[f"icp_c{code}_ua"] = dc[f"icp_c{code}_v085"] * 1e6

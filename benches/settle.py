@@ -6,6 +6,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loopmeas  # noqa: E402
 import preset  # noqa: E402
+from feedback_stage import feedback_stage  # noqa: E402
 
 FREF = preset.FREF
 N = preset.N
@@ -56,27 +57,7 @@ def oscillator_model(fit):
         f"cphase phase 0 {PHASE_CAP}",
         f"bdiv out3_src 0 v = 0.5*vdd*(1 + tanh({EDGE_GAIN}*sin(2*pi*(v(phase) + {start:.6f}))))",
         "rdiv out3_src out3 50",
-    ] + feedback_driver()
-
-
-def feedback_driver():
-    """The last toggle stage's output inverter and tspc16's feedback driver, at the divider's sizes.
-
-    A kit buffer in their place gave fb_clk a 119 ps rise at ss against 44 ps from the divider. The
-    PFD acts later on the slower edge, and the settled phase moved 27 ps towards the feedback leading.
-    """
-    return [
-        "xpo outb3 out3 vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-        "xno outb3 out3 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88",
-        "xps3 state3 outb3 vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-        "xns3 state3 outb3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-        "xpd1 fbm outb3 vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.36 as=0.73 pd=3.08 ps=5.58",
-        "xnd1 fbm outb3 0 0 sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 nf=2 ad=0.73 as=1.45 pd=5.58 ps=10.58",
-        "xpd2 fb_clk fbm vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74",
-        "xnd2 fb_clk fbm 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58",
-        # keeper gates on outb3, the state buffer's load and the wire inside the divider
-        "cw_outb3 outb3 0 2f", "cw_state3 state3 0 5f", "cw_fb_clk_div fb_clk 0 5f",
-    ]
+    ] + feedback_stage("out3", "fb_clk", "vdd_div")
 
 
 def loop_deck(fit, ref_at, stop, save, name, pump=True):

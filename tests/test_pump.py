@@ -12,12 +12,15 @@ ICP = 500e-6
 CAPACITANCE = 100e-15
 
 
-def charge_values(gain=1.0, offset=0.0, step=0.0, lag_scale=1.0, ideal_gain=1.0, offsets=None):
+def charge_values(gain=1.0, offset=0.0, step=0.0, lag_scale=1.0, ideal_gain=1.0, offsets=None, leads=None):
     """Log values of the charge deck for a pump of the given charge gain and offset charge per cycle.
 
-    step is the filter voltage change of each cycle, which the pump's own capacitance takes.
+    step is the filter voltage change of each cycle, which the pump's own capacitance takes. leads
+    gives, per offset chain, how much earlier the reference edge reaches the PFD than the feedback.
     """
     offsets = offsets or {}
+    leads = leads or {}
+    levels = dict(pump.start_levels())
     values = {}
     for code in pump.CODES:
         values[f"icp_c{code}_v085"] = ICP
@@ -28,9 +31,13 @@ def charge_values(gain=1.0, offset=0.0, step=0.0, lag_scale=1.0, ideal_gain=1.0,
     chains += [(*pump.offset_chain(volts)[:1], gain, True, pump.offset_list()) for volts in pump.WINDOW]
     for chain, chain_gain, own, delays in chains:
         extra = offsets.get(chain, offset) if own else 0.0
-        volts = 0.85
+        volts = levels[chain]
         for cycle, delay in enumerate(delays):
             values[f"v_{chain}_{cycle}"] = volts
+            if chain.startswith("o"):
+                delay = leads.get(chain, 0.0)
+                values[f"tr_{chain}_{cycle}"] = 10e-9 * cycle
+                values[f"tf_{chain}_{cycle}"] = 10e-9 * cycle + delay
             charge = chain_gain * ICP * delay * (lag_scale if delay < 0 and own else 1.0) + extra
             if own:
                 charge -= CAPACITANCE * step
@@ -68,6 +75,38 @@ def test_offset_known():
     assert figures["offset_ps"] == pytest.approx(5.0)
     assert figures["offset_v085_ps"] == pytest.approx(5.0)
     assert figures["charge_gain_min"] == pytest.approx(1.0)
+
+
+def test_edge_skew_is_taken_out():
+    # a reference 20 ps ahead at the PFD gives 20 ps of charge, which is no offset of the pump
+    figures = pump.pump_figures(charge_values(leads={"ov085": 20e-12}), CAPACITANCE)
+    assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-9)
+    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"ov085": 20e-12}), CAPACITANCE)
+    assert figures["offset_v085_ps"] == pytest.approx(5.0)
+
+
+def test_edge_skew_sign():
+    values = charge_values(offset=2.5e-15)
+    for cycle in range(len(pump.offset_list())):
+        values[f"tf_ov040_{cycle}"] = values[f"tr_ov040_{cycle}"] + 3e-12
+    assert pump.pump_figures(values, CAPACITANCE)["offset_v040_ps"] == pytest.approx(2.0)
+    for cycle in range(len(pump.offset_list())):
+        values[f"tf_ov040_{cycle}"] = values[f"tr_ov040_{cycle}"] - 3e-12
+    assert pump.pump_figures(values, CAPACITANCE)["offset_v040_ps"] == pytest.approx(8.0)
+
+
+def test_missing_edge_fails():
+    values = charge_values()
+    del values["tf_ov130_2"]
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(values, CAPACITANCE)
+
+
+def test_lost_initial_condition_fails():
+    values = charge_values()
+    values["v_ov130_0"] = 0.008
+    with pytest.raises(pump.BenchError, match="initial"):
+        pump.pump_figures(values, CAPACITANCE)
 
 
 def test_own_capacitance_is_added_back():
@@ -170,3 +209,26 @@ def test_outside_signoff_exits_nonzero():
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "pump.py")], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
+
+
+# ALIGNMENT
+
+def test_feedback_wait_known():
+    # the feedback reached the PFD 92.1 ps before the reference, so it must wait that much longer
+    values = {"tr_a_1": 3.30475e-9, "tf_a_1": 3.21264e-9}
+    assert pump.feedback_wait(values, 75e-12) == pytest.approx(167.11e-12)
+
+
+def test_feedback_wait_late_feedback():
+    values = {"tr_a_1": 3.30e-9, "tf_a_1": 3.34e-9}
+    assert pump.feedback_wait(values, 75e-12) == pytest.approx(35e-12)
+
+
+def test_feedback_wait_out_of_range_fails():
+    with pytest.raises(pump.BenchError):
+        pump.feedback_wait({"tr_a_1": 3.30e-9, "tf_a_1": 3.50e-9}, 75e-12)
+
+
+def test_feedback_wait_missing_edge_fails():
+    with pytest.raises(pump.BenchError):
+        pump.feedback_wait({"tr_a_1": 3.30e-9}, 75e-12)

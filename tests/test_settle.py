@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
 import preset  # noqa: E402
 import settle  # noqa: E402
+from feedback_stage import feedback_stage  # noqa: E402
 
 CURVE = tuple((volts, 4.8e9 + 140e6 * (volts - 0.95)) for volts in preset.CURVE_VOLTS)
 FIT = preset.Preset(band=5, code=12, curve=CURVE, kvco=140e6, vlock=0.95, step_fraction=0.25, step_tau=3e-9,
@@ -77,7 +78,7 @@ def test_feedback_driver_is_the_dividers_own():
     text = (Path(__file__).parents[1] / "ip" / "tspc16.sp").read_text()
     divider = text[text.index(".subckt tspc16 "):]
     names = {"xpd1", "xnd1", "xpd2", "xnd2", "xps3", "xns3"}
-    bench = device_sizes(settle.feedback_driver(), names)
+    bench = device_sizes(feedback_stage("out3", "fb_clk", "vdd_div"), names)
     own = device_sizes(divider.split("\n"), names)
     assert set(bench) == names
     for name in names:
@@ -86,7 +87,7 @@ def test_feedback_driver_is_the_dividers_own():
 
     # the last stage's output inverter, from its wpo and wno
     stage = re.search(r"^x3 .*wno=(\S+) wpo=(\S+)", divider, re.M)
-    inverter = device_sizes(settle.feedback_driver(), {"xpo", "xno"})
+    inverter = device_sizes(feedback_stage("out3", "fb_clk", "vdd_div"), {"xpo", "xno"})
     assert float(inverter["xpo"][1]["w"]) == float(stage.group(2))
     assert float(inverter["xno"][1]["w"]) == float(stage.group(1))
     assert inverter["xpo"][0] == ["outb3", "out3", "sky130_fd_pr__pfet_01v8"]
