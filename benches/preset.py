@@ -29,13 +29,17 @@ STEP_VOLTS = 0.02
 STEP = 4e-12
 # The oscillator's amplitude loop settles the frequency within 0.1 MHz in about 60 ns from start-up.
 START_WAIT = 70e-9
-# A band bit that turns on moves the frequency within about 2 ns. One that turns off waits for its
-# switch gate's slow fall, which takes up to 6 ns at ss, and the frequency then creeps for tens of ns
-# while the amplitude settles. The readings below are within about 4 MHz, a tenth of a band step,
-# which is enough to pick between two bands; the chosen band's curve is read after a full wait.
-BAND_SETTLE_ON = 4e-9
-BAND_SETTLE_OFF = 9e-9
-BAND_WINDOW = 2e-9
+# The band search needs each band to a tenth of a band step (about 4 MHz). 40 ns after start-up the
+# frequency is within 0.1 MHz at tt and ss and within 0.7 MHz at ff, where it still rings. A band bit
+# that turns on moves the frequency within about 2 ns. One that turns off waits for its switch gate's
+# slow fall, which takes up to 6 ns at ss, and the frequency then creeps for tens of ns while the
+# amplitude settles. Every reading therefore starts 9 ns after its switch and counts 8 cycles, and the
+# chosen band's curve is read in a deck of its own after a full wait.
+SEARCH_WAIT = 40e-9
+SEARCH_SETTLE = 9e-9
+SEARCH_WINDOW = 2.5e-9
+SEARCH_CYCLES = 8
+SEARCH_SLOT = SEARCH_SETTLE + SEARCH_WINDOW
 WINDOW = 3e-9
 STEP_RECORD = 12e-9
 STEP_SLICE = 1e-9
@@ -235,41 +239,110 @@ def run(name, lines):
     return ngspice_run.run(name, lines, cosh_recovers=True)
 
 
-def band_order(bands=BANDS):
-    """Gray order, so each change flips one bit and mostly the smallest."""
-    return [band ^ (band >> 1) for band in range(bands)]
+def search_start(slot):
+    """Start of the reading window of the search's slot-th band."""
+    return SEARCH_WAIT + slot * SEARCH_SLOT
 
 
-def band_schedule(order):
-    """(band, switch time, reading start) for each band, the first after the start-up wait."""
-    schedule = []
-    switch = START_WAIT
-    for index, band in enumerate(order):
-        previous = order[index - 1] if index else band
-        settle = 0 if not index else BAND_SETTLE_ON if band > previous else BAND_SETTLE_OFF
-        schedule.append((band, switch, switch + settle))
-        switch += settle + BAND_WINDOW
-    return schedule
+def cycles_frequency(edges, start, cycles=SEARCH_CYCLES):
+    """Mean frequency over `cycles` periods from the first edge after start, as ngspice's meas reads it."""
+    following = edges[edges > start]
+    if len(following) < cycles + 1:
+        raise PresetError(f"{len(following)} oscillator edges after {start * 1e9:.2f} ns, need {cycles + 1}")
+    return float(cycles / (following[cycles] - following[0]))
+
+
+def search_trials(readings, target=TARGET, bands=BANDS):
+    """The bands that band_search needs, replayed on the (band, Hz) readings in the order read.
+
+    These are the trials of its binary search, then band 0 when every trial falls below the target,
+    so that both bands that bracket the target are read. A missing reading shows as a needed band.
+    """
+    code, bit, trials = 0, bands >> 1, []
+    for band, hertz in readings[:bands.bit_length() - 1]:
+        trials.append(code | bit)
+        if band == code | bit and hertz >= target:
+            code |= bit
+        bit >>= 1
+    if bit:
+        trials.append(code | bit)
+    elif code == 0:
+        trials.append(0)
+    return trials
+
+
+def search_control(name, high, step=STEP, target=TARGET, bands=BANDS):
+    """Control lines of the band search deck.
+
+    ngspice stops at the end of each reading, the script keeps or drops the trial bit as band_search
+    does and sets the next trial band, and the run resumes from its own state, so the oscillator
+    starts up once.
+    """
+    count = bands.bit_length() - 1
+    slots = count + 1
+    lines = [".control", "set num_threads=1", f"let target = {target:.6e}", f"let high = {high}",
+             "let code = 0", f"let bit = {bands >> 1}", f"let trial = {bands >> 1}", "let slot = 0",
+             f"let reads = {count}", f"let tstop = {search_start(0) + SEARCH_WINDOW:.5e}",
+             "stop when time > $&tstop", f"tran {step} {search_start(slots):.5e} 0 {step}",
+             "while slot < reads",
+             f"  let ts = {SEARCH_WAIT:.5e} + slot*{SEARCH_SLOT:.5e}",
+             "  meas tran edge_a when v(tank_p)=v(tank_n) rise=1 td=$&ts",
+             f"  meas tran edge_b when v(tank_p)=v(tank_n) rise={SEARCH_CYCLES + 1} td=$&ts",
+             f"  let hz = {SEARCH_CYCLES}/(edge_b - edge_a)",
+             '  echo "search_read $&slot $&trial $&hz"',
+             "  if hz >= target",
+             "    let code = trial",
+             "  end",
+             "  let slot = slot + 1",
+             "  let bit = floor(bit/2)",
+             "  let trial = code + bit",
+             f"  if slot = {count}",
+             "    if code = 0",
+             f"      let reads = {slots}",
+             "    end",
+             "  end",
+             "  if slot < reads"]
+    for index in range(count):
+        lines += [f"    let level = high*(floor(trial/{1 << index}) % 2)", f"    alter vc_band{index} dc = $&level"]
+    lines += [f"    let tstop = ts + {SEARCH_SLOT + SEARCH_WINDOW:.5e}", "    delete all",
+              "    stop when time > $&tstop", "    resume", "  end", "end",
+              f"wrdata {name}.dat v(tank_p) v(tank_n)", "quit", ".endc"]
+    return lines
+
+
+SEARCH_READ = re.compile(r"^search_read\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 def band_frequencies(name="preset_bands", step=STEP):
-    """Every band's frequency at HOLD_MID, from one transient after one start-up wait."""
-    schedule = band_schedule(band_order())
-    band_lines = []
-    value = ["0", "{vdd}"]
-    for bit in range(4):
-        points = [f"0 {value[(schedule[0][0] >> bit) & 1]}"]
-        for (previous, _, _), (band, switch, _) in zip(schedule, schedule[1:]):
-            points += [f"{switch:.4e} {value[(previous >> bit) & 1]}", f"{switch + 50e-12:.4e} {value[(band >> bit) & 1]}"]
-        band_lines += [f"vc_band{bit} band{bit} 0 pwl({' '.join(points)})"]
-    stop = schedule[-1][2] + BAND_WINDOW
+    """Frequencies at HOLD_MID of the bands that the binary search visits, from one transient."""
+    first = BANDS >> 1
+    band_lines = [f"vc_band{bit} band{bit} 0 {'{vdd}' if (first >> bit) & 1 else 0}" for bit in range(4)]
     lines = oscillator_harness(band_lines, f"vc_vctrl vctrl 0 {HOLD_MID}")
-    lines += [".save v(tank_p) v(tank_n)", ".control", "set num_threads=1",
-              f"tran {step} {stop} 0 {step}", f"wrdata {name}.dat v(tank_p) v(tank_n)", "quit", ".endc"]
-    run(name, lines)
+    lines += [".save v(tank_p) v(tank_n)"] + search_control(name, float(setting("SIGNOFF_VDD")), step)
+    log = run(name, lines)
+
+    printed = []
+    for slot, band, hertz in SEARCH_READ.findall(log):
+        try:
+            printed.append((int(round(float(slot))), int(round(float(band))), float(hertz)))
+        except ValueError:
+            raise PresetError(f"search reading not understood: {slot} {band} {hertz}") from None
+    if [slot for slot, _, _ in printed] != list(range(len(printed))):
+        raise PresetError(f"the band search's readings are missing or out of order: {printed}")
+
+    # The log prints six digits, so the search is replayed on the waveform's own readings.
     time, (tank_p, tank_n) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", 2)
     edges = loopmeas.rising_edges(time, tank_p - tank_n, 0.0)
-    return {band: window_frequency(edges, start, start + BAND_WINDOW) for band, _, start in schedule}
+    readings = []
+    for slot, band, hertz in printed:
+        own = cycles_frequency(edges, search_start(slot))
+        if not math.isclose(own, hertz, rel_tol=1e-5):
+            raise PresetError(f"band {band}: the deck read {hertz / 1e9:.6f} GHz, the waveform {own / 1e9:.6f} GHz")
+        readings.append((band, own))
+    trials = search_trials(readings)
+    if [band for band, _ in readings] != trials:
+        raise PresetError(f"the deck read bands {[band for band, _ in readings]}, the search needs {trials}")
+    return dict(readings)
 
 
 def curve_timeline():

@@ -3,7 +3,8 @@ vco: every band over the control window after one start-up, Kvco step response, 
 .include ../ip/bias.sp
 .include ../ip/iqdiv.sp
 .include ../ip/models/coil.sp
-.options method=trap
+* KLU gives the same figures as the default solver to ten digits
+.options method=trap klu
 
 * TIMING
 * The control section repeats these values (tstart, tpoint, tsettle, tstep, tcurve).
@@ -89,7 +90,7 @@ set bg = ( xbias.tailg xbias.vbn pd xbias.vbn xbias.vvtap xbias.vbuf xbias.vmir 
 set bs = ( vddbias vss vss vss xbias.vtails xbias.vtails vddbias vddbias vss )
 set bb = ( vddbias vss vss vss vss vss vddbias vddbias vss )
 
-save outp outn vctrl vvar en band0 band1 band2 band3 vddosc vddbias vss pd i(vtank) i(vctl_hold)
+save outp outn vctrl vvar en band0 band1 band2 band3 vddosc vddbias vss pd i(vtank)
 save xdut.tail xdut.bias xdut.refres xdut.enb xdut.iref xdut.ampcs xdut.peakset xdut.replica xdut.peak xdut.pmir
 save xdut.sw0p xdut.sw0n xdut.sw1p xdut.sw1n xdut.sw2p xdut.sw2n xdut.sw3p xdut.sw3n
 save xdut.band0b xdut.band1b xdut.band2b xdut.band3b xdut.vmid xdut.gatep xdut.gaten

@@ -58,19 +58,92 @@ def test_band_search_fails_on_a_missing_band():
         preset.band_search(frequencies)
 
 
-def test_band_order_flips_one_bit_at_a_time():
-    order = preset.band_order()
-    assert sorted(order) == list(range(16))
-    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+def searched(frequencies):
+    """The readings that the search deck would print for these band frequencies."""
+    readings = []
+    while len(preset.search_trials(readings)) > len(readings):
+        band = preset.search_trials(readings)[len(readings)]
+        readings.append((band, frequencies[band]))
+    return readings
 
 
-def test_band_schedule_waits_longer_after_a_bit_turns_off():
-    schedule = preset.band_schedule([0, 1, 3, 2])
-    assert [band for band, _, _ in schedule] == [0, 1, 3, 2]
-    assert schedule[0][1] == schedule[0][2] == preset.START_WAIT
-    settles = [start - switch for _, switch, start in schedule[1:]]
-    assert settles == pytest.approx([preset.BAND_SETTLE_ON, preset.BAND_SETTLE_ON, preset.BAND_SETTLE_OFF])
-    assert schedule[1][1] == pytest.approx(preset.START_WAIT + preset.BAND_WINDOW)
+@pytest.mark.parametrize("offset, bands, nearer", [(10e6, [8, 4, 6, 7], 7), (30e6, [8, 4, 6, 7], 8),
+                                                   (-50e6, [8, 4, 6, 5], 6), (-10e6, [8, 4, 6, 7], 7)])
+def test_search_reads_only_the_trials_and_picks_as_the_full_search(offset, bands, nearer):
+    frequencies = falling_bands(4.8e9 + 7 * 40e6 + offset, 40e6)
+    readings = searched(frequencies)
+    assert [band for band, _ in readings] == bands
+    assert preset.band_search(dict(readings)) == preset.band_search(frequencies) == nearer
+
+
+def test_search_reads_band_0_when_every_trial_is_below():
+    readings = searched(falling_bands(4.7e9, 40e6))
+    assert [band for band, _ in readings] == [8, 4, 2, 1, 0]
+    assert preset.band_search(dict(readings)) == 0
+    readings = searched(falling_bands(5.6e9, 40e6))
+    assert [band for band, _ in readings] == [8, 12, 14, 15]
+    assert preset.band_search(dict(readings)) == 15
+
+
+def test_search_trials_ask_for_a_missing_reading():
+    assert preset.search_trials([]) == [8]
+    assert preset.search_trials([(8, 4.9e9), (12, 4.7e9)]) == [8, 12, 10]
+    # a reading of another band than the trial never keeps its bit
+    assert preset.search_trials([(9, 4.9e9)]) == [8, 4]
+
+
+def test_cycles_frequency_counts_from_the_first_edge_after_the_start():
+    edges = np.arange(200) / 4.8e9 + 0.1e-9
+    assert preset.cycles_frequency(edges, 10e-9) == pytest.approx(4.8e9)
+    edges[30:] += 1e-12  # one stretched period inside the eight after 6 ns
+    assert preset.cycles_frequency(edges, 6e-9) < 4.8e9
+    with pytest.raises(preset.PresetError):
+        preset.cycles_frequency(edges, edges[-5])
+
+
+def fake_search(monkeypatch, tmp_path, frequencies, echo=None):
+    """band_frequencies on a deck whose log and waveform come from these band frequencies."""
+    readings = searched(frequencies)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    time = np.arange(0, preset.search_start(len(readings)), 0.5e-12)
+    # each band holds from its switch to the next
+    hertz_at = np.full_like(time, readings[0][1])
+    for slot, (_, hertz) in enumerate(readings[1:], start=1):
+        hertz_at[time >= preset.search_start(slot) - preset.SEARCH_SETTLE] = hertz
+    phase = np.concatenate([[0], np.cumsum(hertz_at[1:] * np.diff(time))])
+    wave = np.sin(2 * np.pi * phase + 0.3)
+    table = np.column_stack([time, 0.9 + wave / 2, time, 0.9 - wave / 2])
+    np.savetxt(tmp_path / "preset_bands.dat", table)
+    log = echo if echo is not None else "".join(
+        f"search_read {slot} {band} {hertz:.9e}\n" for slot, (band, hertz) in enumerate(readings))
+    decks = []
+    monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or log)
+    return decks
+
+
+def test_band_frequencies_reads_the_log_and_checks_the_waveform(monkeypatch, tmp_path):
+    frequencies = falling_bands(4.8e9 + 7 * 40e6 + 10e6, 40e6)
+    decks = fake_search(monkeypatch, tmp_path, frequencies)
+    found = preset.band_frequencies()
+    assert sorted(found) == [4, 6, 7, 8]
+    assert all(found[band] == pytest.approx(frequencies[band], rel=1e-4) for band in found)
+    assert "vc_band3 band3 0 {vdd}" in decks[0] and "vc_band0 band0 0 0" in decks[0]
+
+
+def test_band_frequencies_refuses_a_short_garbled_or_false_log(monkeypatch, tmp_path):
+    frequencies = falling_bands(4.8e9 + 7 * 40e6 + 10e6, 40e6)
+    readings = searched(frequencies)
+    lines = [f"search_read {slot} {band} {hertz:.9e}" for slot, (band, hertz) in enumerate(readings)]
+    wrong = lines[:3] + [lines[3].replace(" 7 ", " 5 ")]
+    moved = lines[:2] + [lines[2].replace(f"{frequencies[6]:.9e}", f"{frequencies[6] + 5e6:.9e}")] + lines[3:]
+    for echo in ["", "\n".join(lines[:3]), "\n".join(wrong), "\n".join(moved),
+                 "\n".join(lines).replace("search_read 1 4", "search_read 1 four")]:
+        fake_search(monkeypatch, tmp_path, frequencies, echo=echo + "\n")
+        with pytest.raises(preset.PresetError):
+            preset.band_frequencies()
 
 
 # TUNING CURVE

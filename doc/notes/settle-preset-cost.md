@@ -19,3 +19,6 @@ the pump's reference by a pfet diode on ibias. The new oscillator's amplitude lo
 frequency within 0.1 MHz about 60 ns after start-up, so each deck waits 70 ns. Bands are read in
 Gray order over 2 ns windows, which leaves an error of up to about 4 MHz from the amplitude's
 creep, a tenth of a band step. The two decks hold about 350 ns of oscillator time.
+
+The band search has since become a binary search inside one transient (the note on the CPU cost
+of the vco bench and the preset), which reads four or five bands after a 40 ns wait.
