@@ -12,16 +12,36 @@ cw_tail tail vss 2f
 .ends iqbuf_pair
 
 * CMOS CONVERTER
-* out rises while inp falls below inn. xpa pulls up and the mirror of xpb pulls down, so both edges
-* are timed by the crossing of inp and inn and not by an inverter trip. The pair's low level must
-* sit near 0.6 V: the kit's pfet passes only about 15 uA/um at 0.8 V of gate drive at ss.
-.subckt iqbuf_conv inp inn out en vdd vss wp=5 wn=2.5
-xpa out inp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb m inn vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xnd m m vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnm out m vss vss sky130_fd_pr__nfet_01v8 w={1.4*wn} l=0.15 nf=1 ad={1.4*wn*0.29} as={1.4*wn*0.29} pd={2.8*wn+0.58} ps={2.8*wn+0.58}  ; 1.4:1 evens the mirror's slower fall
-xpoff out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_m m vss 1f
+* A latch of two input NMOS and cross-coupled PMOS loads pulls x and y to the rails from the
+* pair's 1 V swing, so no output level rests on a PMOS-to-mirror ratio. Each latch node falls
+* within about 10 ps of the crossing but rises only once the other side has fallen, 60 to 70 ps
+* later at ss and -40 C. out therefore interpolates two inverters, one from x through two stages and
+* one from y, whose early and late edges swap between rise and fall, and so keeps the duty near 50 %.
+* out rises while inp falls below inn.
+.subckt iqbuf_conv inp inn out en enb vdd vss wn=3 wp=1.5 wa=0.42 wf=1.5
+xna x inp foota vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}  ; twice xpa, to win at 1 V of gate drive
+xnb y inn footb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa x y vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y x vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xqa x inp vdd vdd sky130_fd_pr__pfet_01v8 w={wa} l=0.15 nf=1 ad={wa*0.29} as={wa*0.29} pd={2*wa+0.58} ps={2*wa+0.58}  ; starts the rise from the input's low level
+xqb y inn vdd vdd sky130_fd_pr__pfet_01v8 w={wa} l=0.15 nf=1 ad={wa*0.29} as={wa*0.29} pd={2*wa+0.58} ps={2*wa+0.58}
+xnfa foota en vss vss sky130_fd_pr__nfet_01v8 w={wf} l=0.15 nf=1 ad={wf*0.29} as={wf*0.29} pd={2*wf+0.58} ps={2*wf+0.58}  ; half of wn; a shared 0.6 um foot slowed the falls to 67 % duty
+xnfb footb en vss vss sky130_fd_pr__nfet_01v8 w={wf} l=0.15 nf=1 ad={wf*0.29} as={wf*0.29} pd={2*wf+0.58} ps={2*wf+0.58}  ; a foot each, so x and y are apart when off and both inputs sit at vdd
+xpoffx x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnoffy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; y low and x high when off, so the interpolator does not fight
+
+* INTERPOLATOR
+xpx1 xb x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnx1 xb x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpx2 out xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2.7:1 sets the fight level near the driver's trip; 2:1 gave 54 % at ss and -40 C
+xnx2 out xb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xpy out y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xny out y vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+cw_x x vss 1f
+cw_y y vss 1f
+cw_xb xb vss 0.5f
+cw_foota foota vss 1f
+cw_footb footb vss 1f
 .ends iqbuf_conv
 
 * OUTPUT DRIVER
@@ -68,10 +88,10 @@ xpi ip in di_p di_n nbias vdd vss iqbuf_pair
 xpq qp qn dq_p dq_n nbias vdd vss iqbuf_pair
 
 * OUTPUT CONVERTERS
-xcip di_p di_n fip en vdd vss iqbuf_conv
-xcin di_n di_p fin en vdd vss iqbuf_conv
-xcqp dq_p dq_n fqp en vdd vss iqbuf_conv
-xcqn dq_n dq_p fqn en vdd vss iqbuf_conv
+xcip di_p di_n fip en enb vdd vss iqbuf_conv
+xcin di_n di_p fin en enb vdd vss iqbuf_conv
+xcqp dq_p dq_n fqp en enb vdd vss iqbuf_conv
+xcqn dq_n dq_p fqn en enb vdd vss iqbuf_conv
 xdip fip clk_i_p vdd vss iqbuf_drive
 xdin fin clk_i_n vdd vss iqbuf_drive
 xdqp fqp clk_q_p vdd vss iqbuf_drive
@@ -79,8 +99,8 @@ xdqn fqn clk_q_n vdd vss iqbuf_drive
 
 * DIVIDER CONVERTER AND DUMMY
 * The dummy on Q gives both pairs three converters, so I and Q see the same load.
-xcdiv di_p di_n gdiv en vdd vss iqbuf_conv
-xcdum dq_p dq_n gdum en vdd vss iqbuf_conv
+xcdiv di_p di_n gdiv en enb vdd vss iqbuf_conv
+xcdum dq_p dq_n gdum en enb vdd vss iqbuf_conv
 xhdiv gdiv div_clk vdd vss iqbuf_divdrive
 xhdum gdum dummy vdd vss iqbuf_divdrive
 xldum dummy vdd vss iqbuf_gateload

@@ -9,6 +9,10 @@ the crossing of the pair outputs, so the duty does not follow an inverter trip. 
 through a capacitor, so the outputs are right from the first CML cycle. Three inverters drive
 each output.
 
+These mirror converters did not toggle at ss, 1.71 V and -40 C and were later replaced by latches
+with an interpolating output (see the note "Converters: no output at ss, -40 C, 1.71 V"). The
+results below are those of the mirror converters.
+
 ## Failure
 
 In the divider's toggle bench at ss (runs `iqdiv_fmax*_ss`), clk_i_p missed pulses for the

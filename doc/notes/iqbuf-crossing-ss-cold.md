@@ -42,11 +42,54 @@ Three trials on the diode node show how narrow the balance is. None of them togg
 | 46 k xhigh_po resistor to ground | 0.42 to 0.68 | 1.69 to 1.81 |
 | 148 k xhigh_po resistor to ground | 0.63 to 0.80 | 0.76 to 1.08 |
 
-## Fix proposed
+## Fix
 
-The converter needs a structure whose output does not depend on the ratio of a PMOS to a lagging
-mirror, for example a converter with its own differential stage and active load, or cross-coupled
-PMOS loads that turn the losing side fully off. Sizing alone moved the failure from stuck low to
-stuck high without a working point between. Any new converter must be run at tt, ss and ff and at
-every crossing, with the duty row checked at each. Until then `iqbuf_fmax` at ss, 1.71 V, -40 C
-is listed as open.
+Each converter is now a latch. Two NMOS, gated by the two pair outputs, pull the nodes x and y
+down against cross-coupled PMOS loads, so whichever side has the higher input goes to ground and
+the other to vdd. The NMOS see 1 V of gate drive at the top of the pair's swing and only about
+0.64 V at the bottom, so the winning side always overcomes its PMOS and the losing side never
+holds its node away from the rail. Nothing rests on a mirror's gate node. When the block is off,
+an NMOS foot on en under each side stops the latch's current, and x is held high and y low, so
+the interpolator below does not fight. The two sides need a foot each, because both pair outputs
+sit at vdd when off. A first netlist with one shared foot joined x and y through the two input
+NMOS and drew 1.6 mA at tt with every output high, against 13 nA now.
+
+The latch alone gave 62 to 67 % duty at the slow and cold crossing. Each node falls within about
+10 ps of the input crossing, but rises only after the other node has fallen, 65 to 75 ps later,
+because the input NMOS stays on while its gate falls back through 1.2 V. We therefore drive each
+converter output from two inverters with their outputs tied, one fed by x through a second
+inverter and one fed by y. The early and late edges swap between the rise and the fall, so the
+output's edges sit midway and the duty comes back to within 3 % of 50. A PMOS-to-NMOS width of
+2.7:1 in the interpolator puts its fight level near the driver's trip (2:1 gave 54.5 % at the same
+crossing). A narrower foot (0.6 um instead of 1.5 um) slowed the falls and gave 67 %.
+
+The pairs, the drivers and the load on the divider's outputs are unchanged. The converter's own
+load on the pair outputs is lighter (a 3 um NMOS and a 0.42 um PMOS on each input instead of a
+5 um PMOS).
+
+## Results
+
+`iqbuf_fmax` with the shared foot was run at the corners (runs `iqbufcold/tt`, `iqbufcold/ss`,
+`iqbufcold/ff`) and at the crossings (run `iqbufcold/cross`). The netlist with a foot a side has
+so far been run at ss_cold only (run `iqbufcold/ss_cold_split`), and at tt at 4.8 GHz in a plain
+copy of the bench's deck (`iqbufcold/exp`, v4). Duty and power are taken at 4.8 GHz, and the duty
+column gives the range over the five outputs.
+
+| Corner | Foot | fmax (GHz) | Duty (%) | Power (mW) |
+|---|---|---|---|---|
+| tt | shared | 8.8 (search ceiling) | 50.5 to 51.7 | 8.32 |
+| ss | shared | 6.6 | 51.7 to 53.4 | 7.32 |
+| ff | shared | 8.8 (search ceiling) | 49.5 to 50.5 | 9.58 |
+| ss_cold | shared | 6.8 | 51.1 to 52.5 | 6.89 |
+| ff_hot_low | shared | 8.8 (search ceiling) | 49.9 to 52.6 | 8.05 |
+| ss_passives_low | shared | 6.7 | 51.7 to 53.2 | 7.76 |
+| ff_passives_high | shared | 8.8 (search ceiling) | 49.6 to 50.5 | 8.89 |
+| ss_cold | a side | 6.2 | 52.5 to 53.5 | 7.23 |
+| tt, 4.8 GHz only | a side | toggles | 51.2 to 52.9 | 8.80 |
+
+Above fmax the four outputs fail first and div_clk, with its lighter load, still toggles. The
+block's power at tt was 7.09 mW with the mirror converters, from the same 4.8 GHz deck. The shared
+foot raised it by 17 % and a foot a side raises it by 24 %, and fmax at ss_cold falls from 6.8 to
+6.2 GHz with the split.
+The split netlist still needs its run at tt, ss, ff and the other three crossings, and its foot
+width is not yet tuned for power.
