@@ -122,13 +122,14 @@ resistor and capacitor corners alone.
 |---|---|---|
 | refbuf | `ip/refbuf.sp` | reference buffer, gated to the PFD in power-down, ungated copy for the logic |
 | pfd | `ip/pfd.sp` | tri-state PFD of dynamic flip-flops with a resistor-set reset delay, reset by pd, phase-window flag |
-| cp | `ip/cp.sp` | current-steering pump: 5-bit DAC (Icp = Iu (9 + code)) whose bits steer between the output and a dump, one shared cascode per polarity, switches at the output, two-stage dummy buffer, enable |
+| cp | `ip/cp.sp` | current-steering pump: 5-bit DAC (Icp = Iu (9 + code)) whose bits steer between the output and a dump, one shared low-overdrive cascode per polarity, switches at the output, two-stage dummy buffer, enable |
 | bias | `ip/bias.sp` | pump reference from an xhigh_po resistor of the filter's type, buffered varactor bias vvar |
 | lpf | `ip/lpf.sp` | R = 5.33 kohm, C1 = 36 pF, shunt 0.25 pF (C2 with every load on vctrl 0.90 pF), hold switches to 0.65, 0.85 and 1.05 V |
 | vco | `ip/vco.sp` | NMOS cross-coupled LC oscillator on 5 V tank devices with an amplitude loop, AC-coupled varactors in one n-well a side, 4-bit MIM bank |
 | iqdiv | `ip/iqdiv.sp` | CML divide-by-two for I and Q, bypass clock pair, duty and quadrature trim |
-| iqbuf | `ip/iqbuf.sp` | four DC-coupled CML-to-CMOS converters and drivers, a fifth for the divider with a dummy on Q |
-| tspc16 | `ip/tspc16.sp` | four TSPC divide-by-two stages with an input gate that also resets them, readable states |
+| iqbuf | `ip/iqbuf.sp` | four CML-to-CMOS converters (differential pair into a cross-coupled latch with an interpolating output) and drivers, a fifth for the divider with a dummy on Q |
+| tspc16 | `ip/tspc16.sp` | four TSPC divide-by-two stages behind a restoring input inverter, with an input gate that also resets them, readable states |
+| vref | `ip/vref.sp` | bandgap on the vertical PNP with a supply-independent voltage (1.146 V) and current (37.7 uA) for vvar and the oscillator's amplitude loop; built and benched, not wired in yet |
 | coil | `ip/models/coil.sp` | coil pi model, 1.5 nH differential, Q = 10 at 4.8 GHz (outside the drawn block) |
 
 `ip/clavenn.sp` wires the leaves and carries the wire loads between them. The ports of each block
