@@ -82,16 +82,18 @@ def folder(path, commit, logs):
 
 def test_merge_two_folders_into_one_document(tmp_path):
     first = folder(tmp_path / "a", "103aaf5", {"pfd_ss_cold": MET})
-    second = folder(tmp_path / "b", "103aaf5", {"tspc16_ff_hot_low": MISSED})
+    second = folder(tmp_path / "b", "e70c248", {"tspc16_ff_hot_low": MISSED})
     for order in ([first, second], [second, first]):
         outcomes, commits = crossings.gather(order)
-        assert commits == ["103aaf5"] and set(outcomes) == {("pfd", "ss_cold"), ("tspc16", "ff_hot_low")}
+        assert commits == {"pfd": ["103aaf5"], "tspc16": ["e70c248"]}
+        assert set(outcomes) == {("pfd", "ss_cold"), ("tspc16", "ff_hot_low")}
         text = crossings.document(outcomes, commits, {"vco": "its files are being changed"})
         assert text.index("| pfd | ss_cold | pfd_reset | met |") < text.index("| tspc16 | ff_hot_low | tspc16_fmax | missed |")
         assert "- vco: its files are being changed" in text and "- pump: not run in this pass" in text
         assert "- pfd at ff_hot_low: not run in this pass" in text
         assert "- tspc16_fmax at ff_hot_low: missed" in text and "pfd_reset at ss_cold" not in text
-        assert "The benches pfd, tspc16 were run at the crossings below from commit 103aaf5." in text
+        assert "The benches pfd, tspc16 were run at the crossings below" in text
+        assert "| pfd | 103aaf5 |" in text and "| tspc16 | e70c248 |" in text
 
 
 def test_merge_refuses_a_bad_folder(tmp_path):
