@@ -151,9 +151,9 @@ pull-in, which agrees with the lock run.
      - A single cascode per polarity after the DAC, with the switches at the output, shrinks the steered
        node to a few tens of fF. The dummy branch is held at vctrl by a buffer that can carry the full Icp.
      - ``pump`` bench, row ``pump_charge_gain`` ((Q(+t) - Q(-t))/(2 Icp t) at least 0.95 for t = 30 to
-       600 ps at the lowest, preset and highest codes, every corner), still open after two attempts: the
-       worst case, code 31 at 600 ps, swings vctrl past the window where the shared cascode holds its
-       current. At the preset code and 300 ps the gain is near 1. Faults ``cp_dummy_sense`` and
+       600 ps at the lowest, preset and highest codes, every corner), still open after three attempts
+       (0.930 at tt, 0.960 at ss, 0.890 at ff): the worst case, code 31 at 600 ps, swings vctrl past the
+       window where the shared cascode holds its current. At the preset code and 300 ps the gain is near 1. Faults ``cp_dummy_sense`` and
        ``cp_dummy_sense_level``.
    * - L2
      - Near lock the net charge of coincident 196 ps pulses (ss, code 16) is 11.0, 6.1 and 15.3 fC at vctrl
@@ -162,8 +162,9 @@ pull-in, which agrees with the lock run.
      - major
      - The fix of L1, with the dummy branch's buffer under 1 mV of offset and the up and down halves
        matched.
-     - Row ``pump_offset`` (at most 10 ps over vctrl 0.40 to 1.30 V, every corner), still open after two
-       attempts at 11 to 12.5 ps at vctrl 0.40 V; row ``pump_dummy_error`` (dummy node within 1 mV of vctrl);
+     - Row ``pump_offset`` (at most 10 ps over vctrl 0.40 to 1.30 V, every corner, the PFD fed by refbuf
+       and the divider's output stage), still open after three attempts at 12.6 ps at tt and 12.3 ps at ss;
+       row ``pump_dummy_error`` (dummy node within 1 mV of vctrl);
        ``lock_typical_phase``,
        ``lock_phase``.
    * - L3
@@ -278,7 +279,7 @@ and by short device runs on the first-cut oscillator.
      - Filter with C1 = 36 pF and R = 5.33 kohm (R C1 = 0.25 us at ss), 43 times C2 and the loads at ss but
        only 38 at tt and 33 at ff (pending ``filter-ratio``); ``pump`` DAC to 0.91 mA at tt and 1.13 mA at ff; bandwidth and peaking
        rows through the model (not built yet); the crossing in the crossings document made by
-       ``make crossings`` (not yet run on the present blocks, pending ``corner-crossings``).
+       ``make crossings``, whose misses stay on the pending list under ``corner-crossings``.
    * - P2
      - A critically damped loop (wn = 2/tau2 = 8 Mrad/s) started 500 ps off is still at -66 ps after
        300 ns and comes inside 30 ps only after 474 ns. The typical run with its last ten cycles therefore

@@ -28,67 +28,67 @@ corner) and ten transistor cycles started in lock serve in place of the whole ru
 
 Every figure names its run. "Schematic" means the transistor netlists in `ip/` with junction areas
 and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from an extracted
-layout, and the model rows are not built yet. Run A is the sign-off run (`signoff run -j 8`) of a
-clean clone at commit 68a3f84. Its `vco` bench at tt ran out of its 40-minute time-out while other
-runs shared the machine, and its `lock` and `cycles` benches failed at tt because their preset did
-not converge at the loop's 5 ps step. Commit b8c2b9a moved the preset to its own 4 ps step, and
-runs B (the `vco` bench at tt as `scripts/plot_tuning.py` runs it, same netlists as A), C
-(`signoff sim ... cycles --corner tt` at b8c2b9a) and D (the `lock` bench at tt as
-`scripts/plot_lock.py` runs it, at b8c2b9a) stand in at tt.
+layout, and the model rows are not built yet. Run E is the sign-off run (`.ci/run`, with an empty
+HOME) of a clean clone at commit 502b132, whose netlists and benches are those of this commit
+(later commits change documents, the pending list and the crossings script only). Run B is the `vco` bench at tt as
+`scripts/plot_tuning.py` runs it at b8c2b9a; the oscillator's netlist has not changed since, and
+run E gives the same figures to the last digit.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.579 (B) | 4.526 | 4.624 | `vco`, A, schematic |
-| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.173 (B) | 5.185 | 5.135 | `vco`, A, schematic |
-| Smallest band overlap (band_overlap) | at least 10 MHz | 95.0 (B) | 71.2 | 96.7 | `vco`, A, schematic |
-| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 36.3 (B) | 42.7 | 28.0 | `vco`, A, schematic |
-| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 170.6 (B) | 147.0 | 173.0 | `vco`, A, schematic |
-| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.980 (B) | 0.981 | 0.976 | `vco`, A, schematic |
-| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.670 (B) | 0.580 | 0.723 | `vco`, A, schematic |
-| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.106 (B) | -0.143 | -0.011 | `vco`, A, schematic |
-| Oscillator load on vctrl | | 0.44 pF (B) | 0.37 pF | 0.51 pF | `vco`, A, schematic |
-| Pump charge gain, worst of 30 to 600 ps and codes 0, 14, 31 (pump_charge_gain) | at least 0.95 | 0.922 open | 0.945 open | 0.863 open | `pump`, A, schematic |
-| Pump static offset over 0.40 to 1.30 V (pump_offset) | at most 10 ps | 11.1 open | 12.5 open | 10.6 open | `pump`, A, schematic |
-| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 43 | 64 | 48 | `pump`, A, schematic |
-| Pump current at codes 0, 14, 31 | | 213, 535, 912 uA | 176, 442, 752 uA | 263, 663, 1134 uA | `pump`, A, schematic |
-| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, A, schematic |
-| Reference edge into the PFD (refbuf_edge), delay (refbuf_delay) | at most 60 ps, 250 ps | 29.2, 109.5 | 35.4, 142.2 | 24.6, 88.1 | `refbuf`, A, schematic |
-| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 3.90 | 3.37 | 4.46 | `tspc16`, A, schematic |
-| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, A, schematic |
-| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 7.3 | 6.0 | 8.8 | `iqbuf_fmax`, A, schematic |
-| Held filter level error, settling (lpf_hold_level, lpf_hold_settle) | at most 10 mV, 200 ns | 2.4, 69 | 2.9, 96 | 1.6, 48 | `lpf`, A, schematic |
-| Settling run start error (lock_start) | at least 500 ps | 540.0 | 540.1 | 539.6 | `settle`, A, transistor PFD, pump, bias and filter with a fitted behavioural oscillator |
-| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 22.9 | 36.0 open | 14.1 | `settle`, A, as above |
-| Settling run period error, last ten cycles (lock_period) | at most 5 ps | 0.31 | 0.43 | 0.04 | `settle`, A, as above |
-| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 (C) | 32 | 32 | `cycles`, A, schematic |
-| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | +1 (C) | +1 | +1 | `cycles`, A, schematic |
-| Power in lock, outputs loaded (power) | at most 36 mW | 25.85 (C) | | | `cycles`, schematic |
-| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.1 (D) | | | `lock`, schematic, every block on transistors |
-| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 4.6 (D) | | | `lock`, schematic |
-| Whole loop, period error over the last ten cycles (lock_typical_period) | at most 5 ps | 0.37 (D) | | | `lock`, schematic |
+| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.579 | 4.526 | 4.624 | `vco`, E, schematic |
+| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.173 | 5.185 | 5.135 | `vco`, E, schematic |
+| Smallest band overlap (band_overlap) | at least 10 MHz | 95.0 | 71.2 | 96.7 | `vco`, E, schematic |
+| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 36.3 | 42.7 | 28.0 | `vco`, E, schematic |
+| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 170.6 | 147.0 | 173.0 | `vco`, E, schematic |
+| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.980 | 0.981 | 0.976 | `vco`, E, schematic |
+| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.670 | 0.580 | 0.723 | `vco`, E, schematic |
+| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.106 | -0.143 | -0.011 | `vco`, E, schematic |
+| Oscillator load on vctrl | | 0.44 pF | 0.37 pF | 0.51 pF | `vco`, E, schematic |
+| Pump charge gain, worst of 30 to 600 ps and codes 0, 14, 31 (pump_charge_gain) | at least 0.95 | 0.930 open | 0.960 | 0.890 open | `pump`, E, schematic |
+| Pump static offset over 0.40 to 1.30 V (pump_offset) | at most 10 ps | 12.6 open | 12.3 open | 8.5 | `pump`, E, schematic |
+| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 55 | 108 | 75 | `pump`, E, schematic |
+| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, E, schematic |
+| Reference edge into the PFD (refbuf_edge), delay (refbuf_delay) | at most 60 ps, 250 ps | 29.2, 109.5 | 35.4, 142.2 | 24.6, 88.1 | `refbuf`, E, schematic |
+| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.18 | 3.68 | 4.71 | `tspc16`, E, schematic |
+| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, E, schematic |
+| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8.0 | 6.0 | 8.8 | `iqbuf_fmax`, E, schematic |
+| Held filter level error, settling (lpf_hold_level, lpf_hold_settle) | at most 10 mV, 200 ns | 2.4, 69 | 2.9, 96 | 1.6, 48 | `lpf`, E, schematic |
+| Reference moves for 90 mV of supply (vref_supply_v, vref_supply_i) | at most 3 mV, 1 % | 0.30, 0.10 | 1.35, 0.04 | 0.85, 0.12 | `vref`, E, schematic |
+| Reference start-up from pd (vref_startup) | at most 1000 ns | 612 | 752 | 504 | `vref`, E, schematic |
+| Settling run start error (lock_start) | at least 500 ps | 540.1 | 540.1 | 539.7 | `settle`, E, transistor PFD, pump, bias and filter with a fitted behavioural oscillator |
+| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 2.4 | 5.4 | 1.0 | `settle`, E, as above |
+| Settling run period error, last ten cycles (lock_period) | at most 5 ps | 0.43 | 0.57 | 0.03 | `settle`, E, as above |
+| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 | 32 | 31 open | `cycles`, E, schematic |
+| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | +1 | +1 | +1 | `cycles`, E, schematic |
+| Power in lock, outputs loaded (power) | at most 36 mW | 27.74 | | | `cycles`, E, schematic |
+| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 | | | `lock`, E, schematic, every block on transistors |
+| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 2.5 | | | `lock`, E, schematic |
+| Whole loop, period error over the last ten cycles (lock_typical_period) | at most 5 ps | 0.45 | | | `lock`, E, schematic |
 
-The whole transistor loop at tt (run D, band 10, pump code 20, preset vctrl 0.909 V) pulls in from
-540 ps, undershoots to about -85 ps near 180 ns and ends at -1.7 ps after 660 ns
-(`doc/plots/lock_transient.png`, drawn by `scripts/plot_lock.py` from the run it starts). The
-settling runs at the corners creep towards an offset of about -20 ps instead; the note on the
-settling run at ss follows that up.
+At ff one of the ten reference cycles of run E held 31 oscillator cycles between feedback edges, so
+the divider chain once divided by 31 there (the note on the ten-cycle run at ff); the row is on the
+pending list. At tt and ss every one of the ten counts is 32.
 
-In the ten-cycle runs the power splits at tt as 10.1 mW oscillator, 5.6 mW dividers, 7.2 mW output
-converters and drivers, and 2.9 mW reference buffer, PFD, pump, bias and filter (run C); the whole
-is 22.2 mW at ss and 31.3 mW at ff (run A).
+The whole transistor loop at tt (run E, band 10, pump code 20, preset vctrl 0.909 V) pulls in from
+540 ps and ends at 2.5 ps after 660 ns, with vctrl at 0.906 V (`doc/plots/lock_transient.png`,
+drawn by `scripts/plot_lock.py --replot` from the waveform of run E's lock run, copied into the
+script's run folder; without `--replot` the script starts the run itself).
+
+In the ten-cycle runs the power splits at tt as 10.1 mW oscillator, 5.8 mW dividers, 8.9 mW output
+converters and drivers, and 2.9 mW reference buffer, PFD, pump, bias and filter (run E); the whole
+is 24.1 mW at ss and 32.7 mW at ff.
 
 The loop's gain near lock over the design point is the pump's delivered charge gain at the preset
-code (1.00 at code 14 and 300 ps, run A at tt) times the oscillator's gain at the loop's
-frequencies over its static slope (0.980, run B), so 0.98 at tt before the DAC's rounding of the
+code (1.01 at code 14 and 300 ps, run E at tt) times the oscillator's gain at the loop's
+frequencies over its static slope (0.980, run E), so 0.99 at tt before the DAC's rounding of the
 pump code (up to 2 % at code 20).
 
-CPU time in run A, on 8 cores with two more runs beside it: `vco` 35 to 39 minutes a corner,
-`settle` 26 to 27 minutes (17 to 19 of them the oscillator preset), `cycles` 27 to 31 minutes,
-`pump` 8 to 9, `pfd` 8, `tspc16` 6 to 7, `iqbuf_fmax` 4 to 6, `iqdiv_fmax` 2 to 4, `lpf` and
-`refbuf` under a minute, and the two pump faults 9 minutes for their six runs; these are wall
-times of each bench with every core busy, so close to their CPU times. The whole transistor lock run at tt (run D) took 23 minutes for its
-preset with the machine shared, 3 for the first-edge run and 60 for the 675 ns loop run on a quiet
-core; the ten-cycle run at tt (run C) took about 35 minutes in all.
+Run E took 88 minutes on 8 cores (81 for the rows, 7 for the faults) and 412 minutes of CPU, far
+above the 180 that would fit a 2-core machine: the `vco` bench takes about 24 to 30 CPU minutes a corner, each of the seven
+oscillator presets of the `lock`, `settle` and `cycles` benches about 10 to 12 (the note on the CPU
+cost of the oscillator bench and the preset), the rest of a `settle` run about 8, the `pump` bench
+about 9 (and 9 more for each of its two faults), and the whole transistor lock run at tt about 60.
 
 ## Design point
 
@@ -96,6 +96,9 @@ The loop filter and the pump current follow from the oscillator, pump and filter
 measure them at the slow corner, by `model/design_point.py` (`make design-point` runs the `vco`,
 `pump` and `lpf` benches at ss and then the script). The figures below come from those three benches
 at ss on the schematic and the design equations, not from the model, which is not built yet.
+They were made before the pump's third attempt: its charge gain at ss is now 0.960 (run E)
+against the 0.945 below, so the code for r = 4 at ss moves by at most one step when the script is
+run again.
 
 | Design point (ss, band 8 holds 4.8 GHz) | Value |
 |---|---|
