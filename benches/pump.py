@@ -26,7 +26,7 @@ SETTLE_STOP = 900e-9
 IDEAL_WIDTH_PS = 10
 MAX_STEP = 20e-12
 # The reference reaches the PFD through a kit buffer and refbuf, the feedback through the divider's
-# output stage, which is quicker by 75 ps at tt and by about 170 ps at ss. A short run measures the
+# output stage, which is quicker by 120 ps at tt and 167 ps at ss. A short run measures the
 # difference at the corner, and the feedback source then waits for it so that the edges meet at the
 # PFD. What is left is measured and taken out of the offset.
 FEEDBACK_WAIT = 75e-12
