@@ -101,7 +101,7 @@ def calibrate():
     The preset's decks do not converge at the loop's 5 ps step at every corner, and the loop at the
     preset's 4 ps would cost a quarter more CPU.
     """
-    calibration = preset.preset()
+    calibration = preset.shared_preset()
     shift = preset.TARGET * (step_error(STEP) - step_error(preset.STEP)) / calibration.kvco
     calibration = dataclasses.replace(calibration, vlock=calibration.vlock + shift)
     print(f"preset_band = {calibration.band}\npreset_code = {calibration.code}\n"

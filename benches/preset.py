@@ -1,6 +1,12 @@
+import dataclasses
+import fcntl
+import hashlib
+import json
 import math
+import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -414,3 +420,226 @@ def preset(step=STEP):
     code = design_point.pump_code(design_point.pump_current(kvco), design_point.IU_TT * vdd_ratio)
     return Preset(band=band, code=code, curve=curve, kvco=kvco, vlock=vlock, step_fraction=fraction,
                   step_tau=tau, vctrl_load=load, band_frequencies=frequencies)
+
+
+# SHARED PRESET
+
+# The benches of one corner start together and need the same preset, so the first computes it and
+# the others wait on its lock and read it. The entries live in signoff's own run folder, which
+# signoff empties before each run and which a fault's copy of the project leaves out, so no entry
+# outlives the run that made it.
+SHARED_FOLDER = "preset_shared"
+KEY_SOURCES = (Path(__file__), Path(loopmeas.__file__), Path(ngspice_run.__file__), Path(design_point.__file__))
+PLACES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def subcircuits(text):
+    """The netlist's top-level subcircuits as {name: [definitions]}, {name: its top-level owner} and the other lines.
+
+    Comments between subcircuits are left out, since signoff's own differ from bench to bench. A
+    subcircuit nested in another counts as part of its owner.
+    """
+    lines = []
+    for line in text.replace("\r", "").split("\n"):
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    blocks, owner, outside, current, depth = {}, {}, [], [], 0
+    for line in lines:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            if len(words) < 2:
+                raise PresetError(f"a subcircuit without a name in the netlist: {line}")
+            if not depth:
+                top, current = words[1].lower(), []
+            owner[words[1].lower()] = top
+            depth += 1
+        if depth:
+            current.append(line)
+            if first == ".ends":
+                depth -= 1
+                if not depth:
+                    blocks.setdefault(top, []).append("\n".join(current))
+        elif first and not first.startswith("*"):
+            outside.append(line)
+    if depth:
+        raise PresetError("the netlist ends inside a subcircuit")
+    return blocks, owner, outside
+
+
+def instance_names(lines):
+    """Every word of the instance lines, in lower case; those that name a subcircuit are what they use."""
+    words = [line.split() for line in lines]
+    return {word.lower() for line in words if line and line[0][:1].lower() == "x" for word in line if "=" not in word}
+
+
+def netlist_closure(text, used, folder=Path(".")):
+    """The definitions of the subcircuits `used` reaches, with the netlist's lines outside any subcircuit.
+
+    An .include outside the subcircuits brings in its file's text as well.
+    """
+    blocks, owner, outside = subcircuits(text)
+    reached, waiting = set(), [owner[name] for name in used if name in owner]
+    while waiting:
+        name = waiting.pop()
+        if name not in reached:
+            reached.add(name)
+            words = instance_names(line for definition in blocks[name] for line in definition.split("\n"))
+            waiting += [owner[word] for word in words if word in owner]
+    parts = list(outside)
+    for line in outside:
+        match = re.match(r"""(?i)\.(?:inc\w*|lib)\s+['"]?([^'"\s]+)""", line)
+        if match:
+            path = folder / match[1]
+            try:
+                parts.append(path.read_text())
+            except OSError as error:
+                raise PresetError(f"the netlist includes {path}, which cannot be read: {error}") from None
+    parts += [definition for name in sorted(reached) for definition in blocks[name]]
+    return "\n".join(parts)
+
+
+def preset_key(step=STEP):
+    """SHA-256 of everything that the preset's result depends on at this corner."""
+    netlist = Path(setting("SIGNOFF_NETLIST"))
+    used = instance_names(oscillator_harness([], ""))
+    # The header names the kit's installed model files, which do not change within a run.
+    parts = {"header": Path(setting("SIGNOFF_HEADER")).read_text(),
+             "netlist": netlist_closure(netlist.read_text(), used, netlist.parent),
+             "coil": (ROOT / "ip" / "models" / "coil.sp").read_text(),
+             "step": repr(float(step)),
+             "settings": json.dumps({name: value for name, value in sorted(os.environ.items())
+                                     if name.startswith("SIGNOFF_") and name not in PLACES})}
+    # ngspice's start-up files, from signoff's folder and the deck's own
+    folders = (os.environ.get("SPICE_USERINIT_DIR"), setting("SIGNOFF_DIR"))
+    starts = [Path(folder) / ".spiceinit" for folder in folders if folder]
+    parts["spiceinit"] = "\n".join(start.read_text() for start in starts if start.is_file())
+    parts |= {f"source {path.name}": path.read_text() for path in KEY_SOURCES}
+    digest = hashlib.sha256()
+    for name, text in parts.items():
+        data = text.encode()
+        digest.update(f"{name}\0{len(data)}\0".encode() + data)
+    return digest.hexdigest()
+
+
+def shared_folder():
+    """The folder of this run's shared entries, or None where signoff's run folder cannot be recognized."""
+    here = Path(setting("SIGNOFF_DIR")).resolve()
+    if len(here.parents) < 3 or here.parents[1].name != "spec" or not (here.parents[2] / ".signoff").is_file():
+        return None
+    folder = here.parents[2] / SHARED_FOLDER
+    folder.mkdir(exist_ok=True)
+    return folder
+
+
+class SharedFailure(PresetError):
+    pass
+
+
+def failure_text(error, key):
+    reason = str(error) or type(error).__name__
+    return json.dumps({"key": key, "computed_in": setting("SIGNOFF_DIR"), "failure": reason}, indent=1)
+
+
+def entry_text(fit, key):
+    """The JSON entry of a preset; every number must be finite."""
+    stored = dataclasses.asdict(fit) | {
+        "band": int(fit.band), "code": int(fit.code),
+        "curve": [[float(volts), float(hertz)] for volts, hertz in fit.curve],
+        "band_frequencies": {str(int(band)): float(hertz) for band, hertz in fit.band_frequencies.items()}}
+    for name in ("kvco", "vlock", "step_fraction", "step_tau", "vctrl_load"):
+        stored[name] = float(stored[name])
+    try:
+        return json.dumps({"key": key, "computed_in": setting("SIGNOFF_DIR"), "preset": stored}, allow_nan=False, indent=1)
+    except ValueError as error:
+        raise PresetError(f"the preset holds a number that is not finite: {error}") from None
+
+
+def entry_preset(text, key):
+    """The Preset of a JSON entry and the folder it was computed in.
+
+    SharedFailure where the entry records a failed preset, PresetError on anything missing or garbled.
+    """
+    def number(value, positive=True):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{value!r} is not a finite number")
+        if positive and value <= 0:
+            raise ValueError(f"{value!r} is not positive")
+        return float(value)
+
+    def whole(value, top):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < top:
+            raise ValueError(f"{value!r} is not a whole number below {top}")
+        return value
+
+    try:
+        entry = json.loads(text)
+        if entry["key"] != key:
+            raise ValueError("the entry belongs to another key")
+        failure = entry.get("failure")
+        if failure is not None:
+            if not isinstance(failure, str) or not failure:
+                raise ValueError(f"the entry records a failure without a reason: {failure!r}")
+            failure = f"the preset failed in {entry['computed_in']}: {failure}"
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise PresetError(f"garbled preset entry: {error}") from None
+    if failure:
+        raise SharedFailure(failure)
+    try:
+        stored = entry["preset"]
+        if set(stored) != {item.name for item in dataclasses.fields(Preset)}:
+            raise ValueError(f"the entry holds {sorted(stored)}")
+        curve = tuple((number(volts), number(hertz)) for volts, hertz in stored["curve"])
+        check_curve(curve)
+        frequencies = {whole(int(band), BANDS): number(hertz) for band, hertz in stored["band_frequencies"].items()}
+        if not frequencies:
+            raise ValueError("the entry holds no band frequency")
+        fit = Preset(band=whole(stored["band"], BANDS), code=whole(stored["code"], len(design_point.CODES)),
+                     curve=curve, kvco=number(stored["kvco"]), vlock=number(stored["vlock"]),
+                     step_fraction=number(stored["step_fraction"], positive=False), step_tau=number(stored["step_tau"]),
+                     vctrl_load=number(stored["vctrl_load"]), band_frequencies=frequencies)
+        return fit, str(entry["computed_in"])
+    except (ValueError, KeyError, TypeError, AttributeError, PresetError) as error:
+        raise PresetError(f"garbled preset entry: {error}") from None
+
+
+def write_atomically(path, text):
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", delete=False) as stream:
+        stream.write(text)
+        stream.flush()
+        os.fsync(stream.fileno())
+    os.replace(stream.name, path)
+
+
+def shared_preset(step=STEP, compute=None):
+    """The preset of this corner: computed by the first bench of the run that asks, read by the others."""
+    compute = compute or preset
+    folder = shared_folder()
+    if folder is None:
+        print(f"preset: computed here and not shared, since {setting('SIGNOFF_DIR')} is not in a run folder of signoff")
+        return compute(step=step)
+    key = preset_key(step)
+    path = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            try:
+                fit, computed_in = entry_preset(path.read_text(), key)
+                print(f"preset: read from the shared entry {path}, computed in {computed_in}")
+                return fit
+            except SharedFailure:
+                print(f"preset: the shared entry {path} records that it failed")
+                raise
+            except PresetError as error:
+                print(f"preset: the shared entry {path} is unreadable ({error}), so it is computed again here")
+        # A failure is shared too, so that the other benches do not each wait for their own.
+        try:
+            fit = compute(step=step)
+        except (PresetError, loopmeas.MeasureError) as error:
+            write_atomically(path, failure_text(error, key))
+            raise
+        write_atomically(path, entry_text(fit, key))
+        print(f"preset: computed here and shared as {path}")
+        return fit

@@ -62,6 +62,9 @@ The curve deck (152 ns, about 7.5 minutes at tt) is now most of it. We kept it a
   0.3 V for a few ns).
 - The levels wait 10 ns each, and the start-up wait stays at 70 ns, because of the ringing at ff.
 
+In a sign-off run the benches of one corner now share one preset, so it runs three times instead of
+seven (the note on the oscillator preset shared between the benches of a corner).
+
 ## Oscillator bench: sweep timing stays
 
 The sweep reads each of the 48 points 10 ns after its change and holds it 14 ns. A deck of the
