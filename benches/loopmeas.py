@@ -54,10 +54,26 @@ def loop_figures(ref_edges, fb_edges, last=10):
 
 
 def counts_between(fast_edges, slow_edges):
-    """How many fast edges fall in each interval between consecutive slow edges."""
-    if len(slow_edges) < 2:
-        raise MeasureError("need two slow edges to count between")
-    return [int(count) for count in np.diff(np.searchsorted(fast_edges, slow_edges))]
+    """How many fast edges fall in each interval between consecutive slow edges.
+
+    The slow edges trail the fast ones by a fixed path delay, which at some corners lands within a
+    few ps of a fast edge, so drift of that delay alone would move a fast edge from one interval to
+    the next. Every slow edge is therefore moved back by one shift, the circular mean of its phase
+    after the preceding fast edge less half a fast period, which puts the interval edges midway
+    between fast edges. A swallowed or added fast cycle still shows, since it moves the later slow
+    edges by a whole period and leaves the shift as it was.
+    """
+    fast_edges, slow_edges = np.asarray(fast_edges, dtype=float), np.asarray(slow_edges, dtype=float)
+    if len(slow_edges) < 2 or len(fast_edges) < 3:
+        raise MeasureError("need two slow edges and three fast edges to count between")
+    index = np.searchsorted(fast_edges, slow_edges) - 1
+    if index[0] < 0 or slow_edges[-1] >= fast_edges[-1]:
+        raise MeasureError("the fast edges must start before the first slow edge and end after the last")
+    period = np.median(np.diff(fast_edges))
+    phase = 2 * np.pi * (slow_edges - fast_edges[index]) / period
+    mean = np.angle(np.mean(np.exp(1j * phase))) % (2 * np.pi)
+    shift = (mean / (2 * np.pi) - 0.5) * period
+    return [int(count) for count in np.diff(np.searchsorted(fast_edges, slow_edges - shift))]
 
 
 def correction_sign(time, value, before, after):

@@ -60,9 +60,41 @@ def test_worst_is_found_in_either_order():
     assert loopmeas.loop_figures(ref, falling)["phase_err_ps"] == pytest.approx(25, abs=0.01)
 
 
+TANK_PERIOD = 208e-12
+TANK = np.arange(400) * TANK_PERIOD
+
+
 def test_counts_between_slow_edges():
     fast = np.arange(0, 100) * 1.0 + 0.5
-    assert loopmeas.counts_between(fast, np.array([0.0, 32.0, 64.0, 95.0])) == [32, 32, 31]
+    assert loopmeas.counts_between(fast, np.array([1.0, 33.0, 65.0, 96.0])) == [32, 32, 31]
+
+
+def test_count_holds_when_the_delay_drifts_across_a_fast_edge():
+    slow = np.array([2 + 32 * k for k in range(10)]) * TANK_PERIOD + 415e-12 - 2 * TANK_PERIOD - 2e-12
+    slow[:2] += np.array([8e-12, 4e-12])
+    assert list(np.diff(np.searchsorted(TANK, slow))) == [32, 31] + [32] * 7
+    assert loopmeas.counts_between(TANK, slow) == [32] * 9
+
+
+def test_swallowed_and_added_cycles_still_show():
+    slow = np.cumsum([2, 32, 31, 32, 33, 32]) * TANK_PERIOD + 100e-12
+    assert loopmeas.counts_between(TANK, slow) == [32, 31, 32, 33, 32]
+    assert loopmeas.counts_between(TANK, slow * 1.0 + 50e-12) == [32, 31, 32, 33, 32]
+
+
+def test_count_near_the_wrap_in_both_orders():
+    for offsets, expected in (([1e-12, 207e-12], [33, 32]), ([207e-12, 1e-12], [31, 32])):
+        slow = np.array([10 * TANK_PERIOD + offsets[0], 42 * TANK_PERIOD + offsets[1], 74 * TANK_PERIOD + offsets[1]])
+        assert loopmeas.counts_between(TANK, slow) == expected
+
+
+def test_count_needs_fast_edges_around_the_slow_ones():
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.counts_between(TANK, [5 * TANK_PERIOD])
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.counts_between(TANK[10:], [TANK_PERIOD, 40 * TANK_PERIOD])
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.counts_between(TANK, [10 * TANK_PERIOD, 500 * TANK_PERIOD])
 
 
 def test_correction_sign_both_ways():

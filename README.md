@@ -66,9 +66,10 @@ run E gives the same figures to the last digit.
 | Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 2.5 | | | `lock`, E, schematic |
 | Whole loop, period error over the last ten cycles (lock_typical_period) | at most 5 ps | 0.45 | | | `lock`, E, schematic |
 
-At ff one of the ten reference cycles of run E held 31 oscillator cycles between feedback edges, so
-the divider chain once divided by 31 there (the note on the ten-cycle run at ff); the row is on the
-pending list. At tt and ss every one of the ten counts is 32.
+At ff one of the ten reference cycles of run E read 31. The divider divided by 32 throughout: the
+feedback edge there falls within 2 ps of a tank edge, and the bench counted tank edges from one
+feedback edge to the next. The bench now counts between edges moved midway between tank edges (the
+note on the ten-cycle run at ff).
 
 The whole transistor loop at tt (run E, band 10, pump code 20, preset vctrl 0.909 V) pulls in from
 540 ps and ends at 2.5 ps after 660 ns, with vctrl at 0.906 V (`doc/plots/lock_transient.png`,
