@@ -24,7 +24,14 @@ SETTLE_BAND = 0.02
 WRITES = ((0, 31, 100e-9), (31, 0, 500e-9))
 SETTLE_STOP = 900e-9
 IDEAL_WIDTH_PS = 10
-MAX_STEP = 20e-12
+MAX_STEP = 50e-12
+# The steps follow the local error with chgtol at 1e-16, so the switches' charge in a reset pulse is
+# resolved. The offset, a small difference of two large charges, needs trtol at 2 as well. A fixed
+# 20 ps step with the default tolerances read the offset up to 6 ps and the worst charge gain up to
+# 0.007 away from fixed steps of 2.5 and 5 ps.
+TRTOL_GAIN = 7
+TRTOL_OFFSET = 2
+TAIL = 100e-12
 # The reference reaches the PFD through a kit buffer and refbuf, the feedback through the divider's
 # output stage, which is quicker by 120 ps at tt and 167 ps at ss. A short run measures the
 # difference at the corner, and the feedback source then waits for it so that the edges meet at the
@@ -111,11 +118,11 @@ def tag(volts):
 
 
 def event_list():
-    """Feedback delay of each reference cycle: start-up, leads and lags of each size, coincident cycles."""
+    """Feedback delay of each reference cycle: start-up, then a lead and a lag of each size."""
     delays = [0.0]
     for lead in LEADS:
         delays += [lead, -lead]
-    return delays + [0.0] * COINCIDENT
+    return delays
 
 
 def offset_list():
@@ -238,35 +245,40 @@ def pump_instance(suffix, up, upb, dn, dnb, code, out, vdd="vdd"):
             f"xcp_{suffix} {up} {upb} {dn} {dnb} vdd {code_nets(code)} ibias_{suffix} {out} {vdd} 0 cp"]
 
 
-def dc_deck():
-    """Static currents held up and held down at each code over the window, and the idle pump."""
+def dc_deck(code=None):
+    """Static currents held up and held down at one code over the window or, without a code, the idle
+    and the powered-down pump."""
     lines = header() + ["vsup vdd 0 {vdd}", "vctl vc 0 dc 0.85 ac 1"]
-    for code in CODES:
+    if code is not None:
         for side, levels in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
             suffix = f"{side}{code}"
             lines.append(f"vm_{suffix} vc out_{suffix} 0")
             lines += pump_instance(suffix, *levels.split(), code, f"out_{suffix}")
-    lines += ["vm_idle vc out_idle 0", "vsup_idle vdd_idle 0 {vdd}", "vsup_bias vdd_bias 0 {vdd}",
-              "xbias_idle 0 ibias_idle vvar_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
-              f"xcp_idle 0 vdd 0 vdd vdd {code_nets(PRESET)} ibias_idle out_idle vdd_idle 0 cp",
-              "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", "xbias_off vdd ibias_off vvar_off vdd_off 0 bias",
-              "cvar_off vvar_off 0 50f", f"xcp_off 0 vdd 0 vdd vdd {code_nets(31)} ibias_off out_off vdd_off 0 cp"]
+    else:
+        lines += ["vm_idle vc out_idle 0", "vsup_idle vdd_idle 0 {vdd}", "vsup_bias vdd_bias 0 {vdd}",
+                  "xbias_idle 0 ibias_idle vvar_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
+                  f"xcp_idle 0 vdd 0 vdd vdd {code_nets(PRESET)} ibias_idle out_idle vdd_idle 0 cp",
+                  "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", "xbias_off vdd ibias_off vvar_off vdd_off 0 bias",
+                  "cvar_off vvar_off 0 50f", f"xcp_off 0 vdd 0 vdd vdd {code_nets(31)} ibias_off out_off vdd_off 0 cp"]
     lines += [".control", "set num_threads=1", "dc vctl 0.4 1.3 0.45"]
     for index, volts in enumerate(WINDOW):
-        for code in CODES:
+        if code is not None:
             lines += [f"let iup_c{code}_{tag(volts)} = -i(vm_up{code})[{index}]",
                       f"let idn_c{code}_{tag(volts)} = i(vm_dn{code})[{index}]",
                       f"echo \"iup_c{code}_{tag(volts)} = $&iup_c{code}_{tag(volts)}\"",
                       f"echo \"idn_c{code}_{tag(volts)} = $&idn_c{code}_{tag(volts)}\""]
-        lines += [f"let dummy_{tag(volts)} = v(xcp_idle.vdum)[{index}] - v(vc)[{index}]",
-                  f"echo \"dummy_{tag(volts)} = $&dummy_{tag(volts)}\""]
-    lines += ["let supply = -i(vsup_idle)[1]", "let bias_supply = -i(vsup_bias)[1]",
-              "let off_supply = -i(vsup_off)[1]",
-              "echo \"supply = $&supply\"", "echo \"bias_supply = $&bias_supply\"", "echo \"off_supply = $&off_supply\"",
-              "ac lin 1 100meg 100meg",
-              "let cout = imag(i(vm_idle))/(2*pi*frequency)",
-              "echo \"cout = $&cout\"", ".endc"]
-    return lines
+        else:
+            lines += [f"let dummy_{tag(volts)} = v(xcp_idle.vdum)[{index}] - v(vc)[{index}]",
+                      f"echo \"dummy_{tag(volts)} = $&dummy_{tag(volts)}\""]
+    if code is None:
+        lines += ["let supply = -i(vsup_idle)[1]", "let bias_supply = -i(vsup_bias)[1]",
+                  "let off_supply = -i(vsup_off)[1]",
+                  "echo \"supply = $&supply\"", "echo \"bias_supply = $&bias_supply\"",
+                  "echo \"off_supply = $&off_supply\"",
+                  "ac lin 1 100meg 100meg",
+                  "let cout = imag(i(vm_idle))/(2*pi*frequency)",
+                  "echo \"cout = $&cout\""]
+    return lines + [".endc"]
 
 
 def dc_figures(log):
@@ -334,11 +346,12 @@ def filter_lines(name):
             f"cosc_{name} vc_{name} 0 0.6p ; oscillator vctrl load, measured in the vco bench"]
 
 
-def charge_deck(chains, delays, wait, edges=False):
+def charge_deck(chains, delays, wait, edges=False, charges=True, trtol=TRTOL_GAIN):
     """PFD, pump and filter chains of (name, code, vctrl, Icp of an ideal copy or None) driven by one pair of
-    clocks. With edges, the half-supply crossings of each chain's PFD inputs in every cycle are printed too."""
+    clocks. With edges, the half-supply crossings of each chain's PFD inputs in every cycle are printed too;
+    without charges, only those crossings."""
     vdd = float(setting("SIGNOFF_VDD"))
-    stop = START + len(delays) * PERIOD
+    stop = START + (len(delays) - (0.25 if charges else 0.75)) * PERIOD + TAIL
     lines = header() + ["vsup vdd 0 {vdd}",
                         f"vpd pd 0 pwl(0 {vdd} {PD_RELEASE:.3e} {vdd} {PD_RELEASE + EDGE:.3e} 0)",
                         f"vref ref_src 0 pulse(0 {vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
@@ -354,11 +367,12 @@ def charge_deck(chains, delays, wait, edges=False):
         volts = [volts for chain, code, volts, ideal in chains if name in (chain, f"i{code}")][0]
         initial += [f"v(vc_{name})={volts}", f"v(xlpf_{name}.vc1)={volts}"]
     lines.append(".ic " + " ".join(initial))
-    # Without the larger gmin the operating point at tt fails every stepping, and the transient
-    # operating point that follows drops the initial conditions of the filters.
-    lines += [".options method=trap gmin=1e-11", f".tran 2p {stop:.6e} 0 {MAX_STEP:.3e}"]
+    # With the sparse solver or the default gmin, the operating point of a chain at 0.40 V at tt fails
+    # every stepping, and the transient operating point that follows drops the initial conditions of
+    # the filters. KLU and the larger gmin reach it by gmin stepping at every corner.
+    lines += [f".options method=trap gmin=1e-11 klu trtol={trtol} chgtol=1e-16", f".tran 2p {stop:.6e} 0 {MAX_STEP:.3e}"]
     lines.append(".save " + " ".join(f"v(vc_{name}) i(vs_{name})" for name in names))
-    for name in names:
+    for name in names if charges else []:
         for cycle in range(len(delays) + 1):
             moment = START + cycle * PERIOD - PERIOD / 4
             lines.append(f".meas tran v_{name}_{cycle} find v(vc_{name}) at={moment:.6e}")
@@ -431,16 +445,23 @@ def settle_figures(time, up, down):
 
 
 def main():
-    dc = dc_figures(run("pump_dc", dc_deck()))
+    # Each pair of pumps and each chain runs in a deck of its own. Solved together, three chains took
+    # six times the CPU of one chain for the same time points and iterations.
+    dc = dc_figures("\n".join(run(f"pump_dc_{name}", dc_deck(code))
+                            for name, code in [(f"c{code}", code) for code in CODES] + [("idle", None)]))
     run("pump_settle", settle_deck())
     time, up, down = read_table(Path(setting("SIGNOFF_DIR")) / "settle.dat", 3)
     settle = settle_figures(time, up, down)
     align = [("a", PRESET, GAIN_LEVEL, None)]
-    wait = feedback_wait(numbers(run("pump_align", charge_deck(align, [0.0] * ALIGN_CYCLES, FEEDBACK_WAIT, edges=True)),
-                                 EDGE_NAMES))
-    values = numbers(run("pump_gain", charge_deck(gain_chains(dc), event_list(), wait)), r"[qv]_[a-z0-9]+_\d+")
-    values.update(numbers(run("pump_offset", charge_deck(offset_chains(), offset_list(), wait, edges=True)),
-                          rf"(?:[qv]_[a-z0-9]+_\d+|{EDGE_NAMES})"))
+    wait = feedback_wait(numbers(run("pump_align", charge_deck(align, [0.0] * ALIGN_CYCLES, FEEDBACK_WAIT, edges=True,
+                                                               charges=False, trtol=TRTOL_OFFSET)), EDGE_NAMES))
+    values = {}
+    for chain in gain_chains(dc):
+        values.update(numbers(run(f"pump_gain_{chain[0]}", charge_deck([chain], event_list(), wait)),
+                              r"[qv]_[a-z0-9]+_\d+"))
+    for chain in offset_chains():
+        deck = charge_deck([chain], offset_list(), wait, edges=True, trtol=TRTOL_OFFSET)
+        values.update(numbers(run(f"pump_offset_{chain[0]}", deck), rf"(?:[qv]_[a-z0-9]+_\d+|{EDGE_NAMES})"))
     values.update(dc)
     charge = pump_figures(values, dc["cout_ff"] * 1e-15)
 

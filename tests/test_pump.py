@@ -211,6 +211,63 @@ def test_outside_signoff_exits_nonzero():
     assert done.returncode != 0
 
 
+# DECKS
+
+def test_event_list_known():
+    assert pump.event_list() == [0.0, 30e-12, -30e-12, 100e-12, -100e-12, 300e-12, -300e-12, 600e-12, -600e-12]
+
+
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def deck_times(lines):
+    stop = float(next(line for line in lines if line.startswith(".tran")).split()[2])
+    moments = [float(field.split("=")[1]) for line in lines if line.startswith(".meas")
+               for field in line.split() if field.startswith(("at=", "to=", "td="))]
+    return stop, moments
+
+
+def test_charge_deck_stops_after_last_window(signoff_env):
+    chain = [("o", pump.PRESET, 0.85, None)]
+    lines = pump.charge_deck(chain, pump.offset_list(), 100e-12, edges=True)
+    stop, moments = deck_times(lines)
+    last = pump.START + (len(pump.offset_list()) - 0.25) * pump.PERIOD
+    assert max(moments) == pytest.approx(last, abs=1e-13)
+    assert last < stop < last + pump.PERIOD / 10
+    assert sum(line.startswith(".meas tran q_o_") for line in lines) == len(pump.offset_list())
+    assert "klu" in next(line for line in lines if line.startswith(".options")).split()
+
+
+def test_align_deck_reads_edges_only(signoff_env):
+    lines = pump.charge_deck([("a", pump.PRESET, 0.85, None)], [0.0] * pump.ALIGN_CYCLES, 75e-12,
+                             edges=True, charges=False)
+    stop, moments = deck_times(lines)
+    names = [line.split()[2] for line in lines if line.startswith(".meas")]
+    assert names == ["tr_a_0", "tf_a_0", "tr_a_1", "tf_a_1"]
+    assert pump.START + (pump.ALIGN_CYCLES - 1) * pump.PERIOD < stop < pump.START + pump.ALIGN_CYCLES * pump.PERIOD
+    assert max(moments) < stop
+
+
+def test_dc_figures_from_group_logs():
+    logs = []
+    for code in pump.CODES:
+        logs.append("\n".join(f"iup_c{code}_{pump.tag(volts)} = 5.1e-4\nidn_c{code}_{pump.tag(volts)} = 4.9e-4"
+                              for volts in pump.WINDOW))
+    logs.append("dummy_v040 = -2e-4\ndummy_v085 = 1e-5\ndummy_v130 = 3e-4\nsupply = 1.4e-3\n"
+                "bias_supply = 5.4e-5\noff_supply = 7e-8\ncout = 2.3e-13")
+    figures = pump.dc_figures("\n".join(logs))
+    assert figures["icp_c14_v085"] == pytest.approx(5e-4)
+    assert figures["mismatch_c31_v130"] == pytest.approx(0.04)
+    assert figures["dummy_error_mv"] == pytest.approx(0.3)
+    assert figures["cout_ff"] == pytest.approx(230)
+    with pytest.raises(pump.BenchError):
+        pump.dc_figures("\n".join(logs[1:]))
+
+
 # ALIGNMENT
 
 def test_feedback_wait_known():

@@ -34,3 +34,15 @@ the bench fails when a chain does not start within 50 mV of its level.
 Runs `/work/runs/lead2/pump_tt`, `pump_ss` and `pump_ff`. Against the kit-buffer edges (the note on the
 pump's third attempt) the offset curve moved by about +5 ps at tt and stayed within 4 ps at ss;
 its spread over the window, 13 ps at tt and 22 ps at ss, is unchanged, so the row stays open.
+
+**Step.** The figures above were read with every step held under 20 ps and the default tolerances,
+which was not converged. With the step following the local error (the note on the CPU time of the
+pump bench), and within 0.3 ps and 0.001 of fixed steps of 2.5 and 5 ps:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| pump_offset, 0.40 / 0.85 / 1.30 V (ps) | 7.8 / -6.1 / -1.2 | 9.8 / -9.6 / 2.9 | 7.1 / -1.2 / 1.8 |
+| pump_charge_gain | 0.938 | 0.955 | 0.892 |
+
+Runs `/work/runs/pumpcpu/new4_tt`, `new4_ss` and `new4_ff`. The offset then meets 10 ps at every
+corner, by 0.2 ps at ss. The spread over the window is 14 ps at tt and 19 ps at ss.
