@@ -28,3 +28,6 @@ nearest 4.8 GHz. The high capacitors make the bank's steps larger with the same 
 bank bit split so that the step near 4.8 GHz stays below about 42 MHz would give margin.
 
 At ff, 1.71 V and 125 C every row is met. These misses stay on the pending list with the crossings.
+
+The four crossings ran again at bf8ffeb, with the oscillator, bias and divider netlists unchanged
+(runs `/work/runs/lead/cross_vco/*`), and every figure came out the same.
