@@ -15,9 +15,21 @@ one by one:
 - the 5 V pair's threshold rises in the cold, which leaves the tail mirror with little headroom;
 - the loop's PMOS mirror (`xmir_o`, 1.5 times) sits near its own headroom at 1.71 V.
 
-The supply-independent reference (`ip/vref.sp`) holds its current within 0.5 % at this crossing and
-would take out the first suspect once it is wired in. The start-up margin of the pair at this
-crossing must then be measured before the other two are changed.
+With the bandgap wired in, in a copy of the project (the note on the oscillator's amplitude loop and
+varactor bias from the bandgap), the first suspect is gone and the oscillator still hardly starts.
+The run at this crossing (`/work/runs/vref/run_x`) reads a swing of 35 to 121 mV in every band, so
+band_step (48.1 MHz), Kvco (294 MHz/V) and swing fail. That run had an nfet_01v8 enable switch,
+which starved the reference to 21.7 uA. With an lvt switch the reference holds 32.9 uA there, and
+the operating point (`/work/runs/vref/op`) shows the cause in the loop itself:
+
+- the 5 V replica sits at vdd less 1.14 V, 0.57 V, in the cold;
+- the comparing pair's common source (`ampcs`) then sits at 4 mV, so its sink is in deep triode
+  and the loop cannot steer the reference into the tail diode;
+- the oscillator draws 0.67 mA before start-up against about 6 mA at the corners.
+
+This is the headroom fault of the note on the starved amplitude loop, back at the coldest and
+lowest supply. The comparing pair's inputs must sit higher there, or its sink must work with less
+drop.
 
 **ss, 1.71 V, 125 C, passives low.** range_low reads 4.7253 GHz against at most 4.70. The low
 capacitors move every band up by about 3 %, and the lowest frequency at the window's edge moves
