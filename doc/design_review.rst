@@ -152,9 +152,9 @@ pull-in, which agrees with the lock run.
        node to a few tens of fF. The dummy branch is held at vctrl by a buffer that can carry the full Icp.
      - ``pump`` bench, row ``pump_charge_gain`` ((Q(+t) - Q(-t))/(2 Icp t) at least 0.95 for t = 30 to
        600 ps at the lowest, preset and highest codes, every corner), still open after three attempts
-       (0.930 at tt, 0.960 at ss, 0.890 at ff): the worst case, code 31 at 600 ps, swings vctrl past the
-       window where the shared cascode holds its current. At the preset code and 300 ps the gain is near 1. Faults ``cp_dummy_sense`` and
-       ``cp_dummy_sense_level``.
+       (0.938 at tt, 0.955 at ss, 0.892 at ff, sign-off run of ea335c0): the worst case, code 31 at 600 ps, swings vctrl past the
+       window where the shared cascode holds its current. At the preset code and 300 ps the gain is near 1. Faults ``cp_dummy_sense``
+       (against ``pump_offset``) and ``cp_dummy_sense_level``, both caught in the sign-off run of ea335c0.
    * - L2
      - Near lock the net charge of coincident 196 ps pulses (ss, code 16) is 11.0, 6.1 and 15.3 fC at vctrl
        0.40, 0.85 and 1.30 V. That is a static offset of 23 to 32 ps, more than ``lock_phase`` allows on its
@@ -163,7 +163,8 @@ pull-in, which agrees with the lock run.
      - The fix of L1, with the dummy branch's buffer under 1 mV of offset and the up and down halves
        matched.
      - Row ``pump_offset`` (at most 10 ps over vctrl 0.40 to 1.30 V, every corner, the PFD fed by refbuf
-       and the divider's output stage), still open after three attempts at 12.6 ps at tt and 12.3 ps at ss;
+       and the divider's output stage), met with the step converged (7.8, 9.8 and 7.1 ps at tt, ss and ff,
+       sign-off run of ea335c0), after three attempts that read 12.6 ps at tt and 12.3 ps at ss with a 20 ps step;
        row ``pump_dummy_error`` (dummy node within 1 mV of vctrl);
        ``lock_typical_phase``,
        ``lock_phase``.
