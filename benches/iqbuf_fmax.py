@@ -228,6 +228,7 @@ xfeedback div_clk vdd fb_clk state0 state1 state2 state3 vdd 0 tspc16
 * START
 * The ring is released from a small I imbalance at t = 0.
 .ic v(ip)={{vdd-0.29}} v(in)={{vdd-0.31}} v(qp)={{vdd-0.3}} v(qn)={{vdd-0.3}}
+.options klu
 
 .control
 set wr_singlescale

@@ -47,7 +47,7 @@ cw_div_clk div_clk 0 10f
 * START
 .ic v(ip)={vdd-0.29} v(in)={vdd-0.31} v(qp)={vdd-0.3} v(qn)={vdd-0.3}
 
-.options method=trap
+.options method=trap klu
 
 .control
 * SEARCH

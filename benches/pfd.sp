@@ -94,7 +94,7 @@ xfb_cd fb_cd vdd pfd_bench_clock delay=1n
 xdut_cd ref_cd fb_cd pd_cd up_cd upb_cd dn_cd dnb_cd pwin_cd vdd 0 pfd
 xload_cd up_cd upb_cd dn_cd dnb_cd vdd pfd_bench_load
 
-.options method=trap
+.options method=trap klu
 .tran 10p 30n
 
 * Widths are taken on the third reference cycle, edges near 14.3 ns.

@@ -54,7 +54,7 @@ xls1_b sb1 0 0 vdd vdd nb1 sky130_fd_sc_hd__inv_1
 xls2_b sb2 0 0 vdd vdd nb2 sky130_fd_sc_hd__inv_1
 xls3_b sb3 0 0 vdd vdd nb3 sky130_fd_sc_hd__inv_1
 
-.options method=trap
+.options method=trap klu
 
 .control
 let td = 0.2e-9
