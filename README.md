@@ -28,73 +28,75 @@ corner) and ten transistor cycles started in lock serve in place of the whole ru
 
 Every figure names its run. "Schematic" means the transistor netlists in `ip/` with junction areas
 and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from an extracted
-layout, and the model rows are not built yet. Run F is the sign-off run (`.ci/run`, with an empty
-HOME) of a clean clone at commit ea335c0, whose netlists and benches are those of this commit
-(later commits change documents and the pending list only). Run E is the same sign-off run of
-commit 502b132, before the changes to the pump, ten-cycle and preset benches. Run B is the `vco` bench at tt as
+layout, and the model rows are not built yet. Run G is the sign-off run (`.ci/run`, with an empty
+HOME) of a clean clone at commit d1bffed, whose netlists and benches are those of this commit
+(later commits change documents and the pending list only). Run F is the same sign-off run of
+ea335c0, before the block benches moved to KLU, with the same figures to the printed digit, and
+run E that of commit 502b132, before the changes to the pump, ten-cycle and preset benches. Run B is the `vco` bench at tt as
 `scripts/plot_tuning.py` runs it at b8c2b9a; the oscillator's netlist has not changed since, and
-run F gives the same figures to the last digit.
+run G gives the same figures to the last digit.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.579 | 4.526 | 4.624 | `vco`, F, schematic |
-| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.173 | 5.185 | 5.135 | `vco`, F, schematic |
-| Smallest band overlap (band_overlap) | at least 10 MHz | 95.0 | 71.2 | 96.7 | `vco`, F, schematic |
-| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 36.3 | 42.7 | 28.0 | `vco`, F, schematic |
-| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 170.6 | 147.0 | 173.0 | `vco`, F, schematic |
-| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.980 | 0.981 | 0.976 | `vco`, F, schematic |
-| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.670 | 0.580 | 0.723 | `vco`, F, schematic |
-| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.106 | -0.143 | -0.011 | `vco`, F, schematic |
-| Oscillator load on vctrl | | 0.44 pF | 0.37 pF | 0.51 pF | `vco`, F, schematic |
-| Pump charge gain, worst of 30 to 600 ps and codes 0, 14, 31 (pump_charge_gain) | at least 0.95 | 0.938 open | 0.955 | 0.892 open | `pump`, F, schematic |
-| Pump static offset over 0.40 to 1.30 V (pump_offset) | at most 10 ps | 7.8 | 9.8 | 7.1 | `pump`, F, schematic |
-| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 55 | 108 | 75 | `pump`, F, schematic |
-| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, F, schematic |
-| Reference edge into the PFD (refbuf_edge), delay (refbuf_delay) | at most 60 ps, 250 ps | 29.2, 109.5 | 35.4, 142.2 | 24.6, 88.1 | `refbuf`, F, schematic |
-| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.18 | 3.68 | 4.71 | `tspc16`, F, schematic |
-| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, F, schematic |
-| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8.0 | 6.0 | 8.8 | `iqbuf_fmax`, F, schematic |
-| Held filter level error, settling (lpf_hold_level, lpf_hold_settle) | at most 10 mV, 200 ns | 2.4, 69 | 2.9, 96 | 1.6, 48 | `lpf`, F, schematic |
-| Reference moves for 90 mV of supply (vref_supply_v, vref_supply_i) | at most 3 mV, 1 % | 0.30, 0.10 | 1.35, 0.04 | 0.85, 0.12 | `vref`, F, schematic |
-| Reference start-up from pd (vref_startup) | at most 1000 ns | 612 | 752 | 504 | `vref`, F, schematic |
-| Settling run start error (lock_start) | at least 500 ps | 540.1 | 540.1 | 539.7 | `settle`, F, transistor PFD, pump, bias and filter with a fitted behavioural oscillator |
-| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 2.4 | 5.4 | 1.0 | `settle`, F, as above |
-| Settling run period error, last ten cycles (lock_period) | at most 5 ps | 0.43 | 0.57 | 0.03 | `settle`, F, as above |
-| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 | 32 | 32 | `cycles`, F, schematic |
-| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | +1 | +1 | +1 | `cycles`, F, schematic |
-| Power in lock, outputs loaded (power) | at most 36 mW | 27.74 | | | `cycles`, F, schematic |
-| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 | | | `lock`, F, schematic, every block on transistors |
-| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 2.5 | | | `lock`, F, schematic |
-| Whole loop, period error over the last ten cycles (lock_typical_period) | at most 5 ps | 0.45 | | | `lock`, F, schematic |
+| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.579 | 4.526 | 4.624 | `vco`, G, schematic |
+| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.173 | 5.185 | 5.135 | `vco`, G, schematic |
+| Smallest band overlap (band_overlap) | at least 10 MHz | 95.0 | 71.2 | 96.7 | `vco`, G, schematic |
+| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 36.3 | 42.7 | 28.0 | `vco`, G, schematic |
+| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 170.6 | 147.0 | 173.0 | `vco`, G, schematic |
+| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.980 | 0.981 | 0.976 | `vco`, G, schematic |
+| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.670 | 0.580 | 0.723 | `vco`, G, schematic |
+| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.106 | -0.143 | -0.011 | `vco`, G, schematic |
+| Oscillator load on vctrl | | 0.44 pF | 0.37 pF | 0.51 pF | `vco`, G, schematic |
+| Pump charge gain, worst of 30 to 600 ps and codes 0, 14, 31 (pump_charge_gain) | at least 0.95 | 0.938 open | 0.955 | 0.892 open | `pump`, G, schematic |
+| Pump static offset over 0.40 to 1.30 V (pump_offset) | at most 10 ps | 7.8 | 9.8 | 7.1 | `pump`, G, schematic |
+| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 55 | 108 | 75 | `pump`, G, schematic |
+| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, G, schematic |
+| Reference edge into the PFD (refbuf_edge), delay (refbuf_delay) | at most 60 ps, 250 ps | 29.2, 109.5 | 35.4, 142.2 | 24.6, 88.1 | `refbuf`, G, schematic |
+| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.18 | 3.68 | 4.71 | `tspc16`, G, schematic |
+| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, G, schematic |
+| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8.0 | 6.0 | 8.8 | `iqbuf_fmax`, G, schematic |
+| Held filter level error, settling (lpf_hold_level, lpf_hold_settle) | at most 10 mV, 200 ns | 2.4, 69 | 2.9, 96 | 1.6, 48 | `lpf`, G, schematic |
+| Reference moves for 90 mV of supply (vref_supply_v, vref_supply_i) | at most 3 mV, 1 % | 0.30, 0.10 | 1.35, 0.04 | 0.85, 0.12 | `vref`, G, schematic |
+| Reference start-up from pd (vref_startup) | at most 1000 ns | 612 | 752 | 504 | `vref`, G, schematic |
+| Settling run start error (lock_start) | at least 500 ps | 540.1 | 540.1 | 539.7 | `settle`, G, transistor PFD, pump, bias and filter with a fitted behavioural oscillator |
+| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 2.4 | 5.4 | 1.0 | `settle`, G, as above |
+| Settling run period error, last ten cycles (lock_period) | at most 5 ps | 0.43 | 0.57 | 0.03 | `settle`, G, as above |
+| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 | 32 | 32 | `cycles`, G, schematic |
+| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | +1 | +1 | +1 | `cycles`, G, schematic |
+| Power in lock, outputs loaded (power) | at most 36 mW | 27.74 | | | `cycles`, G, schematic |
+| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 | | | `lock`, G, schematic, every block on transistors |
+| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 2.5 | | | `lock`, G, schematic |
+| Whole loop, period error over the last ten cycles (lock_typical_period) | at most 5 ps | 0.45 | | | `lock`, G, schematic |
 
 The ten-cycle bench counts the oscillator cycles between feedback edges moved midway between tank
 edges. At ff the feedback edge falls within 2 ps of a tank edge, and the earlier count, from one
 feedback edge to the next, read 31 once in run E while the divider divided by 32 throughout (the
-note on the ten-cycle run at ff). Run F reads 32 in all ten periods at every corner.
+note on the ten-cycle run at ff). Runs F and G read 32 in all ten periods at every corner.
 
 The whole transistor loop at tt (run E, band 10, pump code 20, preset vctrl 0.909 V) pulls in from
 540 ps and ends at 2.5 ps after 660 ns, with vctrl at 0.906 V (`doc/plots/lock_transient.png`,
 drawn by `scripts/plot_lock.py --replot` from the waveform of run E's lock run, copied into the
-script's run folder; without `--replot` the script starts the run itself). Run F, on the same
+script's run folder; without `--replot` the script starts the run itself). Run G, on the same
 netlists, gives the same start, phase and period errors (540.0, 2.5 and 0.45 ps).
 
 In the ten-cycle runs the power splits at tt as 10.1 mW oscillator, 5.8 mW dividers, 8.9 mW output
-converters and drivers, and 2.9 mW reference buffer, PFD, pump, bias and filter (run F); the whole
+converters and drivers, and 2.9 mW reference buffer, PFD, pump, bias and filter (run G); the whole
 is 24.1 mW at ss and 32.7 mW at ff.
 
 The loop's gain near lock over the design point is the pump's delivered charge gain at the preset
-code (1.006 at code 14 and 300 ps, run F at tt) times the oscillator's gain at the loop's
-frequencies over its static slope (0.980, run F), so 0.99 at tt before the DAC's rounding of the
+code (1.006 at code 14 and 300 ps, run G at tt) times the oscillator's gain at the loop's
+frequencies over its static slope (0.980, run G), so 0.99 at tt before the DAC's rounding of the
 pump code (up to 2 % at code 20).
 
-Run F took 63 minutes on 8 cores and 243 minutes of CPU, above the 180 that would fit a 2-core
-machine. The benches of one corner now share one oscillator preset (the note on the shared preset),
-and the `pump` bench runs a deck per chain (the note on its CPU time). From the folders' times and
-the benches' own CPU figures, the `vco` bench takes about 18 CPU minutes a corner, the whole
-transistor lock run at tt 61 with its preset, the `settle` bench 15 at ss and ff with their presets
-and 5 at tt, the `cycles` bench about 8 a corner, the `pfd`, `iqbuf_fmax`, `tspc16` and `iqdiv_fmax`
-benches 5, 5, 4 and 3 a corner, and the `pump` bench 2 a corner and 12 for its two faults. The lock
-run at tt sets the wall time.
+Run G took 66 minutes on 8 cores and 224 minutes of CPU, above the 180 that would fit a 2-core
+machine (run F, before the block benches moved to KLU, took 63 and 243). The benches of one corner
+share one oscillator preset (the note on the shared preset), the `pump` bench runs a deck per chain
+(the note on its CPU time), and the block benches run on KLU (the note on their CPU time). From the
+folders' times and the benches' own CPU figures in run G, the `vco` bench takes about 16 CPU
+minutes a corner, the whole transistor lock run at tt about 60 with its preset, the `settle` bench
+11 and 13 at ss and ff with their presets and 5 at tt, the `cycles` bench about 8 a corner, the
+`pfd`, `iqbuf_fmax`, `tspc16` and `iqdiv_fmax` benches about 3, 4, 3 and 2 a corner, and the `pump`
+bench 2 a corner and about 12 for its two faults. The lock run at tt sets the wall time.
 
 ## Design point
 
@@ -102,7 +104,7 @@ The loop filter and the pump current follow from the oscillator, pump and filter
 measure them at the slow corner, by `model/design_point.py` (`make design-point` runs the `vco`,
 `pump` and `lpf` benches at ss and then the script). The figures below come from those three benches
 at ss on the schematic and the design equations, not from the model, which is not built yet.
-They were made before the pump's third attempt: its charge gain at ss is now 0.955 (run F)
+They were made before the pump's third attempt: its charge gain at ss is now 0.955 (runs F and G)
 against the 0.945 below, so the code for r = 4 at ss moves by at most one step when the script is
 run again.
 
