@@ -245,40 +245,50 @@ def pump_instance(suffix, up, upb, dn, dnb, code, out, vdd="vdd"):
             f"xcp_{suffix} {up} {upb} {dn} {dnb} vdd {code_nets(code)} ibias_{suffix} {out} {vdd} 0 cp"]
 
 
-def dc_deck(code=None):
-    """Static currents held up and held down at one code over the window or, without a code, the idle
-    and the powered-down pump."""
-    lines = header() + ["vsup vdd 0 {vdd}", "vctl vc 0 dc 0.85 ac 1"]
-    if code is not None:
-        for side, levels in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
-            suffix = f"{side}{code}"
-            lines.append(f"vm_{suffix} vc out_{suffix} 0")
-            lines += pump_instance(suffix, *levels.split(), code, f"out_{suffix}")
-    else:
-        lines += ["vm_idle vc out_idle 0", "vsup_idle vdd_idle 0 {vdd}", "vsup_bias vdd_bias 0 {vdd}",
-                  "xbias_idle 0 ibias_idle vvar_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
-                  f"xcp_idle 0 vdd 0 vdd vdd {code_nets(PRESET)} ibias_idle out_idle vdd_idle 0 cp",
-                  "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", "xbias_off vdd ibias_off vvar_off vdd_off 0 bias",
-                  "cvar_off vvar_off 0 50f", f"xcp_off 0 vdd 0 vdd vdd {code_nets(31)} ibias_off out_off vdd_off 0 cp"]
+def dc_lines(devices, readings):
+    """A DC sweep of vctrl over the window with the given pumps and the readings at each point."""
+    lines = header() + ["vsup vdd 0 {vdd}", "vctl vc 0 dc 0.85 ac 1"] + devices
     lines += [".control", "set num_threads=1", "dc vctl 0.4 1.3 0.45"]
     for index, volts in enumerate(WINDOW):
-        if code is not None:
-            lines += [f"let iup_c{code}_{tag(volts)} = -i(vm_up{code})[{index}]",
-                      f"let idn_c{code}_{tag(volts)} = i(vm_dn{code})[{index}]",
-                      f"echo \"iup_c{code}_{tag(volts)} = $&iup_c{code}_{tag(volts)}\"",
-                      f"echo \"idn_c{code}_{tag(volts)} = $&idn_c{code}_{tag(volts)}\""]
-        else:
-            lines += [f"let dummy_{tag(volts)} = v(xcp_idle.vdum)[{index}] - v(vc)[{index}]",
-                      f"echo \"dummy_{tag(volts)} = $&dummy_{tag(volts)}\""]
-    if code is None:
-        lines += ["let supply = -i(vsup_idle)[1]", "let bias_supply = -i(vsup_bias)[1]",
-                  "let off_supply = -i(vsup_off)[1]",
-                  "echo \"supply = $&supply\"", "echo \"bias_supply = $&bias_supply\"",
-                  "echo \"off_supply = $&off_supply\"",
-                  "ac lin 1 100meg 100meg",
-                  "let cout = imag(i(vm_idle))/(2*pi*frequency)",
-                  "echo \"cout = $&cout\""]
-    return lines + [".endc"]
+        lines += readings(index, tag(volts))
+    return lines
+
+
+def pair_dc_deck(code):
+    """Static currents of a pump held up and one held down at one code over the window."""
+    devices = []
+    for side, levels in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
+        suffix = f"{side}{code}"
+        devices.append(f"vm_{suffix} vc out_{suffix} 0")
+        devices += pump_instance(suffix, *levels.split(), code, f"out_{suffix}")
+
+    def readings(index, name):
+        return [f"let iup_c{code}_{name} = -i(vm_up{code})[{index}]",
+                f"let idn_c{code}_{name} = i(vm_dn{code})[{index}]",
+                f"echo \"iup_c{code}_{name} = $&iup_c{code}_{name}\"",
+                f"echo \"idn_c{code}_{name} = $&idn_c{code}_{name}\""]
+    return dc_lines(devices, readings) + [".endc"]
+
+
+def idle_dc_deck():
+    """Dummy error of the idle pump over the window, the idle and powered-down supplies and the output capacitance."""
+    devices = ["vm_idle vc out_idle 0", "vsup_idle vdd_idle 0 {vdd}", "vsup_bias vdd_bias 0 {vdd}",
+               "xbias_idle 0 ibias_idle vvar_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
+               f"xcp_idle 0 vdd 0 vdd vdd {code_nets(PRESET)} ibias_idle out_idle vdd_idle 0 cp",
+               "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", "xbias_off vdd ibias_off vvar_off vdd_off 0 bias",
+               "cvar_off vvar_off 0 50f", f"xcp_off 0 vdd 0 vdd vdd {code_nets(31)} ibias_off out_off vdd_off 0 cp"]
+
+    def readings(index, name):
+        return [f"let dummy_{name} = v(xcp_idle.vdum)[{index}] - v(vc)[{index}]",
+                f"echo \"dummy_{name} = $&dummy_{name}\""]
+    return dc_lines(devices, readings) + [
+        "let supply = -i(vsup_idle)[1]", "let bias_supply = -i(vsup_bias)[1]",
+        "let off_supply = -i(vsup_off)[1]",
+        "echo \"supply = $&supply\"", "echo \"bias_supply = $&bias_supply\"",
+        "echo \"off_supply = $&off_supply\"",
+        "ac lin 1 100meg 100meg",
+        "let cout = imag(i(vm_idle))/(2*pi*frequency)",
+        "echo \"cout = $&cout\"", ".endc"]
 
 
 def dc_figures(log):
@@ -447,8 +457,8 @@ def settle_figures(time, up, down):
 def main():
     # Each pair of pumps and each chain runs in a deck of its own. Solved together, three chains took
     # six times the CPU of one chain for the same time points and iterations.
-    dc = dc_figures("\n".join(run(f"pump_dc_{name}", dc_deck(code))
-                            for name, code in [(f"c{code}", code) for code in CODES] + [("idle", None)]))
+    decks = [(f"c{code}", pair_dc_deck(code)) for code in CODES] + [("idle", idle_dc_deck())]
+    dc = dc_figures("\n".join(run(f"pump_dc_{name}", deck) for name, deck in decks))
     run("pump_settle", settle_deck())
     time, up, down = read_table(Path(setting("SIGNOFF_DIR")) / "settle.dat", 3)
     settle = settle_figures(time, up, down)
