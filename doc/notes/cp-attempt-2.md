@@ -1,6 +1,6 @@
 The pump stays as in the first attempt. No variant of the second attempt was at least as good on
 every row at every corner, so none was kept. The bench figures below are from the unchanged
-netlist into the present filter (C1 36 pF, shunt 0.25 pF), runs `/work/runs/pump2/pump_{tt,ss,ff}`.
+netlist into the present filter (C1 36 pF, shunt 0.25 pF), runs of `signoff sim signoff/clavenn.toml pump` at tt, ss and ff on the tree of commit ea38320.
 The smaller shunt lets vctrl swing further during a pulse, so the charge gain is 0.008 to 0.012
 below the first attempt's runs into the 50 pF filter (0.931, 0.953 and 0.875).
 
@@ -10,14 +10,14 @@ below the first attempt's runs into the 50 pF filter (0.931, 0.953 and 0.875).
 | pump_offset (0.40 / 0.85 / 1.30 V) | at most 10 ps | 11.1 / -5.9 / 5.3 | 12.5 / -9.5 / 9.4 | 10.6 / -1.6 / 6.6 |
 | pump_code_settle | at most 300 ns | 43 | 64 | 48 |
 
-The experiments used the bench's own decks on one chain at a time (folders under
-`/work/runs/pump2/work`), mostly at ff, where the charge gain is worst, and into the 50 pF filter
-unless a run folder says otherwise.
+The experiments used the bench's own decks on one chain at a time (stand-alone decks, not kept,
+on the trees between commits 72c0cb3 and ea38320), mostly at ff, where the charge gain is worst, and into the 50 pF filter
+unless stated otherwise.
 
 ## Where the top-code charge goes
 
 We put zero-volt probes at the shared PMOS cascode's drain and at the up switch's drain and ran
-the 600 ps lead at code 31 at ff (`work/probe`). As vctrl rose from 0.79 to 1.27 V, the cascode
+the 600 ps lead at code 31 at ff. As vctrl rose from 0.79 to 1.27 V, the cascode
 current fell from 1136 to 858 uA, and the up switch delivered 715 uA at the end of the pulse. The
 DC current at 1.27 V is about 1090 uA, so the DC sweep hides most of the loss.
 
@@ -70,7 +70,7 @@ resistor cut from 26 to 10 um, so that the sources get 0.19 V at tt and 0.12 V a
 Narrower is better because nup carries less drain, but at 128 um the up current at code 31 is
 9.7 % below the down current at tt. At 192 um, with the compensation devices re-sized (PMOS 70
 um, NMOS 9 um), the offset at ss read 10.1, -12.1 and -0.6 ps. The full bench at tt into the
-36 pF filter (`/work/runs/pump2/pump2_tt`) gave a charge gain of 0.938 against 0.922, but two of
+36 pF filter (`signoff sim signoff/clavenn.toml pump --corner tt` with this variant, not kept, on the tree of commit ea38320) gave a charge gain of 0.938 against 0.922, but two of
 the three offset chains started in a wrong operating point, with vctrl and vdum collapsing to
 about 0 V in the first 1.3 ns (offset 47 ps). The code settling rose from 43 to 56 ns and the up
 and down currents at code 31 differed by up to 8.1 %. The variant was dropped.

@@ -4,9 +4,9 @@ The pump now uses the low-overdrive lvt cascodes of the second attempt. Every ca
 (the shared PMOS cascode, its replica, the two copies and the PMOS dump cascode) is pfet_01v8_lvt at
 L = 0.35 um, the shared one 192 um wide. The PMOS compensation devices are 70 um, the NMOS ones
 9 um, and the PMOS self-bias resistor is 12 um long, which leaves about 0.21 V across the
-reference source at tt and 0.17 V at ss. The bench figures, before (runs
-`/work/runs/pump3/base_{tt,ss,ff}`, the previous netlist) and after (runs
-`/work/runs/pump3/pump_{tt,ss,ff}`):
+reference source at tt and 0.17 V at ss. The bench figures, before (`signoff sim
+signoff/clavenn.toml pump` at tt, ss and ff on the tree of commit 9930bb2, the previous netlist) and
+after (the same at commit 8d486ab):
 
 | Row (limit) | tt before / after | ss before / after | ff before / after |
 |---|---|---|---|
@@ -33,14 +33,14 @@ about 0.37 V. At tt and code 31 (about
 0.91 mA into 0.9 pF) it is about 0.6 V, so a pulse that starts at 0.85 V ends near 1.45 V or
 0.25 V, and the pump has to hold its current over that range. In the bench's 600 ps pair at ff
 and code 31, vctrl went from 0.71 to 1.31 V during the lead and from 1.06 to 0.31 V during the
-lag (`/work/runs/pump3/work/out/cp_g4_ff_probe31`, a variant that delivered the full charge).
+lag (a stand-alone deck of a variant that delivered the full charge, not kept, on a tree between commits 68a3f84 and 9930bb2).
 
 ## Start of the offset chains
 
 The two chains that started near 0 V in the second attempt were not a state of the pump. In the
 offset deck at tt the operating point failed in gmin stepping and in source stepping, and ngspice
 fell back to a transient operating point, which drops the `.ic` values of vctrl and C1. The
-chains then ran at vctrl of about 8 mV (offsets 8.2, 47.0 and 47.3 ps, `/work/runs/pump3/work/out/cp_a2f1_tt_offset_hsa`).
+chains then ran at vctrl of about 8 mV (offsets 8.2, 47.0 and 47.3 ps, a stand-alone copy of that deck, not kept, on a tree between commits 68a3f84 and 9930bb2).
 The same deck converged without the `ngbehavior=hsa` line of the sign-off start-up file, and with the self-bias
 resistor at 12 um instead of 10 um source stepping completes at all three corners. Even the
 previous netlist reached its operating point at tt only by source stepping. Whether a chain
@@ -53,16 +53,16 @@ We also tried removing the steering switches, so that two cascodes on the DAC no
 steering, their gates switched between the cascode line and the off rail. No node between the
 sources and vctrl then follows vctrl, and the drain of the vctrl cascode is part of the pump's
 output capacitance, which the bench accounts for. The cascode lines were ideal copies of ibias and
-vcn in these runs (ff, code 31 unless stated, folders `/work/runs/pump3/work/out/cp_g*`), so none of them is a
+vcn in these runs (ff, code 31 unless stated, stand-alone decks on trees between commits 68a3f84 and 9930bb2, not kept), so none of them is a
 candidate netlist:
 
 | Variant | Gain at 30 ps | Gain at 600 ps | Offset at 0.40 / 0.85 / 1.30 V |
 |---|---|---|---|
-| `cp_g1`: drivers of the present pump | 0.03 | 0.984 | |
-| `cp_g3`: first and middle driver stages 2.5 and 3 times wider | 1.47 | 1.014 | |
-| `cp_g8`: turn-off edges slowed for make-before-break | | | -53.3 / -58.4 / -61.0 ps |
-| `cp_g8` at ss | 2.25 | 1.176 | -3.8 / -4.0 / -4.5 ps |
-| `cp_g7`: lvt cascodes, 192 um at L = 0.35 um, line 0.15 V above ibias | 1.65 | 1.009 | |
+| Drivers of the present pump | 0.03 | 0.984 | |
+| First and middle driver stages 2.5 and 3 times wider | 1.47 | 1.014 | |
+| Turn-off edges slowed for make-before-break | | | -53.3 / -58.4 / -61.0 ps |
+| The same at ss | 2.25 | 1.176 | -3.8 / -4.0 / -4.5 ps |
+| lvt cascodes, 192 um at L = 0.35 um, line 0.15 V above ibias | 1.65 | 1.009 | |
 
 The charge at 600 ps is nearly all delivered, and the offset moves by under 8 ps over the
 window, against 17 to 22 ps with steering switches. Two things stop it for now:

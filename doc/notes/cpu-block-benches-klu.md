@@ -6,7 +6,7 @@ in the sign-off run of ea335c0, 51 CPU minutes together. Each holds many copies 
 that the default sparse solver grows far faster than the device count on such decks (the note on
 the CPU time of the pump bench). Their decks now use `.options klu`.
 
-Runs on the schematic in `/work/runs/lead/klu_*`, user CPU from `/usr/bin/time`, on a machine
+Runs of `signoff sim signoff/clavenn.toml pfd --corner tt` and the same for each bench and corner at commit d1bffed, on the schematic, user CPU from `/usr/bin/time`, on a machine
 carrying two to six other runs:
 
 | Bench | Corner | Sign-off run of ea335c0 (wall minutes, eight runs at once) | KLU (CPU seconds) |

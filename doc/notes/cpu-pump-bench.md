@@ -1,8 +1,10 @@
 # CPU time of the pump bench
 
 The `pump` bench took about 250 s of CPU a corner (user plus system, from `/usr/bin/time -v`), and
-two faults rerun it at every corner, so it ran nine times in a sign-off run. Runs are in
-`/work/runs/pumpcpu`: `ref_{tt,ss,ff}` before, `new4_{tt,ss,ff}` after, `exp/` for the single decks.
+two faults rerun it at every corner, so it ran nine times in a sign-off run. The runs before are
+`signoff sim signoff/clavenn.toml pump` at tt, ss and ff on the tree of commit 05c5af2, those after
+the same at commit bf8ffeb, and the single decks are stand-alone decks on the tree of commit 05c5af2
+(not kept).
 All figures are schematic with wire loads.
 
 ## Where the time went

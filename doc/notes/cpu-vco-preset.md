@@ -5,7 +5,8 @@ A whole sign-off run costs about 460 CPU minutes against a budget of 180. The `v
 minutes each time it runs, seven times a run (lock at tt, settle and cycles at every corner). Both
 run the transistor oscillator at 4 ps steps, so their cost follows the simulated time: about
 1000 ns for the `vco` bench and 350 ns for the preset. The figures below are CPU seconds (user plus
-system, from `/usr/bin/time -v`) of runs in `/work/runs/cpu`. The machine is shared, and the same
+system, from `/usr/bin/time -v`). Unless named otherwise, the runs before were made on the tree of commit c988dc9
+and the runs after with the change of commit 1cd19dd. The machine is shared, and the same
 deck ran from 1434 s to 1827 s of CPU at different times, so simulated time is the firmer measure.
 
 ## Preset: band search in one deck
@@ -31,13 +32,13 @@ Timing of the search deck:
 | Reading | 8 cycles from the first edge after the settle | as ngspice's `meas` reads it |
 | Deck length | 86 ns (98 ns when band 0 is read) | was 197 ns |
 
-The start-up figures come from the old decks' own waveforms: at tt (`preset_base_tt`) and ss (the
-settling bench's preset in `/work/runs/settle3/ss`) the frequency at 0.85 V stays within 0.07 MHz of
-its 70 ns value from 34 ns on; at ff (an earlier settling run, `/work/runs/settle/settle_ff`) it
+The start-up figures come from the old decks' own waveforms: at tt (the preset's run before the change) and ss (the
+settling bench's preset in `signoff sim signoff/clavenn.toml settle --corner ss` on the tree of commit 5ffcc9d) the frequency at 0.85 V stays within 0.07 MHz of
+its 70 ns value from 34 ns on; at ff (an earlier run of the same bench with `--corner ff`, on a tree between commits 5c683d8 and c988dc9) it
 rings by up to 0.7 MHz at 40 ns and 0.13 MHz at 55 ns. The curve deck keeps its 70 ns wait for that
 reason.
 
-| Preset figure | tt before (`preset_base_tt`) | tt after (`preset_new_tt`) | ss before (`/work/runs/settle3/ss`) | ss after (`preset_new_ss`) |
+| Preset figure | tt before | tt after | ss before (settling run on the tree of 5ffcc9d) | ss after |
 |---|---|---|---|---|
 | Band, pump code | 10, 20 | 10, 20 | 9, 26 | 9, 26 |
 | Kvco 0.65 to 1.05 V | 159.955 MHz/V | 159.955 | 139.733 | 139.733 |
@@ -68,7 +69,7 @@ seven (the note on the oscillator preset shared between the benches of a corner)
 ## Oscillator bench: sweep timing stays
 
 The sweep reads each of the 48 points 10 ns after its change and holds it 14 ns. A deck of the
-bench's harness at ss (`exp/settle_ss`, bands 7 to 10 in the bench's order, 24 ns a point) shows that
+bench's harness at ss (a stand-alone deck on the tree of commit c988dc9, not kept, bands 7 to 10 in the bench's order, 24 ns a point) shows that
 the readings are still moving by about 0.3 MHz/ns at 10 ns after a 0.45 V step of vctrl, in opposite
 directions for the two directions of the step:
 
@@ -85,10 +86,10 @@ ss by about 1.5 MHz against readings at 19 ns.
 
 What changed in the bench:
 
-- `.options klu`. Every figure of the bench at tt is the same to ten digits (`vco_base_tt`,
-  `vco_new_tt` and `vco_new2_tt`). Its gain is within the machine's noise here: the whole bench
+- `.options klu`. Every figure of the bench at tt is the same to ten digits (the run before
+  and both runs after in the table below). Its gain is within the machine's noise here: the whole bench
   used 1434 s and 1827 s of CPU against 1517 s, and two side-by-side pairs of a 25 ns deck of the
-  harness (`exp/ab_*`) gave 53.5 s against 46.4 s and 35.8 s against 44.7 s. On the whole top
+  harness (stand-alone decks, not kept) gave 53.5 s against 46.4 s and 35.8 s against 44.7 s. On the whole top
   level it saved about a fifth.
 - The sweep no longer saves `i(vctl_hold)`, which it does not read.
 
@@ -101,12 +102,14 @@ Considered and left out:
 - A wait of 40 ns instead of 60 ns before the Kvco step would save 6 %, but at ff the start-up still
   rings at 40 ns, and the step ratio must hold to 0.003.
 
-The bench's simulated time is unchanged (1000 ns). `vco_new_tt` and `vco_new_ss` ran a first
-version that also dropped `i(vtank)` from the Kvco runs, which the power-down operating point at
-the end reads, so their last line failed and their figures were taken from the log with
-`vco_post.py`; `vco_new2_tt` is the bench as it stands, run through `signoff sim`.
+The bench's simulated time is unchanged (1000 ns). The run before is `signoff sim
+signoff/clavenn.toml vco --corner tt` on the tree of commit c988dc9. The first run after at tt and
+the run after at ss ran a first version that also dropped `i(vtank)` from the Kvco runs, which the
+power-down operating point at the end reads, so their last line failed and their figures were taken
+from the log with `vco_post.py`. The second run after at tt is the bench as it stands,
+`signoff sim signoff/clavenn.toml vco --corner tt` at commit 1cd19dd.
 
-| Row | tt before (`vco_base_tt`) | tt after (`vco_new_tt`, `vco_new2_tt`) | ss before (sign-off run of 68a3f84) | ss after (`vco_new_ss`) |
+| Row | tt before | tt after (first, second) | ss before (sign-off run of 68a3f84) | ss after (first) |
 |---|---|---|---|---|
 | range_low | 4.5791 GHz | 4.5791 | 4.526 | 4.5259 |
 | range_high | 5.1729 GHz | 5.1729 | 5.185 | 5.1850 |

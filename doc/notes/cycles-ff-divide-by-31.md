@@ -3,8 +3,10 @@
 In the sign-off run of 502b132 (run E in the README) the ten-cycle run at ff counted 32, 31, 32,
 32, 32, 32, 32, 32, 32 and 32 oscillator cycles between consecutive feedback edges. At tt and ss
 every count is 32, and the same run at ff passed at 103aaf5. With either tspc16 or the converters
-put back to their previous netlists, the same bench at ff counts 32 in all ten cycles (runs
-`/work/runs/lead2/cyc_oldtspc_ff`, 32.5 mW, and `/work/runs/lead2/cyc_oldiqbuf_ff`, 31.4 mW).
+put back to their previous netlists, the same bench at ff counts 32 in all ten cycles
+(`signoff sim signoff/clavenn.toml cycles --corner ff` on the tree of commit 0c53954, with
+`ip/tspc16.sp` from before commit 21789a6, 32.5 mW, and with `ip/iqbuf.sp` from before commit
+e70c248, 31.4 mW).
 
 The divider chain divides by 32 in every period. The 31 comes from how the bench counts: the
 feedback edge falls within 2 ps of a tank edge at ff, and the first feedback edges after start-up
@@ -14,7 +16,7 @@ edge that the window before it already held.
 ## Seen
 
 We ran the bench at ff on the present netlists with the divider's nodes saved as well (schematic,
-`/work/runs/ffdiv/tree`, 844 s of CPU). It again reads 32, 31 and then 32 eight times, at
+`signoff sim signoff/clavenn.toml cycles --corner ff` on the tree of commit 0d6bee7 with the extra saves, which were not kept, 844 s of CPU). It again reads 32, 31 and then 32 eight times, at
 32.698 mW.
 Between consecutive rises of fb_clk, every node of the chain holds the count it should:
 
@@ -41,7 +43,7 @@ settling, and tspc16's first toggles after its reset are slower (clk0 to fb_clk 
 one feedback edge to the next, so the period in which the edge moves back across the tank rise
 reads 31.
 
-The same runs at tt and ss (`/work/runs/ffdiv/tree_tt`, 852 s, and `/work/runs/ffdiv/tree_ss`,
+The same runs at tt and ss (with `--corner tt`, 852 s, and with `--corner ss`,
 708 s of CPU) read 32 ten times, 27.74 mW and 24.145 mW, but ss passes by 3 ps:
 
 | Corner | 1st fb_clk rise against a tank rise | 2nd | 3rd to 11th | Tank rises per period |
@@ -52,7 +54,7 @@ The same runs at tt and ss (`/work/runs/ffdiv/tree_tt`, 852 s, and `/work/runs/f
 
 ## Stand-alone chain
 
-A deck in `/work/runs/ffdiv/alone` (chain.py) reproduces the chain for about 2 minutes of CPU a
+A stand-alone deck (chain.py, not kept) on the tree of commit 0d6bee7 reproduces the chain for about 2 minutes of CPU a
 run instead of 14. iqdiv is driven by the tank's sine through 150 ohm, iqbuf carries the kit
 inverters and 30 fF on its outputs and the top level's wire loads, and tspc16 drives fb_clk's
 30 fF and a kit inverter in place of the PFD. gate rises at 6 ns, as in the loop, and each run

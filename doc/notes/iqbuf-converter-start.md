@@ -15,7 +15,7 @@ results below are those of the mirror converters.
 
 ## Failure
 
-In the divider's toggle bench at ss (runs `iqdiv_fmax*_ss`), clk_i_p missed pulses for the
+In the divider's toggle bench at ss (runs of `benches/iqdiv_fmax.sp` on the tree of commit 164299f), clk_i_p missed pulses for the
 first 6 ns and again at 4.9 to 5.2 GHz, while clk_q_p and the divider's own outputs were clean.
 A run of the same bench with tspc16 on div_clk at 5.0 GHz showed that the side that fails
 depends on the start, not on I or Q. clk_i_n was clean from 2 ns, clk_q_p from 5 ns and clk_i_p

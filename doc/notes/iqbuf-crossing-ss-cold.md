@@ -10,7 +10,7 @@ toggled. clk_i_p, clk_q_p, clk_q_n and div_clk sat at 1.71 V, and clk_i_n dipped
 ## What was seen
 
 Hand runs of the bench deck at 4.8 GHz, 6 ns long, probed the I pair and the clk_i_p converter
-(`xcip`) from 3 ns on (runs iqbuf_cold, iqbuf_hot and iqbuf_cold_2g4).
+(`xcip`) from 3 ns on (stand-alone copies of the deck, not kept, on a tree between commits 103aaf5 and 370c855).
 
 | Run | Pair output di_p (V) | Mirror gate m (V) | Converter output fip (V) | clk_i_p |
 |---|---|---|---|---|
@@ -69,10 +69,12 @@ load on the pair outputs is lighter (a 3 um NMOS and a 0.42 um PMOS on each inpu
 
 ## Results
 
-`iqbuf_fmax` with the shared foot was run at the corners (runs `iqbufcold/tt`, `iqbufcold/ss`,
-`iqbufcold/ff`) and at the crossings (run `iqbufcold/cross`). The netlist with a foot a side has
-so far been run at ss_cold only (run `iqbufcold/ss_cold_split`), and at tt at 4.8 GHz in a plain
-copy of the bench's deck (`iqbufcold/exp`, v4). Duty and power are taken at 4.8 GHz, and the duty
+`iqbuf_fmax` with the shared foot was run at the corners (`signoff sim signoff/clavenn.toml
+iqbuf_fmax` at tt, ss and ff) and at the crossings (`python3 scripts/crossings.py --benches
+iqbuf_fmax`), with that netlist (not kept) on the tree of commit 1cd19dd. The netlist with a foot a side has
+so far been run at ss_cold only (the bench alone at that crossing, in the configuration that
+`scripts/crossings.py` writes, at commit e70c248), and at tt at 4.8 GHz in a plain
+copy of the bench's deck (stand-alone, not kept, on the tree of commit 1cd19dd). Duty and power are taken at 4.8 GHz, and the duty
 column gives the range over the five outputs.
 
 | Corner | Foot | fmax (GHz) | Duty (%) | Power (mW) |

@@ -5,7 +5,7 @@ final value 200 ns after a step between 0.65 and 1.05 V.
 
 With C1 raised to 50 pF, the first cut kept the old hold path (a tap-select transmission gate
 into a shared node, then a series switch pair per polarity into C1) with a 1.2 kohm ladder.
-The step up to 1.05 V settled in 158 ns at tt and 238 ns at ss (run `lpf_ss`). At ss the path
+The step up to 1.05 V settled in 158 ns at tt and 238 ns at ss (a first version of the filter and of its bench `benches/lpf.sp`, not kept, on the tree of commit bf626ea). At ss the path
 was about 0.34 kohm of ladder, 0.22 kohm of tap select and 0.35 kohm of switch pair against 56 pF,
 and near 1.05 V only the PMOS side conducts.
 
@@ -18,13 +18,13 @@ We made two changes:
 - The ladder is 0.9 kohm (about 0.23 kohm at a tap). It draws 2 mA while held and nothing while
   released.
 
-The step now settles in 94 ns at tt, 131 ns at ss and 65 ns at ff (runs `lpf3_tt`, `lpf3_ss`,
-`lpf3_ff`), and in 146 ns at ss and -40 C (run `lpf5_ss_cold`). The released leakage into the filter at ss rose from
+The step now settles in 94 ns at tt, 131 ns at ss and 65 ns at ff (`benches/lpf.sp` at commit
+164299f), and in 146 ns at ss and -40 C (the same deck at that corner). The released leakage into the filter at ss rose from
 0.25 to 0.29 nA, 0.005 mV/us on C1.
 
 Released, the wide tap-select PMOS pass about 9 uA at ss from the ladder, which rests at vdd,
 into the parked vholdp. Standard-threshold devices cut this to 0.9 uA and settle in 138 ns at
-ss, but the step to 1.05 V then takes 673 ns at ss and -40 C (run `lpf4_ss_cold`), so the
+ss, but the step to 1.05 V then takes 673 ns at ss and -40 C (the same deck with that variant, not kept), so the
 tap selects stay lvt.
 
 ## Ladder unit

@@ -27,9 +27,11 @@ computes three presets (tt, ss and ff) in place of seven.
 
 ## Measurements
 
-Schematic, tt, in `/work/runs/preset`. The runs without sharing are two `signoff sim` calls, one a
-bench (`tree_base`); the shared run is one call with both benches at two cores, where cycles
-computed the preset and settle waited for it (`tree`). CPU is user plus system time from
+Schematic, tt. The runs without sharing are two `signoff sim` calls, one a bench
+(`signoff sim signoff/clavenn.toml settle --corner tt` and the same with `cycles`), on the tree of
+commit 6d9416c. The shared run is one call with both benches at two cores
+(`signoff sim signoff/clavenn.toml cycles settle --corner tt -j 2`) at commit 0d6bee7, where cycles
+computed the preset and settle waited for it. CPU is user plus system time from
 `/usr/bin/time -v`, split by sampling each ngspice process once a second.
 
 | Bench | Without sharing | Shared |

@@ -13,7 +13,7 @@ of the top level.
 
 **Seen.** The two paths differ in delay by 120 ps at tt and 167 ps at ss (the feedback is quicker).
 With one fixed wait on the feedback source, the offset chains at ss ran with the feedback 92 ps
-ahead, and the offset read 43.9 ps (run `/work/runs/lead2/pump_ss` before the fix), because the
+ahead, and the offset read 43.9 ps (`signoff sim signoff/clavenn.toml pump --corner ss` on the tree of commit 21789a6 with the new drivers but before the fix, a version not kept), because the
 up and down currents differ by a few percent over such a long pulse.
 
 **Fix.** A two-cycle run of one chain measures the difference at the corner, the feedback source
@@ -31,7 +31,7 @@ the bench fails when a chain does not start within 50 mV of its level.
 | pump_offset, 0.40 / 0.85 / 1.30 V (ps) | 12.6 / -0.5 / 2.7 | 9.6 / -12.3 / -2.6 | 8.5 / -1.7 / -0.7 |
 | pump_charge_gain | 0.930 | 0.960 | 0.890 |
 
-Runs `/work/runs/lead2/pump_tt`, `pump_ss` and `pump_ff`. Against the kit-buffer edges (the note on the
+Runs of `signoff sim signoff/clavenn.toml pump` with `--corner tt`, `ss` and `ff` at commit c988dc9. Against the kit-buffer edges (the note on the
 pump's third attempt) the offset curve moved by about +5 ps at tt and stayed within 4 ps at ss;
 its spread over the window, 13 ps at tt and 22 ps at ss, is unchanged, so the row stays open.
 
@@ -44,5 +44,5 @@ pump bench), and within 0.3 ps and 0.001 of fixed steps of 2.5 and 5 ps:
 | pump_offset, 0.40 / 0.85 / 1.30 V (ps) | 7.8 / -6.1 / -1.2 | 9.8 / -9.6 / 2.9 | 7.1 / -1.2 / 1.8 |
 | pump_charge_gain | 0.938 | 0.955 | 0.892 |
 
-Runs `/work/runs/pumpcpu/new4_tt`, `new4_ss` and `new4_ff`. The offset then meets 10 ps at every
+Runs of the same command at commit bf8ffeb. The offset then meets 10 ps at every
 corner, by 0.2 ps at ss. The spread over the window is 14 ps at tt and 19 ps at ss.

@@ -17,15 +17,17 @@ transistor loop at tt (lock bench, run at b8c2b9a) ends at -1.7 ps after the sam
 A 250 ns run of the same loop deck started in lock (no start error, vctrl at the fitted lock
 voltage) settles within 100 ns to a static offset. Its mean over 150 to 250 ns:
 
-| Corner | Kit buffer on fb_clk | Divider's output stage | Runs in /work/runs/settle3/exp |
-|---|---|---|---|
-| ss | -21.2 ps | +5.8 ps | ss_kit_lock, ss_stage_lock |
-| tt | -17.2 ps | +2.7 ps | tt_kit_lock, tt_stage_lock |
+| Corner | Kit buffer on fb_clk | Divider's output stage |
+|---|---|---|
+| ss | -21.2 ps | +5.8 ps |
+| tt | -17.2 ps | +2.7 ps |
+
+These runs are stand-alone decks on the tree of commit 5ffcc9d (not kept).
 
 ## Cause
 
 The kit buffer's edge is about three times slower than the divider's. Edges at the PFD input,
-with its wire loads, at 1 ps steps (decks cmp_tt and cmp_ss in /work/runs/settle3/edge):
+with its wire loads, at 1 ps steps (stand-alone decks at tt and ss on the tree of commit 5ffcc9d, not kept):
 
 | fb_clk source | Rise 10-90 % at tt | Fall at tt | Rise at ss | Fall at ss |
 |---|---|---|---|---|
@@ -47,13 +49,14 @@ The settling bench's oscillator model now ends in the divider's output stage in 
 buffer, and a test holds the stage's device sizes equal to tspc16's. The loop run's CPU time is
 unchanged (485 s at ss and 489 s at tt, against 524 s and 528 s before on the shared machine).
 
-| Corner | phase_err_ps before | after | Last edge error after | Undershoot after | CPU after | Run after |
-|---|---|---|---|---|---|---|
-| ss | 36.0 | 12.4 | -8.6 ps | -72.2 ps at 193 ns | 1106 s | /work/runs/settle3/ss_stage |
-| tt | 22.9 | 5.7 | -2.8 ps | -76.9 ps at 180 ns | 1113 s | /work/runs/settle3/tt_stage |
-| ff | 14.1 | 0.7 | -0.5 ps | -92.0 ps at 167 ns | 1182 s | /work/runs/settle3/ff_stage |
+| Corner | phase_err_ps before | after | Last edge error after | Undershoot after | CPU after |
+|---|---|---|---|---|---|
+| ss | 36.0 | 12.4 | -8.6 ps | -72.2 ps at 193 ns | 1106 s |
+| tt | 22.9 | 5.7 | -2.8 ps | -76.9 ps at 180 ns | 1113 s |
+| ff | 14.1 | 0.7 | -0.5 ps | -92.0 ps at 167 ns | 1182 s |
 
-The figures before at ss and tt are from /work/runs/settle3/ss and /work/runs/settle3/tt, on the
+The figures after are from `signoff sim signoff/clavenn.toml settle` at each corner at commit 9930bb2,
+and those before at ss and tt from the same command on the tree of commit 5ffcc9d, on the
 same netlists and preset (1318 s and 1377 s of CPU), and the one at ff from the sign-off run of
 68a3f84. A fit of one exponential and a constant to the last 45 cycles now settles towards +3.6 ps
 at ss (253 ns) and +1.9 ps at tt (169 ns), against -21.7 ps and -16.1 ps before. The tail at ss is

@@ -1,7 +1,8 @@
 # Oscillator: band step just over 45 MHz at ss
 
-With MIM units of 3.5 um the step at 0.85 V was 38.8 MHz at tt (run `vco3_tt`) and 29.9 MHz at ff
-(run `vco3_ff`), but 45.3 MHz at ss between bands 3 and 4 (run `vco4_ss`), against 45 MHz.
+With MIM units of 3.5 um the step at 0.85 V was 38.8 MHz at tt and 29.9 MHz at ff, but 45.3 MHz at
+ss between bands 3 and 4, against 45 MHz (`signoff sim signoff/clavenn.toml vco` at each corner with
+intermediate netlists and bench, not kept, on a tree between commits e677678 and c53865a).
 
 **Cause.** At ss the MIM is 11.5 % high while the 5 V fixed capacitance is low, so the bands sit
 higher and the bank is a larger part of the tank. Band 4 reaches up to 5.0 GHz, where the f^3

@@ -1,6 +1,7 @@
 # Oscillator: band switch nodes below ground at turn-off
 
-With the off switch nodes biased at vmid, the first full sweep at tt (run `vco_tt`) still read
+With the off switch nodes biased at vmid, the first full sweep at tt (`signoff sim signoff/clavenn.toml vco --corner tt` with an
+intermediate netlist and bench, not kept, on a tree between commits e677678 and c53865a) still read
 0.40 V of excess stress: the switch nodes of every bit reached -0.69 V, forward-biasing the drain
 and source junctions by 0.69 V against a 0.3 V rating. The same sweep read band steps of up to
 58 MHz at the carries (7 to 8, 3 to 4) and 17 MHz just after them.

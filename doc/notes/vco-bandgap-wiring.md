@@ -35,7 +35,9 @@ as before. Its 7/11 tap and that tap's 2 pF capacitor are gone.
 
 At the corners the reference current and vvar then differ from before, because neither follows
 the supply nor the threshold. The figures are from the operating point with the oscillator not
-yet started (runs in `/work/runs/vref/op`).
+yet started (stand-alone operating-point decks in the copy of the project, not kept). The copy was
+taken from a tree between commits 0c53954 and ad7dcb7, whose oscillator, bias and divider netlists
+and `vco` bench are those of 502b132.
 
 | Operating point | tt | ss | ff |
 |---|---|---|---|
@@ -47,7 +49,7 @@ yet started (runs in `/work/runs/vref/op`).
 ## Results
 
 The `vco` bench on the schematic with wire loads. Before is run E of the README (commit
-502b132). After is runs `/work/runs/vref/run3_tt` and `/work/runs/vref/run3_ss`. The ff run (`/work/runs/vref/run_ff`, with the
+502b132). After is `signoff sim signoff/clavenn.toml vco --corner tt` and `--corner ss` in the copy. The ff run (the same with `--corner ff`, with the
 first enable switch, which carried the full 44.1 uA there) is void: its operating point printed
 the varactor's cosh overflow (the note on the bench's operating point), so its figures below are
 read from its log by the bench's script and are not a sign-off.
@@ -73,11 +75,11 @@ list the former figure.
 
 ## Pushing
 
-A short deck (`/work/runs/vref/push`) holds vctrl at 0.85 V in band 9, the band nearest 4.8 GHz at tt,
+A short stand-alone deck in the copy (not kept) holds vctrl at 0.85 V in band 9, the band nearest 4.8 GHz at tt,
 with every supply at 1.71, 1.80 and 1.89 V, and reads the frequency over 96 cycles from 65 ns
 after start, as the `vco` bench's held runs do. The same deck ran with the former netlists. The
 runs after the change had the first enable switch, which carries the full reference at tt.
-Kvco at tt is 170.8 MHz/V (run `/work/runs/vref/run_tt`).
+Kvco at tt is 170.8 MHz/V (the `vco` bench at tt in the copy with the first switch).
 
 | Supply (V) | Before (GHz) | After (GHz) | After, bias supply held at 1.80 V (GHz) |
 |---|---|---|---|
@@ -108,7 +110,7 @@ under 0.3 mV for 90 mV).
   the run (the note on the bench's operating point). ff has no valid run yet.
 - The ff figures and the pushing come from the first enable switch, the tt and ss rows from
   the lvt switch. With the first switch tt and ss gave the same rows within 0.5 MHz/V of Kvco
-  and 4 mV of swing (runs `/work/runs/vref/run_tt`, `/work/runs/vref/run_ss`).
+  and 4 mV of swing (the `vco` bench at tt and ss in the copy).
 - At ss, 1.71 V and -40 C the oscillator still hardly starts (the note on the oscillator at the
   crossings).
 - The pump, lock, cycles and settle benches were not run with the new bias block. Each bias

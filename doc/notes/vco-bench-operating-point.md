@@ -13,7 +13,7 @@ point then converges without stepping at every corner.
 With the bandgap in the bias block (the note on the oscillator's amplitude loop and varactor bias
 from the bandgap, a wiring not adopted yet), Newton alone no longer converges at ff, and the
 dynamic gmin stepping that follows prints "out of range for cosh" again, which voids the ff run
-(`/work/runs/vref/run_ff`). The bias block alone needs gmin stepping at ff with or without the
+(`signoff sim signoff/clavenn.toml vco --corner ff` in the copy of the project that note describes). The bias block alone needs gmin stepping at ff with or without the
 bandgap, but only with it does the stepping pass the varactor through the overflow. Nodesets on
 vvar, the varactor gates, the bandgap's core nodes and its outputs, a larger iteration limit and a
 gmin of 0.1 nS each left the same error. Skipping gmin stepping for source stepping cleared the

@@ -1,6 +1,6 @@
 # Oscillator at the crossings
 
-The `vco` bench ran at the four crossings at e70c248 (runs `/work/runs/lead2/cross/vco_runs/*`).
+The `vco` bench ran at the four crossings at e70c248 (`python3 scripts/crossings.py --benches vco`).
 Three of them miss a row.
 
 **ss, 1.71 V, -40 C, passives high.** The oscillator hardly starts. The bench reads a swing of 20
@@ -17,10 +17,10 @@ one by one:
 
 With the bandgap wired in, in a copy of the project (the note on the oscillator's amplitude loop and
 varactor bias from the bandgap), the first suspect is gone and the oscillator still hardly starts.
-The run at this crossing (`/work/runs/vref/run_x`) reads a swing of 35 to 121 mV in every band, so
+The `vco` bench at this crossing, as `scripts/crossings.py` runs it in that copy, reads a swing of 35 to 121 mV in every band, so
 band_step (48.1 MHz), Kvco (294 MHz/V) and swing fail. That run had an nfet_01v8 enable switch,
 which starved the reference to 21.7 uA. With an lvt switch the reference holds 32.9 uA there, and
-the operating point (`/work/runs/vref/op`) shows the cause in the loop itself:
+the operating point (a stand-alone deck in that copy, not kept) shows the cause in the loop itself:
 
 - the 5 V replica sits at vdd less 1.14 V, 0.57 V, in the cold;
 - the comparing pair's common source (`ampcs`) then sits at 4 mV, so its sink is in deep triode
@@ -42,4 +42,4 @@ bank bit split so that the step near 4.8 GHz stays below about 42 MHz would give
 At ff, 1.71 V and 125 C every row is met. These misses stay on the pending list with the crossings.
 
 The four crossings ran again at bf8ffeb, with the oscillator, bias and divider netlists unchanged
-(runs `/work/runs/lead/cross_vco/*`), and every figure came out the same.
+(`python3 scripts/crossings.py --benches vco`), and every figure came out the same.

@@ -1,6 +1,6 @@
 # Reference at ss, 1.71 V and -40 C
 
-At the crossing ss, 1.71 V, -40 C (run `/work/runs/lead2/cross/vref_runs/ss_cold`) the reference
+At the crossing ss, 1.71 V, -40 C (`python3 scripts/crossings.py --benches vref` at commit 502b132) the reference
 voltage moves by 4.35 mV when the supply steps 90 mV down to 1.62 V, against at most 3 mV; the
 current moves by 0.50 %, within its 1 %. At the three other crossings the voltage moves by 0.7 to
 1.8 mV.

@@ -55,8 +55,8 @@ reads the change of vout and iout from 200 ns averages. Start-up is the last tim
 | power, delivered current included (uW) | 150 | 119 | 185 | |
 | power in power-down (uW) | 0.001 | 0.03 | 0.0002 | |
 
-Runs: `vref/bench_tt`, `vref/bench_ss`, `vref/bench_ff`. A power-on ramp of 1 us with pd low
-also settles to the same vout at ss and ff (runs `vref/ramp_ss.sp`, `vref/ramp_ff.sp`).
+Runs: `signoff sim signoff/clavenn.toml vref` at tt, ss and ff at commit 370c855. A power-on ramp of 1 us with pd low
+also settles to the same vout at ss and ff (stand-alone decks on the tree of commit 370c855, not kept).
 
 ## Open points
 

@@ -14,4 +14,4 @@ Vbe, were in saturation and did not follow. iout sits near the core's Vsd and wa
 - Units of 32 um by 8 um were tried first. They doubled the core gate area, and with the OTA's
   5 uA tail start-up took 1.4 to 2.6 us.
 
-Now vout moves 1.35 mV at ss for the supply 90 mV low (run `vref/bench_ss`).
+Now vout moves 1.35 mV at ss for the supply 90 mV low (`signoff sim signoff/clavenn.toml vref --corner ss` at commit 370c855).
