@@ -134,22 +134,33 @@ while run < 8
   echo "run $&run at $&fin GHz: pass $&pass"
 
   if run eq 0
-    * count held through the stop, expected (15 + ncount) mod 16
+    * count through the stop, decoded as the logic does: the gate's rise leaves state 15 with
+    * fb_clk low, so ncount cycles give 16 x (fb_clk rises) + state - 15
     let tread = toff + 10 * tp
     let tlate = tg2 - 0.5 * tp
     meas tran s0 find v(sa0) at=$&tread
     meas tran s1 find v(sa1) at=$&tread
     meas tran s2 find v(sa2) at=$&tread
     meas tran s3 find v(sa3) at=$&tread
-    let count_read = (s0 gt vth) + 2 * (s1 gt vth) + 4 * (s2 gt vth) + 8 * (s3 gt vth)
+    let state_read = (s0 gt vth) + 2 * (s1 gt vth) + 4 * (s2 gt vth) + 8 * (s3 gt vth)
     meas tran s0 find v(sa0) at=$&tlate
     meas tran s1 find v(sa1) at=$&tlate
     meas tran s2 find v(sa2) at=$&tlate
     meas tran s3 find v(sa3) at=$&tlate
-    let count_late = (s0 gt vth) + 2 * (s1 gt vth) + 4 * (s2 gt vth) + 8 * (s3 gt vth)
-    let expect = 15 + ncount - 16 * floor((15 + ncount) / 16)
-    let count_error = count_read - expect
-    let hold_error = count_late - count_read
+    let state_late = (s0 gt vth) + 2 * (s1 gt vth) + 4 * (s2 gt vth) + 8 * (s3 gt vth)
+    let rises = 0
+    let k = 1
+    while k < 6
+      let edge_a = -1
+      meas tran edge_a when v(fb_clk_a)=$&vth rise=$&k td=$&tg1
+      if edge_a > 0 and edge_a < tread
+        let rises = rises + 1
+      end
+      let k = k + 1
+    end
+    let count_read = 16 * rises + state_read - 15
+    let count_error = count_read - ncount
+    let hold_error = state_late - state_read
 
     * first edges after each rise of gate, in input cycles from the gate edge
     let first1_a = -1

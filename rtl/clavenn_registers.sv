@@ -69,7 +69,7 @@ module clavenn_registers (
       rtrim_set      <= 5'd16;
       trimd_set      <= 3'd4;
       trimq_set      <= 3'd4;
-      settle_wait    <= 8'd16;
+      settle_wait    <= 8'd12;
       start_wait     <= 8'd40;
       kcode          <= 16'd1700;
       rc_target      <= 8'd96;

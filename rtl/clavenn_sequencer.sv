@@ -224,10 +224,10 @@ module clavenn_sequencer (
           if (loss || reference_lost) begin
             loss_event <= 1'b1;
             if (restart_enable) begin
-              band      <= 4'd8;
-              code      <= 4'd0;
+              band      <= band_force ? band_set : 4'd8;
+              code      <= band_force ? band_set : 4'd0;
               trial_bit <= 4'd8;
-              purpose   <= SEARCH;
+              purpose   <= band_force ? CANDIDATE : SEARCH;
               level     <= HOLD_MID;
               visited   <= 16'd0;
               timer     <= settle_wait;
