@@ -84,8 +84,8 @@ module clavenn_sequencer (
   logic        close_want;
 
   // CHOICE OF BAND
-  // code is the highest band still at or above the target, so code and code + 1 bracket it.
-  // A tie goes to the lower band.
+  // code is the highest band still at or above the target (or band 0), so code and code + 1
+  // bracket it. A tie goes to the lower band.
   function automatic logic [13:0] distance(input logic [13:0] value);
     return (value >= TARGET) ? value - TARGET : TARGET - value;
   endfunction

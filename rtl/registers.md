@@ -88,8 +88,8 @@ Reset is asserted asynchronously and released on the logic clock through a two-f
 synchroniser. With pd and bypass low the sequence is:
 
 1. bias_pd falls three cycles after rst_n rises.
-2. vco_en, div_en and buf_en rise and afe_pd falls three cycles after vref_ok rises (two
-   synchroniser cycles). The filter is held at 0.85 V and the band is 8.
+2. vco_en, div_en and buf_en rise and afe_pd falls two to three cycles after vref_ok rises,
+   through a synchroniser. The filter is held at 0.85 V and the band is 8.
 3. gate rises START_WAIT + 5 cycles after vco_en (45 at reset), for the first count.
 4. Band search is a binary search over the 4 band bits from band 8. A band whose count is at
    least 2048 keeps its bit, because frequency falls as the band code rises. The search ends
@@ -112,8 +112,11 @@ therefore rises SETTLE_WAIT + 5 cycles after a band or hold change, 17 cycles (2
 the rise of gate leaves the divider at state 15 with fb_clk low and the first counted cycle
 reads 0. The target is 2048 in a short window.
 
-With the reset values, a part whose search visits four bands and one more candidate takes
-about 760 cycles (10 us) from vco_en to lock, most of it in the seven count windows.
+With the reset values, a search that visits four bands takes about 740 cycles (9.9 us at
+75 MHz) from vco_en to lock in a clean loop: 45 to the first count, 86 for each band, 150 for
+each Kvco count, about 20 for the pump code, then 35 from cp_en to lock. A further candidate
+band adds 86. With rccal timings near RC_TARGET the time-constant trim ends at about the same
+time as the Kvco counts.
 
 ## Time-constant trim
 
