@@ -29,7 +29,9 @@ module clavenn_iq_trim #(
 
   // DECISION
   // The comparator's inputs are swapped while swap is high, so that decision is read inverted.
-  // Summing both halves of each pair cancels the comparator's offset.
+  // Summing both halves of each pair cancels the comparator's offset. The decisions come from
+  // a comparator clocked by iq_sample and are steady two cycles after its rise, when they are
+  // read, so they need no synchroniser.
   assign decision = (quadrature ? dec_quad : dec_duty) ^ swap;
 
   // SEARCH
