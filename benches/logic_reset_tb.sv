@@ -1,4 +1,4 @@
-// Run: iverilog -g2012 -o build/logic_reset.vvp benches/logic_reset_tb.sv rtl/*.sv && vvp -n build/logic_reset.vvp
+// Run: mkdir -p build && iverilog -g2012 -o build/logic_reset.vvp benches/logic_reset_tb.sv rtl/*.sv && vvp -n build/logic_reset.vvp
 `timescale 1ns / 1ps
 
 module logic_reset_tb;

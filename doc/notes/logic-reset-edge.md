@@ -13,4 +13,4 @@ power-on reset does. The test then reads 0 unknown outputs. Removing the reset o
 of the sequencer makes it read 2, and a sequencer that never leaves its reset state stops the
 test with a non-zero exit.
 
-Run: `iverilog -g2012 -o build/logic_reset.vvp benches/logic_reset_tb.sv rtl/*.sv && vvp -n build/logic_reset.vvp`.
+Run: `mkdir -p build && iverilog -g2012 -o build/logic_reset.vvp benches/logic_reset_tb.sv rtl/*.sv && vvp -n build/logic_reset.vvp`.
