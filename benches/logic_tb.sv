@@ -1,0 +1,775 @@
+// Self-checking testbench of the control logic closed around the real-number model.
+`timescale 1ps/1fs
+module logic_tb;
+  // PINS
+  reg  ref_clk;
+  reg  rst_n;
+  reg  pd;
+  reg  bypass;
+  reg  spi_sclk;
+  reg  spi_csn;
+  reg  spi_mosi;
+  wire spi_miso;
+  wire lock;
+  wire cal_fail;
+  wire lol;
+  real fb_skew_ps;
+
+  clavenn_model u_model (
+    .ref_clk(ref_clk), .rst_n(rst_n), .pd(pd), .bypass(bypass),
+    .spi_sclk(spi_sclk), .spi_csn(spi_csn), .spi_mosi(spi_mosi), .spi_miso(spi_miso),
+    .lock(lock), .cal_fail(cal_fail), .lol(lol), .fb_skew_ps(fb_skew_ps)
+  );
+
+  localparam real TARGET = 2048.0;
+  localparam real AMBIGUITY = 2.0;      // counts within which a comparison may go either way
+  localparam real SPI_HALF_PS = 100000.0;
+
+  // Register addresses of the logic's SPI map
+  localparam logic [6:0] CONTROL = 7'h00, BAND = 7'h01, ICP = 7'h02, RTRIM = 7'h03;
+  localparam logic [6:0] TRIM = 7'h04, WAITS = 7'h05, KCODE = 7'h06, RC_TARGET = 7'h07;
+  localparam logic [6:0] IQ_WAIT = 7'h08, STATUS = 7'h10, BAND_OUT = 7'h11, TRIM_OUT = 7'h12;
+  localparam logic [6:0] KVCO_D = 7'h13, RC_COUNT = 7'h16, TABLE = 7'h20;
+
+  integer failures;
+  integer checks;
+  integer flag_cases;
+  integer flagged;
+  string  scenario;
+  string  suite;
+
+  task automatic check(input bit ok, input string what);
+    checks = checks + 1;
+    if (!ok) begin
+      failures = failures + 1;
+      $display("FAIL [%s] %s (at %0.3f us)", scenario, what, $realtime * 1e-6);
+    end
+  endtask
+
+  // REFERENCE
+  real fref_hz;
+  reg  ref_run;
+
+  initial begin
+    ref_clk = 1'b0;
+    forever begin
+      if (ref_run)
+        #(0.5e12 / fref_hz) ref_clk = ~ref_clk;
+      else
+        @(ref_run);
+    end
+  end
+
+  function automatic real logic_ps();
+    logic_ps = 2e12 / fref_hz;
+  endfunction
+
+  task automatic wait_us(input real us);
+    #(us * 1e6);
+  endtask
+
+  // SPI
+  // Mode 0, 24-bit frames: read flag, seven address bits, sixteen data bits, MSB first.
+  task automatic spi_frame(input bit read, input logic [6:0] address, input logic [15:0] data,
+                           output logic [15:0] answer);
+    logic [23:0] frame;
+    integer i;
+    frame = {read, address, data};
+    answer = 16'd0;
+    spi_csn = 1'b0;
+    #(SPI_HALF_PS);
+    for (i = 23; i >= 0; i = i - 1) begin
+      spi_mosi = frame[i];
+      #(SPI_HALF_PS);
+      if (i <= 15)
+        answer[i] = spi_miso;
+      spi_sclk = 1'b1;
+      #(SPI_HALF_PS);
+      spi_sclk = 1'b0;
+    end
+    #(SPI_HALF_PS);
+    spi_csn = 1'b1;
+    spi_mosi = 1'b0;
+    #(4 * SPI_HALF_PS);
+  endtask
+
+  task automatic spi_write(input logic [6:0] address, input logic [15:0] data);
+    logic [15:0] unused;
+    spi_frame(1'b0, address, data, unused);
+  endtask
+
+  task automatic spi_read(input logic [6:0] address, output logic [15:0] data);
+    spi_frame(1'b1, address, 16'd0, data);
+  endtask
+
+  // EXPECTED CALIBRATION
+  // Counts follow from the case file's tuning curves at the held levels, so the choices of the
+  // logic can be checked against the oscillator it drove.
+  function automatic real count_at(input integer band_code, input real volts, input real cycles);
+    count_at = u_model.u_vco.static_hz(band_code[3:0], volts) / 2.0 * cycles / fref_hz;
+  endfunction
+
+  function automatic real distance(input real count);
+    distance = (count >= TARGET) ? count - TARGET : TARGET - count;
+  endfunction
+
+  // Every branch of the search whose comparison lies within AMBIGUITY may go either way.
+  function automatic bit band_acceptable(input integer chosen);
+    integer mask, code, trial, step, candidate;
+    real count, lower, upper, level;
+    bit take;
+    level = u_model.u_lpf.level[2];
+    band_acceptable = 0;
+    for (mask = 0; mask < 32; mask = mask + 1) begin
+      code = 0;
+      trial = 8;
+      step = 0;
+      while (trial > 0) begin
+        count = count_at(code | trial, level, 128.0);
+        if (distance(count) <= AMBIGUITY)
+          take = mask[step];
+        else
+          take = (count >= TARGET);
+        if (take)
+          code = code | trial;
+        trial = trial >> 1;
+        step = step + 1;
+      end
+      if (code == 15)
+        candidate = 15;
+      else begin
+        lower = distance(count_at(code, level, 128.0));
+        upper = distance(count_at(code + 1, level, 128.0));
+        if (lower - upper <= AMBIGUITY && upper - lower <= AMBIGUITY)
+          candidate = mask[4] ? code + 1 : code;
+        else
+          candidate = (lower <= upper) ? code : code + 1;
+      end
+      if (candidate == chosen)
+        band_acceptable = 1;
+    end
+  endfunction
+
+  function automatic real kvco_count(input integer band_code);
+    kvco_count = count_at(band_code, u_model.u_lpf.level[3], 256.0)
+               - count_at(band_code, u_model.u_lpf.level[1], 256.0);
+  endfunction
+
+  function automatic integer pump_code(input real count, input real kcode);
+    integer code;
+    code = $rtoi($floor(kcode / count + 0.5)) - 9;
+    pump_code = (code < 0) ? 0 : (code > 31) ? 31 : code;
+  endfunction
+
+  function automatic bit icp_acceptable(input integer band_code, input integer code);
+    real count, kcode;
+    kcode = u_model.u_ctrl.kcode;
+    count = kvco_count(band_code);
+    icp_acceptable = code >= pump_code(count + AMBIGUITY, kcode)
+                  && code <= pump_code(count - AMBIGUITY, kcode);
+  endfunction
+
+  // The reach of half the window with the measured gain: 0 inside, 1 beyond, 2 too close to say.
+  function automatic integer reach_verdict(input integer band_code);
+    real error, reach;
+    error = distance(count_at(band_code, u_model.u_lpf.level[2], 128.0));
+    reach = kvco_count(band_code) * 128.0 / 256.0 * 0.45 / 0.40;
+    if (error > reach + 2.0 * AMBIGUITY)
+      reach_verdict = 1;
+    else if (error < reach - 2.0 * AMBIGUITY)
+      reach_verdict = 0;
+    else
+      reach_verdict = 2;
+  endfunction
+
+  // Each timing counts the trip in logic cycles plus the trip synchroniser's two.
+  function automatic real rc_cycles(input integer code);
+    rc_cycles = u_model.u_rccal.trip_ps(code[4:0]) / logic_ps() + 2.0;
+  endfunction
+
+  function automatic bit rtrim_acceptable(input integer code);
+    real target;
+    target = u_model.u_ctrl.rc_target;
+    rtrim_acceptable = (code == 0 || rc_cycles(code) <= target + 1.5)
+                    && (code == 31 || rc_cycles(code + 1) > target - 1.5);
+  endfunction
+
+  // The sensor cannot resolve an error inside its comparator offset, so the search may end on
+  // any code whose error lies within the offset of the zero crossing.
+  function automatic bit trim_acceptable(input integer code, input real base, input real step,
+                                         input real offset);
+    real margin;
+    margin = (offset < 0.0 ? -offset : offset) + 0.01;
+    trim_acceptable = (code == 0 || base + step * code <= margin)
+                   && (code == 7 || base + step * (code + 1) >= -margin);
+  endfunction
+
+  // MONITORS
+  real last_pwin_high_ps;
+  real last_setting_ps;
+  real gate_rise_ps;
+  real vco_on_ps;
+  reg  monitors_on;
+  integer unknown_seen;
+  integer order_faults;
+  integer window_faults;
+
+  initial begin
+    last_pwin_high_ps = 0.0;
+    last_setting_ps = 0.0;
+    gate_rise_ps = 0.0;
+    vco_on_ps = 0.0;
+    monitors_on = 1'b0;
+    unknown_seen = 0;
+    order_faults = 0;
+    window_faults = 0;
+  end
+
+  always @(posedge u_model.pwin) last_pwin_high_ps = $realtime;
+  always @(negedge u_model.pwin) last_pwin_high_ps = $realtime;
+
+  // Lock only after the clean count, with the loop closed and calibration passed.
+  always @(posedge u_model.u_ctrl.sequence_lock)
+    if (monitors_on) begin
+      check(u_model.hold == 2'd0 && u_model.cp_en === 1'b1, "lock with the loop open");
+      check(cal_fail === 1'b0, "lock with cal_fail set");
+      check(!u_model.pwin && $realtime - last_pwin_high_ps >= 29.0 * logic_ps(),
+            $sformatf("lock %0.1f logic cycles after pwin was last high",
+                      ($realtime - last_pwin_high_ps) / logic_ps()));
+    end
+
+  // Codes and controls known once the reset has been released.
+  always @(posedge u_model.u_ctrl.logic_clock)
+    if (monitors_on && rst_n && u_model.u_ctrl.run_reset_n === 1'b1 && unknown_seen == 0)
+      if (^{u_model.band, u_model.icp, u_model.hold, u_model.rtrim, u_model.cp_en, u_model.gate,
+            u_model.vco_en, u_model.div_en, u_model.afe_pd, u_model.bias_pd, u_model.trimd,
+            u_model.trimq, lock, cal_fail, lol} === 1'bx) begin
+        unknown_seen = 1;
+        check(0, "an output is unknown after reset");
+      end
+
+  // Counts are taken with settled settings: no band or hold change in a window, and a wait of
+  // 15 logic cycles (200 ns at 150 MHz) after each change.
+  // A window that pd, bypass or a reset cuts short ends on the same logic edge as the change,
+  // so the check looks a picosecond later.
+  always @(u_model.band or u_model.hold) begin
+    last_setting_ps = $realtime;
+    #1;
+    if (monitors_on && u_model.u_ctrl.window_gate === 1'b1 && u_model.vco_en === 1'b1
+        && window_faults < 5) begin
+      window_faults = window_faults + 1;
+      check(0, "band or hold changed inside a count window");
+    end
+  end
+
+  always @(posedge u_model.u_ctrl.window_gate) begin
+    gate_rise_ps = $realtime;
+    if (monitors_on) begin
+      check($realtime - last_setting_ps >= 15.0 * logic_ps(),
+            $sformatf("count began %0.1f logic cycles after a band or hold change",
+                      ($realtime - last_setting_ps) / logic_ps()));
+      check($realtime - vco_on_ps >= 40.0 * logic_ps(), "count began within 40 logic cycles of vco_en");
+      check(u_model.cp_en === 1'b0 && u_model.hold != 2'd0, "count window with the filter not held");
+    end
+  end
+
+  always @(negedge u_model.u_ctrl.window_gate)
+    if (monitors_on) begin : window_length
+      real cycles, expected;
+      cycles = ($realtime - gate_rise_ps) * fref_hz * 1e-12;
+      expected = (u_model.hold == 2'd2) ? 128.0 : 256.0;
+      check(u_model.vco_en !== 1'b1 || (cycles > expected - 0.5 && cycles < expected + 0.5),
+            $sformatf("count window of %0.2f reference cycles at hold %0d", cycles, u_model.hold));
+    end
+
+  // Start-up order: bias first, the oscillator on vref_ok.
+  always @(posedge u_model.vco_en) begin
+    vco_on_ps = $realtime;
+    if (monitors_on) begin
+      check(u_model.bias_pd === 1'b0, "vco_en with the bias powered down");
+      check(u_model.vref_ok === 1'b1, "vco_en before vref_ok");
+    end
+  end
+
+  // The pump code changes only with the pump off, and the trim is settled before the loop closes.
+  always @(u_model.icp)
+    if (monitors_on)
+      check(u_model.cp_en !== 1'b1, "pump code changed with the pump enabled");
+
+  always @(u_model.rtrim or u_model.rc_start)
+    if (monitors_on)
+      check(u_model.cp_en !== 1'b1 || (u_model.rc_start === 1'b0 && !u_model.u_ctrl.rc_busy),
+            "time-constant trim active with the loop closed");
+
+  // SEQUENCES
+  task automatic start_chip(input real fref);
+    monitors_on = 1'b0;
+    fref_hz = fref;
+    ref_run = 1'b1;
+    fb_skew_ps = 0.0;
+    pd = 1'b0;
+    bypass = 1'b0;
+    spi_csn = 1'b1;
+    spi_sclk = 1'b0;
+    spi_mosi = 1'b0;
+    rst_n = 1'b1;
+    #1000;
+    rst_n = 1'b0;
+    #200000;
+    unknown_seen = 0;
+    window_faults = 0;
+    monitors_on = 1'b1;
+    rst_n = 1'b1;
+  endtask
+
+  // Waits for lock or cal_fail; returns 1 on lock, 2 on cal_fail, 0 on time-out.
+  task automatic wait_outcome(input real timeout_us, output integer outcome);
+    real stop;
+    stop = $realtime + timeout_us * 1e6;
+    outcome = 0;
+    while (outcome == 0 && $realtime < stop) begin
+      #(10000);
+      if (lock === 1'b1)
+        outcome = 1;
+      else if (cal_fail === 1'b1)
+        outcome = 2;
+    end
+  endtask
+
+  // Waits for the second count window of a band search; time-outs count as failures.
+  task automatic wait_for_search();
+    integer windows;
+    real stop;
+    windows = 0;
+    stop = $realtime + 20e6;
+    fork
+      begin
+        while (windows < 2) begin
+          @(posedge u_model.u_ctrl.window_gate);
+          if (u_model.hold == 2'd2)
+            windows = windows + 1;
+        end
+      end
+      #(20e6);
+    join_any
+    disable fork;
+    check(windows == 2, "no band search seen");
+    #(100000);
+  endtask
+
+  task automatic wait_for_detection();
+    fork
+      wait (u_model.cp_en === 1'b1);
+      #(40e6);
+    join_any
+    disable fork;
+    check(u_model.cp_en === 1'b1, "the loop never closed");
+    #(150000);
+  endtask
+
+  // Mean frequency of fb_clk over 64 periods against the reference.
+  task automatic check_frequency();
+    real start, error;
+    @(posedge u_model.fb_clk);
+    start = $realtime;
+    repeat (64) @(posedge u_model.fb_clk);
+    error = (64.0 / (($realtime - start) * 1e-12) - fref_hz) / fref_hz;
+    check(error < 1e-4 && error > -1e-4, $sformatf("locked frequency off by %0.3g", error));
+  endtask
+
+  task automatic check_calibration();
+    integer band_code;
+    band_code = u_model.band;
+    check(band_acceptable(band_code),
+          $sformatf("band %0d chosen; counts %0.1f, %0.1f, %0.1f in bands %0d to %0d", band_code,
+                    count_at(band_code > 0 ? band_code - 1 : 0, u_model.u_lpf.level[2], 128.0),
+                    count_at(band_code, u_model.u_lpf.level[2], 128.0),
+                    count_at(band_code < 15 ? band_code + 1 : 15, u_model.u_lpf.level[2], 128.0),
+                    band_code > 0 ? band_code - 1 : 0, band_code < 15 ? band_code + 1 : 15));
+    check(icp_acceptable(band_code, u_model.icp),
+          $sformatf("pump code %0d for a gain count of %0.1f", u_model.icp, kvco_count(band_code)));
+    check(rtrim_acceptable(u_model.rtrim),
+          $sformatf("rtrim %0d times %0.1f logic cycles against %0d", u_model.rtrim,
+                    rc_cycles(u_model.rtrim), u_model.u_ctrl.rc_target));
+  endtask
+
+  task automatic check_iq_trim();
+    fork
+      wait (u_model.u_ctrl.iq_done === 1'b1 || lock !== 1'b1);
+      #(40e6);
+    join_any
+    disable fork;
+    check(u_model.u_ctrl.iq_done === 1'b1, "I/Q trim did not finish in lock");
+    check(trim_acceptable(u_model.trimd, u_model.u_iq.duty_base, u_model.u_iq.duty_step,
+                          u_model.u_iq.duty_offset),
+          $sformatf("trimd %0d leaves %0.2f %% of duty error", u_model.trimd,
+                    u_model.u_iq.duty_error(u_model.trimd)));
+    check(trim_acceptable(u_model.trimq, u_model.u_iq.quad_base, u_model.u_iq.quad_step,
+                          u_model.u_iq.quad_offset),
+          $sformatf("trimq %0d leaves %0.2f degrees of quadrature error", u_model.trimq,
+                    u_model.u_iq.quad_error(u_model.trimq)));
+    check(u_model.iq_sense_en === 1'b0, "I/Q sensor left on after the trim");
+  endtask
+
+  task automatic expect_lock(input real timeout_us, input string what, input bit clean = 1'b1);
+    integer outcome;
+    real begun;
+    begun = $realtime;
+    wait_outcome(timeout_us, outcome);
+    check(outcome == 1, $sformatf("%s: no lock within %0.0f us (cal_fail %b)", what, timeout_us, cal_fail));
+    if (outcome == 1) begin
+      $display("  [%s] lock after %0.2f us: band %0d icp %0d rtrim %0d vctrl %0.3f V",
+               scenario, ($realtime - begun) * 1e-6, u_model.band, u_model.icp, u_model.rtrim,
+               u_model.vctrl);
+      check_calibration();
+      check(u_model.vctrl > 0.40 && u_model.vctrl < 1.30,
+            $sformatf("locked at vctrl %0.3f V, outside 0.40 to 1.30 V", u_model.vctrl));
+      if (clean)
+        check(lol === 1'b0, "lol set in a clean lock");
+    end
+  endtask
+
+  task automatic expect_off(input string what);
+    check(u_model.afe_pd === 1'b1 && u_model.bias_pd === 1'b1 && u_model.vco_en === 1'b0
+          && u_model.div_en === 1'b0 && u_model.cp_en === 1'b0 && u_model.gate === 1'b0
+          && lock === 1'b0 && u_model.rc_start === 1'b0 && u_model.iq_sense_en === 1'b0,
+          $sformatf("%s: not powered down", what));
+  endtask
+
+  task automatic expect_bypass(input string what);
+    real rise, fall, next_rise, duty, period;
+    check(u_model.byp_sel === 1'b1 && u_model.vco_en === 1'b0 && u_model.cp_en === 1'b0
+          && u_model.afe_pd === 1'b1 && u_model.bias_pd === 1'b0 && u_model.div_en === 1'b1
+          && lock === 1'b0 && u_model.gate === 1'b0,
+          $sformatf("%s: not in bypass", what));
+    @(posedge u_model.byp_clk) rise = $realtime;
+    @(negedge u_model.byp_clk) fall = $realtime;
+    @(posedge u_model.byp_clk) next_rise = $realtime;
+    period = next_rise - rise;
+    duty = (fall - rise) / period;
+    check(period > 1.99e12 / fref_hz && period < 2.01e12 / fref_hz && duty > 0.49 && duty < 0.51,
+          $sformatf("%s: bypass clock of %0.1f ps at %0.3f duty", what, period, duty));
+  endtask
+
+  // CALIBRATION CASES
+  task automatic lock_case(input string name, input real fref);
+    scenario = name;
+    start_chip(fref);
+    expect_lock(40.0, "calibration");
+    if (lock === 1'b1) begin
+      wait_us(1.0);
+      check_frequency();
+      check_iq_trim();
+      check(lock === 1'b1 && lol === 1'b0, "lock lost during the I/Q trim");
+    end
+  endtask
+
+  task automatic fail_case(input string name, input real fref);
+    integer outcome;
+    scenario = name;
+    start_chip(fref);
+    flag_cases = flag_cases + 1;
+    wait_outcome(40.0, outcome);
+    check(outcome == 2, $sformatf("no cal_fail (outcome %0d, band %0d)", outcome, u_model.band));
+    if (outcome == 2) begin
+      check(reach_verdict(u_model.band) != 0,
+            $sformatf("cal_fail in band %0d, which reaches the target", u_model.band));
+      wait_us(10.0);
+      check(lock === 1'b0 && cal_fail === 1'b1 && u_model.cp_en === 1'b0,
+            "lock, or the loop closed, after cal_fail");
+      if (lock === 1'b0 && cal_fail === 1'b1)
+        flagged = flagged + 1;
+    end
+    $display("  [%s] band %0d cal_fail %b lock %b", scenario, u_model.band, cal_fail, lock);
+  endtask
+
+  // Reference at which band_code counts 2048 + offset at the middle hold level.
+  function automatic real fref_for(input integer band_code, input real offset);
+    real hz;
+    hz = u_model.u_vco.static_hz(band_code[3:0], u_model.u_lpf.level[2]);
+    fref_for = hz / 2.0 * 128.0 / (TARGET + offset);
+  endfunction
+
+  function automatic real reach_at(input integer band_code);
+    real saved;
+    saved = fref_hz;
+    fref_hz = fref_for(band_code, 0.0);
+    reach_at = kvco_count(band_code) * 0.5 * 0.45 / 0.40;
+    fref_hz = saved;
+  endfunction
+
+  task automatic calibration_suite();
+    integer middle;
+    real between;
+    lock_case("fref 147 MHz", 147e6);
+    lock_case("fref 150 MHz", 150e6);
+    lock_case("fref 153 MHz", 153e6);
+
+    // Band edges: a target above band 0 and below band 15 that each reaches, and either side
+    // of the midpoint between two middle bands.
+    lock_case("above band 0 within reach", fref_for(0, -0.6 * reach_at(0)));
+    lock_case("below band 15 within reach", fref_for(15, 0.6 * reach_at(15)));
+    middle = 7;
+    between = (u_model.u_vco.static_hz(middle, u_model.u_lpf.level[2])
+             + u_model.u_vco.static_hz(middle + 1, u_model.u_lpf.level[2])) / 2.0;
+    lock_case("3 counts off the midpoint of bands 7 and 8, towards 7", between * 64.0 / (TARGET - 3.0));
+    lock_case("3 counts off the midpoint of bands 7 and 8, towards 8", between * 64.0 / (TARGET + 3.0));
+
+    // Outside the oscillator: below the lowest band and above the highest.
+    fail_case("below band 15 out of reach", fref_for(15, 2.0 * reach_at(15)));
+    fail_case("above band 0 out of reach", fref_for(0, -2.0 * reach_at(0)));
+  endtask
+
+  // MODES
+  task automatic mode_suite();
+    logic [15:0] value;
+
+    scenario = "reset held with pd high, then released";
+    start_chip(150e6);
+    pd = 1'b1;
+    rst_n = 1'b0;
+    #(200000);
+    rst_n = 1'b1;
+    wait_us(2.0);
+    expect_off("pd from reset");
+    pd = 1'b0;
+    expect_lock(40.0, "pd released");
+
+    scenario = "bypass from reset, then run";
+    start_chip(150e6);
+    bypass = 1'b1;
+    rst_n = 1'b0;
+    #(200000);
+    rst_n = 1'b1;
+    wait_us(3.0);
+    expect_bypass("bypass from reset");
+    check(lol === 1'b0 && cal_fail === 1'b0, "lol or cal_fail in bypass");
+    bypass = 1'b0;
+    expect_lock(40.0, "bypass released");
+
+    scenario = "pd during band search; registers kept";
+    start_chip(150e6);
+    pd = 1'b1;
+    wait_us(0.5);
+    spi_write(KCODE, 16'd1716);
+    pd = 1'b0;
+    wait_for_search();
+    pd = 1'b1;
+    wait_us(1.0);
+    expect_off("pd in band search");
+    spi_read(KCODE, value);
+    check(value == 16'd1716, $sformatf("KCODE read %0d in power-down, 1716 written", value));
+    spi_write(KCODE, 16'd1700);
+    pd = 1'b0;
+    expect_lock(40.0, "pd released after band search");
+
+    scenario = "bypass during band search";
+    start_chip(150e6);
+    wait_for_search();
+    bypass = 1'b1;
+    wait_us(1.0);
+    expect_bypass("bypass in band search");
+    bypass = 1'b0;
+    expect_lock(40.0, "bypass released after band search");
+
+    scenario = "pd during lock detection";
+    start_chip(150e6);
+    wait_for_detection();
+    check(lock === 1'b0, "lock already at the start of detection");
+    pd = 1'b1;
+    wait_us(1.0);
+    expect_off("pd in lock detection");
+    pd = 1'b0;
+    expect_lock(40.0, "pd released after lock detection");
+
+    scenario = "bypass during lock detection";
+    start_chip(150e6);
+    wait_for_detection();
+    bypass = 1'b1;
+    wait_us(1.0);
+    expect_bypass("bypass in lock detection");
+    bypass = 1'b0;
+    expect_lock(40.0, "bypass released after lock detection");
+
+    scenario = "pd in lock, then bypass under pd, then run";
+    start_chip(150e6);
+    expect_lock(40.0, "first lock");
+    pd = 1'b1;
+    wait_us(0.5);
+    expect_off("pd in lock");
+    bypass = 1'b1;
+    wait_us(0.5);
+    expect_off("pd and bypass");
+    pd = 1'b0;
+    wait_us(1.0);
+    expect_bypass("bypass after pd");
+    bypass = 1'b0;
+    expect_lock(40.0, "bypass released after pd");
+
+    scenario = "reset in lock";
+    rst_n = 1'b0;
+    #(200000);
+    expect_off("reset in lock");
+    rst_n = 1'b1;
+    expect_lock(40.0, "reset released in lock");
+  endtask
+
+  // LOSS OF LOCK
+  // The feedback edge is moved by plus and minus fb_skew_ps on alternate cycles, which the loop
+  // cannot take out, so every detector cycle sees that phase error.
+  task automatic window_suite();
+    logic [15:0] value;
+    real window;
+    integer outcome;
+
+    window = u_model.u_pfd.window_ps;
+    scenario = "phase error just inside the window";
+    start_chip(150e6);
+    expect_lock(40.0, "first lock");
+    fb_skew_ps = 0.85 * window;
+    wait_us(6.0);
+    check(lock === 1'b1 && lol === 1'b0,
+          $sformatf("lock dropped at %0.0f ps of a %0.0f ps window", fb_skew_ps, window));
+
+    scenario = "phase error just outside the window, restart off";
+    fb_skew_ps = 1.15 * window;
+    wait_us(3.0);
+    check(lock === 1'b0 && lol === 1'b1,
+          $sformatf("lock kept at %0.0f ps of a %0.0f ps window", fb_skew_ps, window));
+    fb_skew_ps = 0.0;
+    expect_lock(20.0, "relock without restart", 1'b0);
+    check(lol === 1'b1, "lol not sticky");
+    spi_read(STATUS, value);
+    check(value[2] === 1'b1 && value[0] === 1'b1, $sformatf("status %h, lock and lol expected", value));
+    spi_write(STATUS, 16'h0004);
+    wait_us(0.2);
+    check(lol === 1'b0, "lol not cleared over SPI");
+
+    scenario = "loss of lock with restart";
+    spi_write(CONTROL, 16'h0003);
+    fb_skew_ps = 1.15 * window;
+    fork
+      wait (lock === 1'b0);
+      #(10e6);
+    join_any
+    disable fork;
+    check(lock === 1'b0, "lock kept outside the window");
+    fb_skew_ps = 0.0;
+    wait_for_search();
+    check(lol === 1'b1, "lol not set by the loss");
+    expect_lock(40.0, "restart from band search", 1'b0);
+    spi_write(STATUS, 16'h0004);
+    spi_write(CONTROL, 16'h0002);
+    wait_us(0.2);
+    check(lol === 1'b0, "lol not cleared over SPI after the restart");
+
+    scenario = "stopped reference";
+    wait_us(1.0);
+    check(lock === 1'b1, "no lock before the reference stops");
+    @(negedge ref_clk);
+    ref_run = 1'b0;
+    wait_us(1.5);
+    check(lock === 1'b0 && lol === 1'b1, "lock kept or lol clear with the reference stopped");
+    ref_run = 1'b1;
+    wait_us(2.0);
+    check(lol === 1'b1, "lol cleared by the reference's return");
+    expect_lock(30.0, "relock after the reference returns", 1'b0);
+  endtask
+
+  // REGISTERS
+  task automatic register_suite();
+    logic [6:0]  address[0:8];
+    logic [15:0] mask[0:8];
+    logic [15:0] pattern, value, saved;
+    integer i, b;
+    real count;
+
+    scenario = "register access in power-down";
+    start_chip(150e6);
+    pd = 1'b1;
+    wait_us(0.5);
+    address[0] = CONTROL;   mask[0] = 16'h003f;
+    address[1] = BAND;      mask[1] = 16'h000f;
+    address[2] = ICP;       mask[2] = 16'h001f;
+    address[3] = RTRIM;     mask[3] = 16'h001f;
+    address[4] = TRIM;      mask[4] = 16'h0077;
+    address[5] = WAITS;     mask[5] = 16'hffff;
+    address[6] = KCODE;     mask[6] = 16'hffff;
+    address[7] = RC_TARGET; mask[7] = 16'h00ff;
+    address[8] = IQ_WAIT;   mask[8] = 16'h00ff;
+    for (i = 0; i < 9; i = i + 1) begin
+      spi_read(address[i], saved);
+      pattern = 16'ha5c3 & mask[i];
+      spi_write(address[i], pattern);
+      spi_read(address[i], value);
+      check(value == pattern, $sformatf("register %h read %h, %h written", address[i], value, pattern));
+      pattern = 16'h5a3c & mask[i];
+      spi_write(address[i], pattern);
+      spi_read(address[i], value);
+      check(value == pattern, $sformatf("register %h read %h, %h written", address[i], value, pattern));
+      spi_write(address[i], saved);
+    end
+    check(u_model.vco_en === 1'b0 && lock === 1'b0, "register writes woke the chip in power-down");
+
+    scenario = "status and calibration table over SPI";
+    pd = 1'b0;
+    expect_lock(40.0, "lock for the read-back");
+    spi_read(STATUS, value);
+    check(value[0] === 1'b1 && value[1] === 1'b0 && value[2] === 1'b0,
+          $sformatf("status %h in lock", value));
+    spi_read(BAND_OUT, value);
+    check(value[3:0] == u_model.band && value[12:8] == u_model.icp,
+          $sformatf("band and pump code read %h", value));
+    spi_read(KVCO_D, value);
+    count = kvco_count(u_model.band);
+    check(value > count - AMBIGUITY && value < count + AMBIGUITY,
+          $sformatf("gain count read %0d, %0.1f expected", value, count));
+    spi_read(RC_COUNT, value);
+    check(value <= u_model.u_ctrl.rc_target + 1, $sformatf("trim count read %0d", value));
+    for (b = 0; b < 16; b = b + 1) begin
+      spi_read(TABLE + b, value);
+      if (value[15]) begin
+        count = count_at(b, u_model.u_lpf.level[2], 128.0);
+        check(value[13:0] > count - AMBIGUITY && value[13:0] < count + AMBIGUITY,
+              $sformatf("table count of band %0d read %0d, %0.1f expected", b, value[13:0], count));
+      end
+    end
+    check(u_model.u_ctrl.visited[u_model.band] === 1'b1, "the chosen band was never counted");
+  endtask
+
+  // RUN
+  initial begin
+    failures = 0;
+    checks = 0;
+    flag_cases = 0;
+    flagged = 0;
+    ref_run = 1'b0;
+    fref_hz = 150e6;
+    fb_skew_ps = 0.0;
+    rst_n = 1'b1;
+    pd = 1'b0;
+    bypass = 1'b0;
+    spi_csn = 1'b1;
+    spi_sclk = 1'b0;
+    spi_mosi = 1'b0;
+    if (!$value$plusargs("suite=%s", suite))
+      suite = "all";
+
+    if (suite == "all" || suite == "calibration")
+      calibration_suite();
+    if (suite == "all" || suite == "modes")
+      mode_suite();
+    if (suite == "all" || suite == "window")
+      window_suite();
+    if (suite == "all" || suite == "registers")
+      register_suite();
+
+    scenario = "model assertions";
+    check(u_model.held_faults == 0, $sformatf("%0d pump enables while held", u_model.held_faults));
+    check(u_model.code_faults == 0, $sformatf("%0d unknown pump codes", u_model.code_faults));
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("cal_fail_flagged = %0d", (flag_cases > 0 && flagged == flag_cases) ? 1 : 0);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,122 @@
+// Charge pump current from the detector pulses, the pump code and the trimmed reference.
+`timescale 1ps/1fs
+module pump_model (
+  input  wire       up,
+  input  wire       dn,
+  input  wire       cp_en,
+  input  wire [4:0] icp,
+  input  wire [4:0] rtrim,
+  input  wire [1:0] hold,
+  output real       current,      // A into vctrl
+  output integer    held_faults,  // pump enabled or driving while the filter is held
+  output integer    code_faults   // unknown code while enabled
+);
+  `include "case_value.svh"
+
+  real unit_a;
+  real trim_step;
+  real gain_width_ps[0:3];
+  real gain[0:3];
+
+  initial begin
+    current = 0.0;
+    held_faults = 0;
+    code_faults = 0;
+    unit_a = case_value("pump_unit_ua") * 1e-6;
+    gain_width_ps[0] = 30.0;
+    gain_width_ps[1] = 100.0;
+    gain_width_ps[2] = 300.0;
+    gain_width_ps[3] = 600.0;
+    gain[0] = case_value("pump_gain_t030");
+    gain[1] = case_value("pump_gain_t100");
+    gain[2] = case_value("pump_gain_t300");
+    gain[3] = case_value("pump_gain_t600");
+    trim_step = case_value("rtrim_step");
+  end
+
+  // The pump reference resistor is of the filter's type and trimmed with it, so Icp R holds.
+  function real icp_amps(input [4:0] code, input [4:0] trim);
+    icp_amps = unit_a * (9.0 + code) / (1.0 + trim * trim_step);
+  endfunction
+
+  // CHARGE AGAINST PHASE ERROR
+  // The pump bench gives the net charge of a lone up or down pulse of width t as g(t) Icp t.
+  // The current flows at Icp while the pulse lasts and the rest of the charge, (g - 1) Icp t,
+  // follows in a short pulse when it ends. g is interpolated in log t and held past the ends.
+  localparam real TAIL_PS = 20.0;
+
+  function automatic real charge_gain(input real width_ps);
+    integer i;
+    real x;
+    if (width_ps <= gain_width_ps[0])
+      charge_gain = gain[0];
+    else if (width_ps >= gain_width_ps[3])
+      charge_gain = gain[3];
+    else begin
+      i = 0;
+      while (width_ps > gain_width_ps[i + 1])
+        i = i + 1;
+      x = $ln(width_ps / gain_width_ps[i]) / $ln(gain_width_ps[i + 1] / gain_width_ps[i]);
+      charge_gain = gain[i] + (gain[i + 1] - gain[i]) * x;
+    end
+  endfunction
+
+  real lone_start_ps;
+  real lone_sign;
+  real tail_a;
+  integer tail_count;
+
+  initial begin
+    lone_start_ps = 0.0;
+    lone_sign = 0.0;
+    tail_a = 0.0;
+    tail_count = 0;
+  end
+
+  task automatic tail(input real amps);
+    tail_a = tail_a + amps;
+    tail_count = tail_count + 1;
+    drive();
+    #(TAIL_PS);
+    tail_a = tail_a - amps;
+    tail_count = tail_count - 1;
+    if (tail_count == 0)
+      tail_a = 0.0;
+    drive();
+  endtask
+
+  task automatic drive();
+    if (cp_en === 1'b1 && (^icp === 1'bx || ^rtrim === 1'bx)) begin
+      code_faults = code_faults + 1;
+      current = 0.0;
+    end else if (cp_en === 1'b1)
+      current = icp_amps(icp, rtrim) * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0)) + tail_a;
+    else
+      current = 0.0;
+  endtask
+
+  always @(up or dn or cp_en or icp or rtrim) begin
+    if (lone_sign != 0.0 && !(up ^ dn) && cp_en === 1'b1 && ^icp !== 1'bx && ^rtrim !== 1'bx)
+      fork
+        tail(lone_sign * icp_amps(icp, rtrim) * ($realtime - lone_start_ps)
+             * (charge_gain($realtime - lone_start_ps) - 1.0) / TAIL_PS);
+      join_none
+    if (up ^ dn) begin
+      if (lone_sign == 0.0)
+        lone_start_ps = $realtime;
+      lone_sign = up ? 1.0 : -1.0;
+    end else
+      lone_sign = 0.0;
+    drive();
+  end
+
+  // HELD FILTER
+  // cp_en and hold may change on one logic edge, so they are compared a picosecond later.
+  always @(cp_en or hold or up or dn) begin
+    #1;
+    if (^hold !== 1'bx && hold != 2'd0 && cp_en !== 1'b0) begin
+      held_faults = held_faults + 1;
+      $display("%0t ps: ASSERT pump enabled (cp_en %b) while hold = %b", $realtime, cp_en, hold);
+    end
+  end
+endmodule

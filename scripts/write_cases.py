@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""Case files of the logic bench's model, one a corner, from that corner's block bench logs."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import vco_post  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+BANDS = 16
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\S+)")
+
+# Figures each bench must print, by the names its log uses
+NEEDED = {
+    "pump": ("icp_c0_ua", "icp_c14_ua", "icp_c31_ua", "gain_c14_t30", "gain_c14_t100",
+             "gain_c14_t300", "gain_c14_t600", "cout_ff"),
+    "pfd": ("reset_ps", "pwin_window_ps"),
+    "lpf": ("r_kohm", "c1_pf", "vctrl_self_pf", "hold_065_v", "hold_085_v", "hold_105_v",
+            "hold_settle_ns"),
+    "refbuf": ("ref_d_delay_rise_ps",),
+    "vref": ("startup_ns",),
+}
+PUMP_CODES = (0, 14, 31)
+GAIN_WIDTHS_PS = (30, 100, 300, 600)
+COMMAND_BENCHES = ("pump",)
+
+# DESIGN NUMBERS
+# Held until the time-constant sensor and the I/Q sensor have benches of their own. The sensor's
+# trip is RCCAL_K times R C1: 96 logic cycles of a 150 MHz reference at the design point's tau2 of
+# 0.25 us. The trim step keeps under the 2.5 % of the architecture and reaches the fast corner.
+TAU2_TARGET_S = 0.25e-6
+RC_TARGET_CYCLES = 96
+RCCAL_K = RC_TARGET_CYCLES * 2 / 150e6 / TAU2_TARGET_S
+RTRIM_STEP = 0.024
+HOLD_STEP_V = 0.40
+HOLD_BAND_V = 0.002
+# Start-up drift after the oscillator's amplitude loop settles, from the note on that drift
+# (band 7, tt): 0.8 MHz lost from 20 to 40 ns after start.
+DRIFT_TAU_NS = 15.0
+DRIFT_MHZ = 0.8 / (math.exp(-20 / DRIFT_TAU_NS) - math.exp(-40 / DRIFT_TAU_NS))
+STEP_WINDOW_NS = (5.0, 25.0)
+IQ = {
+    "tt": {"iq_duty_base_pct": -3.3, "iq_quad_base_deg": -6.2},
+    "ss": {"iq_duty_base_pct": -4.4, "iq_quad_base_deg": -8.3},
+    "ff": {"iq_duty_base_pct": -2.2, "iq_quad_base_deg": -4.1},
+}
+IQ_COMMON = {"iq_duty_step_pct": 1.0, "iq_quad_step_deg": 2.0, "iq_duty_offset_pct": 0.3,
+             "iq_quad_offset_deg": 0.6, "iq_decide_ns": 3.0}
+MODEL = {"model_refresh_ps": 1000.0, "lpf_start_v": 0.9}
+
+
+class CaseError(ValueError):
+    pass
+
+
+def figures(text, names, source):
+    """The named `name = number` figures of a log; each must appear exactly once and be finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, raw = match.groups()
+        if name in found:
+            raise CaseError(f"{source}: {name} printed twice")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise CaseError(f"{source}: {name} is not a number: {raw!r}") from None
+        if not math.isfinite(value):
+            raise CaseError(f"{source}: {name} is not finite: {raw!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CaseError(f"{source}: missing {', '.join(missing)}")
+    return found
+
+
+def step_tau_ns(ratio, window=STEP_WINDOW_NS):
+    """Time constant of a first-order step response whose mean over the window is ratio of final."""
+    start, stop = window
+
+    def mean(tau):
+        return 1 - tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+
+    if not 0 < ratio < 1:
+        return 0.01
+    low, high = 1e-3, 1e3
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if mean(middle) > ratio:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def oscillator(text, source):
+    try:
+        sweep, scalars, _ = vco_post.parse_log(text)
+        tuning = vco_post.tuning_figures(sweep["f"], BANDS)
+        step = vco_post.step_figures(scalars)
+    except vco_post.LogError as error:
+        raise CaseError(f"{source}: {error}") from None
+    values = {}
+    for band in range(BANDS):
+        for tag in vco_post.SWEEP_TAGS:
+            values[f"vco_f_b{band:02d}_v{tag}"] = sweep["f"][(band, tag)]
+    values["vco_kvco_band"] = tuning["kvco_band"]
+    values["vco_kvco_mhz_per_v"] = step["kvco_mhz_per_v"]
+    values["vco_step_ratio"] = step["kvco_step_ratio"]
+    values["vco_step_tau_ns"] = step_tau_ns(step["kvco_step_ratio"])
+    values["vco_load_pf"] = step["vctrl_load_pf"]
+    values["vco_drift_mhz"] = DRIFT_MHZ
+    values["vco_drift_ns"] = DRIFT_TAU_NS
+    return values
+
+
+def pump_unit(pump):
+    """Icp = Iu (9 + code), fitted through the origin over the printed codes (uA)."""
+    weights = [9 + code for code in PUMP_CODES]
+    currents = [abs(pump[f"icp_c{code}_ua"]) for code in PUMP_CODES]
+    return sum(w * i for w, i in zip(weights, currents)) / sum(w * w for w in weights)
+
+
+def case(corner, logs):
+    """Every number of one corner's case file from the text of its logs {bench: text}."""
+    for bench in ("vco",) + tuple(NEEDED):
+        if bench not in logs:
+            raise CaseError(f"{corner}: no {bench} log")
+    values = oscillator(logs["vco"], f"{corner} vco")
+    got = {bench: figures(logs[bench], names, f"{corner} {bench}") for bench, names in NEEDED.items()}
+    pump, pfd, lpf = got["pump"], got["pfd"], got["lpf"]
+
+    unit = pump_unit(pump)
+    if unit <= 0:
+        raise CaseError(f"{corner} pump: no current")
+    values["pump_unit_ua"] = unit
+    for code in PUMP_CODES:
+        values[f"pump_icp_c{code}_ua"] = abs(pump[f"icp_c{code}_ua"])
+    for width in GAIN_WIDTHS_PS:
+        values[f"pump_gain_t{width:03d}"] = pump[f"gain_c14_t{width}"]
+    values["pump_cout_pf"] = pump["cout_ff"] * 1e-3
+
+    values["pfd_reset_ps"] = pfd["reset_ps"]
+    values["pfd_window_ps"] = pfd["pwin_window_ps"]
+
+    values["lpf_r_kohm"] = lpf["r_kohm"]
+    values["lpf_c1_pf"] = lpf["c1_pf"]
+    values["lpf_self_pf"] = lpf["vctrl_self_pf"]
+    values["lpf_c2_pf"] = lpf["vctrl_self_pf"] + values["vco_load_pf"] + values["pump_cout_pf"]
+    for tag in ("065", "085", "105"):
+        values[f"lpf_hold_{tag}_v"] = lpf[f"hold_{tag}_v"]
+    values["lpf_hold_settle_ns"] = lpf["hold_settle_ns"]
+    values["lpf_hold_tau_ns"] = lpf["hold_settle_ns"] / math.log(HOLD_STEP_V / HOLD_BAND_V)
+
+    values["refbuf_delay_ps"] = got["refbuf"]["ref_d_delay_rise_ps"]
+    values["vref_startup_ns"] = got["vref"]["startup_ns"]
+
+    values["rccal_k"] = RCCAL_K
+    values["rtrim_step"] = RTRIM_STEP
+    values.update(IQ[corner])
+    values.update(IQ_COMMON)
+    values.update(MODEL)
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise CaseError(f"{corner}: {name} is not finite")
+    return values
+
+
+def log_path(runs, prefix, bench, corner):
+    # A command bench keeps its script's output in command.log, a deck in run.log.
+    name = "command.log" if bench in COMMAND_BENCHES else "run.log"
+    return Path(runs) / f"{prefix}_{bench}_{corner}" / "spec" / bench / corner / name
+
+
+def read_logs(runs, prefix, corner):
+    logs = {}
+    for bench in ("vco",) + tuple(NEEDED):
+        path = log_path(runs, prefix, bench, corner)
+        try:
+            logs[bench] = path.read_text(encoding="utf-8", errors="replace")
+        except OSError as error:
+            raise CaseError(f"{corner}: cannot read the {bench} log: {error}") from None
+    return logs
+
+
+def render(corner, values, command):
+    lines = [f"# generated by `{command}` from the {corner} logs of `signoff sim signoff/clavenn.toml "
+             f"BENCH --corner {corner} --out RUNS/PREFIX_BENCH_{corner}` for the vco, pump, pfd, lpf, "
+             f"refbuf and vref benches; do not edit"]
+    lines += [f"{name} {value:.9g}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="build/runs", help="folder RUNS of the signoff sim runs")
+    parser.add_argument("--prefix", default="model", help="runs are PREFIX_BENCH_CORNER")
+    parser.add_argument("--out", default="tests/cases", help="folder of the case files")
+    parser.add_argument("--corner", action="append", choices=CORNERS)
+    args = parser.parse_args(argv)
+    command = f"python3 scripts/write_cases.py --runs {args.runs} --prefix {args.prefix}"
+    try:
+        for corner in args.corner or CORNERS:
+            values = case(corner, read_logs(args.runs, args.prefix, corner))
+            path = Path(args.out) / f"logic_{corner}.case"
+            path.write_text(render(corner, values, command), encoding="utf-8")
+            print(f"{path}: {len(values)} numbers")
+    except CaseError as error:
+        print(f"write_cases: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
