@@ -737,6 +737,12 @@ module logic_tb;
     check(u_model.u_ctrl.visited[u_model.band] === 1'b1, "the chosen band was never counted");
   endtask
 
+  // Every suite ends within 1 ms of simulated time, so a run that goes on has hung.
+  initial begin
+    #(2e9);
+    $fatal(1, "the testbench ran past 2 ms in [%s]", scenario);
+  end
+
   // RUN
   initial begin
     failures = 0;
