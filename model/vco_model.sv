@@ -9,13 +9,10 @@ module vco_model (
   `include "case_value.svh"
 
   localparam int BANDS = 16;
-  localparam real V_LOW = 0.40;
-  localparam real V_MID = 0.85;
-  localparam real V_HIGH = 1.30;
+  localparam int POINTS = 5;
 
-  real curve_low[0:BANDS-1];
-  real curve_mid[0:BANDS-1];
-  real curve_high[0:BANDS-1];
+  real volts[0:POINTS-1];
+  real curve[0:BANDS-1][0:POINTS-1];
   real step_tau_s;
   real drift_hz;
   real drift_tau_s;
@@ -28,13 +25,17 @@ module vco_model (
   real drift_now_hz;
   integer generation;
   integer b;
+  integer p;
 
   initial begin
-    for (b = 0; b < BANDS; b = b + 1) begin
-      curve_low[b] = case_value($sformatf("vco_f_b%02d_v040", b));
-      curve_mid[b] = case_value($sformatf("vco_f_b%02d_v085", b));
-      curve_high[b] = case_value($sformatf("vco_f_b%02d_v130", b));
-    end
+    volts[0] = 0.40;
+    volts[1] = 0.65;
+    volts[2] = 0.85;
+    volts[3] = 1.05;
+    volts[4] = 1.30;
+    for (b = 0; b < BANDS; b = b + 1)
+      for (p = 0; p < POINTS; p = p + 1)
+        curve[b][p] = case_value($sformatf("vco_f_b%02d_v%03d", b, $rtoi(volts[p] * 100.0 + 0.5)));
     step_tau_s = case_value("vco_step_tau_ns") * 1e-9;
     drift_hz = case_value("vco_drift_mhz") * 1e6;
     drift_tau_s = case_value("vco_drift_ns") * 1e-9;
@@ -48,23 +49,15 @@ module vco_model (
   end
 
   // TUNING CURVE
-  // A parabola through the three swept points of the band. Outside the sweep the end slope
-  // carries on, so the curve stays monotonic where the filter can take vctrl.
+  // Straight lines between the five points of the band; past the ends the end segment's slope
+  // carries on, so the curve stays monotonic wherever the filter can take vctrl.
   function automatic real static_hz(input [3:0] code, input real v);
-    real a, b1, c, vc, slope;
-    c = curve_mid[code];
-    b1 = (curve_high[code] - curve_low[code]) / (V_HIGH - V_LOW);
-    a = ((curve_high[code] - c) / (V_HIGH - V_MID) - (c - curve_low[code]) / (V_MID - V_LOW)) / (V_HIGH - V_LOW);
-    if (v < V_LOW) begin
-      slope = b1 + 2.0 * a * (V_LOW - V_MID);
-      static_hz = curve_low[code] + slope * (v - V_LOW);
-    end else if (v > V_HIGH) begin
-      slope = b1 + 2.0 * a * (V_HIGH - V_MID);
-      static_hz = curve_high[code] + slope * (v - V_HIGH);
-    end else begin
-      vc = v - V_MID;
-      static_hz = c + b1 * vc + a * vc * vc;
-    end
+    integer i;
+    i = 0;
+    while (i < POINTS - 2 && v > volts[i + 1])
+      i = i + 1;
+    static_hz = curve[code][i] + (curve[code][i + 1] - curve[code][i]) * (v - volts[i])
+                / (volts[i + 1] - volts[i]);
   endfunction
 
   function automatic real span_mean(input real tau, input real span);

@@ -107,9 +107,9 @@ def oscillator(text, source):
     except vco_post.LogError as error:
         raise CaseError(f"{source}: {error}") from None
     values = {}
-    for band in range(BANDS):
-        for tag in vco_post.SWEEP_TAGS:
-            values[f"vco_f_b{band:02d}_v{tag}"] = sweep["f"][(band, tag)]
+    for band, points in tuning_points(sweep["f"], scalars, tuning["kvco_band"], source).items():
+        for tag, hz in points.items():
+            values[f"vco_f_b{band:02d}_v{tag}"] = hz
     values["vco_kvco_band"] = tuning["kvco_band"]
     values["vco_kvco_mhz_per_v"] = step["kvco_mhz_per_v"]
     values["vco_step_ratio"] = step["kvco_step_ratio"]
@@ -118,6 +118,36 @@ def oscillator(text, source):
     values["vco_drift_mhz"] = DRIFT_MHZ
     values["vco_drift_ns"] = DRIFT_TAU_NS
     return values
+
+
+def tuning_points(frequencies, scalars, shape_band, source):
+    """Five points of each band's curve, {band: {tag: Hz}}.
+
+    The sweep gives every band at 0.40, 0.85 and 1.30 V, and the band nearest 4.8 GHz also at 0.65
+    and 1.05 V. The varactor's curve is steepest near the middle, so a parabola through three
+    points reads the gain between the held levels 8 to 12 % low. Every other band takes its two
+    inner points from the shape of that band within each half of the sweep."""
+    inner = {}
+    for tag in ("065", "105"):
+        name = f"curve_v{tag}"
+        if name not in scalars:
+            raise CaseError(f"{source}: missing {name}")
+        inner[tag] = scalars[name]
+
+    def fraction(tag, low, high):
+        start, stop = frequencies[(shape_band, low)], frequencies[(shape_band, high)]
+        value = (inner[tag] - start) / (stop - start)
+        if not 0 < value < 1:
+            raise CaseError(f"{source}: curve_v{tag} lies outside its band's sweep")
+        return value
+
+    share = {"065": fraction("065", "040", "085"), "105": fraction("105", "085", "130")}
+    points = {}
+    for band in range(BANDS):
+        low, mid, high = (frequencies[(band, tag)] for tag in vco_post.SWEEP_TAGS)
+        points[band] = {"040": low, "065": low + share["065"] * (mid - low), "085": mid,
+                        "105": mid + share["105"] * (high - mid), "130": high}
+    return points
 
 
 def pump_unit(pump):

@@ -18,7 +18,9 @@ def vco_log(scale=1.0):
     centre = 5.1e9 - 30e6 * 9
     lines += [f"f_held_085 = {centre:.6e}", f"f_held_087 = {centre + 3e6:.6e}",
               f"f_stepped_087 = {centre + 2.94e6:.6e}", "vctrl_charge_before = 1.0e-12",
-              "vctrl_charge_after = 1.009e-12"]
+              "vctrl_charge_after = 1.009e-12",
+              # band 10, nearest 4.8 GHz: 40 % up its lower half, 60 % up its upper half
+              f"curve_v065 = {4.8e9 - 0.6 * 67.5e6:.6e}", f"curve_v105 = {4.8e9 + 0.6 * 67.5e6:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -45,6 +47,9 @@ def test_known_case():
     assert values["lpf_c2_pf"] == pytest.approx(0.28 + 0.45 + 0.23)
     assert values["lpf_hold_tau_ns"] == pytest.approx(53 / math.log(200))
     assert values["pfd_window_ps"] == 400
+    # band 2 takes band 10's shape: 40 % of its lower half and 60 % of its upper half
+    assert values["vco_f_b02_v065"] == pytest.approx(5.04e9 - 0.6 * 67.5e6)
+    assert values["vco_f_b02_v105"] == pytest.approx(5.04e9 + 0.6 * 67.5e6)
     assert values["pump_gain_t030"] == 1.2
 
 
@@ -82,6 +87,15 @@ def test_missing_log(bench):
 def test_garbled_figures(text):
     with pytest.raises(write_cases.CaseError):
         write_cases.case("tt", {**LOGS, "pfd": text})
+
+
+def test_inner_point_outside_the_sweep():
+    text = LOGS["vco"].replace("curve_v105 = ", "curve_v105 = 9")
+    with pytest.raises(write_cases.CaseError):
+        write_cases.case("tt", {**LOGS, "vco": text})
+    text = "\n".join(line for line in LOGS["vco"].splitlines() if not line.startswith("curve_v065"))
+    with pytest.raises(write_cases.CaseError):
+        write_cases.case("tt", {**LOGS, "vco": text})
 
 
 def test_garbled_oscillator():
