@@ -606,6 +606,21 @@ module logic_tb;
     bypass = 1'b0;
     expect_lock(40.0, "bypass released after pd");
 
+    scenario = "bypass in lock, then pd under bypass, then run";
+    start_chip(150e6);
+    expect_lock(40.0, "first lock");
+    bypass = 1'b1;
+    wait_us(0.5);
+    expect_bypass("bypass in lock");
+    pd = 1'b1;
+    wait_us(0.5);
+    expect_off("bypass and pd");
+    pd = 1'b0;
+    wait_us(1.0);
+    expect_bypass("bypass after pd");
+    bypass = 1'b0;
+    expect_lock(40.0, "bypass released after pd");
+
     scenario = "reset in lock";
     rst_n = 1'b0;
     #(200000);
