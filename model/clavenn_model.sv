@@ -84,7 +84,7 @@ module clavenn_model (
   );
 
   pump_model u_pump (
-    .up(up), .dn(dn), .cp_en(cp_en), .icp(icp), .rtrim(rtrim), .hold(hold),
+    .up(up), .dn(dn), .cp_en(cp_en), .icp(icp), .rtrim(rtrim), .hold(hold), .vctrl(vctrl),
     .current(current), .held_faults(held_faults), .code_faults(code_faults)
   );
 

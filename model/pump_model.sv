@@ -7,13 +7,15 @@ module pump_model (
   input  wire [4:0] icp,
   input  wire [4:0] rtrim,
   input  wire [1:0] hold,
+  input  real       vctrl,
   output real       current,      // A into vctrl
   output integer    held_faults,  // pump enabled or driving while the filter is held
   output integer    code_faults   // unknown code while enabled
 );
   `include "case_value.svh"
 
-  real unit_a;
+  real up_unit_a[0:2];            // at 0.40, 0.85 and 1.30 V
+  real dn_unit_a[0:2];
   real trim_step;
   real gain_width_ps[0:3];
   real gain[0:3];
@@ -22,7 +24,12 @@ module pump_model (
     current = 0.0;
     held_faults = 0;
     code_faults = 0;
-    unit_a = case_value("pump_unit_ua") * 1e-6;
+    up_unit_a[0] = case_value("pump_up_ua_v040") * 1e-6;
+    up_unit_a[1] = case_value("pump_up_ua_v085") * 1e-6;
+    up_unit_a[2] = case_value("pump_up_ua_v130") * 1e-6;
+    dn_unit_a[0] = case_value("pump_dn_ua_v040") * 1e-6;
+    dn_unit_a[1] = case_value("pump_dn_ua_v085") * 1e-6;
+    dn_unit_a[2] = case_value("pump_dn_ua_v130") * 1e-6;
     gain_width_ps[0] = 30.0;
     gain_width_ps[1] = 100.0;
     gain_width_ps[2] = 300.0;
@@ -35,13 +42,25 @@ module pump_model (
   end
 
   // The pump reference resistor is of the filter's type and trimmed with it, so Icp R holds.
-  function real icp_amps(input [4:0] code, input [4:0] trim);
-    icp_amps = unit_a * (9.0 + code) / (1.0 + trim * trim_step);
+  // Each side's unit is interpolated in vctrl between the bench's points and held past them.
+  function automatic real side_amps(input bit up_side, input [4:0] code, input [4:0] trim,
+                                    input real v);
+    real low, high, x, unit;
+    x = (v < 0.85) ? (v - 0.40) / 0.45 : (v - 0.85) / 0.45;
+    x = (x < 0.0) ? 0.0 : (x > 1.0) ? 1.0 : x;
+    low = up_side ? up_unit_a[v < 0.85 ? 0 : 1] : dn_unit_a[v < 0.85 ? 0 : 1];
+    high = up_side ? up_unit_a[v < 0.85 ? 1 : 2] : dn_unit_a[v < 0.85 ? 1 : 2];
+    unit = low + (high - low) * x;
+    side_amps = unit * (9.0 + code) / (1.0 + trim * trim_step);
+  endfunction
+
+  function automatic real icp_amps(input [4:0] code, input [4:0] trim);
+    icp_amps = (side_amps(1'b1, code, trim, vctrl) + side_amps(1'b0, code, trim, vctrl)) / 2.0;
   endfunction
 
   // CHARGE AGAINST PHASE ERROR
   // The pump bench gives the net charge of a lone up or down pulse of width t as g(t) Icp t.
-  // The current flows at Icp while the pulse lasts and the rest of the charge, (g - 1) Icp t,
+  // Each side's current flows while the pulse lasts and the rest of the charge, (g - 1) Icp t,
   // follows in a short pulse when it ends. g is interpolated in log t and held past the ends.
   localparam real TAIL_PS = 20.0;
 
@@ -90,7 +109,8 @@ module pump_model (
       code_faults = code_faults + 1;
       current = 0.0;
     end else if (cp_en === 1'b1)
-      current = icp_amps(icp, rtrim) * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0)) + tail_a;
+      current = (up ? side_amps(1'b1, icp, rtrim, vctrl) : 0.0)
+              - (dn ? side_amps(1'b0, icp, rtrim, vctrl) : 0.0) + tail_a;
     else
       current = 0.0;
   endtask

@@ -150,6 +150,26 @@ def tuning_points(frequencies, scalars, shape_band, source):
     return points
 
 
+def pump_sides(texts, source):
+    """Up and down current units Iu at each swept vctrl, {(side, tag): uA}, from the pump's DC
+    decks at the printed codes, each fitted through the origin as Icp = Iu (9 + code)."""
+    names = [f"{side}_c{code}_v{tag}" for code in PUMP_CODES for side in ("iup", "idn")
+             for tag in vco_post.SWEEP_TAGS]
+    found = {}
+    for code in PUMP_CODES:
+        if code not in texts:
+            raise CaseError(f"{source}: no DC log of code {code}")
+        wanted = [name for name in names if name.split("_")[1] == f"c{code}"]
+        found.update(figures(texts[code], wanted, f"{source} code {code}"))
+    weights = {code: 9 + code for code in PUMP_CODES}
+    units = {}
+    for side in ("iup", "idn"):
+        for tag in vco_post.SWEEP_TAGS:
+            top = sum(weights[code] * abs(found[f"{side}_c{code}_v{tag}"]) * 1e6 for code in PUMP_CODES)
+            units[(side, tag)] = top / sum(weight * weight for weight in weights.values())
+    return units
+
+
 def pump_unit(pump):
     """Icp = Iu (9 + code), fitted through the origin over the printed codes (uA)."""
     weights = [9 + code for code in PUMP_CODES]
@@ -159,7 +179,7 @@ def pump_unit(pump):
 
 def case(corner, logs):
     """Every number of one corner's case file from the text of its logs {bench: text}."""
-    for bench in ("vco",) + tuple(NEEDED):
+    for bench in ("vco", "pump_dc") + tuple(NEEDED):
         if bench not in logs:
             raise CaseError(f"{corner}: no {bench} log")
     values = oscillator(logs["vco"], f"{corner} vco")
@@ -170,6 +190,8 @@ def case(corner, logs):
     if unit <= 0:
         raise CaseError(f"{corner} pump: no current")
     values["pump_unit_ua"] = unit
+    for (side, tag), value in pump_sides(logs["pump_dc"], f"{corner} pump").items():
+        values[f"pump_{side[1:]}_ua_v{tag}"] = value
     for code in PUMP_CODES:
         values[f"pump_icp_c{code}_ua"] = abs(pump[f"icp_c{code}_ua"])
     for width in GAIN_WIDTHS_PS:
@@ -216,6 +238,14 @@ def read_logs(runs, prefix, corner):
             logs[bench] = path.read_text(encoding="utf-8", errors="replace")
         except OSError as error:
             raise CaseError(f"{corner}: cannot read the {bench} log: {error}") from None
+    folder = log_path(runs, prefix, "pump", corner).parent
+    logs["pump_dc"] = {}
+    for code in PUMP_CODES:
+        path = folder / f"pump_dc_c{code}.log"
+        try:
+            logs["pump_dc"][code] = path.read_text(encoding="utf-8", errors="replace")
+        except OSError as error:
+            raise CaseError(f"{corner}: cannot read the pump's DC log: {error}") from None
     return logs
 
 

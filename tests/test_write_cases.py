@@ -36,6 +36,17 @@ LOGS = {
 }
 
 
+def dc_log(code, up_unit=20.0, down_unit=21.0):
+    lines = []
+    for tag, slope in (("040", 1.01), ("085", 1.0), ("130", 0.98)):
+        lines.append(f"iup_c{code}_v{tag} = {up_unit * slope * (9 + code) * 1e-6:.6e}")
+        lines.append(f"idn_c{code}_v{tag} = {down_unit * (9 + code) * 1e-6:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+LOGS["pump_dc"] = {code: dc_log(code) for code in write_cases.PUMP_CODES}
+
+
 def test_known_case():
     values = write_cases.case("tt", LOGS)
     assert values["vco_f_b09_v085"] == pytest.approx(4.83e9)
@@ -51,6 +62,20 @@ def test_known_case():
     assert values["vco_f_b02_v065"] == pytest.approx(5.04e9 - 0.6 * 67.5e6)
     assert values["vco_f_b02_v105"] == pytest.approx(5.04e9 + 0.6 * 67.5e6)
     assert values["pump_gain_t030"] == 1.2
+    assert values["pump_up_ua_v040"] == pytest.approx(20.2)
+    assert values["pump_up_ua_v130"] == pytest.approx(19.6)
+    assert values["pump_dn_ua_v085"] == pytest.approx(21.0)
+
+
+def test_missing_or_garbled_dc_log():
+    logs = {**LOGS, "pump_dc": {0: dc_log(0), 14: dc_log(14)}}
+    with pytest.raises(write_cases.CaseError):
+        write_cases.case("tt", logs)
+    broken = dc_log(31).replace("idn_c31_v130 = ", "idn_c31_v130 = -")
+    broken = broken.replace("iup_c31_v040", "iup_c31_v04")
+    logs = {**LOGS, "pump_dc": {**LOGS["pump_dc"], 31: broken}}
+    with pytest.raises(write_cases.CaseError):
+        write_cases.case("tt", logs)
 
 
 def test_step_time_constant():
