@@ -631,11 +631,12 @@ module logic_tb;
 
   // LOSS OF LOCK
   // The feedback edge is moved by plus and minus fb_skew_ps on alternate cycles, which the loop
-  // cannot take out, so every detector cycle sees that phase error.
+  // cannot take out, so every detector cycle sees that phase error. The pump's alternate pulses
+  // ripple vctrl and add to it, so the cases sit 15 % either side of the window; at ss 10 %
+  // inside already reached it.
   task automatic window_suite();
     logic [15:0] value;
     real window;
-    integer outcome;
 
     window = u_model.u_pfd.window_ps;
     scenario = "phase error just inside the window";
