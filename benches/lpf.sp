@@ -14,7 +14,7 @@ rt1 t1 t1a 50
 vbuf vbuf 0 {vdd}
 xbt0 t0a 0 0 vbuf vbuf t0i sky130_fd_sc_hd__buf_4
 xbt1 t1a 0 0 vbuf vbuf t1i sky130_fd_sc_hd__buf_4
-xt vt t0i t1i vdd 0 lpf
+xt vt t0i t1i 0 0 0 0 vdd vdd 0 lpf ; trim code 16
 cvco vt 0 0.6p ; oscillator stand-in
 ccp vt 0 0.3p ; pump output stand-in
 
@@ -22,7 +22,11 @@ ccp vt 0 0.3p ; pump output stand-in
 vleak vr 0 dc 0.85 ac 1
 rr0 lo r0 1k
 rr1 lo r1 1k
-xrel vr r0 r1 vdd 0 lpf
+xrel vr r0 r1 0 0 0 0 0 vdd 0 lpf
+
+* RELEASED AT THE TOP TRIM CODE
+vtop vq 0 dc 0.85 ac 1
+xtop vq r0 r1 vdd vdd vdd vdd vdd vdd 0 lpf
 
 .options method=trap
 
@@ -35,26 +39,36 @@ echo "leak_na = $&leak_na"
 set leak = "$&leak_na"
 
 * ELEMENT VALUES
-* R from the real part at 100 MHz, where C1 is a short; C1 plus the rest from the imaginary part
-* at 1 kHz; the rest (this block's own load on vctrl) from 100 MHz after removing the R C1 branch.
+* This block's own load on vctrl is what is left at 100 MHz once the R C1 branch is removed. With
+* that load taken out, R and C1 come from 1 MHz, near the loop's own frequencies. At 1 kHz the
+* leakage of the released switches at 125 C already reads as 30 ohm of R.
 ac dec 1 1k 100meg
-let y = -i(vleak)
 let w = 2*pi*frequency
-let rval = 1/real(y[5])
+let y = -i(vleak)
+let rhf = 1/real(y[5])
 let clow = imag(y[0])/w[0]
 let chigh = imag(y[5])/w[5]
-let c1 = clow - chigh
-let self = chigh - c1/(1 + (w[5]*rval*c1)^2)
-let c1 = clow - self
-let self = chigh - c1/(1 + (w[5]*rval*c1)^2)
+let self = chigh - clow/(1 + (w[5]*rhf*clow)^2)
+let yr = real(y[3])
+let yi = imag(y[3]) - w[3]*self
+let rval = yr/(yr^2 + yi^2)
+let c1 = (yr^2 + yi^2)/(w[3]*yi)
+let ytop = -i(vtop)
+let tr = real(ytop[3])
+let ti = imag(ytop[3]) - w[3]*self
+let r31 = tr/(tr^2 + ti^2)
 let r_kohm = rval*1e-3
+let r31_kohm = r31*1e-3
+let trim_range = r31/rval
 let c1_pf = c1*1e12
 let vctrl_self_pf = self*1e12
-* nA over pF is mV/us
-let leak_mv_per_us = $leak/(c1_pf + vctrl_self_pf)
 echo "r_kohm = $&r_kohm"
+echo "r31_kohm = $&r31_kohm"
+echo "trim_range = $&trim_range"
 echo "c1_pf = $&c1_pf"
 echo "vctrl_self_pf = $&vctrl_self_pf"
+* nA over pF is mV/us
+let leak_mv_per_us = $leak/(c1_pf + vctrl_self_pf)
 echo "leak_mv_per_us = $&leak_mv_per_us"
 
 * HOLD

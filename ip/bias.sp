@@ -1,4 +1,4 @@
-.subckt bias pd ibias vvar vdd vss
+.subckt bias pd rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 ibias vvar vdd vss
 
 * POWER-DOWN INVERTER
 xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,16 +38,39 @@ xgoff gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xiboff ibias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the pump mirrors at zero Vgs in power-down
 
 * FOLLOWER AND SET RESISTOR
-* Two filter resistors in series (each four units in parallel), so Iref tracks 1/R of the filter.
+* Three times the filter's R: two groups of four units in parallel, then the filter's trimmed
+* segments three times over, so Iref R of the filter holds at every trim code.
 xfol ibias gate rset vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrset1 rset rmid vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
 xrset2 rset rmid vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
 xrset3 rset rmid vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
 xrset4 rset rmid vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xrset5 rmid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xrset6 rmid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xrset7 rmid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xrset8 rmid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xrset5 rmid rs4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xrset6 rmid rs4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xrset7 rmid rs4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xrset8 rmid rs4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xrst4 rs4 rs3 vss sky130_fd_pr__res_high_po_2p85 l=52.5
+xrst3 rs3 rs2 vss sky130_fd_pr__res_high_po_2p85 l=25.62
+xrst2 rs2 rs1 vss sky130_fd_pr__res_high_po_2p85 l=12.18
+xrst1 rs1 rs0 vss sky130_fd_pr__res_high_po_2p85 l=5.462
+xrst0 rs0 vss vss sky130_fd_pr__res_high_po_2p85 l=2.102
+
+* TRIM SWITCHES
+xsst4 rs4 rtb4 rs3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xsst3 rs3 rtb3 rs2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xsst2 rs2 rtb2 rs1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xsst1 rs1 rtb1 rs0 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xsst0 rs0 rtb0 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xti0p rtb0 rtrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti0n rtb0 rtrim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti1p rtb1 rtrim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti1n rtb1 rtrim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti2p rtb2 rtrim2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti2n rtb2 rtrim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti3p rtb3 rtrim3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti3n rtb3 rtrim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti4p rtb4 rtrim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti4n rtb4 rtrim4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VARACTOR BIAS BUFFER
 * Follower on the ladder tap, so a vctrl step that pushes charge through the varactor bias
@@ -71,4 +94,5 @@ xvcap vss vvar vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=10 ad=7.25 as=8.7 pd=
 cw_ibias ibias vss 40f
 cw_vvar vvar vss 60f
 cw_vbuf vbuf vss 10f
+cw_rset rset vss 20f
 .ends bias

@@ -1,41 +1,52 @@
-.subckt lpf vctrl hold0 hold1 vdd vss
-
-* ZERO RESISTOR
-* Six units of the pump reference's resistor in parallel, so Icp R tracks. The kit gives 32.0 kohm
-* a unit at tt, so R is 5.33 kohm, the nearest count to 5.0 kohm.
-xr1 vctrl vc1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xr2 vctrl vc1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xr3 vctrl vc1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xr4 vctrl vc1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xr5 vctrl vc1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
-xr6 vctrl vc1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+.subckt lpf vctrl hold0 hold1 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 vdd vss
 
 * INTEGRATING CAPACITOR
-* 18 units of 2.0 pF, 36 pF. R C1 is 0.19 us at tt and the design point's 0.25 us at ss, where
-* the resistor and capacitor corners are both high. 36 pF is over 40 times the loads on vctrl.
-xc1u01 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u02 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u03 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u04 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u05 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u06 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u07 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u08 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u09 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u10 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u11 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u12 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u13 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u14 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u15 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u16 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u17 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1u18 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* 18 units of 2.0 pF, 36 pF (40.5 pF at ss, 31.9 pF at ff). C1 sits on vctrl and R below it, so
+* the trim switches work next to ground with full gate drive, and their junctions load the
+* resistor's taps instead of C1.
+xc1 vctrl vz sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=18
+
+* ZERO RESISTOR
+* Six units of the pump reference's resistor in parallel (5.34 kohm at tt), then five trimmed
+* segments of 2.39 % of it times 1, 2, 4, 8 and 16, so R = 5.34 kohm (1 + 0.0239 code) at tt and
+* tau2 reaches 0.25 us from 0.248 us at code 0 (ss) to 0.145 us at code 31 (ff). rtrim high puts
+* a segment in. The segments are high_po: a short xhigh_po segment has its false root (the body's
+* voltage term turning negative) near 5 V, and the operating point of the bench found it. The pump
+* reference and the time-constant sensor carry the same segments scaled 3 and 12 times, with
+* switches 1/3 and 1/12 as wide.
+xr1 vz vt4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xr2 vz vt4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xr3 vz vt4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xr4 vz vt4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xr5 vz vt4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xr6 vz vt4 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.37
+xrt4 vt4 vt3 vss sky130_fd_pr__res_high_po_5p73 l=34.75
+xrt3 vt3 vt2 vss sky130_fd_pr__res_high_po_5p73 l=16.73
+xrt2 vt2 vt1 vss sky130_fd_pr__res_high_po_5p73 l=7.723
+xrt1 vt1 vt0 vss sky130_fd_pr__res_high_po_5p73 l=3.219
+xrt0 vt0 vss vss sky130_fd_pr__res_high_po_5p73 l=0.967
+
+* TRIM SWITCHES
+xst4 vt4 rtb4 vt3 vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
+xst3 vt3 rtb3 vt2 vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
+xst2 vt2 rtb2 vt1 vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
+xst1 vt1 rtb1 vt0 vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
+xst0 vt0 rtb0 vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
+xti0p rtb0 rtrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti0n rtb0 rtrim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti1p rtb1 rtrim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti1n rtb1 rtrim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti2p rtb2 rtrim2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti2n rtb2 rtrim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti3p rtb3 rtrim3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti3n rtb3 rtrim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti4p rtb4 rtrim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xti4n rtb4 rtrim4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SHUNT CAPACITOR
 * Everything on vctrl is C1/40 = 0.90 pF: the oscillator 0.39 pF and the idle pump 0.22 pF as
-* their benches measure them at tt, this block's switches and wires 0.04 pF, and this MIM.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 ; 0.25 pF
+* their benches measure them at tt, this block's hold switches and wires 0.15 pF, and this MIM.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 ; 0.13 pF
 
 * HOLD DECODE
 xh0ip h0b hold0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,8 +120,8 @@ xlsn lbot foot vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 
 * HOLD SWITCHES
 * The tap selects and the filter switches form one series pair for each polarity, whose middle
 * node (vholdn, vholdp) is parked at the far rail while released. The device next to the filter
-* then sees a reverse gate bias and leaks only through its junctions. C1 is driven directly so
-* that the hold settles without waiting for R C1. The PMOS side carries the 1.05 V level, where
+* then sees a reverse gate bias and leaks only through its junctions. While held, vz is grounded,
+* so C1 charges from vctrl without waiting for R C1. The PMOS side carries the 1.05 V level, where
 * the NMOS side has little gate drive, so it is four times as wide. Released, the tap-select PMOS
 * pass about 9 uA from the ladder into vholdp at ss. Standard-threshold devices would cut that to
 * 1 uA but take 670 ns to settle the step to 1.05 V at ss and -40 C.
@@ -123,14 +134,14 @@ xt3p tap105 sel3b vholdp vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=32 ad=1
 xpkn vholdn eng vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpkp vholdp rel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xe1n vholdn eng vc1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xe1p vholdp rel vc1 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
-xe2n vholdn eng vctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xe2p vholdp rel vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xe1n vholdn eng vctrl vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xe1p vholdp rel vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xzh vz eng vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; shorts R while held
 
 * WIRE LOADS
 cw_vctrl vctrl vss 30f
-cw_vc1 vc1 vss 60f
+cw_vz vz vss 60f
+cw_vt vt4 vss 10f
 cw_vholdn vholdn vss 30f
 cw_vholdp vholdp vss 40f
 cw_foot foot vss 20f

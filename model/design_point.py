@@ -27,6 +27,11 @@ N = 32
 B = 40
 R0 = 4.0
 FREF = 150e6
+LOGIC_PERIOD = 2 / FREF
+
+# TIME-CONSTANT TRIM
+# The logic's count target for the rccal timing, in logic cycles.
+RC_TARGET = 84
 
 # DESIGN VALUES
 # Each is replaced by its bench measurement where the design point is computed from runs. R and C1
