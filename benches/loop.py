@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loopmeas  # noqa: E402
 import preset  # noqa: E402
+import rccal_trim  # noqa: E402
 from preset import PresetError as RunError, run, setting  # noqa: E402
 
 FREF = preset.FREF
@@ -25,6 +26,8 @@ LOCK_LEAD = 540e-12
 CYCLES_LEAD = 40e-12
 SETTLE = 660e-9
 SUPPLIES = ("vdd_cp", "vdd_vco", "vdd_div", "vdd_buf")
+# The corner's time-constant trim from the logic's search, set by loop_run()
+TRIM = {"code": 0}
 
 
 def top_netlist():
@@ -39,6 +42,7 @@ def harness(band, code, pd_release, pump_on):
                 "hold1": 0, "trimd0": 0, "trimd1": 0, "trimd2": 1, "trimq0": 0, "trimq1": 0, "trimq2": 1}
     controls |= {f"band{index}": bit for index, bit in enumerate(preset.bits(band, 4))}
     controls |= {f"icp{index}": bit for index, bit in enumerate(preset.bits(code, 5))}
+    controls |= {f"rtrim{index}": bit for index, bit in enumerate(rccal_trim.bits(TRIM["code"]))} | {"rc_start": 0}
     lines = [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'ip' / 'models' / 'coil.sp'}", top_netlist(), ""]
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES] + ["vload vdd_load 0 {vdd}"]
@@ -52,10 +56,10 @@ def harness(band, code, pd_release, pump_on):
     for name in ("clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n"):
         lines += [f"xload_{name} {name} 0 0 vdd_load vdd_load load_{name} sky130_fd_sc_hd__clkinv_4",
                   f"cload_{name} {name} 0 30f", f"cnext_{name} load_{name} 0 5f"]
-    lines += ["cfb_logic fb_clk 0 10f", "cref_logic ref_logic 0 20f"]
+    lines += ["cfb_logic fb_clk 0 10f", "cref_logic ref_logic 0 20f", "crc_trip rc_trip 0 5f"]
     lines += [f"cstate{index} state{index} 0 5f" for index in range(4)] + ["cpwin pwin 0 5f"]
     ports = ("ref_clk pd bias_pd vco_en div_en buf_en bypass band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en "
-             "hold0 hold1 trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n "
+             "hold0 hold1 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n "
              "fb_clk state0 state1 state2 state3 pwin ref_logic vctrl vdd_cp vdd_vco vdd_div vdd_buf 0")
     lines += [f"xtop {ports} clavenn"]
     return lines
@@ -112,6 +116,7 @@ def calibrate():
 def loop_run(name, lead, length, save):
     """Calibrate, find the first feedback edge, then run the loop with the reference `lead` ahead of it."""
     calibration = calibrate()
+    TRIM["code"] = rccal_trim.trim_code()
     fb_first, delay = first_feedback_edge(calibration, f"{name}_find")
     # The source's mid-edge is 20 ps after its delay.
     ref_at = fb_first - lead - delay - 20e-12

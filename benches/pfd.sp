@@ -33,8 +33,8 @@ cw_up up 0 3f
 cw_upb upb 0 3f
 cw_dn dn 0 3f
 cw_dnb dnb 0 3f
-xcp up upb dn dnb vdd vdd vdd 0 vdd 0 ibias vctrl vdd 0 cp
-xbias 0 ibias vvar vdd 0 bias
+xcp up upb dn dnb vdd vdd vdd 0 vdd 0 0 0 0 ibias vctrl vdd 0 cp
+xbias 0 0 0 0 0 0 ibias vvar vdd 0 bias
 rhold vctrl hold 8k
 chold vctrl 0 31p
 vhold hold 0 0.85

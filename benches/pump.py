@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+import rccal_trim
 from feedback_stage import feedback_stage
 from ngspice_run import BenchError, run, setting
 
@@ -16,6 +17,11 @@ EDGE = 50e-12
 LEADS = (30e-12, 100e-12, 300e-12, 600e-12)
 CODES = (0, 14, 31)
 PRESET = 14
+# The codes that calibration picks over the oscillator's gain with tau2 trimmed to 0.25 us. The
+# offset row and the small-signal gain of the design point are read at both ends.
+LOOP_CODES = (17, 26)
+DC_CODES = tuple(sorted(set(CODES + LOOP_CODES)))
+SMALL_LEADS = (30e-12, 100e-12)
 GAIN_LEVEL = 0.85
 WINDOW = (0.40, 0.85, 1.30)
 START_TOLERANCE = 0.05
@@ -125,14 +131,22 @@ def event_list():
     return delays
 
 
+def small_list():
+    """Start-up, then a lead and a lag of each small size."""
+    delays = [0.0]
+    for lead in SMALL_LEADS:
+        delays += [lead, -lead]
+    return delays
+
+
 def offset_list():
     return [0.0] * (1 + COINCIDENT)
 
 
-def offset_chain(volts):
-    """The chain that gives the offset at volts, and its delays. It sees coincident edges only, so no
-    earlier lead or lag leaves the dummy side or the filter moving."""
-    return f"o{tag(volts)}", offset_list()
+def offset_chain(volts, code):
+    """The chain that gives the offset at volts and code, and its delays. It sees coincident edges only,
+    so no earlier lead or lag leaves the dummy side or the filter moving."""
+    return f"o{code}{tag(volts)}", offset_list()
 
 
 def pump_figures(values, capacitance):
@@ -172,21 +186,34 @@ def pump_figures(values, capacitance):
         if abs(value - 1) * lead * 1e12 > IDEAL_WIDTH_PS:
             raise BenchError(f"the ideal source reads a charge gain of {value:.4f} at {lead * 1e12:.0f} ps: the measure is broken")
 
+    # Small-signal gain: the slope of delivered charge between the two small leads, so the PFD's
+    # width error and any offset drop out.
+    small = {}
+    for code in LOOP_CODES:
+        icp = need(values, [f"icp_c{code}_v085"])[0]
+        net = [charge(f"s{code}", 1 + 2 * index, capacitance) - charge(f"s{code}", 2 + 2 * index, capacitance)
+               for index in range(len(SMALL_LEADS))]
+        small[f"c{code}"] = (net[-1] - net[0]) / (2 * icp * (SMALL_LEADS[-1] - SMALL_LEADS[0]))
+
     offsets = {}
-    for volts in WINDOW:
-        chain, cycles = offset_chain(volts)
-        icp = need(values, [f"icp_c{PRESET}_{tag(volts)}"])[0]
-        # A reference edge that reaches the PFD first by `lead` adds Icp lead to the net charge.
-        errors = []
-        for cycle in range(len(cycles) - COINCIDENT, len(cycles)):
-            reference, feedback = need(values, [f"tr_{chain}_{cycle}", f"tf_{chain}_{cycle}"])
-            errors.append(charge(chain, cycle, capacitance) / icp - (feedback - reference))
-        offsets[tag(volts)] = sum(errors) / len(errors) * 1e12
+    for code in LOOP_CODES:
+        for volts in WINDOW:
+            chain, cycles = offset_chain(volts, code)
+            icp = need(values, [f"icp_c{code}_{tag(volts)}"])[0]
+            # A reference edge that reaches the PFD first by `lead` adds Icp lead to the net charge.
+            errors = []
+            for cycle in range(len(cycles) - COINCIDENT, len(cycles)):
+                reference, feedback = need(values, [f"tr_{chain}_{cycle}", f"tf_{chain}_{cycle}"])
+                errors.append(charge(chain, cycle, capacitance) / icp - (feedback - reference))
+            offsets[f"c{code}_{tag(volts)}"] = sum(errors) / len(errors) * 1e12
 
     figures["charge_gain_min"] = worst_low(gains)[1]
     figures["ideal_gain_min"] = worst_low(ideal)[1]
     figures["ideal_gain_max"] = -worst_low({name: -value for name, value in ideal.items()})[1]
     figures["offset_ps"] = abs(worst_magnitude(offsets)[1])
+    figures["small_gain_min"] = worst_low(small)[1]
+    for name, value in small.items():
+        figures[f"small_gain_{name}"] = value
     for name, value in gains.items():
         figures[f"gain_{name}"] = value
     for name, value in offsets.items():
@@ -208,7 +235,8 @@ def feedback_wait(values, first=FEEDBACK_WAIT):
 def start_levels():
     """Each chain with the filter voltage it starts from."""
     levels = [(f"p{code}", GAIN_LEVEL) for code in CODES] + [(f"i{PRESET}", GAIN_LEVEL)]
-    return levels + [(offset_chain(volts)[0], volts) for volts in WINDOW]
+    levels += [(f"s{code}", GAIN_LEVEL) for code in LOOP_CODES]
+    return levels + [(offset_chain(volts, code)[0], volts) for code in LOOP_CODES for volts in WINDOW]
 
 
 # SIMULATION
@@ -219,6 +247,15 @@ def header():
 
 def code_nets(code):
     return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5))
+
+
+# The corner's time-constant trim, which main sets from the logic's search before any deck is made.
+trim = {"code": 0}
+
+
+def upper_trim_nets():
+    """rtrim2 to rtrim4 of the corner's trim, which the pump's self-bias resistors carry."""
+    return " ".join(code_nets(trim["code"]).split()[2:])
 
 
 def pfd_ports():
@@ -240,9 +277,9 @@ def pfd_instance(name, ref, fb, suffix):
 
 
 def pump_instance(suffix, up, upb, dn, dnb, code, out, vdd="vdd"):
-    return [f"xbias_{suffix} 0 ibias_{suffix} vvar_{suffix} {vdd} 0 bias",
+    return [f"xbias_{suffix} 0 {code_nets(trim['code'])} ibias_{suffix} vvar_{suffix} {vdd} 0 bias",
             f"cvar_{suffix} vvar_{suffix} 0 50f",
-            f"xcp_{suffix} {up} {upb} {dn} {dnb} vdd {code_nets(code)} ibias_{suffix} {out} {vdd} 0 cp"]
+            f"xcp_{suffix} {up} {upb} {dn} {dnb} vdd {code_nets(code)} {upper_trim_nets()} ibias_{suffix} {out} {vdd} 0 cp"]
 
 
 def dc_lines(devices, readings):
@@ -273,10 +310,10 @@ def pair_dc_deck(code):
 def idle_dc_deck():
     """Dummy error of the idle pump over the window, the idle and powered-down supplies and the output capacitance."""
     devices = ["vm_idle vc out_idle 0", "vsup_idle vdd_idle 0 {vdd}", "vsup_bias vdd_bias 0 {vdd}",
-               "xbias_idle 0 ibias_idle vvar_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
-               f"xcp_idle 0 vdd 0 vdd vdd {code_nets(PRESET)} ibias_idle out_idle vdd_idle 0 cp",
-               "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", "xbias_off vdd ibias_off vvar_off vdd_off 0 bias",
-               "cvar_off vvar_off 0 50f", f"xcp_off 0 vdd 0 vdd vdd {code_nets(31)} ibias_off out_off vdd_off 0 cp"]
+               f"xbias_idle 0 {code_nets(trim['code'])} ibias_idle vvar_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
+               f"xcp_idle 0 vdd 0 vdd vdd {code_nets(PRESET)} {upper_trim_nets()} ibias_idle out_idle vdd_idle 0 cp",
+               "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", f"xbias_off vdd {code_nets(trim['code'])} ibias_off vvar_off vdd_off 0 bias",
+               "cvar_off vvar_off 0 50f", f"xcp_off 0 vdd 0 vdd vdd {code_nets(31)} {upper_trim_nets()} ibias_off out_off vdd_off 0 cp"]
 
     def readings(index, name):
         return [f"let dummy_{name} = v(xcp_idle.vdum)[{index}] - v(vc)[{index}]",
@@ -294,7 +331,7 @@ def idle_dc_deck():
 def dc_figures(log):
     values = numbers(log, r"(?:iup|idn)_c\d+_v\d{3}|dummy_v\d{3}|supply|bias_supply|off_supply|cout")
     figures = {}
-    for code in CODES:
+    for code in DC_CODES:
         for volts in WINDOW:
             up, down = need(values, [f"iup_c{code}_{tag(volts)}", f"idn_c{code}_{tag(volts)}"])
             if up <= 0 or down <= 0:
@@ -352,7 +389,7 @@ def chain_lines(chain, code, icp, vdd, with_ideal):
 
 
 def filter_lines(name):
-    return [f"vs_{name} out_{name} vc_{name} 0", f"xlpf_{name} vc_{name} 0 0 vdd 0 lpf",
+    return [f"vs_{name} out_{name} vc_{name} 0", f"xlpf_{name} vc_{name} 0 0 {code_nets(trim['code'])} vdd 0 lpf",
             f"cosc_{name} vc_{name} 0 0.6p ; oscillator vctrl load, measured in the vco bench"]
 
 
@@ -375,7 +412,7 @@ def charge_deck(chains, delays, wait, edges=False, charges=True, trtol=TRTOL_GAI
             names.append(f"i{code}")
     for name in names:
         volts = [volts for chain, code, volts, ideal in chains if name in (chain, f"i{code}")][0]
-        initial += [f"v(vc_{name})={volts}", f"v(xlpf_{name}.vc1)={volts}"]
+        initial += [f"v(vc_{name})={volts}"]
     lines.append(".ic " + " ".join(initial))
     # With the sparse solver or the default gmin, the operating point of a chain at 0.40 V at tt fails
     # every stepping, and the transient operating point that follows drops the initial conditions of
@@ -402,8 +439,12 @@ def gain_chains(dc):
     return [(f"p{code}", code, GAIN_LEVEL, dc[f"icp_c{code}_v085"] if code == PRESET else None) for code in CODES]
 
 
+def small_chains():
+    return [(f"s{code}", code, GAIN_LEVEL, None) for code in LOOP_CODES]
+
+
 def offset_chains():
-    return [(offset_chain(volts)[0], PRESET, volts, None) for volts in WINDOW]
+    return [(offset_chain(volts, code)[0], code, volts, None) for code in LOOP_CODES for volts in WINDOW]
 
 
 def settle_deck():
@@ -419,9 +460,9 @@ def settle_deck():
         lines += [f"vcode{bit} code{bit}_src 0 pwl({' '.join(points)})", f"rcode{bit} code{bit}_src code{bit} 500"]
     codes = " ".join(f"code{bit}" for bit in range(5))
     for side, levels in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
-        lines += [f"vm_{side} vc out_{side} 0", f"xbias_{side} 0 ibias_{side} vvar_{side} vdd 0 bias",
+        lines += [f"vm_{side} vc out_{side} 0", f"xbias_{side} 0 {code_nets(trim['code'])} ibias_{side} vvar_{side} vdd 0 bias",
                   f"cvar_{side} vvar_{side} 0 50f",
-                  f"xcp_{side} {levels} vdd {codes} ibias_{side} out_{side} vdd 0 cp"]
+                  f"xcp_{side} {levels} vdd {codes} {upper_trim_nets()} ibias_{side} out_{side} vdd 0 cp"]
     lines += [".options method=trap", f".tran 0.5n {SETTLE_STOP:.6e} 0 0.5n",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "wrdata settle.dat i(vm_up) i(vm_dn)", ".endc"]
     return lines
@@ -457,7 +498,8 @@ def settle_figures(time, up, down):
 def main():
     # Each pair of pumps and each chain runs in a deck of its own. Solved together, three chains took
     # six times the CPU of one chain for the same time points and iterations.
-    decks = [(f"c{code}", pair_dc_deck(code)) for code in CODES] + [("idle", idle_dc_deck())]
+    trim["code"] = rccal_trim.trim_code("pump_rccal")
+    decks = [(f"c{code}", pair_dc_deck(code)) for code in DC_CODES] + [("idle", idle_dc_deck())]
     dc = dc_figures("\n".join(run(f"pump_dc_{name}", deck) for name, deck in decks))
     run("pump_settle", settle_deck())
     time, up, down = read_table(Path(setting("SIGNOFF_DIR")) / "settle.dat", 3)
@@ -469,15 +511,18 @@ def main():
     for chain in gain_chains(dc):
         values.update(numbers(run(f"pump_gain_{chain[0]}", charge_deck([chain], event_list(), wait)),
                               r"[qv]_[a-z0-9]+_\d+"))
+    for chain in small_chains():
+        values.update(numbers(run(f"pump_small_{chain[0]}", charge_deck([chain], small_list(), wait)),
+                              r"[qv]_[a-z0-9]+_\d+"))
     for chain in offset_chains():
         deck = charge_deck([chain], offset_list(), wait, edges=True, trtol=TRTOL_OFFSET)
         values.update(numbers(run(f"pump_offset_{chain[0]}", deck), rf"(?:[qv]_[a-z0-9]+_\d+|{EDGE_NAMES})"))
     values.update(dc)
     charge = pump_figures(values, dc["cout_ff"] * 1e-15)
 
-    printed = {**charge, **settle, "feedback_wait_ps": wait * 1e12}
+    printed = {"rtrim_code": trim["code"], **charge, **settle, "feedback_wait_ps": wait * 1e12}
     printed |= {name: dc[name] for name in ("supply_ua", "bias_supply_ua", "off_supply_ua", "cout_ff", "dummy_error_mv")}
-    for code in CODES:
+    for code in DC_CODES:
         printed[f"icp_c{code}_ua"] = dc[f"icp_c{code}_v085"] * 1e6
         printed[f"mismatch_c{code}_pct"] = 100 * max(abs(dc[f"mismatch_c{code}_{tag(volts)}"]) for volts in WINDOW)
     for name, value in printed.items():

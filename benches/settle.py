@@ -6,7 +6,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loopmeas  # noqa: E402
 import preset  # noqa: E402
+import rccal_trim  # noqa: E402
 from feedback_stage import feedback_stage  # noqa: E402
+
+# The corner's time-constant trim from the logic's search, set by settle()
+TRIM = {"code": 0}
 
 FREF = preset.FREF
 N = preset.N
@@ -63,6 +67,7 @@ def oscillator_model(fit):
 def loop_deck(fit, ref_at, stop, save, name, pump=True):
     code_bits = preset.bits(fit.code, 5)
     controls = {"bias_pd": 0, "hold0": 0, "hold1": 0} | {f"icp{index}": bit for index, bit in enumerate(code_bits)}
+    controls |= {f"rtrim{index}": bit for index, bit in enumerate(rccal_trim.bits(TRIM["code"]))}
     release = ref_at - PD_BEFORE
     lines = [f".include {preset.setting('SIGNOFF_HEADER')}", f".include {preset.setting('SIGNOFF_NETLIST')}", "",
              f".param fref={FREF}"]
@@ -81,7 +86,7 @@ def loop_deck(fit, ref_at, stop, save, name, pump=True):
     nets = {"ref_clk": "ref_clk", "ref_d": "ref_d", "ref_logic": "ref_logic", "fb_clk": "fb_clk", "pd": "pd",
             "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "pwin": "pwin", "en": "cp_en", "ibias": "ibias",
             "vctrl": "vctrl", "vvar": "vvar", "hold0": "hold0", "hold1": "hold1", "vdd": "vdd_cp", "vss": "0"}
-    nets |= {f"icp{index}": f"icp{index}" for index in range(5)}
+    nets |= {f"icp{index}": f"icp{index}" for index in range(5)} | {f"rtrim{index}": f"rtrim{index}" for index in range(5)}
     if "pd" not in preset.netlist_ports("pfd"):
         raise preset.PresetError("the PFD has no pd input, so the run cannot start from its reset")
     lines += [instance("xrefbuf", "refbuf", nets), instance("xpfd", "pfd", nets),
@@ -94,7 +99,7 @@ def loop_deck(fit, ref_at, stop, save, name, pump=True):
               "cref_logic ref_logic 0 20f",
               "cpwin pwin 0 5f"] + [f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb")]
 
-    lines += [f".ic v(vctrl)={fit.vlock:.5f} v(xlpf.vc1)={fit.vlock:.5f}", ".options method=trap klu",
+    lines += [f".ic v(vctrl)={fit.vlock:.5f}", ".options method=trap klu",
               f".save {' '.join(save)}", ".control", "set num_threads=1",
               f"tran 5p {stop:.5e} 0 {MAX_STEP}", f"wrdata {name}.dat {' '.join(save)}", "quit", ".endc"]
     return lines
@@ -117,6 +122,7 @@ def first_edges(fit):
 
 def settle():
     fit = preset.shared_preset()
+    TRIM["code"] = rccal_trim.trim_code()
     preset_cpu = cpu_seconds()
     for name, value in [("band", fit.band), ("code", fit.code), ("kvco_mhz_per_v", fit.kvco / 1e6),
                         ("vlock", fit.vlock), ("step_fraction", fit.step_fraction),

@@ -5,6 +5,7 @@
 .include cp.sp
 .include bias.sp
 .include lpf.sp
+.include rccal.sp
 .include vco.sp
 .include iqdiv.sp
 .include iqbuf.sp
@@ -12,6 +13,7 @@
 
 .subckt clavenn ref_clk pd bias_pd vco_en div_en buf_en bypass
 + band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en hold0 hold1
++ rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip
 + trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate
 + tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n fb_clk state0 state1 state2 state3 pwin ref_logic vctrl
 + vdd_cp vdd_vco vdd_div vdd_buf vss
@@ -21,9 +23,12 @@ xrefbuf ref_clk pd ref_d ref_logic vdd_cp vss refbuf
 xpfd ref_d fb_clk pd up upb dn dnb pwin vdd_cp vss pfd
 
 * PUMP, BIAS AND FILTER
-xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ibias vctrl vdd_cp vss cp
-xbias bias_pd ibias vvar vdd_cp vss bias
-xlpf vctrl hold0 hold1 vdd_cp vss lpf
+xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 rtrim2 rtrim3 rtrim4 ibias vctrl vdd_cp vss cp
+xbias bias_pd rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 ibias vvar vdd_cp vss bias
+xlpf vctrl hold0 hold1 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 vdd_cp vss lpf
+
+* TIME-CONSTANT SENSOR
+xrccal pd rc_start rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_trip vdd_cp vss rccal
 
 * OSCILLATOR (the coil is outside, between tank_p, tank_n and vdd_vco)
 xvco tank_p tank_n vctrl vvar band0 band1 band2 band3 vco_en vdd_vco vss vco
@@ -44,6 +49,8 @@ cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 cw_ref_d ref_d vss 8f
 cw_fb_clk fb_clk vss 20f
+cw_rtrim rtrim4 vss 10f
+cw_rc_trip rc_trip vss 10f
 cw_div_clk div_clk vss 10f
 cw_ip ip vss 6f
 cw_in in vss 6f

@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibias vctrl vdd vss
+.subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 icp4 rtrim2 rtrim3 rtrim4 ibias vctrl vdd vss
 
 * PMOS REFERENCE
 * Low-voltage cascode. Iref R between vbp and the cascode line (ibias) sets the source Vds near
@@ -6,14 +6,35 @@
 * the DAC node sits at vpr at the preset code, a little higher above it and lower below it.
 * Every cascode on ibias is lvt at L = 0.35 um, the shortest the kit models, at a low overdrive.
 * high_po, because the xhigh_po model has a false root far outside the supply in this loop.
+* The time-constant trim moves Iref by up to 1.74 times, so each self-bias resistor carries the
+* filter's three upper trim segments in proportion, and Iref R across the sources holds to within
+* three trim steps (7 %).
 xpref vpr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpcref vbp ibias vpr vdd sky130_fd_pr__pfet_01v8_lvt w=7.42 l=0.35 nf=1 ad=2.152 as=2.152 pd=15.42 ps=15.42 ; shared cascode density at code 14
-xrsp vbp ibias vss sky130_fd_pr__res_high_po_0p35 l=12 ; the lvt cascodes need less Vsg than the regular ones did
+xrsp vbp rspt4 vss sky130_fd_pr__res_high_po_0p35 l=12 ; the lvt cascodes need less Vsg than the regular ones did
+xrsps4 rspt4 rspt3 vss sky130_fd_pr__res_high_po_1p41 l=20.219
+xrspn4 rspt4 rtb4 rspt3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrspp4 rspt4 rtrim4 rspt3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrsps3 rspt3 rspt2 vss sky130_fd_pr__res_high_po_1p41 l=9.506
+xrspn3 rspt3 rtb3 rspt2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrspp3 rspt3 rtrim3 rspt2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrsps2 rspt2 ibias vss sky130_fd_pr__res_high_po_1p41 l=4.15
+xrspn2 rspt2 rtb2 ibias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrspp2 rspt2 rtrim2 ibias vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * NMOS REFERENCE
 xpcopy vpc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpccopy vcn ibias vpc vdd sky130_fd_pr__pfet_01v8_lvt w=7.42 l=0.35 nf=1 ad=2.152 as=2.152 pd=15.42 ps=15.42
-xrsn vcn vbn vss sky130_fd_pr__res_high_po_0p35 l=22
+xrsn vcn rsnt4 vss sky130_fd_pr__res_high_po_0p35 l=22
+xrsns4 rsnt4 rsnt3 vss sky130_fd_pr__res_high_po_1p41 l=36.74
+xrsnn4 rsnt4 rtb4 rsnt3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsnp4 rsnt4 rtrim4 rsnt3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrsns3 rsnt3 rsnt2 vss sky130_fd_pr__res_high_po_1p41 l=17.766
+xrsnn3 rsnt3 rtb3 rsnt2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsnp3 rsnt3 rtrim3 rsnt2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrsns2 rsnt2 vbn vss sky130_fd_pr__res_high_po_1p41 l=8.28
+xrsnn2 rsnt2 rtb2 vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsnp2 rsnt2 rtrim2 vbn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xncref vbn vcn vnr vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; shared cascode density at code 14
 xnref vnr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -60,6 +81,12 @@ xnw4 ndac icp4 vns4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=144 ad=0.29 as
 xnx4 ndump icpb4 vns4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=144 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CODE INVERTERS
+xti2p rtb2 rtrim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti2n rtb2 rtrim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xti3p rtb3 rtrim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti3n rtb3 rtrim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xti4p rtb4 rtrim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xti4n rtb4 rtrim4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi0p icpb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi0n icpb0 icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi1p icpb1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -150,11 +177,29 @@ xcdd vdum gdnv vdum vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=3 ad=0.87 as=0
 xbrn vcpbd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbrq1 vprb vbpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xbrq2 vbpb vcpb vprb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbrr1 vbpb vcpb vss sky130_fd_pr__res_high_po_0p35 l=10.2
+xbrr1 vbpb rb1t4 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+xrb1s4 rb1t4 rb1t3 vss sky130_fd_pr__res_high_po_1p41 l=17.244
+xrb1n4 rb1t4 rtb4 rb1t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb1p4 rb1t4 rtrim4 rb1t3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrb1s3 rb1t3 rb1t2 vss sky130_fd_pr__res_high_po_1p41 l=8.019
+xrb1n3 rb1t3 rtb3 rb1t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb1p3 rb1t3 rtrim3 rb1t2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrb1s2 rb1t2 vcpb vss sky130_fd_pr__res_high_po_1p41 l=3.406
+xrb1n2 rb1t2 rtb2 vcpb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb1p2 rb1t2 rtrim2 vcpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xbrc vcpb vcn vcpbd vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 xbrp vpcb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xbrpc vcnb ibias vpcb vdd sky130_fd_pr__pfet_01v8_lvt w=7.42 l=0.35 nf=1 ad=2.152 as=2.152 pd=15.42 ps=15.42
-xbrr2 vcnb vbnb vss sky130_fd_pr__res_high_po_0p35 l=10.2
+xbrr2 vcnb rb2t4 vss sky130_fd_pr__res_high_po_0p35 l=10.2
+xrb2s4 rb2t4 rb2t3 vss sky130_fd_pr__res_high_po_1p41 l=17.244
+xrb2n4 rb2t4 rtb4 rb2t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb2p4 rb2t4 rtrim4 rb2t3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrb2s3 rb2t3 rb2t2 vss sky130_fd_pr__res_high_po_1p41 l=8.019
+xrb2n3 rb2t3 rtb3 rb2t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb2p3 rb2t3 rtrim3 rb2t2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrb2s2 rb2t2 vbnb vss sky130_fd_pr__res_high_po_1p41 l=3.406
+xrb2n2 rb2t2 rtb2 vbnb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb2p2 rb2t2 rtrim2 vbnb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xbrq3 vbnb vcnb vnrb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbrq4 vnrb vbnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -9,10 +9,16 @@ Synchronization Systems in Communication and Control, sections 4-3 and 4-6:
 
 C2 is everything on vctrl besides C1: the shunt MIM, the oscillator's varactors and n-wells, the
 pump's output and the wires. It adds a pole near b / tau2 with b = C1 / C2 = 40. g is the pump's
-delivered charge gain times the oscillator's gain at the loop's frequencies over its static slope;
-calibration counts only the static slope, so g is a design constant measured on the benches.
-r is fixed at r0 = 4 at the slow corner, in the band that holds 4.8 GHz. The pump's sampling at
-the reference is taken as a delay of half a reference period.
+small-signal delivered charge gain at the codes calibration picks times the oscillator's gain at
+the loop's frequencies over its static slope; calibration counts only the static slope, so g is a
+design constant measured on the benches. tau2 is trimmed to 0.25 us at every corner (rccal), so
+R = tau2 / C1, and the pump's unit current times R is fixed by the reference. r is fixed at r0 = 4
+at the slow corner, in the band that holds 4.8 GHz. The pump's sampling at the reference is taken
+as a delay of half a reference period.
+
+Calibration sets the pump code from D, the count difference of the 0.65 and 1.05 V holds in
+I-phase cycles over 256 reference cycles, D = Kvco x 0.4 V x 256 / (2 fref), as
+code = round(KCODE / D) - 9.
 """
 
 import argparse
@@ -34,22 +40,27 @@ LOGIC_PERIOD = 2 / FREF
 RC_TARGET = 84
 
 # DESIGN VALUES
-# Each is replaced by its bench measurement where the design point is computed from runs. R and C1
-# are their tt values: six units of the pump reference's xhigh_po resistor in parallel (32 kohm
-# a unit) and 36 pF of MIM. Both move up at ss (res and cap high), so R C1 is TAU2 there.
+# Each is replaced by its bench measurement where the design point is computed from runs. C1 is
+# its tt value (36 pF of MIM); R is trimmed so that R C1 is TAU2 at every corner.
 TAU2 = 0.25e-6
-R = 5.33e3
 C1 = 36e-12
+R = TAU2 / C1
 C2 = C1 / B
-# The pump's charge gain (0.953) times the oscillator's step Kvco over its static slope (0.981),
-# both from their benches at ss.
-GAIN = 0.935
+# The pump's small-signal gain at codes 17 and 26 times the oscillator's step Kvco over its static
+# slope (0.981), both from their benches at ss.
+GAIN = 0.98 * 0.981
 
 # Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt (912 uA at
-# code 31).
+# code 31). IU_R is the unit times the trimmed R at ss, which the trim holds at every corner.
 OFFSET = 9
 IU_TT = 22.8e-6
+IU_R = 0.1138
 CODES = range(32)
+LOOP_CODE = 17
+
+# CALIBRATION COUNT
+SPAN = 0.4
+WINDOW = 256
 
 # BENCH FIGURES
 # (bench, figure, scale) for each measured input. C2 is the sum of the loads on vctrl, the filter's
@@ -57,8 +68,8 @@ CODES = range(32)
 SOURCES = {
     "kvco": ("vco", "kvco_mhz_per_v", 1e6),
     "step_ratio": ("vco", "kvco_step_ratio", 1),
-    "charge_gain": ("pump", "charge_gain_min", 1),
-    "r": ("lpf", "r_kohm", 1e3),
+    "small_gain": ("pump", "small_gain_min", 1),
+    "icp_loop": ("pump", f"icp_c{LOOP_CODE}_ua", 1e-6),
     "c1": ("lpf", "c1_pf", 1e-12),
 }
 LOADS = {
@@ -94,6 +105,26 @@ def pump_code(icp, iu=IU_TT, offset=OFFSET):
     return min(max(round(icp / iu - offset), CODES[0]), CODES[-1])
 
 
+def count_difference(kvco, fref=FREF, span=SPAN, window=WINDOW):
+    """D: I-phase cycles (half the oscillator) over `window` reference cycles, 1.05 V hold less 0.65 V."""
+    return kvco * span * window / (2 * fref)
+
+
+def kcode(c1=C1, c2=C2, gain=GAIN, iu_r=IU_R, tau2=TAU2, r0=R0, n=N, fref=FREF, span=SPAN, window=WINDOW):
+    """The logic's constant: pump code = round(KCODE / D) - OFFSET puts the loop at r0.
+
+    Icp / Iu = r0 N (C1 + C2) / (g Kvco tau2 C1 Iu R), with Kvco = 2 fref D / (span window)."""
+    return r0 * n * (c1 + c2) / c1 * span * window / (gain * tau2 * iu_r * 2 * fref)
+
+
+def logic_code(count, k=None):
+    """The pump code that the logic writes for a count difference D."""
+    if count <= 0:
+        raise DesignError(f"count difference {count} is not positive")
+    k = kcode() if k is None else k
+    return min(max(round(k / count) - OFFSET, CODES[0]), CODES[-1])
+
+
 def closed_loop(icp, kvco, r=R, c1=C1, c2=C2, gain=GAIN, n=N, fref=None):
     """(-3 dB bandwidth in Hz, peaking in dB) of the phase transfer; fref adds the pump's sampling delay."""
     freq = np.logspace(4, 9, 20001)
@@ -110,17 +141,21 @@ def closed_loop(icp, kvco, r=R, c1=C1, c2=C2, gain=GAIN, n=N, fref=None):
     return float(freq[below[0]]), float(20 * np.log10(magnitude.max()))
 
 
-def design(kvco, r=R, c1=C1, c2=C2, gain=GAIN, vdd_ratio=1.71 / 1.8):
-    """Every figure of the design point from the slow corner's measured values."""
-    icp0 = pump_current(kvco, r, r * c1, c1, c2, gain)
+def design(kvco, c1=C1, c2=C2, gain=GAIN, iu_r=IU_R, tau2=TAU2):
+    """Every figure of the design point from the slow corner's measured values, with R trimmed to tau2 / C1."""
+    r = tau2 / c1
+    icp0 = pump_current(kvco, r, tau2, c1, c2, gain)
     r_loop = loop_r(icp0, kvco, r, c1, c2, gain)
     bw, peak = closed_loop(icp0, kvco, r, c1, c2, gain)
     bw_s, peak_s = closed_loop(icp0, kvco, r, c1, c2, gain, fref=FREF)
+    k = kcode(c1, c2, gain, iu_r, tau2)
     return {
-        "r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "b": c1 / c2, "tau2_us": r * c1 * 1e6,
+        "r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "b": c1 / c2, "tau2_us": tau2 * 1e6,
         "kvco_mhz_per_v": kvco / 1e6, "gain": gain, "icp_ua": icp0 * 1e6, "icp_r_v": icp0 * r,
-        "code": pump_code(icp0 * r / R, IU_TT * vdd_ratio), "r": r_loop, "damping": math.sqrt(r_loop) / 2,
-        "wl_mhz": noise_bandwidth(r_loop, r * c1) / 1e6, "bw_mhz": bw / 1e6, "peaking_db": peak,
+        "iu_r_v": iu_r, "code": pump_code(icp0 * r, iu_r), "kcode": k,
+        "logic_code": logic_code(count_difference(kvco), k), "rc_target": RC_TARGET,
+        "r": r_loop, "damping": math.sqrt(r_loop) / 2,
+        "wl_mhz": noise_bandwidth(r_loop, tau2) / 1e6, "bw_mhz": bw / 1e6, "peaking_db": peak,
         "bw_sampled_mhz": bw_s / 1e6, "peaking_sampled_db": peak_s,
     }
 
@@ -153,8 +188,9 @@ def measured(logs):
 
     values = {key: take(*source) for key, source in SOURCES.items()}
     c2 = sum(take(*source) for source in LOADS.values())
-    return {"kvco": values["kvco"], "r": values["r"], "c1": values["c1"], "c2": c2,
-            "gain": values["charge_gain"] * values["step_ratio"]}
+    iu_r = values["icp_loop"] / (OFFSET + LOOP_CODE) * TAU2 / values["c1"]
+    return {"kvco": values["kvco"], "c1": values["c1"], "c2": c2, "iu_r": iu_r,
+            "gain": values["small_gain"] * values["step_ratio"]}
 
 
 def bench_log(folders, bench):
@@ -177,7 +213,7 @@ def main(argv=None):
         if args.runs:
             logs = {bench: bench_log(args.runs, bench) for bench in ("vco", "pump", "lpf")}
             inputs = measured(logs)
-            table = design(inputs["kvco"], inputs["r"], inputs["c1"], inputs["c2"], inputs["gain"])
+            table = design(inputs["kvco"], inputs["c1"], inputs["c2"], inputs["gain"], inputs["iu_r"])
         else:
             if not 0 < args.kvco < 1e4:
                 raise DesignError(f"no usable oscillator gain ({args.kvco:g} MHz/V)")

@@ -8,9 +8,8 @@ sys.path.insert(0, str(Path(__file__).parents[1] / "model"))
 import design_point as dp  # noqa: E402
 
 
-def test_design_filter_is_tau2_at_ss_and_b():
-    # res and cap high at ss: 1.15 x 1.115 of the typical R C1
-    assert dp.R * dp.C1 * 1.15 * 1.115 == pytest.approx(dp.TAU2, rel=0.03)
+def test_design_filter_is_the_trimmed_tau2_and_b():
+    assert dp.R * dp.C1 == pytest.approx(dp.TAU2)
     assert dp.C1 / dp.C2 == pytest.approx(40)
 
 
@@ -71,28 +70,53 @@ def test_design_table(capsys):
     assert dp.main(["--kvco", "150"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["r"]) == pytest.approx(4.0, rel=1e-3)
-    # Icp R = r0 N (1 + 1/b) / (Kvco tau2) with the design values' own R C1
-    assert float(printed["icp_r_v"]) == pytest.approx(4 * 32 * 1.025 / (dp.GAIN * 150e6 * dp.R * dp.C1), rel=0.01)
+    # Icp R = r0 N (1 + 1/b) / (Kvco tau2) at the trimmed tau2
+    assert float(printed["icp_r_v"]) == pytest.approx(4 * 32 * 1.025 / (dp.GAIN * 150e6 * dp.TAU2), rel=0.01)
+    assert float(printed["code"]) == float(printed["logic_code"])
+
+
+def test_count_difference_known():
+    # 150 MHz/V over 0.4 V is 60 MHz of oscillator, 30 MHz of I phase, for 256 / 150 MHz
+    assert dp.count_difference(150e6) == pytest.approx(51.2)
+
+
+def test_kcode_known_and_gives_the_design_code():
+    # 4 x 32 x 1.025 x 102.4 / (1 x 0.25 us x 0.1 V x 300 MHz)
+    assert dp.kcode(c1=40e-12, c2=1e-12, gain=1.0, iu_r=0.1) == pytest.approx(1791.0, rel=1e-3)
+    for kvco in (110e6, 150e6, 190e6):
+        icp = dp.pump_current(kvco)
+        assert dp.logic_code(dp.count_difference(kvco)) == dp.pump_code(icp * dp.R, dp.IU_R)
+
+
+def test_logic_code_falls_as_the_count_rises():
+    k = 1800.0
+    assert dp.logic_code(50.0, k) == 27
+    assert dp.logic_code(100.0, k) == 9
+    assert dp.logic_code(20.0, k) == 31
+    with pytest.raises(dp.DesignError):
+        dp.logic_code(0, k)
 
 
 LOGS = {
     "vco": "kvco_mhz_per_v = 120\nkvco_step_ratio = 0.98\nvctrl_load_pf = 0.5\n",
-    "pump": "charge_gain_min = 0.96\ncout_ff = 300\n",
-    "lpf": "r_kohm = 5.2\nc1_pf = 52\nvctrl_self_pf = 0.1\n",
+    "pump": "small_gain_min = 0.96\nicp_c17_ua = 450\ncout_ff = 300\n",
+    "lpf": "r_kohm = 5.2\nc1_pf = 50\nvctrl_self_pf = 0.1\n",
 }
 
 
 def test_measured_values_reach_the_design():
     inputs = dp.measured(LOGS)
     assert inputs["kvco"] == pytest.approx(120e6)
-    assert inputs["r"] == pytest.approx(5.2e3)
-    assert inputs["c1"] == pytest.approx(52e-12)
+    assert inputs["c1"] == pytest.approx(50e-12)
     assert inputs["c2"] == pytest.approx(0.9e-12)
     assert inputs["gain"] == pytest.approx(0.96 * 0.98)
-    table = dp.design(inputs["kvco"], inputs["r"], inputs["c1"], inputs["c2"], inputs["gain"])
+    # 450 uA over 26 units at R = 0.25 us / 50 pF
+    assert inputs["iu_r"] == pytest.approx(450e-6 / 26 * 5e3)
+    table = dp.design(inputs["kvco"], inputs["c1"], inputs["c2"], inputs["gain"], inputs["iu_r"])
     assert table["r"] == pytest.approx(4.0)
-    assert table["tau2_us"] == pytest.approx(0.2704)
-    assert table["icp_r_v"] == pytest.approx(4 * 32 * (52.9 / 52) / (0.96 * 0.98 * 120e6 * 0.2704e-6), rel=1e-3)
+    assert table["tau2_us"] == pytest.approx(0.25)
+    assert table["r_kohm"] == pytest.approx(5.0)
+    assert table["icp_r_v"] == pytest.approx(4 * 32 * (50.9 / 50) / (0.96 * 0.98 * 120e6 * 0.25e-6), rel=1e-3)
 
 
 def write_runs(root, logs):
@@ -106,16 +130,16 @@ def test_runs_folder(tmp_path, capsys):
     write_runs(tmp_path, LOGS)
     assert dp.main(["--runs", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
-    assert float(printed["b"]) == pytest.approx(52 / 0.9, rel=1e-3)
+    assert float(printed["b"]) == pytest.approx(50 / 0.9, rel=1e-3)
     assert float(printed["r"]) == pytest.approx(4.0, rel=1e-3)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
     assert dp.main(["--runs", str(tmp_path / "absent")]) == 1
-    broken = dict(LOGS, pump="charge_gain_min = 0.96\nvctrl_load_pf = 0.3\n")
+    broken = dict(LOGS, pump="small_gain_min = 0.96\nvctrl_load_pf = 0.3\n")
     write_runs(tmp_path / "a", broken)
     assert dp.main(["--runs", str(tmp_path / "a")]) == 1
-    garbled = dict(LOGS, lpf="r_kohm = five\nc1_pf = 52\nvctrl_self_pf = 0.1\n")
+    garbled = dict(LOGS, lpf="r_kohm = 5.2\nc1_pf = fifty\nvctrl_self_pf = 0.1\n")
     write_runs(tmp_path / "b", garbled)
     assert dp.main(["--runs", str(tmp_path / "b")]) == 1
     negative = dict(LOGS, vco="kvco_mhz_per_v = -120\nkvco_step_ratio = 0.98\nvctrl_load_pf = 0.5\n")

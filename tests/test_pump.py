@@ -22,13 +22,14 @@ def charge_values(gain=1.0, offset=0.0, step=0.0, lag_scale=1.0, ideal_gain=1.0,
     leads = leads or {}
     levels = dict(pump.start_levels())
     values = {}
-    for code in pump.CODES:
-        values[f"icp_c{code}_v085"] = ICP
-    for volts in pump.WINDOW:
-        values[f"icp_c{pump.PRESET}_{pump.tag(volts)}"] = ICP
+    for code in pump.DC_CODES:
+        for volts in pump.WINDOW:
+            values[f"icp_c{code}_{pump.tag(volts)}"] = ICP
     chains = [(f"p{code}", gain, True, pump.event_list()) for code in pump.CODES]
     chains += [(f"i{pump.PRESET}", ideal_gain, False, pump.event_list())]
-    chains += [(*pump.offset_chain(volts)[:1], gain, True, pump.offset_list()) for volts in pump.WINDOW]
+    chains += [(f"s{code}", gain, True, pump.small_list()) for code in pump.LOOP_CODES]
+    chains += [(pump.offset_chain(volts, code)[0], gain, True, pump.offset_list())
+               for code in pump.LOOP_CODES for volts in pump.WINDOW]
     for chain, chain_gain, own, delays in chains:
         extra = offsets.get(chain, offset) if own else 0.0
         volts = levels[chain]
@@ -73,38 +74,38 @@ def test_offset_known():
     # 2.5 fC a coincident cycle at 500 uA is 5 ps
     figures = pump.pump_figures(charge_values(offset=2.5e-15), CAPACITANCE)
     assert figures["offset_ps"] == pytest.approx(5.0)
-    assert figures["offset_v085_ps"] == pytest.approx(5.0)
+    assert figures["offset_c17_v085_ps"] == pytest.approx(5.0)
     assert figures["charge_gain_min"] == pytest.approx(1.0)
 
 
 def test_edge_skew_is_taken_out():
     # a reference 20 ps ahead at the PFD gives 20 ps of charge, which is no offset of the pump
-    figures = pump.pump_figures(charge_values(leads={"ov085": 20e-12}), CAPACITANCE)
+    figures = pump.pump_figures(charge_values(leads={"o17v085": 20e-12}), CAPACITANCE)
     assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-9)
-    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"ov085": 20e-12}), CAPACITANCE)
-    assert figures["offset_v085_ps"] == pytest.approx(5.0)
+    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"o17v085": 20e-12}), CAPACITANCE)
+    assert figures["offset_c17_v085_ps"] == pytest.approx(5.0)
 
 
 def test_edge_skew_sign():
     values = charge_values(offset=2.5e-15)
     for cycle in range(len(pump.offset_list())):
-        values[f"tf_ov040_{cycle}"] = values[f"tr_ov040_{cycle}"] + 3e-12
-    assert pump.pump_figures(values, CAPACITANCE)["offset_v040_ps"] == pytest.approx(2.0)
+        values[f"tf_o26v040_{cycle}"] = values[f"tr_o26v040_{cycle}"] + 3e-12
+    assert pump.pump_figures(values, CAPACITANCE)["offset_c26_v040_ps"] == pytest.approx(2.0)
     for cycle in range(len(pump.offset_list())):
-        values[f"tf_ov040_{cycle}"] = values[f"tr_ov040_{cycle}"] - 3e-12
-    assert pump.pump_figures(values, CAPACITANCE)["offset_v040_ps"] == pytest.approx(8.0)
+        values[f"tf_o26v040_{cycle}"] = values[f"tr_o26v040_{cycle}"] - 3e-12
+    assert pump.pump_figures(values, CAPACITANCE)["offset_c26_v040_ps"] == pytest.approx(8.0)
 
 
 def test_missing_edge_fails():
     values = charge_values()
-    del values["tf_ov130_2"]
+    del values["tf_o17v130_2"]
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
 
 def test_lost_initial_condition_fails():
     values = charge_values()
-    values["v_ov130_0"] = 0.008
+    values["v_o17v130_0"] = 0.008
     with pytest.raises(pump.BenchError, match="initial"):
         pump.pump_figures(values, CAPACITANCE)
 
@@ -113,6 +114,34 @@ def test_own_capacitance_is_added_back():
     figures = pump.pump_figures(charge_values(step=1e-3), CAPACITANCE)
     assert figures["charge_gain_min"] == pytest.approx(1.0)
     assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_small_gain_known():
+    figures = pump.pump_figures(charge_values(gain=0.96), CAPACITANCE)
+    assert figures["small_gain_min"] == pytest.approx(0.96)
+    assert figures["small_gain_c26"] == pytest.approx(0.96)
+
+
+def test_small_gain_ignores_offset_and_short_lag_edges():
+    # a constant charge a cycle and the pump's own capacitance cancel in the slope between leads
+    figures = pump.pump_figures(charge_values(offset=3e-15, step=1e-3), CAPACITANCE)
+    assert figures["small_gain_min"] == pytest.approx(1.0)
+
+
+def test_small_gain_worst_either_order():
+    values = charge_values()
+    for code, scale in ((17, 0.9), (26, 1.0)):
+        for cycle in (3, 4):
+            values[f"q_s{code}_{cycle}"] *= scale
+    first = pump.pump_figures(values, CAPACITANCE)["small_gain_min"]
+    values = charge_values()
+    for code, scale in ((17, 1.0), (26, 0.9)):
+        for cycle in (3, 4):
+            values[f"q_s{code}_{cycle}"] *= scale
+    second = pump.pump_figures(values, CAPACITANCE)["small_gain_min"]
+    # 100 ps at 0.9 against 30 ps at 1: (180 - 60) / 140
+    assert first == pytest.approx(120 / 140)
+    assert second == pytest.approx(120 / 140)
 
 
 def test_short_lag_lowers_gain():
@@ -124,8 +153,8 @@ def test_short_lag_lowers_gain():
 # WORST PICKED
 
 def test_worst_offset_either_order():
-    first = pump.pump_figures(charge_values(offsets={"ov040": -4e-15, "ov130": 1e-15}), CAPACITANCE)
-    second = pump.pump_figures(charge_values(offsets={"ov040": 1e-15, "ov130": -4e-15}), CAPACITANCE)
+    first = pump.pump_figures(charge_values(offsets={"o26v040": -4e-15, "o17v130": 1e-15}), CAPACITANCE)
+    second = pump.pump_figures(charge_values(offsets={"o26v040": 1e-15, "o17v130": -4e-15}), CAPACITANCE)
     assert first["offset_ps"] == pytest.approx(8.0)
     assert second["offset_ps"] == pytest.approx(8.0)
 
@@ -254,7 +283,7 @@ def test_align_deck_reads_edges_only(signoff_env):
 
 def test_dc_figures_from_group_logs():
     logs = []
-    for code in pump.CODES:
+    for code in pump.DC_CODES:
         logs.append("\n".join(f"iup_c{code}_{pump.tag(volts)} = 5.1e-4\nidn_c{code}_{pump.tag(volts)} = 4.9e-4"
                               for volts in pump.WINDOW))
     logs.append("dummy_v040 = -2e-4\ndummy_v085 = 1e-5\ndummy_v130 = 3e-4\nsupply = 1.4e-3\n"
