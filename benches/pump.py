@@ -17,9 +17,10 @@ EDGE = 50e-12
 LEADS = (30e-12, 100e-12, 300e-12, 600e-12)
 CODES = (0, 14, 31)
 PRESET = 14
-# The codes that calibration picks over the oscillator's gain with tau2 trimmed to 0.25 us. The
-# offset row and the small-signal gain of the design point are read at both ends.
-LOOP_CODES = (17, 26)
+# The codes that calibration picks in the band that holds 4.8 GHz, 17 at ss and 14 and 13 at tt and
+# ff, with tau2 trimmed to 0.25 us. The offset row and the design point's small-signal gain are
+# read at both ends.
+LOOP_CODES = (13, 17)
 DC_CODES = tuple(sorted(set(CODES + LOOP_CODES)))
 SMALL_LEADS = (30e-12, 100e-12)
 GAIN_LEVEL = 0.85

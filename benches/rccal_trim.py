@@ -15,7 +15,8 @@ START = 100e-9
 EDGE = 100e-12
 # The longest trip, code 31 at ss, is about 1.9 us.
 WINDOW = 2.6e-6
-STEP = 0.5e-9
+# 2 ns steps move the trip by under 1 ns (0.1 %) against 0.5 ns steps, at a quarter of the CPU.
+STEP = 2e-9
 TRIAL = re.compile(r"(?m)^\s*trial\s+(\d+)\s+code\s*=\s*(\S+)\s+trip\s*=\s*(\S+)\s+count\s*=\s*(\S+)\s*$")
 CHOSEN = re.compile(r"(?m)^\s*rtrim_code\s*=\s*(\S+)\s*$")
 

@@ -74,38 +74,38 @@ def test_offset_known():
     # 2.5 fC a coincident cycle at 500 uA is 5 ps
     figures = pump.pump_figures(charge_values(offset=2.5e-15), CAPACITANCE)
     assert figures["offset_ps"] == pytest.approx(5.0)
-    assert figures["offset_c17_v085_ps"] == pytest.approx(5.0)
+    assert figures["offset_c13_v085_ps"] == pytest.approx(5.0)
     assert figures["charge_gain_min"] == pytest.approx(1.0)
 
 
 def test_edge_skew_is_taken_out():
     # a reference 20 ps ahead at the PFD gives 20 ps of charge, which is no offset of the pump
-    figures = pump.pump_figures(charge_values(leads={"o17v085": 20e-12}), CAPACITANCE)
+    figures = pump.pump_figures(charge_values(leads={"o13v085": 20e-12}), CAPACITANCE)
     assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-9)
-    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"o17v085": 20e-12}), CAPACITANCE)
-    assert figures["offset_c17_v085_ps"] == pytest.approx(5.0)
+    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"o13v085": 20e-12}), CAPACITANCE)
+    assert figures["offset_c13_v085_ps"] == pytest.approx(5.0)
 
 
 def test_edge_skew_sign():
     values = charge_values(offset=2.5e-15)
     for cycle in range(len(pump.offset_list())):
-        values[f"tf_o26v040_{cycle}"] = values[f"tr_o26v040_{cycle}"] + 3e-12
-    assert pump.pump_figures(values, CAPACITANCE)["offset_c26_v040_ps"] == pytest.approx(2.0)
+        values[f"tf_o17v040_{cycle}"] = values[f"tr_o17v040_{cycle}"] + 3e-12
+    assert pump.pump_figures(values, CAPACITANCE)["offset_c17_v040_ps"] == pytest.approx(2.0)
     for cycle in range(len(pump.offset_list())):
-        values[f"tf_o26v040_{cycle}"] = values[f"tr_o26v040_{cycle}"] - 3e-12
-    assert pump.pump_figures(values, CAPACITANCE)["offset_c26_v040_ps"] == pytest.approx(8.0)
+        values[f"tf_o17v040_{cycle}"] = values[f"tr_o17v040_{cycle}"] - 3e-12
+    assert pump.pump_figures(values, CAPACITANCE)["offset_c17_v040_ps"] == pytest.approx(8.0)
 
 
 def test_missing_edge_fails():
     values = charge_values()
-    del values["tf_o17v130_2"]
+    del values["tf_o13v130_2"]
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
 
 def test_lost_initial_condition_fails():
     values = charge_values()
-    values["v_o17v130_0"] = 0.008
+    values["v_o13v130_0"] = 0.008
     with pytest.raises(pump.BenchError, match="initial"):
         pump.pump_figures(values, CAPACITANCE)
 
@@ -119,7 +119,7 @@ def test_own_capacitance_is_added_back():
 def test_small_gain_known():
     figures = pump.pump_figures(charge_values(gain=0.96), CAPACITANCE)
     assert figures["small_gain_min"] == pytest.approx(0.96)
-    assert figures["small_gain_c26"] == pytest.approx(0.96)
+    assert figures["small_gain_c17"] == pytest.approx(0.96)
 
 
 def test_small_gain_ignores_offset_and_short_lag_edges():
@@ -130,12 +130,12 @@ def test_small_gain_ignores_offset_and_short_lag_edges():
 
 def test_small_gain_worst_either_order():
     values = charge_values()
-    for code, scale in ((17, 0.9), (26, 1.0)):
+    for code, scale in ((13, 0.9), (17, 1.0)):
         for cycle in (3, 4):
             values[f"q_s{code}_{cycle}"] *= scale
     first = pump.pump_figures(values, CAPACITANCE)["small_gain_min"]
     values = charge_values()
-    for code, scale in ((17, 1.0), (26, 0.9)):
+    for code, scale in ((13, 1.0), (17, 0.9)):
         for cycle in (3, 4):
             values[f"q_s{code}_{cycle}"] *= scale
     second = pump.pump_figures(values, CAPACITANCE)["small_gain_min"]
@@ -153,8 +153,8 @@ def test_short_lag_lowers_gain():
 # WORST PICKED
 
 def test_worst_offset_either_order():
-    first = pump.pump_figures(charge_values(offsets={"o26v040": -4e-15, "o17v130": 1e-15}), CAPACITANCE)
-    second = pump.pump_figures(charge_values(offsets={"o26v040": 1e-15, "o17v130": -4e-15}), CAPACITANCE)
+    first = pump.pump_figures(charge_values(offsets={"o17v040": -4e-15, "o13v130": 1e-15}), CAPACITANCE)
+    second = pump.pump_figures(charge_values(offsets={"o17v040": 1e-15, "o13v130": -4e-15}), CAPACITANCE)
     assert first["offset_ps"] == pytest.approx(8.0)
     assert second["offset_ps"] == pytest.approx(8.0)
 
