@@ -46,21 +46,25 @@ TAU2 = 0.25e-6
 C1 = 36e-12
 R = TAU2 / C1
 C2 = C1 / B
-# The pump's small-signal gain at codes 17 and 26 times the oscillator's step Kvco over its static
-# slope (0.981), both from their benches at ss.
-GAIN = 0.98 * 0.981
+# The pump's small-signal gain at codes 13 and 17 (1.165, the slope of delivered charge between 30
+# and 100 ps of lead) times the oscillator's step Kvco over its static slope (0.981), both from
+# their benches at ss.
+GAIN = 1.165 * 0.981
 
 # Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt (912 uA at
 # code 31). IU_R is the unit times the trimmed R at ss, which the trim holds at every corner.
 OFFSET = 9
 IU_TT = 22.8e-6
-IU_R = 0.1138
+IU_R = 0.1187
 CODES = range(32)
 LOOP_CODE = 17
 
 # CALIBRATION COUNT
 SPAN = 0.4
 WINDOW = 256
+# The logic's constant for code = round(KCODE / D) - 9, from the vco, pump and lpf benches at ss
+# (C1 40.31 pF, C2 0.94 pF, GAIN and IU_R above).
+KCODE = 1319
 
 # BENCH FIGURES
 # (bench, figure, scale) for each measured input. C2 is the sum of the loads on vctrl, the filter's

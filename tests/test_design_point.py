@@ -88,6 +88,13 @@ def test_kcode_known_and_gives_the_design_code():
         assert dp.logic_code(dp.count_difference(kvco)) == dp.pump_code(icp * dp.R, dp.IU_R)
 
 
+def test_kcode_constant_is_the_slow_corners():
+    assert round(dp.kcode(c1=40.31e-12, c2=0.937e-12)) == pytest.approx(dp.KCODE, abs=1)
+    # 147 MHz/V at ss gives the design code, 170.6 MHz/V at tt a smaller one
+    assert dp.logic_code(dp.count_difference(147e6), dp.KCODE) == 17
+    assert dp.logic_code(dp.count_difference(170.6e6), dp.KCODE) == 14
+
+
 def test_logic_code_falls_as_the_count_rises():
     k = 1800.0
     assert dp.logic_code(50.0, k) == 27
