@@ -11,12 +11,18 @@ is 11 ns or 6 mV.
 - With 20 uA a side, and the mirror and second stage at w = 1 um, l = 1 um, the lag is 0.33 % at
   tt, -0.01 % at ss and 0.33 % at ff.
 
-At the crossings it is 0.62 % (ss_cold), 0.42 % (ff_passives_high), -0.61 % (ss_passives_low) and
--1.59 % (ff_hot_low). At ff, 1.71 V and 125 C the comparator trips 17 ns early, with vs 9.5 mV
-above the threshold: the tail and the second stage's load mirror the same diode at different
-drain voltages, and at 125 C the first stage's gain is too low to hide it. The logic's count
-target is set at tt, so the lag's spread is what matters; tau2 still lands 2.2 % long there.
-That crossing misses the 1 % budget of the sensor's comparator.
+At the crossings that sizing gave 0.62 % (ss_cold), 0.42 % (ff_passives_high), -0.61 %
+(ss_passives_low) and -1.59 % (ff_hot_low). At ff, 1.71 V and 125 C the comparator tripped 17 ns
+early, with vs 9.5 mV above the threshold. The 1 um by 1 um mirror needed 0.96 V of Vgs there,
+which left the input PMOS 0.25 V of Vsd, at the edge of saturation, so the first stage's gain was
+too low to hide the second stage's imbalance (its load and the tail mirror one diode at different
+drain voltages).
+
+- Mirror and second stage at w = 4 um, l = 1 um: -1.59 % became 0.68 % at ff_hot_low, but the
+  larger gate on d2 slowed the trip to 1.19 % at tt and 1.46 % at ss_cold.
+- At w = 2 um, l = 0.5 um (the same W/L with a quarter of the gate) the lag is 0.55, 0.48 and
+  0.44 % at tt, ss and ff, and 0.60, 0.42, 0.32 and 0.39 % at ss_cold, ff_passives_high,
+  ff_hot_low and ss_passives_low.
 
 Runs: `signoff sim signoff/clavenn.toml rccal --corner tt|ss|ff` and
-`python3 scripts/crossings.py --benches rccal` at commit f6426ee.
+`python3 scripts/crossings.py --benches rccal` at the commit that carries this note.
