@@ -51,10 +51,11 @@ C2 = C1 / B
 # their benches at ss.
 GAIN = 1.165 * 0.981
 
-# Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt (912 uA at
-# code 31). IU_R is the unit times the trimmed R at ss, which the trim holds at every corner.
+# Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt and its trim
+# code 13 (458 uA at code 17). IU_R is the unit times the trimmed R at ss, which the trim holds at
+# every corner but for the supply.
 OFFSET = 9
-IU_TT = 22.8e-6
+IU_TT = 17.6e-6
 IU_R = 0.1187
 CODES = range(32)
 LOOP_CODE = 17
