@@ -10,8 +10,8 @@ We moved R below C1: vctrl, C1, then R to ground. The impedance is the same, but
 switches now sit next to ground with full gate drive, and their junctions load taps of R, not C1.
 Plain NMOS switches of 144 um add 8.5 ohm each at tt. The hold now drives vctrl directly and a
 switch grounds the node below C1 while held. The hold switches' drains moved from C1 onto vctrl,
-so the shunt MIM went from 0.25 to 0.13 pF to keep the filter's own load on vctrl near its old
-value (0.40 pF at tt).
+which raised the filter's own load on vctrl from 0.29 to 0.40 pF at tt. The shunt MIM went from
+0.25 to 0.13 pF, which brings it back to 0.28 pF (0.31 and 0.26 pF at ss and ff).
 
 R at code 0 is 5.38, 6.19 and 4.57 kohm at tt, ss and ff, of which the switches are 0.7 to
 1.0 %. The pump reference and the sensor carry switches 1/3 and 1/12 as wide on segments 3 and
