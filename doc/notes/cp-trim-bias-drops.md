@@ -15,9 +15,20 @@ follows the trim to within three steps (7 %). At ff and code 31 the drops are 0.
 their on-resistance at low codes, about a quarter more drop at code 0, which is headroom the
 sources can spare.
 
-The pump rows at each corner's trim code (codes 0, 13 and 31 at ss, tt and ff) are in the
-design review's format in the report of the run; the offset is met at every corner, and the
-charge gain at code 31 and 600 ps reads 0.949 at ff, listed as missed.
+The pump rows at each corner's trim code, with the offset read at codes 13 and 17 (the codes that
+calibration picks in the 4.8 GHz band):
+
+| Row (limit) | tt, code 13 | ss, code 0 | ff, code 31 |
+|---|---|---|---|
+| pump_offset (at most 10 ps) | 7.7 | 9.7 | 6.9 |
+| pump_code_settle (at most 300 ns) | 58 | 91 | 62 |
+| pump_dummy_error (at most 1 mV) | 0.009 | 0.009 | 0.008 |
+| pump_charge_gain (at least 0.95) | 0.956 | 0.951 | 0.949, missed |
+| small-signal gain, codes 13 and 17 | 1.10 | 1.16 | 1.05 |
+
+The charge gain is still worst at code 31 and 600 ps. Before the segments, at f6426ee's bench
+with the untrimmed self-bias resistors, ff read 0.951, so the larger drops at code 31 cost about
+0.002 there.
 
 Runs: a DC deck of bias and pump at codes 0 and 31 built from the `pump` bench's netlists at
-f89b03e and f6426ee, and `signoff sim signoff/clavenn.toml pump --corner tt|ss|ff` at 51103b7.
+f89b03e and f6426ee, and `signoff sim signoff/clavenn.toml pump --corner tt|ss|ff` at d72eb13.
