@@ -26,8 +26,8 @@ calibration picks in the 4.8 GHz band):
 | pump_charge_gain (at least 0.95) | 0.956 | 0.951 | 0.949, missed |
 | small-signal gain, codes 13 and 17 | 1.10 | 1.16 | 1.05 |
 
-The charge gain is still worst at code 31 and 600 ps. Before the segments, at f6426ee's bench
-with the untrimmed self-bias resistors, ff read 0.951, so the larger drops at code 31 cost about
+The charge gain is still worst at code 31 and 600 ps. Before the segments, with the pump netlist of f89b03e
+(untrimmed self-bias resistors) and the offset codes of 17 and 26, ff read 0.951, so the larger drops at code 31 cost about
 0.002 there.
 
 Runs: a DC deck of bias and pump at codes 0 and 31 built from the `pump` bench's netlists at
