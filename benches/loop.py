@@ -56,7 +56,7 @@ def harness(band, code, pd_release, pump_on):
     lines += [f"cstate{index} state{index} 0 5f" for index in range(4)] + ["cpwin pwin 0 5f"]
     ports = ("ref_clk pd bias_pd vco_en div_en buf_en bypass band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en "
              "hold0 hold1 trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n "
-             "fb_clk state0 state1 state2 state3 pwin ref_logic vctrl vdd_cp vdd_vco vdd_div vdd_buf 0")
+             "fb_clk state0 state1 state2 state3 pwin 0 ref_logic vctrl vdd_cp vdd_vco vdd_div vdd_buf 0")
     lines += [f"xtop {ports} clavenn"]
     return lines
 

@@ -8,6 +8,8 @@ Clavenn pfd bench: reset pulse, lead and lag widths, frequency detection, phase 
 
 vsup vdd 0 {vdd}
 
+* pwin_clr is held low in these cases, so any window pulse stays on pwin.
+
 * Clock driver: pulse source through a series resistor into a kit buf_4. Both inputs
 * carry the same wire load so that coincident sources give coincident edges.
 .subckt pfd_bench_clock out vdd delay=1n cycle=6.6667n
@@ -45,37 +47,37 @@ xpd pd vdd pfd_bench_pd
 * COINCIDENT EDGES
 xref_co ref_co vdd pfd_bench_clock delay=1n
 xfb_co fb_co vdd pfd_bench_clock delay=1n
-xdut_co ref_co fb_co pd up_co upb_co dn_co dnb_co pwin_co vdd 0 pfd
+xdut_co ref_co fb_co pd 0 up_co upb_co dn_co dnb_co pwin_co vdd 0 pfd
 xload_co up_co upb_co dn_co dnb_co vdd pfd_bench_load
 
 * REFERENCE LEADS BY 300 PS
 xref_ld ref_ld vdd pfd_bench_clock delay=1n
 xfb_ld fb_ld vdd pfd_bench_clock delay=1.3n
-xdut_ld ref_ld fb_ld pd up_ld upb_ld dn_ld dnb_ld pwin_ld vdd 0 pfd
+xdut_ld ref_ld fb_ld pd 0 up_ld upb_ld dn_ld dnb_ld pwin_ld vdd 0 pfd
 xload_ld up_ld upb_ld dn_ld dnb_ld vdd pfd_bench_load
 
 * REFERENCE LAGS BY 300 PS
 xref_lg ref_lg vdd pfd_bench_clock delay=1.3n
 xfb_lg fb_lg vdd pfd_bench_clock delay=1n
-xdut_lg ref_lg fb_lg pd up_lg upb_lg dn_lg dnb_lg pwin_lg vdd 0 pfd
+xdut_lg ref_lg fb_lg pd 0 up_lg upb_lg dn_lg dnb_lg pwin_lg vdd 0 pfd
 xload_lg up_lg upb_lg dn_lg dnb_lg vdd pfd_bench_load
 
 * REFERENCE LEADS BY 30 PS
 xref_sm ref_sm vdd pfd_bench_clock delay=1n
 xfb_sm fb_sm vdd pfd_bench_clock delay=1.03n
-xdut_sm ref_sm fb_sm pd up_sm upb_sm dn_sm dnb_sm pwin_sm vdd 0 pfd
+xdut_sm ref_sm fb_sm pd 0 up_sm upb_sm dn_sm dnb_sm pwin_sm vdd 0 pfd
 xload_sm up_sm upb_sm dn_sm dnb_sm vdd pfd_bench_load
 
 * FEEDBACK AT 100 MHZ
 xref_fq ref_fq vdd pfd_bench_clock delay=1n
 xfb_fq fb_fq vdd pfd_bench_clock delay=1.5n cycle=10n
-xdut_fq ref_fq fb_fq pd up_fq upb_fq dn_fq dnb_fq pwin_fq vdd 0 pfd
+xdut_fq ref_fq fb_fq pd 0 up_fq upb_fq dn_fq dnb_fq pwin_fq vdd 0 pfd
 xload_fq up_fq upb_fq dn_fq dnb_fq vdd pfd_bench_load
 
 * FEEDBACK STOPPED
 xref_st ref_st vdd pfd_bench_clock delay=1n
 xfb_st 0 0 0 vdd vdd fb_st sky130_fd_sc_hd__buf_4
-xdut_st ref_st fb_st pd up_st upb_st dn_st dnb_st pwin_st vdd 0 pfd
+xdut_st ref_st fb_st pd 0 up_st upb_st dn_st dnb_st pwin_st vdd 0 pfd
 xload_st up_st upb_st dn_st dnb_st vdd pfd_bench_load
 
 * POWER-DOWN CLEARS UP
@@ -84,14 +86,14 @@ xload_st up_st upb_st dn_st dnb_st vdd pfd_bench_load
 xpd_cu pd_cu vdd pfd_bench_pd t2=4n t3=16n
 xref_cu ref_cu vdd pfd_bench_clock delay=1n
 xfb_cu 0 0 0 vdd vdd fb_cu sky130_fd_sc_hd__buf_4
-xdut_cu ref_cu fb_cu pd_cu up_cu upb_cu dn_cu dnb_cu pwin_cu vdd 0 pfd
+xdut_cu ref_cu fb_cu pd_cu 0 up_cu upb_cu dn_cu dnb_cu pwin_cu vdd 0 pfd
 xload_cu up_cu upb_cu dn_cu dnb_cu vdd pfd_bench_load
 
 * POWER-DOWN CLEARS DN
 xpd_cd pd_cd vdd pfd_bench_pd t2=4n t3=16n
 xref_cd 0 0 0 vdd vdd ref_cd sky130_fd_sc_hd__buf_4
 xfb_cd fb_cd vdd pfd_bench_clock delay=1n
-xdut_cd ref_cd fb_cd pd_cd up_cd upb_cd dn_cd dnb_cd pwin_cd vdd 0 pfd
+xdut_cd ref_cd fb_cd pd_cd 0 up_cd upb_cd dn_cd dnb_cd pwin_cd vdd 0 pfd
 xload_cd up_cd upb_cd dn_cd dnb_cd vdd pfd_bench_load
 
 .options method=trap klu

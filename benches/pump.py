@@ -230,7 +230,7 @@ def pfd_ports():
 
 
 def pfd_instance(name, ref, fb, suffix):
-    nets = {"ref_d": ref, "fb_clk": fb, "pd": "pd", "up": f"up_{suffix}", "upb": f"upb_{suffix}",
+    nets = {"ref_d": ref, "fb_clk": fb, "pd": "pd", "pwin_clr": "0", "up": f"up_{suffix}", "upb": f"upb_{suffix}",
             "dn": f"dn_{suffix}", "dnb": f"dnb_{suffix}", "pwin": f"pwin_{suffix}", "vdd": "vdd", "vss": "0"}
     ports = pfd_ports()
     unknown = [port for port in ports if port not in nets]

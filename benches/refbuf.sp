@@ -28,7 +28,7 @@ xdut ref_clk pd ref_d ref_logic vdut 0 refbuf
 * held low and its power-down shared with the buffer. Divider bypass and logic
 * inputs on ref_logic (about 20 fF).
 cw_ref_d ref_d 0 8f
-xpfd ref_d 0 pd up upb dn dnb pwin vdd 0 pfd
+xpfd ref_d 0 pd 0 up upb dn dnb pwin vdd 0 pfd
 cw_up up 0 3f
 cw_upb upb 0 3f
 cw_dn dn 0 3f

@@ -79,7 +79,7 @@ def loop_deck(fit, ref_at, stop, save, name, pump=True):
     lines += oscillator_model(fit)
 
     nets = {"ref_clk": "ref_clk", "ref_d": "ref_d", "ref_logic": "ref_logic", "fb_clk": "fb_clk", "pd": "pd",
-            "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "pwin": "pwin", "en": "cp_en", "ibias": "ibias",
+            "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "pwin": "pwin", "pwin_clr": "0", "en": "cp_en", "ibias": "ibias",
             "vctrl": "vctrl", "vvar": "vvar", "hold0": "hold0", "hold1": "hold1", "vdd": "vdd_cp", "vss": "0"}
     nets |= {f"icp{index}": f"icp{index}" for index in range(5)}
     if "pd" not in preset.netlist_ports("pfd"):

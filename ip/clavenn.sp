@@ -13,12 +13,12 @@
 .subckt clavenn ref_clk pd bias_pd vco_en div_en buf_en bypass
 + band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en hold0 hold1
 + trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate
-+ tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n fb_clk state0 state1 state2 state3 pwin ref_logic vctrl
++ tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n fb_clk state0 state1 state2 state3 pwin pwin_clr ref_logic vctrl
 + vdd_cp vdd_vco vdd_div vdd_buf vss
 
 * REFERENCE AND DETECTOR
 xrefbuf ref_clk pd ref_d ref_logic vdd_cp vss refbuf
-xpfd ref_d fb_clk pd up upb dn dnb pwin vdd_cp vss pfd
+xpfd ref_d fb_clk pd pwin_clr up upb dn dnb pwin vdd_cp vss pfd
 
 * PUMP, BIAS AND FILTER
 xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ibias vctrl vdd_cp vss cp

@@ -50,7 +50,7 @@ xp_ob outb sm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xn_ob outb sm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pfd_drv
 
-.subckt pfd ref_d fb_clk pd up upb dn dnb pwin vdd vss
+.subckt pfd ref_d fb_clk pd pwin_clr up upb dn dnb pwin vdd vss
 
 * FLIP-FLOPS
 xff_up ref_d qdn qup rtail pd vdd vss pfd_dff
@@ -67,8 +67,7 @@ xdrv_up qup up upb vdd vss pfd_drv
 xdrv_dn qdn dn dnb vdd vss pfd_drv
 
 * PHASE WINDOW
-* pwin is a pulse and not a held flag. It is high from one window after UP or DN
-* rises until that output falls, and the lock detector samples it.
+* The set pulse is high from one window after UP or DN rises until that output falls.
 xp_oa noa qup vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_ob orb qdn noa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_oa orb qup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -82,10 +81,39 @@ xc_win vdd win vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2
 xp_wi winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn_wi winb win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pwin = (up or dn) and win
+* set = (up or dn) and win
 xp_pa npa orb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xp_pb pwin winb npa vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xn_pa pwin orb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn_pb pwin winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_pb set winb npa vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn_pa set orb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_pb set winb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_set set vss 1f
+
+* FLAG
+* pwin is set by the window pulse and held until pwin_clr or pd. keep = nor(pwin_clr, pd).
+xp_ka nka pwin_clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_kb keep pd nka vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_ka keep pwin_clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_kb keep pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* flagb = not(set or (flag and keep)). The set device alone pulls flagb low and its pfet cuts the
+* pull-up, so a set that meets a clear wins without a fight and no violation is lost.
+xn_fs flagb set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the hold path, a short set pulse flips it
+xn_fh flagb flag nfh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_fk nfh keep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_fh npf flag vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_fk npf keep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_fs flagb set npf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_fl flag flagb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_fl flag flagb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_flagb flagb vss 1f
+cw_flag flag vss 1f
+
+* output buffer
+* Two stages of gain after the latch, so a set pulse too short to flip it leaves pwin low
+* instead of passing a runt to the logic.
+xp_b1 flagn flag vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn_b1 flagn flag vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_b2 pwin flagn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; logic input and wire
+xn_b2 pwin flagn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 cw_pwin pwin vss 5f
 .ends pfd
