@@ -20,9 +20,20 @@ SPAN = 300e-9
 # Each level is read over the last two reference cycles before the next change.
 READ = 2 / REFERENCE
 MAX_STEP = 50e-12
+# UP carries at least its reset pulses and DN the growing lead of the fast feedback.
+MIN_DUTY = 0.01
 
 
 # MEASUREMENT
+
+def detector_duty(up_avg, dn_avg, vsup):
+    """Mean of UP and DN as fractions of the supply; an idle detector means the clocks did not run."""
+    duty = {"up_duty": up_avg / vsup, "dn_duty": dn_avg / vsup}
+    for name, value in duty.items():
+        if not MIN_DUTY <= value < 1:
+            raise BenchError(f"{name} is {value:.4f}: the detector did not see both clocks running")
+    return duty
+
 
 def hold_errors(levels, vsup):
     """Error in mV of each held level from its tap of the supply, and the worst of them.
@@ -113,8 +124,9 @@ def deck():
               "cosc vctrl 0 0.6p ; oscillator vctrl load, measured in the vco bench"]
 
     stop = len(LEVELS) * SPAN
-    lines += [".options method=trap klu", f".tran 10p {stop:.6e} 0 {MAX_STEP:.3e}", ".save v(vctrl) v(vdd)"]
+    lines += [".options method=trap klu", f".tran 10p {stop:.6e} 0 {MAX_STEP:.3e}", ".save v(vctrl) v(vdd) v(up) v(dn)"]
     lines.append(f".meas tran vsup find v(vdd) at={SPAN / 2:.6e}")
+    lines += [f".meas tran {net}_avg avg v({net}) from={PD_RELEASE:.6e} to={stop:.6e}" for net in ("up", "dn")]
     for index, (name, _, _) in enumerate(LEVELS):
         end = (index + 1) * SPAN - 1e-9
         lines += [f".meas tran low_{name} min v(vctrl) from={end - READ:.6e} to={end:.6e}",
@@ -123,11 +135,12 @@ def deck():
 
 
 def main():
-    names = ["vsup"] + [f"{kind}_{name}" for name, _, _ in LEVELS for kind in ("low", "high")]
+    names = ["vsup", "up_avg", "dn_avg"] + [f"{kind}_{name}" for name, _, _ in LEVELS for kind in ("low", "high")]
     found = values(run("hold", deck()), names)
     levels = {name: (found[f"low_{name}"], found[f"high_{name}"]) for name, _, _ in LEVELS}
     figures = {f"hold_{name}_v": (low + high) / 2 for name, (low, high) in levels.items()}
     figures |= hold_errors(levels, found["vsup"])
+    figures |= detector_duty(found["up_avg"], found["dn_avg"], found["vsup"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -14,12 +14,13 @@ EDGE = 50e-12
 # The error grows by one step a cycle from the first, over the window at every corner.
 FIRST_ERROR = 150e-12
 STEP = 15e-12
-CYCLES = 21
+CYCLES = 24
 # The logic samples pwin and then clears it for part of a logic cycle.
 CLEAR_AT = 3.3e-9
 CLEAR_WIDTH = 1.5e-9
 HELD_FROM = 1.6e-9
-CLEARED_FROM = 3.8e-9
+# The clear takes 0.5 ns from the logic's source at ss.
+CLEARED_FROM = 4.3e-9
 SIGNS = (("lead", 1), ("lag", -1))
 
 

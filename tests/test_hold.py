@@ -55,3 +55,10 @@ def test_hold_sequence_codes():
     assert hold.hold_points(1, 1.8).startswith("pwl(0 0")
     assert hold.hold_points(1, 1.8).endswith("1.8)")
     assert hold.hold_points(0, 1.8).endswith(" 0.0)")
+
+
+def test_detector_duty():
+    assert hold.detector_duty(0.36, 0.18, VSUP) == pytest.approx({"up_duty": 0.2, "dn_duty": 0.1})
+    for up, down in ((0.0, 0.18), (0.18, 0.001), (1.8, 0.18), (0.18, 1.9)):
+        with pytest.raises(BenchError):
+            hold.detector_duty(up, down, VSUP)
