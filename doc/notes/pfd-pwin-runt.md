@@ -37,5 +37,15 @@ gain. The lighter latch node also flips on a shorter set pulse, which moved the 
 307.5 to 292.5 ps at tt. The highest pwin just inside is now 0.08 mV, and pwin is 1.8 V over
 every cycle from the first that sets (commit 65f374e, same command).
 
-The flag takes 568 ps from UP rising to pwin (146 ps more than the old pulse), which the logic
-never sees, since it samples pwin a logic cycle later.
+With the pd input added to the set gate (the note on the late clear at ss), the window and the
+flag's delay from UP rising (pwin_window_ps, feedback stopped) are, on the schematic with the pump
+as load:
+
+| Corner | Window edge (ps of phase error, both signs) | UP to pwin (ps) | Run |
+|---|---|---|---|
+| tt | 307.5 | 586 | `signoff sim signoff/clavenn.toml pfd --corner tt`, 2690203 |
+| ss | 412.5 | 776 | `signoff sim signoff/clavenn.toml pfd --corner ss`, d37d28c |
+| ff | 232.5 | 451 | `signoff sim signoff/clavenn.toml pfd --corner ff`, 2690203 |
+
+The edge lies within 7.5 ps of the figure, half the sweep's step. The old pulse rose 422 ps after
+UP at tt. The extra delay does not matter, since the logic samples pwin a logic cycle later.
