@@ -11,16 +11,16 @@
 .include iqbuf.sp
 .include tspc16.sp
 
-.subckt clavenn ref_clk pd bias_pd vco_en div_en buf_en bypass
+.subckt clavenn ref_clk pd bias_pd vco_en div_en buf_en bypass byp_clk
 + band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en hold0 hold1
 + rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip
 + trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate
-+ tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n fb_clk state0 state1 state2 state3 pwin ref_logic vctrl
++ tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n fb_clk state0 state1 state2 state3 pwin pwin_clr ref_logic vctrl
 + vdd_cp vdd_vco vdd_div vdd_buf vss
 
 * REFERENCE AND DETECTOR
 xrefbuf ref_clk pd ref_d ref_logic vdd_cp vss refbuf
-xpfd ref_d fb_clk pd up upb dn dnb pwin vdd_cp vss pfd
+xpfd ref_d fb_clk pd pwin_clr up upb dn dnb pwin vdd_cp vss pfd
 
 * PUMP, BIAS AND FILTER
 xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 rtrim2 rtrim3 rtrim4 ibias vctrl vdd_cp vss cp
@@ -34,7 +34,7 @@ xrccal pd rc_start rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_trip vdd_cp vss rccal
 xvco tank_p tank_n vctrl vvar band0 band1 band2 band3 vco_en vdd_vco vss vco
 
 * DIVIDERS AND OUTPUTS
-xiqdiv tank_p tank_n ref_logic bypass ip in qp qn trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 div_en vdd_div vss iqdiv
+xiqdiv tank_p tank_n byp_clk bypass ip in qp qn trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 div_en vdd_div vss iqdiv
 xiqbuf ip in qp qn clk_i_p clk_i_n clk_q_p clk_q_n div_clk buf_en vdd_buf vss iqbuf
 xtspc div_clk gate fb_clk state0 state1 state2 state3 vdd_div vss tspc16
 
