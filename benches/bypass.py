@@ -65,8 +65,8 @@ def after(edges, moment):
 
 def spacing_errors(rises, start, periods=PERIODS):
     """Spacings in degrees of the rises of i_p, q_p, i_n and q_n, Q lagging I, over whole
-    periods of clk_i_p from its first rise after start. A phase out of order gives a spacing far
-    from 90 or a negative one."""
+    periods of clk_i_p from its first rise after start. Each phase's rise is the first one in the
+    period, so a phase out of order gives a negative spacing."""
     first = [edge for edge in rises["clk_i_p"] if edge > start]
     if len(first) < periods + 1:
         raise DataError(f"clk_i_p: {len(first)} rises after {start * 1e9:g} ns, "
@@ -75,9 +75,10 @@ def spacing_errors(rises, start, periods=PERIODS):
     for begin, end in zip(first[:periods], first[1:periods + 1]):
         moments = [begin]
         for phase in PHASES[1:]:
-            edge = after(rises[phase], moments[-1])
-            if edge is None:
-                raise DataError(f"{phase}: no rise after {moments[-1] * 1e9:.3f} ns")
+            edge = after(rises[phase], begin)
+            if edge is None or edge >= end:
+                raise DataError(f"{phase}: no rise between {begin * 1e9:.3f} and "
+                                f"{end * 1e9:.3f} ns")
             moments.append(edge)
         moments.append(end)
         period = end - begin
@@ -111,6 +112,22 @@ def mean_period(edges, begin, end):
     return (inside[-1] - inside[0]) / (len(inside) - 1)
 
 
+def mean_duty(time, values, level, begin, end, name):
+    """Mean duty in percent of the whole periods between begin and end."""
+    rises = [edge for edge in crossings(time, values, level, True) if begin < edge < end]
+    falls = crossings(time, values, level, False)
+    duties = []
+    for first, second in zip(rises, rises[1:]):
+        fall = after(falls, first)
+        if fall is None or fall > second:
+            raise DataError(f"{name}: no fall between rises at {first * 1e9:.3f} and "
+                            f"{second * 1e9:.3f} ns")
+        duties.append(100 * (fall - first) / (second - first))
+    if not duties:
+        raise DataError(f"{name}: no whole period between {begin * 1e9:g} and {end * 1e9:g} ns")
+    return sum(duties) / len(duties)
+
+
 def farthest(values, target):
     """The value farthest from target (the first of equals)."""
     if not values:
@@ -137,18 +154,8 @@ def case_figures(columns, start=SETTLE_S, periods=PERIODS):
         ratios.append(output / reference)
 
     window = [edge for edge in rises["clk_i_p"] if edge > start][:periods + 1]
-    byp_rises = crossings(time, columns["ref_byp"], level, True)
-    byp_falls = crossings(time, columns["ref_byp"], level, False)
-    inputs = [edge for edge in byp_rises if window[0] < edge < window[-1]]
-    input_duty = []
-    for begin, end in zip(inputs, inputs[1:]):
-        fall = after(byp_falls, begin)
-        if fall is None or fall > end:
-            raise DataError(f"ref_byp: no fall between rises at {begin * 1e9:.3f} and "
-                            f"{end * 1e9:.3f} ns")
-        input_duty.append(100 * (fall - begin) / (end - begin))
-    if not input_duty:
-        raise DataError("ref_byp: no whole period inside the window")
+    reference_duty = mean_duty(time, columns["ref_clk"], level, window[0], window[-1], "ref_clk")
+    input_duty = mean_duty(time, columns["ref_byp"], level, window[0], window[-1], "ref_byp")
 
     every_duty = [value for phase in PHASES for value in duties[phase]]
     return {
@@ -157,7 +164,8 @@ def case_figures(columns, start=SETTLE_S, periods=PERIODS):
         "spacing_max_deg": max(spacings),
         "ratio": farthest(ratios, RATIO),
         "duty_err_pct": max(abs(value - 50) for value in every_duty),
-        "input_duty_pct": sum(input_duty) / len(input_duty),
+        "reference_duty_pct": reference_duty,
+        "input_duty_pct": input_duty,
     }
 
 
@@ -191,6 +199,7 @@ def main(argv):
         print(f"bypass: {error}", file=sys.stderr)
         return 1
     for case, values in figures.items():
+        print(f"byp_ref_duty_pct_{case} = {values['reference_duty_pct']:.3f}")
         print(f"byp_input_duty_pct_{case} = {values['input_duty_pct']:.3f}")
         print(f"byp_spacing_min_deg_{case} = {values['spacing_min_deg']:.3f}")
         print(f"byp_spacing_max_deg_{case} = {values['spacing_max_deg']:.3f}")

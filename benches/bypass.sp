@@ -36,16 +36,24 @@ cw_dn dn 0 3f
 cw_dnb dnb 0 3f
 
 * LOGIC
-* The toggle flip-flop that synthesis makes of byp_clk, and an inverter for the rest of the logic's
-* clock tree on ref_logic.
+* byp_clk as the logic's flow builds it: port buffers, a toggle flip-flop with the chip reset and
+* byp_sel on its input, and an inverter for the rest of the logic's clock tree on ref_logic.
+vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+vbyp_sel byp_sel 0 {vdd}
 cw_ref_logic ref_logic 0 16f
 xclktree ref_logic 0 0 vdd_logic vdd_logic clktree sky130_fd_sc_hd__inv_1
-xtoggle ref_logic byp_clkb 0 0 vdd_logic vdd_logic byp_clk byp_clkb sky130_fd_sc_hd__dfxbp_1
-cw_byp_clkb byp_clkb 0 2f
+xport_in ref_logic 0 0 vdd_logic vdd_logic logic_clk sky130_fd_sc_hd__buf_4
+xtoggle logic_clk byp_next rst_n 0 0 vdd_logic vdd_logic byp_q sky130_fd_sc_hd__dfrtp_1
+xnext byp_q byp_sel 0 0 vdd_logic vdd_logic byp_next sky130_fd_sc_hd__nor2b_1
+xport_out byp_q 0 0 vdd_logic vdd_logic byp_clk sky130_fd_sc_hd__buf_4
+cw_logic_clk logic_clk 0 2f
+cw_byp_q byp_q 0 2f
+cw_byp_next byp_next 0 1f
 
-* The comparison run (direct=1) feeds ref_logic straight to the divider, without the flip-flop.
-rbyp byp_clk ref_byp 1
-cw_ref_byp ref_byp 0 20f  ; 200 um from the logic to the divider
+* ROUTE TO THE DIVIDER
+* 200 um on metal 3. The comparison run without the flip-flop moves this route to ref_logic.
+rw_byp byp_clk ref_byp 30
+cw_ref_byp ref_byp 0 20f
 
 * OSCILLATOR OFF
 * The coil holds the tank at vdd. 100 ohm a side stands for the tank impedance, as in the divider's
@@ -90,8 +98,7 @@ cl_load_qp load_qp 0 5f
 cl_load_qn load_qn 0 5f
 
 * START
-* byp_clk starts low, and the ring slightly off balance near its running common mode.
-.ic v(byp_clk)=0 v(byp_clkb)={vdd}
+* The ring starts slightly off balance near its running common mode.
 .ic v(ip)={vdd-0.29} v(in)={vdd-0.31} v(qp)={vdd-0.3} v(qn)={vdd-0.3}
 
 .options method=trap klu
