@@ -6,8 +6,8 @@ import sys
 CASES = ("d45", "d55")
 PHASES = ("clk_i_p", "clk_q_p", "clk_i_n", "clk_q_n")
 COLUMNS = ("time", "vdd_buf", "ref_clk", "ref_byp") + PHASES
-SETTLE_S = 60e-9  # bias and coupling settle, first output periods skipped
-PERIODS = 5  # whole output periods measured in each case
+SETTLE_S = 30e-9  # reset release and the first output period skipped
+PERIODS = 4  # whole output periods measured in each case
 RATIO = 4
 
 

@@ -101,7 +101,9 @@ cl_load_qn load_qn 0 5f
 * The ring starts slightly off balance near its running common mode.
 .ic v(ip)={vdd-0.29} v(in)={vdd-0.31} v(qp)={vdd-0.3} v(qn)={vdd-0.3}
 
-.options method=trap klu
+* trtol=1 at 50 ps steps reads the spacing within 0.03 degree of 10 ps steps for 40 % of their CPU.
+* The default trtol moved it by 0.2 degree between 10 and 50 ps steps.
+.options method=trap klu trtol=1
 
 .control
 * Two reference duties, each written out for bypass.py: the supply, ref_clk, the divider's
@@ -112,7 +114,7 @@ option numdgt=12
 foreach case 45 55
   alterparam duty = 0.$case
   reset
-  tran 20p 240n 0 20p
+  tran 50p 190n 0 50p
   wrdata bypass_d$case v(vdd_buf) v(ref_clk) v(ref_byp) v(clk_i_p) v(clk_q_p) v(clk_i_n) v(clk_q_n)
   echo "bypass case d$case written"
 end
