@@ -13,16 +13,17 @@ error of 180 degrees times the error.
 The flow puts a buffer on every output port (`MIN_BUF_CELL_AND_PORTS`, sky130_fd_sc_hd__buf_4 on
 sky130hd), so the deck now builds byp_clk as the flow will: a buf_4 on ref_clk's input port, the
 toggle flip-flop with the chip reset (dfrtp_1, byp_sel gating its input through a nor2b_1) and a
-buf_4 on the byp_clk port. byp_clk is then a 50.10 % clock and the phases are 0.111 degree from
-quadrature at tt (schematic, same command at f549f54). The logic's flow must keep that port
-buffer (or one of at least buf_4's drive) on byp_clk.
+buf_4 on the byp_clk port. byp_clk is then a 50.1 % clock and the phases are within 0.1 degree of
+quadrature at every corner. The logic's flow must keep that port buffer (or one of at least
+buf_4's drive) on byp_clk.
 
-| Corner | Spacing (deg) | byp_phase_err_deg | byp_duty_err_pct | byp_ratio | byp_clk duty (%) |
-|---|---|---|---|---|---|
-| tt | 89.890 to 90.111 | 0.111 | 0.021 | 4.00000 | 50.099 |
-| ss | 89.963 to 90.037 | 0.037 | 0.031 | 4.00000 | 50.137 |
-| ff | 89.945 to 90.056 | 0.056 | 0.003 | 4.00000 | 50.016 |
+| Corner | Spacing (deg) | byp_phase_err_deg | byp_duty_err_pct | byp_ratio | byp_clk duty (%) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 89.943 to 90.061 | 0.061 | 0.023 | 4.00005 | 50.08 | 148 |
+| ss | 89.907 to 90.095 | 0.095 | 0.050 | 4.00008 | 50.14 | 129 |
+| ff | 89.971 to 90.033 | 0.033 | 0.007 | 3.99993 | 50.00 | 141 |
 
 The figures are from the schematic with wire loads, by `signoff sim signoff/clavenn.toml bypass
---corner C` at f549f54, and are the same for the 45 and 55 % reference to the printed digit
-except one ff spacing (89.945 and 89.946), because the flip-flop acts on the rising edges alone.
+--corner C` at 36afcb8, worst of the 45 and 55 % reference, which give the same byp_clk because
+the flip-flop acts on the rising edges alone. At 50 ps steps the spacing reads within about
+0.03 degree and the ratio within 1e-4 (10 ps steps give 0.038 degree at tt).

@@ -6,16 +6,16 @@ degrees times the duty that reaches the divider, and the outputs run at fref/2.
 
 | Source duty (%) | ref_clk duty (%) | Bypass input duty (%) | Spacing (deg) | Departure (deg) | Ratio |
 |---|---|---|---|---|---|
-| 45 | 45.54 | 45.38 | 81.56 to 98.44 | 8.44 | 2.00000 |
-| 55 | 55.54 | 55.38 | 80.43 to 99.58 | 9.58 | 2.00000 |
+| 45 | 45.53 | 45.35 | 81.50 to 98.50 | 8.50 | 2.00000 |
+| 55 | 55.53 | 55.35 | 80.47 to 99.53 | 9.53 | 2.00000 |
 
 The bypass bench now drives the input from the logic's toggle flip-flop (byp_clk), so the
 divider sees a 50 % clock whatever the reference's duty and the four phases run at fref/4. At tt
-the spacing is 89.890 to 90.111 degrees for both duties (the note on byp_clk's drive).
+the spacing is 89.943 to 90.061 degrees over both duties (the note on byp_clk's drive).
 
 The comparison is the tt deck that `signoff sim signoff/clavenn.toml bypass --corner tt` wrote at
-f549f54, run once by ngspice with its route line moved to ref_logic
+36afcb8, run once by ngspice with its route line moved to ref_logic
 (`sed 's/^rw_byp byp_clk ref_byp 30$/rw_byp ref_logic ref_byp 30/' run.sp`) and read by
-`python3 benches/bypass.py` on that folder (schematic with wire loads, 252 s of CPU). The deck
+`python3 benches/bypass.py` on that folder (schematic with wire loads, 366 s of CPU). The deck
 cannot select the feed itself, because an `.if` block in a deck under signoff leaves the kit's
 parameters undefined and voids the run.
