@@ -8,7 +8,6 @@ bypass: reference bypass, reference at 45 and 55 % duty halved by a logic flip-f
 .param fref=150meg
 .param duty=0.45
 .param edge=100p
-.param direct=0
 
 * SUPPLIES
 vdd_ref vdd_ref 0 {vdd}
