@@ -71,8 +71,8 @@ module clavenn_registers (
       trimq_set      <= 3'd4;
       settle_wait    <= 8'd12;
       start_wait     <= 8'd40;
-      kcode          <= 16'd1700;
-      rc_target      <= 8'd96;
+      kcode          <= 16'd1319;
+      rc_target      <= 8'd84;
       iq_wait        <= 8'd48;
       lol            <= 1'b0;
     end else begin

@@ -17,25 +17,24 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\S+)")
 # Figures each bench must print, by the names its log uses
 NEEDED = {
     "pump": ("icp_c0_ua", "icp_c14_ua", "icp_c31_ua", "gain_c14_t30", "gain_c14_t100",
-             "gain_c14_t300", "gain_c14_t600", "cout_ff"),
+             "gain_c14_t300", "gain_c14_t600", "cout_ff", "rtrim_code"),
     "pfd": ("reset_ps", "pwin_window_ps"),
     "lpf": ("r_kohm", "c1_pf", "vctrl_self_pf", "hold_065_v", "hold_085_v", "hold_105_v",
             "hold_settle_ns"),
     "refbuf": ("ref_d_delay_rise_ps",),
     "vref": ("startup_ns",),
+    "rccal": ("rtrim_code", "count", "trip_per_tau2"),
 }
 PUMP_CODES = (0, 14, 31)
 GAIN_WIDTHS_PS = (30, 100, 300, 600)
-COMMAND_BENCHES = ("pump",)
 
-# DESIGN NUMBERS
-# Held until the time-constant sensor and the I/Q sensor have benches of their own. The sensor's
-# trip is RCCAL_K times R C1: 96 logic cycles of a 150 MHz reference at the design point's tau2 of
-# 0.25 us. The trim step keeps under the 2.5 % of the architecture and reaches the fast corner.
-TAU2_TARGET_S = 0.25e-6
-RC_TARGET_CYCLES = 96
-RCCAL_K = RC_TARGET_CYCLES * 2 / 150e6 / TAU2_TARGET_S
-RTRIM_STEP = 0.024
+# TIME-CONSTANT TRIM
+# Every trimmed resistor is Rb (1 + RTRIM_STEP code): the filter's R, the pump reference and the
+# sensor's replica. The replica R C is 4.0 R C1 and trips at two thirds of vdd, so the trip is
+# RCCAL_K R C1 after the start.
+RTRIM_STEP = 0.0239
+RCCAL_K = 4.0 * math.log(3.0)
+
 HOLD_STEP_V = 0.40
 HOLD_BAND_V = 0.002
 # Start-up drift after the oscillator's amplitude loop settles, from the note on that drift
@@ -170,6 +169,15 @@ def pump_sides(texts, source):
     return units
 
 
+def untrimmed(code):
+    """Factor that takes a pump current measured at trim code `code` to trim code 0.
+
+    The pump reference is a trimmed resistor, so the unit falls as 1 / (1 + RTRIM_STEP code)."""
+    if code != int(code) or not 0 <= code <= 31:
+        raise CaseError(f"trim code {code} is not a code from 0 to 31")
+    return 1.0 + RTRIM_STEP * code
+
+
 def pump_unit(pump):
     """Icp = Iu (9 + code), fitted through the origin over the printed codes (uA)."""
     weights = [9 + code for code in PUMP_CODES]
@@ -186,14 +194,17 @@ def case(corner, logs):
     got = {bench: figures(logs[bench], names, f"{corner} {bench}") for bench, names in NEEDED.items()}
     pump, pfd, lpf = got["pump"], got["pfd"], got["lpf"]
 
-    unit = pump_unit(pump)
+    # The pump bench runs at its corner's trim code; the case holds every current at code 0.
+    scale = untrimmed(pump["rtrim_code"])
+    unit = pump_unit(pump) * scale
     if unit <= 0:
         raise CaseError(f"{corner} pump: no current")
     values["pump_unit_ua"] = unit
     for (side, tag), value in pump_sides(logs["pump_dc"], f"{corner} pump").items():
-        values[f"pump_{side[1:]}_ua_v{tag}"] = value
+        values[f"pump_{side[1:]}_ua_v{tag}"] = value * scale
     for code in PUMP_CODES:
-        values[f"pump_icp_c{code}_ua"] = abs(pump[f"icp_c{code}_ua"])
+        values[f"pump_icp_c{code}_ua"] = abs(pump[f"icp_c{code}_ua"]) * scale
+    values["pump_bench_rtrim"] = pump["rtrim_code"]
     for width in GAIN_WIDTHS_PS:
         values[f"pump_gain_t{width:03d}"] = pump[f"gain_c14_t{width}"]
     values["pump_cout_pf"] = pump["cout_ff"] * 1e-3
@@ -201,6 +212,7 @@ def case(corner, logs):
     values["pfd_reset_ps"] = pfd["reset_ps"]
     values["pfd_window_ps"] = pfd["pwin_window_ps"]
 
+    # The filter bench reads R at trim code 0.
     values["lpf_r_kohm"] = lpf["r_kohm"]
     values["lpf_c1_pf"] = lpf["c1_pf"]
     values["lpf_self_pf"] = lpf["vctrl_self_pf"]
@@ -213,8 +225,13 @@ def case(corner, logs):
     values["refbuf_delay_ps"] = got["refbuf"]["ref_d_delay_rise_ps"]
     values["vref_startup_ns"] = got["vref"]["startup_ns"]
 
+    rccal = got["rccal"]
+    untrimmed(rccal["rtrim_code"])
     values["rccal_k"] = RCCAL_K
     values["rtrim_step"] = RTRIM_STEP
+    values["rccal_bench_rtrim"] = rccal["rtrim_code"]
+    values["rccal_bench_count"] = rccal["count"]
+    values["rccal_bench_trip_per_tau2"] = rccal["trip_per_tau2"]
     values.update(IQ[corner])
     values.update(IQ_COMMON)
     values.update(MODEL)
@@ -225,20 +242,22 @@ def case(corner, logs):
 
 
 def log_path(runs, prefix, bench, corner):
-    # A command bench keeps its script's output in command.log, a deck in run.log.
-    name = "command.log" if bench in COMMAND_BENCHES else "run.log"
-    return Path(runs) / f"{prefix}_{bench}_{corner}" / "spec" / bench / corner / name
+    """A command bench keeps its script's output in command.log, a deck in run.log."""
+    folder = Path(runs) / f"{prefix}_{bench}_{corner}" / "spec" / bench / corner
+    command = folder / "command.log"
+    return command if command.is_file() else folder / "run.log"
 
 
-def read_logs(runs, prefix, corner):
+def read_logs(runs, prefixes, corner):
+    """Logs {bench: text} of one corner, each bench from the runs named by prefixes[bench]."""
     logs = {}
     for bench in ("vco",) + tuple(NEEDED):
-        path = log_path(runs, prefix, bench, corner)
+        path = log_path(runs, prefixes[bench], bench, corner)
         try:
             logs[bench] = path.read_text(encoding="utf-8", errors="replace")
         except OSError as error:
             raise CaseError(f"{corner}: cannot read the {bench} log: {error}") from None
-    folder = log_path(runs, prefix, "pump", corner).parent
+    folder = log_path(runs, prefixes["pump"], "pump", corner).parent
     logs["pump_dc"] = {}
     for code in PUMP_CODES:
         path = folder / f"pump_dc_c{code}.log"
@@ -249,27 +268,52 @@ def read_logs(runs, prefix, corner):
     return logs
 
 
-def render(corner, values, command):
+def render(corner, values, command, commits):
+    """The case file; commits maps each bench to the commit of the tree that ran it."""
+    benches = {}
+    for bench, commit in commits.items():
+        benches.setdefault(commit, []).append(bench)
+    sources = "; ".join(f"{', '.join(names)} at commit {commit}" for commit, names in benches.items())
     lines = [f"# generated by `{command}` from the {corner} logs of `signoff sim signoff/clavenn.toml "
-             f"BENCH --corner {corner} --out RUNS/PREFIX_BENCH_{corner}` for the vco, pump, pfd, lpf, "
-             f"refbuf and vref benches; do not edit"]
+             f"BENCH --corner {corner}`; do not edit",
+             f"# bench logs: {sources}",
+             f"# pump currents and lpf_r_kohm are at trim code 0; the pump bench ran at rtrim "
+             f"{values.get('pump_bench_rtrim', 0):.0f} and its currents are scaled by "
+             f"1 + {RTRIM_STEP} rtrim"]
     lines += [f"{name} {value:.9g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
+
+
+def source(text):
+    """BENCH=PREFIX@COMMIT of --from."""
+    bench, _, rest = text.partition("=")
+    prefix, _, commit = rest.partition("@")
+    if bench not in ("vco",) + tuple(NEEDED) or not prefix or not commit:
+        raise argparse.ArgumentTypeError(f"{text!r} is not BENCH=PREFIX@COMMIT")
+    return bench, prefix, commit
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/runs", help="folder RUNS of the signoff sim runs")
     parser.add_argument("--prefix", default="model", help="runs are PREFIX_BENCH_CORNER")
+    parser.add_argument("--commit", required=True, help="commit of the tree that made the PREFIX runs")
+    parser.add_argument("--from", dest="sources", action="append", type=source, default=[],
+                        metavar="BENCH=PREFIX@COMMIT", help="take BENCH from other runs")
     parser.add_argument("--out", default="tests/cases", help="folder of the case files")
     parser.add_argument("--corner", action="append", choices=CORNERS)
     args = parser.parse_args(argv)
-    command = f"python3 scripts/write_cases.py --runs {args.runs} --prefix {args.prefix}"
+    prefixes = {bench: args.prefix for bench in ("vco",) + tuple(NEEDED)}
+    commits = dict.fromkeys(prefixes, args.commit)
+    command = f"python3 scripts/write_cases.py --runs {args.runs} --prefix {args.prefix} --commit {args.commit}"
+    for bench, prefix, commit in args.sources:
+        prefixes[bench], commits[bench] = prefix, commit
+        command += f" --from {bench}={prefix}@{commit}"
     try:
         for corner in args.corner or CORNERS:
-            values = case(corner, read_logs(args.runs, args.prefix, corner))
+            values = case(corner, read_logs(args.runs, prefixes, corner))
             path = Path(args.out) / f"logic_{corner}.case"
-            path.write_text(render(corner, values, command), encoding="utf-8")
+            path.write_text(render(corner, values, command, commits), encoding="utf-8")
             print(f"{path}: {len(values)} numbers")
     except CaseError as error:
         print(f"write_cases: {error}", file=sys.stderr)

@@ -40,8 +40,8 @@ register as it is.
 | | | 6:4 | 4 | rw | trimq used with IQ_FORCE |
 | 0x05 | WAITS | 7:0 | 12 | rw | SETTLE_WAIT, wait after a band or hold change |
 | | | 15:8 | 40 | rw | START_WAIT, wait after vco_en |
-| 0x06 | KCODE | 15:0 | 1700 | rw | pump code constant, code = clamp(round(KCODE / D) - 9, 0, 31) |
-| 0x07 | RC_TARGET | 7:0 | 96 | rw | largest accepted rccal count |
+| 0x06 | KCODE | 15:0 | 1319 | rw | pump code constant, code = clamp(round(KCODE / D) - 9, 0, 31) |
+| 0x07 | RC_TARGET | 7:0 | 84 | rw | largest accepted rccal count |
 | 0x08 | IQ_WAIT | 7:0 | 48 | rw | sensor settling wait after a trim code change |
 | 0x10 | STATUS | 0 | 0 | r | lock |
 | | | 1 | 0 | r | cal_fail |
@@ -124,15 +124,18 @@ The trim is a successive approximation over rtrim from the most significant bit.
 trial code, rc_start is held low for 16 cycles and then raised, and the cycles until the
 synchronised rc_trip are counted (two of them are the synchroniser's). A count above
 RC_TARGET clears the trial bit. A count reaching 255 is taken as too long. After bit 0 the
-final code is timed once more and that count is kept in RC_COUNT. RC_TARGET 96 is a
-placeholder until the sensor's measured trip sets it; at least 75 cycles a timing keep one
-count under 1.5 %.
+final code is timed once more and that count is kept in RC_COUNT.
+
+The sensor trips 4.0 ln 3 = 4.39 times R C1 after rc_start rises, whatever the supply. RC_TARGET
+84 puts that trip at about 1.1 us (tau2 of 0.25 us) at 75 MHz, where one count is 1.2 % of the
+timing and a trim step is 2.39 % of R.
 
 ## Pump code
 
 The code is clamp(round(KCODE / D) - 9, 0, 31) from a restoring divider of 17 steps. KCODE
-1700 comes from the design point at ss, where D is about 50 for 147 MHz/V and the code is
-25.
+1319 comes from the design point at ss, where D is about 50 for 147 MHz/V and the code is
+17. The pump reference is trimmed with the filter's R, so Icp R, and with it the code for a
+given D, holds at every trim code.
 
 ## Lock and loss of lock
 
