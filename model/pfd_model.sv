@@ -15,6 +15,9 @@ module pfd_model (
   real window_ps;
   integer up_edge;
   integer dn_edge;
+  real up_at_ps;
+  real dn_at_ps;
+  real lead_max_ps;             // largest edge separation since the testbench last cleared it
 
   initial begin
     up = 1'b0;
@@ -22,6 +25,9 @@ module pfd_model (
     pwin = 1'b0;
     up_edge = 0;
     dn_edge = 0;
+    up_at_ps = 0.0;
+    dn_at_ps = 0.0;
+    lead_max_ps = 0.0;
     reset_ps = case_value("pfd_reset_ps");
     window_ps = case_value("pfd_window_ps");
   end
@@ -45,6 +51,7 @@ module pfd_model (
     if (!afe_pd && !up) begin
       up = 1'b1;
       up_edge = up_edge + 1;
+      up_at_ps = $realtime;
       if (!dn)
         fork
           watch_up(up_edge);
@@ -55,6 +62,7 @@ module pfd_model (
     if (!afe_pd && !dn) begin
       dn = 1'b1;
       dn_edge = dn_edge + 1;
+      dn_at_ps = $realtime;
       if (!up)
         fork
           watch_dn(dn_edge);
@@ -64,6 +72,8 @@ module pfd_model (
   // RESET
   always @(posedge up or posedge dn)
     if (up && dn) begin
+      if ((up_at_ps > dn_at_ps ? up_at_ps - dn_at_ps : dn_at_ps - up_at_ps) > lead_max_ps)
+        lead_max_ps = up_at_ps > dn_at_ps ? up_at_ps - dn_at_ps : dn_at_ps - up_at_ps;
       #(reset_ps);
       up = 1'b0;
       dn = 1'b0;
