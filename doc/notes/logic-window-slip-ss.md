@@ -20,5 +20,6 @@ detector's model keeps that lead for the testbench. The outside case is unchange
 | ss | 776 ps | 400 ps | 410 ps | yes |
 | ff | 451 ps | 383 ps | 390 ps | yes |
 
-Runs (model figures): `signoff sim signoff/clavenn.toml logic --corner tt` at 9c77630; the failing
-case with the window's case files on the same tree before the change.
+Runs (model figures): after, `signoff sim signoff/clavenn.toml logic --corner tt` at 9c77630.
+Before, the testbench of ab4c839 with the ss case file of 9c77630 (its refbuf and vref figures then
+from b5a9219), compiled with iverilog and run with vvp.
