@@ -5,6 +5,7 @@ import sys
 
 from feedback_stage import feedback_stage
 from ngspice_run import BenchError, run, setting
+import rccal_trim
 
 REFERENCE = 150e6
 # The feedback runs 1 % fast, so the phase slips through more than a whole cycle while held.
@@ -90,7 +91,7 @@ def code_nets(code):
     return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5))
 
 
-def deck():
+def deck(trim):
     vdd = float(setting("SIGNOFF_VDD"))
     lines = [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
              "vsup vdd 0 {vdd}"]
@@ -118,9 +119,10 @@ def deck():
     # DETECTOR, PUMP AND FILTER
     lines += ["xpfd ref_d fb_clk pd pwin_clr up upb dn dnb pwin vdd 0 pfd", "cpwin pwin 0 5f"]
     lines += [f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb")]
-    lines += [f"xcp up upb dn dnb en {code_nets(PRESET)} ibias vctrl vdd 0 cp",
-              "xbias 0 ibias vvar vdd 0 bias", "cvar vvar 0 50f", "cw_ibias ibias 0 12f",
-              "xlpf vctrl hold0 hold1 vdd 0 lpf", "cw_vctrl vctrl 0 15f",
+    trim_nets = code_nets(trim)
+    lines += [f"xcp up upb dn dnb en {code_nets(PRESET)} {' '.join(trim_nets.split()[2:])} ibias vctrl vdd 0 cp",
+              f"xbias 0 {trim_nets} ibias vvar vdd 0 bias", "cvar vvar 0 50f", "cw_ibias ibias 0 12f",
+              f"xlpf vctrl hold0 hold1 {trim_nets} vdd 0 lpf", "cw_vctrl vctrl 0 15f",
               "cosc vctrl 0 0.6p ; oscillator vctrl load, measured in the vco bench"]
 
     stop = len(LEVELS) * SPAN
@@ -136,11 +138,13 @@ def deck():
 
 def main():
     names = ["vsup", "up_avg", "dn_avg"] + [f"{kind}_{name}" for name, _, _ in LEVELS for kind in ("low", "high")]
-    found = values(run("hold", deck()), names)
+    trim = rccal_trim.trim_code("hold_rccal")
+    found = values(run("hold", deck(trim)), names)
     levels = {name: (found[f"low_{name}"], found[f"high_{name}"]) for name, _, _ in LEVELS}
     figures = {f"hold_{name}_v": (low + high) / 2 for name, (low, high) in levels.items()}
     figures |= hold_errors(levels, found["vsup"])
     figures |= detector_duty(found["up_avg"], found["dn_avg"], found["vsup"])
+    print(f"rtrim_code = {trim}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

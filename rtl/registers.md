@@ -41,7 +41,7 @@ register as it is.
 | 0x05 | WAITS | 7:0 | 12 | rw | SETTLE_WAIT, wait after a band or hold change |
 | | | 15:8 | 40 | rw | START_WAIT, wait after vco_en |
 | 0x06 | KCODE | 15:0 | 1319 | rw | pump code constant, code = clamp(round(KCODE / D) - 9, 0, 31) |
-| 0x07 | RC_TARGET | 7:0 | 84 | rw | largest accepted rccal count |
+| 0x07 | RC_TARGET | 7:0 | 85 | rw | largest accepted rccal count |
 | 0x08 | IQ_WAIT | 7:0 | 48 | rw | sensor settling wait after a trim code change |
 | 0x10 | STATUS | 0 | 0 | r | lock |
 | | | 1 | 0 | r | cal_fail |
@@ -126,9 +126,10 @@ synchronised rc_trip are counted (two of them are the synchroniser's). A count a
 RC_TARGET clears the trial bit. A count reaching 255 is taken as too long. After bit 0 the
 final code is timed once more and that count is kept in RC_COUNT.
 
-The sensor trips 4.0 ln 3 = 4.39 times R C1 after rc_start rises, whatever the supply. RC_TARGET
-84 puts that trip at about 1.1 us (tau2 of 0.25 us) at 75 MHz, where one count is 1.2 % of the
-timing and a trim step is 2.39 % of R.
+The sensor trips 4.0 ln 3 = 4.39 times R C1 after rc_start rises, whatever the supply. The design
+point's 84 logic cycles put that trip at about 1.1 us (tau2 of 0.25 us) at 75 MHz, where one count
+is 1.2 % of the timing and a trim step is 2.39 % of R. This count starts one edge later and ends
+two edges later than the trip itself, so RC_TARGET resets to 85.
 
 ## Pump code
 

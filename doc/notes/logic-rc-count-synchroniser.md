@@ -17,9 +17,8 @@ rejects it.
 | ss | 0 | 83 | 0 |
 | ff | 31 | 84 | 30 |
 
-**Status.** Within one code, which the logic testbench accepts. RC_TARGET stays at the design
-point's 84. Raising the logic's reset value to 85, or adding the synchroniser to the bench's count,
-would make the two agree.
+**Fix.** RC_TARGET resets to 85, the design point's 84 plus the cycle that the logic's count
+carries over the bench's, so both searches accept the same trips.
 
 Runs: `signoff sim signoff/clavenn.toml rccal --corner tt|ss|ff` at ab4c839 (schematic) and
 `signoff sim signoff/clavenn.toml logic --corner tt` at 9c77630 (model).
