@@ -6,6 +6,7 @@ the leaf blocks, and every file is written in $SIGNOFF_DIR.
 
 import dataclasses
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -23,8 +24,17 @@ GATE_AT = 6e-9
 PD_LEAD = 1e-9
 LOCK_LEAD = 540e-12
 CYCLES_LEAD = 40e-12
-SETTLE = 660e-9
+# The typical run's last ten cycles are inside its rows from about 400 ns after its 540 ps start (the
+# settling run at tt reads 32 ps at 400 ns and 15 ps at 500 ns), so it stops here.
+SETTLE = 500e-9
+# The first feedback edge comes within 16 divider input cycles (6.7 ns) of the gate's rise.
+FIND_LENGTH = 12e-9
 SUPPLIES = ("vdd_cp", "vdd_vco", "vdd_div", "vdd_buf")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def top_netlist():
@@ -79,7 +89,7 @@ def loop_deck(calibration, ref_at, pd_release, stop, save, pump_on=True):
 def first_feedback_edge(calibration, name):
     """The first feedback edge and the reference path's delay, from a short run with the pump disabled."""
     save = ["v(xtop.ref_d)", "v(fb_clk)", "v(refsrc)"]
-    run(name, loop_deck(calibration, 2e-9, 1e-9, GATE_AT + 25e-9, save, pump_on=False))
+    run(name, loop_deck(calibration, 2e-9, 1e-9, GATE_AT + FIND_LENGTH, save, pump_on=False))
     time, (ref_d, fb, source) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / "loop.dat", 3)
     half = float(setting("SIGNOFF_VDD")) / 2
     fb_edges = loopmeas.rising_edges(time, fb, half)
@@ -99,13 +109,16 @@ def calibrate():
     """The preset at its own step, with the lock voltage moved to where the loop's coarser step runs on frequency.
 
     The preset's decks do not converge at the loop's 5 ps step at every corner, and the loop at the
-    preset's 4 ps would cost a quarter more CPU.
+    preset's 4 ps would cost a quarter more CPU. The loop needs no fitted dynamics.
     """
-    calibration = preset.shared_preset()
+    calibration = preset.preset(dynamics=False)
     shift = preset.TARGET * (step_error(STEP) - step_error(preset.STEP)) / calibration.kvco
     calibration = dataclasses.replace(calibration, vlock=calibration.vlock + shift)
     print(f"preset_band = {calibration.band}\npreset_code = {calibration.code}\n"
           f"preset_vctrl = {calibration.vlock:.4f}\npreset_kvco_mhz_per_v = {calibration.kvco / 1e6:.2f}")
+    for volts, hertz in calibration.curve:
+        print(f"preset_curve_{round(volts * 100):03d}_ghz = {hertz / 1e9:.6f}")
+    print(f"preset_cpu_s = {cpu_seconds():.1f}")
     return calibration
 
 
@@ -128,7 +141,7 @@ def lock():
     figures = loopmeas.loop_figures(loopmeas.rising_edges(time, ref_d, half), loopmeas.rising_edges(time, fb, half))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"vctrl_end = {vctrl[-1]:.4f}")
+    print(f"vctrl_end = {vctrl[-1]:.4f}\ncpu_s = {cpu_seconds():.1f}")
 
 
 def cycles():
@@ -147,6 +160,7 @@ def cycles():
     print(f"power_mw = {sum(powers) * 1e3:.3f}")
     for name, power in zip(SUPPLIES, powers):
         print(f"power_{name}_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def main(argv):

@@ -1,12 +1,7 @@
 import dataclasses
-import fcntl
-import hashlib
-import json
 import math
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,27 +28,37 @@ STEP_VOLTS = 0.02
 # (2 pi f h)^2 / 12, 0.12 % here, so a bench that runs the transistor oscillator at another step
 # must preset at its own step.
 STEP = 4e-12
-# The oscillator's amplitude loop settles the frequency within 0.1 MHz in about 60 ns from start-up.
-START_WAIT = 70e-9
-# The band search needs each band to a tenth of a band step (about 4 MHz). 40 ns after start-up the
-# frequency is within 0.1 MHz at tt and ss and within 0.7 MHz at ff, where it still rings. A band bit
-# that turns on moves the frequency within about 2 ns. One that turns off waits for its switch gate's
-# slow fall, which takes up to 6 ns at ss, and the frequency then creeps for tens of ns while the
-# amplitude settles. Every reading therefore starts 9 ns after its switch and counts 8 cycles, and the
-# chosen band's curve is read in a deck of its own after a full wait.
-SEARCH_WAIT = 40e-9
+# Both decks start the tank near its amplitude. In the operating point each half of the coil carries
+# the kick over its series resistance, and at Q = 10 a kick of a tenth of the swing leaves the coil
+# current of that swing at its zero crossing. The search deck starts from a nominal swing.
+COIL_Q = 10
+START_SWING = 0.65
+# The band search needs each band to a tenth of a band step (about 4 MHz). From that start the
+# amplitude loop rings by a few MHz for about 15 ns. A band bit that turns on moves the frequency
+# within about 2 ns. One that turns off waits for its switch gate's slow fall, which takes up to 6 ns
+# at ss, and the frequency then creeps for tens of ns while the amplitude settles. Every reading
+# therefore starts 9 ns after its switch and counts 8 cycles, and the chosen band's curve is read in
+# a deck of its own.
+SEARCH_WAIT = 20e-9
 SEARCH_SETTLE = 9e-9
 SEARCH_WINDOW = 2.5e-9
 SEARCH_CYCLES = 8
 SEARCH_SLOT = SEARCH_SETTLE + SEARCH_WINDOW
+# The curve deck starts its tank and amplitude loop from the search's last reading, after which the
+# frequency holds within about 0.2 MHz from 12 ns on. The step fit needs the tank quieter than that.
+CURVE_WAIT = 15e-9
+STEP_WAIT = 30e-9
 WINDOW = 3e-9
 STEP_RECORD = 12e-9
 STEP_SLICE = 1e-9
 RAMP_VOLTS = 0.10
 RAMP_TIME = 8e-9
+RAMP_STAIRS = 8
 RAMP_SETTLE = 10e-9
 LEVEL_SETTLE = 10e-9
 MIN_CYCLES = 8
+# amplitude loop of the oscillator: detector, set node and tail bias
+LOOP_NODES = ("xvco.peak", "xvco.peakset", "xvco.bias")
 SUPPLIES = ("vdd_vco", "vdd_bias", "vdd_div", "vdd_buf", "vdd_load")
 
 
@@ -68,9 +73,9 @@ class Preset:
     curve: tuple  # (volts, Hz) pairs in the chosen band
     kvco: float  # Hz/V between KVCO_LOW and KVCO_HIGH
     vlock: float
-    step_fraction: float  # part of the static change that lags
-    step_tau: float
-    vctrl_load: float  # F
+    step_fraction: float = math.nan  # part of the static change that lags
+    step_tau: float = math.nan
+    vctrl_load: float = math.nan  # F
     band_frequencies: dict = field(default_factory=dict)  # band -> Hz at HOLD_MID
 
 
@@ -206,7 +211,38 @@ def netlist_ports(subckt):
     return [port for port in match.group(1).replace("\n+", " ").split() if "=" not in port]
 
 
-def oscillator_harness(band_lines, vctrl_line):
+@dataclass(frozen=True)
+class Start:
+    swing: float  # V, single-ended peak
+    loop: dict = field(default_factory=dict)  # node -> V
+
+
+def start_line(start):
+    """Initial conditions that start the tank near its swing, with the amplitude loop where it was read."""
+    kick = start.swing / COIL_Q
+    values = [f"v(tank_p)={{vdd+{kick:.5f}}}", f"v(tank_n)={{vdd-{kick:.5f}}}"]
+    values += [f"v({node})={volts:.5f}" for node, volts in start.loop.items()]
+    return ".ic " + " ".join(values)
+
+
+def read_start(time, vectors, edges, stop):
+    """The tank's swing and the amplitude loop's levels over the last eight cycles before stop.
+
+    vectors holds tank_p, tank_n and then the LOOP_NODES in order.
+    """
+    first, last = whole_cycles(edges[edges <= stop][-(SEARCH_CYCLES + 1):], 0, stop)
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < 10 or len(vectors) != 2 + len(LOOP_NODES):
+        raise PresetError("the oscillator's state at the end of the search is missing")
+    difference = vectors[0][inside] - vectors[1][inside]
+    swing = float(np.max(difference) - np.min(difference)) / 4
+    if not 0.1 < swing < 1.5:
+        raise PresetError(f"the tank swings {swing:.3f} V at the end of the search")
+    loop = {node: loopmeas.average(time, vector, first, last) for node, vector in zip(LOOP_NODES, vectors[2:])}
+    return Start(swing=swing, loop=loop)
+
+
+def oscillator_harness(band_lines, vctrl_line, start=Start(START_SWING)):
     """Oscillator with its coil, the bias block and the CML divider and converters loaded as in the top level."""
     lines = [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'ip' / 'models' / 'coil.sp'}", ""]
@@ -233,7 +269,7 @@ def oscillator_harness(band_lines, vctrl_line):
                   f"cload_{name} {name} 0 30f", f"cnext_{name} load_{name} 0 5f"]
     lines += ["cw_vvar vvar 0 10f", "cw_ibias ibias 0 12f", "cw_div_clk div_clk 0 10f"]
     lines += [f"cw_{name} {name} 0 6f" for name in ("ip", "in", "qp", "qn")]
-    lines += [".ic v(tank_p)={vdd+0.15} v(tank_n)={vdd-0.15}",
+    lines += [start_line(start),
               # A gmin of 0.1 nS keeps the kit varactor's charge expression in range while the
               # operating point is searched.
               ".options method=trap gmin=1e-10 klu"]
@@ -312,19 +348,24 @@ def search_control(name, high, step=STEP, target=TARGET, bands=BANDS):
         lines += [f"    let level = high*(floor(trial/{1 << index}) % 2)", f"    alter vc_band{index} dc = $&level"]
     lines += [f"    let tstop = ts + {SEARCH_SLOT + SEARCH_WINDOW:.5e}", "    delete all",
               "    stop when time > $&tstop", "    resume", "  end", "end",
-              f"wrdata {name}.dat v(tank_p) v(tank_n)", "quit", ".endc"]
+              f"wrdata {name}.dat {' '.join(search_vectors())}", "quit", ".endc"]
     return lines
+
+
+def search_vectors():
+    return ["v(tank_p)", "v(tank_n)"] + [f"v({node})" for node in LOOP_NODES]
 
 
 SEARCH_READ = re.compile(r"^search_read\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 def band_frequencies(name="preset_bands", step=STEP):
-    """Frequencies at HOLD_MID of the bands that the binary search visits, from one transient."""
+    """Frequencies at HOLD_MID of the bands that the binary search visits, from one transient, and the
+    oscillator's state at the end of its last reading."""
     first = BANDS >> 1
     band_lines = [f"vc_band{bit} band{bit} 0 {'{vdd}' if (first >> bit) & 1 else 0}" for bit in range(4)]
     lines = oscillator_harness(band_lines, f"vc_vctrl vctrl 0 {HOLD_MID}")
-    lines += [".save v(tank_p) v(tank_n)"] + search_control(name, float(setting("SIGNOFF_VDD")), step)
+    lines += [f".save {' '.join(search_vectors())}"] + search_control(name, float(setting("SIGNOFF_VDD")), step)
     log = run(name, lines)
 
     printed = []
@@ -337,8 +378,9 @@ def band_frequencies(name="preset_bands", step=STEP):
         raise PresetError(f"the band search's readings are missing or out of order: {printed}")
 
     # The log prints six digits, so the search is replayed on the waveform's own readings.
-    time, (tank_p, tank_n) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", 2)
-    edges = loopmeas.rising_edges(time, tank_p - tank_n, 0.0)
+    vectors = search_vectors()
+    time, values = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", len(vectors))
+    edges = loopmeas.rising_edges(time, values[0] - values[1], 0.0)
     readings = []
     for slot, band, hertz in printed:
         own = cycles_frequency(edges, search_start(slot))
@@ -348,53 +390,77 @@ def band_frequencies(name="preset_bands", step=STEP):
     trials = search_trials(readings)
     if [band for band, _ in readings] != trials:
         raise PresetError(f"the deck read bands {[band for band, _ in readings]}, the search needs {trials}")
-    return dict(readings)
+    return dict(readings), read_start(time, values, edges, search_start(len(readings) - 1) + SEARCH_WINDOW)
 
 
-def curve_timeline():
-    """Times of the curve deck: the step, the ramp and the levels after the start-up wait."""
-    step_at = START_WAIT
-    ramp_at = step_at + STEP_RECORD
-    level_at = ramp_at + RAMP_TIME + RAMP_SETTLE
-    # From the ramp's top, so the large jump comes after the small ones
-    others = sorted((volts for volts in CURVE_VOLTS if volts != HOLD_MID),
-                    key=lambda volts: (volts < HOLD_MID, abs(volts - 1.0)))
+def curve_timeline(dynamics=True):
+    """Times of the curve deck: the end of the held level's reading, the ramp and the other levels.
+
+    With dynamics the step comes at the end of the reading and the ramp after it. Without, only the
+    levels that Kvco and the lock voltage need are read.
+    """
+    if dynamics:
+        read_at = STEP_WAIT
+        ramp_at = read_at + STEP_RECORD
+        level_at = ramp_at + RAMP_TIME + RAMP_SETTLE
+        # From the ramp's top, so the large jump comes after the small ones
+        others = sorted((volts for volts in CURVE_VOLTS if volts != HOLD_MID),
+                        key=lambda volts: (volts < HOLD_MID, abs(volts - 1.0)))
+    else:
+        read_at, ramp_at, level_at = CURVE_WAIT, None, CURVE_WAIT
+        others = [KVCO_HIGH, KVCO_LOW]
     levels = [(volts, level_at + index * (LEVEL_SETTLE + WINDOW)) for index, volts in enumerate(others)]
-    return step_at, ramp_at, levels, level_at + len(others) * (LEVEL_SETTLE + WINDOW)
+    return read_at, ramp_at, levels, level_at + len(others) * (LEVEL_SETTLE + WINDOW)
 
 
-def band_curve(band, name="preset_curve", step=STEP):
-    """Tuning curve, step response and vctrl load of one band."""
-    step_at, ramp_at, levels, stop = curve_timeline()
-    high = HOLD_MID + STEP_VOLTS
-    points = [(0, HOLD_MID), (step_at, HOLD_MID), (step_at + 10e-12, high), (ramp_at, high),
-              (ramp_at + RAMP_TIME, high + RAMP_VOLTS)]
-    previous = high + RAMP_VOLTS
-    for volts, start in levels:
-        points += [(start, previous), (start + 50e-12, volts)]
-        previous = volts
-    source = "vc_vctrl vctrl 0 pwl(" + " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points) + ")"
+def level_control(name, changes, stop, step=STEP):
+    """Control lines that set vctrl to each (time, volts) of changes in turn and end the run at stop.
+
+    The run halts and resumes for each change and never reaches the end of its transient. A deck of
+    this harness that ran to a breakpoint of a pwl source or to its own end time failed there now and
+    then with a step too small on the varactor, while the halted runs of the band search never did.
+    """
+    lines = [".control", "set num_threads=1"]
+    for index, (time, volts) in enumerate(changes):
+        lines += [f"stop when time > {time:.5e}"]
+        lines += [f"tran {step} {stop + 10e-9:.5e} 0 {step}"] if index == 0 else ["resume"]
+        lines += [f"alter vc_vctrl dc = {volts:.4f}", "delete all"]
+    lines += [f"stop when time > {stop:.5e}", "resume" if changes else f"tran {step} {stop + 10e-9:.5e} 0 {step}",
+              f"wrdata {name}.dat v(tank_p) v(tank_n) i(vc_vctrl)", "quit", ".endc"]
+    return lines
+
+
+def band_curve(band, start, dynamics=True, name="preset_curve", step=STEP):
+    """Tuning curve of one band, with its step response and vctrl load where dynamics is set, else None."""
+    step_at, ramp_at, levels, stop = curve_timeline(dynamics)
+    changes = []
+    if dynamics:
+        high = HOLD_MID + STEP_VOLTS
+        changes += [(step_at, high)] + [(ramp_at + index * RAMP_TIME / RAMP_STAIRS, high + RAMP_VOLTS * index / RAMP_STAIRS)
+                                        for index in range(1, RAMP_STAIRS + 1)]
+    changes += levels
     band_lines = [f"vc_band{bit} band{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits(band, 4))]
-    lines = oscillator_harness(band_lines, source)
-    lines += [".save v(tank_p) v(tank_n) i(vc_vctrl)", ".control", "set num_threads=1",
-              f"tran {step} {stop} 0 {step}", f"wrdata {name}.dat v(tank_p) v(tank_n) i(vc_vctrl)", "quit", ".endc"]
+    lines = oscillator_harness(band_lines, f"vc_vctrl vctrl 0 {HOLD_MID}", start)
+    lines += [".save v(tank_p) v(tank_n) i(vc_vctrl)"] + level_control(name, changes, stop, step)
     run(name, lines)
     time, (tank_p, tank_n, current) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", 3)
     edges = loopmeas.rising_edges(time, tank_p - tank_n, 0.0)
 
     before = window_frequency(edges, step_at - WINDOW, step_at)
     curve = {HOLD_MID: before}
-    for volts, start in levels:
-        curve[volts] = window_frequency(edges, start + LEVEL_SETTLE, start + LEVEL_SETTLE + WINDOW)
+    for volts, begin in levels:
+        curve[volts] = window_frequency(edges, begin + LEVEL_SETTLE, begin + LEVEL_SETTLE + WINDOW)
     curve = tuple(sorted(curve.items()))
+    if not dynamics:
+        return curve, None, None
 
     # Each slice runs from edge to edge, so its mean frequency is the mean over exactly that span.
     slices = np.arange(step_at, ramp_at - STEP_SLICE / 2, STEP_SLICE)
     windows, hertz = [], []
-    for start in slices:
-        inside = edges[(edges >= start) & (edges <= start + STEP_SLICE)]
+    for begin in slices:
+        inside = edges[(edges >= begin) & (edges <= begin + STEP_SLICE)]
         if len(inside) < 4:
-            raise PresetError(f"{len(inside)} oscillator edges in the step slice at {start * 1e9:.2f} ns")
+            raise PresetError(f"{len(inside)} oscillator edges in the step slice at {begin * 1e9:.2f} ns")
         windows.append((inside[0] - step_at, inside[-1] - step_at))
         hertz.append((len(inside) - 1) / (inside[-1] - inside[0]))
     kvco_step, fraction, tau = fit_step(windows, hertz, before, STEP_VOLTS)
@@ -407,239 +473,18 @@ def band_curve(band, name="preset_curve", step=STEP):
     return curve, (kvco_step, fraction, tau), ramp_capacitance(time, current, RAMP_VOLTS, quiet, ramp)
 
 
-def preset(step=STEP):
-    """Band, pump code, lock voltage and the fitted oscillator at this corner."""
-    frequencies = band_frequencies(step=step)
+def preset(step=STEP, dynamics=True):
+    """Band, pump code and lock voltage at this corner, with the fitted oscillator where dynamics is set."""
+    frequencies, start = band_frequencies(step=step)
     band = band_search(frequencies)
-    curve, (_, fraction, tau), load = band_curve(band, step=step)
+    curve, fit, load = band_curve(band, start, dynamics, step=step)
     kvco = kvco_between(curve)
     if kvco <= 0:
         raise PresetError(f"band {band} falls with vctrl: {curve}")
     vlock = lock_voltage(curve)
     vdd_ratio = float(setting("SIGNOFF_VDD")) / 1.8
     code = design_point.pump_code(design_point.pump_current(kvco), design_point.IU_TT * vdd_ratio)
-    return Preset(band=band, code=code, curve=curve, kvco=kvco, vlock=vlock, step_fraction=fraction,
-                  step_tau=tau, vctrl_load=load, band_frequencies=frequencies)
-
-
-# SHARED PRESET
-
-# The benches of one corner start together and need the same preset, so the first computes it and
-# the others wait on its lock and read it. The entries live in signoff's own run folder, which
-# signoff empties before each run and which a fault's copy of the project leaves out, so no entry
-# outlives the run that made it.
-SHARED_FOLDER = "preset_shared"
-KEY_SOURCES = (Path(__file__), Path(loopmeas.__file__), Path(ngspice_run.__file__), Path(design_point.__file__))
-PLACES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-
-
-def subcircuits(text):
-    """The netlist's top-level subcircuits as {name: [definitions]}, {name: its top-level owner} and the other lines.
-
-    Comments between subcircuits are left out, since signoff's own differ from bench to bench. A
-    subcircuit nested in another counts as part of its owner.
-    """
-    lines = []
-    for line in text.replace("\r", "").split("\n"):
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
-    blocks, owner, outside, current, depth = {}, {}, [], [], 0
-    for line in lines:
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if first == ".subckt":
-            if len(words) < 2:
-                raise PresetError(f"a subcircuit without a name in the netlist: {line}")
-            if not depth:
-                top, current = words[1].lower(), []
-            owner[words[1].lower()] = top
-            depth += 1
-        if depth:
-            current.append(line)
-            if first == ".ends":
-                depth -= 1
-                if not depth:
-                    blocks.setdefault(top, []).append("\n".join(current))
-        elif first and not first.startswith("*"):
-            outside.append(line)
-    if depth:
-        raise PresetError("the netlist ends inside a subcircuit")
-    return blocks, owner, outside
-
-
-def instance_names(lines):
-    """Every word of the instance lines, in lower case; those that name a subcircuit are what they use."""
-    words = [line.split() for line in lines]
-    return {word.lower() for line in words if line and line[0][:1].lower() == "x" for word in line if "=" not in word}
-
-
-def netlist_closure(text, used, folder=Path(".")):
-    """The definitions of the subcircuits `used` reaches, with the netlist's lines outside any subcircuit.
-
-    An .include outside the subcircuits brings in its file's text as well.
-    """
-    blocks, owner, outside = subcircuits(text)
-    reached, waiting = set(), [owner[name] for name in used if name in owner]
-    while waiting:
-        name = waiting.pop()
-        if name not in reached:
-            reached.add(name)
-            words = instance_names(line for definition in blocks[name] for line in definition.split("\n"))
-            waiting += [owner[word] for word in words if word in owner]
-    parts = list(outside)
-    for line in outside:
-        match = re.match(r"""(?i)\.(?:inc\w*|lib)\s+['"]?([^'"\s]+)""", line)
-        if match:
-            path = folder / match[1]
-            try:
-                parts.append(path.read_text())
-            except OSError as error:
-                raise PresetError(f"the netlist includes {path}, which cannot be read: {error}") from None
-    parts += [definition for name in sorted(reached) for definition in blocks[name]]
-    return "\n".join(parts)
-
-
-def preset_key(step=STEP):
-    """SHA-256 of everything that the preset's result depends on at this corner."""
-    netlist = Path(setting("SIGNOFF_NETLIST"))
-    used = instance_names(oscillator_harness([], ""))
-    # The header names the kit's installed model files, which do not change within a run.
-    parts = {"header": Path(setting("SIGNOFF_HEADER")).read_text(),
-             "netlist": netlist_closure(netlist.read_text(), used, netlist.parent),
-             "coil": (ROOT / "ip" / "models" / "coil.sp").read_text(),
-             "step": repr(float(step)),
-             "settings": json.dumps({name: value for name, value in sorted(os.environ.items())
-                                     if name.startswith("SIGNOFF_") and name not in PLACES})}
-    # ngspice's start-up files, from signoff's folder and the deck's own
-    folders = (os.environ.get("SPICE_USERINIT_DIR"), setting("SIGNOFF_DIR"))
-    starts = [Path(folder) / ".spiceinit" for folder in folders if folder]
-    parts["spiceinit"] = "\n".join(start.read_text() for start in starts if start.is_file())
-    parts |= {f"source {path.name}": path.read_text() for path in KEY_SOURCES}
-    digest = hashlib.sha256()
-    for name, text in parts.items():
-        data = text.encode()
-        digest.update(f"{name}\0{len(data)}\0".encode() + data)
-    return digest.hexdigest()
-
-
-def shared_folder():
-    """The folder of this run's shared entries, or None where signoff's run folder cannot be recognized."""
-    here = Path(setting("SIGNOFF_DIR")).resolve()
-    if len(here.parents) < 3 or here.parents[1].name != "spec" or not (here.parents[2] / ".signoff").is_file():
-        return None
-    folder = here.parents[2] / SHARED_FOLDER
-    folder.mkdir(exist_ok=True)
-    return folder
-
-
-class SharedFailure(PresetError):
-    pass
-
-
-def failure_text(error, key):
-    reason = str(error) or type(error).__name__
-    return json.dumps({"key": key, "computed_in": setting("SIGNOFF_DIR"), "failure": reason}, indent=1)
-
-
-def entry_text(fit, key):
-    """The JSON entry of a preset; every number must be finite."""
-    stored = dataclasses.asdict(fit) | {
-        "band": int(fit.band), "code": int(fit.code),
-        "curve": [[float(volts), float(hertz)] for volts, hertz in fit.curve],
-        "band_frequencies": {str(int(band)): float(hertz) for band, hertz in fit.band_frequencies.items()}}
-    for name in ("kvco", "vlock", "step_fraction", "step_tau", "vctrl_load"):
-        stored[name] = float(stored[name])
-    try:
-        return json.dumps({"key": key, "computed_in": setting("SIGNOFF_DIR"), "preset": stored}, allow_nan=False, indent=1)
-    except ValueError as error:
-        raise PresetError(f"the preset holds a number that is not finite: {error}") from None
-
-
-def entry_preset(text, key):
-    """The Preset of a JSON entry and the folder it was computed in.
-
-    SharedFailure where the entry records a failed preset, PresetError on anything missing or garbled.
-    """
-    def number(value, positive=True):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{value!r} is not a finite number")
-        if positive and value <= 0:
-            raise ValueError(f"{value!r} is not positive")
-        return float(value)
-
-    def whole(value, top):
-        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < top:
-            raise ValueError(f"{value!r} is not a whole number below {top}")
-        return value
-
-    try:
-        entry = json.loads(text)
-        if entry["key"] != key:
-            raise ValueError("the entry belongs to another key")
-        failure = entry.get("failure")
-        if failure is not None:
-            if not isinstance(failure, str) or not failure:
-                raise ValueError(f"the entry records a failure without a reason: {failure!r}")
-            failure = f"the preset failed in {entry['computed_in']}: {failure}"
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise PresetError(f"garbled preset entry: {error}") from None
-    if failure:
-        raise SharedFailure(failure)
-    try:
-        stored = entry["preset"]
-        if set(stored) != {item.name for item in dataclasses.fields(Preset)}:
-            raise ValueError(f"the entry holds {sorted(stored)}")
-        curve = tuple((number(volts), number(hertz)) for volts, hertz in stored["curve"])
-        check_curve(curve)
-        frequencies = {whole(int(band), BANDS): number(hertz) for band, hertz in stored["band_frequencies"].items()}
-        if not frequencies:
-            raise ValueError("the entry holds no band frequency")
-        fit = Preset(band=whole(stored["band"], BANDS), code=whole(stored["code"], len(design_point.CODES)),
-                     curve=curve, kvco=number(stored["kvco"]), vlock=number(stored["vlock"]),
-                     step_fraction=number(stored["step_fraction"], positive=False), step_tau=number(stored["step_tau"]),
-                     vctrl_load=number(stored["vctrl_load"]), band_frequencies=frequencies)
-        return fit, str(entry["computed_in"])
-    except (ValueError, KeyError, TypeError, AttributeError, PresetError) as error:
-        raise PresetError(f"garbled preset entry: {error}") from None
-
-
-def write_atomically(path, text):
-    with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", delete=False) as stream:
-        stream.write(text)
-        stream.flush()
-        os.fsync(stream.fileno())
-    os.replace(stream.name, path)
-
-
-def shared_preset(step=STEP, compute=None):
-    """The preset of this corner: computed by the first bench of the run that asks, read by the others."""
-    compute = compute or preset
-    folder = shared_folder()
-    if folder is None:
-        print(f"preset: computed here and not shared, since {setting('SIGNOFF_DIR')} is not in a run folder of signoff")
-        return compute(step=step)
-    key = preset_key(step)
-    path = folder / f"{key}.json"
-    with open(folder / f"{key}.lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            try:
-                fit, computed_in = entry_preset(path.read_text(), key)
-                print(f"preset: read from the shared entry {path}, computed in {computed_in}")
-                return fit
-            except SharedFailure:
-                print(f"preset: the shared entry {path} records that it failed")
-                raise
-            except PresetError as error:
-                print(f"preset: the shared entry {path} is unreadable ({error}), so it is computed again here")
-        # A failure is shared too, so that the other benches do not each wait for their own.
-        try:
-            fit = compute(step=step)
-        except (PresetError, loopmeas.MeasureError) as error:
-            write_atomically(path, failure_text(error, key))
-            raise
-        write_atomically(path, entry_text(fit, key))
-        print(f"preset: computed here and shared as {path}")
-        return fit
+    fitted = Preset(band=band, code=code, curve=curve, kvco=kvco, vlock=vlock, band_frequencies=frequencies)
+    if dynamics:
+        fitted = dataclasses.replace(fitted, step_fraction=fit[1], step_tau=fit[2], vctrl_load=load)
+    return fitted

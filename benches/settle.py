@@ -116,7 +116,7 @@ def first_edges(fit):
 
 
 def settle():
-    fit = preset.shared_preset()
+    fit = preset.preset()
     preset_cpu = cpu_seconds()
     for name, value in [("band", fit.band), ("code", fit.code), ("kvco_mhz_per_v", fit.kvco / 1e6),
                         ("vlock", fit.vlock), ("step_fraction", fit.step_fraction),

@@ -68,7 +68,7 @@ def test_step_error_grows_with_the_square_of_the_step():
 def test_calibration_raises_vlock_for_the_coarser_loop_step(monkeypatch):
     fitted = loop.preset.Preset(band=8, code=14, curve=((0.85, 4.8e9),), kvco=160e6, vlock=0.85, step_fraction=0.2,
                                 step_tau=3e-9, vctrl_load=0.4e-12)
-    monkeypatch.setattr(loop.preset, "shared_preset", lambda: fitted)
+    monkeypatch.setattr(loop.preset, "preset", lambda dynamics: fitted)
     calibration = loop.calibrate()
     # 4.8 GHz x (1.894e-3 - 1.212e-3) / 160 MHz/V
     assert calibration.vlock - 0.85 == pytest.approx(4.8e9 * (loop.step_error(5e-12) - loop.step_error(4e-12)) / 160e6)

@@ -1,10 +1,5 @@
-import dataclasses
-import json
 import math
-import multiprocessing
-import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -106,6 +101,9 @@ def test_cycles_frequency_counts_from_the_first_edge_after_the_start():
         preset.cycles_frequency(edges, edges[-5])
 
 
+LOOP_LEVELS = (1.19, 0.69, 0.87)
+
+
 def fake_search(monkeypatch, tmp_path, frequencies, echo=None):
     """band_frequencies on a deck whose log and waveform come from these band frequencies."""
     readings = searched(frequencies)
@@ -120,7 +118,8 @@ def fake_search(monkeypatch, tmp_path, frequencies, echo=None):
         hertz_at[time >= preset.search_start(slot) - preset.SEARCH_SETTLE] = hertz
     phase = np.concatenate([[0], np.cumsum(hertz_at[1:] * np.diff(time))])
     wave = np.sin(2 * np.pi * phase + 0.3)
-    table = np.column_stack([time, 0.9 + wave / 2, time, 0.9 - wave / 2])
+    loop = [np.full_like(time, volts) for volts in LOOP_LEVELS]
+    table = np.column_stack([time, 1.8 + 0.35 * wave, time, 1.8 - 0.35 * wave] + [column for vector in loop for column in (time, vector)])
     np.savetxt(tmp_path / "preset_bands.dat", table)
     log = echo if echo is not None else "".join(
         f"search_read {slot} {band} {hertz:.9e}\n" for slot, (band, hertz) in enumerate(readings))
@@ -132,10 +131,13 @@ def fake_search(monkeypatch, tmp_path, frequencies, echo=None):
 def test_band_frequencies_reads_the_log_and_checks_the_waveform(monkeypatch, tmp_path):
     frequencies = falling_bands(4.8e9 + 7 * 40e6 + 10e6, 40e6)
     decks = fake_search(monkeypatch, tmp_path, frequencies)
-    found = preset.band_frequencies()
+    found, start = preset.band_frequencies()
     assert sorted(found) == [4, 6, 7, 8]
     assert all(found[band] == pytest.approx(frequencies[band], rel=1e-4) for band in found)
     assert "vc_band3 band3 0 {vdd}" in decks[0] and "vc_band0 band0 0 0" in decks[0]
+    # the curve deck starts where the search ended: 0.35 V a side, the loop's levels
+    assert start.swing == pytest.approx(0.35, rel=1e-3)
+    assert [start.loop[node] for node in preset.LOOP_NODES] == pytest.approx(LOOP_LEVELS)
 
 
 def test_band_frequencies_refuses_a_short_garbled_or_false_log(monkeypatch, tmp_path):
@@ -267,250 +269,89 @@ def test_netlist_ports_reads_continuation_lines(tmp_path, monkeypatch):
 
 def test_preset_sets_band_lock_voltage_and_pump(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(preset, "band_frequencies", lambda step: falling_bands(4.8e9 + 5 * 40e6 - 14e6, 40e6))
+    start = preset.Start(0.6, {"xvco.peak": 1.2})
+    monkeypatch.setattr(preset, "band_frequencies", lambda step: (falling_bands(4.8e9 + 5 * 40e6 - 14e6, 40e6), start))
     seen = []
 
-    def band_curve(band, step):
-        seen.append(band)
+    def band_curve(band, begin, dynamics, step):
+        seen.append((band, begin, dynamics))
         return CURVE, (150e6, 0.2, 4e-9), 0.9e-12
 
     monkeypatch.setattr(preset, "band_curve", band_curve)
     fit = preset.preset()
-    assert seen == [5] and fit.band == 5
+    assert seen == [(5, start, True)] and fit.band == 5
     assert fit.kvco == pytest.approx(140e6)
     assert fit.vlock == pytest.approx(0.95)
     assert (fit.step_fraction, fit.step_tau, fit.vctrl_load) == (0.2, 4e-9, 0.9e-12)
     assert fit.code == preset.design_point.pump_code(preset.design_point.pump_current(140e6), preset.design_point.IU_TT)
 
 
+def test_preset_without_dynamics_leaves_the_fit_out(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(preset, "band_frequencies", lambda step: (falling_bands(4.8e9 + 5 * 40e6 - 14e6, 40e6), None))
+    monkeypatch.setattr(preset, "band_curve", lambda band, begin, dynamics, step: (CURVE[1:4], None, None))
+    fit = preset.preset(dynamics=False)
+    assert fit.vlock == pytest.approx(0.95) and fit.kvco == pytest.approx(140e6)
+    assert math.isnan(fit.step_tau) and math.isnan(fit.vctrl_load)
+
+
+# START AND TIMELINE
+
+def test_start_line_kicks_a_tenth_of_the_swing():
+    line = preset.start_line(preset.Start(0.7, {"xvco.peak": 1.19453}))
+    assert line == ".ic v(tank_p)={vdd+0.07000} v(tank_n)={vdd-0.07000} v(xvco.peak)=1.19453"
+    assert preset.start_line(preset.Start(preset.START_SWING)).endswith("v(tank_n)={vdd-0.06500}")
+
+
+def tank(swing, stop=20e-9):
+    time = np.arange(0, stop, 1e-12)
+    wave = swing * np.sin(2 * np.pi * 4.8e9 * time)
+    vectors = [1.8 + wave, 1.8 - wave, np.full_like(time, 1.2), 0.69 + 0.01 * np.sin(2 * np.pi * 9.6e9 * time),
+               np.full_like(time, 0.87)]
+    return time, vectors, loopmeas_edges(time, 2 * wave)
+
+
+def loopmeas_edges(time, difference):
+    return preset.loopmeas.rising_edges(time, difference, 0.0)
+
+
+def test_read_start_takes_the_last_cycles():
+    time, vectors, edges = tank(0.7)
+    vectors[0][time > 15e-9] += 0.2  # after the reading, so not seen
+    start = preset.read_start(time, vectors, edges, 15e-9)
+    assert start.swing == pytest.approx(0.7, rel=2e-3)
+    assert start.loop["xvco.peakset"] == pytest.approx(0.69, abs=1e-3)
+    assert list(start.loop) == list(preset.LOOP_NODES)
+
+
+def test_read_start_refuses_a_dead_tank_or_missing_nodes():
+    time, vectors, edges = tank(0.02)
+    with pytest.raises(preset.PresetError):
+        preset.read_start(time, vectors, edges, 15e-9)
+    time, vectors, edges = tank(0.7)
+    with pytest.raises(preset.PresetError):
+        preset.read_start(time, vectors[:4], edges, 15e-9)
+    with pytest.raises(preset.PresetError):
+        preset.read_start(time, vectors, edges, 0.1e-9)
+
+
+def test_timeline_without_dynamics_reads_only_the_kvco_levels():
+    read_at, ramp_at, levels, stop = preset.curve_timeline(dynamics=False)
+    assert ramp_at is None and [volts for volts, _ in levels] == [preset.KVCO_HIGH, preset.KVCO_LOW]
+    assert stop == pytest.approx(preset.CURVE_WAIT + 2 * (preset.LEVEL_SETTLE + preset.WINDOW))
+    read_at, ramp_at, levels, stop = preset.curve_timeline()
+    assert read_at == preset.STEP_WAIT and [volts for volts, _ in levels] == [1.05, 1.30, 0.65, 0.40]
+
+
+def test_level_control_halts_for_each_change_and_before_the_end():
+    lines = preset.level_control("curve", [(15e-9, 1.05), (28e-9, 0.65)], 41e-9)
+    assert lines[2:5] == ["stop when time > 1.50000e-08", "tran 4e-12 5.10000e-08 0 4e-12", "alter vc_vctrl dc = 1.0500"]
+    assert lines.count("resume") == 2 and "alter vc_vctrl dc = 0.6500" in lines
+    assert lines[lines.index("alter vc_vctrl dc = 0.6500") + 2] == "stop when time > 4.10000e-08"
+    assert lines[-3].startswith("wrdata curve.dat")
+
+
 def test_missing_setting_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(preset.PresetError):
         preset.setting("SIGNOFF_DIR")
-
-
-# SHARED PRESET
-
-HEADER = "* tt\n.include /kit/models_fet.spice\n.temp 27\n.param vdd=1.8\n"
-CELLS = {
-    "vco": ".subckt vco outp outn vctrl vvar band0 band1 band2 band3 en vdd vss\nm1 outp outn vss vss nfet w=4\n.ends",
-    "bias": ".subckt bias pd ibias vvar vdd vss\nr1 vdd ibias 10k\n.ends",
-    "iqdiv": ".subckt iqdiv inp inn ref_byp bypass ip in qp qn trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 en vdd\n+ vss\n"
-             "r1 inp ip 1k\n.ends",
-    "iqbuf": ".subckt iqbuf_pair inp inn outp outn vdd vss\nr1 inp outp 1k\n.ends\n"
-             ".subckt iqbuf_gateload in vdd vss\nc1 in vss 2f\n.ends\n"
-             ".subckt iqbuf ip in qp qn clk_i_p clk_i_n clk_q_p clk_q_n div_clk en vdd vss\n"
-             "  xpair ip in clk_i_p clk_i_n\n  + vdd vss iqbuf_pair\n.ends",
-    "tspc16": ".subckt tspc16 clk gate fb_clk vdd vss\nc1 clk vss 1f\n.ends",
-    "sky130_fd_sc_hd__clkinv_4": ".subckt sky130_fd_sc_hd__clkinv_4 A VGND VNB VPB VPWR Y\nr1 A Y 1k\n.ends",
-}
-SETTLE_CELLS = ["bias", "vco", "iqdiv", "iqbuf", "sky130_fd_sc_hd__clkinv_4"]
-CYCLES_CELLS = ["bias", "vco", "iqdiv", "iqbuf", "tspc16", "sky130_fd_sc_hd__clkinv_4"]
-FITTED = preset.Preset(band=10, code=20, curve=tuple((volts, np.float64(4.79e9 + 160e6 * (volts - 0.85)))
-                                                     for volts in preset.CURVE_VOLTS),
-                       kvco=np.float64(159.955e6), vlock=0.88807, step_fraction=0.20355, step_tau=3.419e-9,
-                       vctrl_load=0.38831e-12, band_frequencies={8: 4.88e9, 12: 4.72e9, 10: 4.7889e9, 9: 4.8199e9})
-
-
-def netlist(bench, cells, changes=None):
-    texts = CELLS | (changes or {})
-    return "\n".join([f"* The cells of bench {bench}"] + [f"* {cell}\n{texts[cell]}" for cell in cells]) + "\n"
-
-
-def bench_folder(tmp_path, monkeypatch, bench="settle", cells=SETTLE_CELLS, header=HEADER, changes=None, mark=True):
-    """A bench's folder inside a run folder of signoff, with its header, netlist and settings."""
-    run = tmp_path / "run"
-    folder = run / "spec" / bench / "tt"
-    folder.mkdir(parents=True, exist_ok=True)
-    if mark:
-        (run / ".signoff").touch()
-    (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(netlist(bench, cells, changes))
-    for name, value in {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": folder / "header.spice",
-                        "SIGNOFF_NETLIST": folder / "cells.spice", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
-        monkeypatch.setenv(name, str(value))
-    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-    return folder
-
-
-def test_netlist_closure_follows_instances_inside_subcircuits():
-    text = netlist("cycles", CYCLES_CELLS)
-    closure = preset.netlist_closure(text, {"iqbuf", "vcc"})
-    assert ".subckt iqbuf_pair" in closure and ".subckt iqbuf " in closure
-    assert "iqbuf_gateload" not in closure and "vco" not in closure
-    assert "tspc16" not in closure and "cells of bench" not in closure
-
-
-def test_netlist_closure_keeps_lines_outside_subcircuits_and_included_files(tmp_path):
-    (tmp_path / "extracted.spice").write_text(".subckt vco outp outn\n.ends\n")
-    text = '.include "extracted.spice"\n.param trim=2\n' + netlist("settle", SETTLE_CELLS)
-    closure = preset.netlist_closure(text, {"bias"}, tmp_path)
-    assert ".param trim=2" in closure and ".subckt vco outp outn" in closure
-    with pytest.raises(preset.PresetError):
-        preset.netlist_closure(text, {"bias"}, tmp_path / "elsewhere")
-
-
-def test_netlist_closure_refuses_an_unfinished_subcircuit():
-    with pytest.raises(preset.PresetError):
-        preset.subcircuits(".subckt vco a b\nr1 a b 1k\n")
-
-
-def test_key_is_shared_by_benches_whose_netlists_differ_only_in_unused_cells(tmp_path, monkeypatch):
-    bench_folder(tmp_path, monkeypatch)
-    settle = preset.preset_key()
-    bench_folder(tmp_path, monkeypatch, bench="cycles", cells=CYCLES_CELLS,
-                 changes={"tspc16": CELLS["tspc16"].replace("1f", "3f")})
-    assert preset.preset_key() == settle
-    assert len(settle) == 64
-
-
-@pytest.mark.parametrize("change", ["header", "vco", "iqbuf_pair", "step", "vdd", "seed", "spiceinit"])
-def test_key_follows_every_input(tmp_path, monkeypatch, change):
-    bench_folder(tmp_path, monkeypatch)
-    before = preset.preset_key()
-    if change == "header":
-        bench_folder(tmp_path, monkeypatch, header=HEADER.replace("27", "-40"))
-    elif change == "vco":
-        bench_folder(tmp_path, monkeypatch, changes={"vco": CELLS["vco"].replace("w=4", "w=5")})
-    elif change == "iqbuf_pair":
-        bench_folder(tmp_path, monkeypatch, changes={"iqbuf": CELLS["iqbuf"].replace("inp outp 1k", "inp outp 2k")})
-    elif change == "vdd":
-        monkeypatch.setenv("SIGNOFF_VDD", "1.71")
-    elif change == "seed":
-        monkeypatch.setenv("SIGNOFF_SEED", "3")
-    elif change == "spiceinit":
-        (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
-        monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    after = preset.preset_key(5e-12) if change == "step" else preset.preset_key()
-    assert after != before
-
-
-def test_entry_round_trips_exactly(tmp_path, monkeypatch):
-    bench_folder(tmp_path, monkeypatch)
-    fit, computed_in = preset.entry_preset(preset.entry_text(FITTED, "k"), "k")
-    assert fit == FITTED and computed_in.endswith("settle/tt")
-    assert all(isinstance(band, int) for band in fit.band_frequencies)
-    assert [repr(float(hertz)) for _, hertz in fit.curve] == [repr(float(hertz)) for _, hertz in FITTED.curve]
-
-
-def garbled_entries():
-    good = json.loads(preset.entry_text(FITTED, "k"))
-    yield "", "an empty file"
-    yield json.dumps(good)[:-40], "a cut entry"
-    yield json.dumps(good | {"key": "other"}), "another key"
-    for name, value in [("kvco", 0), ("vctrl_load", 0.0), ("vlock", None), ("band", "10"), ("band", 16), ("code", 2.0),
-                        ("curve", []), ("curve", [[0.4, 4.7e9], [0.85, 0]]), ("band_frequencies", {}),
-                        ("band_frequencies", {"eight": 4.8e9})]:
-        yield json.dumps(good | {"preset": good["preset"] | {name: value}}), f"{name} {value!r}"
-    yield json.dumps(good | {"preset": {key: value for key, value in good["preset"].items() if key != "step_tau"}}), "no tau"
-    yield json.dumps(good).replace('"step_fraction": 0.20355', '"step_fraction": NaN'), "a nan"
-
-
-def test_a_garbled_entry_fails(tmp_path, monkeypatch):
-    bench_folder(tmp_path, monkeypatch)
-    for text, what in garbled_entries():
-        with pytest.raises(preset.PresetError):
-            preset.entry_preset(text, "k")
-            pytest.fail(f"read {what}")
-
-
-def test_entry_refuses_a_preset_that_is_not_finite(tmp_path, monkeypatch):
-    bench_folder(tmp_path, monkeypatch)
-    with pytest.raises(preset.PresetError):
-        preset.entry_text(dataclasses.replace(FITTED, kvco=math.inf), "k")
-
-
-def counted(log):
-    """A stand-in for the preset's decks that counts its calls in `log`."""
-    def compute(step):
-        with open(log, "a") as stream:
-            stream.write(f"{step}\n")
-        time.sleep(0.5)
-        return FITTED
-    return compute
-
-
-def test_shared_preset_computes_once_and_then_reads(tmp_path, monkeypatch, capsys):
-    bench_folder(tmp_path, monkeypatch)
-    log = tmp_path / "computed"
-    assert preset.shared_preset(compute=counted(log)) == FITTED
-    bench_folder(tmp_path, monkeypatch, bench="cycles", cells=CYCLES_CELLS)
-    assert preset.shared_preset(compute=counted(log)) == FITTED
-    assert log.read_text() == f"{preset.STEP}\n"
-    said = capsys.readouterr().out.strip().split("\n")
-    assert said[0].startswith("preset: computed here") and said[1].startswith("preset: read from the shared entry")
-    # signoff judges every line 'name = number'
-    assert not any("=" in line for line in said)
-    assert said[1].endswith("spec/settle/tt")
-
-
-def test_a_garbled_entry_is_computed_again(tmp_path, monkeypatch, capsys):
-    bench_folder(tmp_path, monkeypatch)
-    entry = tmp_path / "run" / preset.SHARED_FOLDER / f"{preset.preset_key()}.json"
-    entry.parent.mkdir()
-    entry.write_text(preset.entry_text(FITTED, preset.preset_key())[:-30])
-    log = tmp_path / "computed"
-    assert preset.shared_preset(compute=counted(log)) == FITTED
-    assert log.read_text().count("\n") == 1
-    assert "unreadable" in capsys.readouterr().out
-    assert preset.entry_preset(entry.read_text(), preset.preset_key())[0] == FITTED
-
-
-def test_a_failed_preset_is_shared_and_not_tried_again(tmp_path, monkeypatch):
-    bench_folder(tmp_path, monkeypatch)
-    tries = []
-
-    def failing(step):
-        tries.append(step)
-        raise preset.PresetError("ngspice failed in preset_bands: Timestep too small")
-
-    with pytest.raises(preset.PresetError, match="Timestep"):
-        preset.shared_preset(compute=failing)
-    bench_folder(tmp_path, monkeypatch, bench="cycles", cells=CYCLES_CELLS)
-    with pytest.raises(preset.SharedFailure, match="failed in .*settle/tt: ngspice failed in preset_bands"):
-        preset.shared_preset(compute=failing)
-    assert len(tries) == 1
-
-
-def test_a_failure_entry_without_a_reason_is_garbled(tmp_path, monkeypatch):
-    bench_folder(tmp_path, monkeypatch)
-    for failure in ["", 3, None]:
-        text = json.dumps({"key": "k", "computed_in": "spec/settle/tt", "failure": failure})
-        with pytest.raises(preset.PresetError) as caught:
-            preset.entry_preset(text, "k")
-        assert not isinstance(caught.value, preset.SharedFailure)
-
-
-def test_outside_a_run_folder_of_signoff_every_bench_computes(tmp_path, monkeypatch):
-    bench_folder(tmp_path, monkeypatch, mark=False)
-    log = tmp_path / "computed"
-    preset.shared_preset(compute=counted(log))
-    preset.shared_preset(compute=counted(log))
-    assert log.read_text().count("\n") == 2
-    assert not (tmp_path / "run" / preset.SHARED_FOLDER).exists()
-
-
-def racing_bench(folder, start, log, results):
-    for name, value in {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": folder / "header.spice",
-                        "SIGNOFF_NETLIST": folder / "cells.spice"}.items():
-        os.environ[name] = str(value)
-    start.wait()
-    fit = preset.shared_preset(compute=counted(log))
-    (results / folder.parent.name).write_text(json.dumps(json.loads(preset.entry_text(fit, "k"))["preset"]))
-
-
-def test_two_benches_racing_compute_once(tmp_path, monkeypatch):
-    folders = [bench_folder(tmp_path, monkeypatch, bench=bench, cells=cells)
-               for bench, cells in (("settle", SETTLE_CELLS), ("cycles", CYCLES_CELLS))]
-    log, results = tmp_path / "computed", tmp_path / "results"
-    results.mkdir()
-    context = multiprocessing.get_context("fork")
-    start = context.Barrier(2)
-    benches = [context.Process(target=racing_bench, args=(folder, start, log, results)) for folder in folders]
-    for bench in benches:
-        bench.start()
-    for bench in benches:
-        bench.join(30)
-    assert [bench.exitcode for bench in benches] == [0, 0]
-    assert log.read_text().count("\n") == 1
-    assert (results / "settle").read_text() == (results / "cycles").read_text()

@@ -62,8 +62,9 @@ The curve deck (152 ns, about 7.5 minutes at tt) is now most of it. We kept it a
   0.3 V for a few ns).
 - The levels wait 10 ns each, and the start-up wait stays at 70 ns, because of the ringing at ff.
 
-In a sign-off run the benches of one corner now share one preset, so it runs three times instead of
-seven (the note on the oscillator preset shared between the benches of a corner).
+The benches of one corner shared one preset for a while (the note on the oscillator preset shared
+between the benches of a corner). That sharing is gone, and each bench now runs a cheaper preset of
+its own (the note on the preset's pre-charged start).
 
 ## Oscillator bench: sweep timing stays
 

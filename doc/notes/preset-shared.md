@@ -64,3 +64,15 @@ MHz apart. We estimate that holding the curve to 0.1 MHz needs some 40 ns after 
 at ff, where the start-up still rings at 40 ns. That would save at most 30 ns of the 238 ns, about a
 minute of CPU a preset and three a sign-off run once the presets are shared, against figures that
 must hold to 0.1 MHz at every corner. We kept the two decks and did not run the combined one.
+
+## Removed
+
+The sharing broke the rule that benches share no results and write no cache. A row of one bench
+stood on a simulation that another bench had run, and a fault's rerun of a bench could read an
+entry that it did not make, so a fault that moved the preset could pass unseen. The design review
+lists it as K4.
+
+The shared folder, its key, lock and entries, and their tests are gone. The lock, cycles and settle
+benches each run their own preset again. To keep the CPU time down, the preset now starts the tank
+near its amplitude, and the lock and cycles benches read only the levels they need (the note on the
+preset's pre-charged start).
