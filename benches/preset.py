@@ -438,7 +438,7 @@ def band_curve(band, start, dynamics=True, name="preset_curve", step=STEP):
         high = HOLD_MID + STEP_VOLTS
         changes += [(step_at, high)] + [(ramp_at + index * RAMP_TIME / RAMP_STAIRS, high + RAMP_VOLTS * index / RAMP_STAIRS)
                                         for index in range(1, RAMP_STAIRS + 1)]
-    changes += levels
+    changes += [(begin, volts) for volts, begin in levels]
     band_lines = [f"vc_band{bit} band{bit} 0 {{{level}*vdd}}" for bit, level in enumerate(bits(band, 4))]
     lines = oscillator_harness(band_lines, f"vc_vctrl vctrl 0 {HOLD_MID}", start)
     lines += [".save v(tank_p) v(tank_n) i(vc_vctrl)"] + level_control(name, changes, stop, step)

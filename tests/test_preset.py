@@ -351,6 +351,29 @@ def test_level_control_halts_for_each_change_and_before_the_end():
     assert lines[-3].startswith("wrdata curve.dat")
 
 
+@pytest.mark.parametrize("dynamics, first", [(False, (preset.CURVE_WAIT, 1.05)), (True, (preset.STEP_WAIT, 0.87))])
+def test_curve_deck_sets_each_level_at_its_time(monkeypatch, tmp_path, dynamics, first):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = []
+
+    def run(name, lines):
+        decks.append(lines)
+        raise preset.PresetError("deck written")
+
+    monkeypatch.setattr(preset, "run", run)
+    with pytest.raises(preset.PresetError):
+        preset.band_curve(10, preset.Start(0.7), dynamics)
+    lines = decks[0]
+    halt = lines.index(f"stop when time > {first[0]:.5e}")
+    assert lines[halt + 2] == f"alter vc_vctrl dc = {first[1]:.4f}"
+    _, _, levels, _ = preset.curve_timeline(dynamics)
+    for volts, begin in levels:
+        assert lines[lines.index(f"stop when time > {begin:.5e}") + 2] == f"alter vc_vctrl dc = {volts:.4f}"
+    assert "vc_band1 band1 0 {1*vdd}" in lines and "vc_band0 band0 0 {0*vdd}" in lines
+
+
 def test_missing_setting_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(preset.PresetError):
