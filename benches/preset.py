@@ -44,10 +44,9 @@ SEARCH_SETTLE = 9e-9
 SEARCH_WINDOW = 2.5e-9
 SEARCH_CYCLES = 8
 SEARCH_SLOT = SEARCH_SETTLE + SEARCH_WINDOW
-# The curve deck starts its tank and amplitude loop from the search's last reading, after which the
-# frequency holds within about 0.2 MHz from 12 ns on. The step fit needs the tank quieter than that.
-CURVE_WAIT = 15e-9
-STEP_WAIT = 30e-9
+# The curve deck starts its tank and amplitude loop from the search's last reading. The held level
+# then reads within 0.1 MHz of a reading after 70 ns, and the step fit needs the tank that quiet.
+CURVE_WAIT = 30e-9
 WINDOW = 3e-9
 STEP_RECORD = 12e-9
 STEP_SLICE = 1e-9
@@ -396,19 +395,21 @@ def band_frequencies(name="preset_bands", step=STEP):
 def curve_timeline(dynamics=True):
     """Times of the curve deck: the end of the held level's reading, the ramp and the other levels.
 
-    With dynamics the step comes at the end of the reading and the ramp after it. Without, only the
-    levels that Kvco and the lock voltage need are read.
+    With dynamics the step comes at the end of the reading and the ramp after it. Without, the levels
+    follow the reading at once and stop after KVCO_LOW, the last that Kvco and the lock voltage need.
+    Each level comes from the one before it as in the deck with dynamics, because a level read 10 ns
+    after its jump still carries a part of the jump's settling.
     """
+    read_at = CURVE_WAIT
+    # From the ramp's top, so the large jump comes after the small ones
+    others = sorted((volts for volts in CURVE_VOLTS if volts != HOLD_MID),
+                    key=lambda volts: (volts < HOLD_MID, abs(volts - 1.0)))
     if dynamics:
-        read_at = STEP_WAIT
         ramp_at = read_at + STEP_RECORD
         level_at = ramp_at + RAMP_TIME + RAMP_SETTLE
-        # From the ramp's top, so the large jump comes after the small ones
-        others = sorted((volts for volts in CURVE_VOLTS if volts != HOLD_MID),
-                        key=lambda volts: (volts < HOLD_MID, abs(volts - 1.0)))
     else:
-        read_at, ramp_at, level_at = CURVE_WAIT, None, CURVE_WAIT
-        others = [KVCO_HIGH, KVCO_LOW]
+        ramp_at, level_at = None, read_at
+        others = [volts for volts in others if volts >= KVCO_LOW]
     levels = [(volts, level_at + index * (LEVEL_SETTLE + WINDOW)) for index, volts in enumerate(others)]
     return read_at, ramp_at, levels, level_at + len(others) * (LEVEL_SETTLE + WINDOW)
 
