@@ -45,8 +45,11 @@ SEARCH_WINDOW = 2.5e-9
 SEARCH_CYCLES = 8
 SEARCH_SLOT = SEARCH_SETTLE + SEARCH_WINDOW
 # The curve deck starts its tank and amplitude loop from the search's last reading. The held level
-# then reads within 0.1 MHz of a reading after 70 ns, and the step fit needs the tank that quiet.
+# then reads within 0.1 MHz of a reading after 70 ns from 30 ns on. At ff the amplitude loop still
+# rings by 0.35 MHz at 28 ns, halving in about 8 ns, against a lagging part of the step response of
+# 0.7 MHz, so the step waits longer.
 CURVE_WAIT = 30e-9
+STEP_WAIT = 50e-9
 WINDOW = 3e-9
 STEP_RECORD = 12e-9
 STEP_SLICE = 1e-9
@@ -400,7 +403,7 @@ def curve_timeline(dynamics=True):
     Each level comes from the one before it as in the deck with dynamics, because a level read 10 ns
     after its jump still carries a part of the jump's settling.
     """
-    read_at = CURVE_WAIT
+    read_at = STEP_WAIT if dynamics else CURVE_WAIT
     # From the ramp's top, so the large jump comes after the small ones
     others = sorted((volts for volts in CURVE_VOLTS if volts != HOLD_MID),
                     key=lambda volts: (volts < HOLD_MID, abs(volts - 1.0)))

@@ -341,7 +341,8 @@ def test_timeline_without_dynamics_stops_after_the_kvco_levels():
     assert levels[0][1] == read_at == preset.CURVE_WAIT
     assert stop == pytest.approx(preset.CURVE_WAIT + 3 * (preset.LEVEL_SETTLE + preset.WINDOW))
     read_at, ramp_at, levels, stop = preset.curve_timeline()
-    assert ramp_at == read_at + preset.STEP_RECORD and [volts for volts, _ in levels] == [1.05, 1.30, 0.65, 0.40]
+    assert read_at == preset.STEP_WAIT and ramp_at == read_at + preset.STEP_RECORD
+    assert [volts for volts, _ in levels] == [1.05, 1.30, 0.65, 0.40]
 
 
 def test_level_control_halts_for_each_change_and_before_the_end():
@@ -352,7 +353,7 @@ def test_level_control_halts_for_each_change_and_before_the_end():
     assert lines[-3].startswith("wrdata curve.dat")
 
 
-@pytest.mark.parametrize("dynamics, first", [(False, (preset.CURVE_WAIT, 1.05)), (True, (preset.CURVE_WAIT, 0.87))])
+@pytest.mark.parametrize("dynamics, first", [(False, (preset.CURVE_WAIT, 1.05)), (True, (preset.STEP_WAIT, 0.87))])
 def test_curve_deck_sets_each_level_at_its_time(monkeypatch, tmp_path, dynamics, first):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
