@@ -92,9 +92,12 @@ def first_feedback_edge(calibration, name):
     run(name, loop_deck(calibration, 2e-9, 1e-9, GATE_AT + FIND_LENGTH, save, pump_on=False))
     time, (ref_d, fb, source) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / "loop.dat", 3)
     half = float(setting("SIGNOFF_VDD")) / 2
+    # fb_clk may settle upwards from its operating point before the gate opens (1.4 ns at ff), which
+    # is no divided edge.
     fb_edges = loopmeas.rising_edges(time, fb, half)
+    fb_edges = fb_edges[fb_edges > GATE_AT]
     if not len(fb_edges):
-        raise RunError("the divider never produced a feedback edge")
+        raise RunError("the divider produced no feedback edge after its gate opened")
     # From the source's own mid-edge, through the kit buffer and refbuf, to the PFD input.
     delay = loopmeas.rising_edges(time, ref_d, half)[0] - loopmeas.rising_edges(time, source, half)[0]
     return fb_edges[0], delay

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
@@ -74,3 +75,18 @@ def test_calibration_raises_vlock_for_the_coarser_loop_step(monkeypatch):
     assert calibration.vlock - 0.85 == pytest.approx(4.8e9 * (loop.step_error(5e-12) - loop.step_error(4e-12)) / 160e6)
     assert 0.015 < calibration.vlock - 0.85 < 0.025
     assert calibration.code == 14
+
+
+def test_first_feedback_edge_is_the_first_after_the_gate(signoff_env, monkeypatch, tmp_path):
+    time = np.arange(0, 18e-9, 1e-12)
+    fb = np.where((time > 1.4e-9) & (time < 3e-9) | (time > 7.5e-9) & (time < 10.8e-9), 1.8, 0.0)
+    ref_d = np.where(time > 2.15e-9, 1.8, 0.0)
+    source = np.where(time > 2.03e-9, 1.8, 0.0)
+    table = np.column_stack([time, ref_d, time, fb, time, source])
+    monkeypatch.setattr(loop, "run", lambda name, lines: np.savetxt(tmp_path / "loop.dat", table))
+    first, delay = loop.first_feedback_edge(CALIBRATION, "find")
+    assert first == pytest.approx(7.5e-9, abs=2e-12)
+    assert delay == pytest.approx(120e-12, abs=2e-12)
+    table[:, 3] = np.where((time > 1.4e-9) & (time < 3e-9), 1.8, 0.0)
+    with pytest.raises(loop.RunError):
+        loop.first_feedback_edge(CALIBRATION, "find")

@@ -28,5 +28,32 @@ print their own share (`preset_cpu_s`, `cpu_s`). The machine carried eight to el
 other work at the time, so the figures are higher than on a quiet machine by an amount we did not
 measure.
 
-| Bench | Corner | Before (commit acd7bb1) | After | Commit |
+| Bench | Corner | Before: whole bench, of it the preset (s) | After: whole bench, of it the preset (s) | After, commit |
 |---|---|---|---|---|
+| lock | tt | about 3600, about 420 (sign-off run of d1bffed) | 2451, 214 | 4609502 |
+| settle | tt | 670, 416 | 569, 355 | a2a3d1c |
+| settle | ss | 700, 442 | 625, 332 | a2a3d1c |
+| settle | ff | 746, 458 | 630, 357 | a2a3d1c |
+| cycles | tt | about 480 without its preset (sign-off run of d1bffed) | 602, 236 | a2a3d1c |
+| cycles | ss | about 480 without its preset | CYCLES_SS | a2a3d1c |
+| cycles | ff | about 480 without its preset | CYCLES_FF | a2a3d1c |
+
+The settle figures before are the bench at acd7bb1 run here under the same load, each with its own
+preset. The lock and cycles figures before are the estimates from the sign-off run of d1bffed, in
+which one of the benches of a corner computed the preset and the others read it. The lock bench's
+preset at 4609502 is the one at a2a3d1c, which changed only the settling bench's deck.
+
+The lock run at tt now costs 41 CPU minutes with its preset, under the 45 that one bench may take:
+214 s of preset, about 70 s to find the first feedback edge and about 2170 s for 507 ns of the
+whole loop (4.3 s per ns on this machine, against 3.9 s per ns of the ten-cycle run at tt). The same
+deck at 660 ns would have cost about 2850 s.
+
+The preset costs 214 to 236 s for the lock and cycles benches and 332 to 357 s for the settling
+bench, against 416 to 458 s before: about half and three quarters. The search deck (57 ns) and
+the settling bench's 132 ns curve deck are what is left. Both wait for the amplitude loop, which
+rings for tens of ns at ff after any change, and the search still reads 9 ns after each band
+switch because a bit that turns off needs it.
+
+Over a sign-off run the seven presets now cost about 30 CPU minutes against about 22 for the three
+shared ones, and the three benches together about 95 against about 113 before, from the lock
+run's 19 minutes less. The whole run has not been measured with these changes.

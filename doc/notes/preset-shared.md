@@ -1,11 +1,12 @@
 # Oscillator preset shared between the benches of a corner
 
 The lock, cycles and settle benches each ran the oscillator preset on their own, seven times a
-sign-off run, although the benches of one corner get the same result. The first bench of a corner
-that asks for it now computes it, and the others of the same run read it. A sign-off run then
-computes three presets (tt, ss and ff) in place of seven.
+sign-off run, although the benches of one corner get the same result. For a while the first bench
+of a corner that asked for it computed it, and the others of the same run read it, so a sign-off
+run computed three presets (tt, ss and ff) in place of seven. The sharing has since been removed
+(the last section).
 
-## How the benches share it
+## How the benches shared it
 
 - The key is a SHA-256 over everything the result depends on: the header's text, the subcircuits
   that the preset's decks instantiate together with all they instantiate in turn, any netlist line
