@@ -34,9 +34,9 @@ measure.
 | settle | tt | 670, 416 | 569, 355 | a2a3d1c |
 | settle | ss | 700, 442 | 625, 332 | a2a3d1c |
 | settle | ff | 746, 458 | 630, 357 | a2a3d1c |
-| cycles | tt | about 480 without its preset (sign-off run of d1bffed) | 602, 236 | a2a3d1c |
-| cycles | ss | about 480 without its preset | CYCLES_SS | a2a3d1c |
-| cycles | ff | about 480 without its preset | CYCLES_FF | a2a3d1c |
+| cycles | tt | about 480, shared (sign-off run of d1bffed) | 602, 236 | a2a3d1c |
+| cycles | ss | about 480, shared | 680, 265 | a2a3d1c |
+| cycles | ff | about 480, shared | 718, 288 | a2a3d1c |
 
 The settle figures before are the bench at acd7bb1 run here under the same load, each with its own
 preset. The lock and cycles figures before are the estimates from the sign-off run of d1bffed, in
@@ -54,6 +54,16 @@ the settling bench's 132 ns curve deck are what is left. Both wait for the ampli
 rings for tens of ns at ff after any change, and the search still reads 9 ns after each band
 switch because a bit that turns off needs it.
 
-Over a sign-off run the seven presets now cost about 30 CPU minutes against about 22 for the three
-shared ones, and the three benches together about 95 against about 113 before, from the lock
-run's 19 minutes less. The whole run has not been measured with these changes.
+Over a sign-off run the seven presets now cost about 33 CPU minutes against about 22 for the three
+shared ones, and the three benches together about 101 minutes against about 113 before, nearly all
+of it from the lock run's 19 minutes less. The whole run has not been measured with these changes.
+
+## Ten-cycle run at ff: reference placed before the gate
+
+The first ten-cycle run at ff with its own preset (a2a3d1c) read a correction sign of -1. Its short
+run had found the first rising edge of fb_clk at 1.4 ns, before the divider's gate opens at 6 ns:
+fb_clk settled upwards from the operating point of that run. The loop run then placed the
+reference 40 ps ahead of that false edge, and the divider's first real edge came about 6 ns later,
+so the loop pulled in from almost a whole reference period instead of correcting a 40 ps lead. The
+top level has several operating points (the tool notes), and the runs before met no such edge. The bench now takes the first rising edge after the gate. At tt
+and ss the first edge fell after the gate (7.5 and 7.8 ns), so their decks are unchanged.
