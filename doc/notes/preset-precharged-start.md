@@ -84,8 +84,18 @@ rows moved by at most 0.05 ps (the note on the CPU time of the loop benches).
 The lock and cycles benches' own curve at tt (lock bench, 4609502) read 4.762362, 4.793877,
 4.826083 and 4.860062 GHz at 0.65, 0.85, 1.05 and 1.30 V: the band and the code as before, Kvco
 159.30 MHz/V (0.4 % low, 1.05 V read 0.23 MHz low after its 0.2 V jump from the held level) and
-vlock 0.8880 V (0.9086 V as printed after the shift), as before to that digit. These figures at ss
-and ff are in the ten-cycle runs.
+vlock 0.8880 V (0.9086 V as printed after the shift), as before to that digit. The ten-cycle runs
+(a2a3d1c) read the same preset at tt and, at ss and ff:
+
+| Lock and cycles preset | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| Band, pump code | 9, 26 | 9, 26 | 10, 18 | 10, 18 |
+| Kvco (MHz/V) | 139.731 | 139.62 | 163.540 | 163.24 |
+| vlock (V) | 0.84640 | 0.84619 | 0.83182 | 0.83113 |
+| Curve at 0.65 / 0.85 / 1.05 / 1.30 V (GHz) | 4.770554 / 4.800541 / 4.826447 / 4.845124 | 4.770592 / 4.800571 / 4.826439 / 4.845123 | 4.772384 / 4.802762 / 4.837800 / 4.881226 | 4.772527 / 4.802862 / 4.837823 / 4.881108 |
+
+At ff the held level reads 0.10 MHz high after its 30 ns, where the amplitude loop still rings, so
+vlock is 0.7 mV low there. Kvco stays within 0.2 %, a tenth of the margin of the pump code.
 
 The search read its bands within 2.5 MHz of the old readings (band 8 at tt 4.85599 against
 4.85351 GHz, band 10 4.78904 against 4.78893 GHz), far inside the tenth of a band step it needs.
