@@ -95,7 +95,7 @@ vlock 0.8880 V (0.9086 V as printed after the shift), as before to that digit. T
 | Curve at 0.65 / 0.85 / 1.05 / 1.30 V (GHz) | 4.770554 / 4.800541 / 4.826447 / 4.845124 | 4.770592 / 4.800571 / 4.826439 / 4.845123 | 4.772384 / 4.802762 / 4.837800 / 4.881226 | 4.772527 / 4.802862 / 4.837823 / 4.881108 |
 
 At ff the held level reads 0.10 MHz high after its 30 ns, where the amplitude loop still rings, so
-vlock is 0.7 mV low there. Kvco stays within 0.2 %, a tenth of the margin of the pump code.
+vlock is 0.7 mV low there. Kvco stays within 0.2 %, well inside the 0.8 % and 1.5 % that would move the pump code at ss and ff.
 
 The search read its bands within 2.5 MHz of the old readings (band 8 at tt 4.85599 against
 4.85351 GHz, band 10 4.78904 against 4.78893 GHz), far inside the tenth of a band step it needs.
