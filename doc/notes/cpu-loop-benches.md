@@ -34,29 +34,30 @@ measure.
 | settle | tt | 670, 416 | 569, 355 | a2a3d1c |
 | settle | ss | 700, 442 | 625, 332 | a2a3d1c |
 | settle | ff | 746, 458 | 630, 357 | a2a3d1c |
-| cycles | tt | about 480, shared (sign-off run of d1bffed) | 602, 236 | a2a3d1c |
-| cycles | ss | about 480, shared | 680, 265 | a2a3d1c |
-| cycles | ff | about 480, shared | 718, 288 | a2a3d1c |
+| cycles | tt | about 480, shared (sign-off run of d1bffed) | 629, 222 | 3b1812f |
+| cycles | ss | about 480, shared | 610, 229 | 3b1812f |
+| cycles | ff | about 480, shared | 694, 255 | 3b1812f |
 
 The settle figures before are the bench at acd7bb1 run here under the same load, each with its own
 preset. The lock and cycles figures before are the estimates from the sign-off run of d1bffed, in
 which one of the benches of a corner computed the preset and the others read it. The lock bench's
-preset at 4609502 is the one at a2a3d1c, which changed only the settling bench's deck.
+preset at 4609502 is the one at a2a3d1c and 3b1812f, which changed only the settling bench's deck
+and the first feedback edge, found after the gate at 7.5 ns in that run as before.
 
 The lock run at tt now costs 41 CPU minutes with its preset, under the 45 that one bench may take:
 214 s of preset, about 70 s to find the first feedback edge and about 2170 s for 507 ns of the
-whole loop (4.3 s per ns on this machine, against 3.9 s per ns of the ten-cycle run at tt). The same
+whole loop (4.3 s per ns on this machine, against 4.3 s per ns of the ten-cycle run at tt). The same
 deck at 660 ns would have cost about 2850 s.
 
-The preset costs 214 to 236 s for the lock and cycles benches and 332 to 357 s for the settling
+The preset costs 214 to 255 s for the lock and cycles benches and 332 to 357 s for the settling
 bench, against 416 to 458 s before: about half and three quarters. The search deck (57 ns) and
 the settling bench's 132 ns curve deck are what is left. Both wait for the amplitude loop, which
 rings for tens of ns at ff after any change, and the search still reads 9 ns after each band
 switch because a bit that turns off needs it.
 
 Over a sign-off run the seven presets now cost about 33 CPU minutes against about 22 for the three
-shared ones, and the three benches together about 101 minutes against about 113 before, nearly all
-of it from the lock run's 19 minutes less. The whole run has not been measured with these changes.
+shared ones, and the three benches together about 104 minutes against about 113 before, all of it
+from the lock run's 19 minutes less. The whole run has not been measured with these changes.
 
 ## Ten-cycle run at ff: reference placed before the gate
 
