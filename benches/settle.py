@@ -121,7 +121,7 @@ def first_edges(fit):
 
 
 def settle():
-    fit = preset.shared_preset()
+    fit = preset.preset()
     TRIM["code"] = rccal_trim.trim_code()
     preset_cpu = cpu_seconds()
     for name, value in [("band", fit.band), ("code", fit.code), ("kvco_mhz_per_v", fit.kvco / 1e6),
