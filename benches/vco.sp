@@ -77,12 +77,12 @@ let tcurve = 86e-9
 * DEVICES FOR THE STRESS CHECK
 * name, kit model, then the drain, gate, source and body nets as the bench sees them
 * (c0, c1 and body for a varactor)
-set dname = ( xpair_p xpair_n xtail xref xbiascap xbiasoff xenable xiref xirefoff xsink_amp xsink_det xsink_rep xdet_p xdet_n xrep xamp_set xamp_rep xmir_d xmir_o xeninv_p xeninv_n xvar_p xvar_n xfixed_p xfixed_n xband0_sw xband0_ip xband0_in xband0_np xband0_nn xband0_gp xband0_gn xband1_sw xband1_ip xband1_in xband1_np xband1_nn xband1_gp xband1_gn xband2_sw xband2_ip xband2_in xband2_np xband2_nn xband2_gp xband2_gn xband3_sw xband3_ip xband3_in xband3_np xband3_nn xband3_gp xband3_gn )
-set dmodel = ( nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8_lvt nfet_01v8_lvt pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 cap_var_lvt cap_var_lvt nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 )
-set dd = ( outp outn xdut.tail xdut.bias vss xdut.bias xdut.refres xdut.iref xdut.iref xdut.ampcs xdut.peakset xdut.replica vddosc vddosc vddosc vddosc xdut.pmir xdut.pmir xdut.bias xdut.enb xdut.enb xdut.gatep xdut.gaten vss vss xdut.sw0p xdut.band0b xdut.band0b xdut.band0n xdut.band0n xdut.gate0 xdut.gate0 xdut.sw1p xdut.band1b xdut.band1b xdut.band1n xdut.band1n xdut.gate1 xdut.gate1 xdut.sw2p xdut.band2b xdut.band2b xdut.band2n xdut.band2n xdut.gate2 xdut.gate2 xdut.sw3p xdut.band3b xdut.band3b xdut.band3n xdut.band3n xdut.gate3 xdut.gate3 )
-set dg = ( outn outp xdut.bias xdut.bias xdut.bias xdut.enb xdut.enb xdut.iref xdut.enb xdut.iref xdut.iref xdut.iref outp outn vddosc xdut.peakset xdut.replica xdut.pmir xdut.pmir en en vctrl vctrl outp outn xdut.gate0 xdut.band0i xdut.band0i xdut.band0i xdut.band0i xdut.band0n xdut.band0n xdut.gate1 xdut.band1i xdut.band1i xdut.band1i xdut.band1i xdut.band1n xdut.band1n xdut.gate2 xdut.band2i xdut.band2i xdut.band2i xdut.band2i xdut.band2n xdut.band2n xdut.gate3 xdut.band3i xdut.band3i xdut.band3i xdut.band3i xdut.band3n xdut.band3n )
-set ds = ( xdut.tail xdut.tail vss vss vss vss vddosc vss vss vss vss vss xdut.peak xdut.peak xdut.replica xdut.ampcs xdut.ampcs vddosc vddosc vddosc vss vss vss vss vss xdut.sw0n xdut.vmid vss vddosc vss vddosc xdut.slow0 xdut.sw1n xdut.vmid vss vddosc vss vddosc xdut.slow1 xdut.sw2n xdut.vmid vss vddosc vss vddosc xdut.slow2 xdut.sw3n xdut.vmid vss vddosc vss vddosc xdut.slow3 )
-set db = ( vss vss vss vss vss vss vddosc vss vss vss vss vss vss vss vss vss vss vddosc vddosc vddosc vss vss vss vss vss vss vddosc vss vddosc vss vddosc vss vss vddosc vss vddosc vss vddosc vss vss vddosc vss vddosc vss vddosc vss vss vddosc vss vddosc vss vddosc vss )
+set dname = ( xpair_p xpair_n xtail xref xbiascap xbiasoff xenable xiref xirefoff xsink_amp xsink_det xsink_rep xdet_p xdet_n xrep xamp_src xamp_tail xamp_srcoff xamp_set xamp_rep xeninv_p xeninv_n xvar_p xvar_n xfixed_p xfixed_n xband0_sw xband0_ip xband0_in xband0_np xband0_nn xband0_gp xband0_gn xband1_sw xband1_ip xband1_in xband1_np xband1_nn xband1_gp xband1_gn xband2_sw xband2_ip xband2_in xband2_np xband2_nn xband2_gp xband2_gn xband3_sw xband3_ip xband3_in xband3_np xband3_nn xband3_gp xband3_gn )
+set dmodel = ( nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_g5v0d10v5 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_01v8 cap_var_lvt cap_var_lvt nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 )
+set dd = ( outp outn xdut.tail xdut.bias vss xdut.bias xdut.refres xdut.iref xdut.iref xdut.psrc xdut.peakset xdut.replica vddosc vddosc vddosc xdut.psrc xdut.ampcs xdut.psrc xdut.bias vss xdut.enb xdut.enb xdut.gatep xdut.gaten vss vss xdut.sw0p xdut.band0b xdut.band0b xdut.band0n xdut.band0n xdut.gate0 xdut.gate0 xdut.sw1p xdut.band1b xdut.band1b xdut.band1n xdut.band1n xdut.gate1 xdut.gate1 xdut.sw2p xdut.band2b xdut.band2b xdut.band2n xdut.band2n xdut.gate2 xdut.gate2 xdut.sw3p xdut.band3b xdut.band3b xdut.band3n xdut.band3n xdut.gate3 xdut.gate3 )
+set dg = ( outn outp xdut.bias xdut.bias xdut.bias xdut.enb xdut.enb xdut.iref xdut.enb xdut.iref xdut.iref xdut.iref outp outn vddosc xdut.psrc xdut.psrc en xdut.peakset xdut.replica en en vctrl vctrl outp outn xdut.gate0 xdut.band0i xdut.band0i xdut.band0i xdut.band0i xdut.band0n xdut.band0n xdut.gate1 xdut.band1i xdut.band1i xdut.band1i xdut.band1i xdut.band1n xdut.band1n xdut.gate2 xdut.band2i xdut.band2i xdut.band2i xdut.band2i xdut.band2n xdut.band2n xdut.gate3 xdut.band3i xdut.band3i xdut.band3i xdut.band3i xdut.band3n xdut.band3n )
+set ds = ( xdut.tail xdut.tail vss vss vss vss vddosc vss vss vss vss vss xdut.peak xdut.peak xdut.replica vddosc vddosc vddosc xdut.ampcs xdut.ampcs vddosc vss vss vss vss vss xdut.sw0n xdut.vmid vss vddosc vss vddosc xdut.slow0 xdut.sw1n xdut.vmid vss vddosc vss vddosc xdut.slow1 xdut.sw2n xdut.vmid vss vddosc vss vddosc xdut.slow2 xdut.sw3n xdut.vmid vss vddosc vss vddosc xdut.slow3 )
+set db = ( vss vss vss vss vss vss vddosc vss vss vss vss vss vss vss vss vddosc vddosc vddosc vddosc vddosc vddosc vss vss vss vss vss vss vddosc vss vddosc vss vddosc vss vss vddosc vss vddosc vss vddosc vss vss vddosc vss vddosc vss vddosc vss vss vddosc vss vddosc vss vddosc vss )
 set bname = ( xvbp xvbd xvboff xvtail xvin_ref xvin_fb xvld_d xvld_o xvcap )
 set bmodel = ( pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 )
 set bd = ( xbias.vbn xbias.vbn xbias.vbn xbias.vtails xbias.vmir xbias.vbuf xbias.vmir xbias.vbuf vss )
@@ -91,7 +91,7 @@ set bs = ( vddbias vss vss vss xbias.vtails xbias.vtails vddbias vddbias vss )
 set bb = ( vddbias vss vss vss vss vss vddbias vddbias vss )
 
 save outp outn vctrl vvar en band0 band1 band2 band3 vddosc vddbias vss pd i(vtank)
-save xdut.tail xdut.bias xdut.refres xdut.enb xdut.iref xdut.ampcs xdut.peakset xdut.replica xdut.peak xdut.pmir
+save xdut.tail xdut.bias xdut.refres xdut.enb xdut.iref xdut.ampcs xdut.psrc xdut.peakset xdut.replica xdut.peak
 save xdut.sw0p xdut.sw0n xdut.sw1p xdut.sw1n xdut.sw2p xdut.sw2n xdut.sw3p xdut.sw3n
 save xdut.band0b xdut.band1b xdut.band2b xdut.band3b xdut.vmid xdut.gatep xdut.gaten
 save xdut.band0i xdut.band1i xdut.band2i xdut.band3i xdut.gate0 xdut.slow0 xdut.band0n xdut.gate1 xdut.slow1 xdut.band1n xdut.gate2 xdut.slow2 xdut.band2n xdut.gate3 xdut.slow3 xdut.band3n
@@ -209,7 +209,8 @@ destroy all
 * STEP RESPONSE IN THE BAND NEAREST 4.8 GHZ
 * Three runs of equal length from the same start: held at 0.85 V, held at 0.87 V, and stepped
 * from 0.85 to 0.87 V at tstep. Each is timed over 96 cycles from 5 ns after tstep, so the
-* start-up drift is the same in all three and cancels in the differences.
+* start-up drift is the same in all three and cancels in the differences. The swing is read over
+* the same cycles, because a run whose tank has not started gives no Kvco.
 alterparam sweep = 0
 alterparam band = $bestband
 alterparam vbase = 0.85
@@ -221,6 +222,11 @@ let tw = tstep + 5e-9
 meas tran ta when v(outp)=v(outn) rise=1 td=$&tw
 meas tran tb when v(outp)=v(outn) rise=97 td=$&tw
 let f_held_085 = 96/(tb - ta)
+let te = tw + 20e-9
+meas tran vpk max v(outp) from=$&tw to=$&te
+meas tran vav avg v(outp) from=$&tw to=$&te
+let swing_held_085 = vpk - vav
+print swing_held_085
 echo "step_band = $bestband"
 print f_held_085
 destroy all
@@ -233,6 +239,11 @@ let tw = tstep + 5e-9
 meas tran ta when v(outp)=v(outn) rise=1 td=$&tw
 meas tran tb when v(outp)=v(outn) rise=97 td=$&tw
 let f_held_087 = 96/(tb - ta)
+let te = tw + 20e-9
+meas tran vpk max v(outp) from=$&tw to=$&te
+meas tran vav avg v(outp) from=$&tw to=$&te
+let swing_held_087 = vpk - vav
+print swing_held_087
 print f_held_087
 destroy all
 
@@ -245,6 +256,11 @@ let tw = tstep + 5e-9
 meas tran ta when v(outp)=v(outn) rise=1 td=$&tw
 meas tran tb when v(outp)=v(outn) rise=97 td=$&tw
 let f_stepped_087 = 96/(tb - ta)
+let te = tw + 20e-9
+meas tran vpk max v(outp) from=$&tw to=$&te
+meas tran vav avg v(outp) from=$&tw to=$&te
+let swing_stepped_087 = vpk - vav
+print swing_stepped_087
 print f_stepped_087
 
 * charge drawn from vctrl, averaged over many cycles on either side of the step

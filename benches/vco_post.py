@@ -13,6 +13,7 @@ CENTRE_TAG = "085"
 TARGET_HZ = 4.8e9
 LOCK_RANGE_HZ = (4.70e9, 4.90e9)
 STEP_V = 0.02
+LIVE_SWING_V = 0.5
 
 LINE = re.compile(r"^\s*(f|swing|idd)_b(\d+)_v(\d+)\s*=\s*(\S+)\s*$")
 SCALAR = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
@@ -20,7 +21,16 @@ STRESS = re.compile(r"^\s*stress\s+(.*)$")
 SCALARS = (
     "sweep_band_nearest", "step_band", "f_held_085", "f_held_087", "f_stepped_087",
     "vctrl_charge_before", "vctrl_charge_after", "curve_v065", "curve_v105", "idd_off_ua",
+    "swing_held_085", "swing_held_087", "swing_stepped_087",
 )
+STEP_SWINGS = ("swing_held_085", "swing_held_087", "swing_stepped_087")
+
+# READINGS OF A DEAD TANK
+# A tank swinging less than the divider needs gives frequencies of noise, so every figure read
+# from such a run is withheld and the script fails.
+SWEEP_FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_mhz", "band_step_mhz", "kvco_band", "curve",
+                 "overstress_v")
+STEP_FIGURES = ("kvco_mhz_per_v", "kvco_step_ratio", "vctrl_load_pf", "curve")
 PAIRS = ("gs", "gd", "ds", "bs", "bd")
 
 # RATINGS
@@ -280,7 +290,28 @@ def analyse(text, root=".", bands=BANDS):
     result["overstress_v"] = value
     result["overstress_at"] = f"{worst['device']} ({worst['model']}) v{worst['pair']}"
     result["idd_off_ua"] = scalars.get("idd_off_ua")
+    result["void"] = dead_readings(sweep["swing"], scalars)
     return result
+
+
+def dead_readings(swings, scalars):
+    """{figure: reason} for every figure read where the tank swings less than LIVE_SWING_V."""
+    missing = [name for name in STEP_SWINGS if name not in scalars]
+    if missing:
+        raise LogError(f"missing from the log: {', '.join(missing)}")
+    void = {}
+    dead = sorted(key for key, swing in swings.items() if swing < LIVE_SWING_V)
+    if dead:
+        band, tag = dead[0]
+        reason = (f"{len(dead)} sweep points swing under {LIVE_SWING_V} V, first band {band} at "
+                  f"{tag[0]}.{tag[1:]} V ({swings[(band, tag)]:.4f} V)")
+        void.update((name, reason) for name in SWEEP_FIGURES + STEP_FIGURES)
+    low = [name for name in STEP_SWINGS if scalars[name] < LIVE_SWING_V]
+    if low:
+        reason = ", ".join(f"{name} {scalars[name]:.4f} V" for name in low) + f", under {LIVE_SWING_V} V"
+        for name in STEP_FIGURES:
+            void.setdefault(name, reason)
+    return void
 
 
 def main(argv):
@@ -298,17 +329,24 @@ def main(argv):
     except (OSError, LogError) as error:
         print(f"vco_post: {error}", file=sys.stderr)
         return 1
+    void = result["void"]
     for name in ("fmin_ghz", "fmax_ghz", "overlap_mhz", "band_step_mhz", "kvco_mhz_per_v",
                  "kvco_step_ratio", "vctrl_load_pf", "swing_v", "swing_max_v"):
-        print(f"{name} = {result[name]:.4f}")
-    print(f"kvco_band = {result['kvco_band']}")
-    for tag, value in result["curve"].items():
-        print(f"tuning_v{tag}_ghz = {value / 1e9:.5f}")
+        if name not in void:
+            print(f"{name} = {result[name]:.4f}")
+    if "kvco_band" not in void:
+        print(f"kvco_band = {result['kvco_band']}")
+    if "curve" not in void:
+        for tag, value in result["curve"].items():
+            print(f"tuning_v{tag}_ghz = {value / 1e9:.5f}")
     print(f"idd_ma = {result['idd_ma']:.3f}")
     print(f"idd_band_ma = {result['idd_band_ma']:.3f}")
-    print(f"overstress_v = {result['overstress_v']:.4f}")
-    print(f"worst stress at {result['overstress_at']}")
-    return 0
+    if "overstress_v" not in void:
+        print(f"overstress_v = {result['overstress_v']:.4f}")
+        print(f"worst stress at {result['overstress_at']}")
+    for name, reason in void.items():
+        print(f"vco_post: {name} withheld: {reason}", file=sys.stderr)
+    return 1 if void else 0
 
 
 if __name__ == "__main__":

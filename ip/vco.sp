@@ -25,7 +25,7 @@ xenable refres enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.
 xrref refres iref vss sky130_fd_pr__res_xhigh_po_1p41 l=4.9
 xiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.4
 xirefoff iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_amp ampcs iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.4
+xsink_amp psrc iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.2 ; half the reference
 xsink_det peakset iref vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 nf=2 ad=1.28 as=2.55 pd=10.1 ps=20.2 ; a quarter of the reference
 xsink_rep replica iref vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 nf=2 ad=1.28 as=2.55 pd=10.1 ps=20.2
 
@@ -40,11 +40,14 @@ xrset peak peakset vss sky130_fd_pr__res_xhigh_po_0p35 l=2.0
 xsetcap peakset vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; dominant pole of the amplitude loop, about 4 ns
 
 * AMPLITUDE AMPLIFIER
-* Steers the reference current into the tail diode while the swing is short of the target.
-xamp_set vdd peakset ampcs vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64
-xamp_rep pmir replica ampcs vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64
-xmir_d pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xmir_o bias pmir vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=13.16 ps=13.16 ; 1.5 times, so the slow corner has headroom
+* A PMOS pair steers up to 1.5 times the reference into the tail diode while the swing is short of
+* the target. Its inputs sit at vdd less a 5 V Vgs, 0.57 V at ss, 1.71 V and -40 C, which leaves an
+* NMOS pair no headroom for its sink there, while a PMOS pair's source sits near 1.4 V.
+xamp_src psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xamp_tail ampcs psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=3.48 as=4.06 pd=27.48 ps=31.9 ; three times
+xamp_srcoff psrc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xamp_set bias peakset ampcs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64
+xamp_rep vss replica ampcs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64
 
 * ENABLE
 xeninv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,8 +80,8 @@ dwell_n vss vctrl ps2nw area=125 pj=45.4
 * FIXED TANK CAPACITANCE
 * 5 V gates in inversion. Their capacitance moves about 5 % against the MIM bank over the
 * corners, so the bands keep their place. Short gates keep the channel Q above 50.
-xfixed_p vss outp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.6 nf=60 ad=90 as=90 pd=336 ps=336
-xfixed_n vss outn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.6 nf=60 ad=90 as=90 pd=336 ps=336
+xfixed_p vss outp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.6 nf=64 ad=96 as=96 pd=358.4 ps=358.4
+xfixed_n vss outn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.6 nf=64 ad=96 as=96 pd=358.4 ps=358.4
 
 * OFF-STATE BIAS
 * Half the supply for the switch nodes of an off bit, so the swing coupled onto them stays

@@ -33,7 +33,8 @@ def stress_lines(overrides=None, root=ROOT):
 
 
 def make_log(centres, slope=150e6, swings=None, held=(4.80e9, 4.803e9, 4.8029e9),
-             charge=(1.0e-15, 1.012e-14), nearest=None, overrides=None, idd=None):
+             charge=(1.0e-15, 1.012e-14), nearest=None, overrides=None, idd=None,
+             step_swings=(0.68, 0.67, 0.66)):
     """A log with straight tuning curves through the given band centres at 0.85 V."""
     swings = swings or {}
     idd = idd or {}
@@ -56,6 +57,8 @@ def make_log(centres, slope=150e6, swings=None, held=(4.80e9, 4.803e9, 4.8029e9)
     lines.append("curve_v065 = 4.77e9")
     lines.append("curve_v105 = 4.83e9")
     lines.append("idd_off_ua = 0.5")
+    for name, swing in zip(("swing_held_085", "swing_held_087", "swing_stepped_087"), step_swings):
+        lines.append(f"{name} = {swing}")
     lines.extend(stress_lines(overrides))
     return "\n".join(lines) + "\n"
 
@@ -177,6 +180,53 @@ def test_kvco_band_is_the_nearest_to_4p8(offset, band):
     assert vco_post.analyse(make_log(centres), root=ROOT)["kvco_band"] == band
 
 
+# DEAD TANK
+
+TUNING = ("fmin_ghz", "fmax_ghz", "overlap_mhz", "band_step_mhz", "kvco_mhz_per_v", "kvco_step_ratio",
+          "vctrl_load_pf", "overstress_v")
+
+
+def test_live_tank_withholds_nothing():
+    # 0.5 V exactly is live
+    result = vco_post.analyse(make_log(even_centres(), swings={(4, "085"): 0.5}, step_swings=(0.5, 0.6, 0.6)),
+                              root=ROOT)
+    assert result["void"] == {}
+
+
+@pytest.mark.parametrize("dead, other", [((2, "040"), (13, "130")), ((13, "130"), (2, "040"))])
+def test_dead_band_withholds_every_tuning_figure(dead, other):
+    # the band step and range still read in range, as a dead tank's noise can
+    swings = {dead: 0.08, other: 0.49 if dead < other else 0.51}
+    result = vco_post.analyse(make_log(even_centres(), swings=swings), root=ROOT)
+    assert set(TUNING) <= set(result["void"])
+    first = min(key for key, swing in swings.items() if swing < 0.5)
+    assert f"first band {first[0]} at {first[1][0]}.{first[1][1:]} V" in result["void"]["fmin_ghz"]
+    assert result["swing_v"] == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("index", [0, 2])
+def test_dead_step_run_withholds_the_step_figures(index):
+    step_swings = [0.68, 0.67, 0.66]
+    step_swings[index] = 0.3
+    result = vco_post.analyse(make_log(even_centres(), step_swings=step_swings), root=ROOT)
+    assert set(result["void"]) == {"kvco_mhz_per_v", "kvco_step_ratio", "vctrl_load_pf", "curve"}
+    assert "0.3000 V" in result["void"]["kvco_mhz_per_v"]
+
+
+@pytest.mark.parametrize("name", ["swing_held_085", "swing_stepped_087"])
+def test_missing_step_swing_fails(name):
+    text = make_log(even_centres())
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(vco_post.LogError, match=name):
+        vco_post.analyse(text, root=ROOT)
+
+
+def test_garbled_step_swing_fails():
+    text = make_log(even_centres()).replace("swing_held_087 = ", "swing_held_087 = x")
+    with pytest.raises(vco_post.LogError, match="swing_held_087"):
+        vco_post.analyse(text, root=ROOT)
+
+
 # BAD INPUT
 
 def test_step_in_another_band_fails():
@@ -258,6 +308,17 @@ def test_command_reads_signoff_dir(tmp_path):
     assert float(printed["kvco_step_ratio"]) == pytest.approx(0.9667, abs=1e-4)
     assert float(printed["overstress_v"]) == pytest.approx(-0.2)
     assert printed["kvco_band"] == "10"
+
+
+def test_command_withholds_a_dead_tank(tmp_path):
+    (tmp_path / "run.log").write_text(make_log(even_centres(), swings={(9, "085"): 0.002}))
+    done = run_post(str(tmp_path / "run.log"))
+    assert done.returncode != 0
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(printed["swing_v"]) == pytest.approx(0.002)
+    for name in TUNING:
+        assert name not in printed
+    assert "fmin_ghz withheld" in done.stderr
 
 
 def test_command_fails_on_missing_file(tmp_path):
