@@ -43,10 +43,10 @@ xsetcap peakset vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; dominant pole of the 
 * A PMOS pair steers up to 1.5 times the reference into the tail diode while the swing is short of
 * the target. Its inputs sit at vdd less a 5 V Vgs, 0.57 V at ss, 1.71 V and -40 C, which leaves an
 * NMOS pair no headroom for its sink there, while a PMOS pair's source sits near 1.4 V.
-xamp_src psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xamp_tail ampcs psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=3.48 as=4.06 pd=27.48 ps=31.9 ; three times
+xamp_src psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; lvt, leaves the sink 0.9 V at ss and -40 C
+xamp_tail ampcs psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=3.48 as=4.06 pd=27.48 ps=31.9 ; three times, 0.45 V across it at ss and -40 C
 xamp_srcoff psrc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xamp_set bias peakset ampcs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64
+xamp_set bias peakset ampcs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64 ; wide lvt, so the pair's source stays 0.45 V below vdd
 xamp_rep vss replica ampcs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64
 
 * ENABLE
@@ -79,7 +79,10 @@ dwell_n vss vctrl ps2nw area=125 pj=45.4
 
 * FIXED TANK CAPACITANCE
 * 5 V gates in inversion. Their capacitance moves about 5 % against the MIM bank over the
-* corners, so the bands keep their place. Short gates keep the channel Q above 50.
+* corners, so the bands keep their place. Short gates keep the channel Q above 50. 64 fingers
+* rather than 60 lower every band by about 1.2 %, so the lowest band reaches 4.70 GHz with slow
+* devices and low passives at 125 C, and the step near 4.8 GHz stays under 45 MHz with fast
+* devices and high passives.
 xfixed_p vss outp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.6 nf=64 ad=96 as=96 pd=358.4 ps=358.4
 xfixed_n vss outn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.6 nf=64 ad=96 as=96 pd=358.4 ps=358.4
 
@@ -92,24 +95,28 @@ xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; takes the charge of a t
 
 * BAND BANK
 * Binary MIM units of 3.4 um, about 24 fF each. The bias resistors scale with the bit, so every
-* switch node settles in about 1.5 ns.
+* switch node settles in about 1.5 ns. With a 3.4 um unit in bit 0 too, its step came out 0.85 of the
+* carry into bit 1 at every corner, and the carry into bit 3 read 45.7 MHz at ss, 1.71 V and -40 C,
+* so bit 0 is 3.55 um.
 *
 * An off bit holds its switch nodes at vmid, an on bit at ground with the gate at vdd. At turn-off
 * the nodes must leave ground before the switch opens, or the coupled swing drives them below
 * ground. The gate driver therefore pulls down through a resistor (a fall of a few ns) and pulls
 * up at once, and the node drivers are lvt so that they reach vmid from a 0.9 V gate drive. Their
-* wells are at vdd so a kicked node never forward-biases them. A 20 kohm input resistor slows the
+* wells are at vdd so a kicked node never forward-biases them. At ss and -40 C that well leaves the
+* PMOS driver nearly off, so an lvt NMOS beside it also passes vmid. A 20 kohm input resistor slows the
 * bit's edge, because a fast edge coupled through the inverters lifts their outputs about 70 mV
 * above vdd, past the 1.95 V rating at 1.89 V.
 
-xband0_cp outp sw0p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 m=1
+xband0_cp outp sw0p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 m=1 ; 9 % over the unit
 xband0_rin band0 band0i vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xband0_cn outn sw0n sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 m=1
+xband0_cn outn sw0n sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 m=1
 xband0_sw sw0p gate0 sw0n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=22.9
 xband0_rp sw0p band0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xband0_rn sw0n band0b vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 xband0_ip band0b band0i vmid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=7.16
 xband0_in band0b band0i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband0_im band0b band0n vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband0_np band0n band0i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband0_nn band0n band0i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband0_gp gate0 band0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -124,6 +131,7 @@ xband1_rp sw1p band1b vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xband1_rn sw1n band1b vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xband1_ip band1b band1i vmid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=13.2
 xband1_in band1b band1i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband1_im band1b band1n vmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xband1_np band1n band1i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband1_nn band1n band1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband1_gp gate1 band1n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -138,6 +146,7 @@ xband2_rp sw2p band2b vss sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 xband2_rn sw2n band2b vss sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 xband2_ip band2b band2i vmid vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=25.2
 xband2_in band2b band2i vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xband2_im band2b band2n vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xband2_np band2n band2i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband2_nn band2n band2i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband2_gp gate2 band2n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -152,6 +161,7 @@ xband3_rp sw3p band3b vss sky130_fd_pr__res_xhigh_po_0p35 l=0.88
 xband3_rn sw3n band3b vss sky130_fd_pr__res_xhigh_po_0p35 l=0.88
 xband3_ip band3b band3i vmid vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=2 ad=6.96 as=13.9 pd=48.6 ps=49.2
 xband3_in band3b band3i vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xband3_im band3b band3n vmid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xband3_np band3n band3i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband3_nn band3n band3i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband3_gp gate3 band3n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,90 @@
+vco_start: start-up from en in the lowest, a middle and the highest band, with the divider's load
+.include ../ip/vco.sp
+.include ../ip/bias.sp
+.include ../ip/iqdiv.sp
+.include ../ip/models/coil.sp
+.options method=trap klu
+
+.param band=0 ten=1n tend=60n
+
+* SUPPLIES
+vgnd vss 0 0
+vtank vddosc 0 {vdd}
+vload vddload 0 {vdd}
+vbias vddbias 0 {vdd}
+vpd pd 0 0
+
+* OSCILLATOR, COIL AND BIAS
+xcoil outp outn vddosc coil
+xdut outp outn vctrl vvar band0 band1 band2 band3 en vddosc vss vco
+xbias pd ibias vvar vddbias vss bias
+xibload ibias ibias vddbias vddbias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 ad=0.82 as=1.65 pd=6.26 ps=12.5 ; pump's reference input
+.nodeset v(vvar)={0.625*vdd}
+
+* CONTROL AND BAND
+vctl vctrl vss 0.85
+ven en 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vband3 band3 0 {vdd*floor(band/8)}
+
+* DIVIDER
+xdiv outp outn 0 0 divip divin divqp divqn 0 0 vddload 0 0 vddload vddload vddload 0 iqdiv
+cload_ip divip 0 20f
+cload_in divin 0 20f
+cload_qp divqp 0 20f
+cload_qn divqn 0 20f
+cw_divp outp 0 10f
+cw_divn outn 0 10f
+
+* NOISE
+* The tank is symmetric and would stay balanced. A kick of 50 aC every nanosecond, about the
+* tank's thermal noise (kT/C is 75 uV on 0.75 pF), lets it start as from noise.
+ikick outp outn pulse(0 10u 0 5p 5p 0 1n)
+
+.control
+set num_threads=1
+set numdgt=10
+let ten = 1e-9
+let tend = 60e-9
+
+* Each band from its own operating point with en low. The worst is carried in variables, because
+* every run opens a new plot.
+set bands = ( 0 8 15 )
+set start_worst = 0
+set swing_worst = 1e3
+let k = 1
+while k <= 3
+  set b = $bands[$&k]
+  alterparam band = $b
+  reset
+  save outp outn en i(vtank)
+  tran 5p 60n 0 5p
+  let ten = 1e-9
+  let tend = 60e-9
+  let ts = tend - 3e-9
+  meas tran vpk max v(outp) from=$&ts to=$&tend
+  meas tran vav avg v(outp) from=$&ts to=$&tend
+  let swing = vpk - vav
+  let level = vav + 0.9*swing
+  let tcheck = ten + 50e-12
+  meas tran t90 when v(outp)=$&level rise=1 td=$&tcheck
+  let tstart = (t90 - tcheck)*1e9
+  echo "start_ns_b$b = $&tstart"
+  echo "start_swing_v_b$b = $&swing"
+  let worst = $start_worst
+  if tstart > worst
+    set start_worst = "$&tstart"
+  end
+  let worst = $swing_worst
+  if swing < worst
+    set swing_worst = "$&swing"
+  end
+  let k = k + 1
+end
+echo "start_ns = $start_worst"
+echo "start_swing_v = $swing_worst"
+.endc
+
+.end
