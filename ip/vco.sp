@@ -36,17 +36,21 @@ xdet_p vdd outp peak vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=3 as=6 
 xdet_n vdd outn peak vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=3 as=6 pd=11.2 ps=22.4
 xrep vdd vdd replica vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=3 as=6 pd=11.2 ps=22.4
 xpeakcap peak vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrset peak peakset vss sky130_fd_pr__res_xhigh_po_0p35 l=2.0
+xrset peak peakset vss sky130_fd_pr__res_xhigh_po_0p35 l=2.5 ; its drop sets the swing
 xsetcap peakset vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; dominant pole of the amplitude loop, about 4 ns
 
 * AMPLITUDE AMPLIFIER
-* A PMOS pair steers up to 1.5 times the reference into the tail diode while the swing is short of
+* A PMOS pair steers up to the reference current into the tail diode while the swing is short of
 * the target. Its inputs sit at vdd less a 5 V Vgs, 0.57 V at ss, 1.71 V and -40 C, which leaves an
-* NMOS pair no headroom for its sink there, while a PMOS pair's source sits near 1.4 V.
+* NMOS pair no headroom for its sink there, while a PMOS pair's source sits near 1.2 V.
+* The pair's current is also the tail's ceiling, which sets the overshoot when the tank starts at
+* full current. At 1.5 times the reference the tank overshot to 3.3 V at ff and put 2.17 V across
+* an off bank switch, so the ceiling is one reference and the set resistor is longer to hold the
+* swing at the slow corners, where the loop then runs near its ceiling.
 xamp_src psrc psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; lvt, leaves the sink 0.9 V at ss and -40 C
-xamp_tail ampcs psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=3.48 as=4.06 pd=27.48 ps=31.9 ; three times, 0.45 V across it at ss and -40 C
+xamp_tail ampcs psrc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.2 ; twice, see above
 xamp_srcoff psrc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xamp_set bias peakset ampcs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64 ; wide lvt, so the pair's source stays 0.45 V below vdd
+xamp_set bias peakset ampcs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64 ; wide lvt, so the pair's source stays 0.5 V below vdd
 xamp_rep vss replica ampcs vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=6.96 pd=42.32 ps=48.64
 
 * ENABLE
