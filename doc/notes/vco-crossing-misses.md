@@ -43,3 +43,37 @@ At ff, 1.71 V and 125 C every row is met. These misses stay on the pending list 
 
 The four crossings ran again at bf8ffeb, with the oscillator, bias and divider netlists unchanged
 (runs `/work/runs/lead/cross_vco/*`), and every figure came out the same.
+
+## Mending
+
+The oscillator was changed in four steps, each in its own note: the amplitude loop's headroom in
+the cold (a PMOS comparing pair), the bank's node drivers in the cold, the start-up overshoot, and
+the fixed capacitance. The last is the mend for the two misses of the passives. The fixed 5 V gate
+capacitance has 64 fingers instead of 60, which lowers every band by about 1.2 % and shrinks every
+step by about 3.6 %, and bit 0's MIM is 3.55 um instead of 3.4 um, which evens out the carries
+(the note on the bank's node drivers in the cold).
+
+The `vco` bench at the crossings, run as `scripts/crossings.py` runs it (`signoff sim` on the
+project's configuration with the crossing corners added, one bench and one crossing at a time),
+on the schematic:
+
+| Row | Limit | ss_cold | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| Commit | | b1f2dd9 | b1f2dd9 | b1f2dd9, void |
+| range_low (GHz) | at most 4.70 | 4.5057 | 4.6611 | 4.3757 |
+| range_high (GHz) | at least 4.90 | 5.1716 | 5.1360 | 5.0223 |
+| band_overlap (MHz) | at least 10 | 70.08 | 78.65 | 79.40 |
+| vco_band_step (MHz) | at most 45 | 39.15 | 26.51 | 39.85 |
+| vco_kvco (MHz/V) | 100 to 200 | 159.2 | 137.3 | |
+| vco_kvco_step | at least 0.95 | 0.985 | 0.989 | |
+| vco_swing (V) | at least 0.5 | 0.534 | 0.631 | 0.693 |
+| vco_overstress (V) | at most 0 | -0.140 | -0.144 | +0.157 |
+
+At ff_passives_high the run is void: in the step runs the start at 0.87 V in band 3 lost its time
+step at 3.8 ns with the kit varactor's cosh out of range, so the bench printed no figures. The
+figures in that column are read from the sweep in its log by the functions of
+`benches/vco_post.py`, and are not a sign-off. In short runs of the same start (decks not kept)
+the failure came and went with 1 % changes of the tank, so it is a numerical edge of that start
+rather than a fault of the circuit. The overstress there is the start-up overshoot of the note on
+it, mended at commit 903715b, which has not run at this crossing. ff_hot_low has not run since
+bf8ffeb.
