@@ -57,17 +57,17 @@ The `vco` bench at the crossings, run as `scripts/crossings.py` runs it (`signof
 project's configuration with the crossing corners added, one bench and one crossing at a time),
 on the schematic:
 
-| Row | Limit | ss_cold | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|
-| Commit | | b1f2dd9 | b1f2dd9 | b1f2dd9, void |
-| range_low (GHz) | at most 4.70 | 4.5057 | 4.6611 | 4.3757 |
-| range_high (GHz) | at least 4.90 | 5.1716 | 5.1360 | 5.0223 |
-| band_overlap (MHz) | at least 10 | 70.08 | 78.65 | 79.40 |
-| vco_band_step (MHz) | at most 45 | 39.15 | 26.51 | 39.85 |
-| vco_kvco (MHz/V) | 100 to 200 | 159.2 | 137.3 | |
-| vco_kvco_step | at least 0.95 | 0.985 | 0.989 | |
-| vco_swing (V) | at least 0.5 | 0.534 | 0.631 | 0.693 |
-| vco_overstress (V) | at most 0 | -0.140 | -0.144 | +0.157 |
+| Row | Limit | ss_cold | ss_cold | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| Commit | | 903715b | b1f2dd9 | b1f2dd9 | b1f2dd9, void |
+| range_low (GHz) | at most 4.70 | 4.5070 | 4.5057 | 4.6611 | 4.3757 |
+| range_high (GHz) | at least 4.90 | 5.1696 | 5.1716 | 5.1360 | 5.0223 |
+| band_overlap (MHz) | at least 10 | 69.06 | 70.08 | 78.65 | 79.40 |
+| vco_band_step (MHz) | at most 45 | 39.33 | 39.15 | 26.51 | 39.85 |
+| vco_kvco (MHz/V) | 100 to 200 | 152.5 | 159.2 | 137.3 | |
+| vco_kvco_step | at least 0.95 | 0.983 | 0.985 | 0.989 | |
+| vco_swing (V) | at least 0.5 | 0.562 | 0.534 | 0.631 | 0.693 |
+| vco_overstress (V) | at most 0 | -0.140 | -0.140 | -0.144 | +0.157 |
 
 At ff_passives_high the run is void: in the step runs the start at 0.87 V in band 3 lost its time
 step at 3.8 ns with the kit varactor's cosh out of range, so the bench printed no figures. The
@@ -75,5 +75,5 @@ figures in that column are read from the sweep in its log by the functions of
 `benches/vco_post.py`, and are not a sign-off. In short runs of the same start (decks not kept)
 the failure came and went with 1 % changes of the tank, so it is a numerical edge of that start
 rather than a fault of the circuit. The overstress there is the start-up overshoot of the note on
-it, mended at commit 903715b, which has not run at this crossing. ff_hot_low has not run since
-bf8ffeb.
+it, mended at commit 903715b, which has not run at this crossing or at ss_passives_low.
+ff_hot_low has not run since bf8ffeb.
