@@ -21,7 +21,11 @@ within about 2 ns, and a pair twice as wide made it larger.
 
 **Fix.** The ceiling is one reference (a PMOS source of twice the half-reference diode), and the
 set resistor is 2.5 um instead of 2.0 um, so the slow corners keep their swing with the loop near
-its ceiling. The figures at every corner are in the note on the oscillator at the crossings.
+its ceiling. At commit 903715b the off bit 0 switch sees at most 1.81 V at ff (`signoff sim
+signoff/clavenn.toml vco --corner ff`, read from its stress records). The overstress row there
+still misses by 4.5 mV, at another device (the note on the gate dip of bit 3). The swing at ff
+rose from 0.73 to 0.80 V with the longer set resistor, and the slow corners keep 0.557 V (ss) and
+0.562 V (ss, 1.71 V, -40 C).
 
 The stress row sees this start because the bench checks the whole sweep from its first
 nanosecond. The `vco_start` bench, which starts from en, checks no stress.
