@@ -49,6 +49,8 @@ The vco rows were run later than the others, with `signoff sim` on the configura
 | vco | ff_passives_high | vco_swing | not measured | 1 of 1 runs gave no value: at ff_passives_high, ngspice: Error: 918.028 out of range for cosh, Error: 918.028 out of range for cosh and 14 more |
 | vco | ff_passives_high | vco_overstress | not measured | 1 of 1 runs gave no value: at ff_passives_high, ngspice: Error: 918.028 out of range for cosh, Error: 918.028 out of range for cosh and 14 more |
 | vco | ff_passives_high | vco_kvco_step | not measured | 1 of 1 runs gave no value: at ff_passives_high, ngspice: Error: 918.028 out of range for cosh, Error: 918.028 out of range for cosh and 14 more |
+| vco_start | ss_cold | vco_start_swing | met | 0.577051 V (at least 0.5) at ss_cold temp=-40; 2 values from 0.57705 to 0.58326 |
+| vco_start | ss_cold | vco_start_time | met | 34.6243 ns (at most 320) at ss_cold temp=125; 2 values from 24.817 to 34.624 |
 | pump | ss_cold | pump_charge_gain | met | 1.00111 (at least 0.95) |
 | pump | ss_cold | pump_offset | met | 9.00273 ps (at most 10) |
 | pump | ss_cold | pump_code_settle | met | 60.2809 ns (at most 300) |
@@ -162,8 +164,6 @@ These rows are missed or were not measured at a crossing, and stay open until th
 |---|---|
 | vco | 903715b (ss_cold), b1f2dd9 (ss_passives_low, ff_passives_high), bf8ffeb (ff_hot_low) |
 | vco_start | 903715b (ss_cold) |
-| vco_start | ss_cold | vco_start_swing | met | 0.577051 V (at least 0.5) at ss_cold temp=-40; 2 values from 0.57705 to 0.58326 |
-| vco_start | ss_cold | vco_start_time | met | 34.6243 ns (at most 320) at ss_cold temp=125; 2 values from 24.817 to 34.624 |
 | pump | bf8ffeb |
 | pfd | 0d6bee7 |
 | tspc16 | 05c5af2 |
