@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Each finding below was worked through as a concrete case, and the plan was changed before any
 circuit was drawn. A second reading of the plan later added the cases R1 to R6. The first loop
 and the changes it brought to the plan were reviewed the same way, which gave the cases L1 to L11
-and P1 to P5 in the sections below. In every table the last column names the test or run that
+and P1 to P5 in the sections below, and the loop at every corner gave K1 to K8 and the review of
+their fixes Q1 to Q5. In every table the last column names the test or run that
 covers each case, or says that it is not built yet.
 
 .. list-table::
@@ -322,3 +323,115 @@ and by short device runs on the first-cut oscillator.
        5 % against the MIM bank and keeps 96 % of its value at the trough of the swing at ss, for 2.8
        times the area. The other way out is to widen the coverage to about 4.30 to 5.40 GHz.
      - Rows ``range_low``, ``range_high`` and ``band_overlap`` at every corner.
+
+Corners
+-------
+
+The repaired loop, locked on transistors at every corner, was reviewed once more against the
+specification, the plan and the earlier findings, by arithmetic on the project's own figures and by
+runs of the ``vco`` bench at ss, 1.71 V and -40 C and at tt at -40 and 125 C. The fixes were then
+read by one more reviewer (Q1 to Q5). Rows named below are in the sign-off configuration; what is
+not built yet stands on the pending list under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The kit's xhigh_po has no temperature coefficient in ngspice, so R C1 is 1.0, 0.78 and 0.58 of its
+       ss value at ss, tt and ff. With Icp R fixed, r falls to 2.3 at ff and peaks 2.03 dB, and holding
+       r at 4 by the pump code instead gives 6.8 MHz. No pump code meets both.
+     - blocker
+     - tau2 is trimmed. The logic times ``rccal``, a replica of 12 R charging 12 pF to two thirds of the
+       supply, and sets ``rtrim``, which scales the filter's R and the pump reference's R together, so Icp
+       R stays fixed.
+     - Rows ``rccal_tau2`` and ``rccal_lsb`` at every corner and at the four crossings (the crossings
+       document); the pump, filter and loop rows run at each corner's trim code. Bandwidth and peaking
+       through the model are on the pending list (``model``).
+   * - K2
+     - The band and pump code are chosen once. Band 9 at 0.85 V moves -68 MHz from -40 to 125 C at tt,
+       and with the supply 90 mV up a part calibrated cold needs about 1.40 V when hot, outside the window.
+     - major
+     - References from the bandgap, and a temperature slope on vvar that cancels the tank's drift.
+     - Not built yet: pending ``supply-drift``.
+   * - K3
+     - At ss, 1.71 V and -40 C the oscillator does not start, because the amplitude loop's comparing pair
+       leaves its sink in triode, and the ``vco`` bench still read range rows from a dead tank.
+     - blocker
+     - A PMOS comparing pair steers the reference into the tail diode, which leaves headroom at the
+       coldest and lowest supply. The ``vco`` bench withholds every figure read from a band whose swing is
+       short of 0.5 V.
+     - Rows ``vco_start_swing`` and ``vco_start_time`` (the ``vco_start`` deck) at every corner and at -40
+       and 125 C; the ``vco`` bench's gated readings at the corners and crossings.
+   * - K4
+     - The lock, cycles and settle benches shared one oscillator preset per corner through a cache in the
+       run folder, so a row did not stand on its own run.
+     - major
+     - Each bench computes its own preset, made cheap: the oscillator alone with its real loads, started
+       near its amplitude, read over few cycles. The typical lock run stops once it has settled.
+     - The sign-off run's CPU time, bench by bench, in the README; pending ``ci-cpu-time`` while over
+       budget.
+   * - K5
+     - Power-down has no row. The oscillator's mid-supply divider, the hold ladder and ref_logic's fanout
+       draw about 44 uA of the 50 uA before leakage.
+     - major
+     - Enables on every static path, and the hold released in power-down.
+     - Not built yet: pending ``power-down-current``. The logic releases the hold and disables the pump in
+       power-down (``logic`` bench).
+   * - K6
+     - The design point took the worst large-signal charge gain as the loop's small-signal gain, and the
+       pump's offset row was read at code 14 while calibration picks other codes.
+     - minor
+     - The design point takes the pump's small-signal delivered gain at the codes calibration picks, and
+       the offset is read worst over those codes.
+     - Row ``pump_offset`` over codes 13 and 17; ``model/design_point.py``.
+   * - K7
+     - Pending reasons and notes that were no longer true, and notes that named runs by folders on one
+       machine.
+     - minor
+     - Reasons kept true, runs named by command and commit.
+     - Review of the pending list at each landing; every note names its runs by command and commit.
+   * - K8
+     - Reference bypass has no transistor row.
+     - minor
+     - A bypass deck with the oscillator off.
+     - Rows ``byp_phase``, ``byp_ratio`` and ``byp_duty`` (the ``bypass`` deck) at every corner.
+   * - Q1
+     - The pump's reference current also sets its cascode bias drops. Trimming R by up to 1.72 times
+       lowers that current as much, and the drop across the DAC sources falls to 0.09 V at ff.
+     - major
+     - The pump's self-bias resistors carry the filter's three upper trim segments in proportion, so
+       every drop holds within three trim steps.
+     - The ``pump`` bench at each corner's trim code, found by the logic's search over ``rccal``.
+   * - Q2
+     - 64 logic cycles is shorter than the bandgap's start-up, and the first count can be taken on a tank
+       that is barely running.
+     - major
+     - The oscillator is enabled on ``vref_ok`` and the first count waits 40 logic cycles more, also after
+       power-down or bypass.
+     - ``logic`` bench start-up and mode cases; ``vco_start`` rows. The ``vref_ok`` flag of the bandgap is
+       not built yet (pending ``supply-drift``).
+   * - Q3
+     - An I xor Q average mixes the gate's edge imbalance and the duty into the quadrature reading.
+     - major
+     - I xor Q against I xnor Q from one matched cell, inputs swapped on alternate decisions, a duty
+       decision of 0.1 %, dummy taps on the n phases.
+     - The logic's trim search combines swapped decision pairs (``logic`` bench). The sensor itself is
+       not built yet (pending ``iq-trim-sensor``).
+   * - Q4
+     - A replica timed to 0.25 us gives 18 to 19 counts, so one count is 5.3 %, and a 4-bit trim steps up
+       to 4.8 %.
+     - minor
+     - At least 75 logic cycles a timing (84 at the target) and a 5-bit trim of 2.4 % steps.
+     - Rows ``rccal_tau2`` and ``rccal_lsb``.
+   * - Q5
+     - In bypass the divider's latches switch on both reference edges, so I and Q sit 180 degrees times
+       the reference's duty apart.
+     - major
+     - The logic divides the reference by two in a flip-flop, and that 50 % clock drives the divider.
+     - Rows ``byp_phase``, ``byp_ratio`` and ``byp_duty`` with the reference at 45 and 55 % duty.

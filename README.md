@@ -132,19 +132,72 @@ resistor and capacitor corners alone.
 | Block | File | Function |
 |---|---|---|
 | refbuf | `ip/refbuf.sp` | reference buffer, gated to the PFD in power-down, ungated copy for the logic |
-| pfd | `ip/pfd.sp` | tri-state PFD of dynamic flip-flops with a resistor-set reset delay, reset by pd, phase-window flag |
-| cp | `ip/cp.sp` | current-steering pump: 5-bit DAC (Icp = Iu (9 + code)) whose bits steer between the output and a dump, one shared low-overdrive cascode per polarity, switches at the output, two-stage dummy buffer, enable |
-| bias | `ip/bias.sp` | pump reference from an xhigh_po resistor of the filter's type, buffered varactor bias vvar |
-| lpf | `ip/lpf.sp` | R = 5.33 kohm, C1 = 36 pF, shunt 0.25 pF (C2 with every load on vctrl 0.90 pF), hold switches to 0.65, 0.85 and 1.05 V |
-| vco | `ip/vco.sp` | NMOS cross-coupled LC oscillator on 5 V tank devices with an amplitude loop, AC-coupled varactors in one n-well a side, 4-bit MIM bank |
-| iqdiv | `ip/iqdiv.sp` | CML divide-by-two for I and Q, bypass clock pair, duty and quadrature trim |
+| pfd | `ip/pfd.sp` | tri-state PFD of dynamic flip-flops with a resistor-set reset delay, reset by pd, phase-window flag held until the logic clears it (pwin_clr) |
+| cp | `ip/cp.sp` | current-steering pump: 5-bit DAC (Icp = Iu (9 + code)) whose bits steer between the output and a dump, one shared low-overdrive cascode per polarity, switches at the output, two-stage dummy buffer, enable; its self-bias resistors carry the upper trim segments |
+| bias | `ip/bias.sp` | pump reference from three filter resistors in series with their trim segments, so Icp R is fixed over the trim; buffered varactor bias vvar |
+| lpf | `ip/lpf.sp` | C1 = 36 pF over R = 5.38 kohm (1 + 0.0239 rtrim), shunt 0.13 pF, hold switches to 0.65, 0.85 and 1.05 V |
+| rccal | `ip/rccal.sp` | time-constant sensor: 12 R of the filter's make and trim charging 12 pF of its MIM to two thirds of the supply, so the trip comes 4.39 R C1 after start whatever the supply |
+| vco | `ip/vco.sp` | NMOS cross-coupled LC oscillator on 5 V tank devices with an amplitude loop (PMOS comparing pair into the tail diode), AC-coupled varactors in one n-well a side, 4-bit MIM bank |
+| iqdiv | `ip/iqdiv.sp` | CML divide-by-two for I and Q, bypass clock input, duty and quadrature trim |
 | iqbuf | `ip/iqbuf.sp` | four CML-to-CMOS converters (differential pair into a cross-coupled latch with an interpolating output) and drivers, a fifth for the divider with a dummy on Q |
 | tspc16 | `ip/tspc16.sp` | four TSPC divide-by-two stages behind a restoring input inverter, with an input gate that also resets them, readable states |
 | vref | `ip/vref.sp` | bandgap on the vertical PNP with a supply-independent voltage (1.146 V) and current (37.7 uA) for vvar and the oscillator's amplitude loop; built and benched, not wired in yet |
 | coil | `ip/models/coil.sp` | coil pi model, 1.5 nH differential, Q = 10 at 4.8 GHz (outside the drawn block) |
+| control logic | `rtl/*.sv` | sequencer and modes, time-constant trim, band search with the Kvco count and pump code, lock and loss-of-lock detection with a watchdog on fb_clk, SPI registers, I/Q trim search; top module `clavenn_ctrl` |
+| model | `model/*.sv` | real-number blocks around the real logic, moving from edge to edge, with the filter solved in closed form between edges |
 
-`ip/clavenn.sp` wires the leaves and carries the wire loads between them. The ports of each block
-are in the first line of its file.
+`ip/clavenn.sp` wires the analog leaves and carries the wire loads between them; the control logic
+drives its digital inputs. The ports of each block are in the first line of its file.
+
+## Start-up and modes
+
+The logic runs on the reference divided by two (73.5 to 76.5 MHz). After reset, with pd and
+bypass low:
+
+1. The bias and bandgap are released first. The oscillator, dividers and converters are enabled
+   when `vref_ok` rises, with the filter held at 0.85 V and the pump off.
+2. 40 logic cycles later the first band count starts. Band search is a binary search over the
+   four band bits, each count 128 reference cycles of the gated divider, read as
+   16 x (fb_clk rises) + state - 15 in I-phase cycles against 2048. It ends on the nearer of the
+   two bands that bracket the target and counts it if it was not visited.
+3. Beside band search the logic times `rccal` and sets `rtrim` by successive approximation, so
+   that R C1 is 0.25 us.
+4. In the chosen band the filter is held at 0.65 V and at 1.05 V for 256 reference cycles each.
+   The count difference D gives the pump code, round(KCODE / D) - 9, which is written while the
+   filter is still held. If the band's count is farther from the target than half the window
+   reaches with that D, in either direction, `cal_fail` is set and the sequence stops.
+5. The hold is released and the pump enabled. `lock` rises after 32 logic cycles (64 reference
+   cycles) with the phase window clean, and the I/Q trim then runs once.
+
+Loss of lock is 4 dirty windows in any 16; it sets the sticky `lol` flag and, when enabled,
+restarts band search. A watchdog clocked by fb_clk drops `lock` and sets `lol` when the reference
+stops. In the model at 150 MHz the sequence takes about 740 logic cycles (9.9 us) from
+`vco_en` to lock.
+
+| Mode | Pins | Behaviour |
+|---|---|---|
+| Run | pd = 0, bypass = 0 | the start-up sequence, then lock monitoring |
+| Power-down | pd = 1 | sequencer and lock detector reset, analog blocks off, hold released; registers kept and reachable over SPI |
+| Reference bypass | bypass = 1 | oscillator and pump off; the logic divides the reference by two in a flip-flop and that 50 % clock drives the CML divider, so the four phases run at fref/4 |
+
+Leaving power-down or bypass starts the sequence again from step 1.
+
+## Registers
+
+The SPI port is a mode-0 target sampled on the logic clock (sclk at most a quarter of it), with
+24-bit frames: a read bit, a 7-bit address and 16 data bits. `rtl/registers.md` gives every field.
+
+| Address | Name | Contents |
+|---|---|---|
+| 0x00 | CONTROL | restart on loss of lock, I/Q trim enable, forces of band, pump code, rtrim and trim codes, recalibrate |
+| 0x01 to 0x04 | BAND, ICP, RTRIM, TRIM | values used when forced |
+| 0x05 | WAITS | wait after a band or hold change (12), wait after the oscillator's enable (40) |
+| 0x06 | KCODE | pump code constant, 1319 |
+| 0x07 | RC_TARGET | largest accepted rccal count, 85 |
+| 0x08 | IQ_WAIT | sensor settling wait, 48 |
+| 0x10 | STATUS | lock, cal_fail, lol (write 1 to clear), trims done, sequencer state |
+| 0x11 to 0x16 | BAND_OUT, TRIM_OUT, KVCO_D, COUNT_LOW, COUNT_HIGH, RC_COUNT | results of the last calibration |
+| 0x20 to 0x2F | BAND_COUNT n | count of each band visited in the last search |
 
 ## Using it
 
