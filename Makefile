@@ -4,7 +4,7 @@ JOBS ?= 8
 PYTHON ?= python3
 RUNS ?= build/runs
 
-.PHONY: setup test unit signoff lock cycles vco behavioural design-point plots crossings
+.PHONY: setup test unit signoff lock cycles vco logic behavioural design-point plots crossings
 
 test: setup unit signoff
 
@@ -28,6 +28,9 @@ cycles:
 
 vco:
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 behavioural:
 	mkdir -p $(RUNS)/behavioural

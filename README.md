@@ -201,7 +201,8 @@ The SPI port is a mode-0 target sampled on the logic clock (sclk at most a quart
 
 ## Using it
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT` and the sign-off command `signoff`,
+The project needs ngspice, Icarus Verilog and Verilator, the SKY130 kit under `$PDK_ROOT` and the
+sign-off command `signoff`,
 which runs every bench at the typical, slow and fast corners and judges each figure against the
 specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every miss is on the list in `signoff/pending`.
@@ -211,14 +212,15 @@ On a fresh machine, the typical lock run (the main job):
     make lock
 
 It prints the three lock_typical rows. It exits non-zero while the model's row on the same bench
-(model_agreement) has no figure, since the model is not built yet.
+(model_agreement) has no figure, since the model's comparison with the transistors is not built
+yet.
 
 and the tests, with the whole sign-off run (this is what `.ci/run` calls):
 
     make test
 
-Other targets: `make vco` (tuning bench at tt), `make cycles` (ten reference cycles started in
-lock), `make behavioural` (the loop with behavioural oscillator and dividers), `make design-point`
+Other targets: `make vco` (tuning bench at tt), `make logic` (the logic's self-checking bench
+around the model, and its reset test), `make cycles` (ten reference cycles started in lock), `make behavioural` (the loop with behavioural oscillator and dividers), `make design-point`
 (the oscillator, pump and filter benches at ss, then the design point from their figures),
 `make crossings` (each block's shortest bench at the crossings, into `doc/crossings.md`) and
 `make plots` (tuning curves and lock transient in `doc/plots/`).
