@@ -25,9 +25,9 @@ GATE_AT = 6e-9
 PD_LEAD = 1e-9
 LOCK_LEAD = 540e-12
 CYCLES_LEAD = 40e-12
-# The typical run's last ten cycles are inside its rows from about 400 ns after its 540 ps start (the
-# settling run at tt reads 32 ps at 400 ns and 15 ps at 500 ns), so it stops here.
-SETTLE = 500e-9
+# With tau2 trimmed to 0.25 us the typical run reads 27.7 ps over its last ten cycles at 500 ns,
+# too close to its 30 ps row, so it runs to 620 ns, about 40 CPU minutes with its preset.
+SETTLE = 620e-9
 # The first feedback edge comes within 16 divider input cycles (6.7 ns) of the gate's rise.
 FIND_LENGTH = 12e-9
 SUPPLIES = ("vdd_cp", "vdd_vco", "vdd_div", "vdd_buf")
