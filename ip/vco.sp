@@ -95,7 +95,7 @@ xfixed_n vss outn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.6 nf=64 ad=96 a
 * within the switch's ratings and never forward-biases its junctions.
 xmid_top vdd vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xmid_bot vmid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; takes the charge of a turning-off bit with a dip of about 0.2 V
+xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 ; 3.5 pF, see below
 
 * BAND BANK
 * Binary MIM units of 3.4 um, about 24 fF each. The bias resistors scale with the bit, so every
@@ -111,6 +111,12 @@ xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; takes the charge of a t
 * PMOS driver nearly off, so an lvt NMOS beside it also passes vmid. A 20 kohm input resistor slows the
 * bit's edge, because a fast edge coupled through the inverters lifts their outputs about 70 mV
 * above vdd, past the 1.95 V rating at 1.89 V.
+*
+* While a bit's nodes rise to vmid its switch still conducts, and the channel lifts the gate above
+* vdd until the pull-down takes it. With 12.6 kohm on bit 3 its gate reached 1.955 V at ff, so the
+* pull-downs are 0.7 times that (8.9 to 70 kohm), which holds it near 1.93 V. The faster fall and
+* the charge of the whole bank turning off at once (band 15 to 0) pulled vmid from 0.95 to 0.5 V
+* and the nodes 0.23 V below ground with 1.8 pF on vmid, so it carries 3.5 pF.
 
 xband0_cp outp sw0p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 m=1 ; 9 % over the unit
 xband0_rin band0 band0i vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
@@ -125,7 +131,7 @@ xband0_np band0n band0i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xband0_nn band0n band0i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband0_gp gate0 band0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband0_gn gate0 band0n slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xband0_rg slow0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+xband0_rg slow0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12.25
 
 xband1_cp outp sw1p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 m=2
 xband1_rin band1 band1i vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
@@ -140,7 +146,7 @@ xband1_np band1n band1i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xband1_nn band1n band1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband1_gp gate1 band1n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband1_gn gate1 band1n slow1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xband1_rg slow1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.75
+xband1_rg slow1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6.15
 
 xband2_cp outp sw2p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 m=4
 xband2_rin band2 band2i vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
@@ -155,7 +161,7 @@ xband2_np band2n band2i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xband2_nn band2n band2i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband2_gp gate2 band2n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband2_gn gate2 band2n slow2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xband2_rg slow2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.4
+xband2_rg slow2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.1
 
 xband3_cp outp sw3p sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 m=8
 xband3_rin band3 band3i vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
@@ -170,7 +176,7 @@ xband3_np band3n band3i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xband3_nn band3n band3i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband3_gp gate3 band3n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xband3_gn gate3 band3n slow3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xband3_rg slow3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.2
+xband3_rg slow3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.55
 
 * WIRE LOADS
 cw_outp outp vss 25f
