@@ -23,3 +23,6 @@ so the carries looked too large.
   bit 0 to 1.96 V when the driver input rose.
 - vmid is decoupled by 1.8 pF and fed from 20 kohm halves, so the charge of a bit turning off
   dips it by about 0.2 V and it recovers in about 25 ns.
+
+The gate pull-downs were later cut to 0.7 times and vmid's capacitor raised to 3.5 pF (the note
+on bit 3's switch gate above vdd at turn-off).
