@@ -28,7 +28,7 @@ xrefbuf ref_clk pd ref_d ref_logic vdd_ref 0 refbuf
 
 * ref_d into the PFD with its feedback input still, as in bypass
 cw_ref_d ref_d 0 8f
-xpfd ref_d 0 pd up upb dn dnb pwin vdd_ref 0 pfd
+xpfd ref_d 0 pd 0 up upb dn dnb pwin vdd_ref 0 pfd
 cw_up up 0 3f
 cw_upb upb 0 3f
 cw_dn dn 0 3f

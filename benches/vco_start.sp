@@ -17,7 +17,7 @@ vpd pd 0 0
 * OSCILLATOR, COIL AND BIAS
 xcoil outp outn vddosc coil
 xdut outp outn vctrl vvar band0 band1 band2 band3 en vddosc vss vco
-xbias pd ibias vvar vddbias vss bias
+xbias pd vss vss vss vss vss ibias vvar vddbias vss bias
 xibload ibias ibias vddbias vddbias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 ad=0.82 as=1.65 pd=6.26 ps=12.5 ; pump's reference input
 .nodeset v(vvar)={0.625*vdd}
 
