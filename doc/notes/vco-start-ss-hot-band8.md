@@ -26,6 +26,6 @@ holds to 100 ns. The `vco` bench, which reads every band after one start in band
 0.565 V in every band at ss, so the oscillator also runs at its full swing there. The cause is not
 found yet, and the row stays on the pending list.
 
-Runs: `signoff sim signoff/clavenn.toml vco_start --corner tt|ss|ff` on the deck with the gmin and
-the 100 ns run (the commit that adds this note), schematic: tt 0.679 V and 27.7 ns, ss 0.374 V
+Runs: `signoff sim signoff/clavenn.toml vco_start --corner tt|ss|ff` at commit 053c6d9 (run on its
+deck before two of its comment lines were written), schematic: tt 0.679 V and 27.7 ns, ss 0.374 V
 (band 8, 125 C) and 39.8 ns, ff 0.797 V and 18.8 ns, worst over -40 and 125 C.
