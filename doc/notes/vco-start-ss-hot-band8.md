@@ -58,7 +58,7 @@ triode in both states (0.17 V across it against a Vdsat of 0.24 V).
 
 | Band 8 alone, settled (60 to 150 ns) | false point (HSPICE mode) | true point (default mode) |
 |---|---|---|
-| outp swing, peak less mean (V) | 0.375 | 0.608 to 0.629 |
+| outp swing, peak less mean (V) | 0.375 | 0.608 to 0.628 |
 | outn swing, peak less mean (V) | 0.675 | 0.617 to 0.629 |
 | common mode, peak to peak (V) | 0.43 at 4.65 GHz | 0.05 at 9.5 GHz |
 | differential frequency (GHz) | 4.653 | 4.752 |
