@@ -22,6 +22,9 @@ xdut outp outn vctrl vvar band0 band1 band2 band3 en vddosc vss vco
 xbias pd vss vss vss vss vss ibias vvar vddbias vss bias
 xibload ibias ibias vddbias vddbias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 ad=0.82 as=1.65 pd=6.26 ps=12.5 ; pump's reference input
 .nodeset v(vvar)={0.625*vdd}
+* In band 8 at ss and 125 C the operating point otherwise lands on a false root of the kit's
+* xhigh_po voltage fit (26 V across bit 3's bias resistor, vmid at -0.67 V), and the start keeps it.
+.nodeset v(xdut.vmid)={vdd/2}
 
 * CONTROL AND BAND
 vctl vctrl vss 0.85

@@ -13,6 +13,11 @@ the whole transistor loop locks from a preset phase error; at every corner a set
 transistor PFD, pump, bias and filter around a behavioural oscillator and dividers fitted at that
 corner) and ten transistor cycles started in lock serve in place of the whole run.
 
+The control logic calibrates the loop at start-up. It trims the filter's time constant against a
+replica of R and C1, searches the oscillator band by counting the gated divider, measures Kvco in
+the chosen band and sets the pump code from it. Its self-checking bench closes the loop around a
+real-number model of the analog blocks.
+
 ```
                  +-----+ up/upb +----+       +-----+ vctrl +----------------+   +-------+   +-------+ clk_i_p/n
  ref_clk -[refbuf]-> pfd |------->| cp |------>| lpf |------>| vco + coil (pi)|-->| iqdiv |-->| iqbuf |-> clk_q_p/n
@@ -21,111 +26,118 @@ corner) and ten transistor cycles started in lock serve in place of the whole ru
              |    ^   ^ pd       ^ ibias          |             | vvar              | bypass    v
              |    |   +----------|----------------|-------------|-------------------|------[tspc16 /16]
              |    fb_clk      [bias]--------------|-------------+                   |      gate, state[3:0]
-             +--> ref_logic (control logic: sequencer, band search, pump table, lock)
+             +--> ref_logic (control logic, rtl/: sequencer, rccal timing and rtrim, band search, pump code, lock, SPI)
+                        ^ rc_trip      | rc_start, rtrim[4:0] to rccal, lpf, bias and cp
+                     [rccal: replica R C1]
 ```
 
 ## Results
 
 Every figure names its run. "Schematic" means the transistor netlists in `ip/` with junction areas
 and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from an extracted
-layout, and the model rows are not built yet. Run G is the sign-off run (`.ci/run`, with an empty
-HOME) of a clean clone at commit d1bffed, whose netlists and benches are those of this commit
-(later commits change documents and the pending list only). Run F is the same sign-off run of
-ea335c0, before the block benches moved to KLU, with the same figures to the printed digit, and
-run E that of commit 502b132, before the changes to the pump, ten-cycle and preset benches. Run B is the `vco` bench at tt as
-`scripts/plot_tuning.py` runs it at b8c2b9a; the oscillator's netlist has not changed since, and
-run G gives the same figures to the last digit.
+layout. "Model" means the real-number model around the real logic, on case files written from the
+block benches (`tests/cases/`). Run I is the sign-off run (`.ci/run` with an empty HOME) of a clean
+clone at commit 7fdb893, whose netlists, benches and logic are those of this commit (later commits
+change documents only). Run H is the same run of df1eadb, the same tree before the start-up deck
+read its swing at 100 ns with a gmin (the note on band 8 at ss and 125 C); every other figure of
+run H is the same as run I's. "open" marks a figure that misses its row and stands on the pending
+list.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.579 | 4.526 | 4.624 | `vco`, G, schematic |
-| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.173 | 5.185 | 5.135 | `vco`, G, schematic |
-| Smallest band overlap (band_overlap) | at least 10 MHz | 95.0 | 71.2 | 96.7 | `vco`, G, schematic |
-| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 36.3 | 42.7 | 28.0 | `vco`, G, schematic |
-| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 170.6 | 147.0 | 173.0 | `vco`, G, schematic |
-| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.980 | 0.981 | 0.976 | `vco`, G, schematic |
-| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.670 | 0.580 | 0.723 | `vco`, G, schematic |
-| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.106 | -0.143 | -0.011 | `vco`, G, schematic |
-| Oscillator load on vctrl | | 0.44 pF | 0.37 pF | 0.51 pF | `vco`, G, schematic |
-| Pump charge gain, worst of 30 to 600 ps and codes 0, 14, 31 (pump_charge_gain) | at least 0.95 | 0.938 open | 0.955 | 0.892 open | `pump`, G, schematic |
-| Pump static offset over 0.40 to 1.30 V (pump_offset) | at most 10 ps | 7.8 | 9.8 | 7.1 | `pump`, G, schematic |
-| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 55 | 108 | 75 | `pump`, G, schematic |
-| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, G, schematic |
-| Reference edge into the PFD (refbuf_edge), delay (refbuf_delay) | at most 60 ps, 250 ps | 29.2, 109.5 | 35.4, 142.2 | 24.6, 88.1 | `refbuf`, G, schematic |
-| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.18 | 3.68 | 4.71 | `tspc16`, G, schematic |
-| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, G, schematic |
-| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8.0 | 6.0 | 8.8 | `iqbuf_fmax`, G, schematic |
-| Held filter level error, settling (lpf_hold_level, lpf_hold_settle) | at most 10 mV, 200 ns | 2.4, 69 | 2.9, 96 | 1.6, 48 | `lpf`, G, schematic |
-| Reference moves for 90 mV of supply (vref_supply_v, vref_supply_i) | at most 3 mV, 1 % | 0.30, 0.10 | 1.35, 0.04 | 0.85, 0.12 | `vref`, G, schematic |
-| Reference start-up from pd (vref_startup) | at most 1000 ns | 612 | 752 | 504 | `vref`, G, schematic |
-| Settling run start error (lock_start) | at least 500 ps | 540.1 | 540.1 | 539.7 | `settle`, G, transistor PFD, pump, bias and filter with a fitted behavioural oscillator |
-| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 2.4 | 5.4 | 1.0 | `settle`, G, as above |
-| Settling run period error, last ten cycles (lock_period) | at most 5 ps | 0.43 | 0.57 | 0.03 | `settle`, G, as above |
-| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 | 32 | 32 | `cycles`, G, schematic |
-| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | +1 | +1 | +1 | `cycles`, G, schematic |
-| Power in lock, outputs loaded (power) | at most 36 mW | 27.74 | | | `cycles`, G, schematic |
-| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 | | | `lock`, G, schematic, every block on transistors |
-| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 2.5 | | | `lock`, G, schematic |
-| Whole loop, period error over the last ten cycles (lock_typical_period) | at most 5 ps | 0.45 | | | `lock`, G, schematic |
+| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.518 | 4.468 | 4.551 | `vco`, I, schematic |
+| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.080 | 5.101 | 5.028 | `vco`, I, schematic |
+| Smallest band overlap (band_overlap) | at least 10 MHz | 84.50 | 66.94 | 83.79 | `vco`, I, schematic |
+| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 32.77 | 39.01 | 27.68 | `vco`, I, schematic |
+| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 158.4 | 143.1 | 156.7 | `vco`, I, schematic |
+| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.9788 | 0.9766 | 0.9777 | `vco`, I, schematic |
+| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.6990 | 0.5646 | 0.7975 | `vco`, I, schematic |
+| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.1018 | -0.1582 | -0.0073 | `vco`, I, schematic |
+| Start-up swing, bands 0, 8 and 15 at -40 and 125 C (vco_start_swing) | at least 0.5 V | 0.679 | 0.555 | 0.797 | `vco_start`, J, schematic |
+| Start-up time from en, same runs (vco_start_time) | at most 320 ns | 27.7 | 33.9 | 18.8 | `vco_start`, J, schematic |
+| tau2 after trim against 0.25 us (rccal_tau2) | at most 5 % | 1.061 | 0.2454 | 0.0117 | `rccal`, I, schematic |
+| One sensor count over the trip time (rccal_lsb) | at most 2 % | 1.191 | 1.209 | 1.204 | `rccal`, I, schematic |
+| Pump charge gain, worst of 30 to 600 ps (pump_charge_gain) | at least 0.95 | 0.9582 | 0.9508 | 0.9497 open | `pump`, I, schematic |
+| Pump static offset, codes 13 and 17 (pump_offset) | at most 10 ps | 7.716 | 9.765 | 6.995 | `pump`, I, schematic |
+| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 58.31 | 90.80 | 61.58 | `pump`, I, schematic |
+| Pump dummy node error (pump_dummy_error) | at most 1 mV | 0.0092 | 0.0090 | 0.0084 | `pump`, I, schematic |
+| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, I, schematic |
+| Held window flag just outside the window (pfd_pwin_set) | at least 0.9 of the supply | 1.0000 | 1.0000 | 1.0000 | `pfd`, I, schematic |
+| Window flag just inside (pfd_pwin_clear) | at most 0.1 V | 1.4e-04 | 2.5e-04 | 2.4e-04 | `pfd`, I, schematic |
+| Window flag after pwin_clr (pfd_pwin_cleared) | at most 0.1 V | 3.0e-05 | 4.1e-05 | 3.1e-05 | `pfd`, I, schematic |
+| Reference edge into the PFD (refbuf_edge) | at most 60 ps | 29.19 | 35.45 | 24.62 | `refbuf`, I, schematic |
+| Reference delay (refbuf_delay) | at most 250 ps | 109.5 | 142.2 | 88.07 | `refbuf`, I, schematic |
+| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.181 | 3.681 | 4.713 | `tspc16`, I, schematic |
+| Divider count read as the logic reads it (tspc16_count) | exactly 0 | 0 | 0 | 0 | `tspc16`, I, schematic |
+| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.900 | 7.400 | 9.200 | `iqdiv_fmax`, I, schematic |
+| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8.000 | 6.000 | 8.800 | `iqbuf_fmax`, I, schematic |
+| Held filter level error (lpf_hold_level) | at most 10 mV | 2.391 | 2.859 | 1.629 | `lpf`, I, schematic |
+| Held filter settling (lpf_hold_settle) | at most 200 ns | 84.43 | 121.2 | 57.27 | `lpf`, I, schematic |
+| Held level error with both clocks running (calibration_hold_level) | at most 10 mV | 2.391 | 2.860 | 1.631 | `hold`, I, schematic |
+| Bypass phase spacing error, reference at 45 and 55 % (byp_phase) | at most 2 deg | 0.0610 | 0.0950 | 0.0360 | `bypass`, I, schematic |
+| Bypass output over reference period (byp_ratio) | 3.999 to 4.001 | 4.000 | 4.000 | 4.000 | `bypass`, I, schematic |
+| Bypass duty error (byp_duty) | at most 1.5 % | 0.0230 | 0.0500 | 0.0070 | `bypass`, I, schematic |
+| Reference move for 90 mV of supply (vref_supply_v) | at most 3 mV | 0.3040 | 1.352 | 0.8470 | `vref`, I, schematic |
+| Reference start-up from pd (vref_startup) | at most 1000 ns | 612.5 | 752.0 | 503.7 | `vref`, I, schematic |
+| Settling run start error (lock_start) | at least 500 ps | 540.1 | 540.1 | 539.9 | `settle`, I, schematic |
+| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 10.89 | 10.43 | 9.302 | `settle`, I, schematic |
+| Settling run period error (lock_period) | at most 5 ps | 0.4399 | 0.5966 | 0.4199 | `settle`, I, schematic |
+| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32.00 | 32.00 | 32.00 | `cycles`, I, schematic |
+| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | 1.000 | 1.000 | 1.000 | `cycles`, I, schematic |
+| Power in lock, outputs loaded (power) | at most 36 mW | 28.01 |  |  | `cycles`, I, schematic |
+| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 |  |  | `lock`, I, schematic |
+| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 12.98 |  |  | `lock`, I, schematic |
+| Whole loop, period error (lock_typical_period) | at most 5 ps | 0.6383 |  |  | `lock`, I, schematic |
+| Logic bench failed checks (logic_bench) | 0 | 0 |  |  | `logic`, I, model |
+| Calibration that can't succeed ends flagged (logic_calibration_fault) | 1 | 1.000 |  |  | `logic`, I, model |
+| Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  |  | `logic`, I, model |
 
-The ten-cycle bench counts the oscillator cycles between feedback edges moved midway between tank
-edges. At ff the feedback edge falls within 2 ps of a tank edge, and the earlier count, from one
-feedback edge to the next, read 31 once in run E while the divider divided by 32 throughout (the
-note on the ten-cycle run at ff). Runs F and G read 32 in all ten periods at every corner.
+The whole transistor loop at tt (band 7, pump code 16, rtrim 13, preset vctrl 0.824 V) pulls in
+from 540 ps and reads 13.0 ps over its last ten cycles at 620 ns, ending at -8.0 ps
+(`doc/plots/lock_transient.png`, drawn by `scripts/plot_lock.py --replot` from the waveform of run
+H's lock run, copied into the script's run folder; without `--replot` the script starts the run
+itself). The logic bench runs 4,362 checks over the three corners' case files, among them references
+of 147, 150 and 153 MHz, band-edge targets, targets out of reach both ways, every order of run,
+power-down and bypass, loss of lock and restart, a stopped reference and register access; the
+logic fault (the band search ending on the farther band) fails it with 65 failed checks in run H.
 
-The whole transistor loop at tt (run E, band 10, pump code 20, preset vctrl 0.909 V) pulls in from
-540 ps and ends at 2.5 ps after 660 ns, with vctrl at 0.906 V (`doc/plots/lock_transient.png`,
-drawn by `scripts/plot_lock.py --replot` from the waveform of run E's lock run, copied into the
-script's run folder; without `--replot` the script starts the run itself). Run G, on the same
-netlists, gives the same start, phase and period errors (540.0, 2.5 and 0.45 ps).
+In the ten-cycle run at tt the loop draws 28.0 mW in lock with its outputs loaded (run I).
 
-In the ten-cycle runs the power splits at tt as 10.1 mW oscillator, 5.8 mW dividers, 8.9 mW output
-converters and drivers, and 2.9 mW reference buffer, PFD, pump, bias and filter (run G); the whole
-is 24.1 mW at ss and 32.7 mW at ff.
-
-The loop's gain near lock over the design point is the pump's delivered charge gain at the preset
-code (1.006 at code 14 and 300 ps, run G at tt) times the oscillator's gain at the loop's
-frequencies over its static slope (0.980, run G), so 0.99 at tt before the DAC's rounding of the
-pump code (up to 2 % at code 20).
-
-Run G took 66 minutes on 8 cores and 224 minutes of CPU, above the 180 that would fit a 2-core
-machine (run F, before the block benches moved to KLU, took 63 and 243). The benches of one corner
-share one oscillator preset (the note on the shared preset), the `pump` bench runs a deck per chain
-(the note on its CPU time), and the block benches run on KLU (the note on their CPU time). From the
-folders' times and the benches' own CPU figures in run G, the `vco` bench takes about 16 CPU
-minutes a corner, the whole transistor lock run at tt about 60 with its preset, the `settle` bench
-11 and 13 at ss and ff with their presets and 5 at tt, the `cycles` bench about 8 a corner, the
-`pfd`, `iqbuf_fmax`, `tspc16` and `iqdiv_fmax` benches about 3, 4, 3 and 2 a corner, and the `pump`
-bench 2 a corner and about 12 for its two faults. The lock run at tt sets the wall time.
+Run I took 33 minutes on 8 cores and about 170 minutes of CPU, above the 160 that leave room on a
+2-core machine (run H: 32 minutes and 164.5 minutes of CPU, pytest included). Every bench now
+computes its own oscillator preset. By bench and corner, from the run's folders: the `vco` bench
+10.5 minutes, the whole-loop `lock` run at tt 27, `settle` 7, `cycles` 6.5, `pfd` 3.7, `hold` 2.4,
+`pump` 2 (and about 5 for the three faults together), `iqbuf_fmax`, `iqdiv_fmax` and `tspc16` about 2
+each, `vco_start` 2.3 a temperature, `bypass` 1.4, `logic` 1.2, and `lpf`, `refbuf`, `rccal` and
+`vref` under half a minute each.
 
 ## Design point
 
 The loop filter and the pump current follow from the oscillator, pump and filter as their benches
 measure them at the slow corner, by `model/design_point.py` (`make design-point` runs the `vco`,
-`pump` and `lpf` benches at ss and then the script). The figures below come from those three benches
-at ss on the schematic and the design equations, not from the model, which is not built yet.
-They were made before the pump's third attempt: its charge gain at ss is now 0.955 (runs F and G)
-against the 0.945 below, so the code for r = 4 at ss moves by at most one step when the script is
-run again.
+`pump` and `lpf` benches at ss and then the script). The table comes from that target at commit
+d72eb13, on the schematic and the design equations, not from the model. Its oscillator is the one
+before the start-up repair; the present oscillator's Kvco at ss (143.1 MHz/V, run I) moves the code
+from 17 to 18 by the same equations, and calibration measures Kvco in any case.
 
-| Design point (ss, band 8 holds 4.8 GHz) | Value |
+| Design point (ss, band that holds 4.8 GHz) | Value |
 |---|---|
 | Kvco at 0.85 V, static / over 5 to 25 ns after a step | 147.0 MHz/V / 0.981 of static |
-| Pump charge gain, worst of 30 to 600 ps and three codes | 0.945 |
-| R, C1 | 6.13 kohm, 40.5 pF (5.33 kohm, 36.1 pF at tt) |
-| C2, every load on vctrl (oscillator 0.37, pump 0.25, filter's shunt and switches 0.32 pF) | 0.94 pF, b = 43 |
-| tau2 = R C1 | 0.248 us |
-| Icp, Icp R | 632 uA, 3.87 V (code 25) |
+| Pump small-signal gain at codes 13 and 17 (slope of delivered charge, 30 to 100 ps) | 1.165 |
+| tau2 = R C1, trimmed | 0.25 us |
+| Icp, Icp R | 503 uA, 3.12 V (code 17) |
+| KCODE, RC_TARGET of the design point | 1319, 84 logic cycles |
 | r, damping | 4.0, 1.0 |
-| W_L (two-sided) | 10.1 MHz |
-| -3 dB bandwidth, peaking | 3.48 MHz, 1.35 dB |
-| with the pump's sampling | 3.71 MHz, 1.41 dB |
+| -3 dB bandwidth, peaking | 3.46 MHz, 1.35 dB |
+| with the pump's sampling | 3.68 MHz, 1.41 dB |
 
-The pump reference is set by an xhigh_po resistor of the filter's own type, so Icp R moves only with
-the supply. Calibration measures Kvco in the chosen band at 0.65 and 1.05 V and sets the code for
-r = 4 at the ss time constant. At tt R C1 is 0.193 us, so r is about 3.1 there, and about 2.3 at ff.
-The kit's xhigh_po resistor shows no temperature coefficient in ngspice, so tau2 follows the
-resistor and capacitor corners alone.
+The pump reference is set by three resistors of the filter's make, trimmed by the same code, so
+Icp R moves only with the supply. The kit's xhigh_po resistor shows no temperature coefficient in
+ngspice, so R C1 spreads from 0.58 of its ss value at ff to 1.0 at ss. The logic times `rccal` and
+sets `rtrim` so that R C1 is 0.25 us at every corner (rccal_tau2 above, and 0.37 to 0.68 % at the
+four crossings at d72eb13), and calibration sets the pump code for r = 4 from the Kvco it measures.
+The logic's register resets RC_TARGET to 85, one more than the design point, because its count
+ends on the synchronised trip.
 
 ## Blocks
 

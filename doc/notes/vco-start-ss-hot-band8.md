@@ -1,4 +1,4 @@
-# Oscillator start-up deck: band 8 at ss and 125 C settles at 0.37 V (open)
+# Oscillator start-up deck: band 8 at ss and 125 C settles at 0.37 V
 
 The `vco_start` deck starts the oscillator from en in bands 0, 8 and 15, one after the other in
 one ngspice session (alterparam and reset between them), from noise-like charge kicks on a
@@ -83,8 +83,10 @@ deck with that one line added, in the sign-off's mode, reads at ss and 125 C:
 
 Bands 0 and 15 read exactly what they read without the nodeset. An operating point alone of the
 deck at tt, ss and ff, -40 and 125 C, in bands 0, 8 and 15, in the sign-off's mode, has vmid at
-half the supply everywhere except band 8 at ss and 125 C. The line still has to go into the deck,
-so the row stays open until the deck carries it.
+half the supply everywhere except band 8 at ss and 125 C. The deck now carries the line, and
+`signoff sim signoff/clavenn.toml vco_start --corner tt|ss|ff` on it (schematic, worst over -40
+and 125 C) reads a swing of 0.679, 0.555 and 0.797 V and a start of 27.7, 33.9 and 18.8 ns, so
+both rows are met at every corner.
 
 Runs (schematic, decks not kept): copies of the deck that `signoff sim signoff/clavenn.toml
 vco_start --corner ss` writes for 125 C at commit 7fdb893 (circuit and bench as at 053c6d9),
