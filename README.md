@@ -100,6 +100,10 @@ of 147, 150 and 153 MHz, band-edge targets, targets out of reach both ways, ever
 power-down and bypass, loss of lock and restart, a stopped reference and register access; the
 logic fault (the band search ending on the farther band) fails it with 65 failed checks in run H.
 
+The tuning curves at tt are in `doc/plots/tuning_curves.png`, drawn by `scripts/plot_tuning.py`,
+which runs the `vco` bench itself, on the oscillator of df1eadb (unchanged since); its figures are
+those of the table.
+
 In the ten-cycle run at tt the loop draws 28.0 mW in lock with its outputs loaded (run J).
 
 Run J took JWALL minutes on 8 cores and JCPU minutes of CPU, pytest included, above the 160 that
