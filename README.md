@@ -37,7 +37,7 @@ Every figure names its run. "Schematic" means the transistor netlists in `ip/` w
 and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from an extracted
 layout. "Model" means the real-number model around the real logic, on case files written from the
 block benches (`tests/cases/`). Run J is the sign-off run (`.ci/run` with an empty HOME) of a clean
-clone at commit JCOMMIT, whose netlists, benches and logic are those of this commit (later commits
+clone at commit 9ea54ff, whose netlists, benches and logic are those of this commit (later commits
 change documents only). Run H is the same run of df1eadb, before the start-up deck got its
 nodeset, gmin and 100 ns run (the note on band 8 at ss and 125 C); every other figure of run H is
 the same as run J's. "open" marks a figure that misses its row and stands on the pending list.
@@ -106,11 +106,11 @@ those of the table.
 
 In the ten-cycle run at tt the loop draws 28.0 mW in lock with its outputs loaded (run J).
 
-Run J took JWALL minutes on 8 cores and JCPU minutes of CPU, pytest included, above the 160 that
+Run J took 33.5 minutes on 8 cores and 172.8 minutes of CPU, pytest included, above the 160 that
 leave room on a 2-core machine (run H: 32 minutes and 164.5). Every bench now
-computes its own oscillator preset. By bench and corner, from the run's folders: the `vco` bench
+computes its own oscillator preset. By bench and corner, from the folders of runs H and J: the `vco` bench
 10.5 minutes, the whole-loop `lock` run at tt 27, `settle` 7, `cycles` 6.5, `pfd` 3.7, `hold` 2.4,
-`pump` 2 (and about 5 for the three faults together), `iqbuf_fmax`, `iqdiv_fmax` and `tspc16` about 2
+`pump` 2 (and about 4 for the three faults together, run J), `iqbuf_fmax`, `iqdiv_fmax` and `tspc16` about 2
 each, `vco_start` 2.3 a temperature, `bypass` 1.4, `logic` 1.2, and `lpf`, `refbuf`, `rccal` and
 `vref` under half a minute each.
 
