@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import math
 import re
-import sys
 
 from feedback_stage import feedback_stage
-from ngspice_run import BenchError, run, setting
+from ngspice_run import BenchError, bench_main, print_figures, run, setting
 import rccal_trim
 
 REFERENCE = 150e6
@@ -145,13 +144,8 @@ def main():
     figures |= hold_errors(levels, found["vsup"])
     figures |= detector_duty(found["up_avg"], found["dn_avg"], found["vsup"])
     print(f"rtrim_code = {trim}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"hold bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "hold bench")

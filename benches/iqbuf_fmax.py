@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-from ngspice_run import BenchError, run_deck, setting
+from ngspice_run import BenchError, bench_main, print_figures, run_deck, setting
 
 JUDGED = ("clk_i_p", "clk_q_p", "div_clk")
 OUTPUTS = ("clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n", "div_clk")
@@ -293,13 +293,8 @@ def main():
     fmax = search(passes)
     printed["fmax_ghz"] = fmax / 1e9
     printed["runs"] = len(runs)
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"iqbuf_fmax bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "iqbuf_fmax bench")

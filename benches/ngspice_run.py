@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FAILURE = re.compile(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted")
@@ -39,3 +40,18 @@ def run_deck(name, text, cosh_recovers=False):
 def run(name, lines, cosh_recovers=False):
     """Run the deck made of a title line, `lines` and .end."""
     return run_deck(name, f"{name}\n" + "\n".join(lines) + "\n.end\n", cosh_recovers)
+
+
+def print_figures(printed):
+    """Each figure as `name = value`, the form signoff reads."""
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench_main(main, label):
+    """Run a bench's main(); a BenchError ends the bench with its reason and exit 1."""
+    try:
+        main()
+    except BenchError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import math
 import re
-import sys
 from pathlib import Path
 
-from ngspice_run import BenchError, run, run_deck, setting
+from ngspice_run import BenchError, bench_main, print_figures, run, run_deck, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -176,13 +175,8 @@ def main():
     printed["pwin_inside_v"] = max(side["inside_v"] for side in sides.values())
     printed["pwin_cleared_v"] = max(side["cleared_v"] for side in sides.values())
     printed["pwin_outside_frac"] = printed["pwin_outside_v"] / vdd
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"pfd bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "pfd bench")

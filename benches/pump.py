@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import math
 import re
-import sys
 from pathlib import Path
 
 import rccal_trim
 from feedback_stage import feedback_stage
-from ngspice_run import BenchError, run, setting
+from ngspice_run import BenchError, bench_main, print_figures, run, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -526,13 +525,8 @@ def main():
     for code in DC_CODES:
         printed[f"icp_c{code}_ua"] = dc[f"icp_c{code}_v085"] * 1e6
         printed[f"mismatch_c{code}_pct"] = 100 * max(abs(dc[f"mismatch_c{code}_{tag(volts)}"]) for volts in WINDOW)
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"pump bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "pump bench")

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 import math
 import re
-import sys
 
-from ngspice_run import BenchError, run, setting
+from ngspice_run import BenchError, bench_main, print_figures, run, setting
 from rccal_trim import BITS, EDGE, LOGIC_PERIOD, RC_TARGET, START, STEP, WINDOW, bits, read_search, search_deck, sensor_lines
 
 TAU2 = 0.25e-6
@@ -122,13 +121,8 @@ def main():
     for index, (trial, trip, cycles) in enumerate(trials):
         printed[f"trial{index}_code"] = trial
         printed[f"trial{index}_count"] = cycles
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"rccal bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "rccal bench")

@@ -38,7 +38,8 @@ and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is fro
 layout. "Model" means the real-number model around the real logic, on case files written from the
 block benches (`tests/cases/`). Run J is the sign-off run (`.ci/run` with an empty HOME) of a clean
 clone at commit 9ea54ff, whose netlists, benches and logic are those of this commit (later commits
-change documents only). Run H is the same run of df1eadb, before the start-up deck got its
+change documents, and move five benches' figure printing and error exit into one helper, after
+which those five benches read the same figures at tt). Run H is the same run of df1eadb, before the start-up deck got its
 nodeset, gmin and 100 ns run (the note on band 8 at ss and 125 C); every other figure of run H is
 the same as run J's. "open" marks a figure that misses its row and stands on the pending list.
 
