@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import re
+import sys
 from pathlib import Path
 
 import rccal_trim
@@ -45,6 +46,10 @@ TAIL = 100e-12
 FEEDBACK_WAIT = 75e-12
 ALIGN_CYCLES = 2
 EDGE_NAMES = r"t[rf]_[a-z0-9]+_\d+"
+# The offset and the dummy error have benches of their own, so that a fault aimed at either row
+# reruns only the decks that row reads.
+PARTS = ("gain", "offset")
+BENCHES = ("pump", "offset", "dummy")
 
 
 # MEASUREMENT
@@ -149,16 +154,19 @@ def offset_chain(volts, code):
     return f"o{code}{tag(volts)}", offset_list()
 
 
-def pump_figures(values, capacitance):
+def pump_figures(values, capacitance, parts=PARTS):
     """Charge gain, offset and their parts from the charge deck's log values and the DC deck's currents.
 
     values holds q_NAME_K (charge into the filter in cycle K), v_NAME_K (filter voltage at the
     start of cycle K, K up to the last cycle plus one) and the static currents icp_cCODE_vTAG.
     capacitance is the pump's own output capacitance, whose charge sits on the pump side of the
-    sense source.
+    sense source. parts names the chains that were run: "gain" (the charge gain and small-signal
+    chains) and "offset".
     """
+    if not parts or any(part not in PARTS for part in parts):
+        raise BenchError(f"unknown chain groups {parts}")
     figures = {}
-    for chain, volts in start_levels():
+    for chain, volts in start_levels(parts):
         start = need(values, [f"v_{chain}_0"])[0]
         if abs(start - volts) > START_TOLERANCE:
             raise BenchError(f"chain {chain} starts at {start:.3f} V instead of {volts} V: "
@@ -168,6 +176,15 @@ def pump_figures(values, capacitance):
         q, v_start, v_end = need(values, [f"q_{chain}_{cycle}", f"v_{chain}_{cycle}", f"v_{chain}_{cycle + 1}"])
         return q + (own * (v_end - v_start) if own else 0.0)
 
+    if "gain" in parts:
+        figures |= gain_figures(values, charge, capacitance)
+    if "offset" in parts:
+        figures |= offset_figures(values, charge, capacitance)
+    return figures
+
+
+def gain_figures(values, charge, capacitance):
+    """Worst charge gain, the ideal copy's range and the small-signal gain, with each reading."""
     gains = {}
     ideal = {}
     for code in CODES:
@@ -195,6 +212,18 @@ def pump_figures(values, capacitance):
                for index in range(len(SMALL_LEADS))]
         small[f"c{code}"] = (net[-1] - net[0]) / (2 * icp * (SMALL_LEADS[-1] - SMALL_LEADS[0]))
 
+    figures = {"charge_gain_min": worst_low(gains)[1], "ideal_gain_min": worst_low(ideal)[1],
+               "ideal_gain_max": -worst_low({name: -value for name, value in ideal.items()})[1],
+               "small_gain_min": worst_low(small)[1]}
+    for name, value in small.items():
+        figures[f"small_gain_{name}"] = value
+    for name, value in gains.items():
+        figures[f"gain_{name}"] = value
+    return figures
+
+
+def offset_figures(values, charge, capacitance):
+    """Worst static offset over the window and both loop codes, with each reading."""
     offsets = {}
     for code in LOOP_CODES:
         for volts in WINDOW:
@@ -207,15 +236,7 @@ def pump_figures(values, capacitance):
                 errors.append(charge(chain, cycle, capacitance) / icp - (feedback - reference))
             offsets[f"c{code}_{tag(volts)}"] = sum(errors) / len(errors) * 1e12
 
-    figures["charge_gain_min"] = worst_low(gains)[1]
-    figures["ideal_gain_min"] = worst_low(ideal)[1]
-    figures["ideal_gain_max"] = -worst_low({name: -value for name, value in ideal.items()})[1]
-    figures["offset_ps"] = abs(worst_magnitude(offsets)[1])
-    figures["small_gain_min"] = worst_low(small)[1]
-    for name, value in small.items():
-        figures[f"small_gain_{name}"] = value
-    for name, value in gains.items():
-        figures[f"gain_{name}"] = value
+    figures = {"offset_ps": abs(worst_magnitude(offsets)[1])}
     for name, value in offsets.items():
         figures[f"offset_{name}_ps"] = value
     return figures
@@ -232,11 +253,15 @@ def feedback_wait(values, first=FEEDBACK_WAIT):
     return wait
 
 
-def start_levels():
-    """Each chain with the filter voltage it starts from."""
-    levels = [(f"p{code}", GAIN_LEVEL) for code in CODES] + [(f"i{PRESET}", GAIN_LEVEL)]
-    levels += [(f"s{code}", GAIN_LEVEL) for code in LOOP_CODES]
-    return levels + [(offset_chain(volts, code)[0], volts) for code in LOOP_CODES for volts in WINDOW]
+def start_levels(parts=("gain", "offset")):
+    """Each chain of the named groups with the filter voltage it starts from."""
+    levels = []
+    if "gain" in parts:
+        levels += [(f"p{code}", GAIN_LEVEL) for code in CODES] + [(f"i{PRESET}", GAIN_LEVEL)]
+        levels += [(f"s{code}", GAIN_LEVEL) for code in LOOP_CODES]
+    if "offset" in parts:
+        levels += [(offset_chain(volts, code)[0], volts) for code in LOOP_CODES for volts in WINDOW]
+    return levels
 
 
 # SIMULATION
@@ -328,10 +353,10 @@ def idle_dc_deck():
         "echo \"cout = $&cout\"", ".endc"]
 
 
-def dc_figures(log):
+def dc_figures(log, codes=DC_CODES):
     values = numbers(log, r"(?:iup|idn)_c\d+_v\d{3}|dummy_v\d{3}|supply|bias_supply|off_supply|cout")
     figures = {}
-    for code in DC_CODES:
+    for code in codes:
         for volts in WINDOW:
             up, down = need(values, [f"iup_c{code}_{tag(volts)}", f"idn_c{code}_{tag(volts)}"])
             if up <= 0 or down <= 0:
@@ -495,33 +520,44 @@ def settle_figures(time, up, down):
     return figures
 
 
-def main():
+def main(bench="pump"):
     # Each pair of pumps and each chain runs in a deck of its own. Solved together, three chains took
     # six times the CPU of one chain for the same time points and iterations.
+    if bench not in BENCHES:
+        raise BenchError(f"no part {bench!r}; the parts are {', '.join(BENCHES)}")
     trim["code"] = rccal_trim.trim_code("pump_rccal")
-    decks = [(f"c{code}", pair_dc_deck(code)) for code in DC_CODES] + [("idle", idle_dc_deck())]
-    dc = dc_figures("\n".join(run(f"pump_dc_{name}", deck) for name, deck in decks))
-    run("pump_settle", settle_deck())
-    time, up, down = read_table(Path(setting("SIGNOFF_DIR")) / "settle.dat", 3)
-    settle = settle_figures(time, up, down)
+    codes = {"pump": DC_CODES, "offset": LOOP_CODES, "dummy": ()}[bench]
+    decks = [(f"c{code}", pair_dc_deck(code)) for code in codes] + [("idle", idle_dc_deck())]
+    dc = dc_figures("\n".join(run(f"pump_dc_{name}", deck) for name, deck in decks), codes)
+    if bench == "dummy":
+        print_figures({"rtrim_code": trim["code"], "dummy_error_mv": dc["dummy_error_mv"]})
+        return
+
     align = [("a", PRESET, GAIN_LEVEL, None)]
     wait = feedback_wait(numbers(run("pump_align", charge_deck(align, [0.0] * ALIGN_CYCLES, FEEDBACK_WAIT, edges=True,
                                                                charges=False, trtol=TRTOL_OFFSET)), EDGE_NAMES))
-    values = {}
+    values = dict(dc)
+    if bench == "offset":
+        for chain in offset_chains():
+            deck = charge_deck([chain], offset_list(), wait, edges=True, trtol=TRTOL_OFFSET)
+            values.update(numbers(run(f"pump_offset_{chain[0]}", deck), rf"(?:[qv]_[a-z0-9]+_\d+|{EDGE_NAMES})"))
+        offset = pump_figures(values, dc["cout_ff"] * 1e-15, ("offset",))
+        print_figures({"rtrim_code": trim["code"], **offset, "feedback_wait_ps": wait * 1e12})
+        return
+
+    run("pump_settle", settle_deck())
+    time, up, down = read_table(Path(setting("SIGNOFF_DIR")) / "settle.dat", 3)
+    settle = settle_figures(time, up, down)
     for chain in gain_chains(dc):
         values.update(numbers(run(f"pump_gain_{chain[0]}", charge_deck([chain], event_list(), wait)),
                               r"[qv]_[a-z0-9]+_\d+"))
     for chain in small_chains():
         values.update(numbers(run(f"pump_small_{chain[0]}", charge_deck([chain], small_list(), wait)),
                               r"[qv]_[a-z0-9]+_\d+"))
-    for chain in offset_chains():
-        deck = charge_deck([chain], offset_list(), wait, edges=True, trtol=TRTOL_OFFSET)
-        values.update(numbers(run(f"pump_offset_{chain[0]}", deck), rf"(?:[qv]_[a-z0-9]+_\d+|{EDGE_NAMES})"))
-    values.update(dc)
-    charge = pump_figures(values, dc["cout_ff"] * 1e-15)
+    charge = pump_figures(values, dc["cout_ff"] * 1e-15, ("gain",))
 
     printed = {"rtrim_code": trim["code"], **charge, **settle, "feedback_wait_ps": wait * 1e12}
-    printed |= {name: dc[name] for name in ("supply_ua", "bias_supply_ua", "off_supply_ua", "cout_ff", "dummy_error_mv")}
+    printed |= {name: dc[name] for name in ("supply_ua", "bias_supply_ua", "off_supply_ua", "cout_ff")}
     for code in DC_CODES:
         printed[f"icp_c{code}_ua"] = dc[f"icp_c{code}_v085"] * 1e6
         printed[f"mismatch_c{code}_pct"] = 100 * max(abs(dc[f"mismatch_c{code}_{tag(volts)}"]) for volts in WINDOW)
@@ -529,4 +565,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench_main(main, "pump bench")
+    bench_main(lambda: main(*sys.argv[1:2]), "pump bench")

@@ -240,6 +240,64 @@ def test_outside_signoff_exits_nonzero():
     assert done.returncode != 0
 
 
+
+# BENCHES OF THE SPLIT
+
+def only(values, prefixes):
+    """The values of the chains whose names start with one of prefixes, with every static current."""
+    return {name: value for name, value in values.items()
+            if name.startswith("icp_") or name.split("_")[1].startswith(prefixes)}
+
+
+def test_offset_part_alone():
+    values = only(charge_values(offset=2.5e-15), ("o",))
+    figures = pump.pump_figures(values, CAPACITANCE, ("offset",))
+    assert figures["offset_ps"] == pytest.approx(5.0)
+    assert "charge_gain_min" not in figures
+
+
+def test_gain_part_alone():
+    values = only(charge_values(gain=0.5), ("p", "i", "s"))
+    figures = pump.pump_figures(values, CAPACITANCE, ("gain",))
+    assert figures["charge_gain_min"] == pytest.approx(0.5)
+    assert not any(name.startswith("offset") for name in figures)
+
+
+def test_part_without_its_chains_fails():
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(only(charge_values(), ("p", "i", "s")), CAPACITANCE, ("offset",))
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(only(charge_values(), ("o",)), CAPACITANCE, ("gain",))
+
+
+def test_unknown_part_fails():
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(charge_values(), CAPACITANCE, ("offsets",))
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(charge_values(), CAPACITANCE, ())
+    with pytest.raises(pump.BenchError, match="no part"):
+        pump.main("dummies")
+
+
+def test_dummy_error_from_the_idle_deck_alone():
+    log = "dummy_v040 = -2e-4\ndummy_v085 = 1e-5\ndummy_v130 = 3e-4\nsupply = 1.4e-3\nbias_supply = 5.4e-5\n" \
+          "off_supply = 7e-8\ncout = 2.3e-13"
+    assert pump.dc_figures(log, ())["dummy_error_mv"] == pytest.approx(0.3)
+    assert pump.dc_figures(log.replace("dummy_v040 = -2e-4", "dummy_v040 = -5e-4"), ())["dummy_error_mv"] == \
+        pytest.approx(0.5)
+    with pytest.raises(pump.BenchError):
+        pump.dc_figures(log.replace("dummy_v130 = 3e-4\n", ""), ())
+    with pytest.raises(pump.BenchError):
+        pump.dc_figures(log, pump.LOOP_CODES)
+
+
+@pytest.mark.parametrize("part", ["offset", "dummy"])
+def test_split_outside_signoff_exits_nonzero(part):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "pump.py"), part], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+
+
 # DECKS
 
 def test_event_list_known():
