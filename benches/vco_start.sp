@@ -7,7 +7,7 @@ vco_start: start-up from en in the lowest, a middle and the highest band, with t
 * start from a balanced tank otherwise stopped the run at ss and ff.
 .options method=trap klu gmin=1e-10
 
-.param band=0 ten=1n tend=100n
+.param band=0 ten=1n tend=61n
 
 * SUPPLIES
 vgnd vss 0 0
@@ -52,10 +52,10 @@ ikick outp outn pulse(0 10u 0 5p 5p 0 1n)
 set num_threads=1
 set numdgt=10
 let ten = 1e-9
-let tend = 100e-9
+let tend = 61e-9
 
-* A start from noise-like kicks comes 15 to 45 ns after en, and the amplitude loop rings for
-* 20 ns after it, so the swing is read over the last 3 ns of 100 ns.
+* A start from noise-like kicks comes 15 to 35 ns after en, and the amplitude loop rings for
+* about 20 ns after it, so the swing is read 57 to 60 ns after en.
 * Each band from its own operating point with en low. The worst is carried in variables, because
 * every run opens a new plot.
 set bands = ( 0 8 15 )
@@ -67,9 +67,9 @@ while k <= 3
   alterparam band = $b
   reset
   save outp outn en i(vtank)
-  tran 5p 100n 0 5p
+  tran 5p 61n 0 5p
   let ten = 1e-9
-  let tend = 100e-9
+  let tend = 61e-9
   let ts = tend - 3e-9
   meas tran vpk max v(outp) from=$&ts to=$&tend
   meas tran vav avg v(outp) from=$&ts to=$&tend
