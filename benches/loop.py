@@ -28,8 +28,10 @@ CYCLES_LEAD = 40e-12
 # With tau2 trimmed to 0.25 us the typical run reads 27.7 ps over its last ten cycles at 500 ns,
 # too close to its 30 ps row, so it runs to 620 ns, about 40 CPU minutes with its preset.
 SETTLE = 620e-9
-# The first feedback edge comes within 16 divider input cycles (6.7 ns) of the gate's rise.
+# The first feedback edge comes within 16 divider input cycles (6.7 ns) of the gate's rise. The short
+# run halts every FIND_SLICE after the gate and ends at the slice in which fb_clk has risen.
 FIND_LENGTH = 12e-9
+FIND_SLICE = 0.5e-9
 SUPPLIES = ("vdd_cp", "vdd_vco", "vdd_div", "vdd_buf")
 # The corner's time-constant trim from the logic's search, set by loop_run()
 TRIM = {"code": 0}
@@ -77,23 +79,45 @@ def harness(band, code, pd_release, pump_on):
 
 # LOOP RUNS
 
-def loop_deck(calibration, ref_at, pd_release, stop, save, pump_on=True):
-    """The loop from a reset: PFD held by pd, divider held by its gate, vctrl preset on the filter."""
+def loop_deck(calibration, ref_at, pd_release, stop, save, pump_on=True, until_feedback=False):
+    """The loop from a reset: PFD held by pd, divider held by its gate, vctrl preset on the filter.
+
+    With until_feedback the run ends early, at the slice after the gate in which fb_clk has risen.
+    """
     lines = harness(calibration.band, calibration.code, pd_release, pump_on)
     lines += [f".param gate_at={GATE_AT} ref_at={ref_at} fref={FREF}",
               f".ic v(vctrl)={calibration.vlock} v(tank_p)={{vdd+0.15}} v(tank_n)={{vdd-0.15}}",
               # A gmin of 0.1 nS keeps the kit varactor's charge expression in range while the
               # operating point of the whole top level is searched.
-              ".options method=trap gmin=1e-10 klu", f".save {' '.join(save)}",
-              f".tran {STEP} {stop} 0 {STEP}", ".control", "set num_threads=1", "run",
-              f"wrdata loop.dat {' '.join(save)}", ".endc"]
-    return lines
+              ".options method=trap gmin=1e-10 klu", f".save {' '.join(save)}"]
+    if not until_feedback:
+        return lines + [f".tran {STEP} {stop} 0 {STEP}", ".control", "set num_threads=1", "run",
+                        f"wrdata loop.dat {' '.join(save)}", ".endc"]
+    return lines + [".control", "set num_threads=1"] + feedback_halts(stop) + [f"wrdata loop.dat {' '.join(save)}", ".endc"]
+
+
+def feedback_halts(stop, gate_at=GATE_AT, slice_=FIND_SLICE):
+    """Control lines that run to stop but end at the first slice after gate_at in which fb_clk has been
+    below half supply and ends above it."""
+    half = float(setting("SIGNOFF_VDD")) / 2
+    return [f"let gate_at = {gate_at:.5e}", f"let half = {half:.5f}", f"let tnext = {gate_at:.5e}",
+            "stop when time > $&tnext", f"tran {STEP} {stop:.5e} 0 {STEP}",
+            "let risen = 0",
+            f"while risen = 0 & tnext < {stop - slice_:.5e}",
+            f"  let tnext = tnext + {slice_:.5e}",
+            "  delete all", "  stop when time > $&tnext", "  resume",
+            "  let late = time gt gate_at",
+            "  let low = vecmin(v(fb_clk) + 10*(1 - late))",
+            "  let last = v(fb_clk)[length(time) - 1]",
+            "  if low < half & last > half", "    let risen = 1", "  end",
+            "end",
+            "if risen = 0", "  delete all", "  resume", "end"]
 
 
 def first_feedback_edge(calibration, name):
     """The first feedback edge and the reference path's delay, from a short run with the pump disabled."""
     save = ["v(xtop.ref_d)", "v(fb_clk)", "v(refsrc)"]
-    run(name, loop_deck(calibration, 2e-9, 1e-9, GATE_AT + FIND_LENGTH, save, pump_on=False))
+    run(name, loop_deck(calibration, 2e-9, 1e-9, GATE_AT + FIND_LENGTH, save, pump_on=False, until_feedback=True))
     time, (ref_d, fb, source) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / "loop.dat", 3)
     half = float(setting("SIGNOFF_VDD")) / 2
     # fb_clk may settle upwards from its operating point before the gate opens (1.4 ns at ff), which

@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -90,3 +91,30 @@ def test_first_feedback_edge_is_the_first_after_the_gate(signoff_env, monkeypatc
     table[:, 3] = np.where((time > 1.4e-9) & (time < 3e-9), 1.8, 0.0)
     with pytest.raises(loop.RunError):
         loop.first_feedback_edge(CALIBRATION, "find")
+
+
+# HALTED SHORT RUN
+
+def halted_end(tmp_path, source, stop=20e-9):
+    """End time of a run of the find run's control lines on fb_clk driven by `source`."""
+    lines = ["halts", f"vfb fb_clk 0 {source}", "rfb fb_clk 0 1k", ".control", "set num_threads=1"]
+    lines += loop.feedback_halts(stop) + ["let tend = time[length(time) - 1]", 'echo "tend = $&tend"', ".endc", ".end"]
+    (tmp_path / "halts.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "halts.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"^tend = (\S+)", done.stdout, re.M)
+    assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
+    return float(found[0])
+
+
+def test_short_run_ends_in_the_slice_of_the_first_rise(signoff_env, tmp_path):
+    end = halted_end(tmp_path, "pwl(0 0 7.5n 0 7.55n 1.8)")
+    assert 8.0e-9 <= end < 8.05e-9
+
+
+def test_short_run_ignores_a_level_high_before_the_gate(signoff_env, tmp_path):
+    end = halted_end(tmp_path, "pwl(0 1.8 6.5n 1.8 6.55n 0 9.2n 0 9.25n 1.8)")
+    assert 9.5e-9 <= end < 9.55e-9
+
+
+def test_short_run_without_a_rise_runs_to_its_end(signoff_env, tmp_path):
+    assert halted_end(tmp_path, "pwl(0 0 20n 0)") == pytest.approx(20e-9, abs=1e-11)
