@@ -18,7 +18,13 @@ LEAD = 540e-12
 FIRST_FEEDBACK = 5e-9
 PD_BEFORE = 1e-9
 SETTLE = 660e-9
-MAX_STEP = 10e-12
+# In the settling run the step follows the local error, with chgtol at 1e-16 so that the switches'
+# charge in each pump pulse is checked and trtol at 2 for the timing of the edges. The short run
+# that places the reference keeps a 10 ps ceiling, because at the coarser step the first feedback
+# edge came 4.7 ps early at ss.
+MAX_STEP = 100e-12
+TOLERANCES = "chgtol=1e-16 trtol=2"
+FIND_MAX_STEP = 10e-12
 # tanh gain of the behavioural out3 edge: about 40 ps from 10 to 90 %
 EDGE_GAIN = 60
 PHASE_CAP = 1e-12
@@ -64,7 +70,7 @@ def oscillator_model(fit):
     ] + feedback_stage("out3", "fb_clk", "vdd_div")
 
 
-def loop_deck(fit, ref_at, stop, save, name, pump=True):
+def loop_deck(fit, ref_at, stop, save, name, pump=True, fine=False):
     code_bits = preset.bits(fit.code, 5)
     controls = {"bias_pd": 0, "hold0": 0, "hold1": 0} | {f"icp{index}": bit for index, bit in enumerate(code_bits)}
     controls |= {f"rtrim{index}": bit for index, bit in enumerate(rccal_trim.bits(TRIM["code"]))}
@@ -99,9 +105,10 @@ def loop_deck(fit, ref_at, stop, save, name, pump=True):
               "cref_logic ref_logic 0 20f",
               "cpwin pwin 0 5f"] + [f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb")]
 
-    lines += [f".ic v(vctrl)={fit.vlock:.5f}", ".options method=trap klu",
+    options, ceiling = ("", FIND_MAX_STEP) if fine else (f" {TOLERANCES}", MAX_STEP)
+    lines += [f".ic v(vctrl)={fit.vlock:.5f}", f".options method=trap klu{options}",
               f".save {' '.join(save)}", ".control", "set num_threads=1",
-              f"tran 5p {stop:.5e} 0 {MAX_STEP}", f"wrdata {name}.dat {' '.join(save)}", "quit", ".endc"]
+              f"tran 5p {stop:.5e} 0 {ceiling}", f"wrdata {name}.dat {' '.join(save)}", "quit", ".endc"]
     return lines
 
 
@@ -109,7 +116,7 @@ def first_edges(fit):
     """The first feedback edge and the reference path's delay, from a short run with the pump off."""
     name = "settle_find"
     save = ["v(refsrc)", "v(ref_d)", "v(fb_clk)"]
-    preset.run(name, loop_deck(fit, 2e-9 + PD_BEFORE, FIRST_FEEDBACK + 2e-9, save, name, pump=False))
+    preset.run(name, loop_deck(fit, 2e-9 + PD_BEFORE, FIRST_FEEDBACK + 2e-9, save, name, pump=False, fine=True))
     time, (source, ref_d, fb) = loopmeas.read_wrdata(Path(preset.setting("SIGNOFF_DIR")) / f"{name}.dat", 3)
     half = float(preset.setting("SIGNOFF_VDD")) / 2
     fb_edges = loopmeas.rising_edges(time, fb, half)

@@ -107,3 +107,21 @@ def test_missing_settings_exit_non_zero(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert settle.main() == 1
+
+
+def test_loop_deck_checks_the_pulse_charge(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt refbuf ref_clk pd ref_d ref_logic vdd vss\n.ends\n"
+                    ".subckt pfd ref_d fb_clk pd pwin_clr up upb dn dnb pwin vdd vss\n.ends\n"
+                    ".subckt cp up upb dn dnb en icp0 icp1 icp2 icp3 icp4 ibias vctrl vdd vss\n.ends\n"
+                    ".subckt bias pd rtrim0 ibias vvar vdd vss\n.ends\n.subckt lpf vctrl hold0 hold1 vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    lines = settle.loop_deck(FIT, 5e-9, 10e-9, ["v(fb_clk)"], "trial")
+    options = next(line for line in lines if line.startswith(".options")).split()
+    assert {"klu", "chgtol=1e-16", "trtol=2"} <= set(options)
+    tran = next(line for line in lines if line.startswith("tran")).split()
+    assert float(tran[4]) == pytest.approx(100e-12)
+    short = settle.loop_deck(FIT, 5e-9, 10e-9, ["v(fb_clk)"], "trial", pump=False, fine=True)
+    assert next(line for line in short if line.startswith(".options")).split() == [".options", "method=trap", "klu"]
+    assert float(next(line for line in short if line.startswith("tran")).split()[4]) == pytest.approx(10e-12)
