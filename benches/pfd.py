@@ -115,13 +115,13 @@ def clear_points(vdd):
     return points
 
 
-def window_deck():
-    """Two PFDs with the pump as load, the reference leading in one and lagging in the other by an
-    error that grows a step every cycle, and pwin cleared every cycle after it has been sampled."""
+def window_deck(signs=SIGNS):
+    """A PFD with the pump as load for each sign, the reference leading or lagging by an error that
+    grows a step every cycle, and pwin cleared every cycle after it has been sampled."""
     vdd = float(setting("SIGNOFF_VDD"))
     lines = header() + ["vsup vdd 0 {vdd}"]
     lines += logic_source("pd", "pd", ["0", f"{vdd}", "0.5n", f"{vdd}", "0.55n", "0"])
-    for sign, direction in SIGNS:
+    for sign, direction in signs:
         # The later clock runs slow by a step a cycle.
         slow = PERIOD + STEP
         late = FIRST_EDGE + FIRST_ERROR
@@ -141,7 +141,7 @@ def window_deck():
                   f"vhold_{sign} hold_{sign} 0 0.85"]
     stop = FIRST_EDGE + CYCLES * PERIOD
     lines += [".options method=trap klu", f".tran 10p {stop:.6e}"]
-    for sign, _ in SIGNS:
+    for sign, _ in signs:
         for cycle in range(CYCLES):
             edge = FIRST_EDGE + cycle * PERIOD
             lines += [f".meas tran held_{sign}_{cycle} min v(pwin_{sign}) from={edge + HELD_FROM:.6e} "
@@ -160,8 +160,11 @@ def errors():
 def main():
     deck = block_deck()
     block = numbers(run_deck("pfd_block", deck), measures(deck))
-    lines = window_deck()
-    values = numbers(run("pfd_window", lines), measures("\n".join(lines)))
+    # One deck for each sign: together the two PFDs and pumps took more CPU than two decks of one.
+    values = {}
+    for sign in SIGNS:
+        lines = window_deck([sign])
+        values |= numbers(run(f"pfd_window_{sign[0]}", lines), measures("\n".join(lines)))
     vdd = float(setting("SIGNOFF_VDD"))
 
     printed = dict(block)

@@ -67,3 +67,14 @@ def test_numbers_rejects_missing_garbled_or_repeated(log):
 
 def test_measures_of_a_deck():
     assert pfd.measures(".meas tran a_b max v(x)\n.MEAS TRAN c find v(y) at=1n\n* .meas tran d") == ["a_b", "c"]
+
+
+def test_window_deck_of_one_sign(monkeypatch):
+    for name, value in {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}.items():
+        monkeypatch.setenv(name, value)
+    lead = pfd.window_deck([("lead", 1)])
+    names = pfd.measures("\n".join(lead))
+    assert len(names) == 3 * pfd.CYCLES and all("_lead_" in name for name in names)
+    assert sum(line.startswith("xdut_") for line in lead) == 1
+    both = pfd.measures("\n".join(pfd.window_deck()))
+    assert sorted(both) == sorted(names + pfd.measures("\n".join(pfd.window_deck([("lag", -1)]))))
