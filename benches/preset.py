@@ -61,7 +61,7 @@ LEVEL_SETTLE = 10e-9
 MIN_CYCLES = 8
 # amplitude loop of the oscillator: detector, set node and tail bias
 LOOP_NODES = ("xvco.peak", "xvco.peakset", "xvco.bias")
-SUPPLIES = ("vdd_vco", "vdd_bias", "vdd_div", "vdd_buf", "vdd_load")
+SUPPLIES = ("vdd_vco", "vdd_bias", "vdd_div")
 
 
 PresetError = ngspice_run.BenchError
@@ -245,32 +245,29 @@ def read_start(time, vectors, edges, stop):
 
 
 def oscillator_harness(band_lines, vctrl_line, start=Start(START_SWING)):
-    """Oscillator with its coil, the bias block and the CML divider and converters loaded as in the top level."""
+    """Oscillator with its coil, the bias block and the CML divider, its outputs loaded as in the `vco` bench."""
     lines = [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'ip' / 'models' / 'coil.sp'}", ""]
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
-    controls = {"bias_pd": 0, "vco_en": 1, "div_en": 1, "buf_en": 1, "bypass": 0, "ref_logic": 0,
+    controls = {"bias_pd": 0, "vco_en": 1, "div_en": 1, "bypass": 0, "ref_logic": 0,
                 "trimd0": 0, "trimd1": 0, "trimd2": 1, "trimq0": 0, "trimq1": 0, "trimq2": 1}
     lines += [f"vc_{name} {name} 0 {{{level}*vdd}}" for name, level in controls.items()]
     lines += band_lines + [vctrl_line]
     lines += ["xcoil tank_p tank_n vdd_vco coil",
               "xvco tank_p tank_n vctrl vvar band0 band1 band2 band3 vco_en vdd_vco 0 vco",
               "xbias bias_pd 0 0 0 0 0 ibias vvar vdd_bias 0 bias",
-              "xiqdiv tank_p tank_n ref_logic bypass ip in qp qn trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 div_en vdd_div 0 iqdiv",
-              "xiqbuf ip in qp qn clk_i_p clk_i_n clk_q_p clk_q_n div_clk buf_en vdd_buf 0 iqbuf",
-              # The converter's own model of the divider's clock input stands in for tspc16, which
-              # would add a third to the deck's time and nothing to the tank.
-              "xtspcload div_clk vdd_div 0 iqbuf_gateload"]
+              "xiqdiv tank_p tank_n ref_logic bypass ip in qp qn trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 div_en vdd_div 0 iqdiv"]
 
     # A pfet diode like the pump's reference loads ibias in place of the idle pump, which would add
     # a fifth to the deck's time. vvar's buffer takes its bias from the OTA's tail, not from ibias.
     lines += ["xibias_load ibias ibias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4.27 l=0.15 nf=1 "
               "ad=0.8236 as=0.8236 pd=6.26 ps=6.26"]
-    for name in ("clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n"):
-        lines += [f"xload_{name} {name} 0 0 vdd_load vdd_load load_{name} sky130_fd_sc_hd__clkinv_4",
-                  f"cload_{name} {name} 0 30f", f"cnext_{name} load_{name} 0 5f"]
-    lines += ["cw_vvar vvar 0 10f", "cw_ibias ibias 0 12f", "cw_div_clk div_clk 0 10f"]
-    lines += [f"cw_{name} {name} 0 6f" for name in ("ip", "in", "qp", "qn")]
+
+    # The converters' input load stands in for the converters, which cost half of the curve deck
+    # and lower the tank by 3.5 ppm.
+    for name in ("ip", "in", "qp", "qn"):
+        lines += [f"cload_{name} {name} 0 20f", f"cw_{name} {name} 0 6f"]
+    lines += ["cw_vvar vvar 0 10f", "cw_ibias ibias 0 12f"]
     lines += [start_line(start),
               # A gmin of 0.1 nS keeps the kit varactor's charge expression in range while the
               # operating point is searched.
