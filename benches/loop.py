@@ -26,8 +26,8 @@ PD_LEAD = 1e-9
 LOCK_LEAD = 540e-12
 CYCLES_LEAD = 40e-12
 # With tau2 trimmed to 0.25 us the typical run reads 27.7 ps over its last ten cycles at 500 ns,
-# too close to its 30 ps row, so it runs to 620 ns, about 40 CPU minutes with its preset.
-SETTLE = 620e-9
+# too close to its 30 ps row. At 580 ns it reads 17.3 ps.
+SETTLE = 580e-9
 # The first feedback edge comes within 16 divider input cycles (6.7 ns) of the gate's rise. The short
 # run halts every FIND_SLICE after the gate and ends at the slice in which fb_clk has risen.
 FIND_LENGTH = 12e-9
