@@ -1,26 +1,50 @@
-# CPU time of the oscillator preset: the converters' share (not changed)
+# CPU time of the oscillator preset: the converters' input load in place of the converters
 
-The preset's harness (`benches/preset.py`) carries the oscillator, its coil and bias, the CML
-divider, and the converters (`iqbuf`) with their clkinv_4 and 30 fF loads, as in the top level.
-The preset runs seven times a sign-off run, about 20 CPU minutes in all. We measured what the
-converters cost and what they do to the tank.
+The preset's harness (`benches/preset.py`) carries the oscillator, its coil and bias, and the CML
+divider, which is the oscillator's own load. It carried the converters (`iqbuf`) as well, with
+tspc16's input model on div_clk and a clkinv_4 and 30 fF on each converted phase, as in the top
+level. Now each divider output is loaded by 20 fF, the converters' input load that the `vco` bench
+also uses, plus its 6 fF of wire. The preset runs seven times a sign-off run (lock at tt, settle
+and cycles at every corner), and the converters took about half of each deck's time while
+lowering the tank by 3.5 ppm.
 
-The curve deck that run J wrote for the ten-cycle bench at tt (the sign-off run of 9ea54ff), run
-alone in ngspice with the sign-off's start-up file, as it was and with the converters, tspc16's
-input model on div_clk and the converters' loads replaced by 20 fF on each divider output (the
-`vco` bench's load for the converters), decks not kept. Curve read by the preset's own functions:
+## Decks alone
 
-| | Converters (as now) | 20 fF a divider output |
+Each pair of decks ran side by side, alone in ngspice with the sign-off's start-up file, user CPU
+from `/usr/bin/time`. Before is the deck that run J wrote (the sign-off run of 9ea54ff), after the
+deck that the bench wrote at commit ae50f04 (schematic, decks not kept). The harness lines are the
+only difference.
+
+| Deck (tt) | Simulated | Before (s) | After (s) |
+|---|---|---|---|
+| Band search, cycles bench | 57 ns | 96.6 | 52.8 |
+| Curve, settling bench | 132 ns | 164.8 | 91.9 |
+| Curve, cycles bench (measured earlier on run J's deck) | 69 ns | 96.3 | 48.9 |
+
+## Figures
+
+`signoff sim signoff/clavenn.toml BENCH --corner C -j 1` at commit ae50f04, schematic, against run J:
+
+| Figure | Run J | After |
 |---|---|---|
-| CPU (user) | 96.3 s | 48.9 s |
-| 0.65 V | 4.776797 GHz | 4.776782 GHz |
-| 0.85 V | 4.807300 GHz | 4.807283 GHz |
-| 1.05 V | 4.837837 GHz | 4.837820 GHz |
-| 1.30 V | 4.870446 GHz | 4.870429 GHz |
-| Kvco, 0.65 to 1.05 V | 152.599 MHz/V | 152.594 MHz/V |
-| Lock voltage | 0.80213 V | 0.80224 V |
+| cycles tt: count in each of 10 cycles, sign, power | 32, +1, 28.009 mW | 32, +1, 28.009 mW |
+| cycles tt: band, code, vlock | 7, 16, 0.8236 V | 7, 16, 0.8237 V |
+| cycles tt: curve at 0.65, 0.85, 1.05, 1.30 V (GHz) | 4.776797, 4.807300, 4.837837, 4.870446 | 4.776782, 4.807283, 4.837820, 4.870429 |
+| settle tt: start, phase, period (ps) | 540.12, 10.885, 0.4399 | 540.47, 10.929, 0.4516 |
+| settle tt: Kvco, vlock | 152.874 MHz/V, 0.802209 V | 152.872 MHz/V, 0.802287 V |
+| settle tt: step fraction, tau, vctrl load | 0.1937, 6.35 ns, 0.3801 pF | 0.1950, 6.51 ns, 0.3798 pF |
+| settle ss: start, phase, period (ps) | 540.07, 10.429, 0.5966 | 540.47, 10.272, 0.5898 |
+| settle ss: band, code, Kvco, vlock | 7, 20, 136.693 MHz/V, 0.831793 V | 7, 20, 136.72 MHz/V, 0.832104 V |
+| settle ss: step fraction, tau, vctrl load | 0.2017, 12.87 ns, 0.3644 pF | 0.2280, 16.72 ns, 0.3640 pF |
 
-The converters lower the tank by 17 kHz (3.5 ppm) and cost half of the deck. If the band search
-deck, which has the same harness and was not run, gains as much, the capacitors would save about
-10 CPU minutes a sign-off run. We did not make the change, since each bench loads a block with its
-next stage, and here the divider's next stage would become a capacitor.
+Every curve point moves by under 0.05 MHz and every band and pump code stays. The settling figures
+move by about as much as the settling run's own step settings moved them (the note on the settling
+run's step). The step fit at ss moved most, its lagging part from 0.20 to 0.23 of the step and its
+tau from 12.9 to 16.7 ns, and the settling rows at ss still move by under 0.2 ps.
+
+## CPU
+
+The bench's own `preset_cpu_s` fell from 149.2 s in run J to 89.6 s for cycles at tt, and from 217.5
+and 204.6 s to 137.7 and 140.5 s for settle at tt and ss. The machine carried other work in both,
+so the decks alone above are the firmer measure, about 45 % of each deck. Over the seven presets of
+a sign-off run, 1215 s in run J, that is about 9 CPU minutes.

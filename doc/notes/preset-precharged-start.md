@@ -1,7 +1,7 @@
 # Oscillator preset: pre-charged start and halted decks
 
-The preset (`benches/preset.py`) runs the oscillator harness (coil, oscillator, bias, CML divider,
-converters and their loads) in two decks at 4 ps steps. The search deck runs the calibration's
+The preset (`benches/preset.py`) runs the oscillator harness (coil, oscillator, bias, CML divider
+with its converters' input load) in two decks at 4 ps steps. The search deck runs the calibration's
 binary band search at 0.85 V inside one transient, and the curve deck reads the chosen band's
 tuning curve. The settling bench also needs the step response and the vctrl load, so its curve
 deck adds the 20 mV step, the ramp and the 0.40 V level. The lock and cycles benches need only the
