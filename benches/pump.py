@@ -310,7 +310,7 @@ def pump_instance(suffix, up, upb, dn, dnb, code, out, vdd="vdd"):
 def dc_lines(devices, readings):
     """A DC sweep of vctrl over the window with the given pumps and the readings at each point."""
     lines = header() + ["vsup vdd 0 {vdd}", "vctl vc 0 dc 0.85 ac 1"] + devices
-    lines += [".control", "set num_threads=1", "dc vctl 0.4 1.3 0.45"]
+    lines += [".options klu", ".control", "set num_threads=1", "dc vctl 0.4 1.3 0.45"]
     for index, volts in enumerate(WINDOW):
         lines += readings(index, tag(volts))
     return lines
@@ -488,7 +488,7 @@ def settle_deck():
         lines += [f"vm_{side} vc out_{side} 0", f"xbias_{side} 0 {code_nets(trim['code'])} ibias_{side} vvar_{side} vdd 0 bias",
                   f"cvar_{side} vvar_{side} 0 50f",
                   f"xcp_{side} {levels} vdd {codes} {upper_trim_nets()} ibias_{side} out_{side} vdd 0 cp"]
-    lines += [".options method=trap", f".tran 0.5n {SETTLE_STOP:.6e} 0 0.5n",
+    lines += [".options method=trap klu", f".tran 0.5n {SETTLE_STOP:.6e} 0 0.5n",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "wrdata settle.dat i(vm_up) i(vm_dn)", ".endc"]
     return lines
 
