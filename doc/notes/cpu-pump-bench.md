@@ -84,3 +84,23 @@ and 747 ps of offset and 1285, 1120 and 1322 mV of dummy error.
 - `trtol` at 2 for the charge-gain decks. It moved the charge gain by 0.001 for half as many
   iterations again. At 1 the offset moved by under 0.1 ps for a fifth more iterations.
 - Finer DC sweeps or more iterations per point. Every point still needed gmin stepping.
+
+## KLU in the DC and settling decks
+
+The DC decks (each code's pair of pumps, the idle pump) and the code-settling deck now use
+`.options klu` as the charge decks do. Run J's decks at tt, run alone in ngspice with the
+sign-off's start-up file (user CPU from `/usr/bin/time`, decks not kept):
+
+| Deck (tt) | Default solver (s) | KLU (s) |
+|---|---|---|
+| pump_dc_c13 | 3.98 | 2.88 |
+| pump_dc_idle | 3.84 | 3.10 |
+| pump_settle | 8.68 | 7.88 |
+
+The DC readings are the same to the printed digit but for the sixth digit of two, and the settling
+deck takes the same 1833 points with currents within 3 pA. `signoff sim signoff/clavenn.toml pump
+--corner C -j 1` at commit 10ef440 (schematic) prints every figure as run J did to 1e-5, at tt, ss
+and ff (the powered-down supply at ff moves from 9.8100 to 9.8103 nA), and `pump_offset` at tt and
+ss and `pump_dummy` at tt, ss and ff read 7.71647 and 9.76526 ps and 0.00915787, 0.00896756 and
+0.00836075 mV. A sign-off run holds about 42 DC decks (the three pump benches at three corners and
+the two faults) and three settling decks, so the change saves about 40 CPU seconds.
