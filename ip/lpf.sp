@@ -86,17 +86,23 @@ xrln2 rel hold1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xrlip eng rel vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrlin eng rel vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* foot switch driver
+* foot and head switch drivers
 xftip engb eng vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xftin engb eng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xftop foot engb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xfton foot engb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xhdop head foot vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xhdon head foot vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * HOLD LADDER
 * 36 units, taps at 13, 17 and 21 units from the bottom (0.65, 0.85, 1.05 V at 1.8 V). One unit is
 * a quarter of a resistor B, so every element is the same resistor: 13 = 3 B + B/4, 4 = B and
 * 15 = 3 B + B/2 + B/4. The ladder is 0.9 kohm because its source resistance, about 0.23 kohm at
-* a tap, sets half of the hold settling on C1. It draws 2 mA while held and nothing while released.
+* a tap, sets half of the hold settling on C1. It draws 2 mA while held. Released, and so in
+* power-down, a foot and a head switch open both its ends. With only the foot open the taps rose to
+* vdd and the lvt tap selects passed 9 uA into vholdp at ss; now the taps float between off devices
+* with reverse gate bias and the block draws 0.25 uA. The head is three times the foot's width, so
+* its drop nearly cancels the foot's at the middle tap.
 xlb1 lbot lb1 vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xlb2 lb1 lb2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xlb3 lb2 lb3 vss sky130_fd_pr__res_high_po_5p73 l=0.5
@@ -111,20 +117,20 @@ xlt2 lt1 lt2 vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xlt3 lt2 lt3 vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xlt4a lt3 lt4 vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xlt4b lt3 lt4 vss sky130_fd_pr__res_high_po_5p73 l=0.5
-xlt5a lt4 vdd vss sky130_fd_pr__res_high_po_5p73 l=0.5
-xlt5b lt4 vdd vss sky130_fd_pr__res_high_po_5p73 l=0.5
-xlt5c lt4 vdd vss sky130_fd_pr__res_high_po_5p73 l=0.5
-xlt5d lt4 vdd vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xlt5a lt4 ltop vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xlt5b lt4 ltop vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xlt5c lt4 ltop vss sky130_fd_pr__res_high_po_5p73 l=0.5
+xlt5d lt4 ltop vss sky130_fd_pr__res_high_po_5p73 l=0.5
 xlsn lbot foot vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 ; a few ohm, under 0.3 % of the ladder
+xlsp ltop head vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.15 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.1
 
 * HOLD SWITCHES
 * The tap selects and the filter switches form one series pair for each polarity, whose middle
 * node (vholdn, vholdp) is parked at the far rail while released. The device next to the filter
 * then sees a reverse gate bias and leaks only through its junctions. While held, vz is grounded,
 * so C1 charges from vctrl without waiting for R C1. The PMOS side carries the 1.05 V level, where
-* the NMOS side has little gate drive, so it is four times as wide. Released, the tap-select PMOS
-* pass about 9 uA from the ladder into vholdp at ss. Standard-threshold devices would cut that to
-* 1 uA but take 670 ns to settle the step to 1.05 V at ss and -40 C.
+* the NMOS side has little gate drive, so it is four times as wide. The tap selects are lvt,
+* because standard-threshold devices took 670 ns to settle the step to 1.05 V at ss and -40 C.
 xt1n tap065 sel1 vholdn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xt1p tap065 sel1b vholdp vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 xt2n tap085 sel2 vholdn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -145,4 +151,5 @@ cw_vt vt4 vss 10f
 cw_vholdn vholdn vss 30f
 cw_vholdp vholdp vss 40f
 cw_foot foot vss 20f
+cw_head head vss 20f
 .ends lpf

@@ -21,11 +21,13 @@ xp3 ref_d gatedd vdd vdd sky130_fd_pr__pfet_01v8 w=9.0 l=0.15 nf=4 ad=1.31 as=1.
 xn3 ref_d gatedd vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.46 as=0.93 pd=3.78 ps=6.98
 cw_ref_d ref_d vss 3f
 
-* LOGIC AND BYPASS DRIVER
-xpl1 logicb ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xnl1 logicb ref_clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xpl2 ref_logic logicb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnl2 ref_logic logicb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* LOGIC DRIVER
+* Ungated, because the logic's clock and its SPI port run in power-down. It drives only the logic's
+* clock input and wire, so it is kept small: its switching is most of this block's power-down current.
+xpl1 logicb ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnl1 logicb ref_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpl2 ref_logic logicb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl2 ref_logic logicb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_ref_logic ref_logic vss 5f
 cw_ref_clk ref_clk vss 3f
 .ends refbuf
