@@ -3,6 +3,7 @@
 Usage: python3 benches/pdcur_blocks.py RUN_FOLDER/spec/pdcur/CORNER/run.sp
 """
 
+import os
 import re
 import subprocess
 import sys
@@ -83,7 +84,12 @@ def main(argv):
         text, names = split_supplies(deck.read_text())
         split = deck.with_name("blocks.sp")
         split.write_text(text)
-        done = subprocess.run(["ngspice", "-b", split.name], cwd=deck.parent, capture_output=True, text=True)
+        # signoff's own ngspice settings for the run, kept in the run folder's spice/
+        init = deck.resolve().parents[3] / "spice"
+        if not (init / ".spiceinit").is_file():
+            raise BlocksError(f"no .spiceinit in {init}")
+        done = subprocess.run(["ngspice", "-b", split.name], cwd=deck.parent, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(init)})
         log = done.stdout + done.stderr
         split.with_suffix(".log").write_text(log)
         bad = [line for line in log.split("\n") if FAILURE.search(line)]
@@ -95,7 +101,7 @@ def main(argv):
         return 1
     print("| Block or supply | Static (uA) | Reference running (uA) |\n|---|---|---|")
     for name, (static, average) in rows.items():
-        print(f"| {name} | {static:.3f} | {average:.3f} |")
+        print(f"| {name} | {round(static, 3) + 0.0:.3f} | {round(average, 3) + 0.0:.3f} |")
     print(f"| total | {sum(row[0] for row in rows.values()):.3f} | {sum(row[1] for row in rows.values()):.3f} |")
     return 0
 

@@ -60,3 +60,7 @@ def test_garbled_current():
     text = log({"static_xrefbuf": -5e-8}) + "\navg_xrefbuf = failed\n"
     with pytest.raises(pdcur_blocks.BlocksError):
         pdcur_blocks.read_currents(text, ["xrefbuf"])
+
+
+def test_missing_deck(tmp_path):
+    assert pdcur_blocks.main(["pdcur_blocks.py", str(tmp_path / "spec" / "pdcur" / "ss" / "run.sp")]) == 1
