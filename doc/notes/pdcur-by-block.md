@@ -28,6 +28,9 @@ Before the filter's head switch and the smaller logic copy (ip/lpf.sp and ip/ref
 the totals were 47.16, 51.89 and 55.16 uA: the filter drew 0.80, 9.07 and 0.11 uA and refbuf 11.05,
 10.75 and 11.54 uA.
 
+With every band, pump, trim and I/Q trim input high instead of at its reset value (codes a register
+can force) the total at ss reads 41.28 uA, 0.14 uA more.
+
 What is left is the oscillator's mid-supply divider, which has no enable yet (29 to 43 uA, most at
 ff where the xhigh_po resistors are lowest and the supply highest), and the logic copy of the
 reference, which must run. The pump's leakage at ss and 125 C is 2.2 uA. The row misses at ff
@@ -35,5 +38,5 @@ until the divider is switched off with the oscillator.
 
 Runs, at commit 57eef69: `signoff sim signoff/clavenn.toml pdcur --corner C --out
 build/runs/pdown_pdcur_C`, then `python3 benches/pdcur_blocks.py
-build/runs/pdown_pdcur_C/spec/pdcur/C/run.sp`, for C in tt, ss and ff. About 9 s of CPU a corner
+build/runs/pdown_pdcur_C/spec/pdcur/C/run.sp`, for C in tt, ss and ff; the forced codes are the same deck at ss with those inputs at the supply. About 9 s of CPU a corner
 for the bench, 13 s at ff, and 7 to 8 s for the split.
