@@ -120,7 +120,7 @@ def deck(trim):
     lines += [f"cw_{net} {net} 0 3f" for net in ("up", "upb", "dn", "dnb")]
     trim_nets = code_nets(trim)
     lines += [f"xcp up upb dn dnb en {code_nets(PRESET)} {' '.join(trim_nets.split()[2:])} ibias vctrl vdd 0 cp",
-              f"xbias 0 {trim_nets} ibias vvar vdd 0 bias", "cvar vvar 0 50f", "cw_ibias ibias 0 12f",
+              f"xbias 0 {trim_nets} ibias vvar iosc vref_ok vdd 0 bias", "cvar vvar 0 50f", "cw_ibias ibias 0 12f",
               f"xlpf vctrl hold0 hold1 {trim_nets} vdd 0 lpf", "cw_vctrl vctrl 0 15f",
               "cosc vctrl 0 0.6p ; oscillator vctrl load, measured in the vco bench"]
 

@@ -66,10 +66,10 @@ def harness(band, code, pd_release, pump_on):
     for name in ("clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n"):
         lines += [f"xload_{name} {name} 0 0 vdd_load vdd_load load_{name} sky130_fd_sc_hd__clkinv_4",
                   f"cload_{name} {name} 0 30f", f"cnext_{name} load_{name} 0 5f"]
-    lines += ["cfb_logic fb_clk 0 10f", "cref_logic ref_logic 0 20f", "crc_trip rc_trip 0 5f"]
+    lines += ["cfb_logic fb_clk 0 10f", "cref_logic ref_logic 0 20f", "crc_trip rc_trip 0 5f", "cvref_ok vref_ok 0 5f"]
     lines += [f"cstate{index} state{index} 0 5f" for index in range(4)] + ["cpwin pwin 0 5f"]
     ports = ("ref_clk pd bias_pd vco_en div_en buf_en bypass 0 band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en "
-             "hold0 hold1 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n "
+             "hold0 hold1 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip vref_ok trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n "
              "fb_clk state0 state1 state2 state3 pwin 0 ref_logic vctrl vdd_cp vdd_vco vdd_div vdd_buf 0")
     lines += [f"xtop {ports} clavenn"]
     return lines

@@ -136,7 +136,7 @@ def window_deck():
         lines += [f"cw_{net}_{sign} {net}_{sign} 0 3f" for net in ("up", "upb", "dn", "dnb")]
         lines += [f"xcp_{sign} up_{sign} upb_{sign} dn_{sign} dnb_{sign} vdd vdd vdd 0 vdd 0 0 0 0 ibias_{sign} "
                   f"vctrl_{sign} vdd 0 cp",
-                  f"xbias_{sign} 0 0 0 0 0 0 ibias_{sign} vvar_{sign} vdd 0 bias",
+                  f"xbias_{sign} 0 0 0 0 0 0 ibias_{sign} vvar_{sign} iosc_{sign} ok_{sign} vdd 0 bias",
                   f"rhold_{sign} vctrl_{sign} hold_{sign} 8k", f"chold_{sign} vctrl_{sign} 0 31p",
                   f"vhold_{sign} hold_{sign} 0 0.85"]
     stop = FIRST_EDGE + CYCLES * PERIOD

@@ -2,6 +2,7 @@ Clavenn pfd bench: reset pulse, lead and lag widths, frequency detection, phase 
 
 .include ../ip/pfd.sp
 .include ../ip/cp.sp
+.include ../ip/vref.sp
 .include ../ip/bias.sp
 
 .param edge=50p
@@ -36,7 +37,7 @@ cw_upb upb 0 3f
 cw_dn dn 0 3f
 cw_dnb dnb 0 3f
 xcp up upb dn dnb vdd vdd vdd 0 vdd 0 0 0 0 ibias vctrl vdd 0 cp
-xbias 0 0 0 0 0 0 ibias vvar vdd 0 bias
+xbias 0 0 0 0 0 0 ibias vvar iosc vref_ok vdd 0 bias
 rhold vctrl hold 8k
 chold vctrl 0 31p
 vhold hold 0 0.85

@@ -254,8 +254,8 @@ def oscillator_harness(band_lines, vctrl_line, start=Start(START_SWING)):
     lines += [f"vc_{name} {name} 0 {{{level}*vdd}}" for name, level in controls.items()]
     lines += band_lines + [vctrl_line]
     lines += ["xcoil tank_p tank_n vdd_vco coil",
-              "xvco tank_p tank_n vctrl vvar band0 band1 band2 band3 vco_en vdd_vco 0 vco",
-              "xbias bias_pd 0 0 0 0 0 ibias vvar vdd_bias 0 bias",
+              "xvco tank_p tank_n vctrl vvar iosc band0 band1 band2 band3 vco_en vdd_vco 0 vco",
+              "xbias bias_pd 0 0 0 0 0 ibias vvar iosc vref_ok vdd_bias 0 bias",
               "xiqdiv tank_p tank_n ref_logic bypass ip in qp qn trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 div_en vdd_div 0 iqdiv",
               "xiqbuf ip in qp qn clk_i_p clk_i_n clk_q_p clk_q_n div_clk buf_en vdd_buf 0 iqbuf",
               # The converter's own model of the divider's clock input stands in for tspc16, which

@@ -277,7 +277,7 @@ def pfd_instance(name, ref, fb, suffix):
 
 
 def pump_instance(suffix, up, upb, dn, dnb, code, out, vdd="vdd"):
-    return [f"xbias_{suffix} 0 {code_nets(trim['code'])} ibias_{suffix} vvar_{suffix} {vdd} 0 bias",
+    return [f"xbias_{suffix} 0 {code_nets(trim['code'])} ibias_{suffix} vvar_{suffix} iosc_{suffix} ok_{suffix} {vdd} 0 bias",
             f"cvar_{suffix} vvar_{suffix} 0 50f",
             f"xcp_{suffix} {up} {upb} {dn} {dnb} vdd {code_nets(code)} {upper_trim_nets()} ibias_{suffix} {out} {vdd} 0 cp"]
 
@@ -310,9 +310,9 @@ def pair_dc_deck(code):
 def idle_dc_deck():
     """Dummy error of the idle pump over the window, the idle and powered-down supplies and the output capacitance."""
     devices = ["vm_idle vc out_idle 0", "vsup_idle vdd_idle 0 {vdd}", "vsup_bias vdd_bias 0 {vdd}",
-               f"xbias_idle 0 {code_nets(trim['code'])} ibias_idle vvar_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
+               f"xbias_idle 0 {code_nets(trim['code'])} ibias_idle vvar_idle iosc_idle ok_idle vdd_bias 0 bias", "cvar_idle vvar_idle 0 50f",
                f"xcp_idle 0 vdd 0 vdd vdd {code_nets(PRESET)} {upper_trim_nets()} ibias_idle out_idle vdd_idle 0 cp",
-               "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", f"xbias_off vdd {code_nets(trim['code'])} ibias_off vvar_off vdd_off 0 bias",
+               "vm_off vc out_off 0", "vsup_off vdd_off 0 {vdd}", f"xbias_off vdd {code_nets(trim['code'])} ibias_off vvar_off iosc_off ok_off vdd_off 0 bias",
                "cvar_off vvar_off 0 50f", f"xcp_off 0 vdd 0 vdd vdd {code_nets(31)} {upper_trim_nets()} ibias_off out_off vdd_off 0 cp"]
 
     def readings(index, name):
@@ -460,7 +460,7 @@ def settle_deck():
         lines += [f"vcode{bit} code{bit}_src 0 pwl({' '.join(points)})", f"rcode{bit} code{bit}_src code{bit} 500"]
     codes = " ".join(f"code{bit}" for bit in range(5))
     for side, levels in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
-        lines += [f"vm_{side} vc out_{side} 0", f"xbias_{side} 0 {code_nets(trim['code'])} ibias_{side} vvar_{side} vdd 0 bias",
+        lines += [f"vm_{side} vc out_{side} 0", f"xbias_{side} 0 {code_nets(trim['code'])} ibias_{side} vvar_{side} iosc_{side} ok_{side} vdd 0 bias",
                   f"cvar_{side} vvar_{side} 0 50f",
                   f"xcp_{side} {levels} vdd {codes} {upper_trim_nets()} ibias_{side} out_{side} vdd 0 cp"]
     lines += [".options method=trap", f".tran 0.5n {SETTLE_STOP:.6e} 0 0.5n",

@@ -1,5 +1,6 @@
 vco: every band over the control window after one start-up, Kvco step response, vctrl load and device stress
 .include ../ip/vco.sp
+.include ../ip/vref.sp
 .include ../ip/bias.sp
 .include ../ip/iqdiv.sp
 .include ../ip/models/coil.sp
@@ -21,8 +22,8 @@ vpd pd 0 0
 
 * OSCILLATOR, COIL AND BIAS
 xcoil outp outn vddosc coil
-xdut outp outn vctrl vvar band0 band1 band2 band3 en vddosc vss vco
-xbias pd vss vss vss vss vss ibias vvar vddbias vss bias
+xdut outp outn vctrl vvar iref band0 band1 band2 band3 en vddosc vss vco
+xbias pd vss vss vss vss vss ibias vvar iref vref_ok vddbias vss bias
 xibload ibias ibias vddbias vddbias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 ad=0.82 as=1.65 pd=6.26 ps=12.5 ; pump's reference input
 .nodeset v(vvar)={0.625*vdd}
 
@@ -77,25 +78,25 @@ let tcurve = 86e-9
 * DEVICES FOR THE STRESS CHECK
 * name, kit model, then the drain, gate, source and body nets as the bench sees them
 * (c0, c1 and body for a varactor)
-set dname = ( xpair_p xpair_n xtail xref xbiascap xbiasoff xenable xiref xirefoff xsink_amp xsink_det xsink_rep xdet_p xdet_n xrep xamp_src xamp_tail xamp_srcoff xamp_set xamp_rep xeninv_p xeninv_n xvar_p xvar_n xfixed_p xfixed_n xband0_sw xband0_ip xband0_in xband0_im xband0_np xband0_nn xband0_gp xband0_gn xband1_sw xband1_ip xband1_in xband1_im xband1_np xband1_nn xband1_gp xband1_gn xband2_sw xband2_ip xband2_in xband2_im xband2_np xband2_nn xband2_gp xband2_gn xband3_sw xband3_ip xband3_in xband3_im xband3_np xband3_nn xband3_gp xband3_gn )
-set dmodel = ( nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_g5v0d10v5 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_01v8 cap_var_lvt cap_var_lvt nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 )
-set dd = ( outp outn xdut.tail xdut.bias vss xdut.bias xdut.refres xdut.iref xdut.iref xdut.psrc xdut.peakset xdut.replica vddosc vddosc vddosc xdut.psrc xdut.ampcs xdut.psrc xdut.bias vss xdut.enb xdut.enb xdut.gatep xdut.gaten vss vss xdut.sw0p xdut.band0b xdut.band0b xdut.band0b xdut.band0n xdut.band0n xdut.gate0 xdut.gate0 xdut.sw1p xdut.band1b xdut.band1b xdut.band1b xdut.band1n xdut.band1n xdut.gate1 xdut.gate1 xdut.sw2p xdut.band2b xdut.band2b xdut.band2b xdut.band2n xdut.band2n xdut.gate2 xdut.gate2 xdut.sw3p xdut.band3b xdut.band3b xdut.band3b xdut.band3n xdut.band3n xdut.gate3 xdut.gate3 )
-set dg = ( outn outp xdut.bias xdut.bias xdut.bias xdut.enb xdut.enb xdut.iref xdut.enb xdut.iref xdut.iref xdut.iref outp outn vddosc xdut.psrc xdut.psrc en xdut.peakset xdut.replica en en vctrl vctrl outp outn xdut.gate0 xdut.band0i xdut.band0i xdut.band0n xdut.band0i xdut.band0i xdut.band0n xdut.band0n xdut.gate1 xdut.band1i xdut.band1i xdut.band1n xdut.band1i xdut.band1i xdut.band1n xdut.band1n xdut.gate2 xdut.band2i xdut.band2i xdut.band2n xdut.band2i xdut.band2i xdut.band2n xdut.band2n xdut.gate3 xdut.band3i xdut.band3i xdut.band3n xdut.band3i xdut.band3i xdut.band3n xdut.band3n )
-set ds = ( xdut.tail xdut.tail vss vss vss vss vddosc vss vss vss vss vss xdut.peak xdut.peak xdut.replica vddosc vddosc vddosc xdut.ampcs xdut.ampcs vddosc vss vss vss vss vss xdut.sw0n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow0 xdut.sw1n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow1 xdut.sw2n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow2 xdut.sw3n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow3 )
-set db = ( vss vss vss vss vss vss vddosc vss vss vss vss vss vss vss vss vddosc vddosc vddosc vddosc vddosc vddosc vss vss vss vss vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss )
+set dname = ( xpair_p xpair_n xtail xref xbiascap xbiasoff xenable xiref xirefoff xsink_amp xsink_det xsink_rep xdet_p xdet_n xrep xamp_src xamp_tail xamp_srcoff xamp_set xamp_rep xeninv_p xeninv_n xvar_p xvar_n xfixed_p xfixed_n xmid_sw xmid_set xmid_clr xband0_sw xband0_ip xband0_in xband0_im xband0_np xband0_nn xband0_gp xband0_gn xband1_sw xband1_ip xband1_in xband1_im xband1_np xband1_nn xband1_gp xband1_gn xband2_sw xband2_ip xband2_in xband2_im xband2_np xband2_nn xband2_gp xband2_gn xband3_sw xband3_ip xband3_in xband3_im xband3_np xband3_nn xband3_gp xband3_gn )
+set dmodel = ( nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_g5v0d10v5 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_01v8 cap_var_lvt cap_var_lvt nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8_lvt pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 )
+set dd = ( outp outn xdut.tail xdut.bias vss xdut.bias iref xdut.refgate xdut.refgate xdut.psrc xdut.peakset xdut.replica vddosc vddosc vddosc xdut.psrc xdut.ampcs xdut.psrc xdut.bias vss xdut.enb xdut.enb xdut.gatep xdut.gaten vss vss xdut.vmid xdut.vmid xdut.vmidb xdut.sw0p xdut.band0b xdut.band0b xdut.band0b xdut.band0n xdut.band0n xdut.gate0 xdut.gate0 xdut.sw1p xdut.band1b xdut.band1b xdut.band1b xdut.band1n xdut.band1n xdut.gate1 xdut.gate1 xdut.sw2p xdut.band2b xdut.band2b xdut.band2b xdut.band2n xdut.band2n xdut.gate2 xdut.gate2 xdut.sw3p xdut.band3b xdut.band3b xdut.band3b xdut.band3n xdut.band3n xdut.gate3 xdut.gate3 )
+set dg = ( outn outp xdut.bias xdut.bias xdut.bias xdut.enb en xdut.refgate xdut.enb xdut.refgate xdut.refgate xdut.refgate outp outn vddosc xdut.psrc xdut.psrc en xdut.peakset xdut.replica en en vctrl vctrl outp outn en en xdut.enb xdut.gate0 xdut.band0i xdut.band0i xdut.band0n xdut.band0i xdut.band0i xdut.band0n xdut.band0n xdut.gate1 xdut.band1i xdut.band1i xdut.band1n xdut.band1i xdut.band1i xdut.band1n xdut.band1n xdut.gate2 xdut.band2i xdut.band2i xdut.band2n xdut.band2i xdut.band2i xdut.band2n xdut.band2n xdut.gate3 xdut.band3i xdut.band3i xdut.band3n xdut.band3i xdut.band3i xdut.band3n xdut.band3n )
+set ds = ( xdut.tail xdut.tail vss vss vss vss xdut.refgate vss vss vss vss vss xdut.peak xdut.peak xdut.replica vddosc vddosc vddosc xdut.ampcs xdut.ampcs vddosc vss vss vss vss vss xdut.vmidb vddosc vss xdut.sw0n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow0 xdut.sw1n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow1 xdut.sw2n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow2 xdut.sw3n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow3 )
+set db = ( vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vddosc vddosc vddosc vddosc vddosc vddosc vss vss vss vss vss vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss )
 set bname = ( xvbp xvbd xvboff xvtail xvin_ref xvin_fb xvld_d xvld_o xvcap )
 set bmodel = ( pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 )
 set bd = ( xbias.vbn xbias.vbn xbias.vbn xbias.vtails xbias.vmir xbias.vbuf xbias.vmir xbias.vbuf vss )
-set bg = ( xbias.tailg xbias.vbn pd xbias.vbn xbias.vvtap xbias.vbuf xbias.vmir xbias.vmir vvar )
+set bg = ( xbias.tailg xbias.vbn pd xbias.vbn xbias.vbg xbias.vbuf xbias.vmir xbias.vmir vvar )
 set bs = ( vddbias vss vss vss xbias.vtails xbias.vtails vddbias vddbias vss )
 set bb = ( vddbias vss vss vss vss vss vddbias vddbias vss )
 
-save outp outn vctrl vvar en band0 band1 band2 band3 vddosc vddbias vss pd i(vtank)
-save xdut.tail xdut.bias xdut.refres xdut.enb xdut.iref xdut.ampcs xdut.psrc xdut.peakset xdut.replica xdut.peak
+save outp outn vctrl vvar iref en band0 band1 band2 band3 vddosc vddbias vss pd i(vtank)
+save xdut.tail xdut.bias xdut.vmidb xdut.enb xdut.refgate xdut.ampcs xdut.psrc xdut.peakset xdut.replica xdut.peak
 save xdut.sw0p xdut.sw0n xdut.sw1p xdut.sw1n xdut.sw2p xdut.sw2n xdut.sw3p xdut.sw3n
 save xdut.band0b xdut.band1b xdut.band2b xdut.band3b xdut.vmid xdut.gatep xdut.gaten
 save xdut.band0i xdut.band1i xdut.band2i xdut.band3i xdut.gate0 xdut.slow0 xdut.band0n xdut.gate1 xdut.slow1 xdut.band1n xdut.gate2 xdut.slow2 xdut.band2n xdut.gate3 xdut.slow3 xdut.band3n
-save xbias.vbn xbias.tailg xbias.vtails xbias.vmir xbias.vbuf xbias.vvtap
+save xbias.vbn xbias.tailg xbias.vtails xbias.vmir xbias.vbuf xbias.vbg
 
 * SWEEP OF EVERY BAND
 set codes = ( b00 b01 b02 b03 b04 b05 b06 b07 b08 b09 b10 b11 b12 b13 b14 b15 )

@@ -1,5 +1,6 @@
 vco_start: start-up from en in the lowest, a middle and the highest band, with the divider's load
 .include ../ip/vco.sp
+.include ../ip/vref.sp
 .include ../ip/bias.sp
 .include ../ip/iqdiv.sp
 .include ../ip/models/coil.sp
@@ -18,8 +19,8 @@ vpd pd 0 0
 
 * OSCILLATOR, COIL AND BIAS
 xcoil outp outn vddosc coil
-xdut outp outn vctrl vvar band0 band1 band2 band3 en vddosc vss vco
-xbias pd vss vss vss vss vss ibias vvar vddbias vss bias
+xdut outp outn vctrl vvar iref band0 band1 band2 band3 en vddosc vss vco
+xbias pd vss vss vss vss vss ibias vvar iref vref_ok vddbias vss bias
 xibload ibias ibias vddbias vddbias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 ad=0.82 as=1.65 pd=6.26 ps=12.5 ; pump's reference input
 .nodeset v(vvar)={0.625*vdd}
 * In band 8 at ss and 125 C the operating point otherwise lands on a false root of the kit's

@@ -1,4 +1,4 @@
-vref: vout and iout against a 90 mV supply step, start-up from power-down, power
+vref: vout and iout against a 90 mV supply step, start-up and ready flag from power-down, power
 
 * SUPPLIES
 * The block's own supply steps 90 mV down at 3 us and 90 mV up at 5 us, each ramp 100 ns long.
@@ -12,7 +12,7 @@ vpd pdsrc 0 pwl(0 {vdd} 100n {vdd} 100.05n 0)
 rpd pdsrc pda 100
 xpd pda 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
-xdut pd vout iout vdut 0 vref
+xdut pd vout iout ok vdut 0 vref
 
 * LOADS
 * vout drives the gate of the varactor bias follower's input device and 60 fF of wire. iout
@@ -23,6 +23,9 @@ cw_vvar vout 0 60f
 rsense iout il 100
 xiref il il 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 cw_iref iout 0 40f
+* ok goes to the sequencer's synchroniser through the top's wiring.
+xokload ok 0 0 vlogic vlogic okl sky130_fd_sc_hd__buf_1
+cw_ok ok 0 10f
 
 .options method=trap
 
@@ -69,6 +72,19 @@ echo "startup_v_ns = $&startup_v_ns"
 echo "startup_i_ns = $&startup_i_ns"
 echo "startup_ns = $&startup_ns"
 meas tran vout_peak_v max v(vout) from=100n to=2.8u
+
+* READY FLAG: pd falling to ok crossing half the supply, and both outputs' error at that moment
+let okhalf = vsupply/2
+meas tran tok when v(ok)=$&okhalf rise=1
+let ok_ns = (tok - tpd)*1e9
+meas tran vok find v(vout) at=$&tok
+meas tran iok find iout at=$&tok
+let ok_vout_err_pct = abs(vok - v0)/v0*100
+let ok_iout_err_pct = abs(iok - i0)/i0*100
+meas tran ok_pd_v max v(ok) from=20n to=100n
+echo "ok_ns = $&ok_ns"
+echo "ok_vout_err_pct = $&ok_vout_err_pct"
+echo "ok_iout_err_pct = $&ok_iout_err_pct"
 
 * ZERO STATE LEFT: both outputs above half their design values at the end of start-up
 let started = (v0 gt 0.57) and (i0 gt 18.7e-6)

@@ -1,16 +1,21 @@
-.subckt bias pd rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 ibias vvar vdd vss
+.subckt bias pd rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 ibias vvar iosc vref_ok vdd vss
 
 * POWER-DOWN INVERTER
 xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* BANDGAP
+* vbg falls with temperature for the varactor bias, iosc is the oscillator's loop reference and
+* vref_ok rises once both have settled.
+xbg pd vbg iosc vref_ok vdd vss vref
+
 * VDD LADDER
-* Eleven equal units: vref at 2/11 and the varactor bias tap at 7/11 of vdd.
+* Eleven equal units: the pump's reference at 2/11 of vdd.
 xlad1 vdd lad9 vss sky130_fd_pr__res_high_po_0p35 l=24
 xlad2 lad9 lad8 vss sky130_fd_pr__res_high_po_0p35 l=24
 xlad3 lad8 lad7 vss sky130_fd_pr__res_high_po_0p35 l=24
-xlad4 lad7 vvtap vss sky130_fd_pr__res_high_po_0p35 l=24
-xlad5 vvtap lad5 vss sky130_fd_pr__res_high_po_0p35 l=24
+xlad4 lad7 lad6 vss sky130_fd_pr__res_high_po_0p35 l=24
+xlad5 lad6 lad5 vss sky130_fd_pr__res_high_po_0p35 l=24
 xlad6 lad5 lad4 vss sky130_fd_pr__res_high_po_0p35 l=24
 xlad7 lad4 lad3 vss sky130_fd_pr__res_high_po_0p35 l=24
 xlad8 lad3 lad2 vss sky130_fd_pr__res_high_po_0p35 l=24
@@ -19,7 +24,6 @@ xlad10 vref lad1 vss sky130_fd_pr__res_high_po_0p35 l=24
 xlad11 lad1 ladbot vss sky130_fd_pr__res_high_po_0p35 l=24
 xladsw ladbot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.3 % of the vref tap
 xcvref vref vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, corner near 2 MHz
-xcvvtap vvtap vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * OTA TAIL BIAS
 xtbd tailg tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,13 +77,13 @@ xti4p rtb4 rtrim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xti4n rtb4 rtrim4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VARACTOR BIAS BUFFER
-* Follower on the ladder tap, so a vctrl step that pushes charge through the varactor bias
-* resistors is taken up by the buffer and the large capacitor, not by the 69 kohm ladder.
+* Follower on the bandgap's vbg, so a vctrl step that pushes charge through the varactor bias
+* resistors is taken up by the buffer and the large capacitor, not by the bandgap's output.
 xvbp vbn tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror of the OTA bias diode
 xvbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvboff vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvtail vtails vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 ; eight times the diode, about 44 uA
-xvin_ref vmir vvtap vtails vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xvin_ref vmir vbg vtails vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xvin_fb vbuf vbuf vtails vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xvld_d vmir vmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; longer pfet_01v8 bins need over 1.3 V here
 xvld_o vbuf vmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,9 +94,16 @@ xvld_o vbuf vmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xvfil vbuf vvar vss sky130_fd_pr__res_high_po_0p35 l=3.3
 xvcap vss vvar vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96 m=15
 
+* OPERATING POINT
+* Starting values near the operating point. From a start at zero Newton's method needs over 100
+* iterations at ff and -40 C, and the gmin stepping that follows drives the oscillator's
+* varactors out of their model's range through vvar.
+.nodeset v(ladbot)=0 v(rs4)=0 v(gate)=0.96 v(rset)=0.33 v(rmid)=0.165 v(mir)=0.72 v(tailg)=1.07 v(tails)=1.53
+
 * WIRE LOADS
 cw_ibias ibias vss 40f
 cw_vvar vvar vss 60f
 cw_vbuf vbuf vss 10f
 cw_rset rset vss 20f
+cw_vbg vbg vss 20f
 .ends bias

@@ -3,6 +3,7 @@
 .include refbuf.sp
 .include pfd.sp
 .include cp.sp
+.include vref.sp
 .include bias.sp
 .include lpf.sp
 .include rccal.sp
@@ -13,7 +14,7 @@
 
 .subckt clavenn ref_clk pd bias_pd vco_en div_en buf_en bypass byp_clk
 + band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en hold0 hold1
-+ rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip
++ rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip vref_ok
 + trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate
 + tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n fb_clk state0 state1 state2 state3 pwin pwin_clr ref_logic vctrl
 + vdd_cp vdd_vco vdd_div vdd_buf vss
@@ -24,14 +25,14 @@ xpfd ref_d fb_clk pd pwin_clr up upb dn dnb pwin vdd_cp vss pfd
 
 * PUMP, BIAS AND FILTER
 xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 rtrim2 rtrim3 rtrim4 ibias vctrl vdd_cp vss cp
-xbias bias_pd rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 ibias vvar vdd_cp vss bias
+xbias bias_pd rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 ibias vvar iosc vref_ok vdd_cp vss bias
 xlpf vctrl hold0 hold1 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 vdd_cp vss lpf
 
 * TIME-CONSTANT SENSOR
 xrccal pd rc_start rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_trip vdd_cp vss rccal
 
 * OSCILLATOR (the coil is outside, between tank_p, tank_n and vdd_vco)
-xvco tank_p tank_n vctrl vvar band0 band1 band2 band3 vco_en vdd_vco vss vco
+xvco tank_p tank_n vctrl vvar iosc band0 band1 band2 band3 vco_en vdd_vco vss vco
 
 * DIVIDERS AND OUTPUTS
 xiqdiv tank_p tank_n byp_clk bypass ip in qp qn trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 div_en vdd_div vss iqdiv
@@ -42,6 +43,8 @@ xtspc div_clk gate fb_clk state0 state1 state2 state3 vdd_div vss tspc16
 * Estimates for a 300 um by 400 um floor plan at about 0.1 fF/um on metal 2 to 4.
 cw_vctrl vctrl vss 15f
 cw_vvar vvar vss 10f
+cw_iosc iosc vss 15f
+cw_vref_ok vref_ok vss 10f
 cw_ibias ibias vss 12f
 cw_up up vss 3f
 cw_upb upb vss 3f

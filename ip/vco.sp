@@ -1,4 +1,4 @@
-.subckt vco outp outn vctrl vvar band0 band1 band2 band3 en vdd vss
+.subckt vco outp outn vctrl vvar iref band0 band1 band2 band3 en vdd vss
 
 * RATINGS
 * The tank is centred at vdd, so every node on it peaks near vdd plus the swing (up to 2.7 V).
@@ -19,15 +19,19 @@ xbiascap vss bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd
 xbiasoff bias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOOP REFERENCE
-* About 150 uA from an xhigh_po resistor, so the set voltage below (a current of this
-* reference through a resistor of the same kind) is free of the resistor corner.
-xenable refres enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrref refres iref vss sky130_fd_pr__res_xhigh_po_1p41 l=4.9
-xiref iref iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.4
-xirefoff iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_amp psrc iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.2 ; half the reference
-xsink_det peakset iref vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 nf=2 ad=1.28 as=2.55 pd=10.1 ps=20.2 ; a quarter of the reference
-xsink_rep replica iref vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 nf=2 ad=1.28 as=2.55 pd=10.1 ps=20.2
+* The bandgap's current (iref, about 38 uA) into a diode of 9.45 um, so the gate sits where the
+* former 128 uA reference put a 32 um diode. An lvt switch opens it while en is low. With its
+* source at the diode's 0.76 V an nfet_01v8 switch stays barely on at ss, 1.71 V and -40 C.
+* While the switch is open a pull-up holds iref at vdd, so the bandgap's output device carries
+* nothing and the node is not left to a current source alone, which slowed the operating
+* point past the iteration limit at ff.
+xenable iref en refgate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefup iref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiref refgate refgate vss vss sky130_fd_pr__nfet_01v8 w=9.45 l=1 nf=2 ad=1.37 as=2.74 pd=10.9 ps=21.8
+xirefoff refgate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_amp psrc refgate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.2 ; about 64 uA at tt
+xsink_det peakset refgate vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 nf=2 ad=1.28 as=2.55 pd=10.1 ps=20.2 ; about 35 uA
+xsink_rep replica refgate vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=1 nf=2 ad=1.28 as=2.55 pd=10.1 ps=20.2
 
 * AMPLITUDE DETECTOR
 * The pair of followers charges peak to the crest of the tank less one Vgs. The replica gives
@@ -93,9 +97,19 @@ xfixed_n vss outn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.6 nf=64 ad=96 a
 * OFF-STATE BIAS
 * Half the supply for the switch nodes of an off bit, so the swing coupled onto them stays
 * within the switch's ratings and never forward-biases its junctions.
+* While en is low the divider is open and draws nothing: vmid is held at vdd and vmidb at
+* ground, each on half the capacitance. When en rises the switch joins the halves, so vmid
+* lands near half the supply within a few ns by charge sharing, well before the tank's swing
+* builds up, and the divider then holds it (a 35 ns time constant alone would leave the off
+* bits' nodes near vdd while the tank starts). vmidb carries the larger half because the
+* off bits' nodes also discharge into vmid.
 xmid_top vdd vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xmid_bot vmid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
-xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 ; 3.5 pF, see below
+xmid_bot vmidb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xmid_sw vmid en vmidb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xmid_set vmid en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmid_clr vmidb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; 1.6 pF
+xmid_capb vmidb vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.9 pF
 
 * BAND BANK
 * Binary MIM units of 3.4 um, about 24 fF each. The bias resistors scale with the bit, so every
@@ -116,7 +130,7 @@ xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 ; 3.5 pF, see below
 * vdd until the pull-down takes it. With 12.6 kohm on bit 3 its gate reached 1.955 V at ff, so the
 * pull-downs are 0.7 times that (8.9 to 70 kohm), which holds it near 1.93 V. The faster fall and
 * the charge of the whole bank turning off at once (band 15 to 0) pulled vmid from 0.95 to 0.5 V
-* and the nodes 0.23 V below ground with 1.8 pF on vmid, so it carries 3.5 pF.
+* and the nodes 0.23 V below ground with 1.8 pF on vmid, so vmid and vmidb carry 3.5 pF together.
 
 xband0_cp outp sw0p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 m=1 ; 9 % over the unit
 xband0_rin band0 band0i vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
@@ -178,15 +192,22 @@ xband3_gp gate3 band3n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 a
 xband3_gn gate3 band3n slow3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xband3_rg slow3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.55
 
+* OPERATING POINT
+* A starting value for the amplifier's source, so the operating point with en low converges
+* without gmin stepping at ff and -40 C, where the stepping drives the varactors out of their
+* model's range.
+.nodeset v(psrc)=1.2
+
 * WIRE LOADS
 cw_outp outp vss 25f
 cw_outn outn vss 25f
 cw_tail tail vss 10f
 cw_bias bias vss 5f
 cw_peak peak vss 5f
-cw_iref iref vss 5f
+cw_refgate refgate vss 5f
 cw_gatep gatep vss 5f
 cw_gaten gaten vss 5f
 cw_vctrl vctrl vss 10f
 cw_vmid vmid vss 10f
+cw_vmidb vmidb vss 5f
 .ends vco

@@ -1,4 +1,4 @@
-.subckt vref pd vout iout vdd vss
+.subckt vref pd vout iout ok vdd vss
 
 * POWER-DOWN INVERTER
 xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,10 +27,14 @@ xr1 b e2 vss sky130_fd_pr__res_xhigh_po_1p41 l=11.4
 xr2a a vss vss sky130_fd_pr__res_xhigh_po_1p41 l=127.3
 xr2b b vss vss sky130_fd_pr__res_xhigh_po_1p41 l=117.2
 
-* OUTPUT RESISTOR
-* vout is a core unit's current into a resistor of the same kind, free of the resistor corner.
-xr3 vout vss vss sky130_fd_pr__res_xhigh_po_1p41 l=103.9
-xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, corner near 2 MHz with R3
+* OUTPUT
+* vout is a core unit through a resistor of the core's kind into a PNP of eight units, so it
+* falls with temperature by the PNP's Vbe slope (about -1.8 mV/K) from 1.14 V at 27 C. The
+* oscillator's varactors follow vctrl less vvar, and this slope on vvar cancels most of the
+* tank's fall with temperature. The resistor's drop is free of the resistor corner.
+xr3 vout vq3 vss sky130_fd_pr__res_xhigh_po_1p41 l=42.2
+xq3 vss vss vq3 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
+xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
 
 * OTA
 * An nfet pair with a pfet mirror, so the output follows vdd like the core gates. The pair is
@@ -56,6 +60,27 @@ xson pgate st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 xpgoff pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoboff obias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* READY FLAG
+* A sixteenth of a core unit charges the timer from the moment the core carries current, so ok
+* rises only once the core has started, and about 400 ns later, when vout and iout have
+* settled within about 1 %. A slow corner charges more slowly and waits longer. The first
+* inverter is long so that the slow ramp draws little crossing current, and a weak pull-up
+* latches the timer at vdd once ok is high, so the slow edge is cleaned up and the node does
+* not rest on the current source alone.
+xptmr tmr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctmr tmr vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF
+xtmrhold tmr okb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtmroff tmr pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xok1p okb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xok1n okb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xok2p ok okb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xok2n ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OPERATING POINT
+* Starting values near the operating point, so the core does not hold up the operating point of
+* the blocks around it (see the bias block).
+.nodeset v(pgate)=1.14 v(obias)=0.67 v(st)=0.014
+
 * WIRE LOADS
 cw_pgate pgate vss 20f
 cw_a a vss 5f
@@ -63,4 +88,6 @@ cw_b b vss 5f
 cw_vout vout vss 20f
 cw_iout iout vss 20f
 cw_st st vss 2f
+cw_tmr tmr vss 2f
+cw_ok ok vss 5f
 .ends vref
