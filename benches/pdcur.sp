@@ -59,7 +59,7 @@ xpad refa 0 0 vdd_load vdd_load ref_clk sky130_fd_sc_hd__buf_4
 * TOP LEVEL
 xtop ref_clk pd bias_pd vco_en div_en buf_en bypass byp_clk
 + band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en hold0 hold1
-+ rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip
++ rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip vref_ok
 + trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate
 + tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n fb_clk state0 state1 state2 state3 pwin pwin_clr ref_logic vctrl
 + vdd_cp vdd_vco vdd_div vdd_buf 0 clavenn
@@ -80,6 +80,7 @@ xclktree ref_logic 0 0 vdd_load vdd_load clktree sky130_fd_sc_hd__inv_1
 xport_in ref_logic 0 0 vdd_load vdd_load logic_clk sky130_fd_sc_hd__buf_4
 cfb_logic fb_clk 0 10f
 crc_trip rc_trip 0 5f
+cvref_ok vref_ok 0 5f
 cpwin pwin 0 5f
 cstate0 state0 0 5f
 cstate1 state1 0 5f
@@ -88,11 +89,9 @@ cstate3 state3 0 5f
 
 * vctrl floats in power-down, held only by leakage, so the operating point holds it at the
 * filter's middle level. Left to a nodeset, Newton failed on it and gmin stepping drove the
-* varactor's cosh out of range, which voids the run. The vmid nodeset keeps the oscillator's
-* divider off the false root of the kit's xhigh_po fit (82 uA at ss).
+* varactor's cosh out of range, which voids the run.
 .options method=trap klu itl1=200
 .ic v(vctrl)={17/36*vdd}
-.nodeset v(xtop.xvco.vmid)={vdd/2}
 .tran 50p {1n+3.05/fref}
 
 * STATIC, REFERENCE LOW
