@@ -33,4 +33,6 @@ build/runs/pdown_lpf_C`, the same for `hold` and `rccal`, for C in tt, ss and ff
 current is from `python3 benches/pdcur_blocks.py build/runs/pdown_pdcur_C/spec/pdcur/C/run.sp` after
 `signoff sim signoff/clavenn.toml pdcur --corner C --out build/runs/pdown_pdcur_C`. The "before"
 figures are the same runs with ip/lpf.sp and ip/refbuf.sp of a90a482, and the hold levels before
-are those of the sign-off run of 9ea54ff.
+are those of the sign-off run of 9ea54ff. The `hold` bench with the bandgap in the bias block
+(commit 6bcebb5) reads the same 1.556, 1.155 and 2.146 mV, and the filter draws the same in the
+pdcur runs of that commit.
