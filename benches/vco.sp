@@ -78,12 +78,12 @@ let tcurve = 86e-9
 * DEVICES FOR THE STRESS CHECK
 * name, kit model, then the drain, gate, source and body nets as the bench sees them
 * (c0, c1 and body for a varactor)
-set dname = ( xpair_p xpair_n xtail xref xbiascap xbiasoff xenable xiref xirefoff xsink_amp xsink_det xsink_rep xdet_p xdet_n xrep xamp_src xamp_tail xamp_srcoff xamp_set xamp_rep xeninv_p xeninv_n xvar_p xvar_n xfixed_p xfixed_n xmid_sw xmid_set xmid_clr xband0_sw xband0_ip xband0_in xband0_im xband0_np xband0_nn xband0_gp xband0_gn xband1_sw xband1_ip xband1_in xband1_im xband1_np xband1_nn xband1_gp xband1_gn xband2_sw xband2_ip xband2_in xband2_im xband2_np xband2_nn xband2_gp xband2_gn xband3_sw xband3_ip xband3_in xband3_im xband3_np xband3_nn xband3_gp xband3_gn )
-set dmodel = ( nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_g5v0d10v5 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_01v8 cap_var_lvt cap_var_lvt nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8_lvt pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 )
-set dd = ( outp outn xdut.tail xdut.bias vss xdut.bias iref xdut.refgate xdut.refgate xdut.psrc xdut.peakset xdut.replica vddosc vddosc vddosc xdut.psrc xdut.ampcs xdut.psrc xdut.bias vss xdut.enb xdut.enb xdut.gatep xdut.gaten vss vss xdut.vmid xdut.vmid xdut.vmidb xdut.sw0p xdut.band0b xdut.band0b xdut.band0b xdut.band0n xdut.band0n xdut.gate0 xdut.gate0 xdut.sw1p xdut.band1b xdut.band1b xdut.band1b xdut.band1n xdut.band1n xdut.gate1 xdut.gate1 xdut.sw2p xdut.band2b xdut.band2b xdut.band2b xdut.band2n xdut.band2n xdut.gate2 xdut.gate2 xdut.sw3p xdut.band3b xdut.band3b xdut.band3b xdut.band3n xdut.band3n xdut.gate3 xdut.gate3 )
-set dg = ( outn outp xdut.bias xdut.bias xdut.bias xdut.enb en xdut.refgate xdut.enb xdut.refgate xdut.refgate xdut.refgate outp outn vddosc xdut.psrc xdut.psrc en xdut.peakset xdut.replica en en vctrl vctrl outp outn en en xdut.enb xdut.gate0 xdut.band0i xdut.band0i xdut.band0n xdut.band0i xdut.band0i xdut.band0n xdut.band0n xdut.gate1 xdut.band1i xdut.band1i xdut.band1n xdut.band1i xdut.band1i xdut.band1n xdut.band1n xdut.gate2 xdut.band2i xdut.band2i xdut.band2n xdut.band2i xdut.band2i xdut.band2n xdut.band2n xdut.gate3 xdut.band3i xdut.band3i xdut.band3n xdut.band3i xdut.band3i xdut.band3n xdut.band3n )
-set ds = ( xdut.tail xdut.tail vss vss vss vss xdut.refgate vss vss vss vss vss xdut.peak xdut.peak xdut.replica vddosc vddosc vddosc xdut.ampcs xdut.ampcs vddosc vss vss vss vss vss xdut.vmidb vddosc vss xdut.sw0n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow0 xdut.sw1n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow1 xdut.sw2n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow2 xdut.sw3n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow3 )
-set db = ( vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vddosc vddosc vddosc vddosc vddosc vddosc vss vss vss vss vss vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss )
+set dname = ( xpair_p xpair_n xtail xref xbiascap xbiasoff xenable xrefup xiref xirefoff xsink_amp xsink_det xsink_rep xdet_p xdet_n xrep xamp_src xamp_tail xamp_srcoff xamp_set xamp_rep xeninv_p xeninv_n xvar_p xvar_n xfixed_p xfixed_n xmid_sw xmid_set xmid_clr xband0_sw xband0_ip xband0_in xband0_im xband0_np xband0_nn xband0_gp xband0_gn xband1_sw xband1_ip xband1_in xband1_im xband1_np xband1_nn xband1_gp xband1_gn xband2_sw xband2_ip xband2_in xband2_im xband2_np xband2_nn xband2_gp xband2_gn xband3_sw xband3_ip xband3_in xband3_im xband3_np xband3_nn xband3_gp xband3_gn )
+set dmodel = ( nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_g5v0d10v5 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 nfet_01v8 cap_var_lvt cap_var_lvt nfet_g5v0d10v5 nfet_g5v0d10v5 nfet_01v8_lvt pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt nfet_01v8 nfet_01v8_lvt pfet_01v8 nfet_01v8 pfet_01v8 nfet_01v8 )
+set dd = ( outp outn xdut.tail xdut.bias vss xdut.bias iref iref xdut.refgate xdut.refgate xdut.psrc xdut.peakset xdut.replica vddosc vddosc vddosc xdut.psrc xdut.ampcs xdut.psrc xdut.bias vss xdut.enb xdut.enb xdut.gatep xdut.gaten vss vss xdut.vmid xdut.vmid xdut.vmidb xdut.sw0p xdut.band0b xdut.band0b xdut.band0b xdut.band0n xdut.band0n xdut.gate0 xdut.gate0 xdut.sw1p xdut.band1b xdut.band1b xdut.band1b xdut.band1n xdut.band1n xdut.gate1 xdut.gate1 xdut.sw2p xdut.band2b xdut.band2b xdut.band2b xdut.band2n xdut.band2n xdut.gate2 xdut.gate2 xdut.sw3p xdut.band3b xdut.band3b xdut.band3b xdut.band3n xdut.band3n xdut.gate3 xdut.gate3 )
+set dg = ( outn outp xdut.bias xdut.bias xdut.bias xdut.enb en en xdut.refgate xdut.enb xdut.refgate xdut.refgate xdut.refgate outp outn vddosc xdut.psrc xdut.psrc en xdut.peakset xdut.replica en en vctrl vctrl outp outn en en xdut.enb xdut.gate0 xdut.band0i xdut.band0i xdut.band0n xdut.band0i xdut.band0i xdut.band0n xdut.band0n xdut.gate1 xdut.band1i xdut.band1i xdut.band1n xdut.band1i xdut.band1i xdut.band1n xdut.band1n xdut.gate2 xdut.band2i xdut.band2i xdut.band2n xdut.band2i xdut.band2i xdut.band2n xdut.band2n xdut.gate3 xdut.band3i xdut.band3i xdut.band3n xdut.band3i xdut.band3i xdut.band3n xdut.band3n )
+set ds = ( xdut.tail xdut.tail vss vss vss vss xdut.refgate vddosc vss vss vss vss vss xdut.peak xdut.peak xdut.replica vddosc vddosc vddosc xdut.ampcs xdut.ampcs vddosc vss vss vss vss vss xdut.vmidb vddosc vss xdut.sw0n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow0 xdut.sw1n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow1 xdut.sw2n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow2 xdut.sw3n xdut.vmid vss xdut.vmid vddosc vss vddosc xdut.slow3 )
+set db = ( vss vss vss vss vss vss vss vddosc vss vss vss vss vss vss vss vss vddosc vddosc vddosc vddosc vddosc vddosc vss vss vss vss vss vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss vss vddosc vss vss vddosc vss vddosc vss )
 set bname = ( xvbp xvbd xvboff xvtail xvin_ref xvin_fb xvld_d xvld_o xvcap )
 set bmodel = ( pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 )
 set bd = ( xbias.vbn xbias.vbn xbias.vbn xbias.vtails xbias.vmir xbias.vbuf xbias.vmir xbias.vbuf vss )
