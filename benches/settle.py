@@ -90,7 +90,7 @@ def loop_deck(fit, ref_at, stop, save, name, pump=True):
     if "pd" not in preset.netlist_ports("pfd"):
         raise preset.PresetError("the PFD has no pd input, so the run cannot start from its reset")
     lines += [instance("xrefbuf", "refbuf", nets), instance("xpfd", "pfd", nets),
-              instance("xcp", "cp", nets), instance("xbias", "bias", nets | {"pd": "bias_pd"}),
+              instance("xcp", "cp", nets), instance("xbias", "bias", nets | {"pd": "bias_pd", "iosc": "iosc", "vref_ok": "vref_ok"}),
               instance("xlpf", "lpf", nets)]
 
     # Loads: the oscillator's measured vctrl load, the top level's wires and the logic's inputs.

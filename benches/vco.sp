@@ -26,6 +26,9 @@ xdut outp outn vctrl vvar iref band0 band1 band2 band3 en vddosc vss vco
 xbias pd vss vss vss vss vss ibias vvar iref vref_ok vddbias vss bias
 xibload ibias ibias vddbias vddbias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 ad=0.82 as=1.65 pd=6.26 ps=12.5 ; pump's reference input
 .nodeset v(vvar)={0.625*vdd}
+* The divider's bypass gates rest at the rails. Left to Newton from zero their stacked nodes hold
+* the operating point past its iteration limit at ff and -40 C.
+.nodeset v(xdiv.refn_m)={vdd} v(xdiv.refp)=0
 
 * CONTROL VOLTAGE
 * Driven stiffly. In the sweep each band visits 0.40, 0.85 and 1.30 V, in reverse order in odd
