@@ -1,0 +1,410 @@
+import math
+import re
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loopmeas  # noqa: E402
+import ngspice_run  # noqa: E402
+import preset  # noqa: E402
+
+DriftError = ngspice_run.BenchError
+setting = ngspice_run.setting
+
+FREF = preset.FREF
+TARGET = preset.TARGET
+BANDS = preset.BANDS
+STEP = preset.STEP
+WINDOW_LOW, WINDOW_HIGH = 0.40, 1.30
+# The filter's hold ladder taps 17/36 of the supply, 0.85 V at 1.8 V.
+HOLD_RATIO = 17 / 36
+# A count window of 128 reference cycles counts the I phase, so one count is 2.34 MHz of the tank.
+COUNT_CYCLES = 64
+COUNT_TARGET = 2048
+
+# EXTREMES
+# The uncompensated tank falls with temperature and, while its references follow vdd, with the
+# supply, so cold and low against hot and high is the widest pair, and it is run both ways. Once
+# vvar carries a temperature slope and the references come from the bandgap, either residual may
+# change sign. The first pair's band is therefore also read at hot and low, which splits its shift
+# into a temperature part and a supply part. The shift across the other diagonal is their
+# difference, and that pair is run as well wherever it is the larger.
+@dataclass(frozen=True)
+class Extreme:
+    name: str
+    temp: float
+    vdd: float
+
+    @property
+    def hold(self):
+        return HOLD_RATIO * self.vdd
+
+
+EXTREMES = {extreme.name: extreme for extreme in (
+    Extreme("cold_low", -40, 1.71), Extreme("hot_high", 125, 1.89),
+    Extreme("cold_high", -40, 1.89), Extreme("hot_low", 125, 1.71))}
+FIRST_PAIR = ("cold_low", "hot_high")
+OTHER_PAIR = ("cold_high", "hot_low")
+SPLIT = "hot_low"  # the first pair's supply, the second's temperature
+
+# CURVE READING
+# Each band is read in a deck of its own, started near its amplitude from the search's state at
+# that temperature, because a band switch inside a deck leaves the frequency creeping for tens of
+# ns. The first level is the estimate of the lock voltage, read once the start has settled to
+# about 0.1 MHz. The second is one secant step from it, at least SECANT_MIN away so the slope is
+# well read, and read when the varactor bias lag of that small step is under 0.1 MHz.
+KVCO_GUESS = 150e6
+SECANT_MIN = 0.03
+VCTRL_RANGE = (0.20, 1.60)
+CURVE_WAIT = 28e-9
+SECANT_WAIT = 10e-9
+CURVE_CYCLES = 16
+
+
+def true_frequency(hertz, step=STEP):
+    """The tank's frequency, from one read in a transient at a fixed step.
+
+    Trapezoidal integration maps a tank at w onto tan(w' h / 2) = w h / 2, about 0.12 % low at 4 ps
+    (the preset's note on the step), which is 40 mV of vctrl here. Every reading is mapped back, so
+    the band choice and the lock voltages are those of the circuit, not of the step.
+    """
+    return math.tan(math.pi * hertz * step) / (math.pi * step)
+
+
+def simulated_frequency(hertz, step=STEP):
+    return math.atan(math.pi * hertz * step) / (math.pi * step)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# CALIBRATION
+
+def count(hertz, fref=FREF):
+    """The logic's count of the I phase in its short window at the given tank frequency."""
+    return int(math.floor(hertz * COUNT_CYCLES / fref))
+
+
+def choose_band(frequencies, bands=BANDS):
+    """The band the logic's search ends on, from (band -> Hz) at the hold level.
+
+    The binary search leaves code at the highest band whose count is at least the target (or band 0).
+    Of code and code + 1 the nearer count wins, the lower band on a tie. Every band the search visits
+    must be present.
+    """
+    def reading(band):
+        value = frequencies.get(band)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise DriftError(f"band {band} has no frequency")
+        return count(value)
+
+    code, bit = 0, bands >> 1
+    while bit:
+        if reading(code | bit) >= COUNT_TARGET:
+            code |= bit
+        bit >>= 1
+    if code == bands - 1:
+        return code
+    lower, upper = abs(reading(code) - COUNT_TARGET), abs(reading(code + 1) - COUNT_TARGET)
+    return code if lower <= upper else code + 1
+
+
+def secant_voltage(first, second, target=TARGET):
+    """vctrl for the target on the line through two (V, Hz) readings of one band."""
+    (volts_a, hertz_a), (volts_b, hertz_b) = first, second
+    values = (volts_a, hertz_a, volts_b, hertz_b)
+    if not all(math.isfinite(value) for value in values) or volts_a == volts_b:
+        raise DriftError(f"the band's two readings are missing or at one voltage: {first} {second}")
+    slope = (hertz_b - hertz_a) / (volts_b - volts_a)
+    if not slope > 0:
+        raise DriftError(f"the band falls with vctrl: {first} {second}")
+    return volts_b + (target - hertz_b) / slope
+
+
+def window_margin(volts):
+    """Distance of vctrl inside the pump's window, negative outside."""
+    return min(volts - WINDOW_LOW, WINDOW_HIGH - volts)
+
+
+def estimate_lock(frequencies, band, hold):
+    """First estimate of the lock voltage of a band from the hold-level readings of one extreme.
+
+    A band not read there is placed between its read neighbours, or by the band step beyond them.
+    """
+    bands = sorted(frequencies)
+    if not bands:
+        raise DriftError("no band was read")
+    if band in frequencies:
+        hertz = frequencies[band]
+    elif len(bands) == 1:
+        raise DriftError(f"band {band} is not read and one band gives no step")
+    else:
+        hertz = float(np.interp(band, bands, [frequencies[item] for item in bands]))
+        if band < bands[0] or band > bands[-1]:
+            end = bands[:2] if band < bands[0] else bands[-2:]
+            step = (frequencies[end[1]] - frequencies[end[0]]) / (end[1] - end[0])
+            near = end[0] if band < bands[0] else end[1]
+            hertz = frequencies[near] + step * (band - near)
+    volts = hold + (TARGET - hertz) / KVCO_GUESS
+    return float(np.clip(volts, *VCTRL_RANGE))
+
+
+def secant_step(volts, hertz, target=TARGET):
+    """The second level of a band's reading, as the deck computes it."""
+    delta = (target - hertz) / KVCO_GUESS
+    if abs(delta) < SECANT_MIN:
+        delta = SECANT_MIN if delta >= 0 else -SECANT_MIN
+    return float(np.clip(volts + delta, *VCTRL_RANGE))
+
+
+# DECKS
+
+def instance(name, subckt, nets):
+    """An instance wired by port name, so the bench follows the netlist's port list."""
+    ports = preset.netlist_ports(subckt)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise DriftError(f"{subckt} has ports {missing} that the drift bench does not drive")
+    return f"{name} {' '.join(nets[port] for port in ports)} {subckt}"
+
+
+SUPPLIES = ("vdd_vco", "vdd_bias", "vdd_div")
+
+
+def harness(extreme, band, vctrl, start):
+    """The oscillator with its coil, the bias block and the CML divider, loaded as in the vco bench."""
+    lines = [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
+             f".include {ROOT / 'ip' / 'models' / 'coil.sp'}", "",
+             # These follow the header's own .temp and vdd, and the later line wins in ngspice.
+             f".temp {extreme.temp:g}", f".param vdd={extreme.vdd:g}", ""]
+    lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
+    lines += [f"vc_band{bit} band{bit} 0 {extreme.vdd * level:g}" for bit, level in enumerate(preset.bits(band, 4))]
+    lines += [f"vc_vctrl vctrl 0 {vctrl:.5f}", "vc_en en 0 {vdd}"]
+
+    # bias iosc feeds the oscillator's iref where both blocks have the port
+    nets = {"outp": "tank_p", "outn": "tank_n", "vctrl": "vctrl", "vvar": "vvar", "iref": "iosc",
+            "band0": "band0", "band1": "band1", "band2": "band2", "band3": "band3", "en": "en",
+            "vdd": "vdd_vco", "vss": "0"}
+    has_iref = "iref" in preset.netlist_ports("vco")
+    has_iosc = "iosc" in preset.netlist_ports("bias")
+    if has_iref != has_iosc:
+        raise DriftError("the oscillator's iref and the bias block's iosc must come together")
+    lines += ["xcoil tank_p tank_n vdd_vco coil", instance("xvco", "vco", nets)]
+    nets = {"pd": "0", "ibias": "ibias", "vvar": "vvar", "iosc": "iosc", "vref_ok": "vref_ok",
+            "vdd": "vdd_bias", "vss": "0"} | {f"rtrim{bit}": "0" for bit in range(5)}
+    lines += [instance("xbias", "bias", nets),
+              "xibload ibias ibias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 "
+              "ad=0.82 as=1.65 pd=6.26 ps=12.5",
+              "cw_vref_ok vref_ok 0 5f"]
+
+    # CML divider in run mode at mid trim codes, outputs loaded as by its converters
+    nets = {"inp": "tank_p", "inn": "tank_n", "ref_byp": "0", "bypass": "0", "ip": "div_ip",
+            "in": "div_in", "qp": "div_qp", "qn": "div_qn", "en": "vdd_div", "vdd": "vdd_div", "vss": "0"}
+    nets |= {f"trim{kind}{bit}": "vdd_div" if bit == 2 else "0" for kind in "dq" for bit in range(3)}
+    lines += [instance("xdiv", "iqdiv", nets)]
+    lines += [f"cload_{name} div_{name} 0 20f" for name in ("ip", "in", "qp", "qn")]
+    lines += ["cw_divp tank_p 0 10f", "cw_divn tank_n 0 10f"]
+    lines += [".nodeset v(vvar)={0.625*vdd}", preset.start_line(start),
+              # as in the preset: 0.1 nS of gmin keeps the varactor's cosh in range in the operating point
+              ".options method=trap gmin=1e-10 klu"]
+    return lines
+
+
+def search(extreme):
+    """The logic's band search at the hold level of one extreme, inside one transient.
+
+    Returns each read band's frequency and the tank's state at the end of the last reading.
+    """
+    name = f"search_{extreme.name}"
+    lines = harness(extreme, BANDS >> 1, extreme.hold, preset.Start(preset.START_SWING))
+    lines += [f".save {' '.join(preset.search_vectors())}"]
+    lines += preset.search_control(name, extreme.vdd, target=simulated_frequency(TARGET))
+    log = preset.run(name, lines)
+
+    printed = []
+    for slot, band, hertz in preset.SEARCH_READ.findall(log):
+        try:
+            printed.append((int(round(float(slot))), int(round(float(band))), float(hertz)))
+        except ValueError:
+            raise DriftError(f"{name}: search reading not understood: {slot} {band} {hertz}") from None
+    if not printed or [slot for slot, _, _ in printed] != list(range(len(printed))):
+        raise DriftError(f"{name}: the search's readings are missing or out of order: {printed}")
+
+    # The log prints six digits, so the search is replayed on the waveform's own readings.
+    vectors = preset.search_vectors()
+    time, values = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", len(vectors))
+    edges = loopmeas.rising_edges(time, values[0] - values[1], 0.0)
+    readings = []
+    for slot, band, hertz in printed:
+        own = preset.cycles_frequency(edges, preset.search_start(slot))
+        if not math.isclose(own, hertz, rel_tol=1e-5):
+            raise DriftError(f"{name}: band {band} read {hertz / 1e9:.6f} GHz in the deck, "
+                             f"{own / 1e9:.6f} GHz on the waveform")
+        readings.append((band, own))
+    # the bands the search visits depend on the deck's own raw readings against the raw target
+    trials = preset.search_trials(readings, simulated_frequency(TARGET))
+    if [band for band, _ in readings] != trials:
+        raise DriftError(f"{name}: the deck read bands {[band for band, _ in readings]}, the search needs {trials}")
+    stop = preset.search_start(len(readings) - 1) + preset.SEARCH_WINDOW
+    return {band: true_frequency(hertz) for band, hertz in readings}, preset.read_start(time, values, edges, stop)
+
+
+def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET)):
+    """Control lines of a band's deck: read the first level, step vctrl by the secant, read again."""
+    first_read = CURVE_WAIT
+    second_read = first_read + CURVE_CYCLES / TARGET * 1.2 + SECANT_WAIT
+    stop = second_read + CURVE_CYCLES / TARGET * 1.3
+    return [".control", "set num_threads=1", f"stop when time > {first_read + CURVE_CYCLES / TARGET * 1.2:.5e}",
+            f"tran {step} {stop + 10e-9:.5e} 0 {step}",
+            "meas tran edge_a when v(tank_p)=v(tank_n) rise=1 td=" + f"{first_read:.5e}",
+            f"meas tran edge_b when v(tank_p)=v(tank_n) rise={CURVE_CYCLES + 1} td={first_read:.5e}",
+            f"let hz = {CURVE_CYCLES}/(edge_b - edge_a)",
+            f"let delta = ({target:.6e} - hz)/{KVCO_GUESS:.6e}",
+            f"if abs(delta) < {SECANT_MIN}",
+            "  if delta < 0", f"    let delta = -{SECANT_MIN}", "  else", f"    let delta = {SECANT_MIN}", "  end",
+            "end",
+            f"let level = {first:.6f} + delta",
+            f"if level > {VCTRL_RANGE[1]}", f"  let level = {VCTRL_RANGE[1]}", "end",
+            f"if level < {VCTRL_RANGE[0]}", f"  let level = {VCTRL_RANGE[0]}", "end",
+            "alter vc_vctrl dc = $&level",
+            'echo "curve_first $&hz $&level"',
+            "delete all", f"stop when time > {stop:.5e}", "resume",
+            f"wrdata {name}.dat v(tank_p) v(tank_n) v(vctrl)", "quit", ".endc"], first_read, second_read
+
+
+CURVE_FIRST = re.compile(r"^curve_first\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def lock_voltage(extreme, band, first, start):
+    """vctrl that holds the target in a band at one extreme, from two levels of one deck."""
+    name = f"band{band:02d}_{extreme.name}"
+    control, first_read, second_read = curve_control(name, first)
+    lines = harness(extreme, band, first, start)
+    lines += [".save v(tank_p) v(tank_n) v(vctrl)"] + control
+    log = preset.run(name, lines)
+    printed = CURVE_FIRST.findall(log)
+    if len(printed) != 1:
+        raise DriftError(f"{name}: the deck printed {len(printed)} first readings")
+    try:
+        printed_hertz, printed_level = (float(value) for value in printed[0])
+    except ValueError:
+        raise DriftError(f"{name}: first reading not understood: {printed[0]}") from None
+
+    time, (tank_p, tank_n, vctrl) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", 3)
+    edges = loopmeas.rising_edges(time, tank_p - tank_n, 0.0)
+    hertz_a = preset.cycles_frequency(edges, first_read, CURVE_CYCLES)
+    if not math.isclose(hertz_a, printed_hertz, rel_tol=1e-5):
+        raise DriftError(f"{name}: the deck read {printed_hertz / 1e9:.6f} GHz, the waveform {hertz_a / 1e9:.6f} GHz")
+    second = secant_step(first, hertz_a, simulated_frequency(TARGET))
+    if not math.isclose(second, printed_level, abs_tol=2e-6):
+        raise DriftError(f"{name}: the deck stepped to {printed_level:.6f} V, the secant gives {second:.6f} V")
+    held = vctrl[time >= second_read]
+    if len(held) < 2 or np.ptp(held) > 1e-6 or abs(held[0] - second) > 2e-6:
+        raise DriftError(f"{name}: vctrl is not held at {second:.6f} V while the second level is read")
+    hertz_b = preset.cycles_frequency(edges, second_read, CURVE_CYCLES)
+    readings = ((first, true_frequency(hertz_a)), (second, true_frequency(hertz_b)))
+    return secant_voltage(*readings), readings
+
+
+# BENCH
+
+def drift_figures(bands, locks, pairs):
+    """Figures of every pair both ways.
+
+    bands maps each extreme to the band its calibration chose, and locks maps (band, extreme) to the
+    vctrl that holds the target there. The margin of a direction is the worst of its two voltages.
+    Returns the figures and the direction of the worst margin, as (calibrated, held).
+    """
+    figures, margins = {}, {}
+    for pair in pairs:
+        for calibrated, held in (pair, pair[::-1]):
+            band = bands[calibrated]
+            own, moved = locks[(band, calibrated)], locks[(band, held)]
+            if not (math.isfinite(own) and math.isfinite(moved)):
+                raise DriftError(f"band {band} has no lock voltage at {calibrated} or {held}")
+            figures[f"band_{calibrated}"] = band
+            figures[f"vctrl_{calibrated}"] = own
+            figures[f"vctrl_{calibrated}_at_{held}"] = moved
+            margins[(calibrated, held)] = min(window_margin(own), window_margin(moved))
+    if not margins or not all(math.isfinite(value) for value in margins.values()):
+        raise DriftError(f"the margins are missing or not finite: {margins}")
+    worst = min(margins, key=lambda key: margins[key])
+    figures["drift_margin_v"] = margins[worst]
+    return figures, worst
+
+
+def diagonal_shifts(cold_low, hot_high, hot_low):
+    """vctrl shifts of one band across the two diagonals, from its lock voltages at three corners.
+
+    The temperature part is read at the low supply and the supply part at the hot end. Across the
+    first diagonal they add, and across the other (cold and high against hot and low) they subtract,
+    so long as neither part depends on the other's end.
+    """
+    temperature, supply = hot_low - cold_low, hot_high - hot_low
+    return temperature + supply, temperature - supply
+
+
+def run_pairs(pairs, searched, locks):
+    """Band searches and lock voltages for every pair; searched and locks fill in as they are made."""
+    for pair in pairs:
+        for name in pair:
+            if name not in searched:
+                searched[name] = search(EXTREMES[name])
+                frequencies, _ = searched[name]
+                read = ", ".join(f"{band} {hertz / 1e9:.5f}" for band, hertz in sorted(frequencies.items()))
+                print(f"search at {name} ({EXTREMES[name].temp:g} C, {EXTREMES[name].vdd:g} V, hold "
+                      f"{EXTREMES[name].hold:.4f} V): GHz by band {read}; band {choose_band(frequencies)}")
+    bands = {name: choose_band(frequencies) for name, (frequencies, _) in searched.items()}
+    for pair in pairs:
+        for band in sorted({bands[name] for name in pair}):
+            for name in pair:
+                if (band, name) not in locks:
+                    frequencies, start = searched[name]
+                    read_lock(locks, band, name, estimate_lock(frequencies, band, EXTREMES[name].hold), start)
+    return bands
+
+
+def read_lock(locks, band, name, guess, start):
+    locks[(band, name)], readings = lock_voltage(EXTREMES[name], band, guess, start)
+    read = ", ".join(f"{volts:.4f} V {hertz / 1e9:.5f} GHz" for volts, hertz in readings)
+    print(f"band {band} at {name}: {read}; {locks[(band, name)]:.4f} V for {TARGET / 1e9:g} GHz")
+
+
+def measure():
+    """The first pair both ways, the split of its shift, and the other pair where its shift is larger."""
+    searched, locks = {}, {}
+    bands = run_pairs([FIRST_PAIR], searched, locks)
+    band = bands[FIRST_PAIR[0]]
+    # no search at the split corner: its start comes from the hot end's search
+    guess = float(np.clip(locks[(band, FIRST_PAIR[1])], *VCTRL_RANGE))
+    read_lock(locks, band, SPLIT, guess, searched[FIRST_PAIR[1]][1])
+    first, other = diagonal_shifts(*(locks[(band, name)] for name in (*FIRST_PAIR, SPLIT)))
+    pairs = [FIRST_PAIR]
+    if abs(other) > abs(first):
+        pairs.append(OTHER_PAIR)
+        bands = run_pairs(pairs, searched, locks)
+    figures, worst = drift_figures(bands, locks, pairs)
+    figures |= {"shift_first_pair_v": first, "shift_other_pair_v": other, "pairs_run": len(pairs)}
+    return figures, worst
+
+
+def main():
+    figures, worst = measure()
+    print(f"worst: calibrated at {worst[0]}, held at {worst[1]}")
+    figures["cpu_s"] = cpu_seconds()
+    ngspice_run.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DriftError, loopmeas.MeasureError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)
