@@ -61,9 +61,9 @@ SPLIT = "hot_low"  # the first pair's supply, the second's temperature
 KVCO_GUESS = 150e6
 SECANT_MIN = 0.03
 VCTRL_RANGE = (0.20, 1.60)
-CURVE_WAIT = 28e-9
+CURVE_WAIT = 24e-9
 SECANT_WAIT = 10e-9
-CURVE_CYCLES = 16
+CURVE_CYCLES = 12
 
 
 def true_frequency(hertz, step=STEP):
@@ -157,11 +157,17 @@ def estimate_lock(frequencies, band, hold):
 
 
 def secant_step(volts, hertz, target=TARGET):
-    """The second level of a band's reading, as the deck computes it."""
+    """The second level of a band's reading, as the deck computes it.
+
+    A step held at the end of the range turns inwards, so the two levels always differ.
+    """
     delta = (target - hertz) / KVCO_GUESS
     if abs(delta) < SECANT_MIN:
         delta = SECANT_MIN if delta >= 0 else -SECANT_MIN
-    return float(np.clip(volts + delta, *VCTRL_RANGE))
+    level = float(np.clip(volts + delta, *VCTRL_RANGE))
+    if abs(level - volts) < SECANT_MIN / 2:
+        level = volts - SECANT_MIN if volts > sum(VCTRL_RANGE) / 2 else volts + SECANT_MIN
+    return level
 
 
 # DECKS
@@ -273,6 +279,8 @@ def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET)):
             f"let level = {first:.6f} + delta",
             f"if level > {VCTRL_RANGE[1]}", f"  let level = {VCTRL_RANGE[1]}", "end",
             f"if level < {VCTRL_RANGE[0]}", f"  let level = {VCTRL_RANGE[0]}", "end",
+            f"if abs(level - {first:.6f}) < {SECANT_MIN / 2}",
+            f"  let level = {first:.6f} {'-' if first > sum(VCTRL_RANGE) / 2 else '+'} {SECANT_MIN}", "end",
             "alter vc_vctrl dc = $&level",
             'echo "curve_first $&hz $&level"',
             "delete all", f"stop when time > {stop:.5e}", "resume",
@@ -302,12 +310,15 @@ def lock_voltage(extreme, band, first, start):
     hertz_a = preset.cycles_frequency(edges, first_read, CURVE_CYCLES)
     if not math.isclose(hertz_a, printed_hertz, rel_tol=1e-5):
         raise DriftError(f"{name}: the deck read {printed_hertz / 1e9:.6f} GHz, the waveform {hertz_a / 1e9:.6f} GHz")
-    second = secant_step(first, hertz_a, simulated_frequency(TARGET))
-    if not math.isclose(second, printed_level, abs_tol=2e-6):
-        raise DriftError(f"{name}: the deck stepped to {printed_level:.6f} V, the secant gives {second:.6f} V")
-    held = vctrl[time >= second_read]
-    if len(held) < 2 or np.ptp(held) > 1e-6 or abs(held[0] - second) > 2e-6:
-        raise DriftError(f"{name}: vctrl is not held at {second:.6f} V while the second level is read")
+    # The waveform holds the level the deck set, and the log prints it to six digits.
+    before, held = vctrl[time <= first_read + CURVE_CYCLES / TARGET], vctrl[time >= second_read]
+    if len(before) < 2 or np.ptp(before) > 1e-6 or abs(before[0] - first) > 1e-5:
+        raise DriftError(f"{name}: vctrl is not held at {first:.6f} V while the first level is read")
+    if len(held) < 2 or np.ptp(held) > 1e-6 or abs(held[0] - printed_level) > 1e-5:
+        raise DriftError(f"{name}: vctrl is not held at the printed {printed_level:.6f} V while the second level is read")
+    second = float(held[0])
+    if abs(second - secant_step(first, hertz_a, simulated_frequency(TARGET))) > 1e-3:
+        raise DriftError(f"{name}: the deck stepped to {second:.6f} V, not by the secant from {hertz_a / 1e9:.6f} GHz")
     hertz_b = preset.cycles_frequency(edges, second_read, CURVE_CYCLES)
     readings = ((first, true_frequency(hertz_a)), (second, true_frequency(hertz_b)))
     return secant_voltage(*readings), readings

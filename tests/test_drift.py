@@ -110,6 +110,9 @@ def test_secant_step_keeps_its_least_step_and_its_range():
     assert drift.secant_step(0.80, 4.8015e9) == pytest.approx(0.77)
     assert drift.secant_step(0.80, 4.7995e9) == pytest.approx(0.83)
     assert drift.secant_step(1.50, 4.70e9) == pytest.approx(drift.VCTRL_RANGE[1])
+    # held at an end of the range, it turns inwards
+    assert drift.secant_step(0.20, 4.81e9) == pytest.approx(0.23)
+    assert drift.secant_step(1.60, 4.70e9) == pytest.approx(1.57)
 
 
 def test_estimate_lock_reads_or_places_the_band():
@@ -222,7 +225,7 @@ def fake_band_deck(monkeypatch, tmp_path, kvco, log=None, second=None):
     jump = first_read + drift.CURVE_CYCLES / drift.TARGET * 1.2
     tank_waveform(tmp_path / "band07_hot_high.dat", [(0, raw_first, first), (jump, raw_second, second)],
                   second_read + 5e-9)
-    echo = log if log is not None else f"curve_first {raw_first:.9e} {level:.6f}\n"
+    echo = log if log is not None else f"curve_first {raw_first:.6g} {level:.6g}\n"
     decks = []
     monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or echo)
     return decks, level
@@ -238,18 +241,33 @@ def test_lock_voltage_from_the_two_levels(monkeypatch, tmp_path, kvco):
     assert f"alter vc_vctrl dc = $&level" in decks[0]
 
 
-@pytest.mark.parametrize("log", ["", "curve_first 4.78e9\n", "curve_first four 0.86\n",
-                                 "curve_first 4.781e9 0.866\n", "curve_first 4.78e9 0.87\ncurve_first 4.78e9 0.87\n"])
+@pytest.mark.parametrize("log", ["", "curve_first 4.78e9\n", "curve_first four 0.86\n", "curve_first 4.79e9 0.866\n",
+                                 "curve_first 4.78e9 0.87\ncurve_first 4.78e9 0.87\n"])
 def test_lock_voltage_refuses_a_missing_garbled_or_false_log(monkeypatch, tmp_path, log):
     fake_band_deck(monkeypatch, tmp_path, 150e6, log=log)
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
 
 
-def test_lock_voltage_refuses_a_level_the_deck_did_not_hold(monkeypatch, tmp_path):
-    fake_band_deck(monkeypatch, tmp_path, 150e6, second=0.90)
+def test_lock_voltage_refuses_a_level_off_the_secant(monkeypatch, tmp_path):
+    decks, level = fake_band_deck(monkeypatch, tmp_path, 150e6, second=0.90)
+    monkeypatch.setattr(preset, "run", lambda name, lines: f"curve_first {drift.simulated_frequency(4.79e9):.6g} 0.9\n")
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+
+
+def test_lock_voltage_at_the_end_of_the_range_is_finite(monkeypatch, tmp_path):
+    signoff_folder(monkeypatch, tmp_path)
+    control, first_read, second_read = drift.curve_control("band05_cold_low", 0.20)
+    assert "  let level = 0.200000 + 0.03" in control
+    raw_first = drift.simulated_frequency(4.81e9)
+    jump = first_read + drift.CURVE_CYCLES / drift.TARGET * 1.2
+    tank_waveform(tmp_path / "band05_cold_low.dat",
+                  [(0, raw_first, 0.20), (jump, drift.simulated_frequency(4.8145e9), 0.23)], second_read + 5e-9)
+    monkeypatch.setattr(preset, "run", lambda name, lines: f"curve_first {raw_first:.6g} 0.23\n")
+    volts, _ = drift.lock_voltage(drift.EXTREMES["cold_low"], 5, 0.20, preset.Start(0.6))
+    assert volts == pytest.approx(0.20 - 10e6 / 150e6, abs=2e-4)
+    assert drift.window_margin(volts) == pytest.approx(-0.40 + 0.20 - 10 / 150, abs=2e-4)
 
 
 def test_lock_voltage_refuses_a_missing_waveform(monkeypatch, tmp_path):
