@@ -55,15 +55,22 @@ SPLIT = "hot_low"  # the first pair's supply, the second's temperature
 # CURVE READING
 # Each band is read in a deck of its own, started near its amplitude from the search's state at
 # that temperature, because a band switch inside a deck leaves the frequency creeping for tens of
-# ns. The first level is the estimate of the lock voltage, read once the start has settled to
-# about 0.1 MHz. The second is one secant step from it, at least SECANT_MIN away so the slope is
-# well read, and read when the varactor bias lag of that small step is under 0.1 MHz.
+# ns. The first level is the estimate of the lock voltage. Each later level is a secant step,
+# until a reading from the second on lies within CLOSE of the target. A reading 30 ns after the
+# start is within about 0.3 MHz of the settled tank, and 8 ns after a step of 50 mV the varactor
+# bias lag leaves about 0.3 MHz at ss, so the last reading is good to about 0.5 MHz (3 mV).
+# Beyond VCTRL_RANGE the varactor flattens out, so a band that needs more is reported at its end,
+# which makes its margin the least by which it misses.
 KVCO_GUESS = 150e6
+KVCO_FLOOR = KVCO_GUESS / 4  # least slope a secant step trusts
 SECANT_MIN = 0.03
-VCTRL_RANGE = (0.20, 1.60)
-CURVE_WAIT = 24e-9
-SECANT_WAIT = 10e-9
+CLOSE = 1e6
+VCTRL_RANGE = (0.20, 1.50)
+CURVE_WAIT = 20e-9
+SECANT_WAIT = 8e-9
 CURVE_CYCLES = 12
+CURVE_LEVELS = 4
+CURVE_SPAN = 1.2 * CURVE_CYCLES / TARGET
 
 
 def true_frequency(hertz, step=STEP):
@@ -156,18 +163,22 @@ def estimate_lock(frequencies, band, hold):
     return float(np.clip(volts, *VCTRL_RANGE))
 
 
-def secant_step(volts, hertz, target=TARGET):
-    """The second level of a band's reading, as the deck computes it.
+def lock_from_readings(readings, target=TARGET):
+    """vctrl for the target from a band's (V, Hz) readings in the order read.
 
-    A step held at the end of the range turns inwards, so the two levels always differ.
+    The line through the last two is taken, and a voltage beyond VCTRL_RANGE is held at its end.
+    Where the last two do not rise, the band must sit at an end of the range with the target beyond.
     """
-    delta = (target - hertz) / KVCO_GUESS
-    if abs(delta) < SECANT_MIN:
-        delta = SECANT_MIN if delta >= 0 else -SECANT_MIN
-    level = float(np.clip(volts + delta, *VCTRL_RANGE))
-    if abs(level - volts) < SECANT_MIN / 2:
-        level = volts - SECANT_MIN if volts > sum(VCTRL_RANGE) / 2 else volts + SECANT_MIN
-    return level
+    if len(readings) < 2:
+        raise DriftError(f"a band needs two readings, found {readings}")
+    (volts_a, hertz_a), (volts_b, hertz_b) = readings[-2:]
+    low, high = VCTRL_RANGE
+    if math.isfinite(hertz_b) and volts_a != volts_b and not (hertz_b - hertz_a) / (volts_b - volts_a) > 0:
+        if math.isclose(volts_b, high, abs_tol=1e-4) and hertz_b < target:
+            return high
+        if math.isclose(volts_b, low, abs_tol=1e-4) and hertz_b > target:
+            return low
+    return float(np.clip(secant_voltage(readings[-2], readings[-1], target), low, high))
 
 
 # DECKS
@@ -262,66 +273,84 @@ def search(extreme):
     return {band: true_frequency(hertz) for band, hertz in readings}, preset.read_start(time, values, edges, stop)
 
 
+def read_time(slot):
+    return CURVE_WAIT + slot * (CURVE_SPAN + SECANT_WAIT)
+
+
 def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET)):
-    """Control lines of a band's deck: read the first level, step vctrl by the secant, read again."""
-    first_read = CURVE_WAIT
-    second_read = first_read + CURVE_CYCLES / TARGET * 1.2 + SECANT_WAIT
-    stop = second_read + CURVE_CYCLES / TARGET * 1.3
-    return [".control", "set num_threads=1", f"stop when time > {first_read + CURVE_CYCLES / TARGET * 1.2:.5e}",
-            f"tran {step} {stop + 10e-9:.5e} 0 {step}",
-            "meas tran edge_a when v(tank_p)=v(tank_n) rise=1 td=" + f"{first_read:.5e}",
-            f"meas tran edge_b when v(tank_p)=v(tank_n) rise={CURVE_CYCLES + 1} td={first_read:.5e}",
-            f"let hz = {CURVE_CYCLES}/(edge_b - edge_a)",
-            f"let delta = ({target:.6e} - hz)/{KVCO_GUESS:.6e}",
-            f"if abs(delta) < {SECANT_MIN}",
-            "  if delta < 0", f"    let delta = -{SECANT_MIN}", "  else", f"    let delta = {SECANT_MIN}", "  end",
-            "end",
-            f"let level = {first:.6f} + delta",
-            f"if level > {VCTRL_RANGE[1]}", f"  let level = {VCTRL_RANGE[1]}", "end",
-            f"if level < {VCTRL_RANGE[0]}", f"  let level = {VCTRL_RANGE[0]}", "end",
-            f"if abs(level - {first:.6f}) < {SECANT_MIN / 2}",
-            f"  let level = {first:.6f} {'-' if first > sum(VCTRL_RANGE) / 2 else '+'} {SECANT_MIN}", "end",
-            "alter vc_vctrl dc = $&level",
-            'echo "curve_first $&hz $&level"',
-            "delete all", f"stop when time > {stop:.5e}", "resume",
-            f"wrdata {name}.dat v(tank_p) v(tank_n) v(vctrl)", "quit", ".endc"], first_read, second_read
+    """Control lines of a band's deck: a reading at each level, then a secant step, until close."""
+    low, high = VCTRL_RANGE
+    lines = [".control", "set num_threads=1", f"let target = {target:.6e}", f"let level = {first:.6f}",
+             "let last_level = level", "let last_hz = 0", "let slot = 0", f"let tread = {read_time(0):.5e}",
+             f"stop when time > {read_time(0) + CURVE_SPAN:.5e}",
+             f"tran {step} {read_time(CURVE_LEVELS) + 10e-9:.5e} 0 {step}",
+             f"while slot < {CURVE_LEVELS}",
+             "  meas tran edge_a when v(tank_p)=v(tank_n) rise=1 td=$&tread",
+             f"  meas tran edge_b when v(tank_p)=v(tank_n) rise={CURVE_CYCLES + 1} td=$&tread",
+             f"  let hz = {CURVE_CYCLES}/(edge_b - edge_a)",
+             '  echo "curve_read $&slot $&level $&hz"',
+             f"  if slot > 0 and abs(target - hz) < {CLOSE:.3e}", "    break", "  end",
+             f"  let slope = {KVCO_GUESS:.6e}",
+             "  if slot > 0", "    let slope = (hz - last_hz)/(level - last_level)", "  end",
+             f"  if slope < {KVCO_FLOOR:.6e}", f"    let slope = {KVCO_FLOOR:.6e}", "  end",
+             "  let delta = (target - hz)/slope",
+             f"  if slot = 0 and abs(delta) < {SECANT_MIN}",
+             "    if delta < 0", f"      let delta = -{SECANT_MIN}", "    else", f"      let delta = {SECANT_MIN}", "    end",
+             "  end",
+             "  let next = level + delta",
+             f"  if next > {high}", f"    let next = {high}", "  end",
+             f"  if next < {low}", f"    let next = {low}", "  end",
+             # held at an end: the first step turns inwards, a later one ends the reading
+             "  if abs(next - level) < 1e-4",
+             "    if slot > 0", "      break", "    end",
+             f"    if level > {(low + high) / 2}", f"      let next = level - {SECANT_MIN}", "    else",
+             f"      let next = level + {SECANT_MIN}", "    end",
+             "  end",
+             "  let last_level = level", "  let last_hz = hz", "  let level = next", "  let slot = slot + 1",
+             f"  if slot < {CURVE_LEVELS}",
+             "    alter vc_vctrl dc = $&level",
+             f"    let tread = tread + {CURVE_SPAN + SECANT_WAIT:.5e}",
+             f"    let tstop = tread + {CURVE_SPAN:.5e}",
+             "    delete all", "    stop when time > $&tstop", "    resume",
+             "  end",
+             "end",
+             f"wrdata {name}.dat v(tank_p) v(tank_n) v(vctrl)", "quit", ".endc"]
+    return lines
 
 
-CURVE_FIRST = re.compile(r"^curve_first\s+(\S+)\s+(\S+)\s*$", re.M)
+CURVE_READ = re.compile(r"^curve_read\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 def lock_voltage(extreme, band, first, start):
-    """vctrl that holds the target in a band at one extreme, from two levels of one deck."""
+    """vctrl that holds the target in a band at one extreme, and the (V, Hz) readings it came from."""
     name = f"band{band:02d}_{extreme.name}"
-    control, first_read, second_read = curve_control(name, first)
     lines = harness(extreme, band, first, start)
-    lines += [".save v(tank_p) v(tank_n) v(vctrl)"] + control
+    lines += [".save v(tank_p) v(tank_n) v(vctrl)"] + curve_control(name, first)
     log = preset.run(name, lines)
-    printed = CURVE_FIRST.findall(log)
-    if len(printed) != 1:
-        raise DriftError(f"{name}: the deck printed {len(printed)} first readings")
-    try:
-        printed_hertz, printed_level = (float(value) for value in printed[0])
-    except ValueError:
-        raise DriftError(f"{name}: first reading not understood: {printed[0]}") from None
+    printed = []
+    for slot, level, hertz in CURVE_READ.findall(log):
+        try:
+            printed.append((int(round(float(slot))), float(level), float(hertz)))
+        except ValueError:
+            raise DriftError(f"{name}: reading not understood: {slot} {level} {hertz}") from None
+    if len(printed) < 2 or [slot for slot, _, _ in printed] != list(range(len(printed))):
+        raise DriftError(f"{name}: the deck's readings are missing or out of order: {printed}")
+    if abs(printed[0][1] - first) > 1e-5:
+        raise DriftError(f"{name}: the deck started at {printed[0][1]} V, not {first:.6f} V")
 
+    # Each reading again on the waveform, at the level the waveform holds there
     time, (tank_p, tank_n, vctrl) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", 3)
     edges = loopmeas.rising_edges(time, tank_p - tank_n, 0.0)
-    hertz_a = preset.cycles_frequency(edges, first_read, CURVE_CYCLES)
-    if not math.isclose(hertz_a, printed_hertz, rel_tol=1e-5):
-        raise DriftError(f"{name}: the deck read {printed_hertz / 1e9:.6f} GHz, the waveform {hertz_a / 1e9:.6f} GHz")
-    # The waveform holds the level the deck set, and the log prints it to six digits.
-    before, held = vctrl[time <= first_read + CURVE_CYCLES / TARGET], vctrl[time >= second_read]
-    if len(before) < 2 or np.ptp(before) > 1e-6 or abs(before[0] - first) > 1e-5:
-        raise DriftError(f"{name}: vctrl is not held at {first:.6f} V while the first level is read")
-    if len(held) < 2 or np.ptp(held) > 1e-6 or abs(held[0] - printed_level) > 1e-5:
-        raise DriftError(f"{name}: vctrl is not held at the printed {printed_level:.6f} V while the second level is read")
-    second = float(held[0])
-    if abs(second - secant_step(first, hertz_a, simulated_frequency(TARGET))) > 1e-3:
-        raise DriftError(f"{name}: the deck stepped to {second:.6f} V, not by the secant from {hertz_a / 1e9:.6f} GHz")
-    hertz_b = preset.cycles_frequency(edges, second_read, CURVE_CYCLES)
-    readings = ((first, true_frequency(hertz_a)), (second, true_frequency(hertz_b)))
-    return secant_voltage(*readings), readings
+    readings = []
+    for slot, level, hertz in printed:
+        own = preset.cycles_frequency(edges, read_time(slot), CURVE_CYCLES)
+        if not math.isclose(own, hertz, rel_tol=1e-5):
+            raise DriftError(f"{name}: level {slot} read {hertz / 1e9:.6f} GHz in the deck, {own / 1e9:.6f} GHz on the waveform")
+        held = vctrl[(time >= read_time(slot)) & (time <= read_time(slot) + CURVE_SPAN)]
+        if len(held) < 2 or np.ptp(held) > 1e-6 or abs(held[0] - level) > 1e-5:
+            raise DriftError(f"{name}: vctrl is not held at the printed {level:.6f} V while level {slot} is read")
+        readings.append((float(held[0]), true_frequency(own)))
+    return lock_from_readings(readings), readings
 
 
 # BENCH

@@ -105,14 +105,25 @@ def test_window_margin_is_signed():
     assert drift.window_margin(0.30) == pytest.approx(-0.10)
 
 
-def test_secant_step_keeps_its_least_step_and_its_range():
-    assert drift.secant_step(0.80, 4.785e9) == pytest.approx(0.90)
-    assert drift.secant_step(0.80, 4.8015e9) == pytest.approx(0.77)
-    assert drift.secant_step(0.80, 4.7995e9) == pytest.approx(0.83)
-    assert drift.secant_step(1.50, 4.70e9) == pytest.approx(drift.VCTRL_RANGE[1])
-    # held at an end of the range, it turns inwards
-    assert drift.secant_step(0.20, 4.81e9) == pytest.approx(0.23)
-    assert drift.secant_step(1.60, 4.70e9) == pytest.approx(1.57)
+def test_lock_from_readings_takes_the_last_two():
+    readings = [(0.80, 4.70e9), (0.90, 4.79e9), (0.95, 4.796e9)]
+    assert drift.lock_from_readings(readings) == pytest.approx(0.95 + 4 / 120)
+    assert drift.lock_from_readings(readings[:2] + [(0.85, 4.784e9)]) == pytest.approx(0.90 + 10 / 120)
+
+
+def test_lock_from_readings_holds_a_band_out_of_reach_at_the_end():
+    assert drift.lock_from_readings([(1.40, 4.70e9), (1.50, 4.715e9)]) == drift.VCTRL_RANGE[1]
+    # flat or falling at the end of the range
+    assert drift.lock_from_readings([(1.47, 4.716e9), (1.50, 4.715e9)]) == drift.VCTRL_RANGE[1]
+    assert drift.lock_from_readings([(0.23, 4.8118e9), (0.20, 4.8120e9)]) == drift.VCTRL_RANGE[0]
+    assert drift.window_margin(drift.lock_from_readings([(0.23, 4.8118e9), (0.20, 4.8105e9)])) == pytest.approx(-0.20)
+
+
+def test_lock_from_readings_refuses_a_falling_band_inside_the_range():
+    with pytest.raises(drift.DriftError):
+        drift.lock_from_readings([(0.80, 4.80e9), (0.85, 4.79e9)])
+    with pytest.raises(drift.DriftError):
+        drift.lock_from_readings([(0.80, 4.80e9)])
 
 
 def test_estimate_lock_reads_or_places_the_band():
@@ -212,69 +223,63 @@ def tank_waveform(path, pieces, stop, step=0.5e-12):
     np.savetxt(path, np.column_stack([time, 1.8 + wave, time, 1.8 - wave, time, volts]))
 
 
-def fake_band_deck(monkeypatch, tmp_path, kvco, log=None, second=None):
-    """lock_voltage on a deck whose band runs at 4.79 GHz at 0.80 V and rises kvco Hz/V."""
+def fake_band_deck(monkeypatch, tmp_path, levels, kvco, log=None, held=None):
+    """lock_voltage on a deck that reads these levels of a band at 4.79 GHz at 0.80 V rising kvco Hz/V."""
     signoff_folder(monkeypatch, tmp_path)
-    first = 0.80
-    control, first_read, second_read = drift.curve_control("band07_hot_high", first)
-    raw_first = drift.simulated_frequency(4.79e9)
-    level = drift.secant_step(first, raw_first, drift.simulated_frequency(drift.TARGET))
-    if second is None:
-        second = level
-    raw_second = drift.simulated_frequency(4.79e9 + kvco * (second - first))
-    jump = first_read + drift.CURVE_CYCLES / drift.TARGET * 1.2
-    tank_waveform(tmp_path / "band07_hot_high.dat", [(0, raw_first, first), (jump, raw_second, second)],
-                  second_read + 5e-9)
-    echo = log if log is not None else f"curve_first {raw_first:.6g} {level:.6g}\n"
+    held = held or levels
+    raw = [drift.simulated_frequency(4.79e9 + kvco * (volts - 0.80)) for volts in held]
+    pieces = [(0 if slot == 0 else drift.read_time(slot - 1) + drift.CURVE_SPAN + 2e-12, hertz, volts)
+              for slot, (volts, hertz) in enumerate(zip(held, raw))]
+    tank_waveform(tmp_path / "band07_hot_high.dat", pieces, drift.read_time(len(levels)))
+    echo = log if log is not None else "".join(
+        f"curve_read {slot} {volts:.6g} {hertz:.6g}\n" for slot, (volts, hertz) in enumerate(zip(levels, raw)))
     decks = []
     monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or echo)
-    return decks, level
+    return decks
 
 
 @pytest.mark.parametrize("kvco", [120e6, 240e6])
-def test_lock_voltage_from_the_two_levels(monkeypatch, tmp_path, kvco):
-    decks, level = fake_band_deck(monkeypatch, tmp_path, kvco)
-    assert level == pytest.approx(0.80 + 10e6 / 150e6, rel=2e-3)
+def test_lock_voltage_from_the_readings(monkeypatch, tmp_path, kvco):
+    decks = fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83, 0.86], kvco)
     volts, readings = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
     assert volts == pytest.approx(0.80 + 10e6 / kvco, abs=2e-4)
+    assert [level for level, _ in readings] == pytest.approx([0.80, 0.83, 0.86])
     assert readings[0][1] == pytest.approx(4.79e9, rel=2e-6)
-    assert f"alter vc_vctrl dc = $&level" in decks[0]
+    assert "vc_vctrl vctrl 0 0.80000" in decks[0] and "    alter vc_vctrl dc = $&level" in decks[0]
 
 
-@pytest.mark.parametrize("log", ["", "curve_first 4.78e9\n", "curve_first four 0.86\n", "curve_first 4.79e9 0.866\n",
-                                 "curve_first 4.78e9 0.87\ncurve_first 4.78e9 0.87\n"])
+LINES = ["curve_read 0 0.8 4.78426e+09", "curve_read 1 0.83 4.78786e+09"]
+
+
+@pytest.mark.parametrize("log", ["", LINES[0], LINES[1], LINES[0] + "\n" + LINES[0],
+                                 LINES[0] + "\n" + LINES[1].replace("0.83", "0.8x3"),
+                                 LINES[0] + "\n" + LINES[1].replace("4.78786", "4.78886"),
+                                 LINES[0].replace("0.8 ", "0.81 ") + "\n" + LINES[1]])
 def test_lock_voltage_refuses_a_missing_garbled_or_false_log(monkeypatch, tmp_path, log):
-    fake_band_deck(monkeypatch, tmp_path, 150e6, log=log)
+    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, log=log + "\n")
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
 
 
-def test_lock_voltage_refuses_a_level_off_the_secant(monkeypatch, tmp_path):
-    decks, level = fake_band_deck(monkeypatch, tmp_path, 150e6, second=0.90)
-    monkeypatch.setattr(preset, "run", lambda name, lines: f"curve_first {drift.simulated_frequency(4.79e9):.6g} 0.9\n")
+def test_lock_voltage_refuses_a_level_the_deck_did_not_hold(monkeypatch, tmp_path):
+    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, held=[0.80, 0.84])
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
-
-
-def test_lock_voltage_at_the_end_of_the_range_is_finite(monkeypatch, tmp_path):
-    signoff_folder(monkeypatch, tmp_path)
-    control, first_read, second_read = drift.curve_control("band05_cold_low", 0.20)
-    assert "  let level = 0.200000 + 0.03" in control
-    raw_first = drift.simulated_frequency(4.81e9)
-    jump = first_read + drift.CURVE_CYCLES / drift.TARGET * 1.2
-    tank_waveform(tmp_path / "band05_cold_low.dat",
-                  [(0, raw_first, 0.20), (jump, drift.simulated_frequency(4.8145e9), 0.23)], second_read + 5e-9)
-    monkeypatch.setattr(preset, "run", lambda name, lines: f"curve_first {raw_first:.6g} 0.23\n")
-    volts, _ = drift.lock_voltage(drift.EXTREMES["cold_low"], 5, 0.20, preset.Start(0.6))
-    assert volts == pytest.approx(0.20 - 10e6 / 150e6, abs=2e-4)
-    assert drift.window_margin(volts) == pytest.approx(-0.40 + 0.20 - 10 / 150, abs=2e-4)
 
 
 def test_lock_voltage_refuses_a_missing_waveform(monkeypatch, tmp_path):
-    fake_band_deck(monkeypatch, tmp_path, 150e6)
+    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
     (tmp_path / "band07_hot_high.dat").write_text("0 1\n")
-    with pytest.raises(Exception):
+    with pytest.raises(drift.loopmeas.MeasureError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+
+
+def test_curve_control_steps_and_ends_inside_its_transient():
+    lines = drift.curve_control("band07_hot_high", 0.20)
+    assert lines[lines.index("    if slot > 0") + 1] == "      break"
+    assert "      let next = level + 0.03" in lines
+    stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
+    assert stop > drift.read_time(drift.CURVE_LEVELS)
 
 
 # BENCH
