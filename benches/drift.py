@@ -55,21 +55,26 @@ SPLIT = "hot_low"  # the first pair's supply, the second's temperature
 # CURVE READING
 # Each band is read in a deck of its own, started near its amplitude from the search's state at
 # that temperature, because a band switch inside a deck leaves the frequency creeping for tens of
-# ns. The first level is the estimate of the lock voltage. Each later level is a secant step,
-# until a reading from the second on lies within CLOSE of the target. A reading 30 ns after the
-# start is within about 0.3 MHz of the settled tank, and 8 ns after a step of 50 mV the varactor
-# bias lag leaves about 0.3 MHz at ss, so the last reading is good to about 0.5 MHz (3 mV).
+# ns. The first level is the estimate of the lock voltage, read 26 ns after the start, when the
+# tank is within about 1 MHz of its settled frequency at ss. Each later level is a secant step,
+# its slope held to the range of the tuning curves and its length to STEP_LIMIT (twice that for
+# the first, on the guessed slope), because the varactor bias lag of a long step makes the next
+# reading fall short of the settled slope. The reading ends at the
+# first level from the second on that lies within CLOSE of the target and was reached by a step of
+# at most STEP_CLOSE. 8 ns after such a step the lag leaves about 0.5 MHz at ss (3 mV).
 # Beyond VCTRL_RANGE the varactor flattens out, so a band that needs more is reported at its end,
 # which makes its margin the least by which it misses.
 KVCO_GUESS = 150e6
-KVCO_FLOOR = KVCO_GUESS / 4  # least slope a secant step trusts
+SLOPE_RANGE = (60e6, 300e6)
 SECANT_MIN = 0.03
+STEP_LIMIT = 0.15
+STEP_CLOSE = 0.08
 CLOSE = 1e6
 VCTRL_RANGE = (0.20, 1.50)
-CURVE_WAIT = 20e-9
+CURVE_WAIT = 26e-9
 SECANT_WAIT = 8e-9
 CURVE_CYCLES = 12
-CURVE_LEVELS = 4
+CURVE_LEVELS = 5
 CURVE_SPAN = 1.2 * CURVE_CYCLES / TARGET
 
 
@@ -289,20 +294,27 @@ def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET)):
              f"  meas tran edge_b when v(tank_p)=v(tank_n) rise={CURVE_CYCLES + 1} td=$&tread",
              f"  let hz = {CURVE_CYCLES}/(edge_b - edge_a)",
              '  echo "curve_read $&slot $&level $&hz"',
-             f"  if slot > 0 and abs(target - hz) < {CLOSE:.3e}", "    break", "  end",
+             f"  if slot > 0 and abs(target - hz) < {CLOSE:.3e} and abs(level - last_level) <= {STEP_CLOSE}",
+             "    break", "  end",
              f"  let slope = {KVCO_GUESS:.6e}",
              "  if slot > 0", "    let slope = (hz - last_hz)/(level - last_level)", "  end",
-             f"  if slope < {KVCO_FLOOR:.6e}", f"    let slope = {KVCO_FLOOR:.6e}", "  end",
+             f"  if slope < {SLOPE_RANGE[0]:.6e}", f"    let slope = {SLOPE_RANGE[0]:.6e}", "  end",
+             f"  if slope > {SLOPE_RANGE[1]:.6e}", f"    let slope = {SLOPE_RANGE[1]:.6e}", "  end",
              "  let delta = (target - hz)/slope",
-             f"  if slot = 0 and abs(delta) < {SECANT_MIN}",
+             f"  if abs(delta) < {SECANT_MIN} and slot = 0",
              "    if delta < 0", f"      let delta = -{SECANT_MIN}", "    else", f"      let delta = {SECANT_MIN}", "    end",
              "  end",
+             # the first step rests on the guessed slope alone, and may be twice as long
+             f"  let limit = {STEP_LIMIT}", "  if slot = 0", f"    let limit = {2 * STEP_LIMIT}", "  end",
+             "  if delta > limit", "    let delta = limit", "  end",
+             "  if delta < -limit", "    let delta = -limit", "  end",
              "  let next = level + delta",
              f"  if next > {high}", f"    let next = {high}", "  end",
              f"  if next < {low}", f"    let next = {low}", "  end",
-             # held at an end: the first step turns inwards, a later one ends the reading
+             # Held at an end, the first step turns inwards, and a later one that would stay there
+             # or go back to the level before ends the reading.
+             "  if slot > 0 and (abs(next - level) < 1e-4 or abs(next - last_level) < 1e-4)", "    break", "  end",
              "  if abs(next - level) < 1e-4",
-             "    if slot > 0", "      break", "    end",
              f"    if level > {(low + high) / 2}", f"      let next = level - {SECANT_MIN}", "    else",
              f"      let next = level + {SECANT_MIN}", "    end",
              "  end",
@@ -422,8 +434,9 @@ def measure():
     searched, locks = {}, {}
     bands = run_pairs([FIRST_PAIR], searched, locks)
     band = bands[FIRST_PAIR[0]]
-    # no search at the split corner: its start comes from the hot end's search
-    guess = float(np.clip(locks[(band, FIRST_PAIR[1])], *VCTRL_RANGE))
+    # No search at the split corner: its start comes from the hot end's search, and its first
+    # level lies midway, since it shares one end's temperature and the other's supply.
+    guess = float(np.clip((locks[(band, FIRST_PAIR[0])] + locks[(band, FIRST_PAIR[1])]) / 2, *VCTRL_RANGE))
     read_lock(locks, band, SPLIT, guess, searched[FIRST_PAIR[1]][1])
     first, other = diagonal_shifts(*(locks[(band, name)] for name in (*FIRST_PAIR, SPLIT)))
     pairs = [FIRST_PAIR]

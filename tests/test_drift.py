@@ -276,7 +276,8 @@ def test_lock_voltage_refuses_a_missing_waveform(monkeypatch, tmp_path):
 
 def test_curve_control_steps_and_ends_inside_its_transient():
     lines = drift.curve_control("band07_hot_high", 0.20)
-    assert lines[lines.index("    if slot > 0") + 1] == "      break"
+    ends = next(index for index, line in enumerate(lines) if line.startswith("  if slot > 0 and (abs(next - level)"))
+    assert lines[ends + 1] == "    break"
     assert "      let next = level + 0.03" in lines
     stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
     assert stop > drift.read_time(drift.CURVE_LEVELS)
