@@ -51,6 +51,9 @@ EXTREMES = {extreme.name: extreme for extreme in (
 FIRST_PAIR = ("cold_low", "hot_high")
 OTHER_PAIR = ("cold_high", "hot_low")
 SPLIT = "hot_low"  # the first pair's supply, the second's temperature
+# A first pair whose vctrl leaves the window loses lock by itself, and the other diagonal, which
+# could only lower the figure further, is then not run.
+FAILED = 0.0
 
 # CURVE READING
 # Each band is read in a deck of its own, started near its amplitude from the search's state at
@@ -59,9 +62,9 @@ SPLIT = "hot_low"  # the first pair's supply, the second's temperature
 # tank is within about 1 MHz of its settled frequency at ss. Each later level is a secant step,
 # its slope held to the range of the tuning curves and its length to STEP_LIMIT (twice that for
 # the first, on the guessed slope), because the varactor bias lag of a long step makes the next
-# reading fall short of the settled slope. The reading ends at the
-# first level from the second on that lies within CLOSE of the target and was reached by a step of
-# at most STEP_CLOSE. 8 ns after such a step the lag leaves about 0.5 MHz at ss (3 mV).
+# reading fall short of the settled slope. The reading ends at the first level from the second on
+# that was reached by a step of at most STEP_CLOSE and lies within CLOSE of the target or on its
+# other side from the level before. 8 ns after such a step the lag leaves about 0.5 MHz at ss.
 # Beyond VCTRL_RANGE the varactor flattens out, so a band that needs more is reported at its end,
 # which makes its margin the least by which it misses.
 KVCO_GUESS = 150e6
@@ -69,7 +72,7 @@ SLOPE_RANGE = (60e6, 300e6)
 SECANT_MIN = 0.03
 STEP_LIMIT = 0.15
 STEP_CLOSE = 0.08
-CLOSE = 1e6
+CLOSE = 1.5e6
 VCTRL_RANGE = (0.20, 1.50)
 CURVE_WAIT = 26e-9
 SECANT_WAIT = 8e-9
@@ -294,8 +297,10 @@ def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET)):
              f"  meas tran edge_b when v(tank_p)=v(tank_n) rise={CURVE_CYCLES + 1} td=$&tread",
              f"  let hz = {CURVE_CYCLES}/(edge_b - edge_a)",
              '  echo "curve_read $&slot $&level $&hz"',
-             f"  if slot > 0 and abs(target - hz) < {CLOSE:.3e} and abs(level - last_level) <= {STEP_CLOSE}",
-             "    break", "  end",
+             # close, or the last two levels bracket the target, after a short step
+             f"  if slot > 0 and abs(level - last_level) <= {STEP_CLOSE}",
+             f"    if abs(target - hz) < {CLOSE:.3e} or (hz - target)*(last_hz - target) <= 0", "      break", "    end",
+             "  end",
              f"  let slope = {KVCO_GUESS:.6e}",
              "  if slot > 0", "    let slope = (hz - last_hz)/(level - last_level)", "  end",
              f"  if slope < {SLOPE_RANGE[0]:.6e}", f"    let slope = {SLOPE_RANGE[0]:.6e}", "  end",
@@ -437,6 +442,10 @@ def measure():
     # No search at the split corner: its start comes from the hot end's search, and its first
     # level lies midway, since it shares one end's temperature and the other's supply.
     guess = float(np.clip((locks[(band, FIRST_PAIR[0])] + locks[(band, FIRST_PAIR[1])]) / 2, *VCTRL_RANGE))
+    figures, worst = drift_figures(bands, locks, [FIRST_PAIR])
+    if figures["drift_margin_v"] < FAILED:
+        print("the first pair leaves the window by itself, so the other diagonal is not run")
+        return figures | {"pairs_run": 1}, worst
     read_lock(locks, band, SPLIT, guess, searched[FIRST_PAIR[1]][1])
     first, other = diagonal_shifts(*(locks[(band, name)] for name in (*FIRST_PAIR, SPLIT)))
     pairs = [FIRST_PAIR]

@@ -285,6 +285,42 @@ def test_curve_control_steps_and_ends_inside_its_transient():
 
 # BENCH
 
+def fake_measure(monkeypatch, locks):
+    """measure() on readings made up from locks[(band, extreme)], every extreme in the band of its own."""
+    bands = {"cold_low": 7, "hot_high": 7, "cold_high": 7, "hot_low": 7}
+    searched, read = [], []
+    monkeypatch.setattr(drift, "search", lambda extreme: searched.append(extreme.name) or (
+        falling_bands(4.8e9 + 7 * 40e6 + 5e6, 40e6), preset.Start(0.6)))
+    monkeypatch.setattr(drift, "lock_voltage", lambda extreme, band, first, start: read.append((band, extreme.name)) or (
+        locks[(band, extreme.name)], ((first, 4.8e9), (first + 0.03, 4.8045e9))))
+    figures, worst = drift.measure()
+    assert all(figures[f"band_{name}"] == bands[name] for name in searched)
+    return figures, searched, read
+
+
+def test_measure_leaves_the_other_pair_out_where_its_shift_is_smaller(monkeypatch):
+    locks = {(7, "cold_low"): 0.70, (7, "hot_high"): 1.00, (7, "hot_low"): 0.90}
+    figures, searched, read = fake_measure(monkeypatch, locks)
+    assert searched == ["cold_low", "hot_high"] and read[-1] == (7, "hot_low")
+    assert figures["shift_first_pair_v"] == pytest.approx(0.30) and figures["shift_other_pair_v"] == pytest.approx(0.10)
+    assert figures["pairs_run"] == 1 and figures["drift_margin_v"] == pytest.approx(0.30)
+
+
+def test_measure_runs_the_other_pair_where_its_shift_is_larger(monkeypatch):
+    locks = {(7, "cold_low"): 0.70, (7, "hot_high"): 0.80, (7, "hot_low"): 1.00, (7, "cold_high"): 0.50}
+    figures, searched, read = fake_measure(monkeypatch, locks)
+    assert searched == ["cold_low", "hot_high", "cold_high", "hot_low"]
+    assert figures["shift_other_pair_v"] == pytest.approx(0.50) and figures["pairs_run"] == 2
+    assert figures["drift_margin_v"] == pytest.approx(0.10)
+
+
+def test_measure_ends_on_a_first_pair_outside_the_window(monkeypatch):
+    locks = {(7, "cold_low"): 0.70, (7, "hot_high"): 1.35}
+    figures, searched, read = fake_measure(monkeypatch, locks)
+    assert read == [(7, "cold_low"), (7, "hot_high")] and figures["drift_margin_v"] == pytest.approx(-0.05)
+    assert "shift_other_pair_v" not in figures
+
+
 def test_bench_exits_non_zero_outside_signoff(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "drift.py")], env=environment,
