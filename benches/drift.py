@@ -29,11 +29,10 @@ COUNT_TARGET = 2048
 
 # EXTREMES
 # The uncompensated tank falls with temperature and, while its references follow vdd, with the
-# supply, so cold and low against hot and high is the widest pair, and it is run both ways. Once
-# vvar carries a temperature slope and the references come from the bandgap, either residual may
-# change sign. The first pair's band is therefore also read at hot and low, which splits its shift
-# into a temperature part and a supply part. The shift across the other diagonal is their
-# difference, and that pair is run as well wherever it is the larger.
+# supply, so cold and low against hot and high is the widest pair. Once vvar carries a temperature
+# slope and the references come from the bandgap, the two residuals may have either sign, and
+# with the bandgap they do not even add from corner to corner (the note on the drift with the
+# bandgap), so no three corners bound the fourth. Both diagonals are run, both ways.
 @dataclass(frozen=True)
 class Extreme:
     name: str
@@ -50,7 +49,6 @@ EXTREMES = {extreme.name: extreme for extreme in (
     Extreme("cold_high", -40, 1.89), Extreme("hot_low", 125, 1.71))}
 FIRST_PAIR = ("cold_low", "hot_high")
 OTHER_PAIR = ("cold_high", "hot_low")
-SPLIT = "hot_low"  # the first pair's supply, the second's temperature
 # A first pair whose vctrl leaves the window loses lock by itself, and the other diagonal, which
 # could only lower the figure further, is then not run.
 FAILED = 0.0
@@ -397,17 +395,6 @@ def drift_figures(bands, locks, pairs):
     return figures, worst
 
 
-def diagonal_shifts(cold_low, hot_high, hot_low):
-    """vctrl shifts of one band across the two diagonals, from its lock voltages at three corners.
-
-    The temperature part is read at the low supply and the supply part at the hot end. Across the
-    first diagonal they add, and across the other (cold and high against hot and low) they subtract,
-    so long as neither part depends on the other's end.
-    """
-    temperature, supply = hot_low - cold_low, hot_high - hot_low
-    return temperature + supply, temperature - supply
-
-
 def run_pairs(pairs, searched, locks):
     """Band searches and lock voltages for every pair; searched and locks fill in as they are made."""
     for pair in pairs:
@@ -435,26 +422,16 @@ def read_lock(locks, band, name, guess, start):
 
 
 def measure():
-    """The first pair both ways, the split of its shift, and the other pair where its shift is larger."""
+    """Both pairs both ways, the other one only where the first stays inside the window."""
     searched, locks = {}, {}
     bands = run_pairs([FIRST_PAIR], searched, locks)
-    band = bands[FIRST_PAIR[0]]
-    # No search at the split corner: its start comes from the hot end's search, and its first
-    # level lies midway, since it shares one end's temperature and the other's supply.
-    guess = float(np.clip((locks[(band, FIRST_PAIR[0])] + locks[(band, FIRST_PAIR[1])]) / 2, *VCTRL_RANGE))
     figures, worst = drift_figures(bands, locks, [FIRST_PAIR])
     if figures["drift_margin_v"] < FAILED:
         print("the first pair leaves the window by itself, so the other diagonal is not run")
         return figures | {"pairs_run": 1}, worst
-    read_lock(locks, band, SPLIT, guess, searched[FIRST_PAIR[1]][1])
-    first, other = diagonal_shifts(*(locks[(band, name)] for name in (*FIRST_PAIR, SPLIT)))
-    pairs = [FIRST_PAIR]
-    if abs(other) > abs(first):
-        pairs.append(OTHER_PAIR)
-        bands = run_pairs(pairs, searched, locks)
-    figures, worst = drift_figures(bands, locks, pairs)
-    figures |= {"shift_first_pair_v": first, "shift_other_pair_v": other, "pairs_run": len(pairs)}
-    return figures, worst
+    bands = run_pairs([FIRST_PAIR, OTHER_PAIR], searched, locks)
+    figures, worst = drift_figures(bands, locks, [FIRST_PAIR, OTHER_PAIR])
+    return figures | {"pairs_run": 2}, worst
 
 
 def main():

@@ -137,13 +137,6 @@ def test_estimate_lock_reads_or_places_the_band():
         drift.estimate_lock({8: 4.82e9}, 9, 0.85)
 
 
-def test_diagonal_shifts_add_and_subtract_the_parts():
-    first, other = drift.diagonal_shifts(cold_low=0.80, hot_high=1.00, hot_low=0.95)
-    assert first == pytest.approx(0.20) and other == pytest.approx(0.10)
-    first, other = drift.diagonal_shifts(cold_low=0.80, hot_high=0.90, hot_low=0.95)
-    assert first == pytest.approx(0.10) and other == pytest.approx(0.20)
-
-
 PAIRS = [("cold_low", "hot_high"), ("cold_high", "hot_low")]
 
 
@@ -298,27 +291,21 @@ def fake_measure(monkeypatch, locks):
     return figures, searched, read
 
 
-def test_measure_leaves_the_other_pair_out_where_its_shift_is_smaller(monkeypatch):
-    locks = {(7, "cold_low"): 0.70, (7, "hot_high"): 1.00, (7, "hot_low"): 0.90}
-    figures, searched, read = fake_measure(monkeypatch, locks)
-    assert searched == ["cold_low", "hot_high"] and read[-1] == (7, "hot_low")
-    assert figures["shift_first_pair_v"] == pytest.approx(0.30) and figures["shift_other_pair_v"] == pytest.approx(0.10)
-    assert figures["pairs_run"] == 1 and figures["drift_margin_v"] == pytest.approx(0.30)
-
-
-def test_measure_runs_the_other_pair_where_its_shift_is_larger(monkeypatch):
-    locks = {(7, "cold_low"): 0.70, (7, "hot_high"): 0.80, (7, "hot_low"): 1.00, (7, "cold_high"): 0.50}
+@pytest.mark.parametrize("low, worst", [("hot_low", 0.35), ("hot_high", 0.40)])
+def test_measure_runs_both_pairs_and_takes_the_worst(monkeypatch, low, worst):
+    locks = {(7, "cold_low"): 0.85, (7, "hot_high"): 0.85, (7, "hot_low"): 0.85, (7, "cold_high"): 0.85}
+    locks[(7, low)] = 0.95 if low == "hot_low" else 0.90
     figures, searched, read = fake_measure(monkeypatch, locks)
     assert searched == ["cold_low", "hot_high", "cold_high", "hot_low"]
-    assert figures["shift_other_pair_v"] == pytest.approx(0.50) and figures["pairs_run"] == 2
-    assert figures["drift_margin_v"] == pytest.approx(0.10)
+    assert sorted(read) == sorted((7, name) for name in searched) and figures["pairs_run"] == 2
+    assert figures["drift_margin_v"] == pytest.approx(worst)
 
 
 def test_measure_ends_on_a_first_pair_outside_the_window(monkeypatch):
     locks = {(7, "cold_low"): 0.70, (7, "hot_high"): 1.35}
     figures, searched, read = fake_measure(monkeypatch, locks)
     assert read == [(7, "cold_low"), (7, "hot_high")] and figures["drift_margin_v"] == pytest.approx(-0.05)
-    assert "shift_other_pair_v" not in figures
+    assert figures["pairs_run"] == 1
 
 
 def test_bench_exits_non_zero_outside_signoff(tmp_path):
