@@ -213,19 +213,30 @@ def tank_waveform(path, pieces, stop, step=0.5e-12):
         volts[time >= begin] = level
     phase = np.concatenate([[0], np.cumsum(hertz[1:] * np.diff(time))])
     wave = 0.3 * np.sin(2 * np.pi * phase + 0.4)
-    np.savetxt(path, np.column_stack([time, 1.8 + wave, time, 1.8 - wave, time, volts]))
+    loop = [column for level in LOOP_LEVELS for column in (time, np.full_like(time, level))]
+    np.savetxt(path, np.column_stack([time, 1.8 + wave, time, 1.8 - wave, time, volts] + loop))
 
 
-def fake_band_deck(monkeypatch, tmp_path, levels, kvco, log=None, held=None):
-    """lock_voltage on a deck that reads these levels of a band at 4.79 GHz at 0.80 V rising kvco Hz/V."""
+LOOP_LEVELS = (1.09, 0.49, 0.87)
+
+
+def fake_band_deck(monkeypatch, tmp_path, levels, kvco, log=None, held=None, neighbour=None):
+    """lock_voltage on a deck that reads these levels of a band at 4.79 GHz at 0.80 V rising kvco Hz/V,
+    then with neighbour as (band, Hz) that band at the hold level of 125 C and 1.89 V."""
     signoff_folder(monkeypatch, tmp_path)
     held = held or levels
     raw = [drift.simulated_frequency(4.79e9 + kvco * (volts - 0.80)) for volts in held]
     pieces = [(0 if slot == 0 else drift.read_time(slot - 1) + drift.CURVE_SPAN + 2e-12, hertz, volts)
               for slot, (volts, hertz) in enumerate(zip(held, raw))]
-    tank_waveform(tmp_path / "band07_hot_high.dat", pieces, drift.read_time(len(levels)))
-    echo = log if log is not None else "".join(
-        f"curve_read {slot} {volts:.6g} {hertz:.6g}\n" for slot, (volts, hertz) in enumerate(zip(levels, raw)))
+    stop = drift.read_time(len(levels))
+    echo = "".join(f"curve_read {slot} {volts:.6g} {hertz:.6g}\n" for slot, (volts, hertz) in enumerate(zip(levels, raw)))
+    if neighbour:
+        switch = drift.read_time(len(levels) - 1) + drift.CURVE_SPAN + 2e-12
+        pieces.append((switch, drift.simulated_frequency(neighbour[1]), drift.EXTREMES["hot_high"].hold))
+        stop = switch + 20e-9
+        echo += f"band_read {neighbour[0]} {drift.simulated_frequency(neighbour[1]):.6g}\n"
+    tank_waveform(tmp_path / "band07_hot_high.dat", pieces, stop)
+    echo = log if log is not None else echo
     decks = []
     monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or echo)
     return decks
@@ -234,8 +245,10 @@ def fake_band_deck(monkeypatch, tmp_path, levels, kvco, log=None, held=None):
 @pytest.mark.parametrize("kvco", [120e6, 240e6])
 def test_lock_voltage_from_the_readings(monkeypatch, tmp_path, kvco):
     decks = fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83, 0.86], kvco)
-    volts, readings = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+    volts, readings, state, check = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
     assert volts == pytest.approx(0.80 + 10e6 / kvco, abs=2e-4)
+    assert check is None and state.swing == pytest.approx(0.3, rel=1e-3)
+    assert [state.loop[node] for node in preset.LOOP_NODES] == pytest.approx(LOOP_LEVELS)
     assert [level for level, _ in readings] == pytest.approx([0.80, 0.83, 0.86])
     assert readings[0][1] == pytest.approx(4.79e9, rel=2e-6)
     assert "vc_vctrl vctrl 0 0.80000" in decks[0] and "    alter vc_vctrl dc = $&level" in decks[0]
@@ -252,6 +265,25 @@ def test_lock_voltage_refuses_a_missing_garbled_or_false_log(monkeypatch, tmp_pa
     fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, log=log + "\n")
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+
+
+def test_lock_voltage_reads_the_band_check(monkeypatch, tmp_path):
+    # the band's line reaches 4.79 + 0.12 x (0.8925 - 0.80) GHz at the hold level, above the target
+    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, neighbour=(8, 4.775e9))
+    _, _, _, check = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6), check=True)
+    assert check.band == 7 and check.neighbour == 8
+    assert check.at_hold == pytest.approx(4.79e9 + 120e6 * 0.0925, rel=2e-6)
+    assert check.neighbour_hertz == pytest.approx(4.775e9, rel=2e-6)
+    assert drift.checked_band(check) == 7
+
+
+@pytest.mark.parametrize("neighbour, log", [((6, 4.775e9), None), ((8, 4.775e9), "curve_read 0 0.8 4.78426e+09\n")])
+def test_lock_voltage_refuses_a_wrong_or_missing_band_check(monkeypatch, tmp_path, neighbour, log):
+    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, neighbour=neighbour)
+    if log:
+        monkeypatch.setattr(preset, "run", lambda name, lines: log + "curve_read 1 0.83 4.78786e+09\n")
+    with pytest.raises(drift.DriftError):
+        drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6), check=True)
 
 
 def test_lock_voltage_refuses_a_level_the_deck_did_not_hold(monkeypatch, tmp_path):
@@ -278,16 +310,37 @@ def test_curve_control_steps_and_ends_inside_its_transient():
 
 # BENCH
 
-def fake_measure(monkeypatch, locks):
-    """measure() on readings made up from locks[(band, extreme)], every extreme in the band of its own."""
-    bands = {"cold_low": 7, "hot_high": 7, "cold_high": 7, "hot_low": 7}
+def test_checked_band_takes_the_nearer_of_a_bracketing_pair():
+    check = drift.BandCheck(7, 4.8e9 + 5e6, 8, 4.8e9 - 30e6)
+    assert drift.checked_band(check) == 7
+    assert drift.checked_band(drift.BandCheck(7, 4.8e9 + 30e6, 8, 4.8e9 - 5e6)) == 8
+    assert drift.checked_band(drift.BandCheck(7, 4.8e9 - 5e6, 6, 4.8e9 + 30e6)) == 7
+    assert drift.checked_band(drift.BandCheck(7, 4.8e9 - 30e6, 6, 4.8e9 + 5e6)) == 6
+
+
+def test_checked_band_asks_for_the_search_where_the_pair_does_not_bracket():
+    assert drift.checked_band(drift.BandCheck(7, 4.8e9 + 50e6, 8, 4.8e9 + 10e6)) is None
+    assert drift.checked_band(drift.BandCheck(7, 4.8e9 - 10e6, 6, 4.8e9 - 1e6)) is None
+
+
+def fake_measure(monkeypatch, locks, offsets=None):
+    """measure() on made-up decks: locks[(band, extreme)] as the lock voltages, and at each extreme
+    bands falling 40 MHz apart with band 7 offsets[extreme] above the target at the hold level."""
+    offsets = {"cold_low": 5e6, "hot_high": 5e6, "cold_high": 5e6, "hot_low": 5e6} | (offsets or {})
+    tables = {name: falling_bands(4.8e9 + 7 * 40e6 + offset, 40e6) for name, offset in offsets.items()}
     searched, read = [], []
+
+    def lock_voltage(extreme, band, first, start, check=False):
+        read.append((band, extreme.name))
+        table = tables[extreme.name]
+        neighbour = band + 1 if table[band] >= drift.TARGET else band - 1
+        result = drift.BandCheck(band, table[band], neighbour, table[neighbour]) if check else None
+        return locks[(band, extreme.name)], ((first, 4.8e9), (first + 0.03, 4.8045e9)), preset.Start(0.6), result
+
     monkeypatch.setattr(drift, "search", lambda extreme: searched.append(extreme.name) or (
-        falling_bands(4.8e9 + 7 * 40e6 + 5e6, 40e6), preset.Start(0.6)))
-    monkeypatch.setattr(drift, "lock_voltage", lambda extreme, band, first, start: read.append((band, extreme.name)) or (
-        locks[(band, extreme.name)], ((first, 4.8e9), (first + 0.03, 4.8045e9))))
+        tables[extreme.name], preset.Start(0.6)))
+    monkeypatch.setattr(drift, "lock_voltage", lock_voltage)
     figures, worst = drift.measure()
-    assert all(figures[f"band_{name}"] == bands[name] for name in searched)
     return figures, searched, read
 
 
@@ -296,9 +349,28 @@ def test_measure_runs_both_pairs_and_takes_the_worst(monkeypatch, low, worst):
     locks = {(7, "cold_low"): 0.85, (7, "hot_high"): 0.85, (7, "hot_low"): 0.85, (7, "cold_high"): 0.85}
     locks[(7, low)] = 0.95 if low == "hot_low" else 0.90
     figures, searched, read = fake_measure(monkeypatch, locks)
-    assert searched == ["cold_low", "hot_high", "cold_high", "hot_low"]
-    assert sorted(read) == sorted((7, name) for name in searched) and figures["pairs_run"] == 2
-    assert figures["drift_margin_v"] == pytest.approx(worst)
+    assert searched == ["cold_low"]
+    assert read == [(7, name) for name in ("cold_low", "hot_high", "cold_high", "hot_low")]
+    assert figures["pairs_run"] == 2 and figures["drift_margin_v"] == pytest.approx(worst)
+    assert all(figures[f"band_{name}"] == 7 for name in drift.EXTREMES)
+
+
+def test_measure_reads_a_neighbour_band_that_an_extreme_chooses(monkeypatch):
+    locks = {(7, name): 0.85 for name in drift.EXTREMES} | {(8, "cold_high"): 0.70, (8, "hot_low"): 1.22}
+    # band 7 sits 30 MHz above the target at cold_high, band 8 10 MHz below
+    figures, searched, read = fake_measure(monkeypatch, locks, {"cold_high": 30e6})
+    assert searched == ["cold_low"] and figures["band_cold_high"] == 8 and figures["band_hot_low"] == 7
+    assert read[-2:] == [(8, "cold_high"), (8, "hot_low")]
+    assert figures["vctrl_cold_high_at_hot_low"] == 1.22 and figures["drift_margin_v"] == pytest.approx(0.08)
+
+
+def test_measure_searches_where_the_check_does_not_bracket(monkeypatch):
+    locks = {(7, name): 0.85 for name in drift.EXTREMES} | {(5, "hot_high"): 0.80, (5, "cold_low"): 0.75}
+    # band 7 sits 75 MHz below the target at hot_high, and band 5 5 MHz above it
+    figures, searched, read = fake_measure(monkeypatch, locks, {"hot_high": -75e6})
+    assert searched == ["cold_low", "hot_high"] and figures["band_hot_high"] == 5
+    assert (5, "cold_low") in read and (5, "hot_high") in read
+    assert figures["drift_margin_v"] == pytest.approx(0.35)
 
 
 def test_measure_ends_on_a_first_pair_outside_the_window(monkeypatch):
