@@ -234,10 +234,26 @@ def harness(extreme, band, vctrl, start):
     lines += [instance("xdiv", "iqdiv", nets)]
     lines += [f"cload_{name} div_{name} 0 20f" for name in ("ip", "in", "qp", "qn")]
     lines += ["cw_divp tank_p 0 10f", "cw_divn tank_n 0 10f"]
-    lines += [".nodeset v(vvar)={0.625*vdd}", preset.start_line(start),
+    # The kit's xhigh_po voltage fit gives the oscillator's mid-supply divider a false root below
+    # ground, which at ff and 125 C the operating point of a deck started in band 6 found.
+    lines += [".nodeset v(vvar)={0.625*vdd} v(xvco.vmid)={vdd/2}", preset.start_line(start),
               # as in the preset: 0.1 nS of gmin keeps the varactor's cosh in range in the operating point
               ".options method=trap gmin=1e-10 klu"]
     return lines
+
+
+MIDPOINT = re.compile(r"^xvco\.vmid\s+(\S+)\s*$", re.M)
+
+
+def check_midpoint(name, log, extreme):
+    """The operating point must put the oscillator's mid-supply node near half the supply."""
+    found = MIDPOINT.findall(log)
+    try:
+        volts = float(found[0])
+    except (IndexError, ValueError):
+        raise DriftError(f"{name}: the operating point does not give xvco.vmid") from None
+    if not 0.3 < volts / extreme.vdd < 0.7:
+        raise DriftError(f"{name}: the operating point put xvco.vmid at {volts:.3f} V, a false root")
 
 
 def search(extreme):
@@ -250,6 +266,7 @@ def search(extreme):
     lines += [f".save {' '.join(preset.search_vectors())}"]
     lines += preset.search_control(name, extreme.vdd, target=simulated_frequency(TARGET))
     log = preset.run(name, lines)
+    check_midpoint(name, log, extreme)
 
     printed = []
     for slot, band, hertz in preset.SEARCH_READ.findall(log):
@@ -386,6 +403,7 @@ def lock_voltage(extreme, band, first, start, check=False):
     lines += [f".save {' '.join(DECK_VECTORS)}"]
     lines += curve_control(name, first, check=(band, extreme.hold, extreme.vdd) if check else None)
     log = preset.run(name, lines)
+    check_midpoint(name, log, extreme)
     printed = []
     for slot, level, hertz in CURVE_READ.findall(log):
         try:

@@ -218,6 +218,7 @@ def tank_waveform(path, pieces, stop, step=0.5e-12):
 
 
 LOOP_LEVELS = (1.09, 0.49, 0.87)
+MIDPOINT = "xvco.vmid                             0.952085\n"
 
 
 def fake_band_deck(monkeypatch, tmp_path, levels, kvco, log=None, held=None, neighbour=None):
@@ -236,7 +237,7 @@ def fake_band_deck(monkeypatch, tmp_path, levels, kvco, log=None, held=None, nei
         stop = switch + 20e-9
         echo += f"band_read {neighbour[0]} {drift.simulated_frequency(neighbour[1]):.6g}\n"
     tank_waveform(tmp_path / "band07_hot_high.dat", pieces, stop)
-    echo = log if log is not None else echo
+    echo = MIDPOINT + (log if log is not None else echo)
     decks = []
     monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or echo)
     return decks
@@ -281,9 +282,24 @@ def test_lock_voltage_reads_the_band_check(monkeypatch, tmp_path):
 def test_lock_voltage_refuses_a_wrong_or_missing_band_check(monkeypatch, tmp_path, neighbour, log):
     fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, neighbour=neighbour)
     if log:
-        monkeypatch.setattr(preset, "run", lambda name, lines: log + "curve_read 1 0.83 4.78786e+09\n")
+        monkeypatch.setattr(preset, "run", lambda name, lines: MIDPOINT + log + "curve_read 1 0.83 4.78786e+09\n")
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6), check=True)
+
+
+@pytest.mark.parametrize("midpoint", ["", "xvco.vmid                            -0.711899\n", "xvco.vmid  nan\n"])
+def test_lock_voltage_refuses_a_false_or_missing_midpoint(monkeypatch, tmp_path, midpoint):
+    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
+    echo = preset.run("band07_hot_high", []).replace(MIDPOINT, midpoint)
+    monkeypatch.setattr(preset, "run", lambda name, lines: echo)
+    with pytest.raises(drift.DriftError):
+        drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+
+
+def test_harness_sets_the_midpoint_near_half_the_supply(monkeypatch, tmp_path):
+    signoff_folder(monkeypatch, tmp_path)
+    lines = drift.harness(drift.EXTREMES["hot_high"], 6, 0.9, preset.Start(0.6))
+    assert any(line.startswith(".nodeset") and "v(xvco.vmid)={vdd/2}" in line for line in lines)
 
 
 def test_lock_voltage_refuses_a_level_the_deck_did_not_hold(monkeypatch, tmp_path):
