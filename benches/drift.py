@@ -235,8 +235,9 @@ def harness(extreme, band, vctrl, start):
     lines += [f"cload_{name} div_{name} 0 20f" for name in ("ip", "in", "qp", "qn")]
     lines += ["cw_divp tank_p 0 10f", "cw_divn tank_n 0 10f"]
     # The kit's xhigh_po voltage fit gives the oscillator's mid-supply divider a false root below
-    # ground, which at ff and 125 C the operating point of a deck started in band 6 found.
-    lines += [".nodeset v(vvar)={0.625*vdd} v(xvco.vmid)={vdd/2}", preset.start_line(start),
+    # ground. The operating point found it at ff and 125 C in band 6, and with a nodeset at vdd/2
+    # at ss and 125 C in band 7, so the node is held there until the transient starts.
+    lines += [".nodeset v(vvar)={0.625*vdd}", preset.start_line(start) + " v(xvco.vmid)={vdd/2}",
               # as in the preset: 0.1 nS of gmin keeps the varactor's cosh in range in the operating point
               ".options method=trap gmin=1e-10 klu"]
     return lines

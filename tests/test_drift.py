@@ -299,7 +299,7 @@ def test_lock_voltage_refuses_a_false_or_missing_midpoint(monkeypatch, tmp_path,
 def test_harness_sets_the_midpoint_near_half_the_supply(monkeypatch, tmp_path):
     signoff_folder(monkeypatch, tmp_path)
     lines = drift.harness(drift.EXTREMES["hot_high"], 6, 0.9, preset.Start(0.6))
-    assert any(line.startswith(".nodeset") and "v(xvco.vmid)={vdd/2}" in line for line in lines)
+    assert any(line.startswith(".ic ") and "v(xvco.vmid)={vdd/2}" in line for line in lines)
 
 
 def test_lock_voltage_refuses_a_level_the_deck_did_not_hold(monkeypatch, tmp_path):
