@@ -257,6 +257,18 @@ def check_midpoint(name, log, extreme):
         raise DriftError(f"{name}: the operating point put xvco.vmid at {volts:.3f} V, a false root")
 
 
+def check_held_midpoint(name, time, midpoint, stop, extreme):
+    """The mid-supply node must stay near half the supply until stop.
+
+    A start that overshoots its swing at 125 C can pump the off bank switches' junctions and walk
+    the node down to the false root within tens of ns, which moves the band by tens of MHz.
+    """
+    inside = midpoint[time <= stop]
+    if len(inside) < 2 or not (0.3 < np.min(inside) / extreme.vdd and np.max(inside) / extreme.vdd < 0.7):
+        low = float(np.min(inside)) if len(inside) else math.nan
+        raise DriftError(f"{name}: xvco.vmid fell to {low:.3f} V during the readings")
+
+
 def search(extreme):
     """The logic's band search at the hold level of one extreme, inside one transient.
 
@@ -264,8 +276,13 @@ def search(extreme):
     """
     name = f"search_{extreme.name}"
     lines = harness(extreme, BANDS >> 1, extreme.hold, preset.Start(preset.START_SWING))
-    lines += [f".save {' '.join(preset.search_vectors())}"]
-    lines += preset.search_control(name, extreme.vdd, target=simulated_frequency(TARGET))
+    vectors = preset.search_vectors()
+    control = preset.search_control(name, extreme.vdd, target=simulated_frequency(TARGET))
+    written = f"wrdata {name}.dat {' '.join(vectors)}"
+    if written not in control:
+        raise DriftError(f"{name}: the search deck does not write its waveform as expected")
+    control[control.index(written)] = f"{written} v(xvco.vmid)"
+    lines += [f".save {' '.join(vectors)} v(xvco.vmid)"] + control
     log = preset.run(name, lines)
     check_midpoint(name, log, extreme)
 
@@ -279,8 +296,8 @@ def search(extreme):
         raise DriftError(f"{name}: the search's readings are missing or out of order: {printed}")
 
     # The log prints six digits, so the search is replayed on the waveform's own readings.
-    vectors = preset.search_vectors()
-    time, values = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", len(vectors))
+    time, values = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", len(vectors) + 1)
+    midpoint, values = values[-1], values[:-1]
     edges = loopmeas.rising_edges(time, values[0] - values[1], 0.0)
     readings = []
     for slot, band, hertz in printed:
@@ -294,6 +311,7 @@ def search(extreme):
     if [band for band, _ in readings] != trials:
         raise DriftError(f"{name}: the deck read bands {[band for band, _ in readings]}, the search needs {trials}")
     stop = preset.search_start(len(readings) - 1) + preset.SEARCH_WINDOW
+    check_held_midpoint(name, time, midpoint, stop, extreme)
     return {band: true_frequency(hertz) for band, hertz in readings}, preset.read_start(time, values, edges, stop)
 
 
@@ -378,7 +396,7 @@ def check_control(band, hold, vdd):
     return lines
 
 
-DECK_VECTORS = ["v(tank_p)", "v(tank_n)", "v(vctrl)"] + [f"v({node})" for node in preset.LOOP_NODES]
+DECK_VECTORS = ["v(tank_p)", "v(tank_n)", "v(vctrl)"] + [f"v({node})" for node in preset.LOOP_NODES] + ["v(xvco.vmid)"]
 
 
 CURVE_READ = re.compile(r"^curve_read\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
@@ -430,7 +448,8 @@ def lock_voltage(extreme, band, first, start, check=False):
             raise DriftError(f"{name}: vctrl is not held at the printed {level:.6f} V while level {slot} is read")
         readings.append((float(held[0]), true_frequency(own)))
     last = read_time(len(printed) - 1) + CURVE_SPAN
-    state = preset.read_start(time, [tank_p, tank_n] + values[3:], edges, last)
+    check_held_midpoint(name, time, values[-1], last, extreme)
+    state = preset.read_start(time, [tank_p, tank_n] + values[3:-1], edges, last)
     return lock_from_readings(readings), readings, state, band_check(name, log, band, readings, extreme, time,
                                                                      vctrl, edges, last) if check else None
 
@@ -507,7 +526,9 @@ def searched_band(searched, name):
 
 def read_lock(locks, starts, band, name, guess, check=False):
     extreme = EXTREMES[name]
-    start = starts.get(extreme.temp, preset.Start(preset.START_SWING))
+    # A temperature not yet run starts from the first extreme's state, because a start from the
+    # nominal swing with the amplitude loop at rest overshoots.
+    start = starts.get(extreme.temp, starts.get(EXTREMES[FIRST_PAIR[0]].temp, preset.Start(preset.START_SWING)))
     locks[(band, name)], readings, starts[extreme.temp], result = lock_voltage(extreme, band, guess, start, check)
     read = ", ".join(f"{volts:.4f} V {hertz / 1e9:.5f} GHz" for volts, hertz in readings)
     print(f"band {band} at {name}: {read}; {locks[(band, name)]:.4f} V for {TARGET / 1e9:g} GHz")

@@ -203,7 +203,7 @@ def test_harness_refuses_half_the_reference_wiring(monkeypatch, tmp_path):
         drift.harness(drift.EXTREMES["hot_high"], 9, 0.9, preset.Start(0.6))
 
 
-def tank_waveform(path, pieces, stop, step=0.5e-12):
+def tank_waveform(path, pieces, stop, step=0.5e-12, midpoint=0.95):
     """A tank at each (from, Hz, V) of pieces in turn, written as the band deck's wrdata."""
     time = np.arange(0, stop, step)
     hertz = np.zeros_like(time)
@@ -213,7 +213,7 @@ def tank_waveform(path, pieces, stop, step=0.5e-12):
         volts[time >= begin] = level
     phase = np.concatenate([[0], np.cumsum(hertz[1:] * np.diff(time))])
     wave = 0.3 * np.sin(2 * np.pi * phase + 0.4)
-    loop = [column for level in LOOP_LEVELS for column in (time, np.full_like(time, level))]
+    loop = [column for level in LOOP_LEVELS + (midpoint,) for column in (time, np.full_like(time, level))]
     np.savetxt(path, np.column_stack([time, 1.8 + wave, time, 1.8 - wave, time, volts] + loop))
 
 
@@ -292,6 +292,16 @@ def test_lock_voltage_refuses_a_false_or_missing_midpoint(monkeypatch, tmp_path,
     fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
     echo = preset.run("band07_hot_high", []).replace(MIDPOINT, midpoint)
     monkeypatch.setattr(preset, "run", lambda name, lines: echo)
+    with pytest.raises(drift.DriftError):
+        drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+
+
+def test_lock_voltage_refuses_a_midpoint_that_walks_away(monkeypatch, tmp_path):
+    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
+    path = tmp_path / "band07_hot_high.dat"
+    table = np.loadtxt(path)
+    table[len(table) // 2:, 13] = 0.40
+    np.savetxt(path, table)
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
 
