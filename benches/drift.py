@@ -201,7 +201,7 @@ def instance(name, subckt, nets):
 SUPPLIES = ("vdd_vco", "vdd_bias", "vdd_div")
 
 
-def harness(extreme, band, vctrl, start):
+def harness(extreme, band, vctrl, start, hold_midpoint=False):
     """The oscillator with its coil, the bias block and the CML divider, loaded as in the vco bench."""
     lines = [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'ip' / 'models' / 'coil.sp'}", "",
@@ -235,15 +235,34 @@ def harness(extreme, band, vctrl, start):
     lines += [f"cload_{name} div_{name} 0 20f" for name in ("ip", "in", "qp", "qn")]
     lines += ["cw_divp tank_p 0 10f", "cw_divn tank_n 0 10f"]
     # The kit's xhigh_po voltage fit gives the oscillator's mid-supply divider a false root below
-    # ground. The operating point found it at ff and 125 C in band 6, and with a nodeset at vdd/2
-    # at ss and 125 C in band 7, so the node is held there until the transient starts.
-    lines += [".nodeset v(vvar)={0.625*vdd}", preset.start_line(start) + " v(xvco.vmid)={vdd/2}",
+    # ground. The plain operating point found it once, at ff and 125 C in band 6, and a nodeset at
+    # vdd/2 found it at ss and 125 C in band 7. Held at vdd/2 until the transient starts, the node
+    # walked down to it at ss and 125 C, so that hold is only the retry after a false root.
+    held = " v(xvco.vmid)={vdd/2}" if hold_midpoint else ""
+    lines += [".nodeset v(vvar)={0.625*vdd}", preset.start_line(start) + held,
               # as in the preset: 0.1 nS of gmin keeps the varactor's cosh in range in the operating point
               ".options method=trap gmin=1e-10 klu"]
     return lines
 
 
 MIDPOINT = re.compile(r"^xvco\.vmid\s+(\S+)\s*$", re.M)
+
+
+class FalseRoot(DriftError):
+    pass
+
+
+def run_deck(name, extreme, build):
+    """Run the deck that build(hold_midpoint) gives, again with the mid-supply node held where the
+    operating point found its false root."""
+    try:
+        log = preset.run(name, build(False))
+        check_midpoint(name, log, extreme)
+    except FalseRoot as error:
+        print(f"{error}; run again with the node held at vdd/2")
+        log = preset.run(name, build(True))
+        check_midpoint(name, log, extreme)
+    return log
 
 
 def check_midpoint(name, log, extreme):
@@ -254,7 +273,7 @@ def check_midpoint(name, log, extreme):
     except (IndexError, ValueError):
         raise DriftError(f"{name}: the operating point does not give xvco.vmid") from None
     if not 0.3 < volts / extreme.vdd < 0.7:
-        raise DriftError(f"{name}: the operating point put xvco.vmid at {volts:.3f} V, a false root")
+        raise FalseRoot(f"{name}: the operating point put xvco.vmid at {volts:.3f} V, a false root")
 
 
 def check_held_midpoint(name, time, midpoint, stop, extreme):
@@ -275,16 +294,14 @@ def search(extreme):
     Returns each read band's frequency and the tank's state at the end of the last reading.
     """
     name = f"search_{extreme.name}"
-    lines = harness(extreme, BANDS >> 1, extreme.hold, preset.Start(preset.START_SWING))
     vectors = preset.search_vectors()
     control = preset.search_control(name, extreme.vdd, target=simulated_frequency(TARGET))
     written = f"wrdata {name}.dat {' '.join(vectors)}"
     if written not in control:
         raise DriftError(f"{name}: the search deck does not write its waveform as expected")
     control[control.index(written)] = f"{written} v(xvco.vmid)"
-    lines += [f".save {' '.join(vectors)} v(xvco.vmid)"] + control
-    log = preset.run(name, lines)
-    check_midpoint(name, log, extreme)
+    log = run_deck(name, extreme, lambda held: harness(extreme, BANDS >> 1, extreme.hold, preset.Start(
+        preset.START_SWING), held) + [f".save {' '.join(vectors)} v(xvco.vmid)"] + control)
 
     printed = []
     for slot, band, hertz in preset.SEARCH_READ.findall(log):
@@ -418,11 +435,9 @@ def lock_voltage(extreme, band, first, start, check=False):
     tank's state after the last of them, and with check the band check at the hold level."""
     name = f"band{band:02d}_{extreme.name}"
     check = check and 0 < band < BANDS - 1
-    lines = harness(extreme, band, first, start)
-    lines += [f".save {' '.join(DECK_VECTORS)}"]
-    lines += curve_control(name, first, check=(band, extreme.hold, extreme.vdd) if check else None)
-    log = preset.run(name, lines)
-    check_midpoint(name, log, extreme)
+    control = curve_control(name, first, check=(band, extreme.hold, extreme.vdd) if check else None)
+    log = run_deck(name, extreme, lambda held: harness(extreme, band, first, start, held)
+                   + [f".save {' '.join(DECK_VECTORS)}"] + control)
     printed = []
     for slot, level, hertz in CURVE_READ.findall(log):
         try:

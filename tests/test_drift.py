@@ -291,9 +291,24 @@ def test_lock_voltage_refuses_a_wrong_or_missing_band_check(monkeypatch, tmp_pat
 def test_lock_voltage_refuses_a_false_or_missing_midpoint(monkeypatch, tmp_path, midpoint):
     fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
     echo = preset.run("band07_hot_high", []).replace(MIDPOINT, midpoint)
-    monkeypatch.setattr(preset, "run", lambda name, lines: echo)
+    decks = []
+    monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or echo)
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+    # a false root runs the deck once more, with the node held
+    assert len(decks) == (2 if midpoint else 1)
+
+
+def test_lock_voltage_holds_the_midpoint_after_a_false_root(monkeypatch, tmp_path):
+    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
+    good = preset.run("band07_hot_high", [])
+    decks = []
+    monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or (
+        good if len(decks) > 1 else good.replace(MIDPOINT, "xvco.vmid  -0.2\n")))
+    volts, _, _, _ = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+    assert volts == pytest.approx(0.80 + 10e6 / 120e6, abs=2e-4)
+    held = [any(line.startswith(".ic ") and "v(xvco.vmid)={vdd/2}" in line for line in deck) for deck in decks]
+    assert held == [False, True]
 
 
 def test_lock_voltage_refuses_a_midpoint_that_walks_away(monkeypatch, tmp_path):
@@ -304,12 +319,6 @@ def test_lock_voltage_refuses_a_midpoint_that_walks_away(monkeypatch, tmp_path):
     np.savetxt(path, table)
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
-
-
-def test_harness_sets_the_midpoint_near_half_the_supply(monkeypatch, tmp_path):
-    signoff_folder(monkeypatch, tmp_path)
-    lines = drift.harness(drift.EXTREMES["hot_high"], 6, 0.9, preset.Start(0.6))
-    assert any(line.startswith(".ic ") and "v(xvco.vmid)={vdd/2}" in line for line in lines)
 
 
 def test_lock_voltage_refuses_a_level_the_deck_did_not_hold(monkeypatch, tmp_path):
