@@ -336,17 +336,11 @@ def read_time(slot):
     return CURVE_WAIT + slot * (CURVE_SPAN + SECANT_WAIT)
 
 
-def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET), check=None):
-    """Control lines of a band's deck: a reading at each level, then a secant step, until close.
-
-    With check as (band, hold, vdd), the deck then reads the band's neighbour at the hold level, the
-    one above where the band's line through its last two readings reaches the target at the hold
-    level, else the one below.
-    """
+def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET)):
+    """Control lines of a band's deck: a reading at each level, then a secant step, until close."""
     low, high = VCTRL_RANGE
     lines = [".control", "set num_threads=1", f"let target = {target:.6e}", f"let level = {first:.6f}",
              "let last_level = level", "let last_hz = 0", "let slot = 0", f"let tread = {read_time(0):.5e}",
-             "let read_level = level", "let read_hz = 0", "let prev_level = level", "let prev_hz = 0",
              f"stop when time > {read_time(0) + CURVE_SPAN:.5e}",
              f"tran {step} {read_time(CURVE_LEVELS) + 10e-9:.5e} 0 {step}",
              f"while slot < {CURVE_LEVELS}",
@@ -354,7 +348,6 @@ def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET), ch
              f"  meas tran edge_b when v(tank_p)=v(tank_n) rise={CURVE_CYCLES + 1} td=$&tread",
              f"  let hz = {CURVE_CYCLES}/(edge_b - edge_a)",
              '  echo "curve_read $&slot $&level $&hz"',
-             "  let prev_level = read_level", "  let prev_hz = read_hz", "  let read_level = level", "  let read_hz = hz",
              # close, or the last two levels bracket the target, after a short step
              f"  if slot > 0 and abs(level - last_level) <= {STEP_CLOSE}",
              f"    if abs(target - hz) < {CLOSE:.3e} or (hz - target)*(last_hz - target) <= 0", "      break", "    end",
@@ -388,28 +381,7 @@ def curve_control(name, first, step=STEP, target=simulated_frequency(TARGET), ch
              f"    let tstop = tread + {CURVE_SPAN:.5e}",
              "    delete all", "    stop when time > $&tstop", "    resume",
              "  end",
-             "end"]
-    if check:
-        lines += check_control(*check)
-    lines += [f"wrdata {name}.dat {' '.join(DECK_VECTORS)}", "quit", ".endc"]
-    return lines
-
-
-def check_control(band, hold, vdd):
-    lines = ["let slope = (read_hz - prev_hz)/(read_level - prev_level)",
-             f"let at_hold = read_hz + slope*({hold:.6f} - read_level)",
-             f"alter vc_vctrl dc = {hold:.6f}"]
-    for index, neighbour in enumerate((band + 1, band - 1)):
-        lines += ["if at_hold >= target" if index == 0 else "else", f"  let neighbour = {neighbour}"]
-        lines += [f"  alter vc_band{bit} dc = {vdd * level:g}" for bit, level in enumerate(preset.bits(neighbour, 4))]
-    lines += ["end",
-              f"let tcheck = tread + {CURVE_SPAN + preset.SEARCH_SETTLE:.5e}",
-              f"let tstop = tcheck + {preset.SEARCH_WINDOW:.5e}",
-              "delete all", "stop when time > $&tstop", "resume",
-              "meas tran edge_a when v(tank_p)=v(tank_n) rise=1 td=$&tcheck",
-              f"meas tran edge_b when v(tank_p)=v(tank_n) rise={preset.SEARCH_CYCLES + 1} td=$&tcheck",
-              f"let hz = {preset.SEARCH_CYCLES}/(edge_b - edge_a)",
-              'echo "band_read $&neighbour $&hz"']
+             "end", f"wrdata {name}.dat {' '.join(DECK_VECTORS)}", "quit", ".endc"]
     return lines
 
 
@@ -419,23 +391,11 @@ DECK_VECTORS = ["v(tank_p)", "v(tank_n)", "v(vctrl)"] + [f"v({node})" for node i
 CURVE_READ = re.compile(r"^curve_read\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
-BAND_READ = re.compile(r"^band_read\s+(\S+)\s+(\S+)\s*$", re.M)
-
-
-@dataclass(frozen=True)
-class BandCheck:
-    band: int
-    at_hold: float  # Hz of the band at the hold level, on the line through its last two readings
-    neighbour: int
-    neighbour_hertz: float
-
-
-def lock_voltage(extreme, band, first, start, check=False):
-    """vctrl that holds the target in a band at one extreme, the (V, Hz) readings it came from, the
-    tank's state after the last of them, and with check the band check at the hold level."""
+def lock_voltage(extreme, band, first, start):
+    """vctrl that holds the target in a band at one extreme, the (V, Hz) readings it came from, and
+    the tank's state after the last of them."""
     name = f"band{band:02d}_{extreme.name}"
-    check = check and 0 < band < BANDS - 1
-    control = curve_control(name, first, check=(band, extreme.hold, extreme.vdd) if check else None)
+    control = curve_control(name, first)
     log = run_deck(name, extreme, lambda held: harness(extreme, band, first, start, held)
                    + [f".save {' '.join(DECK_VECTORS)}"] + control)
     printed = []
@@ -465,42 +425,7 @@ def lock_voltage(extreme, band, first, start, check=False):
     last = read_time(len(printed) - 1) + CURVE_SPAN
     check_held_midpoint(name, time, values[-1], last, extreme)
     state = preset.read_start(time, [tank_p, tank_n] + values[3:-1], edges, last)
-    return lock_from_readings(readings), readings, state, band_check(name, log, band, readings, extreme, time,
-                                                                     vctrl, edges, last) if check else None
-
-
-def band_check(name, log, band, readings, extreme, time, vctrl, edges, last):
-    printed = BAND_READ.findall(log)
-    if len(printed) != 1:
-        raise DriftError(f"{name}: the deck printed {len(printed)} band checks")
-    try:
-        neighbour, hertz = int(round(float(printed[0][0]))), float(printed[0][1])
-    except ValueError:
-        raise DriftError(f"{name}: band check not understood: {printed[0]}") from None
-    (volts_a, hertz_a), (volts_b, hertz_b) = readings[-2:]
-    at_hold = hertz_b + (hertz_b - hertz_a) / (volts_b - volts_a) * (extreme.hold - volts_b)
-    expected = band + 1 if at_hold >= TARGET else band - 1
-    start = last + preset.SEARCH_SETTLE
-    own = preset.cycles_frequency(edges, start)
-    held = vctrl[(time >= start) & (time <= start + preset.SEARCH_WINDOW)]
-    # a line that meets the target within a hair of the hold level may go either way
-    if neighbour not in (band - 1, band + 1) or (neighbour != expected and abs(at_hold - TARGET) > 1e3):
-        raise DriftError(f"{name}: the deck checked band {neighbour}, the readings call for band {expected}")
-    if not math.isclose(own, hertz, rel_tol=1e-5):
-        raise DriftError(f"{name}: band {neighbour} read {hertz / 1e9:.6f} GHz in the deck, {own / 1e9:.6f} GHz on the waveform")
-    if len(held) < 2 or np.ptp(held) > 1e-6 or abs(held[0] - extreme.hold) > 1e-5:
-        raise DriftError(f"{name}: vctrl is not at the hold level while band {neighbour} is read")
-    return BandCheck(band, at_hold, neighbour, true_frequency(own))
-
-
-def checked_band(check):
-    """The band the logic's search ends on, from a band and its neighbour at the hold level, or None
-    where the two do not bracket the target and the whole search must be run."""
-    readings = {check.band: check.at_hold, check.neighbour: check.neighbour_hertz}
-    lower, upper = sorted(readings)
-    if not (count(readings[lower]) >= COUNT_TARGET > count(readings[upper])):
-        return None
-    return lower if abs(count(readings[lower]) - COUNT_TARGET) <= abs(count(readings[upper]) - COUNT_TARGET) else upper
+    return lock_from_readings(readings), readings, state
 
 
 # BENCH
@@ -530,75 +455,42 @@ def drift_figures(bands, locks, pairs):
     return figures, worst
 
 
-def searched_band(searched, name):
+def searched_band(searched, starts, name):
     searched[name] = search(EXTREMES[name])
-    frequencies, _ = searched[name]
+    frequencies, starts[name] = searched[name]
     read = ", ".join(f"{band} {hertz / 1e9:.5f}" for band, hertz in sorted(frequencies.items()))
     print(f"search at {name} ({EXTREMES[name].temp:g} C, {EXTREMES[name].vdd:g} V, hold "
           f"{EXTREMES[name].hold:.4f} V): GHz by band {read}; band {choose_band(frequencies)}")
     return choose_band(frequencies)
 
 
-def read_lock(locks, starts, band, name, guess, check=False):
-    extreme = EXTREMES[name]
-    # A temperature not yet run starts from the first extreme's state, because a start from the
-    # nominal swing with the amplitude loop at rest overshoots.
-    start = starts.get(extreme.temp, starts.get(EXTREMES[FIRST_PAIR[0]].temp, preset.Start(preset.START_SWING)))
-    locks[(band, name)], readings, starts[extreme.temp], result = lock_voltage(extreme, band, guess, start, check)
-    read = ", ".join(f"{volts:.4f} V {hertz / 1e9:.5f} GHz" for volts, hertz in readings)
-    print(f"band {band} at {name}: {read}; {locks[(band, name)]:.4f} V for {TARGET / 1e9:g} GHz")
-    return result
-
-
-def calibrate(names, bands, locks, starts, searched, checks):
-    """The band each extreme's search ends on, from a deck in the first extreme's band with its
-    neighbour read at the hold level, or from the whole search where those two do not bracket it."""
-    first = bands[FIRST_PAIR[0]]
-    for name in names:
-        same = [other for other in locks if other[0] == first and EXTREMES[other[1]].temp == EXTREMES[name].temp]
-        guess = locks[same[0]] if same else locks[(first, FIRST_PAIR[0])]
-        result = read_lock(locks, starts, first, name, guess, check=True)
-        band = checked_band(result) if result else None
-        if band is None:
-            band = searched_band(searched, name)
-            starts[EXTREMES[name].temp] = searched[name][1]
-        else:
-            checks[name] = {result.band: result.at_hold, result.neighbour: result.neighbour_hertz}
-            print(f"band check at {name}: band {result.band} {result.at_hold / 1e9:.5f} GHz at the hold level, "
-                  f"band {result.neighbour} {result.neighbour_hertz / 1e9:.5f} GHz; band {band}")
-        bands[name] = band
-
-
-def complete(pairs, bands, locks, starts, searched, checks):
-    """Every band a pair chose, read at both of its extremes."""
+def run_pairs(pairs, bands, locks, starts, searched):
+    """Each extreme's search, then every band a pair chose read at both of its extremes, each from
+    the state of its own extreme's search."""
+    for pair in pairs:
+        for name in pair:
+            if name not in bands:
+                bands[name] = searched_band(searched, starts, name)
     for pair in pairs:
         for band in sorted({bands[name] for name in pair}):
             for name in pair:
                 if (band, name) not in locks:
-                    table = searched[name][0] if name in searched else checks[name]
-                    read_lock(locks, starts, band, name, estimate_lock(table, band, EXTREMES[name].hold))
+                    extreme = EXTREMES[name]
+                    guess = estimate_lock(searched[name][0], band, extreme.hold)
+                    locks[(band, name)], readings, _ = lock_voltage(extreme, band, guess, starts[name])
+                    read = ", ".join(f"{volts:.4f} V {hertz / 1e9:.5f} GHz" for volts, hertz in readings)
+                    print(f"band {band} at {name}: {read}; {locks[(band, name)]:.4f} V for {TARGET / 1e9:g} GHz")
 
 
 def measure():
-    """Both pairs both ways, the other one only where the first stays inside the window.
-
-    The first extreme runs the logic's whole search. Every other extreme reads that band, and its
-    neighbour at the hold level, which gives the search's answer wherever the two bracket the target,
-    because the bands fall in frequency as the code rises.
-    """
-    searched, locks, starts, bands, checks = {}, {}, {}, {}, {}
-    name = FIRST_PAIR[0]
-    bands[name] = searched_band(searched, name)
-    starts[EXTREMES[name].temp] = searched[name][1]
-    read_lock(locks, starts, bands[name], name, estimate_lock(searched[name][0], bands[name], EXTREMES[name].hold))
-    calibrate(FIRST_PAIR[1:], bands, locks, starts, searched, checks)
-    complete([FIRST_PAIR], bands, locks, starts, searched, checks)
+    """Both pairs both ways, the other one only where the first stays inside the window."""
+    bands, locks, starts, searched = {}, {}, {}, {}
+    run_pairs([FIRST_PAIR], bands, locks, starts, searched)
     figures, worst = drift_figures(bands, locks, [FIRST_PAIR])
     if figures["drift_margin_v"] < FAILED:
         print("the first pair leaves the window by itself, so the other diagonal is not run")
         return figures | {"pairs_run": 1}, worst
-    calibrate(OTHER_PAIR, bands, locks, starts, searched, checks)
-    complete([FIRST_PAIR, OTHER_PAIR], bands, locks, starts, searched, checks)
+    run_pairs([FIRST_PAIR, OTHER_PAIR], bands, locks, starts, searched)
     figures, worst = drift_figures(bands, locks, [FIRST_PAIR, OTHER_PAIR])
     return figures | {"pairs_run": 2}, worst
 

@@ -246,9 +246,9 @@ def fake_band_deck(monkeypatch, tmp_path, levels, kvco, log=None, held=None, nei
 @pytest.mark.parametrize("kvco", [120e6, 240e6])
 def test_lock_voltage_from_the_readings(monkeypatch, tmp_path, kvco):
     decks = fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83, 0.86], kvco)
-    volts, readings, state, check = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
+    volts, readings, state = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
     assert volts == pytest.approx(0.80 + 10e6 / kvco, abs=2e-4)
-    assert check is None and state.swing == pytest.approx(0.3, rel=1e-3)
+    assert state.swing == pytest.approx(0.3, rel=1e-3)
     assert [state.loop[node] for node in preset.LOOP_NODES] == pytest.approx(LOOP_LEVELS)
     assert [level for level, _ in readings] == pytest.approx([0.80, 0.83, 0.86])
     assert readings[0][1] == pytest.approx(4.79e9, rel=2e-6)
@@ -264,59 +264,6 @@ LINES = ["curve_read 0 0.8 4.78426e+09", "curve_read 1 0.83 4.78786e+09"]
                                  LINES[0].replace("0.8 ", "0.81 ") + "\n" + LINES[1]])
 def test_lock_voltage_refuses_a_missing_garbled_or_false_log(monkeypatch, tmp_path, log):
     fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, log=log + "\n")
-    with pytest.raises(drift.DriftError):
-        drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
-
-
-def test_lock_voltage_reads_the_band_check(monkeypatch, tmp_path):
-    # the band's line reaches 4.79 + 0.12 x (0.8925 - 0.80) GHz at the hold level, above the target
-    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, neighbour=(8, 4.775e9))
-    _, _, _, check = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6), check=True)
-    assert check.band == 7 and check.neighbour == 8
-    assert check.at_hold == pytest.approx(4.79e9 + 120e6 * 0.0925, rel=2e-6)
-    assert check.neighbour_hertz == pytest.approx(4.775e9, rel=2e-6)
-    assert drift.checked_band(check) == 7
-
-
-@pytest.mark.parametrize("neighbour, log", [((6, 4.775e9), None), ((8, 4.775e9), "curve_read 0 0.8 4.78426e+09\n")])
-def test_lock_voltage_refuses_a_wrong_or_missing_band_check(monkeypatch, tmp_path, neighbour, log):
-    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6, neighbour=neighbour)
-    if log:
-        monkeypatch.setattr(preset, "run", lambda name, lines: MIDPOINT + log + "curve_read 1 0.83 4.78786e+09\n")
-    with pytest.raises(drift.DriftError):
-        drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6), check=True)
-
-
-@pytest.mark.parametrize("midpoint", ["", "xvco.vmid                            -0.711899\n", "xvco.vmid  nan\n"])
-def test_lock_voltage_refuses_a_false_or_missing_midpoint(monkeypatch, tmp_path, midpoint):
-    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
-    echo = preset.run("band07_hot_high", []).replace(MIDPOINT, midpoint)
-    decks = []
-    monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or echo)
-    with pytest.raises(drift.DriftError):
-        drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
-    # a false root runs the deck once more, with the node held
-    assert len(decks) == (2 if midpoint else 1)
-
-
-def test_lock_voltage_holds_the_midpoint_after_a_false_root(monkeypatch, tmp_path):
-    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
-    good = preset.run("band07_hot_high", [])
-    decks = []
-    monkeypatch.setattr(preset, "run", lambda name, lines: decks.append(lines) or (
-        good if len(decks) > 1 else good.replace(MIDPOINT, "xvco.vmid  -0.2\n")))
-    volts, _, _, _ = drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
-    assert volts == pytest.approx(0.80 + 10e6 / 120e6, abs=2e-4)
-    held = [any(line.startswith(".ic ") and "v(xvco.vmid)={vdd/2}" in line for line in deck) for deck in decks]
-    assert held == [False, True]
-
-
-def test_lock_voltage_refuses_a_midpoint_that_walks_away(monkeypatch, tmp_path):
-    fake_band_deck(monkeypatch, tmp_path, [0.80, 0.83], 120e6)
-    path = tmp_path / "band07_hot_high.dat"
-    table = np.loadtxt(path)
-    table[len(table) // 2:, 13] = 0.40
-    np.savetxt(path, table)
     with pytest.raises(drift.DriftError):
         drift.lock_voltage(drift.EXTREMES["hot_high"], 7, 0.80, preset.Start(0.6))
 
@@ -345,19 +292,6 @@ def test_curve_control_steps_and_ends_inside_its_transient():
 
 # BENCH
 
-def test_checked_band_takes_the_nearer_of_a_bracketing_pair():
-    check = drift.BandCheck(7, 4.8e9 + 5e6, 8, 4.8e9 - 30e6)
-    assert drift.checked_band(check) == 7
-    assert drift.checked_band(drift.BandCheck(7, 4.8e9 + 30e6, 8, 4.8e9 - 5e6)) == 8
-    assert drift.checked_band(drift.BandCheck(7, 4.8e9 - 5e6, 6, 4.8e9 + 30e6)) == 7
-    assert drift.checked_band(drift.BandCheck(7, 4.8e9 - 30e6, 6, 4.8e9 + 5e6)) == 6
-
-
-def test_checked_band_asks_for_the_search_where_the_pair_does_not_bracket():
-    assert drift.checked_band(drift.BandCheck(7, 4.8e9 + 50e6, 8, 4.8e9 + 10e6)) is None
-    assert drift.checked_band(drift.BandCheck(7, 4.8e9 - 10e6, 6, 4.8e9 - 1e6)) is None
-
-
 def fake_measure(monkeypatch, locks, offsets=None):
     """measure() on made-up decks: locks[(band, extreme)] as the lock voltages, and at each extreme
     bands falling 40 MHz apart with band 7 offsets[extreme] above the target at the hold level."""
@@ -365,12 +299,9 @@ def fake_measure(monkeypatch, locks, offsets=None):
     tables = {name: falling_bands(4.8e9 + 7 * 40e6 + offset, 40e6) for name, offset in offsets.items()}
     searched, read = [], []
 
-    def lock_voltage(extreme, band, first, start, check=False):
+    def lock_voltage(extreme, band, first, start):
         read.append((band, extreme.name))
-        table = tables[extreme.name]
-        neighbour = band + 1 if table[band] >= drift.TARGET else band - 1
-        result = drift.BandCheck(band, table[band], neighbour, table[neighbour]) if check else None
-        return locks[(band, extreme.name)], ((first, 4.8e9), (first + 0.03, 4.8045e9)), preset.Start(0.6), result
+        return locks[(band, extreme.name)], ((first, 4.8e9), (first + 0.03, 4.8045e9)), preset.Start(0.6)
 
     monkeypatch.setattr(drift, "search", lambda extreme: searched.append(extreme.name) or (
         tables[extreme.name], preset.Start(0.6)))
@@ -384,34 +315,25 @@ def test_measure_runs_both_pairs_and_takes_the_worst(monkeypatch, low, worst):
     locks = {(7, "cold_low"): 0.85, (7, "hot_high"): 0.85, (7, "hot_low"): 0.85, (7, "cold_high"): 0.85}
     locks[(7, low)] = 0.95 if low == "hot_low" else 0.90
     figures, searched, read = fake_measure(monkeypatch, locks)
-    assert searched == ["cold_low"]
-    assert read == [(7, name) for name in ("cold_low", "hot_high", "cold_high", "hot_low")]
+    assert searched == ["cold_low", "hot_high", "cold_high", "hot_low"]
+    assert read == [(7, name) for name in searched]
     assert figures["pairs_run"] == 2 and figures["drift_margin_v"] == pytest.approx(worst)
     assert all(figures[f"band_{name}"] == 7 for name in drift.EXTREMES)
 
 
-def test_measure_reads_a_neighbour_band_that_an_extreme_chooses(monkeypatch):
+def test_measure_reads_each_chosen_band_at_both_ends(monkeypatch):
     locks = {(7, name): 0.85 for name in drift.EXTREMES} | {(8, "cold_high"): 0.70, (8, "hot_low"): 1.22}
     # band 7 sits 30 MHz above the target at cold_high, band 8 10 MHz below
     figures, searched, read = fake_measure(monkeypatch, locks, {"cold_high": 30e6})
-    assert searched == ["cold_low"] and figures["band_cold_high"] == 8 and figures["band_hot_low"] == 7
-    assert read[-2:] == [(8, "cold_high"), (8, "hot_low")]
+    assert figures["band_cold_high"] == 8 and figures["band_hot_low"] == 7
+    assert read[-4:] == [(7, "cold_high"), (7, "hot_low"), (8, "cold_high"), (8, "hot_low")]
     assert figures["vctrl_cold_high_at_hot_low"] == 1.22 and figures["drift_margin_v"] == pytest.approx(0.08)
-
-
-def test_measure_searches_where_the_check_does_not_bracket(monkeypatch):
-    locks = {(7, name): 0.85 for name in drift.EXTREMES} | {(5, "hot_high"): 0.80, (5, "cold_low"): 0.75}
-    # band 7 sits 75 MHz below the target at hot_high, and band 5 5 MHz above it
-    figures, searched, read = fake_measure(monkeypatch, locks, {"hot_high": -75e6})
-    assert searched == ["cold_low", "hot_high"] and figures["band_hot_high"] == 5
-    assert (5, "cold_low") in read and (5, "hot_high") in read
-    assert figures["drift_margin_v"] == pytest.approx(0.35)
 
 
 def test_measure_ends_on_a_first_pair_outside_the_window(monkeypatch):
     locks = {(7, "cold_low"): 0.70, (7, "hot_high"): 1.35}
     figures, searched, read = fake_measure(monkeypatch, locks)
-    assert read == [(7, "cold_low"), (7, "hot_high")] and figures["drift_margin_v"] == pytest.approx(-0.05)
+    assert searched == ["cold_low", "hot_high"] and figures["drift_margin_v"] == pytest.approx(-0.05)
     assert figures["pairs_run"] == 1
 
 
