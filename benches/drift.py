@@ -54,10 +54,10 @@ OTHER_PAIR = ("cold_high", "hot_low")
 FAILED = 0.0
 
 # CURVE READING
-# Each band is read in a deck of its own, started near its amplitude from the search's state at
-# that temperature, because a band switch inside a deck leaves the frequency creeping for tens of
-# ns. The first level is the estimate of the lock voltage, read 26 ns after the start, when the
-# tank is within about 1 MHz of its settled frequency at ss. Each later level is a secant step,
+# Each band is read in a deck of its own, started near its amplitude from its extreme's search,
+# because a band switch inside a deck leaves the frequency creeping for tens of ns. The first
+# level is the estimate of the lock voltage, read 26 ns after the start, when the tank is within
+# about 1 MHz of its settled frequency at ss. Each later level is a secant step,
 # its slope held to the range of the tuning curves and its length to STEP_LIMIT (twice that for
 # the first, on the guessed slope), because the varactor bias lag of a long step makes the next
 # reading fall short of the settled slope. The reading ends at the first level from the second on
