@@ -10,12 +10,45 @@ varactor gates, and reach trial points where the varactor's log(cosh()) term ove
 **Fix.** The bench sets `.nodeset v(vvar)` to 0.625 of vdd, near the ladder tap. The operating
 point then converges without stepping at every corner.
 
-With the bandgap in the bias block (the note on the oscillator's amplitude loop and varactor bias
-from the bandgap, a wiring not adopted yet), Newton alone no longer converges at ff, and the
-dynamic gmin stepping that follows prints "out of range for cosh" again, which voids the ff run
-(`signoff sim signoff/clavenn.toml vco --corner ff` in the copy of the project that note describes). The bias block alone needs gmin stepping at ff with or without the
-bandgap, but only with it does the stepping pass the varactor through the overflow. Nodesets on
-vvar, the varactor gates, the bandgap's core nodes and its outputs, a larger iteration limit and a
-gmin of 0.1 nS each left the same error. Skipping gmin stepping for source stepping cleared the
-first operating point at ff but failed at others (tt with en low). The bias block's own operating
-point at ff must converge by Newton before the wiring can go in.
+## With the bandgap in the bias block
+
+Once the buffer follows the bandgap's output, the `vco` deck's operating point at ff again went
+to gmin stepping, and the stepping printed the cosh overflow. We found two separate things.
+
+- Newton does converge, but slowly. With the iteration limit raised to 5000 in a copy of the
+  deck, the operating point at ff with en high takes 102 iterations, against ngspice's limit of
+  100, and 184 at ss. Nodesets that are not close to the answer only move the count about, which
+  is why the nodesets tried on the first wiring looked random.
+- The overflow comes from the stepping, not from the answer. With the varactor gates biased from
+  a fixed source in place of vvar the stepping completes without it, and with the buffer on the
+  former ladder tap it does too. Only a buffer that follows the bandgap passes the stepping's
+  unconverged trial points of the bandgap through to vvar and so to the varactors. A clamp diode
+  on vvar or on the gates does not stop it, because the trial point itself is out of range.
+
+So the fix is to keep Newton well inside its limit, and we did that with starting values and two
+off-state devices, none of which changes the circuit's operating point:
+
+- nodesets in the blocks' own netlists near their operating points: the pump reference's OTA
+  and follower and the two switch drains at ground in `bias`, the core gate, OTA bias and start
+  node in `vref`, and the amplifier's source in `vco` (ngspice honours a nodeset inside a
+  subcircuit);
+- in `vco`, a pull-up that holds iref at vdd while en is low, and in `vref`, a weak latch that
+  holds the ready timer at vdd, so that neither node rests on a current source alone;
+- in the bench, `.nodeset v(xdiv.refn_m)={vdd} v(xdiv.refp)=0`, the divider's bypass NOR gates,
+  whose stacked nodes sit at the rails and alone held the divider's own operating point past the
+  limit at ff.
+
+| Newton iterations, en high / en low | tt, 27 C | ss, 125 C | ff, -40 C |
+|---|---|---|---|
+| bandgap wired, before the fixes | 94 / 101 | 184 / 184 | 102 / over 5000 |
+| with the fixes | 31 / 38 | 34 / 38 | 25 / 32 |
+
+The counts are from operating-point copies of the `vco` deck that `signoff sim
+signoff/clavenn.toml vco --corner tt|ss|ff` writes at commit b6386c1, with the iteration limit
+raised to read the count and the bench's nodesets as above (copies not kept, schematic). With
+the fixes every one of the six converges within the normal limit, so no stepping runs.
+
+At -40 C with tt or ss devices (the drift bench's and the start-up deck's cold runs, and the
+slow cold crossing) Newton still needs over 100 iterations with these starting values. Those
+decks run with a gmin of 0.1 nS, as the start-up and loop decks already do for the varactor's
+model, and their runs are what shows whether the stepping stays clean there.
