@@ -1,118 +1,83 @@
-# Oscillator: amplitude loop and varactor bias from the bandgap (first wiring, not adopted)
+# Oscillator: amplitude loop and varactor bias from the bandgap
 
-The oscillator's amplitude loop takes its reference current from (vdd - Vgs) over an xhigh_po
-resistor, and the varactor bias vvar comes from the 7/11 tap of the bias ladder. Both follow
-the supply, and pushing at tt is -83 MHz/V through the oscillator's supply and -126 MHz/V
-through vvar. We wired the bandgap (`vref`) to set both in a copy of the project, as below. It is
-not in `ip/` yet: the `vco` bench's operating point at ff does not converge with it (Open points),
-and the pump, lock, cycles and settle benches have not run with it. The netlists in `ip/` are
-still those of the first paragraph.
+The bandgap (`vref`) sits inside the bias block and shares its pd. Its vout drives the varactor
+bias buffer in place of the ladder's 7/11 tap, its iout leaves the block as iosc and sets the
+oscillator's amplitude loop through the new vco port iref, and its ready flag leaves the block as
+vref_ok. The ladder keeps its 2/11 tap for the pump, so the pump's current and code table are as
+before. The former 7/11 tap's node keeps its 2 pF capacitor, so the ladder the pump sees is the
+same.
 
-## Wiring
-
-One `vref` instance sat in the bias block and shares its pd. Its vout drives the varactor bias
-buffer in place of the ladder tap, and its iout leaves the block on a new port to the oscillator.
-The ladder keeps its 2/11 tap for the pump's reference, so the pump's current and code table are
-as before. Its 7/11 tap and that tap's 2 pF capacitor are gone.
-
-| Block | Port | Direction | At tt |
+| Block | Port | Direction | At tt, 27 C |
 |---|---|---|---|
 | bias | iosc | out | 37.7 uA sourced from the bandgap |
+| bias | vref_ok | out | high 524 ns after pd falls, low in power-down |
 | vco | iref | in | the same current, into the loop's reference diode |
+| clavenn | vref_ok | out | after rc_trip; 10 fF of wire, iosc 15 fF |
 
-- vout is 1.146 V at tt, the same as the former tap at 1.8 V, so the buffer needs no divider and
-  vvar reads 1.128 V as before (1.1282 against 1.1285 V from the operating point).
-- The reference diode is 9.45 um by 1 um in place of 32 um by 1 um, 37.7/127.7 of it, because
-  the former reference carried 127.7 uA at tt. Its gate sits at 0.7584 V at tt before and 0.7585 V after,
-  so the three sinks carry the same currents.
-- en low opens an lvt series switch between iref and the diode, so the bandgap's current stops
-  while the oscillator is off and iosc rises to the bias supply. The switch drops 17 mV at tt and
-  35 mV at ss and -40 C. A first switch of nfet_01v8 sat with its source at the diode's 0.76 V,
-  and at ss, 1.71 V and -40 C the body effect left it barely on: the bandgap's output went to
-  1.64 V, into triode, and gave 21.7 uA instead of 32.9 uA.
-- bias pd also stops the oscillator, since its reference current comes from the bandgap, so the
-  start-up sequence must release bias_pd before vco_en.
+## Design
 
-At the corners the reference current and vvar then differ from before, because neither follows
-the supply nor the threshold. The figures are from the operating point with the oscillator not
-yet started (stand-alone operating-point decks in the copy of the project, not kept). The copy was
-taken from a tree between commits 0c53954 and ad7dcb7, whose oscillator, bias and divider netlists
-and `vco` bench are those of 502b132.
-
-| Operating point | tt | ss | ff |
-|---|---|---|---|
-| Reference, in the former diode's terms, before (uA) | 127.7 | 105.0 | 159.6 |
-| Reference, in the former diode's terms, after (uA) | 127.8 | 110.4 | 149.6 |
-| vvar before (V) | 1.1285 | 1.0800 | 1.1791 |
-| vvar after (V) | 1.1282 | 1.1260 | 1.1228 |
+- vout is a core unit through 62 kohm of xhigh_po into a PNP of eight units, 1.143 V at 27 C and
+  falling with temperature, so vvar cancels most of the tank's drift (the note on the varactor
+  bias's temperature slope). vvar reads 1.126 V at tt against 1.128 V before.
+- The reference diode is 9.45 um by 1 um in place of 32 um, 37.7/127.7 of it, so its gate sits
+  at 0.759 V at tt as before and the three sinks carry the same currents.
+- en low opens an lvt series switch between iref and the diode and closes a pull-up that holds
+  iref at vdd, so the bandgap's output device carries nothing while the oscillator is off. A
+  first switch of nfet_01v8 sat with its source at the diode's 0.76 V, and at ss, 1.71 V and
+  -40 C the body effect left it barely on: the bandgap's output went to 1.64 V, into triode,
+  and gave 21.7 uA instead of 32.9 uA.
+- The mid-supply divider (xmid_top, xmid_bot, 29 to 43 uA) is opened by an lvt switch while en
+  is low. vmid is then held at vdd and vmidb at ground, each on half of the 3.5 pF, and neither
+  draws current. When en rises the switch joins the halves, and vmid lands near half the supply
+  by charge sharing within a few ns, before the tank's swing builds up. The divider's own 35 ns
+  time constant would have left the off bits' nodes near vdd while the tank starts. With en low
+  the off bits' nodes sit at vdd with their switches' gates at ground (1.89 V across, under the
+  1.95 V rating) and no junction is forward-biased.
+- bias pd also stops the oscillator, since its reference current comes from the bandgap. The
+  sequencer enables the oscillator on vref_ok and waits 40 logic cycles.
 
 ## Results
 
-The `vco` bench on the schematic with wire loads. Before is run E of the README (commit
-502b132). After is `signoff sim signoff/clavenn.toml vco --corner tt` and `--corner ss` in the copy. The ff run (the same with `--corner ff`, with the
-first enable switch, which carried the full 44.1 uA there) is void: its operating point printed
-the varactor's cosh overflow (the note on the bench's operating point), so its figures below are
-read from its log by the bench's script and are not a sign-off.
+Schematic with wire loads. Before is run J of the README (commit 9ea54ff). After is
+`signoff sim signoff/clavenn.toml vco --corner tt|ss` at commit b9848a2 (tt at 27 C, ss at 125 C,
+ff at -40 C). The ff run at the same commit is void (Open points).
 
-| Row | Limit | tt before | tt after | ss before | ss after | ff before | ff after (void) |
-|---|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 4.70 | 4.579 | 4.579 | 4.526 | 4.521 | 4.624 | 4.631 |
-| range_high (GHz) | at least 4.90 | 5.173 | 5.173 | 5.185 | 5.178 | 5.135 | 5.157 |
-| band_overlap (MHz) | at least 10 | 95.0 | 95.0 | 71.2 | 73.2 | 96.7 | 106.9 |
-| vco_band_step (MHz) | at most 45 | 36.3 | 36.1 | 42.7 | 42.7 | 28.0 | 28.4 |
-| vco_kvco (MHz/V) | 100 to 200 | 170.6 | 170.4 | 147.0 | 147.8 | 173.0 | 185.1 |
-| vco_kvco_step | at least 0.95 | 0.980 | 0.982 | 0.981 | 0.979 | 0.976 | 0.978 |
-| vco_swing (V) | at least 0.5 | 0.670 | 0.673 | 0.580 | 0.597 | 0.723 | 0.681 |
-| vco_overstress (V) | at most 0 | -0.106 | -0.105 | -0.143 | -0.142 | -0.011 | -0.011 |
-| vctrl load (pF) | | 0.44 | 0.44 | 0.37 | 0.38 | 0.51 | 0.50 |
-| idd_off_ua | | | 35.2 | | 29.2 | | 43.5 |
+| Row | Limit | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|---|
+| range_low (GHz) | at most 4.70 | 4.518 | 4.518 | 4.468 | 4.486 |
+| range_high (GHz) | at least 4.90 | 5.080 | 5.080 | 5.101 | 5.103 |
+| band_overlap (MHz) | at least 10 | 84.50 | 84.51 | 66.94 | 50.20 |
+| vco_band_step (MHz) | at most 45 | 32.77 | 33.19 | 39.01 | 39.26 |
+| vco_kvco (MHz/V) | 100 to 200 | 158.4 | 158.2 | 143.1 | 117.5 |
+| vco_kvco_step | at least 0.95 | 0.9788 | 0.9796 | 0.9766 | 0.9724 |
+| vco_swing (V) | at least 0.5 | 0.6990 | 0.6935 | 0.5646 | 0.5699 |
+| vco_overstress (V) | at most 0 | -0.1018 | -0.1040 | -0.1582 | -0.1593 |
+| vctrl load (pF) | | | 0.44 | | 0.36 |
+| idd_off_ua | | | 0.08 | | |
 
-The band nearest 4.8 GHz is 9 at tt and 8 at ss, as before, and 10 at ff. At ff vvar is
-56 mV lower than before, which raises Kvco there by 12 MHz/V to 185 MHz/V. At ss the reference
-is 5 % higher than before and the swing rises by 16 mV. idd_off is the oscillator supply's
-current with en low. The bandgap's current no longer reaches that supply, and run E does not
-list the former figure.
+The band nearest 4.8 GHz is 7 at tt and at ss. At ss and 125 C vvar is 0.948 V in place of
+1.080 V, which moves the varactors along their curve: Kvco falls to 117.5 MHz/V and the smallest
+overlap to 50 MHz, both inside their rows. With en low the oscillator's supply draws 0.08 uA at
+tt, the mid-supply divider's 35 uA gone.
 
-## Pushing
+The `vco_start` rows, `signoff sim signoff/clavenn.toml vco_start --corner C --at temp=T` at
+commit b9848a2 (the bias block's bandgap runs from the start, en rises at 1 ns):
 
-A short stand-alone deck in the copy (not kept) holds vctrl at 0.85 V in band 9, the band nearest 4.8 GHz at tt,
-with every supply at 1.71, 1.80 and 1.89 V, and reads the frequency over 96 cycles from 65 ns
-after start, as the `vco` bench's held runs do. The same deck ran with the former netlists. The
-runs after the change had the first enable switch, which carries the full reference at tt.
-Kvco at tt is 170.8 MHz/V (the `vco` bench at tt in the copy with the first switch).
-
-| Supply (V) | Before (GHz) | After (GHz) | After, bias supply held at 1.80 V (GHz) |
-|---|---|---|---|
-| 1.71 | 4.82522 | 4.81147 | 4.81032 |
-| 1.80 | 4.80660 | 4.80667 | 4.80667 |
-| 1.89 | 4.78907 | 4.80535 | 4.80639 |
-
-| Figure | Before | After |
+| Run | start_swing_v (V) | start_ns (ns) |
 |---|---|---|
-| Pushing, 1.71 to 1.89 V (MHz/V) | -200.8 | -34.0 |
-| Pushing, 1.71 to 1.80 V (MHz/V) | -206.9 | -53.3 |
-| Pushing, 1.80 to 1.89 V (MHz/V) | -194.8 | -14.7 |
-| Worst move for 90 mV (MHz) | 18.6 | 4.8 |
-| vctrl shift for it at 170.8 MHz/V (mV) | 109 | 28 |
-| vvar over 1.71 to 1.89 V (mV) | 118.5 | 13.0 |
-
-The remaining pushing comes from the oscillator's own supply: with only the oscillator's and
-the divider's supplies moved, the frequency falls 3.65 MHz from 1.71 to 1.80 V and 0.28 MHz
-from 1.80 to 1.89 V. We have not split this further. The tank is centred at vdd, so the fixed
-tank capacitors (5 V gates in inversion) and the pair see the supply directly. The bias supply then moves the frequency by about
--12 MHz/V, through the varactor buffer, whose offset moves vvar by 72 mV/V (vout itself moves
-under 0.3 mV for 90 mV).
+| tt, 125 C | 0.712 | 18.8 |
+| ss, -40 C | 0.654 | 16.4 |
+| ss, 125 C | 0.616 | 24.3 |
+| ff, 125 C | 0.772 | 14.6 |
+| tt, -40 C | void | void |
+| ff, -40 C | void | void |
 
 ## Open points
 
-- With the bandgap in the bias block the bench's operating point no longer converges by Newton
-  alone at ff, and gmin stepping passes the kit varactor through an out-of-range cosh, which voids
-  the run (the note on the bench's operating point). ff has no valid run yet.
-- The ff figures and the pushing come from the first enable switch, the tt and ss rows from
-  the lvt switch. With the first switch tt and ss gave the same rows within 0.5 MHz/V of Kvco
-  and 4 mV of swing (the `vco` bench at tt and ss in the copy).
-- At ss, 1.71 V and -40 C the oscillator still hardly starts (the note on the oscillator at the
-  crossings).
-- The pump, lock, cycles and settle benches were not run with the new bias block. Each bias
-  instance then holds a bandgap, and the pump bench has two bias blocks for every code. The
-  design point's Kvco at ss moves from 147.0 to 147.8 MHz/V.
+- The `vco` run at ff and the `vco_start` runs at tt and ff at -40 C are void: in some of their
+  operating points Newton does not converge, and the gmin or source stepping that follows
+  passes an unconverged trial point of the bandgap through the buffer to vvar, where the kit
+  varactor's cosh overflows (the note on the oscillator bench's operating point). The ff sweep's
+  own operating point converges, and the held runs in band 6 do not.
+- The pushing of the earlier wiring (-34 MHz/V at tt against -201 MHz/V) is not rerun; the
+  `drift` bench covers supply and temperature together.

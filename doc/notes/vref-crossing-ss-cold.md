@@ -8,4 +8,12 @@ current moves by 0.50 %, within its 1 %. At the three other crossings the voltag
 The step down to 1.62 V at -40 C is the least headroom the block sees. The core mirror's lvt
 devices need more Vsg in the cold, so the vout branch's PMOS comes closest to its knee there (the
 note on the mirror's knee gives 0.47 V of Vsd at ss and 125 C at the same supply). Not yet
-checked in detail; the row stays on the pending list with the crossings.
+checked in detail.
+
+## Closed by the sloped vout
+
+With vout taken through a 62 kohm resistor into a PNP (the note on the varactor bias's
+temperature slope) in place of one unit into 147 kohm, the same crossing reads 0.91 mV and
+0.50 % (`python3 scripts/crossings.py --benches vref` at commit b9848a2, schematic). The output
+unit's change of current with its Vsd now acts on less than half the resistance, and the PNP's
+share of vout moves only with the log of the current.
