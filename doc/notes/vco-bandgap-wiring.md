@@ -72,6 +72,38 @@ commit b9848a2 (the bias block's bandgap runs from the start, en rises at 1 ns):
 | tt, -40 C | void | void |
 | ff, -40 C | void | void |
 
+The `drift` bench (band chosen by the logic's search at one extreme of temperature and supply,
+vctrl holding 4.8 GHz at the other, both diagonals both ways), `signoff sim signoff/clavenn.toml
+drift --corner tt|ss|ff` at commit b9848a2, schematic. Cold is -40 C, hot 125 C, low 1.71 V,
+high 1.89 V. Before the wiring every corner read -0.20 V (the note on drift with the references
+on vdd).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl cold low (V) | 7, 0.832 | 7, 0.765 | 6, 0.800 |
+| same band hot high (V) | 0.846 | 0.815 | 0.565 |
+| band, vctrl cold high (V) | 7, 0.833 | 8, 0.985 | 6, 0.803 |
+| same band hot low (V) | 0.818 | 1.150 | 0.759 |
+| drift_margin_v (V, at least 0.05) | 0.418 | 0.150 | 0.165 |
+
+At tt the tank now holds within 15 mV of vctrl over the whole range. At ff heating moves vctrl
+down by about 0.14 V and the supply's 180 mV by about 0.10 V (from the two diagonals), so the
+slope over-compensates there; the sizing runs used the former amplitude loop, whose reference
+rose with temperature.
+
+The whole transistor loop, `signoff sim signoff/clavenn.toml cycles --corner tt` at commit
+b9848a2: the preset puts band 7 and code 16 at 0.8205 V (Kvco 152.5 MHz/V), and the loop counts
+exactly 32 oscillator cycles a reference cycle with the correct sign of correction (rows met),
+27.9 mW in all.
+
+The pump is unchanged in its DC currents (code 13 reads the same up and down currents to the
+last digit over the window), and `signoff sim signoff/clavenn.toml pump --corner tt` reads a
+charge gain of 0.9563 and an offset of 7.804 ps at b9848a2, against 0.9582 and 7.716 ps from
+the same bench at a90a482. The code settling (58.31 ns) and the dummy error (0.0092 mV) are the
+same. The same bench with the bias block's nodesets taken out, or with the former tap's 2 pF put
+back, reads 0.9572 and 0.9567, both at 7.804 ps, so we take the small move in the transient
+readings to come from the extra nodes' share of the time step control, not from the pump.
+
 ## Open points
 
 - The `vco` run at ff and the `vco_start` runs at tt and ff at -40 C are void: in some of their
