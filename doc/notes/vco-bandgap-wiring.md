@@ -101,8 +101,9 @@ last digit over the window), and `signoff sim signoff/clavenn.toml pump --corner
 charge gain of 0.9563 and an offset of 7.804 ps at b9848a2, against 0.9582 and 7.716 ps from
 the same bench at a90a482. The code settling (58.31 ns) and the dummy error (0.0092 mV) are the
 same. The same bench with the bias block's nodesets taken out, or with the former tap's 2 pF put
-back, reads 0.9572 and 0.9567, both at 7.804 ps, so we take the small move in the transient
-readings to come from the extra nodes' share of the time step control, not from the pump.
+back, reads 0.9572 and 0.9567, both at 7.804 ps. The move is in the transient readings only,
+and we have not traced it further; the extra nodes' share of the time step control is the likely
+cause.
 
 ## Open points
 
