@@ -93,3 +93,11 @@ vco_start --corner ss` writes for 125 C at commit 7fdb893 (circuit and bench as 
 changed only in their control part to write the loop's nodes and device points over 0 to 150 ns.
 They ran in ngspice-45 with and without `set ngbehavior=hsa`, band 8 alone and after band 0 as
 in the deck.
+
+## With the mid-supply divider's enable
+
+Since the divider is opened while en is low (the note on the oscillator's bandgap wiring), a
+pfet holds vmid at vdd in the operating point, so the false root's negative vmid has no path
+left. The deck's nodeset at half the supply stays as a hint. `signoff sim signoff/clavenn.toml
+vco_start --corner ss --at temp=125` at commit b9848a2 (schematic) reads 0.672 V and 21.2 ns in
+band 8, 0.616 V and 24.3 ns at worst (band 15).
