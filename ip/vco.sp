@@ -98,18 +98,20 @@ xfixed_n vss outn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.6 nf=64 ad=96 a
 * Half the supply for the switch nodes of an off bit, so the swing coupled onto them stays
 * within the switch's ratings and never forward-biases its junctions.
 * While en is low the divider is open and draws nothing: vmid is held at vdd and vmidb at
-* ground, each on half the capacitance. When en rises the switch joins the halves, so vmid
+* ground, each on part of the capacitance. When en rises the switch joins the halves, so vmid
 * lands near half the supply within a few ns by charge sharing, well before the tank's swing
 * builds up, and the divider then holds it (a 35 ns time constant alone would leave the off
-* bits' nodes near vdd while the tank starts). vmidb carries the larger half because the
-* off bits' nodes also discharge into vmid.
+* bits' nodes near vdd while the tank starts). The off bits' nodes and their switches' junctions
+* (about 1.4 pF at vdd) also discharge into vmid, so vmidb carries 2.5 pF and vmid 1 pF. With
+* 1.9 and 1.6 pF vmid landed at 0.61 of the supply, and at ff and 125 C an off switch saw 1.97 V
+* from node to gate as the tank started.
 xmid_top vdd vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xmid_bot vmidb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 xmid_sw vmid en vmidb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmid_set vmid en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmid_clr vmidb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; 1.6 pF
-xmid_capb vmidb vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 1.9 pF
+xmid_cap vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
+xmid_capb vmidb vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 2.5 pF
 
 * BAND BANK
 * Binary MIM units of 3.4 um, about 24 fF each. The bias resistors scale with the bit, so every
