@@ -19,9 +19,9 @@ setting = ngspice_run.setting
 FREF = preset.FREF
 TARGET = preset.TARGET
 BANDS = preset.BANDS
-# 6 ps is 35 steps a cycle. Every reading is mapped back through that step's trapezoidal pull
+# 5 ps is 42 steps a cycle. Every reading is mapped back through that step's trapezoidal pull
 # (true_frequency), so the preset's 4 ps is not needed here.
-STEP = 6e-12
+STEP = 5e-12
 WINDOW_LOW, WINDOW_HIGH = 0.40, 1.30
 # The filter's hold ladder taps 17/36 of the supply, 0.85 V at 1.8 V.
 HOLD_RATIO = 17 / 36
@@ -84,8 +84,8 @@ CURVE_SPAN = 1.2 * CURVE_CYCLES / TARGET
 def true_frequency(hertz, step=STEP):
     """The tank's frequency, from one read in a transient at a fixed step.
 
-    Trapezoidal integration maps a tank at w onto tan(w' h / 2) = w h / 2, about 0.27 % low at 6 ps
-    (the preset's note on the step), which is 90 mV of vctrl here. Every reading is mapped back, so
+    Trapezoidal integration maps a tank at w onto tan(w' h / 2) = w h / 2, about 0.19 % low at 5 ps
+    (the preset's note on the step), which is 60 mV of vctrl here. Every reading is mapped back, so
     the band choice and the lock voltages are those of the circuit, not of the step.
     """
     return math.tan(math.pi * hertz * step) / (math.pi * step)

@@ -75,8 +75,8 @@ def test_choose_band_fails_on_a_band_the_search_needs():
 # FREQUENCY OF THE STEP
 
 def test_true_frequency_undoes_the_trapezoidal_pull():
-    assert drift.STEP == 6e-12
-    assert drift.true_frequency(4.8e9) / 4.8e9 - 1 == pytest.approx((2 * math.pi * 4.8e9 * 6e-12) ** 2 / 12, rel=0.01)
+    assert drift.STEP == 5e-12
+    assert drift.true_frequency(4.8e9) / 4.8e9 - 1 == pytest.approx((2 * math.pi * 4.8e9 * 5e-12) ** 2 / 12, rel=0.01)
     assert drift.true_frequency(4.8e9, 4e-12) / 4.8e9 - 1 == pytest.approx((2 * math.pi * 4.8e9 * 4e-12) ** 2 / 12, rel=0.01)
     assert drift.true_frequency(4.8e9) > 4.8e9
     assert drift.simulated_frequency(drift.true_frequency(4.79e9)) == pytest.approx(4.79e9, rel=1e-12)
