@@ -34,10 +34,10 @@ tie (counts 2055 and 2042), so a part at ss may pick either band 7 or 8 there.
 
 ## CPU
 
-The harness costs about 0.75 s of CPU a simulated ns with the bandgap, against 0.5 s before.
-With the logic's whole search at every extreme the bench takes the CPU in the table, against the
-3 minutes a corner that the CI budget leaves it. The four searches are about 200 s of it. At ff
-the deck of band 6 at 125 C and 1.89 V ran twice, because its first operating point found the
-false root of the oscillator's mid-supply node (the note on the drift bench's readings). Reading
-only the first extreme's band and its neighbour at the other three extremes took 227 s at tt,
-but misread a near tie at ss (the note on the drift bench's readings).
+The harness costs about 0.75 s of CPU a simulated ns with the bandgap at 4 ps, against 0.5 s
+before. With the logic's whole search at every extreme the bench takes the CPU in the table,
+against the 3 minutes a corner that the CI budget leaves it. The four searches are about 200 s
+of it. At ff the deck of band 6 at 125 C and 1.89 V runs twice, because its first operating point
+finds the false root of the oscillator's mid-supply node (the note on the drift bench's
+readings). The bench now runs at a longer step with the same figures (the note on the drift
+bench's CPU time).

@@ -1,7 +1,7 @@
 # Drift bench: reading the lock voltage
 
 The `drift` bench runs the oscillator with its coil, the bias block and the
-CML divider, loaded as in the `vco` bench, at 4 ps steps. At each extreme of temperature and
+CML divider, loaded as in the `vco` bench, at 5 ps steps. At each extreme of temperature and
 supply it runs the logic's binary band search at the hold level (17/36 of the supply) inside one
 transient, as the preset does, and picks the band by the logic's counts (one count is 2.34 MHz,
 the nearer of the two bracketing bands wins, the lower one on a tie). Each band that a pair needs
@@ -20,8 +20,9 @@ last two readings. Steps are held to 0.15 V (0.30 V for the first, which rests o
 misses. Most decks read two levels, 40 ns in all.
 
 Every reading is mapped back through tan(w' h / 2) = w h / 2, because trapezoidal integration at
-h = 4 ps runs the tank 0.12 % (5.8 MHz, about 40 mV of vctrl) slow. The band choice and the lock
-voltages are therefore the circuit's. The bench's own decks at one step are consistent with each
+h = 5 ps runs the tank 0.19 % (9.1 MHz, about 60 mV of vctrl) slow. Mapped back, the bench at 5 ps
+reads every lock voltage within 0.3 mV of the same bench at 4 ps (the note on the drift bench's
+CPU time). The band choice and the lock voltages are therefore the circuit's. The bench's own decks at one step are consistent with each
 other without it, but the window's edges are absolute.
 
 ## Accuracy
@@ -76,6 +77,9 @@ matter for the oscillator's own benches and is not solved here.
    off, and those creep for tens of ns), and the two bands, one count apart from a tie in the
    search, then chose band 7 in place of 8. Commit f18f5b3 runs the whole search at every
    extreme again.
+10. The lock voltage read inside the search's own transient comes about 1.4 MHz low at tt,
+   because the mid-supply node recovers from the search's switches with a time constant of about
+   55 ns (the note on the drift bench's CPU time).
 
 The search itself reads 9 ns after each switch, as the preset's does. Where two bands lie within
 a count or two of a tie, the band the logic picks is uncertain on the chip as well, and the margin
@@ -85,5 +89,6 @@ follows the search's readings and does not take the worse of the two.
 ## CPU
 
 One nanosecond of this harness costs about 0.5 s of CPU with the references on vdd and about
-0.75 s with the bandgap in the bias block. A search is 66.5 ns and a band deck about 40 ns (the
+0.75 s with the bandgap in the bias block, at 4 ps. The 5 ps step saves 10 to 16 % of that
+(the note on the drift bench's CPU time). A search is 66.5 ns and a band deck about 40 ns (the
 note on the drift with the bandgap).
