@@ -7,8 +7,8 @@ The CI budget leaves the `drift` bench about 180 s of CPU a corner. At commit 27
 
 ## Results
 
-Schematic with wire loads, `signoff sim signoff/clavenn.toml drift --corner C` at commits 279a3da
-(4 ps) and 081aa2b (5 ps, the same bench as 36df816). Each cell gives the vctrl in V that holds
+Schematic with wire loads, `signoff sim signoff/clavenn.toml drift --corner C` at commits f18f5b3
+(4 ps, ff at 9f7bd0c, both the bench of 279a3da) and 081aa2b (5 ps, the same bench as 36df816). Each cell gives the vctrl in V that holds
 4.8 GHz in the band at the extreme.
 
 | Band at extreme | tt 4 ps | tt 5 ps | ss 4 ps | ss 5 ps | ff 4 ps | ff 5 ps |
