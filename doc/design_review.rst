@@ -357,8 +357,12 @@ not built yet stands on the pending list under the key given.
      - The band and pump code are chosen once. Band 9 at 0.85 V moves -68 MHz from -40 to 125 C at tt,
        and with the supply 90 mV up a part calibrated cold needs about 1.40 V when hot, outside the window.
      - major
-     - References from the bandgap, and a temperature slope on vvar that cancels the tank's drift.
-     - Not built yet: pending ``supply-drift``.
+     - The bandgap sits in the bias block. vvar follows its output, which falls with temperature by a
+       PNP's Vbe slope (about -1.65 mV/K delivered at tt), and the oscillator's amplitude loop takes the
+       bandgap's current, so neither follows vdd.
+     - Row ``drift_margin`` (the ``drift`` bench) at every corner: band and lock voltage chosen at each
+       of (-40 C, 1.71 V), (125 C, 1.89 V), (-40 C, 1.89 V) and (125 C, 1.71 V), read again at the
+       opposite extremes, both ways.
    * - K3
      - At ss, 1.71 V and -40 C the oscillator does not start, because the amplitude loop's comparing pair
        leaves its sink in triode, and the ``vco`` bench still read range rows from a dead tank.
@@ -380,9 +384,11 @@ not built yet stands on the pending list under the key given.
      - Power-down has no row. The oscillator's mid-supply divider, the hold ladder and ref_logic's fanout
        draw about 44 uA of the 50 uA before leakage.
      - major
-     - Enables on every static path, and the hold released in power-down.
-     - Not built yet: pending ``power-down-current``. The logic releases the hold and disables the pump in
-       power-down (``logic`` bench).
+     - Enables on every static path: the oscillator's mid-supply divider opens while en is low, the hold
+       ladder opens at both ends while released, and refbuf's ungated copy for the logic's clock is
+       halved. The logic releases the hold in power-down.
+     - Row ``pd_current`` (the ``pdcur`` deck, the whole top level in power-down) at every corner; the
+       ``logic`` bench for the levels the logic drives.
    * - K6
      - The design point took the worst large-signal charge gain as the loop's small-signal gain, and the
        pump's offset row was read at code 14 while calibration picks other codes.
@@ -414,8 +420,9 @@ not built yet stands on the pending list under the key given.
      - major
      - The oscillator is enabled on ``vref_ok`` and the first count waits 40 logic cycles more, also after
        power-down or bypass.
-     - ``logic`` bench start-up and mode cases; ``vco_start`` rows. The ``vref_ok`` flag of the bandgap is
-       not built yet (pending ``supply-drift``).
+     - ``logic`` bench start-up and mode cases; ``vco_start`` rows; rows ``vref_ok_time``,
+       ``vref_ok_vout``, ``vref_ok_iout`` and ``vref_ok_pd`` (the ``vref`` bench) for the bandgap's ready
+       flag, a timer started by the core's current.
    * - Q3
      - An I xor Q average mixes the gate's edge imbalance and the duty into the quadrature reading.
      - major
