@@ -52,3 +52,27 @@ At -40 C with tt or ss devices (the drift bench's and the start-up deck's cold r
 slow cold crossing) Newton still needs over 100 iterations with these starting values. Those
 decks run with a gmin of 0.1 nS, as the start-up and loop decks already do for the varactor's
 model, and their runs are what shows whether the stepping stays clean there.
+
+## Still open
+
+The fixes above do not hold everywhere. At ff the `vco` bench's sweep starts cleanly but its
+held runs in band 6 (vctrl 0.85 and 0.87 V) again go to gmin stepping and print the overflow,
+and so do the `vco_start` runs at -40 C with tt and ff devices (bands 8 and 15) and, after the
+vmid capacitors changed, at ff and 125 C. In each of these Newton does not converge at all (over
+5000 iterations in a copy with the limit raised), so no iteration limit cures it.
+
+We tried, on operating-point copies of the two decks at commit b9848a2 (five failing cases:
+the `vco` held runs at ff in bands 6 and 15, and the start-up deck's bands 8 and 15 at -40 C):
+
+| Attempt | Failing cases left |
+|---|---|
+| as committed | 5 |
+| other starting values for the bandgap's core gate (1.05 to 1.19 V), its outputs and PNP nodes, the buffer or the varactor gates | 4 to 5, a different set each time |
+| clamp diodes to ground on vvar, the varactor gates or vout | 3 to 4 |
+| a wide lvt diode in place of vout's 62 kohm (a trial current then moves vout by volts, not tens of volts) | 2 |
+| skipping gmin stepping for source stepping (`gminsteps=0`), with or without a limit of 400 iterations | 1 (tt, -40 C, band 15) |
+
+The core gate's operating point moves from 0.89 to 1.29 V over the corners and temperatures,
+so one starting value cannot suit every run. The deck options are the start-up and oscillator
+benches' own lines and are left as they are here; source stepping in place of gmin stepping is
+the nearest fix found.
