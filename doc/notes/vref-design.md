@@ -33,7 +33,9 @@ gates of the core mirror.
   current, two inverters follow, and a weak pull-up latches the timer once ok is high. It rises
   about 400 ns after the start-up device lets go, when both outputs are within a few hundredths
   of a percent. pd discharges it. The slow corner charges more slowly, so the wait follows the
-  slower start.
+  slower start. With an eighth of a unit ok rose 150 ns after pd at ff, with vout still 5.8 %
+  off (the `vref` bench at ff on the tree before commit b6386c1), so the timer runs on a
+  sixteenth.
 - Nodesets on the core gate, the OTA bias and the start node keep the operating points of the
   decks around the block within Newton's iteration limit (the note on the oscillator bench's
   operating point).
