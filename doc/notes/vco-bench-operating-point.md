@@ -76,3 +76,49 @@ The core gate's operating point moves from 0.89 to 1.29 V over the corners and t
 so one starting value cannot suit every run. The deck options are the start-up and oscillator
 benches' own lines and are left as they are here; source stepping in place of gmin stepping is
 the nearest fix found.
+
+## Operating points over every band, corner and temperature
+
+We ran the `vco` deck's operating point alone (en high, vctrl held at 0.85 V, bands 0 to 15 one
+after the other with alterparam and reset, ngspice in its HSPICE-compatible mode as the sign-off
+runs it) at tt, ss and ff and at -40, 27 and 125 C. The netlists are those of commit 2a4009a;
+the decks are op-only copies of the `vco` deck and were not kept (schematic). An entry counts
+the bands, of 16, in which plain Newton failed and gmin stepping ran.
+
+| Deck | tt -40 / 27 / 125 C | ss -40 / 27 / 125 C | ff -40 / 27 / 125 C |
+|---|---|---|---|
+| as committed | 16 / 0 / 0 | 16 / 16 / 0 | 14 / 11 / 0 |
+| bias block replaced by 1.2 V on vvar and 38 uA into iref | 5 / - / - | - / 0 / - | 14 / 11 / - |
+| bandgap replaced by 1.14 V and 38 uA inside the bias block | 5 / 0 / 0 | 8 / 0 / 0 | 14 / 11 / 0 |
+| as the row above, divider removed from the tank (ff, -40 C) | | | 0 / - / - |
+
+So there are two separate causes, and the sign-off runs see only the cold and the ff ones.
+
+- The bandgap. The bias block alone (its iosc into a diode like the oscillator's, its outputs
+  otherwise unloaded) fails Newton at ss and 27 C and converges once the bandgap is replaced by
+  sources. This accounts for ss at 27 C and for most of tt and ss at -40 C. The bandgap's own
+  starting values (pgate 1.14 V) are far from its ss answer (0.989 V at 27 C).
+- The oscillator with the divider on the tank. With the bias block ideal, the oscillator alone
+  and the divider alone each converge at ff and -40 C in every band, and together they fail in
+  14 bands. The failing bands follow the bank code, not the bias, so this is the case the held
+  runs in band 6 meet. A nodeset on every divider node at its converged value, or on the
+  divider's outputs at 0.8 of vdd, does not change the failing set. A nodeset on the enable
+  inverter's output (xdut.enb) clears band 6 at ff and -40 C but not the other bands, so it is
+  luck of the trajectory and was not kept.
+
+The cosh overflow appears only with the real bandgap, as found above: its unconverged trial
+points reach vvar through the buffer. With an ideal bandgap the stepping runs clean in every
+case, but stepping still runs.
+
+The `vco_start` deck's own operating points (en low, its gmin of 0.1 nS) fail in the same
+pattern: every band at tt -40 C, ss -40 C, ss 27 C and ff -40 C, the odd bands at ff 27 C, and
+none at 125 C. Its void run at ff and 125 C is a different fault. In the run log of `signoff sim
+signoff/clavenn.toml vco_start --corner ff --at temp=125` at 7d23c81 the operating points of all
+three bands converge, and band 0's transient stops at 19.8 ns with the timestep too small at
+outp, after the cosh overflow in the same varactor.
+
+Not yet done: locating the node in the oscillator and divider pair that stalls Newton (the
+non-KLU solver's singular-node report is the next step), a proper start value for the bandgap
+at ss, and the `vco_start` deck's operating points with en low, whose vmid nodeset still reads
+vdd/2 although vmid sits at vdd while en is low. The `vco` run at ff and the `vco_start` runs at
+tt and ff at -40 C and at ff and 125 C stay void.
