@@ -25,9 +25,9 @@ real-number model of the analog blocks.
              |   +-----+ dn/dnb +----+ icp[4:0]  ^ hold[1:0]   ^ band[3:0]         ^ trim      | div_clk
              |    ^   ^ pd       ^ ibias          |             | vvar              | bypass    v
              |    |   +----------|----------------|-------------|-------------------|------[tspc16 /16]
-             |    fb_clk      [bias]--------------|-------------+                   |      gate, state[3:0]
+             |    fb_clk  [bias + vref]-----------|-------------+ vvar, iosc        |      gate, state[3:0]
              +--> ref_logic (control logic, rtl/: sequencer, rccal timing and rtrim, band search, pump code, lock, SPI)
-                        ^ rc_trip      | rc_start, rtrim[4:0] to rccal, lpf, bias and cp
+                        ^ rc_trip, vref_ok | rc_start, rtrim[4:0] to rccal, lpf, bias and cp
                      [rccal: replica R C1]
 ```
 
@@ -147,17 +147,17 @@ ends on the synchronised trip.
 
 | Block | File | Function |
 |---|---|---|
-| refbuf | `ip/refbuf.sp` | reference buffer, gated to the PFD in power-down, ungated copy for the logic |
+| refbuf | `ip/refbuf.sp` | reference buffer, gated to the PFD in power-down, small ungated copy for the logic's clock, which runs in power-down |
 | pfd | `ip/pfd.sp` | tri-state PFD of dynamic flip-flops with a resistor-set reset delay, reset by pd, phase-window flag held until the logic clears it (pwin_clr) |
 | cp | `ip/cp.sp` | current-steering pump: 5-bit DAC (Icp = Iu (9 + code)) whose bits steer between the output and a dump, one shared low-overdrive cascode per polarity, switches at the output, two-stage dummy buffer, enable; its self-bias resistors carry the upper trim segments |
-| bias | `ip/bias.sp` | pump reference from three filter resistors in series with their trim segments, so Icp R is fixed over the trim; buffered varactor bias vvar |
-| lpf | `ip/lpf.sp` | C1 = 36 pF over R = 5.38 kohm (1 + 0.0239 rtrim), shunt 0.13 pF, hold switches to 0.65, 0.85 and 1.05 V |
+| bias | `ip/bias.sp` | pump reference from three filter resistors in series with their trim segments, so Icp R is fixed over the trim; the bandgap (`vref`) inside, whose sloped voltage sets the buffered varactor bias vvar and whose current (iosc) sets the oscillator's amplitude loop; vref_ok |
+| lpf | `ip/lpf.sp` | C1 = 36 pF over R = 5.38 kohm (1 + 0.0239 rtrim), shunt 0.13 pF, hold switches to 0.65, 0.85 and 1.05 V from a ladder that opens at both ends while released |
 | rccal | `ip/rccal.sp` | time-constant sensor: 12 R of the filter's make and trim charging 12 pF of its MIM to two thirds of the supply, so the trip comes 4.39 R C1 after start whatever the supply |
-| vco | `ip/vco.sp` | NMOS cross-coupled LC oscillator on 5 V tank devices with an amplitude loop (PMOS comparing pair into the tail diode), AC-coupled varactors in one n-well a side, 4-bit MIM bank |
+| vco | `ip/vco.sp` | NMOS cross-coupled LC oscillator on 5 V tank devices with an amplitude loop (PMOS comparing pair into the tail diode) referenced to the bandgap's current on iref, AC-coupled varactors in one n-well a side, 4-bit MIM bank whose mid-supply divider opens while en is low |
 | iqdiv | `ip/iqdiv.sp` | CML divide-by-two for I and Q, bypass clock input, duty and quadrature trim |
 | iqbuf | `ip/iqbuf.sp` | four CML-to-CMOS converters (differential pair into a cross-coupled latch with an interpolating output) and drivers, a fifth for the divider with a dummy on Q |
 | tspc16 | `ip/tspc16.sp` | four TSPC divide-by-two stages behind a restoring input inverter, with an input gate that also resets them, readable states |
-| vref | `ip/vref.sp` | bandgap on the vertical PNP with a supply-independent voltage (1.146 V) and current (37.7 uA) for vvar and the oscillator's amplitude loop; built and benched, not wired in yet |
+| vref | `ip/vref.sp` | bandgap on the vertical PNP: a current (37.7 uA at tt) and a voltage (1.143 V at 27 C) that do not follow the supply, the voltage falling with temperature by a PNP's Vbe slope, and a ready flag from a timer started by the core's current |
 | coil | `ip/models/coil.sp` | coil pi model, 1.5 nH differential, Q = 10 at 4.8 GHz (outside the drawn block) |
 | control logic | `rtl/*.sv` | sequencer and modes, time-constant trim, band search with the Kvco count and pump code, lock and loss-of-lock detection with a watchdog on fb_clk, SPI registers, I/Q trim search; top module `clavenn_ctrl` |
 | model | `model/*.sv` | real-number blocks around the real logic, moving from edge to edge, with the filter solved in closed form between edges |
@@ -193,7 +193,7 @@ stops. In the model at 150 MHz the sequence takes about 740 logic cycles (9.9 us
 | Mode | Pins | Behaviour |
 |---|---|---|
 | Run | pd = 0, bypass = 0 | the start-up sequence, then lock monitoring |
-| Power-down | pd = 1 | sequencer and lock detector reset, analog blocks off, hold released; registers kept and reachable over SPI |
+| Power-down | pd = 1 | sequencer and lock detector reset, analog blocks off, hold released; registers kept and reachable over SPI; under 13 uA of analog current (pd_current) |
 | Reference bypass | bypass = 1 | oscillator and pump off; the logic divides the reference by two in a flip-flop and that 50 % clock drives the CML divider, so the four phases run at fref/4 |
 
 Leaving power-down or bypass starts the sequence again from step 1.
