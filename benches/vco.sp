@@ -29,6 +29,13 @@ xibload ibias ibias vddbias vddbias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 a
 * The divider's bypass gates rest at the rails. Left to Newton from zero their stacked nodes hold
 * the operating point past its iteration limit at ff and -40 C.
 .nodeset v(xdiv.refn_m)={vdd} v(xdiv.refp)=0
+* Each bit's switch nodes start where its drivers hold them, at vmid when off and at ground when on.
+* In bands that mix on and off bits Newton otherwise fails at ff and at -40 C, and the gmin stepping
+* that follows drives the varactors' cosh out of range.
+.nodeset v(xdut.sw0p)={(1-(floor(band/1)-2*floor(band/2)))*vdd/2} v(xdut.sw0n)={(1-(floor(band/1)-2*floor(band/2)))*vdd/2} v(xdut.band0b)={(1-(floor(band/1)-2*floor(band/2)))*vdd/2}
+.nodeset v(xdut.sw1p)={(1-(floor(band/2)-2*floor(band/4)))*vdd/2} v(xdut.sw1n)={(1-(floor(band/2)-2*floor(band/4)))*vdd/2} v(xdut.band1b)={(1-(floor(band/2)-2*floor(band/4)))*vdd/2}
+.nodeset v(xdut.sw2p)={(1-(floor(band/4)-2*floor(band/8)))*vdd/2} v(xdut.sw2n)={(1-(floor(band/4)-2*floor(band/8)))*vdd/2} v(xdut.band2b)={(1-(floor(band/4)-2*floor(band/8)))*vdd/2}
+.nodeset v(xdut.sw3p)={(1-(floor(band/8)-2*floor(band/16)))*vdd/2} v(xdut.sw3n)={(1-(floor(band/8)-2*floor(band/16)))*vdd/2} v(xdut.band3b)={(1-(floor(band/8)-2*floor(band/16)))*vdd/2}
 
 * CONTROL VOLTAGE
 * Driven stiffly. In the sweep each band visits 0.40, 0.85 and 1.30 V, in reverse order in odd

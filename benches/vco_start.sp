@@ -23,9 +23,15 @@ xdut outp outn vctrl vvar iref band0 band1 band2 band3 en vddosc vss vco
 xbias pd vss vss vss vss vss ibias vvar iref vref_ok vddbias vss bias
 xibload ibias ibias vddbias vddbias sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 nf=2 ad=0.82 as=1.65 pd=6.26 ps=12.5 ; pump's reference input
 .nodeset v(vvar)={0.625*vdd}
-* In band 8 at ss and 125 C the operating point otherwise lands on a false root of the kit's
-* xhigh_po voltage fit (26 V across bit 3's bias resistor, vmid at -0.67 V), and the start keeps it.
-.nodeset v(xdut.vmid)={vdd/2}
+* While en is low vmid is held at vdd and the divider below it is open. Without a start value there, in
+* band 8 at ss and 125 C the operating point landed on a false root of the kit's xhigh_po voltage fit
+* (26 V across bit 3's bias resistor). Each bit's switch nodes start where its drivers hold them, at
+* vmid when off and at ground when on, since bands that mix on and off bits otherwise fail Newton.
+.nodeset v(xdut.vmid)={vdd} v(xdut.vmidb)=0
+.nodeset v(xdut.sw0p)={(1-(floor(band/1)-2*floor(band/2)))*vdd} v(xdut.sw0n)={(1-(floor(band/1)-2*floor(band/2)))*vdd} v(xdut.band0b)={(1-(floor(band/1)-2*floor(band/2)))*vdd}
+.nodeset v(xdut.sw1p)={(1-(floor(band/2)-2*floor(band/4)))*vdd} v(xdut.sw1n)={(1-(floor(band/2)-2*floor(band/4)))*vdd} v(xdut.band1b)={(1-(floor(band/2)-2*floor(band/4)))*vdd}
+.nodeset v(xdut.sw2p)={(1-(floor(band/4)-2*floor(band/8)))*vdd} v(xdut.sw2n)={(1-(floor(band/4)-2*floor(band/8)))*vdd} v(xdut.band2b)={(1-(floor(band/4)-2*floor(band/8)))*vdd}
+.nodeset v(xdut.sw3p)={(1-(floor(band/8)-2*floor(band/16)))*vdd} v(xdut.sw3n)={(1-(floor(band/8)-2*floor(band/16)))*vdd} v(xdut.band3b)={(1-(floor(band/8)-2*floor(band/16)))*vdd}
 
 * CONTROL AND BAND
 vctl vctrl vss 0.85
