@@ -122,3 +122,24 @@ non-KLU solver's singular-node report is the next step), a proper start value fo
 at ss, and the `vco_start` deck's operating points with en low, whose vmid nodeset still reads
 vdd/2 although vmid sits at vdd while en is low. The `vco` run at ff and the `vco_start` runs at
 tt and ff at -40 C and at ff and 125 C stay void.
+
+## The bank's switch nodes
+
+The failing bands are those that mix on and off bits: at ff and -40 C, with the same op-only
+decks, bands 0 and 15 converge by Newton and bands 1 to 14 do not. An off bit holds its switch
+nodes at vmid through its lvt drivers and two xhigh_po bias resistors, an on bit holds them at
+ground, and with both kinds present Newton wanders into the region of the resistors' voltage
+fit where it has false roots. Start values for each bit's switch nodes (sw<k>p, sw<k>n and
+band<k>b), computed in the deck from the band parameter (vmid for an off bit, ground for an on
+bit), let plain Newton converge in all 16 bands at ff at -40 and 27 C, at tt at 125 C and at ss
+at 125 C, with the cells as committed. The `vco` and `vco_start` decks now carry them; in
+`vco_start`, where en is low, the off level is vdd, as is vmid, whose start value moved from
+vdd/2 to vdd, with vmidb at ground.
+
+The bandgap's part is not mended. With the bank's start values and the bandgap replaced by
+sources every corner and temperature converges; with the real bandgap the outcome depends on its
+start values, which no fixed set fits: without the vref nodeset tt and ss at -40 C, ss at 27 C
+and ff at -40 C converge and ff at 27 C fails, and with pgate started at vdd - 0.7 V ff and ss
+at 125 C converge and tt and ss at -40 C fail. The committed values are kept.
+
+Runs: op-only copies of the `vco` deck of bf42a0c's tree over bands 0 to 15 (not kept, schematic).
