@@ -381,9 +381,11 @@ def band_frequencies(name="preset_bands", step=STEP):
     time, values = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", len(vectors))
     edges = loopmeas.rising_edges(time, values[0] - values[1], 0.0)
     readings = []
+    # The deck's meas and the saved points interpolate the crossings differently, by up to about
+    # 50 fs over the reading at ss, so the two agree to 1e-4 (0.5 MHz, a fifth of one count).
     for slot, band, hertz in printed:
         own = cycles_frequency(edges, search_start(slot))
-        if not math.isclose(own, hertz, rel_tol=1e-5):
+        if not math.isclose(own, hertz, rel_tol=1e-4):
             raise PresetError(f"band {band}: the deck read {hertz / 1e9:.6f} GHz, the waveform {own / 1e9:.6f} GHz")
         readings.append((band, own))
     trials = search_trials(readings)
