@@ -121,7 +121,7 @@ each run, with 8 runs at a time): `vco` 16.8, `lock` at tt 30 (its preset includ
 1.6 to 2.2 a temperature, `iqbuf_fmax` 1.6 to 3.0, `iqdiv_fmax` and `tspc16` about 2, `bypass` 1.5,
 `logic` 1.4, the three faults 2.8 together, and `lpf`, `refbuf`, `rccal`, `vref`, `pdcur` and
 `pump_dummy` under half a minute each. The benches that carry the bias block ran 30 to 45 % longer
-than in run J (the bandgap's devices evaluated at every step) and the others 10 to 20 % longer on
+than in run J (the sign-off run of 9ea54ff; the bandgap's devices evaluated at every step) and the others 10 to 20 % longer on
 this shared machine, against the cuts of this round (the pump's faults, the presets, vco_start and
 the loop runs, notes cpu-*).
 
