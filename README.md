@@ -107,8 +107,9 @@ runs 4,362 checks over the three corners' case files, among them references of 1
 bypass, loss of lock and restart, a stopped reference and register access; the logic fault (the
 band search ending on the farther band) fails it.
 
-The tuning curves in `doc/plots/tuning_curves.png` are those of the oscillator of df1eadb, before
-the bandgap was wired in; the table's vco figures are run L's.
+The tuning curves at tt are in `doc/plots/tuning_curves.png`, drawn by the functions of
+`scripts/plot_tuning.py` from the `vco` log of run L at tt (the script run alone starts the bench
+itself).
 
 In the ten-cycle run at tt the loop draws 27.9 mW in lock with its outputs loaded (run L). In
 power-down the analog blocks draw 9.3, 12.8 and 9.5 uA at tt, ss and ff, most of it the logic's
