@@ -1,6 +1,5 @@
 import math
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +14,8 @@ import preset  # noqa: E402
 
 DriftError = ngspice_run.BenchError
 setting = ngspice_run.setting
+cpu_seconds = ngspice_run.cpu_seconds
+instance = preset.instance
 
 FREF = preset.FREF
 TARGET = preset.TARGET
@@ -93,11 +94,6 @@ def true_frequency(hertz, step=STEP):
 
 def simulated_frequency(hertz, step=STEP):
     return math.atan(math.pi * hertz * step) / (math.pi * step)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # CALIBRATION
@@ -190,15 +186,6 @@ def lock_from_readings(readings, target=TARGET):
 
 
 # DECKS
-
-def instance(name, subckt, nets):
-    """An instance wired by port name, so the bench follows the netlist's port list."""
-    ports = preset.netlist_ports(subckt)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise DriftError(f"{subckt} has ports {missing} that the drift bench does not drive")
-    return f"{name} {' '.join(nets[port] for port in ports)} {subckt}"
-
 
 SUPPLIES = ("vdd_vco", "vdd_bias", "vdd_div")
 

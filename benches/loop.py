@@ -6,7 +6,6 @@ the leaf blocks, and every file is written in $SIGNOFF_DIR.
 
 import dataclasses
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loopmeas  # noqa: E402
 import preset  # noqa: E402
 import rccal_trim  # noqa: E402
+from ngspice_run import cpu_seconds  # noqa: E402
 from preset import PresetError as RunError, run, setting  # noqa: E402
 
 FREF = preset.FREF
@@ -35,11 +35,6 @@ FIND_SLICE = 0.5e-9
 SUPPLIES = ("vdd_cp", "vdd_vco", "vdd_div", "vdd_buf")
 # The corner's time-constant trim from the logic's search, set by loop_run()
 TRIM = {"code": 0}
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def top_netlist():

@@ -1,6 +1,7 @@
 """ngspice runs inside a signoff command bench, and the log lines that void them."""
 
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -55,3 +56,9 @@ def bench_main(main, label):
     except BenchError as error:
         print(f"{label}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def cpu_seconds():
+    """CPU seconds of every simulation this bench has run and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -244,6 +244,15 @@ def read_start(time, vectors, edges, stop):
     return Start(swing=swing, loop=loop)
 
 
+def instance(name, subckt, nets):
+    """An instance of a leaf block wired by port name, so a bench follows the netlist's port list."""
+    ports = netlist_ports(subckt)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise PresetError(f"{subckt} has ports {missing} that the bench does not drive")
+    return f"{name} {' '.join(nets[port] for port in ports)} {subckt}"
+
+
 def oscillator_harness(band_lines, vctrl_line, start=Start(START_SWING)):
     """Oscillator with its coil, the bias block and the CML divider, its outputs loaded as in the `vco` bench."""
     lines = [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",

@@ -1,4 +1,3 @@
-import resource
 import sys
 from pathlib import Path
 
@@ -6,6 +5,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loopmeas  # noqa: E402
 import preset  # noqa: E402
+from ngspice_run import cpu_seconds  # noqa: E402
+from preset import instance  # noqa: E402
 import rccal_trim  # noqa: E402
 from feedback_stage import feedback_stage  # noqa: E402
 
@@ -29,20 +30,6 @@ FIND_MAX_STEP = 10e-12
 EDGE_GAIN = 60
 PHASE_CAP = 1e-12
 SUPPLIES = ("vdd_cp", "vdd_div", "vdd_load")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def instance(name, subckt, nets):
-    """An instance of a leaf block wired by port name, so the bench follows the netlist's port list."""
-    ports = preset.netlist_ports(subckt)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise preset.PresetError(f"{subckt} has ports {missing} that the settling bench does not drive")
-    return f"{name} {' '.join(nets[port] for port in ports)} {subckt}"
 
 
 def oscillator_model(fit):
