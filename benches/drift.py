@@ -292,32 +292,12 @@ def search(extreme):
     log = run_deck(name, extreme, lambda held: harness(extreme, BANDS >> 1, extreme.hold, preset.Start(
         preset.START_SWING), held) + [f".save {' '.join(vectors)} v(xvco.vmid)"] + control)
 
-    printed = []
-    for slot, band, hertz in preset.SEARCH_READ.findall(log):
-        try:
-            printed.append((int(round(float(slot))), int(round(float(band))), float(hertz)))
-        except ValueError:
-            raise DriftError(f"{name}: search reading not understood: {slot} {band} {hertz}") from None
-    if not printed or [slot for slot, _, _ in printed] != list(range(len(printed))):
-        raise DriftError(f"{name}: the search's readings are missing or out of order: {printed}")
-
-    # The log prints six digits, so the search is replayed on the waveform's own readings.
+    printed = preset.search_printed(log, name)
     time, values = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", len(vectors) + 1)
     midpoint, values = values[-1], values[:-1]
     edges = loopmeas.rising_edges(time, values[0] - values[1], 0.0)
-    readings = []
-    for slot, band, hertz in printed:
-        own = preset.cycles_frequency(edges, preset.search_start(slot))
-        # ngspice's meas has read 4e-5 away from the waveform's own edges (ss, 125 C and 1.71 V),
-        # and the replay of the trials below checks every decision the deck took on its reading.
-        if not math.isclose(own, hertz, rel_tol=1e-4):
-            raise DriftError(f"{name}: band {band} read {hertz / 1e9:.6f} GHz in the deck, "
-                             f"{own / 1e9:.6f} GHz on the waveform")
-        readings.append((band, own))
     # the bands the search visits depend on the deck's own raw readings against the raw target
-    trials = preset.search_trials(readings, simulated_frequency(TARGET))
-    if [band for band, _ in readings] != trials:
-        raise DriftError(f"{name}: the deck read bands {[band for band, _ in readings]}, the search needs {trials}")
+    readings = preset.replay_search(printed, edges, name, simulated_frequency(TARGET))
     stop = preset.search_start(len(readings) - 1) + preset.SEARCH_WINDOW
     check_held_midpoint(name, time, midpoint, stop, extreme)
     return {band: true_frequency(hertz) for band, hertz in readings}, preset.read_start(time, values, edges, stop)

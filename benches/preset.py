@@ -376,31 +376,46 @@ def band_frequencies(name="preset_bands", step=STEP):
     lines += [f".save {' '.join(search_vectors())}"] + search_control(name, float(setting("SIGNOFF_VDD")), step)
     log = run(name, lines)
 
+    printed = search_printed(log, name)
+    vectors = search_vectors()
+    time, values = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", len(vectors))
+    edges = loopmeas.rising_edges(time, values[0] - values[1], 0.0)
+    readings = replay_search(printed, edges, name)
+    return dict(readings), read_start(time, values, edges, search_start(len(readings) - 1) + SEARCH_WINDOW)
+
+
+def search_printed(log, name):
+    """The search deck's (slot, band, Hz) lines, every slot in order."""
     printed = []
     for slot, band, hertz in SEARCH_READ.findall(log):
         try:
             printed.append((int(round(float(slot))), int(round(float(band))), float(hertz)))
         except ValueError:
-            raise PresetError(f"search reading not understood: {slot} {band} {hertz}") from None
-    if [slot for slot, _, _ in printed] != list(range(len(printed))):
-        raise PresetError(f"the band search's readings are missing or out of order: {printed}")
+            raise PresetError(f"{name}: search reading not understood: {slot} {band} {hertz}") from None
+    if not printed or [slot for slot, _, _ in printed] != list(range(len(printed))):
+        raise PresetError(f"{name}: the band search's readings are missing or out of order: {printed}")
+    return printed
 
-    # The log prints six digits, so the search is replayed on the waveform's own readings.
-    vectors = search_vectors()
-    time, values = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", len(vectors))
-    edges = loopmeas.rising_edges(time, values[0] - values[1], 0.0)
+
+def replay_search(printed, edges, name, target=TARGET):
+    """(band, Hz) of each reading from the waveform's own edges, and the search replayed on them.
+
+    The log prints six digits, so the search is replayed on the waveform's readings, and every
+    decision the deck took must be the one they give. The deck's meas and the saved points
+    interpolate the crossings differently, by up to about 50 fs over a reading at ss, so the two
+    agree to 1e-4 (0.5 MHz, a fifth of one count).
+    """
     readings = []
-    # The deck's meas and the saved points interpolate the crossings differently, by up to about
-    # 50 fs over the reading at ss, so the two agree to 1e-4 (0.5 MHz, a fifth of one count).
     for slot, band, hertz in printed:
         own = cycles_frequency(edges, search_start(slot))
         if not math.isclose(own, hertz, rel_tol=1e-4):
-            raise PresetError(f"band {band}: the deck read {hertz / 1e9:.6f} GHz, the waveform {own / 1e9:.6f} GHz")
+            raise PresetError(f"{name}: band {band} read {hertz / 1e9:.6f} GHz in the deck, "
+                              f"{own / 1e9:.6f} GHz on the waveform")
         readings.append((band, own))
-    trials = search_trials(readings)
+    trials = search_trials(readings, target)
     if [band for band, _ in readings] != trials:
-        raise PresetError(f"the deck read bands {[band for band, _ in readings]}, the search needs {trials}")
-    return dict(readings), read_start(time, values, edges, search_start(len(readings) - 1) + SEARCH_WINDOW)
+        raise PresetError(f"{name}: the deck read bands {[band for band, _ in readings]}, the search needs {trials}")
+    return readings
 
 
 def curve_timeline(dynamics=True):
