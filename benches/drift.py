@@ -106,25 +106,12 @@ def count(hertz, fref=FREF):
 def choose_band(frequencies, bands=BANDS):
     """The band the logic's search ends on, from (band -> Hz) at the hold level.
 
-    The binary search leaves code at the highest band whose count is at least the target (or band 0).
-    Of code and code + 1 the nearer count wins, the lower band on a tie. Every band the search visits
-    must be present.
+    The preset's band search run on the logic's counts, so a near tie goes as the logic takes it: of
+    the two bracketing bands the nearer count wins, the lower band on a tie. A band the search
+    visits without a finite, positive frequency fails it.
     """
-    def reading(band):
-        value = frequencies.get(band)
-        if value is None or not math.isfinite(value) or value <= 0:
-            raise DriftError(f"band {band} has no frequency")
-        return count(value)
-
-    code, bit = 0, bands >> 1
-    while bit:
-        if reading(code | bit) >= COUNT_TARGET:
-            code |= bit
-        bit >>= 1
-    if code == bands - 1:
-        return code
-    lower, upper = abs(reading(code) - COUNT_TARGET), abs(reading(code + 1) - COUNT_TARGET)
-    return code if lower <= upper else code + 1
+    counts = {band: count(hertz) for band, hertz in frequencies.items() if math.isfinite(hertz) and hertz > 0}
+    return preset.band_search(counts, COUNT_TARGET, bands)
 
 
 def secant_voltage(first, second, target=TARGET):
