@@ -253,7 +253,7 @@ def feedback_wait(values, first=FEEDBACK_WAIT):
     return wait
 
 
-def start_levels(parts=("gain", "offset")):
+def start_levels(parts=PARTS):
     """Each chain of the named groups with the filter voltage it starts from."""
     levels = []
     if "gain" in parts:
