@@ -15,7 +15,8 @@ CROSSINGS = {
     "ss_passives_low": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low"),
     "ff_passives_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
 }
-BENCHES = ("vco", "vco_start", "pump", "pump_offset", "pump_dummy", "pfd", "tspc16", "refbuf", "lpf", "iqdiv_fmax", "iqbuf_fmax", "vref", "rccal")
+BENCHES = ("vco", "vco_start", "drift", "pump", "pump_offset", "pump_dummy", "hold", "pfd", "tspc16", "refbuf", "lpf", "iqdiv_fmax",
+           "iqbuf_fmax", "bypass", "vref", "rccal", "pdcur")
 
 ROW = re.compile(r"row (?P<row>[\w.+-]+), (?P<status>met|missed|measured|not measured)(?: on the schematic)?: (?P<detail>.*)")
 EXIT = re.compile(r"exit (-?\d+)")
