@@ -27,7 +27,7 @@ xcvref vref vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, corner near 2 MHz
 
 * OTA TAIL BIAS
 xtbd tailg tailg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtail tailg tailsw vss sky130_fd_pr__res_xhigh_po_0p35 l=40
+xrtail tailg tailsw vss sky130_fd_pr__res_high_po_0p35 l=295.36
 xtbsw tailsw pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtboff tailg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

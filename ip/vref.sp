@@ -14,25 +14,27 @@ xpi iout pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28
 
 * BANDGAP CORE
 * Q2 is eight units of Q1. Each branch carries Vbe/R2 plus dVbe/R1. R2a/R1 sets the zero
-* temperature slope (the kit's xhigh_po has no temperature coefficient in simulation).
+* temperature slope of the branch current times R. The resistors are high_po, a linear model
+* far cheaper to simulate than xhigh_po, and its temperature coefficient of about 0.05 %/K
+* makes the current itself fall by as much when hot.
 * R2b is 8 % below R2a, so while both PNPs are off b sits below a and the OTA raises the
 * current. The core then cannot rest between zero and its operating point.
 * The drop resistors put the core drains near vout at tt, so every unit sees about the same
 * Vsd and the same change of it with the supply.
 xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
-xrda da a vss sky130_fd_pr__res_xhigh_po_1p41 l=44.5
-xrdb db b vss sky130_fd_pr__res_xhigh_po_1p41 l=44.5
-xr1 b e2 vss sky130_fd_pr__res_xhigh_po_1p41 l=11.4
-xr2a a vss vss sky130_fd_pr__res_xhigh_po_1p41 l=127.3
-xr2b b vss vss sky130_fd_pr__res_xhigh_po_1p41 l=117.2
+xrda da a vss sky130_fd_pr__res_high_po_0p69 l=138.55
+xrdb db b vss sky130_fd_pr__res_high_po_0p69 l=138.55
+xr1 b e2 vss sky130_fd_pr__res_high_po_0p69 l=34.74
+xr2a a vss vss sky130_fd_pr__res_high_po_0p69 l=398.23
+xr2b b vss vss sky130_fd_pr__res_high_po_0p69 l=366.56
 
 * OUTPUT
 * vout is a core unit through a resistor of the core's kind into a PNP of eight units, so it
 * falls with temperature by the PNP's Vbe slope (about -1.8 mV/K) from 1.14 V at 27 C. The
 * oscillator's varactors follow vctrl less vvar, and this slope on vvar cancels most of the
 * tank's fall with temperature. The resistor's drop is free of the resistor corner.
-xr3 vout vq3 vss sky130_fd_pr__res_xhigh_po_1p41 l=42.2
+xr3 vout vq3 vss sky130_fd_pr__res_high_po_0p69 l=131.34
 xq3 vss vss vq3 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
 xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
 
