@@ -38,7 +38,8 @@ to -40, 27 and 125 C (operating-point copies of the deck that `signoff sim signo
 | ss | 1.229 / 1.122 / 0.948 | -0.280 | 86 % |
 | ff | 1.234 / 1.134 / 0.970 | -0.264 | 94 % |
 
-The slope is -1.65 mV/K at tt. vout itself changes by -0.318 V at tt (1.265, 1.143 and 0.946 V
+The slope is -1.65 mV/K at tt (-1.66 mV/K with the bandgap's high_po resistors, the note on
+the bandgap's resistor type). vout itself changes by -0.318 V at tt (1.265, 1.143 and 0.946 V
 from the block alone), but the buffer's offset moves by 47 mV over temperature (vvar is 36 mV
 below vout at -40 C, 17 mV below at 27 C and 11 mV above at 125 C), which takes part of the
 slope away, mostly in the cold. What is left at tt is about 50 mV of vctrl at -40 C and under 5 mV at 125 C

@@ -13,8 +13,8 @@ sky130_fd_pr__pnp_05v5_W3p40L3p40 and Q2 eight of them, so each branch carries V
 dVbe/R1, which is flat over temperature. An OTA holds the two branch nodes equal and drives the
 gates of the core mirror.
 
-- Every resistor is xhigh_po 1.41 um wide, so the unit current is a voltage over an xhigh_po
-  resistor. `iout` is five units, and `vout` is one unit through a resistor of the same kind
+- Every resistor is high_po 0.69 um wide (the note on the bandgap's resistor type), so the
+  unit current is a voltage over a high_po resistor. `iout` is five units, and `vout` is one unit through a resistor of the same kind
   into a PNP of eight units. The resistor's drop is free of the resistor corner, the PNP adds
   its Vbe slope (the note on the varactor bias's temperature slope), and iout tracks 1/R like
   the former reference.
@@ -48,10 +48,11 @@ gates of the core mirror.
 | ok | out | high once vout and iout have settled, low in power-down |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
-The core current is flat within 1 % from -40 to 125 C at tt. vout reads 1.265, 1.143 and
-0.946 V at -40, 27 and 125 C (tt, the block alone). The kit's xhigh_po shows no temperature coefficient in ngspice. On silicon its
-coefficient cancels in vout (a ratio of resistors) and in the oscillator's swing set voltage (iout
-times a resistor of the same kind), but it moves iout itself.
+The core current times R is flat within 1 % from -40 to 125 C at tt. The current itself
+follows 1/R of high_po, which has a temperature coefficient in the kit's model, so iout is 2.9 %
+higher at -40 C and 6.7 % lower at 125 C than at 27 C. vout reads 1.266, 1.143 and 0.943 V at
+-40, 27 and 125 C (tt, the block alone). The coefficient cancels in vout (a ratio of resistors)
+and in the oscillator's swing set voltage where the set resistor is of the same kind.
 
 ## Results
 
@@ -77,6 +78,9 @@ at its own temperature (tt 27 C, ss 125 C, ff -40 C).
 | power in power-down (uW) | 0.002 | 0.04 | 0.0003 | |
 
 Runs: `signoff sim signoff/clavenn.toml vref --corner tt|ss|ff` at commit b9848a2, schematic.
+With the high_po resistors the figures move by under 1 % except iout at ss (31.5 uA), start-up
+and ok at ss (475 and 752 ns) and the small errors when ok rises (the note on the bandgap's
+resistor type).
 At the four crossings (`python3 scripts/crossings.py --benches vref` at the same commit) every row
 is met, with a vout change of at most 0.91 mV (ss, 1.71 V, -40 C) and ok at most 597 ns.
 
