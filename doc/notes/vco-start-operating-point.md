@@ -1,0 +1,78 @@
+# Start-up deck: operating point at -40 C and the cosh overflow
+
+The `vco_start` deck finds its operating point with en low in bands 0, 8 and 15 and then starts
+the oscillator from en. In the sign-off run of 6c3be57 (run L) three of its six runs were void,
+because ngspice printed "out of range for cosh" from the kit varactor and any ngspice error
+voids a run:
+
+- tt and ff at -40 C: plain Newton fails with en low, and the dynamic gmin stepping that follows
+  prints the overflow (tt in band 15, ff in all three bands), although the stepping completes;
+- ff at 125 C: the operating points converge, and band 0's transient overflows the same term and
+  stops at 19.8 ns with the time step too small at outp.
+
+ss at -40 C also goes to gmin stepping, but its stepping runs clean. The other runs read:
+
+| Run L (schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| swing, worst band (V) | void | 0.750 | 0.650 | 0.641 | void | void |
+| start, worst band (ns) | void | 18.78 | 16.38 | 24.54 | void | void |
+
+## Cause
+
+We ran op-only copies of the decks that signoff wrote for run L (the oscillator, bias, bandgap,
+divider and bench are unchanged from 6c3be57 to 4be58ea), bands 0, 8 and 15 with alterparam and
+reset as in the deck, in ngspice-45's HSPICE-compatible mode. Each copy takes about 2 s of CPU
+and reproduces run L's messages exactly.
+
+- The overflow comes through vvar. With the oscillator's vvar pin on a 1.2 V source and the bias
+  block left in place and loaded as before, the stepping still runs at every -40 C corner but
+  prints no overflow. The overflow's argument (-1181 at tt, -1217 at ff) puts the varactor at
+  about -260 V, and in DC the varactor gate sits on vvar through its bias resistor.
+- Newton's failure has two sources. The bias block alone (iref into a diode, oscillator and
+  divider removed) fails at tt and -40 C and converges at ss and ff. The oscillator and divider
+  with an ideal bias (1.2 V on vvar, 38 uA into iref) fail at tt and ff and converge at ss.
+  Together they fail at all three corners.
+- Probes that raise an error once a node passes 20 V (each probe's error aborts that load, so
+  they disturb the path somewhat) show the divider's node gdqp1 leaving first during plain
+  Newton, and during the gmin stepping the bandgap's xrdb body node and timer node, then the body
+  of the varactor bias resistor xvbias_p between vvar and gatep.
+- Newton does not converge even from a nearby solution. A DC sweep of temperature from 125 C
+  down to -40 C in 5 K steps, each point started from the one before, needs gmin stepping at
+  many points and prints the overflow at all three corners, also with 1000 iterations a point.
+  With 2000 iterations for the operating point ss converges by Newton, tt and ff do not. So the
+  failure is not a poor start, and no start value cures it.
+
+## Attempts
+
+Every attempt is a deck option or a start added to the op-only copies, counted over bands 0, 8
+and 15 at the three corners and at -40 and 125 C. At 125 C every variant converged cleanly
+except where noted.
+
+| Attempt | Overflow at -40 C | Other effect |
+|---|---|---|
+| as committed | tt (band 15), ff (0, 8, 15) | ss steps cleanly |
+| `gminsteps=0` (source stepping) | tt, all bands, arguments up to 2e5 | ss and ff clean |
+| `gminsteps=0 srcsteps=20` | none printed | stepping fails at tt and ss, ff goes to the op by transient and runs past 90 s |
+| `gminsteps=10` (fixed ladder) | tt, ss | ladder fails, then source stepping |
+| `gminsteps=100` | tt, ss, ff | ladder fails, then source stepping |
+| `noopiter` | tt, ff as committed | stepping now runs at 125 C as well |
+| gmin 1e-12, 1e-9, 1e-8 in place of 1e-10 | a different set each time (ss and ff; ff; tt and ff) | |
+| `itl1=2000` | tt, ff | ss converges by Newton |
+| Sparse solver in place of KLU | ff | tt steps cleanly |
+| DC temperature sweep from 125 C as continuation | tt, ss, ff | stepping at many points |
+| op by transient (`optran`), ngspice's default 100 ns step to 10 us | | tt band 15 not done after 12 CPU minutes |
+| op by transient for 2 ps | none | returns the nodesets, not an operating point |
+
+The gmin and solver rows move the failing set about, as the note on the oscillator bench's
+operating point found for start values. None clears every run, so the deck is unchanged.
+
+## Still open
+
+- The node or pair of nodes on which Newton cycles near the solution is not found yet. The
+  divider's gdqp1 and the bandgap's resistor bodies are the first candidates.
+- Band 0's transient overflow at ff and 125 C was not worked on.
+- A fix inside the deck would need an operating point that keeps the bias block's trial points
+  away from vvar, or a Newton that converges, and neither option of ngspice tried here gives one.
+
+Runs: op-only copies (not kept, schematic) of the decks written by the sign-off run of 6c3be57,
+the same circuit as 4be58ea, and run L's own logs for the table of figures.
