@@ -78,7 +78,7 @@ xn in vss vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd
 xpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xbsw rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb rtop nbias vss sky130_fd_pr__res_xhigh_po_1p41 l=16  ; 23 k, about 40 uA at tt
+xrb rtop nbias vss sky130_fd_pr__res_high_po_1p41 l=101.6  ; 23 k, about 40 uA at tt, the loads' type so the swing holds over the corners
 xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnboff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

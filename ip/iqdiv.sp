@@ -40,8 +40,8 @@ xdecp vbp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdecn vbn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xbofp vbp bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbofn vbn bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrbp gp vbp vss sky130_fd_pr__res_xhigh_po_0p35 l=5.5  ; 40 k, corner 26 MHz
-xrbn gn vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=5.5
+xrbp gp vbp vss sky130_fd_pr__res_high_po_0p35 l=39.58  ; 40 k, corner 26 MHz
+xrbn gn vbn vss sky130_fd_pr__res_high_po_0p35 l=39.58
 xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8  ; 128 fF, 0.8 of the tank swing reaches the gates
 xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 

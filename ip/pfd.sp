@@ -75,7 +75,7 @@ xn_ob orb qdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 
 * window delay, slow rise through the resistor and fast fall
 xp_w nw orb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xr_win nw win vss sky130_fd_pr__res_xhigh_po_0p35 l=5.2
+xr_win nw win vss sky130_fd_pr__res_high_po_0p35 l=34.15  ; 34.9 k, shorter than 38 k to allow for its own 1.2 fF
 xn_w win orb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xc_win vdd win vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate capacitor
 xp_wi winb win vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
