@@ -43,7 +43,16 @@ chold vctrl 0 31p
 vhold hold 0 0.85
 .ends pfd_bench_load
 
-xpd pd vdd pfd_bench_pd
+* Six detectors share this pd, so it is driven by a buf_4. A buf_1 into six pd pins was still
+* at 0.48 V at ss when the first reference edge arrived, and that edge was lost.
+.subckt pfd_bench_pd_shared out vdd
+vsrc src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+rsrc src in 500
+xbuf in 0 0 vdd vdd out sky130_fd_sc_hd__buf_4
+cw_pd out 0 8f
+.ends pfd_bench_pd_shared
+
+xpd pd vdd pfd_bench_pd_shared
 
 * COINCIDENT EDGES
 xref_co ref_co vdd pfd_bench_clock delay=1n
