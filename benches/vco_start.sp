@@ -4,9 +4,12 @@ vco_start: start-up from en in the lowest, a middle and the highest band, with t
 .include ../ip/bias.sp
 .include ../ip/iqdiv.sp
 .include ../ip/models/coil.sp
-* A gmin of 0.1 nS keeps the kit varactor's cosh in range at the band change at 125 C, where the
-* start from a balanced tank otherwise stopped the run at ss and ff.
-.options method=trap klu gmin=1e-10
+* A gmin of 0.5 nS keeps the kit varactor's cosh in range at the band change at 125 C, where the
+* start from a balanced tank otherwise stopped the run at ss and ff. With 0.1 nS the gmin stepping
+* of the operating point at ss and -40 C drove the varactors out of range through vvar, with 0.3 nS
+* ff at 125 C overflowed again, and with 1 nS the bandgap settled at ss and -40 C in a state with
+* both PNPs off.
+.options method=trap klu gmin=5e-10
 
 .param band=0 ten=1n tend=61n
 

@@ -66,11 +66,35 @@ except where noted.
 The gmin and solver rows move the failing set about, as the note on the oscillator bench's
 operating point found for start values. None clears every run, so the deck is unchanged.
 
+## With high_po resistors
+
+The oscillator, the bandgap, bias's tail resistor and the divider's gate bias moved from xhigh_po
+to high_po (the notes on each block's resistor type). Their voltage-dependent bodies were among
+the first nodes to leave in Newton, and with them gone ff at -40 C and ff at 125 C run clean with
+the deck's gmin of 0.1 nS (`signoff sim signoff/clavenn.toml vco_start --corner ff` at c018b95).
+The gmin then picks which run fails, so we read op-only copies of the decks at tt, ss and ff and
+-40 C over bands 0, 8 and 15, and the whole bench at each corner:
+
+| gmin | Operating point at -40 C | Whole bench |
+|---|---|---|
+| 0.1 nS | tt bands 8 and 15 and ss every band overflow in gmin stepping | tt and ss at -40 C void |
+| 0.3 nS | tt bands 8 and 15 overflow | tt at -40 C and ff at 125 C (band 0's transient) void |
+| 0.5 nS | tt band 15 overflows | tt at -40 C void, the other five met |
+| 1 nS | tt band 15 overflows; at ss the bandgap settles with both PNPs off (vvar 0.85 V against 1.23 V), so the tank never starts | ss at -40 C missed (swing 0.25 mV) |
+| 1 nS, source stepping (`gminsteps=0`) | no overflow; at ss the same state with both PNPs off | ss at -40 C missed |
+
+The op by transient (`optran 1 0 0 1n 1u 0`, set after each `reset`) gave tt at -40 C without an
+overflow in 156 CPU s, with vvar still 31 mV short of its operating point after 1 us, and
+overflowed at ss. The deck now runs with 0.5 nS, and tt at -40 C stays void.
+
+The state with both PNPs off appears only with a gmin of 1 nS, which leaks 0.3 nA across each
+junction at 0.28 V. In a transient from power-down the bandgap starts at every corner (the vref
+bench), but the state shows how little holds the core above it at ss and -40 C.
+
 ## Still open
 
-- The node or pair of nodes on which Newton cycles near the solution is not found yet. The
-  divider's gdqp1 and the bandgap's resistor bodies are the first candidates.
-- Band 0's transient overflow at ff and 125 C was not worked on.
+- tt at -40 C: Newton fails with en low in bands 8 and 15, and the gmin stepping overflows the
+  varactors. The node on which Newton cycles is not found yet.
 - A fix inside the deck would need an operating point that keeps the bias block's trial points
   away from vvar, or a Newton that converges, and neither option of ngspice tried here gives one.
 
