@@ -42,3 +42,9 @@ up_stopped_min_v = -0.035 V, and the 100 MHz chain starts with DN and reads an U
 against a DN duty of 0.172 over its one beat period (0.56 and 0.014 at tt). Neither figure is read
 by a row. pwin_window_ps is taken from UP's first rise, so it is not affected. Run: run J's block
 deck at ss, alone in ngspice with pd, the clocks and UP and DN saved (deck not kept).
+
+The shared pd is now driven by a buf_4 in place of the buf_1. At ss the stopped-feedback chain's
+UP then rises on the first reference edge and stays high (up_stopped_min_v 1.70997 V against
+-0.035 V), and the 100 MHz chain reads an UP duty of 0.570 and a DN duty of 0.017, as at tt. The
+rows read the same to four digits (`signoff sim signoff/clavenn.toml pfd --corner ss` and `--corner
+ff` at f21e6b6 with the resistor changes of that round, schematic).
