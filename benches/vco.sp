@@ -9,7 +9,9 @@ vco: every band over the control window after one start-up, Kvco step response, 
 
 * TIMING
 * The control section repeats these values (tstart, tpoint, tsettle, tstep, tcurve).
-.param tstart=40n tpoint=14n tstep=60n tcurve=86n
+* Each point is read 10 ns after its change. After a vctrl step the frequency settles with a time
+* constant of about 4 ns and is still up to 1 MHz off at 10 ns, so the points stay 14 ns long.
+.param tstart=30n tpoint=14n tstep=40n tcurve=66n
 .param sweep=1 band=0 vbase=0.85 vstep=0
 
 * SUPPLIES
@@ -79,11 +81,11 @@ ikick outp outn pulse(0 1m 10p 10p 10p 50p 1)
 .control
 set num_threads=1
 set numdgt=10
-let tstart = 40e-9
+let tstart = 30e-9
 let tpoint = 14e-9
 let tsettle = 10e-9
-let tstep = 60e-9
-let tcurve = 86e-9
+let tstep = 40e-9
+let tcurve = 66e-9
 
 * DEVICES FOR THE STRESS CHECK
 * name, kit model, then the drain, gate, source and body nets as the bench sees them
@@ -111,7 +113,7 @@ save xbias.vbn xbias.tailg xbias.vtails xbias.vmir xbias.vbuf xbias.vbg
 * SWEEP OF EVERY BAND
 set codes = ( b00 b01 b02 b03 b04 b05 b06 b07 b08 b09 b10 b11 b12 b13 b14 b15 )
 set tags = ( v040 v085 v130 )
-tran 4p 714n 0 4p
+tran 4p 704n 0 4p
 let best = 0
 let bestdiff = 1e12
 let b = 0
@@ -222,13 +224,15 @@ destroy all
 * from 0.85 to 0.87 V at tstep. Each is timed over 96 cycles from 5 ns after tstep, so the
 * start-up drift is the same in all three and cancels in the differences. The swing is read over
 * the same cycles, because a run whose tank has not started gives no Kvco.
+* The vctrl load comes from the stepped run alone, so its charge before the step must be read
+* after the start-up. With the step at 35 ns it read 2.3 % high at ss.
 alterparam sweep = 0
 alterparam band = $bestband
 alterparam vbase = 0.85
 alterparam vstep = 0
 reset
 save outp outn i(vtank) i(vctl_hold)
-tran 4p 86n 0 4p
+tran 4p 66n 0 4p
 let tw = tstep + 5e-9
 meas tran ta when v(outp)=v(outn) rise=1 td=$&tw
 meas tran tb when v(outp)=v(outn) rise=97 td=$&tw
@@ -245,7 +249,7 @@ destroy all
 alterparam vbase = 0.87
 reset
 save outp outn i(vtank) i(vctl_hold)
-tran 4p 86n 0 4p
+tran 4p 66n 0 4p
 let tw = tstep + 5e-9
 meas tran ta when v(outp)=v(outn) rise=1 td=$&tw
 meas tran tb when v(outp)=v(outn) rise=97 td=$&tw
@@ -262,7 +266,7 @@ alterparam vbase = 0.85
 alterparam vstep = 0.02
 reset
 save outp outn i(vtank) i(vctl_hold)
-tran 4p 114n 0 4p
+tran 4p 94n 0 4p
 let tw = tstep + 5e-9
 meas tran ta when v(outp)=v(outn) rise=1 td=$&tw
 meas tran tb when v(outp)=v(outn) rise=97 td=$&tw
