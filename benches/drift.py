@@ -107,8 +107,8 @@ def choose_band(frequencies, bands=BANDS):
     """The band the logic's search ends on, from (band -> Hz) at the hold level.
 
     The preset's band search run on the logic's counts, so a near tie goes as the logic takes it: of
-    the two bracketing bands the nearer count wins, the lower band on a tie. A band the search
-    visits without a finite, positive frequency fails it.
+    the two bracketing bands the one below the target wins only under a third of the other's
+    distance in counts. A band the search visits without a finite, positive frequency fails it.
     """
     counts = {band: count(hertz) for band, hertz in frequencies.items() if math.isfinite(hertz) and hertz > 0}
     return preset.band_search(counts, COUNT_TARGET, bands)

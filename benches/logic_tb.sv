@@ -142,10 +142,10 @@ module logic_tb;
       else begin
         lower = distance(count_at(code, level, 128.0));
         upper = distance(count_at(code + 1, level, 128.0));
-        if (lower - upper <= AMBIGUITY && upper - lower <= AMBIGUITY)
+        if (lower - 3.0 * upper <= 4.0 * AMBIGUITY && 3.0 * upper - lower <= 4.0 * AMBIGUITY)
           candidate = mask[4] ? code + 1 : code;
         else
-          candidate = (lower <= upper) ? code : code + 1;
+          candidate = (lower <= 3.0 * upper) ? code : code + 1;
       end
       if (candidate == chosen)
         band_acceptable = 1;

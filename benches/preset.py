@@ -108,7 +108,8 @@ def band_search(frequencies, target=TARGET, bands=BANDS):
     """The band calibration picks from each band's frequency at the held level.
 
     Frequency falls as the code rises, so the binary search keeps the highest code still at or above
-    the target, then takes the nearer of the two bands that bracket it.
+    the target. Of the two bands that bracket it, the one below the target is taken only when it is
+    under a third of the other's distance, as the logic takes it.
     """
     def frequency(band):
         value = frequencies.get(band)
@@ -122,8 +123,9 @@ def band_search(frequencies, target=TARGET, bands=BANDS):
         if frequency(code | bit) >= target:
             code |= bit
         bit >>= 1
-    candidates = [code] + [code + 1] * (code < bands - 1)
-    return min(candidates, key=lambda band: (abs(frequency(band) - target), band))
+    if code == bands - 1 or abs(frequency(code) - target) <= 3 * abs(frequency(code + 1) - target):
+        return code
+    return code + 1
 
 
 def check_curve(curve):

@@ -30,9 +30,11 @@ covers each case, or says that it is not built yet.
        can end out of reach and loss of lock restarts it without end.
      - blocker
      - 16 bands of about 43 MHz, the count resolved to one I-phase cycle through the divider's stage states,
-       the nearer of the two bracketing bands chosen.
-     - Row ``vco_band_step`` (at most 45 MHz near 4.8 GHz) on the ``vco`` bench. The search itself needs the
-       logic bench, not built yet.
+       one of the two bracketing bands chosen (the one below the target only under a third of the other's
+       distance, since the curve flattens above about 1 V at ss and 125 C).
+     - Row ``vco_band_step`` (at most 45 MHz near 4.8 GHz) on the ``vco`` bench; the search on the ``logic``
+       bench and its fault (the band search ending on the other band); the lock level it gives on the
+       ``settle`` bench at every corner.
    * - F3
      - A target below band 0 ends there with no pump entry and no ``cal_fail``, and a reachable target at the
        window's edge is flagged.

@@ -85,7 +85,9 @@ module clavenn_sequencer (
 
   // CHOICE OF BAND
   // code is the highest band still at or above the target (or band 0), so code and code + 1
-  // bracket it. A tie goes to the lower band.
+  // bracket it. code + 1 is taken only when it is under a third of code's distance, because the
+  // tuning curve flattens above about 1 V at ss and 125 C, where a band that locks near 1 V
+  // settles too slowly. The lock level then stays within about 0.62 to 0.95 V there.
   function automatic logic [13:0] distance(input logic [13:0] value);
     return (value >= TARGET) ? value - TARGET : TARGET - value;
   endfunction
@@ -93,7 +95,7 @@ module clavenn_sequencer (
   assign upper       = code + 4'd1;
   assign error_lower = distance(band_counts[code]);
   assign error_upper = distance(band_counts[upper]);
-  assign chosen      = (code == 4'd15 || error_lower <= error_upper) ? code : upper;
+  assign chosen      = (code == 4'd15 || {2'd0, error_lower} <= 16'd3 * {2'd0, error_upper}) ? code : upper;
 
   // CALIBRATION CHECK
   // The chosen band fails when its offset exceeds the reach of half the 0.40 to 1.30 V window,

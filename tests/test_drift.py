@@ -42,9 +42,9 @@ def test_count_is_the_logic_count_of_the_i_phase():
     assert drift.count(2.4e9) == 1024
 
 
-@pytest.mark.parametrize("offset, nearer", [(10e6, 7), (30e6, 8)])
-def test_choose_band_takes_the_nearer_bracketing_count(offset, nearer):
-    # band 7 sits 10 or 30 MHz above the target, band 8 30 or 10 MHz below it
+@pytest.mark.parametrize("offset, nearer", [(10e6, 7), (25e6, 7), (35e6, 8)])
+def test_choose_band_takes_the_band_below_only_under_a_third_of_the_distance(offset, nearer):
+    # band 7 sits offset above the target, band 8 40 MHz - offset below it
     assert drift.choose_band(falling_bands(4.8e9 + 7 * 40e6 + offset, 40e6)) == nearer
 
 
@@ -325,8 +325,8 @@ def test_measure_runs_both_pairs_and_takes_the_worst(monkeypatch, low, worst):
 
 def test_measure_reads_each_chosen_band_at_both_ends(monkeypatch):
     locks = {(7, name): 0.85 for name in drift.EXTREMES} | {(8, "cold_high"): 0.70, (8, "hot_low"): 1.22}
-    # band 7 sits 30 MHz above the target at cold_high, band 8 10 MHz below
-    figures, searched, read = fake_measure(monkeypatch, locks, {"cold_high": 30e6})
+    # band 7 sits 35 MHz above the target at cold_high, band 8 5 MHz below
+    figures, searched, read = fake_measure(monkeypatch, locks, {"cold_high": 35e6})
     assert figures["band_cold_high"] == 8 and figures["band_hot_low"] == 7
     assert read[-4:] == [(7, "cold_high"), (7, "hot_low"), (8, "cold_high"), (8, "hot_low")]
     assert figures["vctrl_cold_high_at_hot_low"] == 1.22 and figures["drift_margin_v"] == pytest.approx(0.08)

@@ -31,9 +31,9 @@ def test_window_frequency_needs_enough_edges():
 
 # BAND SEARCH
 
-@pytest.mark.parametrize("offset, nearer", [(10e6, 7), (30e6, 8)])
-def test_band_search_takes_the_nearer_bracketing_band(offset, nearer):
-    # Band 7 is 10 or 30 MHz above the target and band 8 is 30 or 10 MHz below it.
+@pytest.mark.parametrize("offset, nearer", [(10e6, 7), (25e6, 7), (30e6, 7), (35e6, 8)])
+def test_band_search_takes_the_band_below_only_under_a_third_of_the_distance(offset, nearer):
+    # Band 7 sits offset above the target and band 8 40 MHz - offset below it.
     assert preset.band_search(falling_bands(4.8e9 + 7 * 40e6 + offset, 40e6)) == nearer
 
 
@@ -67,8 +67,9 @@ def searched(frequencies):
     return readings
 
 
-@pytest.mark.parametrize("offset, bands, nearer", [(10e6, [8, 4, 6, 7], 7), (30e6, [8, 4, 6, 7], 8),
-                                                   (-50e6, [8, 4, 6, 5], 6), (-10e6, [8, 4, 6, 7], 7)])
+@pytest.mark.parametrize("offset, bands, nearer", [(10e6, [8, 4, 6, 7], 7), (35e6, [8, 4, 6, 7], 8),
+                                                   (-45e6, [8, 4, 6, 5], 6), (-5e6, [8, 4, 6, 7], 7),
+                                                   (-10e6, [8, 4, 6, 7], 6)])
 def test_search_reads_only_the_trials_and_picks_as_the_full_search(offset, bands, nearer):
     frequencies = falling_bands(4.8e9 + 7 * 40e6 + offset, 40e6)
     readings = searched(frequencies)
@@ -270,7 +271,7 @@ def test_netlist_ports_reads_continuation_lines(tmp_path, monkeypatch):
 def test_preset_sets_band_lock_voltage_and_pump(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     start = preset.Start(0.6, {"xvco.peak": 1.2})
-    monkeypatch.setattr(preset, "band_frequencies", lambda step: (falling_bands(4.8e9 + 5 * 40e6 - 14e6, 40e6), start))
+    monkeypatch.setattr(preset, "band_frequencies", lambda step: (falling_bands(4.8e9 + 5 * 40e6 - 6e6, 40e6), start))
     seen = []
 
     def band_curve(band, begin, dynamics, step):
@@ -288,7 +289,7 @@ def test_preset_sets_band_lock_voltage_and_pump(monkeypatch):
 
 def test_preset_without_dynamics_leaves_the_fit_out(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(preset, "band_frequencies", lambda step: (falling_bands(4.8e9 + 5 * 40e6 - 14e6, 40e6), None))
+    monkeypatch.setattr(preset, "band_frequencies", lambda step: (falling_bands(4.8e9 + 5 * 40e6 - 6e6, 40e6), None))
     monkeypatch.setattr(preset, "band_curve", lambda band, begin, dynamics, step: (CURVE[1:4], None, None))
     fit = preset.preset(dynamics=False)
     assert fit.vlock == pytest.approx(0.95) and fit.kvco == pytest.approx(140e6)

@@ -186,8 +186,10 @@ bypass low:
    when `vref_ok` rises, with the filter held at 0.85 V and the pump off.
 2. 40 logic cycles later the first band count starts. Band search is a binary search over the
    four band bits, each count 128 reference cycles of the gated divider, read as
-   16 x (fb_clk rises) + state - 15 in I-phase cycles against 2048. It ends on the nearer of the
-   two bands that bracket the target and counts it if it was not visited.
+   16 x (fb_clk rises) + state - 15 in I-phase cycles against 2048. Of the two bands that bracket
+   the target it ends on the one above, unless the one below is under a third of its distance,
+   and counts it if it was not visited. The tuning curve flattens above about 1 V at ss and
+   125 C, and a band that locks there settles too slowly, so the lock level is kept below it.
 3. Beside band search the logic times `rccal` and sets `rtrim` by successive approximation, so
    that R C1 is 0.25 us.
 4. In the chosen band the filter is held at 0.65 V and at 1.05 V for 256 reference cycles each.

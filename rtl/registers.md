@@ -93,9 +93,9 @@ synchroniser. With pd and bypass low the sequence is:
 3. gate rises START_WAIT + 5 cycles after vco_en (45 at reset), for the first count.
 4. Band search is a binary search over the 4 band bits from band 8. A band whose count is at
    least 2048 keeps its bit, because frequency falls as the band code rises. The search ends
-   on the highest band still at or above the target or on the band below it, whichever count
-   is nearer 2048, with the lower band on a tie. A bracketing band the search did not visit
-   is counted first. The time-constant trim runs beside it.
+   on the highest band still at or above the target, or on the band below it when that band's
+   count is under a third of the first one's distance from 2048. A bracketing band the search
+   did not visit is counted first. The time-constant trim runs beside it.
 5. In the chosen band the filter is held at 0.65 V and then at 1.05 V, with a long count at
    each. D is their difference.
 6. The chosen band fails when 16 x |2048 - count| > 9 x D or when D is not positive. cal_fail
