@@ -177,6 +177,13 @@ ends on the synchronised trip.
 `ip/clavenn.sp` wires the analog leaves and carries the wire loads between them; the control logic
 drives its digital inputs. The ports of each block are in the first line of its file.
 
+The filter's R, its replica in `rccal` and the pump reference's set resistor are the kit's
+xhigh_po, so that the trim holds Icp R and R C1 together. Every other resistor is high_po. Its
+model is linear with a temperature coefficient, while xhigh_po's body is a voltage-dependent
+expression that cost about 30 % of the whole top level's transient (the notes on each block's
+resistor type). The bandgap's current and the oscillator's swing-set resistor are both high_po, so
+the swing holds over the resistor corner and temperature.
+
 ## Start-up and modes
 
 The logic runs on the reference divided by two (73.5 to 76.5 MHz). After reset, with pd and

@@ -31,7 +31,8 @@ choice (which calls it) follow the same rule, and the logic fault now inverts it
 
 The drift margins before this change were read on different trees: 0.385 and 0.375 V at tt and
 ss with the bandgap's resistor change alone (4f3f3a7), 0.321 V at ff on the merged tree. The margin
-at tt falls because the band above the target is now taken where it was 0.85 V or less away.
+at tt falls because the drift bench's band choice at each extreme now also prefers the band
+above the target, which locks lower in the window.
 
 Runs: `signoff sim signoff/clavenn.toml BENCH --corner C` on the schematic, before at 4643772
 (the merged resistor change) and after with this change; the fault by applying its patch to an
