@@ -36,71 +36,68 @@ real-number model of the analog blocks.
 Every figure names its run. "Schematic" means the transistor netlists in `ip/` with junction areas
 and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from an extracted
 layout. "Model" means the real-number model around the real logic, on case files written from the
-block benches (`tests/cases/`). Run L is the sign-off run (`.ci/run` with an empty HOME) of a clean
-clone at commit 6c3be57. It ended SIGNOFF FAIL: the preset of the `cycles` and `settle` benches
-stopped at ss on a reading check that was too tight (the note on the preset's reading check), and
-every other failing item was on the pending list; the faults were caught 3 of 3. Run M is
-`signoff sim signoff/clavenn.toml cycles --corner ss` and `settle --corner ss` at 16632c5, which
-mends that check and changes nothing else; it gives those two benches' ss figures. Later commits
-change documents and the pending list only. "open" marks a figure that misses its row and stands on the pending list.
+block benches (`tests/cases/`). Run N is the sign-off run (`.ci/run` with an empty HOME) of a clean
+clone at commit 209be06. It ended SIGNOFF OPEN: every failing item is on the pending list, and
+the faults were caught 3 of 3. Later commits change documents, the crossings and the pending list
+only. "open" marks a figure that misses its row and stands on the pending list.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.518 | 4.486 | 4.556 | `vco`, L, schematic |
-| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.080 | 5.103 | 5.032 | `vco`, L, schematic |
-| Smallest band overlap (band_overlap) | at least 10 MHz | 84.33 | 49.86 | 81.46 | `vco`, L, schematic |
-| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 33.19 | 39.46 | 27.75 | `vco`, L, schematic |
-| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 158.2 | 117.3 | 159.4 | `vco`, L, schematic |
-| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.9796 | 0.9734 | 0.9766 | `vco`, L, schematic |
-| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.6935 | 0.5699 | 0.7562 | `vco`, L, schematic |
-| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.1041 | -0.1593 | -0.0090 | `vco`, L, schematic |
-| Start-up swing, bands 0, 8, 15, -40 and 125 C (vco_start_swing) | at least 0.5 V | 0.750 open | 0.641 | void open | `vco_start`, L, schematic |
-| Start-up time from en, same runs (vco_start_time) | at most 320 ns | 18.8 open | 24.5 | void open | `vco_start`, L, schematic |
-| tau2 after trim against 0.25 us (rccal_tau2) | at most 5 % | 1.061 | 0.2454 | 0.0117 | `rccal`, L, schematic |
-| One sensor count over the trip time (rccal_lsb) | at most 2 % | 1.191 | 1.209 | 1.204 | `rccal`, L, schematic |
-| Pump charge gain, worst of 30 to 600 ps (pump_charge_gain) | at least 0.95 | 0.9559 | 0.9517 | 0.9501 | `pump`, L, schematic |
-| Pump static offset, codes 13 and 17 (pump_offset) | at most 10 ps | 7.686 | 9.857 | 6.982 | `pump_offset`, L, schematic |
-| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 58.31 | 90.80 | 61.58 | `pump`, L, schematic |
-| Pump dummy node error (pump_dummy_error) | at most 1 mV | 0.0092 | 0.0090 | 0.0084 | `pump_dummy`, L, schematic |
-| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, L, schematic |
-| Held window flag just outside the window (pfd_pwin_set) | at least 0.9 of the supply | 1.0000 | 1.0000 | 1.0000 | `pfd`, L, schematic |
-| Window flag just inside (pfd_pwin_clear) | at most 0.1 V | 1.4e-04 | 2.4e-04 | 2.4e-04 | `pfd`, L, schematic |
-| Window flag after pwin_clr (pfd_pwin_cleared) | at most 0.1 V | 3.1e-05 | 4.1e-05 | 3.1e-05 | `pfd`, L, schematic |
-| Reference edge into the PFD (refbuf_edge) | at most 60 ps | 28.83 | 35.75 | 24.98 | `refbuf`, L, schematic |
-| Reference delay (refbuf_delay) | at most 250 ps | 108.9 | 141.4 | 87.63 | `refbuf`, L, schematic |
-| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.181 | 3.681 | 4.713 | `tspc16`, L, schematic |
-| Divider count read as the logic reads it (tspc16_count) | exactly 0 | 0 | 0 | 0 | `tspc16`, L, schematic |
-| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.900 | 7.400 | 9.200 | `iqdiv_fmax`, L, schematic |
-| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8.000 | 6.000 | 8.800 | `iqbuf_fmax`, L, schematic |
-| Held filter level error (lpf_hold_level) | at most 10 mV | 1.556 | 1.154 | 2.146 | `lpf`, L, schematic |
-| Held filter settling (lpf_hold_settle) | at most 200 ns | 84.48 | 121.3 | 57.31 | `lpf`, L, schematic |
-| Held level error with both clocks running (calibration_hold_level) | at most 10 mV | 1.556 | 1.155 | 2.146 | `hold`, L, schematic |
-| Bypass phase spacing error, reference at 45 and 55 % (byp_phase) | at most 2 deg | 0.0530 | 0.0210 | 0.0220 | `bypass`, L, schematic |
-| Bypass output over reference period (byp_ratio) | 3.999 to 4.001 | 4.000 | 4.000 | 4.000 | `bypass`, L, schematic |
-| Bypass duty error (byp_duty) | at most 1.5 % | 0.0250 | 0.0350 | 0.0070 | `bypass`, L, schematic |
-| Reference move for 90 mV of supply (vref_supply_v) | at most 3 mV | 0.1410 | 0.0350 | 0.1170 | `vref`, L, schematic |
-| Reference start-up from pd (vref_startup) | at most 1000 ns | 337.0 | 466.9 | 260.2 | `vref`, L, schematic |
-| Reference ready flag after pd falls (vref_ok_time) | at most 1000 ns | 524.0 | 732.8 | 355.7 | `vref`, L, schematic |
-| Reference voltage error when the flag rises (vref_ok_vout) | at most 2 % | 0.0037 | 0.0040 | 0.0137 | `vref`, L, schematic |
-| Reference current error when the flag rises (vref_ok_iout) | at most 2 % | 0.0183 | 0.0030 | 0.0193 | `vref`, L, schematic |
-| Ready flag in power-down (vref_ok_pd) | at most 0.1 V | 6.2e-07 | 1.9e-05 | 6.7e-08 | `vref`, L, schematic |
-| Lock voltage margin after temperature and supply drift (drift_margin) | at least 0.05 V | 0.4184 | 0.1503 | 0.3389 | `drift`, L, schematic |
-| Analog current in power-down (pd_current) | at most 50 uA | 9.302 | 12.79 | 9.541 | `pdcur`, L, schematic |
-| Settling run start error (lock_start) | at least 500 ps | 540.7 | 540.2 | 540.8 | `settle`, L (ss: M), schematic |
-| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 10.98 | 9.925 | 8.790 | `settle`, L (ss: M), schematic |
-| Settling run period error (lock_period) | at most 5 ps | 0.4647 | 0.5017 | 0.3860 | `settle`, L (ss: M), schematic |
-| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 | 32 | 32 | `cycles`, L (ss: M), schematic |
-| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | 1 | 1 | 1 | `cycles`, L (ss: M), schematic |
-| Power in lock, outputs loaded (power) | at most 36 mW | 27.94 |  |  | `cycles`, L, schematic |
-| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 |  |  | `lock`, L, schematic |
-| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 17.27 |  |  | `lock`, L, schematic |
-| Whole loop, period error (lock_typical_period) | at most 5 ps | 0.8611 |  |  | `lock`, L, schematic |
-| Logic bench failed checks (logic_bench) | 0 | 0 |  |  | `logic`, L, model |
-| Calibration that can't succeed ends flagged (logic_calibration_fault) | 1 | 1.000 |  |  | `logic`, L, model |
-| Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  |  | `logic`, L, model |
+| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.517 | 4.485 | 4.553 | `vco`, N, schematic |
+| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.078 | 5.102 | 5.027 | `vco`, N, schematic |
+| Smallest band overlap (band_overlap) | at least 10 MHz | 85.00 | 51.39 | 80.80 | `vco`, N, schematic |
+| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 32.36 | 39.26 | 27.16 | `vco`, N, schematic |
+| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 158.1 | 118.0 | 157.2 | `vco`, N, schematic |
+| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.9788 | 0.9776 | 0.9763 | `vco`, N, schematic |
+| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.7034 | 0.5582 | 0.7658 | `vco`, N, schematic |
+| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.1094 | -0.2061 | -0.0139 | `vco`, N, schematic |
+| Start-up swing, bands 0, 8, 15, -40 and 125 C (vco_start_swing) | at least 0.5 V | 0.732 (125 C; -40 C void) open | 0.630 | 0.774 | `vco_start`, N, schematic |
+| Start-up time from en, same runs (vco_start_time) | at most 320 ns | 19.2 (125 C; -40 C void) open | 24.1 | 14.9 | `vco_start`, N, schematic |
+| tau2 after trim against 0.25 us (rccal_tau2) | at most 5 % | 1.061 | 0.2454 | 0.0117 | `rccal`, N, schematic |
+| One sensor count over the trip time (rccal_lsb) | at most 2 % | 1.191 | 1.209 | 1.204 | `rccal`, N, schematic |
+| Pump charge gain, worst of 30 to 600 ps (pump_charge_gain) | at least 0.95 | 0.9562 | 0.9513 | 0.9501 | `pump`, N, schematic |
+| Pump static offset, codes 13 and 17 (pump_offset) | at most 10 ps | 7.752 | 9.748 | 6.990 | `pump_offset`, N, schematic |
+| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 58.31 | 90.80 | 61.58 | `pump`, N, schematic |
+| Pump dummy node error (pump_dummy_error) | at most 1 mV | 0.0092 | 0.0090 | 0.0084 | `pump_dummy`, N, schematic |
+| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, N, schematic |
+| Held window flag just outside the window (pfd_pwin_set) | at least 0.9 of the supply | 1.0000 | 1.0000 | 1.0000 | `pfd`, N, schematic |
+| Window flag just inside (pfd_pwin_clear) | at most 0.1 V | 1.4e-04 | 3.3e-04 | 3.6e-04 | `pfd`, N, schematic |
+| Window flag after pwin_clr (pfd_pwin_cleared) | at most 0.1 V | 3.1e-05 | 4.1e-05 | 3.1e-05 | `pfd`, N, schematic |
+| Reference edge into the PFD (refbuf_edge) | at most 60 ps | 28.83 | 35.75 | 24.98 | `refbuf`, N, schematic |
+| Reference delay (refbuf_delay) | at most 250 ps | 108.9 | 141.4 | 87.63 | `refbuf`, N, schematic |
+| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.181 | 3.681 | 4.713 | `tspc16`, N, schematic |
+| Divider count read as the logic reads it (tspc16_count) | exactly 0 | 0 | 0 | 0 | `tspc16`, N, schematic |
+| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.900 | 7.400 | 9.200 | `iqdiv_fmax`, N, schematic |
+| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8.000 | 5.900 | 8.800 | `iqbuf_fmax`, N, schematic |
+| Held filter level error (lpf_hold_level) | at most 10 mV | 1.556 | 1.154 | 2.146 | `lpf`, N, schematic |
+| Held filter settling (lpf_hold_settle) | at most 200 ns | 84.48 | 121.3 | 57.31 | `lpf`, N, schematic |
+| Held level error with both clocks running (calibration_hold_level) | at most 10 mV | 1.556 | 1.155 | 2.146 | `hold`, N, schematic |
+| Bypass phase spacing error, reference at 45 and 55 % (byp_phase) | at most 2 deg | 0.0400 | 0.0500 | 0.0240 | `bypass`, N, schematic |
+| Bypass output over reference period (byp_ratio) | 3.999 to 4.001 | 4.000 | 4.000 | 4.000 | `bypass`, N, schematic |
+| Bypass duty error (byp_duty) | at most 1.5 % | 0.0240 | 0.0410 | 0.0070 | `bypass`, N, schematic |
+| Reference move for 90 mV of supply (vref_supply_v) | at most 3 mV | 0.1410 | 0.0356 | 0.1190 | `vref`, N, schematic |
+| Reference start-up from pd (vref_startup) | at most 1000 ns | 337.6 | 475.2 | 258.9 | `vref`, N, schematic |
+| Reference ready flag after pd falls (vref_ok_time) | at most 1000 ns | 522.3 | 751.9 | 351.3 | `vref`, N, schematic |
+| Reference voltage error when the flag rises (vref_ok_vout) | at most 2 % | 0.0038 | 0.0036 | 0.0147 | `vref`, N, schematic |
+| Reference current error when the flag rises (vref_ok_iout) | at most 2 % | 0.0327 | 0.0093 | 0.0280 | `vref`, N, schematic |
+| Ready flag in power-down (vref_ok_pd) | at most 0.1 V | 6.2e-07 | 1.9e-05 | 6.7e-08 | `vref`, N, schematic |
+| Lock voltage margin after temperature and supply drift (drift_margin) | at least 0.05 V | 0.2329 | 0.3712 | 0.3558 | `drift`, N, schematic |
+| Analog current in power-down (pd_current) | at most 50 uA | 9.301 | 12.80 | 9.541 | `pdcur`, N, schematic |
+| Settling run start error (lock_start) | at least 500 ps | 540.6 | 540.2 | 540.9 | `settle`, N, schematic |
+| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 11.02 | 10.44 | 11.76 | `settle`, N, schematic |
+| Settling run period error (lock_period) | at most 5 ps | 0.4615 | 0.5093 | 0.5072 | `settle`, N, schematic |
+| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32.00 | 32.00 | 32.00 | `cycles`, N, schematic |
+| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | 1.000 | 1.000 | 1.000 | `cycles`, N, schematic |
+| Power in lock, outputs loaded (power) | at most 36 mW | 27.95 |  |  | `cycles`, N, schematic |
+| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 |  |  | `lock`, N, schematic |
+| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 17.23 |  |  | `lock`, N, schematic |
+| Whole loop, period error (lock_typical_period) | at most 5 ps | 0.8642 |  |  | `lock`, N, schematic |
+| Logic bench failed checks (logic_bench) | 0 | 0 |  |  | `logic`, N, model |
+| Calibration that can't succeed ends flagged (logic_calibration_fault) | 1 | 1.000 |  |  | `logic`, N, model |
+| Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  |  | `logic`, N, model |
 
 The whole transistor loop at tt (band 7, pump code 16, preset vctrl 0.821 V) pulls in from 540 ps
-and reads 17.3 ps over its last ten cycles at 580 ns (run L). `doc/plots/lock_transient.png` is
+and reads 17.2 ps over its last ten cycles at 580 ns (run N). `doc/plots/lock_transient.png` is
 still the 620 ns run of df1eadb (run H), drawn by `scripts/plot_lock.py --replot`. The logic bench
 runs 4,362 checks over the three corners' case files, among them references of 147, 150 and
 153 MHz, band-edge targets, targets out of reach both ways, every order of run, power-down and
@@ -108,23 +105,23 @@ bypass, loss of lock and restart, a stopped reference and register access; the l
 band search ending on the farther band) fails it.
 
 The tuning curves at tt are in `doc/plots/tuning_curves.png`, drawn by the functions of
-`scripts/plot_tuning.py` from the `vco` log of run L at tt (the script run alone starts the bench
+`scripts/plot_tuning.py` from the `vco` log of run L at tt, before the resistor change (run N's curves differ by under 3 MHz) (the script run alone starts the bench
 itself).
 
-In the ten-cycle run at tt the loop draws 27.9 mW in lock with its outputs loaded (run L). In
+In the ten-cycle run at tt the loop draws 27.95 mW in lock with its outputs loaded (run N). In
 power-down the analog blocks draw 9.3, 12.8 and 9.5 uA at tt, ss and ff, most of it the logic's
-reference copy toggling at 153 MHz (run L).
+reference copy toggling at 153 MHz (run L; run N reads the same pd_current figures in its table).
 
-Run L took 42.5 minutes on 8 cores and 205.4 minutes of CPU, pytest included, against the 160
-that leave room on a 2-core machine. By bench and corner, from run L's folders (wall minutes of
-each run, with 8 runs at a time): `vco` 16.8, `lock` at tt 30 (its preset included), `settle` 7.8,
-`cycles` 9.7, `drift` 4.4 to 6.1, `pfd` 5.6, `pump` 2.5, `pump_offset` 1.5, `hold` 2.6, `vco_start`
-1.6 to 2.2 a temperature, `iqbuf_fmax` 1.6 to 3.0, `iqdiv_fmax` and `tspc16` about 2, `bypass` 1.5,
-`logic` 1.4, the three faults 2.8 together, and `lpf`, `refbuf`, `rccal`, `vref`, `pdcur` and
-`pump_dummy` under half a minute each. The benches that carry the bias block ran 30 to 45 % longer
-than in run J (the sign-off run of 9ea54ff; the bandgap's devices evaluated at every step) and the others 10 to 20 % longer on
-this shared machine, against the cuts of this round (the pump's faults, the presets, vco_start and
-the loop runs, notes cpu-*).
+Run N took 32.9 minutes on 8 cores and 164.7 minutes of CPU (163.0 user, 1.7 system), pytest
+included, against the 160 that leave room on a 2-core machine; run L took 205.4. By bench, from
+run N's folders (wall minutes of each run with up to 8 at a time): `vco` 8.1 to 8.2 a corner,
+`lock` at tt 31.8 (its preset included), `cycles` 4.9 to 6.4, `settle` 4.7 to 5.1, `pfd` 4.6 to
+5.1, `drift` 2.9 to 3.6, `hold` 2.3 to 2.9, `pump` 1.7 to 2.1, `iqbuf_fmax` 1.2 to 2.7, `tspc16`
+1.8 to 2.0, `iqdiv_fmax` 1.1 to 1.8, `bypass` 1.3 to 1.6, `pump_offset` 1.1 to 1.2, `vco_start`
+1.2 to 1.4 a temperature, `logic` 1.3, the three faults 2.4 together, and `lpf`, `refbuf`, `rccal`,
+`vref`, `pdcur` and `pump_dummy` under half a minute each. Most of the cut from run L is the kit's
+xhigh_po resistor moved to high_po outside the filter's R and its replicas (the note on the
+xhigh_po resistor's CPU time).
 
 ## Design point
 
