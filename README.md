@@ -102,11 +102,12 @@ still the 620 ns run of df1eadb (run H), drawn by `scripts/plot_lock.py --replot
 runs 4,362 checks over the three corners' case files, among them references of 147, 150 and
 153 MHz, band-edge targets, targets out of reach both ways, every order of run, power-down and
 bypass, loss of lock and restart, a stopped reference and register access; the logic fault (the
-band search ending on the farther band) fails it.
+band search ending on the other of the two bracketing bands) fails it.
 
 The tuning curves at tt are in `doc/plots/tuning_curves.png`, drawn by the functions of
-`scripts/plot_tuning.py` from the `vco` log of run L at tt, before the resistor change (run N's curves differ by under 3 MHz) (the script run alone starts the bench
-itself).
+`scripts/plot_tuning.py` from the `vco` log of run L at tt, before the resistor change (the script
+run alone starts the bench itself). Run N's 48 sweep points at tt differ from them by at most
+2.4 MHz.
 
 In the ten-cycle run at tt the loop draws 27.95 mW in lock with its outputs loaded (run N). In
 power-down the analog blocks draw 9.3, 12.8 and 9.5 uA at tt, ss and ff, most of it the logic's
