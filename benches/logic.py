@@ -81,16 +81,24 @@ def rtl_sources():
     return [str(path) for path in sources]
 
 
+def model_sources():
+    """The model's blocks and its top level, without the testbenches kept beside them."""
+    sources = sorted(path for path in Path("model").glob("*.sv") if not path.stem.endswith("_tb"))
+    if not any(path.name == "clavenn_model.sv" for path in sources):
+        raise BenchError("model/clavenn_model.sv is missing")
+    return [str(path) for path in sources]
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
     work.mkdir(parents=True, exist_ok=True)
     iverilog, vvp = tool("iverilog"), tool("vvp")
     rtl = rtl_sources()
-    model = sorted(str(path) for path in Path("model").glob("*.sv"))
+    model = model_sources()
 
     # CLOSED-LOOP TESTBENCH
     image = work / "logic_tb.vvp"
-    run([iverilog, "-g2012", "-Imodel", "-o", str(image), str(TESTBENCH), *model, *rtl],
+    run([iverilog, "-g2012", "-Imodel", "-s", "logic_tb", "-o", str(image), str(TESTBENCH), *model, *rtl],
         "testbench compile")
     per_corner = {}
     for corner in CORNERS:
@@ -109,7 +117,8 @@ def main():
     if not RESET_TESTBENCH.is_file():
         raise BenchError(f"{RESET_TESTBENCH} is missing")
     image = work / "logic_reset_tb.vvp"
-    run([iverilog, "-g2012", "-o", str(image), str(RESET_TESTBENCH), *rtl], "reset test compile")
+    run([iverilog, "-g2012", "-s", "logic_reset_tb", "-o", str(image), str(RESET_TESTBENCH), *rtl],
+        "reset test compile")
     output = run([vvp, "-n", str(image)], "reset test")
     (work / "logic_reset_tb.log").write_text(output)
     reset = figures(output, RESET_FIGURES, "reset test")

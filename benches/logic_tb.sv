@@ -29,7 +29,7 @@ module logic_tb;
   localparam logic [6:0] CONTROL = 7'h00, BAND = 7'h01, ICP = 7'h02, RTRIM = 7'h03;
   localparam logic [6:0] TRIM = 7'h04, WAITS = 7'h05, KCODE = 7'h06, RC_TARGET = 7'h07;
   localparam logic [6:0] IQ_WAIT = 7'h08, STATUS = 7'h10, BAND_OUT = 7'h11, TRIM_OUT = 7'h12;
-  localparam logic [6:0] KVCO_D = 7'h13, RC_COUNT = 7'h16, TABLE = 7'h20;
+  localparam logic [6:0] KVCO_D = 7'h13, RC_COUNT = 7'h16, D_LOCK = 7'h17, TABLE = 7'h20;
 
   `include "case_value.svh"
 
@@ -157,28 +157,102 @@ module logic_tb;
                - count_at(band_code, u_model.u_lpf.level[1], 256.0);
   endfunction
 
+  // Slope count at the lock level from the three counts of a band, in the units of D: the
+  // parabola through (-1, low), (0, 2 middle), (1, high) in steps of 0.2 V is followed to where it
+  // reaches 2 x 2048 by a few Newton steps, and its slope there is taken over 0.4 V. Returns 0
+  // for a curve that does not rise over both halves or never reaches the target.
+  function automatic real slope_count(input real low, input real middle, input real high);
+    real mid, gain, curve, x, value, slope;
+    integer i;
+    mid = 2.0 * middle;
+    gain = high - low;
+    curve = high + low - 2.0 * mid;
+    slope_count = 0.0;
+    if (mid > low && high > mid) begin
+      x = 0.0;
+      for (i = 0; i < 40; i = i + 1) begin
+        value = mid + x * gain / 2.0 + x * x * curve / 2.0 - 2.0 * TARGET;
+        slope = gain / 2.0 + x * curve;
+        if (slope > 0.0)
+          x = x - value / slope;
+      end
+      value = mid + x * gain / 2.0 + x * x * curve / 2.0 - 2.0 * TARGET;
+      slope = gain / 2.0 + x * curve;
+      if (slope > 0.0 && value < 1e-6 && value > -1e-6)
+        slope_count = 2.0 * slope;
+    end
+  endfunction
+
+  function automatic real lock_count(input integer band_code);
+    lock_count = slope_count(count_at(band_code, u_model.u_lpf.level[1], 256.0),
+                             count_at(band_code, u_model.u_lpf.level[2], 128.0),
+                             count_at(band_code, u_model.u_lpf.level[3], 256.0));
+  endfunction
+
   function automatic integer pump_code(input real count, input real kcode);
     integer code;
     code = $rtoi($floor(kcode / count + 0.5)) - 9;
     pump_code = (code < 0) ? 0 : (code > 31) ? 31 : code;
   endfunction
 
+  // Codes from every count within one of the curve's value, since a window starts and ends at
+  // any phase of the oscillator.
   function automatic bit icp_acceptable(input integer band_code, input integer code);
-    real count, kcode;
+    real low, middle, high, count, kcode;
+    integer i, j, k, least, most, trial;
     kcode = u_model.u_ctrl.kcode;
-    count = kvco_count(band_code);
-    icp_acceptable = code >= pump_code(count + AMBIGUITY, kcode)
-                  && code <= pump_code(count - AMBIGUITY, kcode);
+    low = count_at(band_code, u_model.u_lpf.level[1], 256.0);
+    middle = count_at(band_code, u_model.u_lpf.level[2], 128.0);
+    high = count_at(band_code, u_model.u_lpf.level[3], 256.0);
+    least = 31;
+    most = 0;
+    for (i = -1; i <= 1; i = i + 1)
+      for (j = -1; j <= 1; j = j + 1)
+        for (k = -1; k <= 1; k = k + 1) begin
+          count = slope_count(low + i, middle + j, high + k);
+          if (count > 0.0) begin
+            trial = pump_code(count, kcode);
+            least = (trial < least) ? trial : least;
+            most = (trial > most) ? trial : most;
+          end
+        end
+    icp_acceptable = code >= least && code <= most;
   endfunction
 
-  // The reach of half the window with the measured gain: 0 inside, 1 beyond, 2 too close to say.
+  // The code from the counts the logic read, with its quarter-count root: exact but for a
+  // rounding that lands within a quarter count of a code boundary.
+  function automatic bit icp_from_counts(input integer code);
+    real count, kcode;
+    kcode = u_model.u_ctrl.kcode;
+    count = slope_count(u_model.u_ctrl.count_low, u_model.u_ctrl.count_mid, u_model.u_ctrl.count_high);
+    icp_from_counts = count > 0.0 && code >= pump_code(count + 0.25, kcode)
+                   && code <= pump_code(count - 0.25, kcode);
+  endfunction
+
+  // The reach of half the window, x = 2.25 steps of 0.2 V from the middle hold: the parabola's
+  // value where the curve flattens towards the target, the straight 0.65 to 1.05 V line where it
+  // steepens. direction is +1 for a target above the band's count.
+  function automatic real reach_of(input integer band_code, input integer direction);
+    real low, mid, high, curve, gain;
+    low = count_at(band_code, u_model.u_lpf.level[1], 256.0);
+    mid = 2.0 * count_at(band_code, u_model.u_lpf.level[2], 128.0);
+    high = count_at(band_code, u_model.u_lpf.level[3], 256.0);
+    gain = high - low;
+    curve = high + low - 2.0 * mid;
+    reach_of = 1.125 * gain;
+    if (curve * direction < 0.0)
+      reach_of = reach_of - 2.53125 * (curve < 0.0 ? -curve : curve);
+  endfunction
+
+  // 0 inside the reach, 1 beyond, 2 too close to say; in 256-cycle counts.
   function automatic integer reach_verdict(input integer band_code);
     real error, reach;
-    error = distance(count_at(band_code, u_model.u_lpf.level[2], 128.0));
-    reach = kvco_count(band_code) * 128.0 / 256.0 * 0.45 / 0.40;
-    if (error > reach + 2.0 * AMBIGUITY)
+    error = 2.0 * TARGET - 2.0 * count_at(band_code, u_model.u_lpf.level[2], 128.0);
+    reach = reach_of(band_code, error >= 0.0 ? 1 : -1);
+    error = (error < 0.0) ? -error : error;
+    if (error > reach + 8.0 * AMBIGUITY)
       reach_verdict = 1;
-    else if (error < reach - 2.0 * AMBIGUITY)
+    else if (error < reach - 8.0 * AMBIGUITY)
       reach_verdict = 0;
     else
       reach_verdict = 2;
@@ -379,17 +453,25 @@ module logic_tb;
     check(error < 1e-4 && error > -1e-4, $sformatf("locked frequency off by %0.3g", error));
   endtask
 
-  task automatic check_calibration();
+  task automatic check_calibration(input bit forced = 1'b0);
     integer band_code;
     band_code = u_model.band;
-    check(band_acceptable(band_code),
-          $sformatf("band %0d chosen; counts %0.1f, %0.1f, %0.1f in bands %0d to %0d", band_code,
-                    count_at(band_code > 0 ? band_code - 1 : 0, u_model.u_lpf.level[2], 128.0),
-                    count_at(band_code, u_model.u_lpf.level[2], 128.0),
-                    count_at(band_code < 15 ? band_code + 1 : 15, u_model.u_lpf.level[2], 128.0),
-                    band_code > 0 ? band_code - 1 : 0, band_code < 15 ? band_code + 1 : 15));
+    if (!forced)
+      check(band_acceptable(band_code),
+            $sformatf("band %0d chosen; counts %0.1f, %0.1f, %0.1f in bands %0d to %0d", band_code,
+                      count_at(band_code > 0 ? band_code - 1 : 0, u_model.u_lpf.level[2], 128.0),
+                      count_at(band_code, u_model.u_lpf.level[2], 128.0),
+                      count_at(band_code < 15 ? band_code + 1 : 15, u_model.u_lpf.level[2], 128.0),
+                      band_code > 0 ? band_code - 1 : 0, band_code < 15 ? band_code + 1 : 15));
     check(icp_acceptable(band_code, u_model.icp),
-          $sformatf("pump code %0d for a gain count of %0.1f", u_model.icp, kvco_count(band_code)));
+          $sformatf("pump code %0d for a lock slope count of %0.1f (D %0.1f)", u_model.icp,
+                    lock_count(band_code), kvco_count(band_code)));
+    check(icp_from_counts(u_model.icp),
+          $sformatf("pump code %0d from counts %0d, %0d, %0d (lock slope %0.2f, the logic's %0.2f)",
+                    u_model.icp, u_model.u_ctrl.count_low, u_model.u_ctrl.count_mid,
+                    u_model.u_ctrl.count_high,
+                    slope_count(u_model.u_ctrl.count_low, u_model.u_ctrl.count_mid,
+                                u_model.u_ctrl.count_high), u_model.u_ctrl.slope / 4.0));
     check(rtrim_acceptable(u_model.rtrim),
           $sformatf("rtrim %0d times %0.1f logic cycles against %0d", u_model.rtrim,
                     rc_cycles(u_model.rtrim), u_model.u_ctrl.rc_target));
@@ -413,19 +495,21 @@ module logic_tb;
     check(u_model.iq_sense_en === 1'b0, "I/Q sensor left on after the trim");
   endtask
 
-  task automatic expect_lock(input real timeout_us, input string what, input bit clean = 1'b1);
+  // The lock level is read on C1, because vctrl carries each pump pulse across R.
+  task automatic expect_lock(input real timeout_us, input string what, input bit clean = 1'b1,
+                             input bit forced = 1'b0);
     integer outcome;
     real begun;
     begun = $realtime;
     wait_outcome(timeout_us, outcome);
     check(outcome == 1, $sformatf("%s: no lock within %0.0f us (cal_fail %b)", what, timeout_us, cal_fail));
     if (outcome == 1) begin
-      $display("  [%s] lock after %0.2f us: band %0d icp %0d rtrim %0d vctrl %0.3f V",
+      $display("  [%s] lock after %0.2f us: band %0d icp %0d rtrim %0d C1 at %0.3f V, D %0d, D_lock %0.2f",
                scenario, ($realtime - begun) * 1e-6, u_model.band, u_model.icp, u_model.rtrim,
-               u_model.vctrl);
-      check_calibration();
-      check(u_model.vctrl > 0.40 && u_model.vctrl < 1.30,
-            $sformatf("locked at vctrl %0.3f V, outside 0.40 to 1.30 V", u_model.vctrl));
+               u_model.vc1, u_model.u_ctrl.kvco_count, u_model.u_ctrl.slope / 4.0);
+      check_calibration(forced);
+      check(u_model.vc1 > 0.40 && u_model.vc1 < 1.30,
+            $sformatf("locked with C1 at %0.3f V, outside 0.40 to 1.30 V", u_model.vc1));
       if (clean)
         check(lol === 1'b0, "lol set in a clean lock");
     end
@@ -492,13 +576,45 @@ module logic_tb;
     fref_for = hz / 2.0 * 128.0 / (TARGET + offset);
   endfunction
 
-  function automatic real reach_at(input integer band_code);
+  // Reach of half the window in short counts, towards a target above (+1) or below (-1).
+  function automatic real reach_at(input integer band_code, input integer direction);
     real saved;
     saved = fref_hz;
     fref_hz = fref_for(band_code, 0.0);
-    reach_at = kvco_count(band_code) * 0.5 * 0.45 / 0.40;
+    reach_at = reach_of(band_code, direction) / 2.0;
     fref_hz = saved;
   endfunction
+
+  // A loop that never finds a clean window: the feedback edge moves by 1.15 windows either way on
+  // alternate cycles from the start. Calibration passes, the loop closes, and the lock wait ends in
+  // cal_fail after its 1023 logic cycles.
+  task automatic unsettled_case();
+    integer outcome;
+    real closed, window;
+    scenario = "a loop that never settles";
+    start_chip(150e6);
+    window = u_model.u_pfd.window_ps;
+    fb_skew_ps = 1.15 * window;
+    fork
+      wait (u_model.cp_en === 1'b1);
+      #(40e6);
+    join_any
+    disable fork;
+    closed = $realtime;
+    check(u_model.cp_en === 1'b1, "the loop never closed");
+    wait_outcome(30.0, outcome);
+    check(outcome == 2, $sformatf("lock wait ended with outcome %0d, cal_fail expected", outcome));
+    if (outcome == 2)
+      check(($realtime - closed) / logic_ps() > 1000.0 && ($realtime - closed) / logic_ps() < 1040.0,
+            $sformatf("cal_fail %0.1f logic cycles after the loop closed, 1023 expected",
+                      ($realtime - closed) / logic_ps()));
+    wait_us(2.0);
+    check(lock === 1'b0 && cal_fail === 1'b1 && u_model.cp_en === 1'b0 && u_model.hold == 2'd2,
+          "after the lock wait: lock, the loop closed or the filter not held");
+    $display("  [%s] cal_fail %b lock %b after %0.2f us of lock wait", scenario, cal_fail, lock,
+             ($realtime - closed) * 1e-6 - 2.0);
+    fb_skew_ps = 0.0;
+  endtask
 
   task automatic calibration_suite();
     integer middle;
@@ -516,8 +632,8 @@ module logic_tb;
 
     // Band edges: a target above band 0 and below band 15 that each reaches, and either side
     // of the midpoint between two middle bands.
-    lock_case("above band 0 within reach", fref_for(0, -0.6 * reach_at(0)));
-    lock_case("below band 15 within reach", fref_for(15, 0.6 * reach_at(15)));
+    lock_case("above band 0 within reach", fref_for(0, -0.6 * reach_at(0, 1)));
+    lock_case("below band 15 within reach", fref_for(15, 0.6 * reach_at(15, -1)));
     middle = 7;
     between = (u_model.u_vco.static_hz(middle, u_model.u_lpf.level[2])
              + u_model.u_vco.static_hz(middle + 1, u_model.u_lpf.level[2])) / 2.0;
@@ -525,8 +641,50 @@ module logic_tb;
     lock_case("3 counts off the midpoint of bands 7 and 8, towards 8", between * 64.0 / (TARGET + 3.0));
 
     // Outside the oscillator: below the lowest band and above the highest.
-    fail_case("below band 15 out of reach", fref_for(15, 2.0 * reach_at(15)));
-    fail_case("above band 0 out of reach", fref_for(0, -2.0 * reach_at(0)));
+    fail_case("below band 15 out of reach", fref_for(15, 2.0 * reach_at(15, -1)));
+    fail_case("above band 0 out of reach", fref_for(0, -2.0 * reach_at(0, 1)));
+    unsettled_case();
+  endtask
+
+  // LOCK LEVELS
+  // The band nearest the target at 150 MHz is forced and the reference set so that the loop locks
+  // at each level, so the pump code is checked wherever the band rule can leave the lock.
+  task automatic level_case(input integer band_code, input real volts);
+    real fref;
+    scenario = $sformatf("band %0d forced, lock at %0.2f V", band_code, volts);
+    fref = u_model.u_vco.static_hz(band_code[3:0], volts) / 2.0 * 128.0 / TARGET;
+    start_chip(fref);
+    pd = 1'b1;
+    wait_us(0.5);
+    spi_write(BAND, {12'd0, band_code[3:0]});
+    spi_write(CONTROL, 16'h0006);
+    pd = 1'b0;
+    expect_lock(40.0, "forced band", 1'b1, 1'b1);
+    if (lock === 1'b1) begin
+      wait_us(1.0);
+      check(u_model.vc1 > volts - 0.02 && u_model.vc1 < volts + 0.02,
+            $sformatf("C1 at %0.3f V for a lock at %0.2f V", u_model.vc1, volts));
+    end
+  endtask
+
+  task automatic level_suite();
+    integer band_code;
+    real best, error;
+    band_code = 0;
+    best = 1e30;
+    for (integer b = 0; b < 16; b = b + 1) begin
+      error = u_model.u_vco.static_hz(b, u_model.u_lpf.level[2]) - 300e6 * 16.0;
+      error = (error < 0.0) ? -error : error;
+      if (error < best) begin
+        best = error;
+        band_code = b;
+      end
+    end
+    level_case(band_code, 0.62);
+    level_case(band_code, 0.70);
+    level_case(band_code, 0.78);
+    level_case(band_code, 0.86);
+    level_case(band_code, 0.95);
   endtask
 
   // MODES
@@ -756,6 +914,10 @@ module logic_tb;
     count = kvco_count(u_model.band);
     check(value > count - AMBIGUITY && value < count + AMBIGUITY,
           $sformatf("gain count read %0d, %0.1f expected", value, count));
+    spi_read(D_LOCK, value);
+    count = slope_count(u_model.u_ctrl.count_low, u_model.u_ctrl.count_mid, u_model.u_ctrl.count_high);
+    check(value / 4.0 > count - 0.15 && value / 4.0 < count + 0.15,
+          $sformatf("lock slope count read %0.2f, %0.2f expected", value / 4.0, count));
     spi_read(RC_COUNT, value);
     check(value <= u_model.u_ctrl.rc_target + 1, $sformatf("trim count read %0d", value));
     for (b = 0; b < 16; b = b + 1) begin
@@ -795,6 +957,8 @@ module logic_tb;
 
     if (suite == "all" || suite == "calibration")
       calibration_suite();
+    if (suite == "all" || suite == "levels")
+      level_suite();
     if (suite == "all" || suite == "modes")
       mode_suite();
     if (suite == "all" || suite == "window")

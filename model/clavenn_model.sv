@@ -51,8 +51,9 @@ module clavenn_model (
     ref_d <= #(ref_delay_ps) ref_clk & ~afe_pd;
 
   // FEEDBACK AT THE DETECTOR
-  // A fixed delay plus or minus fb_skew_ps on alternate edges, so the loop cannot cancel it.
-  localparam real FB_BASE_PS = 500.0;
+  // A fixed delay plus or minus fb_skew_ps on alternate edges, so the loop cannot cancel it. The
+  // base must exceed every skew in use, because a negative delay would drop the edge.
+  localparam real FB_BASE_PS = 1500.0;
   reg fb_d;
   reg skew_sign;
   initial begin

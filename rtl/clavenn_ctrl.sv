@@ -69,14 +69,15 @@ module clavenn_ctrl (
   logic        rc_begin, rc_busy, rc_done;
   logic [4:0]  rc_code;
   logic [7:0]  rc_count;
-  logic        divide_start, divide_done;
+  logic        divide_start, divide_done, divide_fail;
   logic [4:0]  pump_code;
+  logic [15:0] slope;
   logic        detect_enable, detect_clear, locked, loss;
   logic        iq_begin, iq_done, abort;
   logic [2:0]  iq_trimd, iq_trimq;
   logic        sequence_lock, loss_event, lol_flag, watch;
   logic [3:0]  state;
-  logic [13:0] count_low, count_high, kvco_count;
+  logic [13:0] count_low, count_high, count_mid, kvco_count;
   logic [15:0] visited;
   logic [15:0][13:0] band_counts;
 
@@ -114,7 +115,7 @@ module clavenn_ctrl (
     .lock(lock), .cal_fail(cal_fail), .lol_set(loss_event), .lol(lol_flag),
     .rc_done(rc_done), .iq_done(iq_done), .state(state),
     .band(band), .icp(icp), .rtrim(rtrim), .trimd(trimd), .trimq(trimq),
-    .kvco_count(kvco_count), .count_low(count_low), .count_high(count_high),
+    .kvco_count(kvco_count), .slope(slope), .count_low(count_low), .count_high(count_high),
     .rc_count(rc_count), .visited(visited), .band_counts(band_counts)
   );
 
@@ -128,7 +129,8 @@ module clavenn_ctrl (
     .iq_force(iq_force), .settle_wait(settle_wait), .start_wait(start_wait),
     .count_start(count_start), .count_long(count_long), .count_done(count_done),
     .count_value(count_value), .rc_begin(rc_begin), .rc_busy(rc_busy),
-    .divide_start(divide_start), .divide_done(divide_done), .pump_code(pump_code),
+    .divide_start(divide_start), .divide_done(divide_done), .divide_fail(divide_fail),
+    .pump_code(pump_code),
     .detect_enable(detect_enable), .detect_clear(detect_clear), .locked(locked),
     .loss(loss), .iq_begin(iq_begin), .abort(abort),
     .bias_pd(bias_pd), .afe_pd(afe_pd), .vco_en(vco_en), .div_en(div_en),
@@ -136,7 +138,7 @@ module clavenn_ctrl (
     .hold(hold), .byp_sel(byp_sel),
     .lock(sequence_lock), .cal_fail(cal_fail), .loss_event(loss_event), .watch(watch),
     .state(state), .count_low(count_low), .count_high(count_high),
-    .kvco_count(kvco_count), .visited(visited), .band_counts(band_counts)
+    .kvco_count(kvco_count), .count_mid(count_mid), .visited(visited), .band_counts(band_counts)
   );
 
   // DIVIDER COUNT
@@ -152,10 +154,11 @@ module clavenn_ctrl (
   assign gate = window_gate | loop_gate;
 
   // PUMP CODE
-  clavenn_divide divide (
+  clavenn_pump_code pump_code_engine (
     .clock(logic_clock), .reset_n(run_reset_n),
-    .start(divide_start), .kcode(kcode), .divisor(kvco_count),
-    .done(divide_done), .pump_code(pump_code)
+    .start(divide_start), .kcode(kcode),
+    .count_low(count_low), .count_mid(count_mid), .count_high(count_high),
+    .done(divide_done), .fail(divide_fail), .slope(slope), .pump_code(pump_code)
   );
 
   // TIME-CONSTANT TRIM

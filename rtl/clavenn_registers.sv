@@ -41,6 +41,7 @@ module clavenn_registers (
   input  logic [2:0]        trimd,
   input  logic [2:0]        trimq,
   input  logic [13:0]       kvco_count,
+  input  logic [15:0]       slope,
   input  logic [13:0]       count_low,
   input  logic [13:0]       count_high,
   input  logic [7:0]        rc_count,
@@ -52,7 +53,7 @@ module clavenn_registers (
   localparam logic [6:0] TRIM = 7'h04, WAITS = 7'h05, KCODE = 7'h06, RC_TARGET = 7'h07;
   localparam logic [6:0] IQ_WAIT = 7'h08, STATUS = 7'h10, BAND_OUT = 7'h11, TRIM_OUT = 7'h12;
   localparam logic [6:0] KVCO_D = 7'h13, COUNT_LOW = 7'h14, COUNT_HIGH = 7'h15;
-  localparam logic [6:0] RC_COUNT = 7'h16;
+  localparam logic [6:0] RC_COUNT = 7'h16, D_LOCK = 7'h17;
 
   // WRITES
   always_ff @(posedge clock or negedge reset_n) begin
@@ -132,6 +133,7 @@ module clavenn_registers (
         COUNT_LOW:  read_data = {2'd0, count_low};
         COUNT_HIGH: read_data = {2'd0, count_high};
         RC_COUNT:   read_data = {8'd0, rc_count};
+        D_LOCK:     read_data = slope;
         default:    read_data = 16'd0;
       endcase
     end

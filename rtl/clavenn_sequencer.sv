@@ -28,6 +28,7 @@ module clavenn_sequencer (
   input  logic              rc_busy,
   output logic              divide_start,
   input  logic              divide_done,
+  input  logic              divide_fail,
   input  logic [4:0]        pump_code,
   output logic              detect_enable,
   output logic              detect_clear,
@@ -58,6 +59,7 @@ module clavenn_sequencer (
   output logic [13:0]       count_low,
   output logic [13:0]       count_high,
   output logic [13:0]       kvco_count,
+  output logic [13:0]       count_mid,
   output logic [15:0]       visited,
   output logic [15:0][13:0] band_counts
 );
@@ -70,16 +72,17 @@ module clavenn_sequencer (
   localparam logic [1:0] RELEASED = 2'd0, HOLD_LOW = 2'd1, HOLD_MID = 2'd2, HOLD_HIGH = 2'd3;
 
   localparam logic [13:0] TARGET = 14'd2048;
+  localparam logic [9:0]  ACQUIRE_CYCLES = 10'd1023;
 
   logic [3:0]  next;
   logic [1:0]  purpose, level;
   logic [7:0]  timer;
+  logic [9:0]  acquire_timer;
   logic [3:0]  code, trial_bit, upper;
   logic        dividing, iq_started;
   logic [3:0]  chosen;
-  logic [13:0] error_lower, error_upper, error_chosen;
+  logic [13:0] error_lower, error_upper;
   logic [14:0] difference;
-  logic        reach_fail;
   logic [1:0]  hold_want;
   logic        close_want;
 
@@ -97,14 +100,12 @@ module clavenn_sequencer (
   assign error_upper = distance(band_counts[upper]);
   assign chosen      = (code == 4'd15 || {2'd0, error_lower} <= 16'd3 * {2'd0, error_upper}) ? code : upper;
 
-  // CALIBRATION CHECK
-  // The chosen band fails when its offset exceeds the reach of half the 0.40 to 1.30 V window,
-  // D x 128/256 x 0.45/0.40 = 9 D / 16, or when the gain count is not positive.
-  assign difference   = {1'b0, count_high} - {1'b0, count_low};
-  assign kvco_count   = difference[14] ? 14'd0 : difference[13:0];
-  assign error_chosen = distance(band_counts[band]);
-  assign reach_fail   = difference[14] || kvco_count == 14'd0
-                     || {4'd0, error_chosen} * 18'd16 > {4'd0, kvco_count} * 18'd9;
+  // CALIBRATION COUNTS
+  // The reach check and the pump code use the three counts of the chosen band (pump code
+  // engine); D here is only for the status register.
+  assign difference = {1'b0, count_high} - {1'b0, count_low};
+  assign kvco_count = difference[14] ? 14'd0 : difference[13:0];
+  assign count_mid  = band_counts[band];
 
   // NEXT STATE
   always_comb begin
@@ -123,11 +124,11 @@ module clavenn_sequencer (
         endcase
       end
       CHOOSE:  next = SETTLE;
-      DIVIDE:  if (!dividing && reach_fail) next = FAIL;
-               else if (divide_done) next = WRITE;
+      DIVIDE:  if (divide_done) next = divide_fail ? FAIL : WRITE;
       WRITE:   if (timer == 8'd0 && (rtrim_force || !rc_busy)) next = RELEASE;
       RELEASE: next = ACQUIRE;
       ACQUIRE: if (locked) next = LOCKED;
+               else if (acquire_timer == 10'd0) next = FAIL;
       LOCKED:  if (loss || reference_lost) next = restart_enable ? SETTLE : ACQUIRE;
       FAIL:    next = FAIL;
       default: if (!bypass) next = BIAS;
@@ -143,6 +144,7 @@ module clavenn_sequencer (
       purpose     <= SEARCH;
       level       <= HOLD_MID;
       timer       <= 8'd0;
+      acquire_timer <= ACQUIRE_CYCLES;
       code        <= 4'd0;
       trial_bit   <= 4'd8;
       band        <= 4'd8;
@@ -159,6 +161,12 @@ module clavenn_sequencer (
       state      <= next;
       loss_event <= 1'b0;
       if (timer != 8'd0) timer <= timer - 8'd1;
+
+      // A loop that finds no clean window ends in FAIL rather than waiting for ever. A restart
+      // would repeat the same band and code, leaving lock, lol and cal_fail low; cal_fail tells
+      // the system, which can write RECALIBRATE.
+      if (next == ACQUIRE && state != ACQUIRE) acquire_timer <= ACQUIRE_CYCLES;
+      else if (state == ACQUIRE && acquire_timer != 10'd0) acquire_timer <= acquire_timer - 10'd1;
 
       case (state)
         BIAS: begin
@@ -191,7 +199,10 @@ module clavenn_sequencer (
               level     <= HOLD_HIGH;
               purpose   <= HIGH;
             end
-            HIGH: count_high <= count_value;
+            HIGH: begin
+              count_high <= count_value;
+              level      <= HOLD_MID;
+            end
             default: ;
           endcase
         end
@@ -215,8 +226,7 @@ module clavenn_sequencer (
         DIVIDE: begin
           dividing <= 1'b1;
           if (divide_done) begin
-            icp      <= pump_force ? icp_set : pump_code;
-            level    <= HOLD_MID;
+            if (!divide_fail) icp <= pump_force ? icp_set : pump_code;
             timer    <= settle_wait;
             dividing <= 1'b0;
           end
@@ -248,7 +258,7 @@ module clavenn_sequencer (
   assign count_start   = (next == COUNT) && (state != COUNT);
   assign count_long    = (purpose == LOW) || (purpose == HIGH);
   assign rc_begin      = (state == START) && (next == COUNT) && !rtrim_force;
-  assign divide_start  = (state == DIVIDE) && !dividing && !reach_fail;
+  assign divide_start  = (state == DIVIDE) && !dividing;
   assign detect_enable = (state == ACQUIRE) || (state == LOCKED);
   assign detect_clear  = (state == LOCKED) && reference_lost;
   assign iq_begin      = (state == LOCKED) && !iq_started && iq_trim_enable && !iq_force;
