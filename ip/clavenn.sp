@@ -12,7 +12,7 @@
 .include iqbuf.sp
 .include tspc16.sp
 
-.subckt clavenn ref_clk pd bias_pd vco_en div_en buf_en bypass byp_clk
+.subckt clavenn ref_clk afe_pd bias_pd vco_en div_en buf_en bypass byp_clk
 + band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en hold0 hold1
 + rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_start rc_trip vref_ok
 + trimd0 trimd1 trimd2 trimq0 trimq1 trimq2 gate
@@ -20,8 +20,8 @@
 + vdd_cp vdd_vco vdd_div vdd_buf vss
 
 * REFERENCE AND DETECTOR
-xrefbuf ref_clk pd ref_d ref_logic vdd_cp vss refbuf
-xpfd ref_d fb_clk pd pwin_clr up upb dn dnb pwin vdd_cp vss pfd
+xrefbuf ref_clk afe_pd ref_d ref_logic vdd_cp vss refbuf
+xpfd ref_d fb_clk afe_pd pwin_clr up upb dn dnb pwin vdd_cp vss pfd
 
 * PUMP, BIAS AND FILTER
 xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 rtrim2 rtrim3 rtrim4 ibias vctrl vdd_cp vss cp
@@ -29,7 +29,7 @@ xbias bias_pd rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 ibias vvar iosc vref_ok vdd_cp 
 xlpf vctrl hold0 hold1 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 vdd_cp vss lpf
 
 * TIME-CONSTANT SENSOR
-xrccal pd rc_start rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_trip vdd_cp vss rccal
+xrccal afe_pd rc_start rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rc_trip vdd_cp vss rccal
 
 * OSCILLATOR (the coil is outside, between tank_p, tank_n and vdd_vco)
 xvco tank_p tank_n vctrl vvar iosc band0 band1 band2 band3 vco_en vdd_vco vss vco

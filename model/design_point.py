@@ -16,9 +16,11 @@ R = tau2 / C1, and the pump's unit current times R is fixed by the reference. r 
 at the slow corner, in the band that holds 4.8 GHz. The pump's sampling at the reference is taken
 as a delay of half a reference period.
 
-Calibration sets the pump code from D, the count difference of the 0.65 and 1.05 V holds in
-I-phase cycles over 256 reference cycles, D = Kvco x 0.4 V x 256 / (2 fref), as
-code = round(KCODE / D) - 9.
+Calibration sets the pump code from D, the oscillator's slope where the loop locks as an I-phase
+count over 0.4 V and 256 reference cycles, D = Kvco x 0.4 V x 256 / (2 fref), as
+code = round(KCODE / D) - 9. The logic takes D from the parabola through its counts at the 0.65,
+0.85 and 1.05 V holds, at the level where that parabola reaches the target, so Kvco here is the
+oscillator's local slope (the vco bench's) and not the 0.65 to 1.05 V average.
 """
 
 import argparse
@@ -63,8 +65,9 @@ LOOP_CODE = 17
 # CALIBRATION COUNT
 SPAN = 0.4
 WINDOW = 256
+TARGET = 2048
 # The logic's constant for code = round(KCODE / D) - 9, from the vco, pump and lpf benches at ss
-# (C1 40.31 pF, C2 0.94 pF, GAIN and IU_R above).
+# (C1 40.31 pF, C2 0.94 pF, GAIN and IU_R above), with D the slope count at the lock level.
 KCODE = 1319
 
 # BENCH FIGURES
@@ -113,6 +116,23 @@ def pump_code(icp, iu=IU_TT, offset=OFFSET):
 def count_difference(kvco, fref=FREF, span=SPAN, window=WINDOW):
     """D: I-phase cycles (half the oscillator) over `window` reference cycles, 1.05 V hold less 0.65 V."""
     return kvco * span * window / (2 * fref)
+
+
+def lock_slope_count(low, middle, high, target=TARGET):
+    """D at the lock level from the logic's counts: low and high over 256 reference cycles at 0.65
+    and 1.05 V, middle over 128 at 0.85 V.
+
+    The parabola through them in steps of 0.2 V has slope sqrt((D0/2)^2 + 2 C E) where it reaches
+    2 target, with D0 = high - low, C = high + low - 2 M, M = 2 middle and E = 2 target - M.
+    """
+    mid = 2 * middle
+    if not low < mid < high:
+        raise DesignError(f"counts {low}, {middle}, {high} do not rise over both halves")
+    gain, curve, error = high - low, high + low - 2 * mid, 2 * target - mid
+    square = gain * gain + 8 * curve * error
+    if square <= 0:
+        raise DesignError(f"the parabola through {low}, {middle}, {high} never reaches the target")
+    return math.sqrt(square)
 
 
 def kcode(c1=C1, c2=C2, gain=GAIN, iu_r=IU_R, tau2=TAU2, r0=R0, n=N, fref=FREF, span=SPAN, window=WINDOW):

@@ -153,3 +153,47 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     write_runs(tmp_path / "c", negative)
     assert dp.main(["--runs", str(tmp_path / "c")]) == 1
     assert dp.main(["--kvco", "-5"]) == 1
+
+
+def test_lock_slope_of_a_straight_curve_is_d():
+    # 50 counts over 0.4 V, wherever the target sits on the line
+    assert dp.lock_slope_count(4071, 2048, 4121) == pytest.approx(50.0)
+    assert dp.lock_slope_count(4063, 2044, 4113) == pytest.approx(50.0)
+
+
+def test_lock_slope_follows_the_bend_both_ways():
+    # D = 50 and C = -10 about M = 4076: f(x) = 4076 + 25 x - 5 x^2 in steps of 0.2 V
+    low, middle, high = 4046, 2038, 4096
+    # 2 x 2048 is reached at x = 1, where the slope is 15 a step, 30 over 0.4 V
+    assert dp.lock_slope_count(low, middle, high) == pytest.approx(30.0)
+    # at the middle hold the slope is D, below it steeper
+    assert dp.lock_slope_count(low, middle, high, target=2038) == pytest.approx(50.0)
+    assert dp.lock_slope_count(low, middle, high, target=2028) == pytest.approx(math.sqrt(2500 + 8 * -10 * -20))
+    # the same shape mirrored steepens upwards
+    assert dp.lock_slope_count(4056, 2038, 4106, target=2048) == pytest.approx(math.sqrt(2500 + 8 * 10 * 20))
+
+
+def test_lock_slope_refuses_a_curve_that_does_not_rise():
+    with pytest.raises(dp.DesignError):
+        dp.lock_slope_count(4100, 2048, 4150)
+    with pytest.raises(dp.DesignError):
+        dp.lock_slope_count(4000, 2049, 4098)
+    with pytest.raises(dp.DesignError):
+        # D 190, C -170: the parabola turns over 40 counts short of the target
+        dp.lock_slope_count(3900, 2040, 4090, target=2060)
+
+
+def test_kcode_with_the_lock_level_slope_gives_the_design_code():
+    # The design point's Kvco is the local slope where the loop locks, so a count built from it
+    # through the logic's parabola gives the design code at any lock level.
+    for kvco in (110e6, 147e6, 190e6):
+        d = dp.count_difference(kvco)
+        # a curve bent by C = -d / 4, with the target placed so that the local slope there is d
+        curve = -d / 4
+        x = 0.6
+        gain = 2 * (d / 2 - x * curve)
+        mid = 4096 - (x * gain / 2 + x * x * curve / 2)
+        low, high = mid - gain / 2 + curve / 2, mid + gain / 2 + curve / 2
+        slope = dp.lock_slope_count(low, mid / 2, high)
+        assert slope == pytest.approx(d, rel=1e-9)
+        assert dp.logic_code(slope) == dp.pump_code(dp.pump_current(kvco) * dp.R, dp.IU_R)
