@@ -40,7 +40,7 @@ register as it is.
 | | | 6:4 | 4 | rw | trimq used with IQ_FORCE |
 | 0x05 | WAITS | 7:0 | 12 | rw | SETTLE_WAIT, wait after a band or hold change |
 | | | 15:8 | 40 | rw | START_WAIT, wait after vco_en |
-| 0x06 | KCODE | 15:0 | 1319 | rw | pump code constant, code = clamp(round(KCODE / D) - 9, 0, 31) |
+| 0x06 | KCODE | 15:0 | 1319 | rw | pump code constant, code = clamp(round(KCODE / D_lock) - 9, 0, 31) |
 | 0x07 | RC_TARGET | 7:0 | 85 | rw | largest accepted rccal count |
 | 0x08 | IQ_WAIT | 7:0 | 48 | rw | sensor settling wait after a trim code change |
 | 0x10 | STATUS | 0 | 0 | r | lock |
@@ -58,6 +58,7 @@ register as it is.
 | 0x14 | COUNT_LOW | 13:0 | 0 | r | count of the chosen band at 0.65 V |
 | 0x15 | COUNT_HIGH | 13:0 | 0 | r | count of the chosen band at 1.05 V |
 | 0x16 | RC_COUNT | 7:0 | 0 | r | rccal count of the final rtrim |
+| 0x17 | D_LOCK | 15:0 | 0 | r | D_lock, the slope count at the lock level, in quarter counts |
 | 0x20 + n | BAND_COUNT n | 13:0 | 0 | r | count of band n at 0.85 V in the last search |
 | | | 15 | 0 | r | band n was counted in the last search |
 
@@ -74,12 +75,12 @@ sequencer.
 | 3 | SETTLE | waits SETTLE_WAIT after a band or hold change |
 | 4 | COUNT | one count window |
 | 5 | CHOOSE | picks the band, or a bracketing band still to count |
-| 6 | DIVIDE | checks the reach and computes the pump code |
+| 6 | DIVIDE | hold at 0.85 V; checks the counts and the reach, computes D_lock and the pump code |
 | 7 | WRITE | pump code written, hold at 0.85 V, divider running; waits SETTLE_WAIT and the end of the time-constant trim |
 | 8 | RELEASE | hold released; cp_en rises one cycle later |
-| 9 | ACQUIRE | loop closed, lock detection |
+| 9 | ACQUIRE | loop closed, lock detection; FAIL after 1023 cycles without lock |
 | 10 | LOCKED | lock high, watchdog armed, I/Q trim started once |
-| 11 | FAIL | cal_fail high, hold at 0.85 V, pump off |
+| 11 | FAIL | cal_fail high, hold at 0.85 V, pump off; entered from DIVIDE or ACQUIRE |
 | 12 | BYPASS | oscillator and pump off, byp_sel high, byp_clk running |
 
 ## Start-up sequence
@@ -97,13 +98,19 @@ synchroniser. With pd and bypass low the sequence is:
    count is under a third of the first one's distance from 2048. A bracketing band the search
    did not visit is counted first. The time-constant trim runs beside it.
 5. In the chosen band the filter is held at 0.65 V and then at 1.05 V, with a long count at
-   each. D is their difference.
-6. The chosen band fails when 16 x |2048 - count| > 9 x D or when D is not positive. cal_fail
-   is then set and the sequence stops in FAIL with lock low.
+   each. D is their difference. The hold returns to 0.85 V after the second count.
+6. The pump code engine takes the parabola through the three counts of the band and its slope
+   at the level where the parabola reaches the target (D_lock, below). The chosen band fails
+   when the counts do not rise over both halves, when D is 4096 or more, when the band's count
+   is beyond the reach of half the window, when the parabola never reaches the target or when
+   D_lock lies outside D / 4 to 4 D. cal_fail is then set and the sequence stops in FAIL with
+   lock low.
 7. Otherwise the pump code is written with the filter held at 0.85 V and the pump off, and
    the divider runs freely. After SETTLE_WAIT + 1 cycles, and once the time-constant trim
    has ended, the hold is released and cp_en rises one cycle later.
-8. lock rises after 32 consecutive clean samples of pwin.
+8. lock rises after 32 consecutive clean samples of pwin. When it has not risen 1023 cycles
+   (13.4 to 13.9 us) after the loop closed, cal_fail is set and the sequence stops in FAIL,
+   with the pump off and the filter held at 0.85 V. RECALIBRATE starts it again.
 
 A count holds gate low for 4 cycles, high for 64 cycles (128 for the two Kvco counts, so
 128 and 256 reference cycles), then low for 4 cycles before the divider is read. gate
@@ -112,9 +119,9 @@ therefore rises SETTLE_WAIT + 5 cycles after a band or hold change, 17 cycles (2
 the rise of gate leaves the divider at state 15 with fb_clk low and the first counted cycle
 reads 0. The target is 2048 in a short window.
 
-With the reset values, a search that visits four bands takes about 740 cycles (9.9 us at
+With the reset values, a search that visits four bands takes about 760 cycles (10.1 us at
 75 MHz) from vco_en to lock in a clean loop: 45 to the first count, 86 for each band, 150 for
-each Kvco count, about 20 for the pump code, then 35 from cp_en to lock. A further candidate
+each Kvco count, about 42 for the pump code, then 35 from cp_en to lock. A further candidate
 band adds 86. With rccal timings near RC_TARGET the time-constant trim ends at about the same
 time as the Kvco counts.
 
@@ -133,10 +140,30 @@ two edges later than the trip itself, so RC_TARGET resets to 85.
 
 ## Pump code
 
-The code is clamp(round(KCODE / D) - 9, 0, 31) from a restoring divider of 17 steps. KCODE
-1319 comes from the design point at ss, where D is about 50 for 147 MHz/V and the code is
-17. The pump reference is trimmed with the filter's R, so Icp R, and with it the code for a
-given D, holds at every trim code.
+In counts of 256 reference cycles, L and H are the counts at 0.65 and 1.05 V and M is twice
+the band's count at 0.85 V. With x = (v - 0.85 V) / 0.2 V the parabola through them is
+M + x D / 2 + x^2 C / 2, with D = H - L and C = H + L - 2 M. Where it reaches the target
+(E = 4096 - M above M) its slope over 0.4 V is
+
+    D_lock = sqrt(D^2 + 8 C E)
+
+which is the oscillator's gain where the loop will lock, in the units of D. The code is
+clamp(round(KCODE / D_lock) - 9, 0, 31). The engine forms D^2 and C E by shift and add over 13
+cycles, the root over 16 cycles to a quarter count and the quotient over 7, so the code is
+ready about 42 cycles after the second Kvco count. KCODE 1319 comes from the design point at
+ss, where D_lock is about 50 for 147 MHz/V and the code is 17. The pump reference is trimmed
+with the filter's R, so Icp R, and with it the code for a given D_lock, holds at every trim
+code.
+
+The reach of half the 0.40 to 1.30 V window is taken at x = 2.25. Towards the end where the
+curve flattens (C of the opposite sign to E) it is the parabola's value there,
+9 D / 8 - 81 |C| / 32. Towards the end where it steepens the parabola overshoots the real
+curve, so the straight 9 D / 8 is kept. The band fails when |E| exceeds that reach.
+
+Each count is within one count of its true value, because a window starts and ends at any
+phase of the oscillator. The band's 0.85 V count is a short one, so M carries up to two counts
+of error and C up to six, about 1.7 counts rms. D_lock moves by 2 x times that error, so a lock
+level 0.2 V from the middle hold (x = 1) sees about 3.5 counts rms in fifty.
 
 ## Lock and loss of lock
 
@@ -145,7 +172,8 @@ cycle through a synchroniser. A high sample is dirty and raises pwin_clr for one
 the two samples after a clear are skipped because the synchroniser still holds the old flag.
 Lock needs 32 consecutive clean samples (64 reference cycles). In lock, 4 dirty samples in
 any 16 drop lock and set lol. With RESTART set the sequence returns to band search from band
-8, otherwise to ACQUIRE with the band and pump code kept.
+8, otherwise to ACQUIRE with the band and pump code kept. Every entry to ACQUIRE starts the
+1023-cycle lock wait again, so a loop that does not recover ends in FAIL with lol set.
 
 The watchdog is clocked by fb_clk and armed in LOCKED. The logic clock toggles a heartbeat
 every 2 cycles. When 64 fb_clk cycles pass without a heartbeat, lock is forced low and lol high
