@@ -931,6 +931,96 @@ module logic_tb;
     check(u_model.u_ctrl.visited[u_model.band] === 1'b1, "the chosen band was never counted");
   endtask
 
+  // PUMP CODE ENGINE
+  // The engine alone on chosen counts: straight and bent curves both ways, the reach limit from
+  // each side, and shapes that must fail rather than write a code.
+  reg         engine_clock;
+  reg         engine_reset_n;
+  reg         engine_start;
+  reg  [15:0] engine_kcode;
+  reg  [13:0] engine_low, engine_middle, engine_high;
+  wire        engine_done, engine_fail;
+  wire [15:0] engine_slope;
+  wire [4:0]  engine_code;
+
+  clavenn_pump_code u_engine (
+    .clock(engine_clock), .reset_n(engine_reset_n), .start(engine_start), .kcode(engine_kcode),
+    .count_low(engine_low), .count_mid(engine_middle), .count_high(engine_high),
+    .done(engine_done), .fail(engine_fail), .slope(engine_slope), .pump_code(engine_code)
+  );
+
+  initial begin
+    engine_clock = 1'b0;
+    engine_reset_n = 1'b1;
+    engine_start = 1'b0;
+    engine_kcode = 16'd1319;
+    engine_low = 14'd0;
+    engine_middle = 14'd0;
+    engine_high = 14'd0;
+    forever #(6667) engine_clock = ~engine_clock;
+  end
+
+  task automatic engine_case(input integer low, input integer middle, input integer high,
+                             input integer kcode);
+    real mid, gain, curve, error, reach, count;
+    bit expect_fail;
+    integer cycles;
+    mid = 2.0 * middle;
+    gain = high - low;
+    curve = high + low - 2.0 * mid;
+    error = 2.0 * TARGET - mid;
+    reach = 1.125 * gain;
+    if (curve * error < 0.0)
+      reach = reach - 2.53125 * (curve < 0.0 ? -curve : curve);
+    count = slope_count(low, middle, high);
+    expect_fail = !(mid > low && high > mid) || gain >= 4096.0
+               || (error < 0.0 ? -error : error) > reach || count <= 0.0
+               || count < gain / 4.0 || count > 4.0 * gain;
+    scenario = $sformatf("engine on %0d, %0d, %0d with KCODE %0d", low, middle, high, kcode);
+    engine_low = low;
+    engine_middle = middle;
+    engine_high = high;
+    engine_kcode = kcode;
+    @(negedge engine_clock) engine_start = 1'b1;
+    @(negedge engine_clock) engine_start = 1'b0;
+    cycles = 0;
+    while (engine_done !== 1'b1 && cycles < 100) begin
+      @(posedge engine_clock);
+      #1;
+      cycles = cycles + 1;
+    end
+    check(engine_done === 1'b1, "no result within 100 cycles");
+    check(engine_fail === expect_fail,
+          $sformatf("fail %b, %b expected (lock slope %0.2f, D %0.0f)", engine_fail, expect_fail, count, gain));
+    if (!expect_fail && engine_fail === 1'b0) begin
+      check(engine_slope / 4.0 > count - 0.13 && engine_slope / 4.0 < count + 0.13,
+            $sformatf("lock slope %0.2f, %0.2f expected", engine_slope / 4.0, count));
+      check(engine_code >= pump_code(count + 0.13, kcode) && engine_code <= pump_code(count - 0.13, kcode),
+            $sformatf("code %0d for a lock slope of %0.2f", engine_code, count));
+    end
+    $display("  [%s] fail %b, lock slope %0.2f, code %0d after %0d cycles", scenario, engine_fail,
+             engine_slope / 4.0, engine_code, cycles);
+  endtask
+
+  task automatic engine_suite();
+    engine_reset_n = 1'b0;
+    #(20000);
+    engine_reset_n = 1'b1;
+    engine_case(4071, 2048, 4121, 1319);   // straight, on target
+    engine_case(4046, 2038, 4096, 1319);   // flattening upwards, lock above the middle
+    engine_case(4056, 2038, 4106, 1319);   // steepening upwards
+    engine_case(4100, 2060, 4150, 1319);   // flattening downwards, lock below the middle
+    engine_case(4015, 2020, 4065, 1319);   // straight, just inside the reach
+    engine_case(4011, 2018, 4061, 1319);   // straight, just beyond it
+    engine_case(4030, 2030, 4080, 1319);   // bent, beyond the parabola's reach only
+    engine_case(4042, 2035, 4088, 1319);   // inside the reach, but the slope there is under D / 4
+    engine_case(4100, 2048, 4150, 1319);   // falls over the lower half
+    engine_case(4000, 2049, 4098, 1319);   // flat over the upper half
+    engine_case(100, 2100, 4300, 1319);    // a gain of 4200
+    engine_case(4083, 2054, 4136, 1800);   // another constant
+    engine_case(8171, 4096, 8221, 1319);   // twice the counts, far off the target
+  endtask
+
   // Every suite ends within 1 ms of simulated time, so a run that goes on has hung.
   initial begin
     #(2e9);
@@ -959,6 +1049,8 @@ module logic_tb;
       calibration_suite();
     if (suite == "all" || suite == "levels")
       level_suite();
+    if (suite == "all" || suite == "engine")
+      engine_suite();
     if (suite == "all" || suite == "modes")
       mode_suite();
     if (suite == "all" || suite == "window")

@@ -49,3 +49,14 @@ def test_missing_simulator(monkeypatch):
     monkeypatch.setattr(logic.shutil, "which", lambda name: None)
     with pytest.raises(logic.BenchError):
         logic.tool("iverilog")
+
+
+def test_model_sources_leave_out_the_testbenches(tmp_path, monkeypatch):
+    (tmp_path / "model").mkdir()
+    for name in ("clavenn_model.sv", "vco_model.sv", "cold_start_tb.sv"):
+        (tmp_path / "model" / name).write_text("")
+    monkeypatch.chdir(tmp_path)
+    assert logic.model_sources() == ["model/clavenn_model.sv", "model/vco_model.sv"]
+    (tmp_path / "model" / "clavenn_model.sv").unlink()
+    with pytest.raises(logic.BenchError):
+        logic.model_sources()
