@@ -17,11 +17,12 @@ EDGE = 50e-12
 LEADS = (30e-12, 100e-12, 300e-12, 600e-12)
 CODES = (0, 14, 31)
 PRESET = 14
-# The codes that calibration picks in the band that holds 4.8 GHz, 17 at ss and 14 and 13 at tt and
-# ff, with tau2 trimmed to 0.25 us. The offset row and the design point's small-signal gain are
-# read at both ends.
-LOOP_CODES = (13, 17)
-DC_CODES = tuple(sorted(set(CODES + LOOP_CODES)))
+# Calibration with the present oscillator writes about 15 to 20 at tt, 24 to 26 at ss and 16 to 18
+# at ff. The offset row and the design point's small-signal gain are read every fourth code over a
+# fixed spread that holds all of them, worst over the spread.
+LOOP_CODES = (12, 16, 20, 24, 28)
+UNIT_CODE = 17  # the design point's pump unit
+DC_CODES = tuple(sorted(set(CODES + LOOP_CODES + (UNIT_CODE,))))
 SMALL_LEADS = (30e-12, 100e-12)
 GAIN_LEVEL = 0.85
 WINDOW = (0.40, 0.85, 1.30)
@@ -223,7 +224,7 @@ def gain_figures(values, charge, capacitance):
 
 
 def offset_figures(values, charge, capacitance):
-    """Worst static offset over the window and both loop codes, with each reading."""
+    """Worst static offset over the window and the loop codes, with each reading."""
     offsets = {}
     for code in LOOP_CODES:
         for volts in WINDOW:

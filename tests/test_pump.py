@@ -74,38 +74,39 @@ def test_offset_known():
     # 2.5 fC a coincident cycle at 500 uA is 5 ps
     figures = pump.pump_figures(charge_values(offset=2.5e-15), CAPACITANCE)
     assert figures["offset_ps"] == pytest.approx(5.0)
-    assert figures["offset_c13_v085_ps"] == pytest.approx(5.0)
+    assert figures["offset_c12_v085_ps"] == pytest.approx(5.0)
+    assert figures["offset_c28_v130_ps"] == pytest.approx(5.0)
     assert figures["charge_gain_min"] == pytest.approx(1.0)
 
 
 def test_edge_skew_is_taken_out():
     # a reference 20 ps ahead at the PFD gives 20 ps of charge, which is no offset of the pump
-    figures = pump.pump_figures(charge_values(leads={"o13v085": 20e-12}), CAPACITANCE)
+    figures = pump.pump_figures(charge_values(leads={"o24v085": 20e-12}), CAPACITANCE)
     assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-9)
-    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"o13v085": 20e-12}), CAPACITANCE)
-    assert figures["offset_c13_v085_ps"] == pytest.approx(5.0)
+    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"o24v085": 20e-12}), CAPACITANCE)
+    assert figures["offset_c24_v085_ps"] == pytest.approx(5.0)
 
 
 def test_edge_skew_sign():
     values = charge_values(offset=2.5e-15)
     for cycle in range(len(pump.offset_list())):
-        values[f"tf_o17v040_{cycle}"] = values[f"tr_o17v040_{cycle}"] + 3e-12
-    assert pump.pump_figures(values, CAPACITANCE)["offset_c17_v040_ps"] == pytest.approx(2.0)
+        values[f"tf_o28v040_{cycle}"] = values[f"tr_o28v040_{cycle}"] + 3e-12
+    assert pump.pump_figures(values, CAPACITANCE)["offset_c28_v040_ps"] == pytest.approx(2.0)
     for cycle in range(len(pump.offset_list())):
-        values[f"tf_o17v040_{cycle}"] = values[f"tr_o17v040_{cycle}"] - 3e-12
-    assert pump.pump_figures(values, CAPACITANCE)["offset_c17_v040_ps"] == pytest.approx(8.0)
+        values[f"tf_o28v040_{cycle}"] = values[f"tr_o28v040_{cycle}"] - 3e-12
+    assert pump.pump_figures(values, CAPACITANCE)["offset_c28_v040_ps"] == pytest.approx(8.0)
 
 
 def test_missing_edge_fails():
     values = charge_values()
-    del values["tf_o13v130_2"]
+    del values["tf_o16v130_2"]
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
 
 def test_lost_initial_condition_fails():
     values = charge_values()
-    values["v_o13v130_0"] = 0.008
+    values["v_o20v130_0"] = 0.008
     with pytest.raises(pump.BenchError, match="initial"):
         pump.pump_figures(values, CAPACITANCE)
 
@@ -119,7 +120,8 @@ def test_own_capacitance_is_added_back():
 def test_small_gain_known():
     figures = pump.pump_figures(charge_values(gain=0.96), CAPACITANCE)
     assert figures["small_gain_min"] == pytest.approx(0.96)
-    assert figures["small_gain_c17"] == pytest.approx(0.96)
+    assert figures["small_gain_c12"] == pytest.approx(0.96)
+    assert figures["small_gain_c28"] == pytest.approx(0.96)
 
 
 def test_small_gain_ignores_offset_and_short_lag_edges():
@@ -130,12 +132,12 @@ def test_small_gain_ignores_offset_and_short_lag_edges():
 
 def test_small_gain_worst_either_order():
     values = charge_values()
-    for code, scale in ((13, 0.9), (17, 1.0)):
+    for code, scale in ((12, 0.9), (28, 1.0)):
         for cycle in (3, 4):
             values[f"q_s{code}_{cycle}"] *= scale
     first = pump.pump_figures(values, CAPACITANCE)["small_gain_min"]
     values = charge_values()
-    for code, scale in ((13, 1.0), (17, 0.9)):
+    for code, scale in ((12, 1.0), (28, 0.9)):
         for cycle in (3, 4):
             values[f"q_s{code}_{cycle}"] *= scale
     second = pump.pump_figures(values, CAPACITANCE)["small_gain_min"]
@@ -150,13 +152,45 @@ def test_short_lag_lowers_gain():
     assert figures["charge_gain_min"] == pytest.approx(0.9)
 
 
+# CODES READ
+
+def test_loop_codes_cover_calibration():
+    # calibration writes about 15 to 20 at tt, 24 to 26 at ss and 16 to 18 at ff
+    assert min(pump.LOOP_CODES) <= 12 and max(pump.LOOP_CODES) >= 28
+    assert all(later - earlier <= 4 for earlier, later in zip(pump.LOOP_CODES, pump.LOOP_CODES[1:]))
+
+
+def test_design_point_unit_code_is_printed():
+    sys.path.insert(0, str(ROOT / "model"))
+    import design_point
+    assert design_point.LOOP_CODE == pump.UNIT_CODE
+    assert pump.UNIT_CODE in pump.DC_CODES
+
+
 # WORST PICKED
 
 def test_worst_offset_either_order():
-    first = pump.pump_figures(charge_values(offsets={"o17v040": -4e-15, "o13v130": 1e-15}), CAPACITANCE)
-    second = pump.pump_figures(charge_values(offsets={"o17v040": 1e-15, "o13v130": -4e-15}), CAPACITANCE)
+    first = pump.pump_figures(charge_values(offsets={"o28v040": -4e-15, "o12v130": 1e-15}), CAPACITANCE)
+    second = pump.pump_figures(charge_values(offsets={"o28v040": 1e-15, "o12v130": -4e-15}), CAPACITANCE)
     assert first["offset_ps"] == pytest.approx(8.0)
     assert second["offset_ps"] == pytest.approx(8.0)
+
+
+def test_worst_offset_at_an_inner_code():
+    first = pump.pump_figures(charge_values(offsets={"o20v085": 3e-15, "o24v085": -1e-15}), CAPACITANCE)
+    second = pump.pump_figures(charge_values(offsets={"o20v085": -1e-15, "o24v085": 3e-15}), CAPACITANCE)
+    assert first["offset_ps"] == pytest.approx(6.0)
+    assert second["offset_ps"] == pytest.approx(6.0)
+
+
+def test_small_gain_worst_at_an_inner_code():
+    for low in (16, 24):
+        values = charge_values()
+        for cycle in (3, 4):
+            values[f"q_s{low}_{cycle}"] *= 0.9
+        figures = pump.pump_figures(values, CAPACITANCE)
+        assert figures["small_gain_min"] == pytest.approx(120 / 140)
+        assert figures[f"small_gain_c{low}"] == pytest.approx(120 / 140)
 
 
 def test_worst_low_either_order():
@@ -207,6 +241,26 @@ def test_unsettled_trace_fails():
 def test_missing_charge_fails():
     values = charge_values()
     del values["q_p14_5"]
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(values, CAPACITANCE)
+
+
+def test_missing_small_chain_fails():
+    values = charge_values()
+    del values["q_s20_3"]
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(values, CAPACITANCE)
+
+
+def test_missing_offset_code_fails():
+    values = {name: value for name, value in charge_values().items() if "o24" not in name}
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(values, CAPACITANCE)
+
+
+def test_missing_loop_code_current_fails():
+    values = charge_values()
+    del values["icp_c16_v040"]
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
