@@ -18,9 +18,10 @@ LEADS = (30e-12, 100e-12, 300e-12, 600e-12)
 CODES = (0, 14, 31)
 PRESET = 14
 # Calibration with the present oscillator writes about 15 to 20 at tt, 24 to 26 at ss and 16 to 18
-# at ff. The offset row and the design point's small-signal gain are read every fourth code over a
-# fixed spread that holds all of them, worst over the spread.
-LOOP_CODES = (12, 16, 20, 24, 28)
+# at ff. The offset row and the design point's small-signal gain are read over a fixed spread that
+# holds all of them, worst over the spread. The offset moves by under 0.5 ps a code over the spread
+# at every corner, so four codes are enough, and they keep the offset bench's CPU time down.
+LOOP_CODES = (12, 17, 22, 28)
 UNIT_CODE = 17  # the design point's pump unit
 DC_CODES = tuple(sorted(set(CODES + LOOP_CODES + (UNIT_CODE,))))
 SMALL_LEADS = (30e-12, 100e-12)

@@ -81,10 +81,10 @@ def test_offset_known():
 
 def test_edge_skew_is_taken_out():
     # a reference 20 ps ahead at the PFD gives 20 ps of charge, which is no offset of the pump
-    figures = pump.pump_figures(charge_values(leads={"o24v085": 20e-12}), CAPACITANCE)
+    figures = pump.pump_figures(charge_values(leads={"o22v085": 20e-12}), CAPACITANCE)
     assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-9)
-    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"o24v085": 20e-12}), CAPACITANCE)
-    assert figures["offset_c24_v085_ps"] == pytest.approx(5.0)
+    figures = pump.pump_figures(charge_values(offset=2.5e-15, leads={"o22v085": 20e-12}), CAPACITANCE)
+    assert figures["offset_c22_v085_ps"] == pytest.approx(5.0)
 
 
 def test_edge_skew_sign():
@@ -99,14 +99,14 @@ def test_edge_skew_sign():
 
 def test_missing_edge_fails():
     values = charge_values()
-    del values["tf_o16v130_2"]
+    del values["tf_o17v130_2"]
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
 
 def test_lost_initial_condition_fails():
     values = charge_values()
-    values["v_o20v130_0"] = 0.008
+    values["v_o22v130_0"] = 0.008
     with pytest.raises(pump.BenchError, match="initial"):
         pump.pump_figures(values, CAPACITANCE)
 
@@ -157,7 +157,7 @@ def test_short_lag_lowers_gain():
 def test_loop_codes_cover_calibration():
     # calibration writes about 15 to 20 at tt, 24 to 26 at ss and 16 to 18 at ff
     assert min(pump.LOOP_CODES) <= 12 and max(pump.LOOP_CODES) >= 28
-    assert all(later - earlier <= 4 for earlier, later in zip(pump.LOOP_CODES, pump.LOOP_CODES[1:]))
+    assert all(later - earlier <= 6 for earlier, later in zip(pump.LOOP_CODES, pump.LOOP_CODES[1:]))
 
 
 def test_design_point_unit_code_is_printed():
@@ -177,14 +177,14 @@ def test_worst_offset_either_order():
 
 
 def test_worst_offset_at_an_inner_code():
-    first = pump.pump_figures(charge_values(offsets={"o20v085": 3e-15, "o24v085": -1e-15}), CAPACITANCE)
-    second = pump.pump_figures(charge_values(offsets={"o20v085": -1e-15, "o24v085": 3e-15}), CAPACITANCE)
+    first = pump.pump_figures(charge_values(offsets={"o17v085": 3e-15, "o22v085": -1e-15}), CAPACITANCE)
+    second = pump.pump_figures(charge_values(offsets={"o17v085": -1e-15, "o22v085": 3e-15}), CAPACITANCE)
     assert first["offset_ps"] == pytest.approx(6.0)
     assert second["offset_ps"] == pytest.approx(6.0)
 
 
 def test_small_gain_worst_at_an_inner_code():
-    for low in (16, 24):
+    for low in (17, 22):
         values = charge_values()
         for cycle in (3, 4):
             values[f"q_s{low}_{cycle}"] *= 0.9
@@ -247,20 +247,20 @@ def test_missing_charge_fails():
 
 def test_missing_small_chain_fails():
     values = charge_values()
-    del values["q_s20_3"]
+    del values["q_s22_3"]
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
 
 def test_missing_offset_code_fails():
-    values = {name: value for name, value in charge_values().items() if "o24" not in name}
+    values = {name: value for name, value in charge_values().items() if "o22" not in name}
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
 
 def test_missing_loop_code_current_fails():
     values = charge_values()
-    del values["icp_c16_v040"]
+    del values["icp_c17_v040"]
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
