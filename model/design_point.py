@@ -46,10 +46,11 @@ TAU2 = 0.25e-6
 C1 = 36e-12
 R = TAU2 / C1
 C2 = C1 / B
-# The pump's small-signal gain at codes 13 and 17 (1.165, the slope of delivered charge between 30
-# and 100 ps of lead) times the oscillator's step Kvco over its static slope (0.981), both from
-# their benches at ss.
-GAIN = 1.165 * 0.981
+# The pump's small-signal gain, worst of codes 12, 17, 22 and 28 (1.166 at code 22, the slope of
+# delivered charge between 30 and 100 ps of lead; `signoff sim signoff/clavenn.toml pump --corner
+# ss` at 000caa2, schematic), times the oscillator's step Kvco over its static slope (0.981 from
+# the vco bench at ss).
+GAIN = 1.166 * 0.981
 
 # Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt and its trim
 # code 13 (458 uA at code 17). IU_R is the unit times the trimmed R at ss, which the trim holds at
