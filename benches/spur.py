@@ -45,8 +45,14 @@ RIPPLE_CYCLES = (16, 32)
 PERIODIC_TOLERANCE = 0.02
 # A floor far under any spur of interest (-125 dBc at 160 MHz/V), so that a ripple of zero can pass.
 PERIODIC_FLOOR = 1e-6
+# The steps follow the local error, with chgtol at 1e-16 so that the switches' charge in each pulse is
+# checked and trtol at 2 for the edges. At the default reltol the fundamental of single periods
+# scatters by about 1 % and 0.03 rad from one period to the next (0.05 % at 1e-4), which the check of
+# the last two periods would read as a ripple still moving, so the ripple run takes the tighter reltol
+# at twice the CPU. The phase of zero net charge comes out the same at both, within 0.03 fC a cycle.
 MAX_STEP = 100e-12
 TOLERANCES = "chgtol=1e-16 trtol=2"
+RIPPLE_TOLERANCES = "chgtol=1e-16 trtol=2 reltol=1e-4"
 
 
 # MEASUREMENT
@@ -150,7 +156,7 @@ def cycle_start(cycle):
     return REF_AT + cycle * PERIOD - PERIOD / 4
 
 
-def spur_deck(fit, trim, shift, cycles, name):
+def spur_deck(fit, trim, shift, cycles, name, tolerances=TOLERANCES):
     """PFD, pump, bias and filter from a reset, the reference through a kit buffer and refbuf, the
     feedback from a clock `shift` after the reference source through the divider's output stage."""
     controls = {"bias_pd": 0, "hold0": 0, "hold1": 0, "cp_en": 1} | {f"icp{index}": bit for index, bit in enumerate(preset.bits(fit.code, 5))}
@@ -193,16 +199,16 @@ def spur_deck(fit, trim, shift, cycles, name):
 
     stop = cycle_start(cycles + 1) + 0.2e-9
     save = "v(ref_d) v(fb_clk) v(vctrl) i(vsense)"
-    lines += [f".ic v(vctrl)={fit.vlock:.5f}", f".options method=trap klu {TOLERANCES}", f".save {save}",
+    lines += [f".ic v(vctrl)={fit.vlock:.5f}", f".options method=trap klu {tolerances}", f".save {save}",
               ".control", "set num_threads=1", f"tran 5p {stop:.5e} 0 {MAX_STEP:.3e}", f"wrdata {name}.dat {save}",
               "quit", ".endc"]
     return lines
 
 
-def lock_run(fit, trim, shift, cycles, name, average):
+def lock_run(fit, trim, shift, cycles, name, average, tolerances=TOLERANCES):
     """Run the deck; its waveform, the net charge a cycle over the last `average` cycles and the edge
     phase at the PFD over the last two."""
-    run(name, spur_deck(fit, trim, shift, cycles, name))
+    run(name, spur_deck(fit, trim, shift, cycles, name, tolerances))
     time, (ref_d, fb, vctrl, current) = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / f"{name}.dat", 4)
     half = float(setting("SIGNOFF_VDD")) / 2
     begin, end = cycle_start(cycles - 1), cycle_start(cycles + 1)
@@ -244,7 +250,7 @@ def spur():
 
     shift, slope, readings = find_lock(fit, trim)
     for cycles in RIPPLE_CYCLES:
-        time, vctrl, charge, phase = lock_run(fit, trim, shift, cycles, f"spur_ripple{cycles}", RIPPLE_AVERAGE)
+        time, vctrl, charge, phase = lock_run(fit, trim, shift, cycles, f"spur_ripple{cycles}", RIPPLE_AVERAGE, RIPPLE_TOLERANCES)
         end = cycle_start(cycles + 1)
         mismatch = periods_mismatch(time, vctrl, FREF, end)
         if mismatch <= PERIODIC_TOLERANCE:
