@@ -263,6 +263,9 @@ def spur():
 
     ripple = fundamental(time, vctrl, FREF, end - 2 * PERIOD, 2)
     last = (time >= end - PERIOD) & (time <= end)
+    # The spur grows with the gain, so the larger of the curve's slope at the lock level and
+    # calibration's 0.65 to 1.05 V reading is taken. The fitted lag would lower the gain at fref
+    # (kvco_lag_ratio) and is left out.
     static_gain = local_gain(fit.curve, fit.vlock)
     kvco = max(static_gain, fit.kvco)
     printed = {"ref_spur_dbc": sideband_dbc(kvco, abs(ripple), FREF), "ripple_mv": abs(ripple) * 1e3,
