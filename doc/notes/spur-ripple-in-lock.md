@@ -2,8 +2,8 @@
 
 An early estimate took the ripple on vctrl at fref from the end of the whole transistor lock run
 at tt, 1.76 mV, and put the spur near -61 dBc with Kvco at 160 MHz/V. The `spur` bench reads
-0.94 mV and -66.4 dBc at tt (schematic; `signoff sim signoff/clavenn.toml spur --corner tt` at the
-commit that adds this note). The two differ by 5.5 dB of ripple and 0.4 dB of Kvco (152.5 MHz/V).
+0.94 mV and -66.4 dBc at tt (schematic; `signoff sim signoff/clavenn.toml spur --corner tt` at
+4f7b7e4, whose search runs give the table below). The two differ by 5.5 dB of ripple and 0.4 dB of Kvco (152.5 MHz/V).
 
 **Cause.** The lock run's last ten cycles still read up to 17 ps of phase error, so the pump
 leaves a net charge on the filter each cycle there. A net charge lands on C2 within the reset
