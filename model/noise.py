@@ -39,6 +39,7 @@ START_SWING = 0.72
 # NOISE SWEEPS
 OSC_SWEEP = "dec 2 1e4 1e10"
 LOOP_SWEEP = "dec 5 1e4 1e8"
+RTRIM_STEP = 0.0239
 # The varactors' gate side seen from vvar, through the two 4 kohm bias resistors (estimated)
 VVAR_LOAD = 2e-12
 
@@ -278,15 +279,24 @@ def setting(name):
 
 
 FAILURE = re.compile(r"^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted")
+cpu_by_deck = {}
+
+
+def children_cpu():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulate(workdir, name, lines, cosh_recovers=False):
     """Run the deck NAME.sp in workdir; its log, or NoiseError on any failure line."""
     workdir = Path(workdir)
     (workdir / f"{name}.sp").write_text(f"{name}\n" + "\n".join(lines) + "\n.end\n")
+    before = children_cpu()
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (workdir / f"{name}.log").write_text(log)
+    cpu_by_deck[name] = children_cpu() - before
     # The kit varactor's charge expression overflows cosh at some trial points of gmin stepping,
     # which is harmless once the stepping completes.
     recovered = cosh_recovers and "stepping completed" in log
@@ -524,9 +534,22 @@ def lock_group(path, output):
     return "bandgap" if path.startswith("xbias.xbg.") else "vvar buffer"
 
 
-def loop_sources(workdir, loop, duty, freq=GRID):
+def filter_body_current(loop, rtrim, kelvin, freq=GRID):
+    """Short-circuit current density (A^2/Hz) at vctrl of the thermal noise of R's xhigh_po units.
+
+    The kit models the xhigh_po body as a voltage-dependent resistor, which ngspice turns into a
+    noiseless behavioural source, so .noise sees only the units' ends. The units are the part of R
+    that the trim does not add, R / (1 + RTRIM_STEP rtrim), in series with C1.
+    """
+    body = loop.r / (1 + RTRIM_STEP * rtrim)
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    return 4 * BOLTZMANN * kelvin * body / np.abs(loop.r + 1 / (1j * omega * loop.c1)) ** 2
+
+
+def loop_sources(workdir, loop, duty, rtrim, kelvin, freq=GRID):
     """S_phi (rad^2/Hz, one-sided, in the closed loop) of the pump, filter, vvar buffer and bandgap."""
     groups = {name: np.zeros_like(freq) for name in LOOP_SOURCES}
+    groups["filter"] += filter_body_current(loop, rtrim, kelvin, freq)
     for output in ("vctrl", "vvar"):
         vectors = read_raw(Path(workdir) / f"lock_{output}.raw")
         sweep = vectors["frequency"]
@@ -565,8 +588,8 @@ EDGE_NODES = {
 # In the middle of an edge the driver is saturated, and short-channel devices there show up to twice
 # the triode's thermal noise, so the edge's voltage variance is taken as twice the operating point's.
 EDGE_NOISE_FACTOR = 2.0
-DIVIDER_STOP = 16e-9
-DIVIDER_JUDGE = 8e-9
+DIVIDER_STOP = 14e-9
+DIVIDER_JUDGE = 7e-9
 DIVIDER_STEP = 2e-12
 GATE_RISE = 1e-9
 
@@ -719,7 +742,8 @@ def budget(loop, band, vctrl, code, rtrim, workdir, reset_s):
     # pump, filter and references in lock
     simulate(workdir, "noise_lock", lock_noise_deck(code, rtrim, vctrl))
     duty = reset_s * loop.fref
-    densities = {"oscillator": free * highpass(loop, GRID)} | loop_sources(workdir, loop, duty)
+    kelvin = float(setting("SIGNOFF_TEMP")) + 273.15
+    densities = {"oscillator": free * highpass(loop, GRID)} | loop_sources(workdir, loop, duty, rtrim, kelvin)
 
     # dividers and converters
     swing = float(np.max(tank_p[time > KICK_START / 2]) - np.mean(tank_p[time > KICK_START / 2]))
@@ -737,7 +761,7 @@ def budget(loop, band, vctrl, code, rtrim, workdir, reset_s):
             "amplitude_loop_bound": (GRID.copy(), to_dbc(bound)),
             "amplitude_loop_bound_ps": jitter_ps(GRID, to_dbc(bound), carrier),
             "isf": isf_p, "kick_phases": phases, "kick_shifts": shifts, "running_hz": running,
-            "duty": duty, "negative_devices": negative, "edge_sigma_s": paths}
+            "duty": duty, "negative_devices": negative, "edge_sigma_s": paths, "cpu_s": dict(cpu_by_deck)}
 
 
 def print_budget(result, offsets=REPORT_OFFSETS):
@@ -748,7 +772,7 @@ def print_budget(result, offsets=REPORT_OFFSETS):
         levels = " ".join(f"{np.interp(math.log(offset), np.log(freq), dbc):.1f}" for offset in offsets)
         print(f"# {name:18s} dBc/Hz at {', '.join(f'{offset:g}' for offset in offsets)} Hz: {levels}")
     for name, value in result["jitter_by_source_ps"].items():
-        print(f"jitter_{name.replace(' ', '_')}_ps = {value:.4g}")
+        print(f"jitter_{name.lower().replace(' ', '_')}_ps = {value:.4g}")
     print(f"jitter_ps = {result['jitter_ps']:.4g}")
     print(f"amplitude_loop_open_bound_ps = {result['amplitude_loop_bound_ps']:.4g}")
     freq, dbc = result["free_running"]
@@ -758,11 +782,17 @@ def print_budget(result, offsets=REPORT_OFFSETS):
     print(f"isf_dc_rad_per_fc = {isf.dc * 1e-15:.4g}")
     print(f"kick_running_ghz = {result['running_hz'] / 1e9:.5g}")
     print(f"pump_duty = {result['duty']:.4g}")
+    # A device whose .noise reads below zero (a fully-on thick-oxide switch) is counted as silent
+    print(f"negative_noise_devices = {len(result['negative_devices'])}")
+    for name, seconds in result["cpu_s"].items():
+        print(f"cpu_{name}_s = {seconds:.4g}")
+    for device in result["negative_devices"]:
+        print(f"# read below zero, counted as silent: {device}")
     for name, value in result["edge_sigma_s"].items():
-        print(f"edge_{name.replace(' ', '_')}_fs = {value * 1e15:.4g}")
+        print(f"edge_{name.lower().replace(' ', '_')}_fs = {value * 1e15:.4g}")
     for name, (freq, dbc) in list(result["sources"].items()) + [("total", result["total"])]:
-        print(f"spectrum {name.replace(' ', '_')} " + " ".join(f"{value:.2f}" for value in dbc[::20]))
-    print("spectrum_hz " + " ".join(f"{value:.4g}" for value in result["total"][0][::20]))
+        print(f"spectrum {name.replace(' ', '_')} " + " ".join(f"{value:.2f}" for value in dbc[::5]))
+    print("spectrum_hz " + " ".join(f"{value:.4g}" for value in result["total"][0][::5]))
 
 
 # STAND-ALONE BENCH

@@ -231,3 +231,30 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         noise.budget(None, 7, 0.8, 16, 13, tmp_path, 150e-12)
     with pytest.raises(noise.NoiseError):
         noise.budget(known_loop(), 7, 0.8, 16, 13, tmp_path, 0.0)
+
+
+def test_plot_reads_printed_spectra_and_fails_on_garbled():
+    sys.path.insert(0, str(Path(__file__).parents[1] / "scripts"))
+    import plot_phase_noise
+    text = "spectrum oscillator -120.0 -130.0\nspectrum total -119.0 -129.5\nspectrum_hz 1e4 1e5\njitter_ps = 0.4\n"
+    freq, table = plot_phase_noise.spectra(text)
+    assert list(freq) == [1e4, 1e5]
+    assert list(table["total"]) == [-119.0, -129.5]
+    assert plot_phase_noise.figure_value(text, "jitter_ps") == 0.4
+    with pytest.raises(plot_phase_noise.LogError):
+        plot_phase_noise.spectra(text.replace("-129.5", "x"))
+    with pytest.raises(plot_phase_noise.LogError):
+        plot_phase_noise.spectra(text.replace("spectrum total -119.0 -129.5\n", ""))
+    with pytest.raises(plot_phase_noise.LogError):
+        plot_phase_noise.spectra(text.replace(" -130.0", ""))
+
+
+def test_filter_body_noise_is_four_kt_r_through_c1():
+    loop = known_loop()
+    freq = np.array([1e3, 1e9])
+    current = noise.filter_body_current(loop, 0, 300.0, freq)
+    # far below the zero the branch is C1 alone, far above it R alone
+    assert current[0] == pytest.approx(4 * noise.BOLTZMANN * 300 * loop.r * (2 * math.pi * 1e3 * loop.c1) ** 2, rel=1e-3)
+    assert current[1] == pytest.approx(4 * noise.BOLTZMANN * 300 / loop.r, rel=1e-3)
+    trimmed = noise.filter_body_current(loop, 10, 300.0, freq)
+    assert trimmed[1] == pytest.approx(current[1] / 1.239, rel=1e-6)
