@@ -637,7 +637,9 @@ def divider_transient_deck(swing, carrier):
 
 def divider_noise_deck():
     """Integrated noise of every listed node at the dividers' operating point (no clock)."""
-    lines = divider_lines(0, 1, False) + [".control", "set num_threads=1", "set sqrnoise"]
+    # With the clock stopped, the /16's operating point failed dynamic gmin stepping in every run at ff
+    # and took 94 s for the runs. Source stepping reaches it in under half the time.
+    lines = divider_lines(0, 1, False) + [".options gminsteps=0", ".control", "set num_threads=1", "set sqrnoise"]
     for index, (label, _, output) in enumerate(edge_nodes()):
         lines += [f"noise {output} vtank_n dec 10 1e3 1e11", f"setplot noise{2 * index + 2}",
                   f"let total = onoise_total", f'echo "edge_noise {label} = $&total"']
