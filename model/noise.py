@@ -44,10 +44,8 @@ RTRIM_STEP = 0.0239
 VVAR_LOAD = 2e-12
 
 # SOURCES
-# name -> how it reaches the output
 OSCILLATOR = ("oscillator core", "amplitude loop", "oscillator bias")
 LOOP_SOURCES = ("pump", "filter", "vvar buffer", "bandgap")
-EDGE_SOURCES = ("feedback divider", "output converters", "CML divider")
 
 
 class NoiseError(ValueError):
@@ -840,7 +838,9 @@ def main():
     import preset
     corner = setting("SIGNOFF_CORNER")
     values = read_case(ROOT / "tests" / "cases" / f"logic_{corner}.case")
-    rtrim = int(values.get("rccal_bench_rtrim", -1))
+    if "rccal_bench_rtrim" not in values or "pfd_reset_ps" not in values:
+        raise NoiseError(f"logic_{corner}.case has no rccal_bench_rtrim or pfd_reset_ps")
+    rtrim = int(values["rccal_bench_rtrim"])
     fitted = preset.preset(dynamics=False)
     loop = case_loop(values, fitted.kvco, fitted.code, rtrim)
     print(f"# band {fitted.band}, pump code {fitted.code}, rtrim {rtrim}, vctrl {fitted.vlock:.4f} V from the "
