@@ -33,6 +33,8 @@ KICK_WIDTH = 4e-12
 KICK_SPACING = 6
 KICK_START = 14e-9
 KICK_SETTLE = 2
+# 2 ps is about 100 steps a cycle, half the usual for jitter. The shifts are differences within one
+# run, and at tt the ISF's rms moved by 0.35 % against 1 ps steps for half the CPU.
 KICK_STEP = 2e-12
 START_SWING = 0.72
 

@@ -13,7 +13,8 @@ through the fitted loop (`phase_loop.Loop`) from 10 kHz to 75 MHz. L(f) is quote
   to settle, 24 kicks of 20 fC (about 2 % of the tank's charge swing) go into tank_p, one every
   6 1/24 cycles, so they walk once across the cycle. The phase shift of each kick is the step in a
   joint fit of the crossings from 2 cycles after it up to the next kick and those before it. The
-  shifts per charge are fitted with a Fourier series to order 5. tank_n's ISF is tank_p's half a
+  shifts per charge are fitted with a Fourier series to order 5. At tt the ISF's rms moved by
+  0.35 % with 1 ps steps, at twice the CPU. tank_n's ISF is tank_p's half a
   cycle on, by symmetry.
 - Device noise: `.noise` at 8 bias points across one cycle before the first kick, with the tank
   nodes held at their voltages there and the short-circuit currents into tank_p, tank_n and their
