@@ -100,3 +100,11 @@ bench), but the state shows how little holds the core above it at ss and -40 C.
 
 Runs: op-only copies (not kept, schematic) of the decks written by the sign-off run of 6c3be57,
 the same circuit as 4be58ea, and run L's own logs for the table of figures.
+
+## Closed by the power-up
+
+The deck no longer has an operating point. It powers the blocks up from zero supplies with `uic`,
+and the sequencer's flops raise en on vref_ok, so none of the failures above can occur in it.
+At commit 5c33a86 all six runs are measured and both rows are met (the note on the start-up
+deck's power-up). The `vco` bench and the other decks that start from an operating point keep
+the findings of this note.
