@@ -14,8 +14,7 @@ vco_start: power-up from zero supplies, the bandgap raising vref_ok and the sequ
 
 * SUPPLIES
 * Every supply rises from zero over tramp through 1 ohm of package and source. A board regulator
-* ramps more slowly, but every block here settles within a few hundred ns, so it follows a slower
-* ramp as it follows this one.
+* ramps more slowly; 1 us keeps the run cheap, and the supply has settled before vref_ok rises.
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rtank vsup vddosc 1
 rload vsup vddload 1
@@ -35,7 +34,7 @@ vgnd vss 0 0
 * vref_ok passes the logic's two-flop synchroniser, and the state register raises vco_en and
 * div_en on the next edge, two to three logic cycles after vref_ok. The logic clock (reference
 * over two, 75 MHz) and reset start once the supply is up, and reset holds the flops low while
-* it rises.
+* the supply rises.
 vclk clksrc 0 pulse(0 {vdd} {tclk0} 100p 100p {tclk/2-100p} {tclk})
 rclk clksrc clkin 100
 xclkbuf clkin vss vss vddlogic vddlogic clk sky130_fd_sc_hd__clkbuf_2

@@ -22,9 +22,8 @@ in bands 0, 8 and 15, at every corner and at -40 and 125 C:
 The rows keep their definitions: the start time runs from en crossing half the supply to the
 first crest of outp at 90 % of its swing, and the swing is read 57 to 60 ns after en.
 
-A 1 us ramp is faster than a board regulator's soft start. Every block here settles within a
-few hundred ns, so it follows a slower ramp as it follows this one. In every run vref_ok rose
-after the ramp had ended (1.13 to 1.59 us). With a ramp longer than the bandgap's ready timer
+A 1 us ramp is faster than a board regulator's soft start. It keeps the power-up cheap, and in
+every run the supply had settled before vref_ok rose (at 1.13 to 1.59 us). With a ramp longer than the bandgap's ready timer
 vref_ok could rise before the supply settles, and with bias_pd held low that case is left to
 the system's reset, which holds bias_pd high until three cycles after it is released.
 
@@ -68,8 +67,8 @@ the system's reset, which holds bias_pd high until three cycles after it is rele
 The option runs were copies of the decks that `signoff sim signoff/clavenn.toml vco_start
 --corner tt --at temp=-40` wrote for earlier states of this deck, with the circuits of commit
 c2c9edf (schematic, copies not kept). The old deck's runs were copies of the deck of c2c9edf at
-125 C, and the run from the second flop was `signoff sim` at tt on the deck of 5c33a86 before its
-last change of the fine span.
+125 C, and the run from the second flop was `signoff sim` at tt on this deck with the fine span
+starting at that flop (not committed).
 
 ## Results
 
