@@ -73,7 +73,7 @@ class Preset:
     band: int
     code: int
     curve: tuple  # (volts, Hz) pairs in the chosen band
-    kvco: float  # Hz/V between KVCO_LOW and KVCO_HIGH
+    kvco: float  # Hz/V at the lock level, as calibration takes it
     vlock: float
     step_fraction: float = math.nan  # part of the static change that lags
     step_tau: float = math.nan
@@ -138,12 +138,23 @@ def check_curve(curve):
     return volts, hertz
 
 
-def kvco_between(curve, low=KVCO_LOW, high=KVCO_HIGH):
+def kvco_at_lock(curve, fref=FREF, low=KVCO_LOW, middle=HOLD_MID, high=KVCO_HIGH):
+    """Kvco as calibration takes it: the slope where the parabola through the three held levels
+    reaches the target, from the counts that the logic would read (256 reference cycles at the outer
+    levels, 128 at the middle) without their rounding."""
     volts, hertz = check_curve(curve)
     points = dict(zip(np.round(volts, 4), hertz))
-    if round(low, 4) not in points or round(high, 4) not in points:
-        raise PresetError(f"the tuning curve has no point at {low} or {high} V")
-    return (points[round(high, 4)] - points[round(low, 4)]) / (high - low)
+    if any(round(level, 4) not in points for level in (low, middle, high)):
+        raise PresetError(f"the tuning curve has no point at {low}, {middle} or {high} V")
+
+    def count(level, cycles):
+        return points[round(level, 4)] / 2 * cycles / fref
+
+    try:
+        slope = design_point.lock_slope_count(count(low, 256), count(middle, 128), count(high, 256))
+    except design_point.DesignError as error:
+        raise PresetError(f"no gain at the lock level: {error}") from None
+    return slope * 2 * fref / ((high - low) * 256)
 
 
 def lock_voltage(curve, target=TARGET):
@@ -507,7 +518,7 @@ def preset(step=STEP, dynamics=True):
     frequencies, start = band_frequencies(step=step)
     band = band_search(frequencies)
     curve, fit, load = band_curve(band, start, dynamics, step=step)
-    kvco = kvco_between(curve)
+    kvco = kvco_at_lock(curve)
     if kvco <= 0:
         raise PresetError(f"band {band} falls with vctrl: {curve}")
     vlock = lock_voltage(curve)

@@ -159,13 +159,33 @@ def test_band_frequencies_refuses_a_short_garbled_or_false_log(monkeypatch, tmp_
 CURVE = tuple((volts, 4.8e9 + 140e6 * (volts - 0.95)) for volts in preset.CURVE_VOLTS)
 
 
-def test_kvco_between_the_calibration_levels():
-    assert preset.kvco_between(CURVE) == pytest.approx(140e6)
+def test_kvco_at_lock_of_a_straight_curve():
+    assert preset.kvco_at_lock(CURVE) == pytest.approx(140e6, rel=1e-6)
 
 
-def test_kvco_needs_both_levels():
+def bent_curve(bend):
+    """4780 MHz at 0.85 V, 100 MHz/V there, bending by `bend` Hz/V^2."""
+    return tuple((volts, 4.78e9 + 100e6 * (volts - 0.85) + bend * (volts - 0.85) ** 2)
+                 for volts in preset.CURVE_VOLTS)
+
+
+def test_kvco_at_lock_follows_the_bend_either_way():
+    # The target lies d above 0.85 V with 100e6 d + bend d^2 = 20e6; the slope there is 100e6 + 2 bend d.
+    flattening = preset.kvco_at_lock(bent_curve(-100e6))
+    steepening = preset.kvco_at_lock(bent_curve(100e6))
+    assert flattening == pytest.approx(100e6 - 200e6 * (1 - math.sqrt(0.2)) / 2, rel=1e-6)
+    assert steepening == pytest.approx(100e6 + 200e6 * (math.sqrt(1.8) - 1) / 2, rel=1e-6)
+
+
+def test_kvco_needs_the_three_levels():
+    for level in (0.65, 0.85, 1.05):
+        with pytest.raises(preset.PresetError):
+            preset.kvco_at_lock(tuple(point for point in CURVE if point[0] != level))
+
+
+def test_kvco_fails_where_the_curve_never_reaches_the_target():
     with pytest.raises(preset.PresetError):
-        preset.kvco_between(tuple(point for point in CURVE if point[0] != 1.05))
+        preset.kvco_at_lock(bent_curve(-200e6))
 
 
 def test_lock_voltage_is_interpolated():
