@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import cases  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
 CASES = Path("tests/cases")
 TESTBENCH = Path("benches/logic_tb.sv")
@@ -84,6 +87,11 @@ def rtl_sources():
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
     work.mkdir(parents=True, exist_ok=True)
+    for corner in CORNERS:
+        try:
+            cases.check_current(CASES / f"logic_{corner}.case", Path("."))
+        except cases.CaseError as error:
+            raise BenchError(str(error)) from None
     iverilog, vvp = tool("iverilog"), tool("vvp")
     rtl = rtl_sources()
     model = sorted(str(path) for path in Path("model").glob("*.sv"))

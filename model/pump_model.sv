@@ -17,6 +17,8 @@ module pump_model (
   real up_unit_a[0:2];            // at 0.40, 0.85 and 1.30 V
   real dn_unit_a[0:2];
   real trim_step;
+  integer ratio_code[0:3];        // codes of the DAC's measured departures from Iu (9 + code)
+  real ratio[0:3];
   real gain_width_ps[0:3];
   real gain[0:3];
 
@@ -39,7 +41,23 @@ module pump_model (
     gain[2] = case_value("pump_gain_t300");
     gain[3] = case_value("pump_gain_t600");
     trim_step = case_value("rtrim_step");
+    ratio_code[0] = 0;
+    ratio_code[1] = 10;
+    ratio_code[2] = 20;
+    ratio_code[3] = 31;
+    for (int i = 0; i < 4; i = i + 1)
+      ratio[i] = case_value($sformatf("pump_code_ratio_c%02d", ratio_code[i]));
   end
+
+  // The DAC's current over Iu (9 + code), interpolated between the measured codes
+  function automatic real code_ratio(input [4:0] code);
+    integer i;
+    i = 0;
+    while (i < 2 && code > ratio_code[i + 1])
+      i = i + 1;
+    code_ratio = ratio[i] + (ratio[i + 1] - ratio[i]) * (code - ratio_code[i])
+                 / (ratio_code[i + 1] - ratio_code[i]);
+  endfunction
 
   // The pump reference resistor is of the filter's type and trimmed with it, so Icp R holds.
   // Each side's unit is interpolated in vctrl between the bench's points and held past them.
@@ -51,7 +69,7 @@ module pump_model (
     low = up_side ? up_unit_a[v < 0.85 ? 0 : 1] : dn_unit_a[v < 0.85 ? 0 : 1];
     high = up_side ? up_unit_a[v < 0.85 ? 1 : 2] : dn_unit_a[v < 0.85 ? 1 : 2];
     unit = low + (high - low) * x;
-    side_amps = unit * (9.0 + code) / (1.0 + trim * trim_step);
+    side_amps = unit * (9.0 + code) * code_ratio(code) / (1.0 + trim * trim_step);
   endfunction
 
   function automatic real icp_amps(input [4:0] code, input [4:0] trim);

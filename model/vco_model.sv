@@ -9,10 +9,12 @@ module vco_model (
   `include "case_value.svh"
 
   localparam int BANDS = 16;
-  localparam int POINTS = 5;
+  localparam int MAX_POINTS = 64;
 
-  real volts[0:POINTS-1];
-  real curve[0:BANDS-1][0:POINTS-1];
+  integer points;
+  real volts[0:MAX_POINTS-1];
+  real curve[0:BANDS-1][0:MAX_POINTS-1];
+  real step_fraction;             // part of a vctrl change that lags
   real step_tau_s;
   real drift_hz;
   real drift_tau_s;
@@ -20,7 +22,7 @@ module vco_model (
 
   // STATE
   real t0_s;
-  real settled_hz;    // static curve, lagged by the step response
+  real settled_hz;    // static curve, lagged by the step response; its lagging part is step_fraction
   real target_hz;
   real drift_now_hz;
   integer generation;
@@ -28,14 +30,15 @@ module vco_model (
   integer p;
 
   initial begin
-    volts[0] = 0.40;
-    volts[1] = 0.65;
-    volts[2] = 0.85;
-    volts[3] = 1.05;
-    volts[4] = 1.30;
+    points = $rtoi(case_value("vco_grid_points") + 0.5);
+    if (points < 3 || points > MAX_POINTS)
+      $fatal(1, "the case file's tuning grid has %0d points", points);
+    for (p = 0; p < points; p = p + 1)
+      volts[p] = case_value("vco_grid_start_v") + p * case_value("vco_grid_step_v");
     for (b = 0; b < BANDS; b = b + 1)
-      for (p = 0; p < POINTS; p = p + 1)
+      for (p = 0; p < points; p = p + 1)
         curve[b][p] = case_value($sformatf("vco_f_b%02d_v%03d", b, $rtoi(volts[p] * 100.0 + 0.5)));
+    step_fraction = case_value("vco_step_fraction");
     step_tau_s = case_value("vco_step_tau_ns") * 1e-9;
     drift_hz = case_value("vco_drift_mhz") * 1e6;
     drift_tau_s = case_value("vco_drift_ns") * 1e-9;
@@ -49,12 +52,12 @@ module vco_model (
   end
 
   // TUNING CURVE
-  // Straight lines between the five points of the band; past the ends the end segment's slope
-  // carries on, so the curve stays monotonic wherever the filter can take vctrl.
+  // Straight lines between the band's grid points; past the ends the end segment's slope carries
+  // on, so the curve stays monotonic wherever the filter can take vctrl.
   function automatic real static_hz(input [3:0] code, input real v);
     integer i;
     i = 0;
-    while (i < POINTS - 2 && v > volts[i + 1])
+    while (i < points - 2 && v > volts[i + 1])
       i = i + 1;
     static_hz = curve[code][i] + (curve[code][i + 1] - curve[code][i]) * (v - volts[i])
                 / (volts[i + 1] - volts[i]);
@@ -79,7 +82,7 @@ module vco_model (
     if (vco_en !== 1'b1 || ^band === 1'bx)
       frequency = 0.0;
     else
-      frequency = target_hz + (settled_hz - target_hz) * span_mean(step_tau_s, span)
+      frequency = target_hz + step_fraction * (settled_hz - target_hz) * span_mean(step_tau_s, span)
                   + drift_now_hz * span_mean(drift_tau_s, span);
   endtask
 

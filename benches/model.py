@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Model bench: fit the model to the corner's own block decks, write its case file, run the
+model from cold start and fold the fitted loop through the noise budget."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import cases  # noqa: E402
+import fit  # noqa: E402
+import phase_loop  # noqa: E402
+from ngspice_run import BenchError, cpu_seconds, setting  # noqa: E402
+
+# Lock time and settling are read at the edges of the reference range; bandwidth and peaking over
+# every band, code and lock level that calibration leaves, from references 0.5 MHz apart.
+LOCK_FREFS = (147e6, 150e6, 153e6)
+LOOP_FREFS = tuple(147e6 + 0.5e6 * index for index in range(13))
+RUN_KEYS = ("lock_time_us", "settle_time_us", "band", "code", "rtrim", "d_count", "d_lock",
+            "vctrl_lock", "cal_fail", "locked")
+# The logic's constant for code = round(KCODE / D) - 9, its reset value
+KCODE = 1319
+WINDOW_CYCLES = 256
+
+
+class ModelError(BenchError):
+    pass
+
+
+def missing_module(name):
+    """True when model/NAME.py is not in the tree; the bench then leaves out what it computes."""
+    return not (ROOT / "model" / f"{name}.py").is_file()
+
+
+def check_run(fref, result):
+    """The cold-start result of one reference, every key present and the loop locked."""
+    absent = [key for key in RUN_KEYS if key not in result]
+    if absent:
+        raise ModelError(f"cold start at {fref / 1e6:.1f} MHz returned no {', '.join(absent)}")
+    if result["cal_fail"] or not result["locked"]:
+        raise ModelError(f"cold start at {fref / 1e6:.1f} MHz did not lock (cal_fail {result['cal_fail']})")
+    for key in RUN_KEYS:
+        if not math.isfinite(float(result[key])):
+            raise ModelError(f"cold start at {fref / 1e6:.1f} MHz: {key} is {result[key]}")
+    return result
+
+
+def loop_figures(values, runs):
+    """Lowest and highest bandwidth and the highest peaking over the runs' operating points."""
+    if not runs:
+        raise ModelError("no operating point to fold through the loop")
+    responses = {}
+    for fref, run in runs.items():
+        loop = fit.loop_at(values, int(run["band"]), int(run["code"]), int(run["rtrim"]), float(run["vctrl_lock"]), fref)
+        responses[fref] = phase_loop.response(loop) + (loop,)
+    return {
+        "bw_min_mhz": min(bw for bw, _, _ in responses.values()) / 1e6,
+        "bw_max_mhz": max(bw for bw, _, _ in responses.values()) / 1e6,
+        "peaking_db": max(peak for _, peak, _ in responses.values()),
+    }, responses
+
+
+def replay(values, fref, rtrim):
+    """Calibration replayed on the fitted curves with the logic's reset constant: band, D, code,
+    lock level. For comparison only; the rows come from the model's own runs."""
+    band = fit.band_choice(values, fref)
+    volts, hertz = fit.tuning(values, band)
+    low, high = (float(np.interp(values[name], volts, hertz)) for name in ("lpf_hold_065_v", "lpf_hold_105_v"))
+    count = (high - low) / 2 * WINDOW_CYCLES / fref
+    code = min(max(round(KCODE / count) - 9, 0), 31)
+    target = fit.N * fref
+    if not hertz[0] <= target <= hertz[-1]:
+        raise ModelError(f"band {band} does not reach {target / 1e9:.4f} GHz on its fitted curve")
+    vlock = float(np.interp(target, hertz, volts))
+    return {"band": band, "code": code, "rtrim": rtrim, "d_count": count, "vctrl_lock": vlock}
+
+
+def main():
+    work = Path(setting("SIGNOFF_DIR"))
+    corner = setting("SIGNOFF_CORNER")
+    values = fit.measure(work)
+    part_cpu = values.pop("fit_cpu")
+    case = work / f"logic_{corner}.case"
+    fit.write_case(values, case, [f"# written by the model bench (benches/model.py) at corner {corner} from its own decks",
+                                  f"# ip sha256 {cases.ip_digest(ROOT)}"])
+
+    print(f"# model fit at {corner}: schematic block decks")
+    for part, seconds in part_cpu.items():
+        print(f"# cpu {part}: {seconds:.1f} s")
+    for name in ("lpf_r_kohm", "lpf_r_trimmed_kohm", "rtrim_step", "lpf_c1_pf", "lpf_self_pf", "vco_load_pf",
+                 "pump_cout_pf", "lpf_c2_pf", "vco_step_fraction", "vco_step_tau_ns", "vco_step_ratio",
+                 "pfd_reset_ps", "pfd_window_ps", "refbuf_delay_ps", "divider_delay_ps", "rccal_k",
+                 "rccal_bench_rtrim", "vref_startup_ns", "pump_unit_ua"):
+        print(f"fit_{name} = {values[name]:.6g}")
+
+    rtrim = int(values["rccal_bench_rtrim"])
+    replayed = {}
+    for fref in LOOP_FREFS:
+        result = replay(values, fref, rtrim)
+        replayed[fref] = result
+        print(f"# replay (fitted curves, reset KCODE, not the model run) {fref / 1e6:.1f} MHz: band {result['band']} "
+              f"D {result['d_count']:.1f} code {result['code']} rtrim {rtrim} vctrl {result['vctrl_lock']:.3f} V")
+    figures, responses = loop_figures(values, replayed)
+    for fref, (bw, peak, loop) in responses.items():
+        print(f"# replay {fref / 1e6:.1f} MHz: kvco {loop.kvco / 1e6:.1f} MHz/V icp {loop.icp * 1e6:.1f} uA "
+              f"gain {loop.gain:.3f} r {loop.ratio:.2f} bw {bw / 1e6:.3f} MHz peaking {peak:.3f} dB")
+    for name, value in figures.items():
+        print(f"replay_{name} = {value:.4f}")
+    fit_cpu = cpu_seconds()
+
+    # MODEL FROM COLD START
+    if missing_module("run_model"):
+        print("model bench: model/run_model.py is not in the tree, so the model is not run from cold start; "
+              "lock_time_us, settle_time_us, bw_min_mhz, bw_max_mhz and peaking_db are not printed", file=sys.stderr)
+        runs = None
+    else:
+        import run_model
+        runs = {}
+        for fref in sorted(set(LOCK_FREFS + LOOP_FREFS)):
+            folder = work / f"cold_{fref / 1e6:.1f}"
+            folder.mkdir(exist_ok=True)
+            runs[fref] = check_run(fref, run_model.cold_start(case, fref, folder))
+        for fref, run in runs.items():
+            print(f"# model cold start {fref / 1e6:.1f} MHz: band {int(run['band'])} code {int(run['code'])} "
+                  f"rtrim {int(run['rtrim'])} D {float(run['d_count']):.1f} D_lock {float(run['d_lock']):.1f} "
+                  f"vctrl {float(run['vctrl_lock']):.3f} V lock {float(run['lock_time_us']):.2f} us "
+                  f"settle {float(run['settle_time_us']):.2f} us")
+        figures, responses = loop_figures(values, runs)
+        for fref, (bw, peak, loop) in responses.items():
+            print(f"# model loop {fref / 1e6:.1f} MHz: kvco {loop.kvco / 1e6:.1f} MHz/V icp {loop.icp * 1e6:.1f} uA "
+                  f"gain {loop.gain:.3f} r {loop.ratio:.2f} bw {bw / 1e6:.3f} MHz peaking {peak:.3f} dB")
+        print("# from the model: lock and settling worst of 147, 150 and 153 MHz; loop over every run")
+        print(f"lock_time_us = {max(float(runs[fref]['lock_time_us']) for fref in LOCK_FREFS):.4f}")
+        print(f"settle_time_us = {max(float(runs[fref]['settle_time_us']) for fref in LOCK_FREFS):.4f}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+    model_cpu = cpu_seconds() - fit_cpu
+
+    # NOISE BUDGET
+    if missing_module("noise"):
+        print("model bench: model/noise.py is not in the tree, so jitter_ps is not printed", file=sys.stderr)
+    elif runs is None:
+        print("model bench: no model run, so no operating point for the noise budget; jitter_ps is not printed",
+              file=sys.stderr)
+    else:
+        import noise
+        worst = None
+        for fref in LOCK_FREFS:
+            run = runs[fref]
+            loop = responses[fref][2]
+            folder = work / f"noise_{fref / 1e6:.1f}"
+            folder.mkdir(exist_ok=True)
+            budget = noise.budget(loop, int(run["band"]), float(run["vctrl_lock"]), int(run["code"]),
+                                  int(run["rtrim"]), folder)
+            jitter = float(budget["jitter_ps"])
+            if not math.isfinite(jitter) or jitter <= 0:
+                raise ModelError(f"the noise budget at {fref / 1e6:.1f} MHz gives {jitter} ps")
+            print(f"# noise budget {fref / 1e6:.1f} MHz (estimate from simulated sensitivities and device noise): "
+                  f"{jitter:.3f} ps rms")
+            worst = jitter if worst is None else max(worst, jitter)
+        print("# estimate from the model: integrated 10 kHz to 75 MHz, worst of 147, 150 and 153 MHz")
+        print(f"jitter_ps = {worst:.4f}")
+    noise_cpu = cpu_seconds() - fit_cpu - model_cpu
+    print(f"# cpu fit {fit_cpu:.1f} s, model runs {model_cpu:.1f} s, noise budget {noise_cpu:.1f} s")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, phase_loop.LoopError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
