@@ -22,6 +22,8 @@ LOCK_FREFS = (147e6, 150e6, 153e6)
 LOOP_FREFS = tuple(147e6 + 0.5e6 * index for index in range(13))
 RUN_KEYS = ("lock_time_us", "settle_time_us", "band", "code", "rtrim", "d_count", "d_lock",
             "vctrl_lock", "cal_fail", "locked")
+# The names that model/run_model.py prints for some of them
+RUN_NAMES = {"code": "icp", "d_count": "kvco_d", "vctrl_lock": "vctrl_lock_v", "locked": "lock_seen"}
 # The logic's constant for code = round(KCODE / D) - 9, its reset value
 KCODE = 1319
 WINDOW_CYCLES = 256
@@ -37,12 +39,15 @@ def missing_module(name):
 
 
 def check_run(fref, result):
-    """The cold-start result of one reference, every key present and the loop locked."""
-    absent = [key for key in RUN_KEYS if key not in result]
+    """The cold-start result of one reference under RUN_KEYS, every key present and the loop locked."""
+    result = {key: result[RUN_NAMES[key]] if key not in result and RUN_NAMES.get(key) in result
+              else result.get(key) for key in RUN_KEYS}
+    absent = [key for key, value in result.items() if value is None]
     if absent:
         raise ModelError(f"cold start at {fref / 1e6:.1f} MHz returned no {', '.join(absent)}")
-    if result["cal_fail"] or not result["locked"]:
-        raise ModelError(f"cold start at {fref / 1e6:.1f} MHz did not lock (cal_fail {result['cal_fail']})")
+    if result["cal_fail"] or not result["locked"] or float(result["settle_time_us"]) < 0:
+        raise ModelError(f"cold start at {fref / 1e6:.1f} MHz did not lock and settle (cal_fail {result['cal_fail']}, "
+                         f"settle time {result['settle_time_us']} us)")
     for key in RUN_KEYS:
         if not math.isfinite(float(result[key])):
             raise ModelError(f"cold start at {fref / 1e6:.1f} MHz: {key} is {result[key]}")
