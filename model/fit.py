@@ -356,14 +356,16 @@ def pump_current(values, code, trim, volts):
 
 # PHASE DETECTOR
 # One PFD fed as in the loop (refbuf from a kit buffer, the divider's output stage on the
-# feedback) with the pump as its load. Two coincident cycles give the reset pulse, then the
-# reference leads and then lags by an error that grows a step a cycle, and the logic clears pwin
-# in every cycle. The period is shorter than the reference's, which the detector does not see.
+# feedback) with the pump as its load. Two cycles with the sources coincident give the reset
+# pulse, then the reference leads and then lags by an error that grows a step a cycle, and the
+# logic clears pwin in every cycle. The feedback path is 90 to 170 ps quicker than the
+# reference's, so the errors are read at the PFD's inputs and the sweep starts at zero. The period
+# is shorter than the reference's, which the detector does not see.
 PFD_PERIOD = 5e-9
 PFD_START = 2e-9
 PFD_EDGE = 50e-12
 PFD_COINCIDENT = 2
-PFD_ERRORS = tuple(100e-12 + 50e-12 * index for index in range(13))
+PFD_ERRORS = tuple(50e-12 * index for index in range(15))
 PFD_CLEAR_AT = 3.0e-9
 PFD_CLEAR_WIDTH = 1.0e-9
 PFD_HELD_FROM = 1.6e-9
@@ -436,9 +438,9 @@ def pfd_figures(values, vdd):
                "divider_delay_ps": (get(f"tf_{PFD_COINCIDENT - 1}") - get("out3_fall")) * 1e12}
     windows = []
     count = len(PFD_ERRORS)
-    for sign, offset in (("lead", PFD_COINCIDENT), ("lag", PFD_COINCIDENT + count)):
+    for sign, offset, direction in (("lead", PFD_COINCIDENT, 1), ("lag", PFD_COINCIDENT + count, -1)):
         cycles = range(offset, offset + count)
-        errors = [abs(get(f"tf_{cycle}") - get(f"tr_{cycle}")) for cycle in cycles]
+        errors = [direction * (get(f"tf_{cycle}") - get(f"tr_{cycle}")) for cycle in cycles]
         held = [get(f"held_{cycle}") for cycle in cycles]
         peak = [get(f"peak_{cycle}") for cycle in cycles]
         cleared = [get(f"cleared_{cycle}") for cycle in cycles]
@@ -457,7 +459,7 @@ def pfd_window(errors, held, peak, cleared, vdd):
     if any(later <= earlier for earlier, later in zip(errors, errors[1:])):
         raise FitError("the phase error does not grow from cycle to cycle")
     first = next((index for index, level in enumerate(held) if level > vdd / 2), None)
-    if first is None or first == 0:
+    if first is None or first == 0 or errors[first - 1] <= 0:
         raise FitError("pwin does not change from clear to set inside the error sweep")
     if max(peak[:first]) > vdd / 2 or min(held[first:]) < vdd / 2 or max(cleared) > vdd / 2:
         raise FitError("pwin is not clear below the window, set above it and cleared by the logic")

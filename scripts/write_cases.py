@@ -70,8 +70,8 @@ def main(argv=None):
             if not source.is_file():
                 raise WriteError(f"{corner}: `{' '.join(bench)}` (exit {done.returncode}) wrote no case file")
             if done.returncode:
-                print(f"write_cases: {corner}: the model bench exited {done.returncode}; its fit is complete "
-                      f"and is copied, its rows are its own", file=sys.stderr)
+                print(f"write_cases: {corner}: `{' '.join(bench)}` exited {done.returncode}, which its rows "
+                      f"decide; the bench's fit is complete and is copied", file=sys.stderr)
             path = ROOT / args.out / f"logic_{corner}.case"
             path.write_text(render(source.read_text(encoding="utf-8"), command, " ".join(bench), revision, digest),
                             encoding="utf-8")

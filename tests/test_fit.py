@@ -147,6 +147,8 @@ def test_pfd_window_refuses_a_flag_that_never_changes():
     with pytest.raises(fit.FitError):
         fit.pfd_window(errors[::-1], [0.0] * 5 + [1.8] * 3, [0.0] * 8, [0.0] * 8, 1.8)
     with pytest.raises(fit.FitError):
+        fit.pfd_window([error - 400e-12 for error in errors], [0.0] * 5 + [1.8] * 3, [0.0] * 8, [0.0] * 8, 1.8)
+    with pytest.raises(fit.FitError):
         fit.pfd_window(errors, [0.0] * 5 + [1.8] * 3, [0.0] * 5 + [1.8] * 3, [1.8] * 8, 1.8)
 
 
@@ -156,9 +158,10 @@ def test_pfd_figures_reset_and_delays():
     count = len(fit.PFD_ERRORS)
     for cycle, delay in enumerate(fit.pfd_delays()):
         if cycle >= fit.PFD_COINCIDENT:
+            # the feedback path is 150 ps quicker
             values[f"tr_{cycle}"] = cycle * 5e-9
-            values[f"tf_{cycle}"] = cycle * 5e-9 + delay
-            flagged = abs(delay) > 320e-12
+            values[f"tf_{cycle}"] = cycle * 5e-9 + delay - 150e-12
+            flagged = abs(delay - 150e-12) > 310e-12
             values[f"held_{cycle}"] = 1.8 if flagged else 0.0
             values[f"peak_{cycle}"] = 1.8 if flagged else 0.0
             values[f"cleared_{cycle}"] = 0.0
@@ -166,9 +169,10 @@ def test_pfd_figures_reset_and_delays():
     assert figures["pfd_reset_ps"] == pytest.approx(150.0)
     assert figures["refbuf_delay_ps"] == pytest.approx(100.0)
     assert figures["divider_delay_ps"] == pytest.approx(60.0)
+    # lead: 300 ps clear, 350 ps set; lag: 300 ps clear (150 ps delay), 350 ps set
     assert figures["pfd_window_lead_ps"] == pytest.approx(325.0)
     assert figures["pfd_window_lag_ps"] == pytest.approx(325.0)
-    assert count == 13
+    assert count == 15
     del values["up_fall"]
     with pytest.raises(fit.FitError):
         fit.pfd_figures(values, 1.8)
