@@ -22,7 +22,7 @@ BANDS = 16
 TARGET_COUNT = 2048
 FREFS = (147e6, 150e6, 153e6)
 HOLD_LEVELS = (0.65, 0.85, 1.05)
-GRID = tuple(round(0.40 + 0.05 * index, 2) for index in range(18))
+GRID = tuple(round(0.50 + 0.05 * index, 2) for index in range(14))
 
 # OSCILLATOR DECK
 # One transient visits every band in Gray order from band 0, so each change switches one bank bit
@@ -30,13 +30,18 @@ GRID = tuple(round(0.40 + 0.05 * index, 2) for index in range(18))
 # with a 0.2 V step of vctrl, whose response gives the lagging part of the tuning and its time
 # constant. Every ramp reading is taken at the lagged control voltage that this response gives, and
 # each curve point is the mean of the ramp up and the ramp down, so what the lag's fit leaves
-# cancels to first order. The lag keeps the ramps' readings about 0.05 V inside their ends, so the
-# ramps overshoot the window and the curve stops at 1.25 V.
+# cancels to first order. The lag keeps the ramps' readings 0.05 V (tt) to 0.15 V (ss) inside
+# their ends, so the ramps overshoot the window and the curve is fitted from 0.50 to 1.15 V; the
+# model carries the end slopes beyond.
 GRAY = (0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
 RAMP_LOW, RAMP_HIGH = 0.30, 1.40
 START_WAIT = 25e-9
-STEP_FROM, STEP_TO = 0.85, 1.05
+# A small step first, whose response is the oscillator's gain at the loop's frequencies, then the
+# large one, whose lag the ramps carry
+SMALL_FROM, SMALL_TO = 0.85, 0.87
+STEP_FROM, STEP_TO = 0.87, 1.07
 STEP_RECORD = 12e-9
+LARGE_AT = START_WAIT + STEP_RECORD
 STEP_CYCLES = 5
 BAND_WAIT = 4e-9
 RAMP_TIME = 8e-9
@@ -56,8 +61,9 @@ def band_bits(band):
 def oscillator_schedule():
     """Corners (time, vctrl) of the control voltage, (time, band) of each band change and
     (band, start, top, stop) of each band's ramp up and down."""
-    points = [(0.0, STEP_FROM), (START_WAIT, STEP_FROM), (START_WAIT + 20e-12, STEP_TO)]
-    now = START_WAIT + STEP_RECORD
+    points = [(0.0, SMALL_FROM), (START_WAIT, SMALL_FROM), (START_WAIT + 20e-12, SMALL_TO),
+              (LARGE_AT, STEP_FROM), (LARGE_AT + 20e-12, STEP_TO)]
+    now = LARGE_AT + STEP_RECORD
     points.append((now, STEP_TO))
     rate = (RAMP_HIGH - RAMP_LOW) / RAMP_TIME
     now += (STEP_TO - RAMP_LOW) / rate
@@ -159,16 +165,16 @@ def curve_points(volts, hertz, grid=GRID, span=POINT_SPAN, extrapolate=EXTRAPOLA
     return points
 
 
-def step_fit(edges, points):
-    """(static gain Hz/V, lagging fraction, time constant s) of the step in the first band."""
-    before = preset.window_frequency(edges, START_WAIT - 3e-9, START_WAIT)
+def step_fit(edges, at, low, high):
+    """(static gain Hz/V, lagging fraction, time constant s, frequency before) of the step at `at`."""
+    before = preset.window_frequency(edges, at - 3e-9, at)
     windows, hertz = [], []
-    for first, last, value in slice_readings(edges, START_WAIT, START_WAIT + STEP_RECORD, STEP_CYCLES):
-        windows.append((first - START_WAIT, last - START_WAIT))
+    for first, last, value in slice_readings(edges, at, at + STEP_RECORD, STEP_CYCLES):
+        windows.append((first - at, last - at))
         hertz.append(value)
-    gain, fraction, tau = preset.fit_step(windows, hertz, before, STEP_TO - STEP_FROM)
+    gain, fraction, tau = preset.fit_step(windows, hertz, before, high - low)
     if not 0 <= fraction < 0.9:
-        raise FitError(f"the step response lags by a fraction of {fraction:.3f}")
+        raise FitError(f"the step response at {at * 1e9:.0f} ns lags by a fraction of {fraction:.3f}")
     return gain, fraction, tau, before
 
 
@@ -182,9 +188,11 @@ def oscillator_figures(path):
     time, (tank_p, tank_n, current) = loopmeas.read_wrdata(path, 3)
     edges = loopmeas.rising_edges(time, tank_p - tank_n, 0.0)
     points, _, ramps = oscillator_schedule()
-    gain, fraction, tau, before = step_fit(edges, points)
-    values = {"vco_step_fraction": fraction, "vco_step_tau_ns": tau * 1e9,
-              "vco_step_gain_mhz_per_v": gain / 1e6, "vco_f_step_085_hz": before}
+    small = step_fit(edges, START_WAIT, SMALL_FROM, SMALL_TO)
+    gain, fraction, tau, before = step_fit(edges, LARGE_AT, STEP_FROM, STEP_TO)
+    values = {"vco_step_fraction": small[1], "vco_step_tau_ns": small[2] * 1e9,
+              "vco_step_gain_mhz_per_v": small[0] / 1e6, "vco_f_step_085_hz": small[3],
+              "vco_ramp_lag_fraction": fraction, "vco_ramp_lag_ns": tau * 1e9}
     curves = {}
     loads = []
     for band, start, top, stop in ramps:

@@ -58,9 +58,9 @@ def test_curve_points_of_a_known_parabola():
 
 
 def test_curve_points_leaves_out_levels_the_readings_miss():
-    volts = np.linspace(0.5, 1.0, 50)
+    volts = np.linspace(0.6, 1.0, 50)
     points = fit.curve_points(volts, 4.8e9 + 150e6 * volts)
-    assert 0.40 not in points and 1.25 not in points and 0.5 in points
+    assert 0.5 not in points and 1.1 not in points and 0.6 in points and 1.0 in points
     with pytest.raises(fit.FitError):
         fit.curve_points([0.5, 0.6], [1.0, 2.0])
     with pytest.raises(fit.FitError):
@@ -181,7 +181,7 @@ def test_pfd_figures_reset_and_delays():
 # CASE FILE AND LOOP
 
 def fitted_case():
-    values = {"vco_grid_start_v": 0.40, "vco_grid_step_v": 0.05, "vco_grid_points": 18,
+    values = {"vco_grid_start_v": fit.GRID[0], "vco_grid_step_v": 0.05, "vco_grid_points": len(fit.GRID),
               "vco_step_ratio": 1.0, "lpf_r_kohm": 7.0, "rtrim_step": 0.02, "lpf_c1_pf": 36.0,
               "lpf_c2_pf": 0.9, "lpf_hold_065_v": 0.65, "lpf_hold_085_v": 0.85, "lpf_hold_105_v": 1.05}
     for band in range(16):
