@@ -35,7 +35,9 @@ GRID = tuple(round(0.50 + 0.05 * index, 2) for index in range(14))
 # model carries the end slopes beyond.
 GRAY = (0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8)
 RAMP_LOW, RAMP_HIGH = 0.30, 1.40
-START_WAIT = 25e-9
+# At ss the tank still settles by 0.3 MHz in 2 ns at 23 ns from its pre-charged start, which the
+# step's fit took for a lag of 22 ns; by 35 ns it settles by under 0.02 MHz in 2 ns.
+START_WAIT = 40e-9
 # A small step first, whose response is the oscillator's gain at the loop's frequencies, then the
 # large one, whose lag the ramps carry
 SMALL_FROM, SMALL_TO = 0.85, 0.87
