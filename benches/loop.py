@@ -11,11 +11,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import loopmeas  # noqa: E402
 import preset  # noqa: E402
 import rccal_trim  # noqa: E402
 from ngspice_run import cpu_seconds  # noqa: E402
 from preset import PresetError as RunError, run, setting  # noqa: E402
+import step_run  # noqa: E402
 
 FREF = preset.FREF
 STEP = 5e-12
@@ -28,6 +30,9 @@ CYCLES_LEAD = 40e-12
 # With tau2 trimmed to 0.25 us the typical run reads 27.7 ps over its last ten cycles at 500 ns,
 # too close to its 30 ps row. At 580 ns it reads 17.3 ps.
 SETTLE = 580e-9
+# Away from typical the whole loop runs for 15 reference cycles after the step, against the model
+STEP_CYCLES = 15
+STEP_LENGTH = (STEP_CYCLES + 0.5) / FREF
 # The first feedback edge comes within 16 divider input cycles (6.7 ns) of the gate's rise. The short
 # run halts every FIND_SLICE after the gate and ends at the slice in which fb_clk has risen.
 FIND_LENGTH = 12e-9
@@ -131,6 +136,11 @@ def step_error(step, frequency=preset.TARGET):
     return (2 * math.pi * frequency * step) ** 2 / 12
 
 
+def step_shift(kvco):
+    """vctrl that the loop's 5 ps step needs above the preset's 4 ps lock voltage for the same frequency."""
+    return preset.TARGET * (step_error(STEP) - step_error(preset.STEP)) / kvco
+
+
 def calibrate():
     """The preset at its own step, with the lock voltage moved to where the loop's coarser step runs on frequency.
 
@@ -138,8 +148,7 @@ def calibrate():
     preset's 4 ps would cost a quarter more CPU. The loop needs no fitted dynamics.
     """
     calibration = preset.preset(dynamics=False)
-    shift = preset.TARGET * (step_error(STEP) - step_error(preset.STEP)) / calibration.kvco
-    calibration = dataclasses.replace(calibration, vlock=calibration.vlock + shift)
+    calibration = dataclasses.replace(calibration, vlock=calibration.vlock + step_shift(calibration.kvco))
     print(f"preset_band = {calibration.band}\npreset_code = {calibration.code}\n"
           f"preset_vctrl = {calibration.vlock:.4f}\npreset_kvco_mhz_per_v = {calibration.kvco / 1e6:.2f}")
     for volts, hertz in calibration.curve:
@@ -149,7 +158,10 @@ def calibrate():
 
 
 def loop_run(name, lead, length, save):
-    """Calibrate, find the first feedback edge, then run the loop with the reference `lead` ahead of it."""
+    """Calibrate, find the first feedback edge, then run the loop with the reference `lead` ahead of it.
+
+    Returns the time axis, the saved vectors and the calibration.
+    """
     calibration = calibrate()
     TRIM["code"] = rccal_trim.trim_code()
     fb_first, delay = first_feedback_edge(calibration, f"{name}_find")
@@ -157,23 +169,68 @@ def loop_run(name, lead, length, save):
     ref_at = fb_first - lead - delay - 20e-12
     run(f"{name}_run", loop_deck(calibration, ref_at, ref_at - PD_LEAD, fb_first + length, save))
     time, vectors = loopmeas.read_wrdata(Path(setting("SIGNOFF_DIR")) / "loop.dat", len(save))
-    return time, vectors
+    return time, vectors, calibration
 
 
-def lock():
-    if setting("SIGNOFF_CORNER") != "tt":
-        raise RunError("the whole transistor lock run to settling is the typical corner's; settle serves elsewhere")
-    time, (ref_d, fb, vctrl) = loop_run("lock", LOCK_LEAD, SETTLE, ["v(xtop.ref_d)", "v(fb_clk)", "v(vctrl)"])
+def case_for_corner(workdir):
+    """The model's case file at this corner, fitted to this run's own block decks."""
+    missing = [name for name in ("fit.py", "cases.py") if not (ROOT / "model" / name).is_file()]
+    if missing:
+        raise RunError(f"model/{missing[0]} is missing, so the model has no case file fitted at this corner")
+    import fit
+    import cases
+    path = Path(workdir) / "lock.case"
+    header = [f"# ip sha256 {cases.ip_digest(ROOT)}",
+              f"# fitted by model/fit.py for the lock bench at corner {setting('SIGNOFF_CORNER')}"]
+    fit.write_case(fit.measure(Path(workdir)), path, header)
+    return path
+
+
+def model_comparison(case, calibration, transistor, workdir):
+    """step_err_pct of the model started from the transistor run's preset, in % of the transistors' start error.
+
+    Both runs place the reference LOCK_LEAD ahead of the feedback edge that the loop would give with
+    the pump idle. The model's curves come from 4 ps decks like the preset's, so it starts at the
+    preset's own lock voltage, without the shift that the loop's 5 ps step needs.
+    """
+    model = step_run.phase_step(case, calibration.band, calibration.code, TRIM["code"],
+                                calibration.vlock - step_shift(calibration.kvco), LOCK_LEAD, len(transistor) - 1, workdir)
+    for index, ((_, mine), (_, theirs)) in enumerate(zip(model, transistor)):
+        print(f"cycle {index:3d}: transistors {theirs * 1e12:9.3f} ps, model {mine * 1e12:9.3f} ps")
+    return step_run.step_error_pct(model, transistor, transistor[0][1])
+
+
+def lock(case=None):
+    """Whole transistor loop from the preset: to settling at typical, 15 cycles elsewhere, and the model against it.
+
+    case names a case file in place of the model's fit, for development only.
+    """
+    workdir = Path(setting("SIGNOFF_DIR"))
+    case = Path(case) if case else case_for_corner(workdir)
+    fit_cpu = cpu_seconds()
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    typical = setting("SIGNOFF_CORNER") == "tt"
+    time, (ref_d, fb, vctrl), calibration = loop_run("lock", LOCK_LEAD, SETTLE if typical else STEP_LENGTH,
+                                                     ["v(xtop.ref_d)", "v(fb_clk)", "v(vctrl)"])
+    transistor_cpu = cpu_seconds() - fit_cpu
     half = float(setting("SIGNOFF_VDD")) / 2
-    figures = loopmeas.loop_figures(loopmeas.rising_edges(time, ref_d, half), loopmeas.rising_edges(time, fb, half))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"vctrl_end = {vctrl[-1]:.4f}\ncpu_s = {cpu_seconds():.1f}")
+    ref_edges, fb_edges = loopmeas.rising_edges(time, ref_d, half), loopmeas.rising_edges(time, fb, half)
+    if typical:
+        figures = loopmeas.loop_figures(ref_edges, fb_edges)
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+    transistor = loopmeas.edge_series(ref_edges, fb_edges, time[-1])
+    if len(transistor) < STEP_CYCLES + 1:
+        raise RunError(f"the transistor run holds {len(transistor) - 1} cycles after the step, not {STEP_CYCLES}")
+    print(f"vctrl_end = {vctrl[-1]:.4f}\nstep_ps = {transistor[0][1] * 1e12:.4f}\nstep_cycles = {len(transistor) - 1}")
+    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
+    print(f"step_err_pct = {model_comparison(case, calibration, transistor, workdir):.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def cycles():
     save = ["v(xtop.ref_d)", "v(fb_clk)", "v(vctrl)", "v(tank_p)", "v(tank_n)", *(f"i(v{name})" for name in SUPPLIES)]
-    time, vectors = loop_run("cycles", CYCLES_LEAD, 10.2 / FREF, save)
+    time, vectors, _ = loop_run("cycles", CYCLES_LEAD, 10.2 / FREF, save)
     ref_d, fb, vctrl, tank_p, tank_n, *currents = vectors
     vdd = float(setting("SIGNOFF_VDD"))
     fb_edges = loopmeas.rising_edges(time, fb, vdd / 2)
@@ -192,11 +249,16 @@ def cycles():
 
 def main(argv):
     try:
-        {"lock": lock, "cycles": cycles}[argv[1]]()
+        if argv[1:3] == ["lock", "--development-case"] and len(argv) == 4:
+            lock(argv[3])
+        elif len(argv) == 2:
+            {"lock": lock, "cycles": cycles}[argv[1]]()
+        else:
+            raise IndexError
     except (IndexError, KeyError):
-        print("usage: loop.py lock|cycles", file=sys.stderr)
+        print("usage: loop.py lock [--development-case PATH] | cycles", file=sys.stderr)
         return 2
-    except (RunError, loopmeas.MeasureError) as error:
+    except (RunError, loopmeas.MeasureError, step_run.StepError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     return 0

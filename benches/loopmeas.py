@@ -38,6 +38,25 @@ def phase_errors(ref_edges, fb_edges):
     return fb_edges[nearest] - ref_edges
 
 
+def edge_series(ref_edges, fb_edges, end):
+    """(reference edge, nearest feedback edge minus it) for every reference edge whose half period on
+    either side lies inside the run, which ends at `end`.
+
+    A partner farther than half a reference period away means a lost edge, and fails.
+    """
+    ref_edges, fb_edges = np.asarray(ref_edges, dtype=float), np.asarray(fb_edges, dtype=float)
+    if len(ref_edges) < 3 or len(fb_edges) < 2:
+        raise MeasureError("too few edges for a series of the feedback error")
+    half = np.median(np.diff(ref_edges)) / 2
+    inside = ref_edges[ref_edges + half <= end]
+    if len(inside) < 2:
+        raise MeasureError("the run ends before the second reference edge has its partner")
+    errors = phase_errors(inside, fb_edges)
+    if np.any(np.abs(errors) >= half):
+        raise MeasureError(f"a reference edge has no feedback edge within half a period: {np.max(np.abs(errors)):.4g} s")
+    return [(float(edge), float(error)) for edge, error in zip(inside, errors)]
+
+
 def loop_figures(ref_edges, fb_edges, last=10):
     """start_err_ps, phase_err_ps and period_err_ps as the loop rows define them."""
     if len(ref_edges) < last + 1 or len(fb_edges) < last + 1:

@@ -47,10 +47,14 @@ def test_pump_is_disabled_only_where_asked(signoff_env):
     assert control(off, "cp_en").endswith("{0*vdd}")
 
 
-def test_lock_refuses_other_corners(signoff_env, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    with pytest.raises(loop.RunError):
+def test_lock_without_the_fit_fails(signoff_env, monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.RunError, match="fit.py"):
         loop.lock()
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "fit.py").write_text("")
+    with pytest.raises(loop.RunError, match="cases.py"):
+        loop.case_for_corner(tmp_path)
 
 
 def test_missing_setting_and_usage_fail(monkeypatch):
@@ -59,6 +63,69 @@ def test_missing_setting_and_usage_fail(monkeypatch):
         loop.setting("SIGNOFF_DIR")
     assert loop.main(["loop.py", "neither"]) == 2
     assert loop.main(["loop.py"]) == 2
+    assert loop.main(["loop.py", "lock", "--development-case"]) == 2
+    assert loop.main(["loop.py", "cycles", "--development-case", "some.case"]) == 2
+    assert loop.main(["loop.py", "lock", "--case", "some.case"]) == 2
+
+
+# STEP COMPARISON
+
+PERIOD = 1 / loop.FREF
+
+
+def clocks(errors, first=8e-9, step=0.5e-12):
+    """ref_d and fb_clk at the detector with the given feedback errors, from a run that ends 3.4 ns after
+    the last reference edge."""
+    ref = first - errors[0] + PERIOD * np.arange(len(errors))
+    fb = ref + np.asarray(errors)
+    time = np.arange(0, ref[-1] + 3.4e-9, step)
+    wave = [np.zeros_like(time), np.zeros_like(time)]
+    for vector, edges in zip(wave, (ref, fb)):
+        for edge in edges:
+            vector[(time >= edge) & (time < edge + PERIOD / 2)] = 1.8
+    return time, wave
+
+
+@pytest.mark.parametrize("corner, cycles", [("tt", 87), ("ss", 15), ("ff", 15)])
+def test_lock_compares_each_cycle_with_the_model(signoff_env, monkeypatch, capsys, corner, cycles):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    errors = 540e-12 * np.exp(-np.arange(cycles + 1) / 6)
+    lengths, asked = [], []
+
+    def loop_run(name, lead, length, save):
+        lengths.append(length)
+        time, (ref, fb) = clocks(errors)
+        calibration = loop.preset.Preset(band=7, code=26, curve=(), kvco=112e6, vlock=0.736)
+        return time, [ref, fb, np.full_like(time, 0.7)], calibration
+
+    def phase_step(case, band, code, rtrim, vctrl0, lead_s, count, workdir):
+        asked.append((case, band, code, vctrl0, lead_s, count))
+        # a tenth more at every cycle, one reference period on
+        return [(at + 2e-6, 1.1 * error) for at, error in transistor] + [(0.0, 0.0)]
+
+    transistor = []
+    monkeypatch.setattr(loop, "loop_run", loop_run)
+    monkeypatch.setattr(loop.step_run, "phase_step", phase_step)
+    monkeypatch.setattr(loop.loopmeas, "edge_series", lambda *args: transistor.extend(edge_series(*args)) or transistor)
+    loop.lock("some.case")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert lengths == [loop.SETTLE if corner == "tt" else loop.STEP_LENGTH]
+    assert float(printed["step_err_pct"]) == pytest.approx(10, abs=0.01)
+    assert float(printed["step_ps"]) == pytest.approx(540, abs=0.01)
+    assert int(printed["step_cycles"]) == cycles
+    assert ("phase_err_ps" in printed) == (corner == "tt")
+    case, band, code, vctrl0, lead_s, count = asked[0]
+    assert (str(case), band, code, count) == ("some.case", 7, 26, cycles)
+    assert vctrl0 == pytest.approx(0.736 - loop.step_shift(112e6))
+    assert lead_s == loop.LOCK_LEAD
+
+
+edge_series = loop.loopmeas.edge_series
+
+
+def test_fifteen_cycles_fit_in_the_short_run():
+    ref = np.arange(40) * PERIOD - 540e-12
+    assert len(edge_series(ref, np.arange(40) * PERIOD, loop.STEP_LENGTH)) - 1 == loop.STEP_CYCLES
 
 
 def test_step_error_grows_with_the_square_of_the_step():

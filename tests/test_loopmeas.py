@@ -141,3 +141,26 @@ def test_too_few_edges_fail(tmp_path):
     wave = square(time, [PERIOD])
     write(tmp_path / "short.dat", time, wave, wave)
     assert loopmeas.main([str(tmp_path / "short.dat"), "--level", "0.9"]) == 1
+
+
+# STEP SERIES
+
+def test_series_pairs_each_reference_edge_inside_the_run():
+    ref = np.arange(10) * PERIOD + 2e-9
+    fb = np.r_[1.2e-9, ref + np.linspace(540e-12, -60e-12, 10)]
+    series = loopmeas.edge_series(ref, fb, ref[8] + PERIOD / 2 + 1e-12)
+    assert [at for at, _ in series] == pytest.approx(list(ref[:9]))
+    assert [error for _, error in series] == pytest.approx(list(np.linspace(540e-12, -60e-12, 10)[:9]))
+    # The last edge's partner may lie beyond the run's end, so it is left out.
+    assert len(loopmeas.edge_series(ref, fb, ref[8] + PERIOD / 2 - 1e-12)) == 8
+
+
+def test_series_fails_on_a_lost_feedback_edge():
+    ref = np.arange(10) * PERIOD
+    fb = np.delete(ref + 100e-12, 4)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.edge_series(ref, fb, ref[-1] + PERIOD)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.edge_series(ref[:2], fb, ref[-1] + PERIOD)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.edge_series(ref, fb, ref[1])
