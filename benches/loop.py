@@ -147,13 +147,14 @@ def calibrate():
     The preset's decks do not converge at the loop's 5 ps step at every corner, and the loop at the
     preset's 4 ps would cost a quarter more CPU. The loop needs no fitted dynamics.
     """
+    start = cpu_seconds()
     calibration = preset.preset(dynamics=False)
     calibration = dataclasses.replace(calibration, vlock=calibration.vlock + step_shift(calibration.kvco))
     print(f"preset_band = {calibration.band}\npreset_code = {calibration.code}\n"
           f"preset_vctrl = {calibration.vlock:.4f}\npreset_kvco_mhz_per_v = {calibration.kvco / 1e6:.2f}")
     for volts, hertz in calibration.curve:
         print(f"preset_curve_{round(volts * 100):03d}_ghz = {hertz / 1e9:.6f}")
-    print(f"preset_cpu_s = {cpu_seconds():.1f}")
+    print(f"preset_cpu_s = {cpu_seconds() - start:.1f}")
     return calibration
 
 
