@@ -178,12 +178,16 @@ def case_for_corner(workdir):
     missing = [name for name in ("fit.py", "cases.py") if not (ROOT / "model" / name).is_file()]
     if missing:
         raise RunError(f"model/{missing[0]} is missing, so the model has no case file fitted at this corner")
-    import fit
     import cases
+    import fit
+    folder = Path(workdir) / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
     path = Path(workdir) / "lock.case"
     header = [f"# ip sha256 {cases.ip_digest(ROOT)}",
               f"# fitted by model/fit.py for the lock bench at corner {setting('SIGNOFF_CORNER')}"]
-    fit.write_case(fit.measure(Path(workdir)), path, header)
+    fit.write_case(fit.measure(folder), path, header)
+    if not path.is_file():
+        raise RunError(f"the fit wrote no case file {path}")
     return path
 
 

@@ -57,6 +57,27 @@ def test_lock_without_the_fit_fails(signoff_env, monkeypatch, tmp_path):
         loop.case_for_corner(tmp_path)
 
 
+def test_case_comes_from_the_fit_at_the_corner(signoff_env, monkeypatch, tmp_path):
+    calls = []
+
+    def write_case(values, path, header_lines):
+        calls.append((values, header_lines))
+        path.write_text("\n".join(header_lines + [f"{name} {value}" for name, value in values.items()]) + "\n")
+
+    monkeypatch.setitem(sys.modules, "fit", SimpleNamespace(measure=lambda folder: {"pfd_reset_ps": 150.0, "folder": len(str(folder))},
+                                                            write_case=write_case))
+    monkeypatch.setitem(sys.modules, "cases", SimpleNamespace(ip_digest=lambda root: "ab" * 32))
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "fit.py").write_text("")
+    (tmp_path / "model" / "cases.py").write_text("")
+    path = loop.case_for_corner(tmp_path / "run")
+    assert path == tmp_path / "run" / "lock.case"
+    assert "pfd_reset_ps 150.0" in path.read_text()
+    assert calls[0][1][0] == "# ip sha256 " + "ab" * 32
+    assert calls[0][0]["folder"] == len(str(tmp_path / "run" / "fit"))
+
+
 def test_missing_setting_and_usage_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(loop.RunError):
