@@ -1,4 +1,4 @@
-"""Closed-loop runs of the whole transistor netlist: the lock run, and ten cycles started in lock.
+"""Closed-loop runs of the whole transistor netlist: the lock run with the model against its step, and ten cycles started in lock.
 
 Run by signoff as a command bench: $SIGNOFF_HEADER loads the corner's models, $SIGNOFF_NETLIST holds
 the leaf blocks, and every file is written in $SIGNOFF_DIR.
