@@ -6,36 +6,30 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import cases  # noqa: E402
 import fit  # noqa: E402
+import noise  # noqa: E402
 import phase_loop  # noqa: E402
+import run_model  # noqa: E402
 from ngspice_run import BenchError, cpu_seconds, setting  # noqa: E402
 
 # Lock time and settling are read at the edges of the reference range; bandwidth and peaking over
-# every band, code and lock level that calibration leaves, from references 0.5 MHz apart.
+# every band, code and lock level that calibration leaves, from references 0.5 MHz apart. The noise
+# budget's decks cost about 80 s of CPU, so it runs at one operating point, mid-range.
 LOCK_FREFS = (147e6, 150e6, 153e6)
+NOISE_FREF = 150e6
 LOOP_FREFS = tuple(147e6 + 0.5e6 * index for index in range(13))
 RUN_KEYS = ("lock_time_us", "settle_time_us", "band", "code", "rtrim", "d_count", "d_lock",
             "vctrl_lock", "cal_fail", "locked")
 # The names that model/run_model.py prints for some of them
 RUN_NAMES = {"code": "icp", "d_count": "kvco_d", "vctrl_lock": "vctrl_lock_v", "locked": "lock_seen"}
-# The logic's constant for code = round(KCODE / D) - 9, its reset value
-KCODE = 1319
-WINDOW_CYCLES = 256
 
 
 class ModelError(BenchError):
     pass
-
-
-def missing_module(name):
-    """True when model/NAME.py is not in the tree; the bench then leaves out what it computes."""
-    return not (ROOT / "model" / f"{name}.py").is_file()
 
 
 def check_run(fref, result):
@@ -69,21 +63,6 @@ def loop_figures(values, runs):
     }, responses
 
 
-def replay(values, fref, rtrim):
-    """Calibration replayed on the fitted curves with the logic's reset constant: band, D, code,
-    lock level. For comparison only; the rows come from the model's own runs."""
-    band = fit.band_choice(values, fref)
-    volts, hertz = fit.tuning(values, band)
-    low, high = (float(np.interp(values[name], volts, hertz)) for name in ("lpf_hold_065_v", "lpf_hold_105_v"))
-    count = (high - low) / 2 * WINDOW_CYCLES / fref
-    code = min(max(round(KCODE / count) - 9, 0), 31)
-    target = fit.N * fref
-    if not hertz[0] <= target <= hertz[-1]:
-        raise ModelError(f"band {band} does not reach {target / 1e9:.4f} GHz on its fitted curve")
-    vlock = float(np.interp(target, hertz, volts))
-    return {"band": band, "code": code, "rtrim": rtrim, "d_count": count, "vctrl_lock": vlock}
-
-
 def main():
     work = Path(setting("SIGNOFF_DIR"))
     corner = setting("SIGNOFF_CORNER")
@@ -102,73 +81,41 @@ def main():
                  "rccal_bench_rtrim", "vref_startup_ns", "pump_unit_ua"):
         print(f"fit_{name} = {values[name]:.6g}")
 
-    rtrim = int(values["rccal_bench_rtrim"])
-    replayed = {}
-    for fref in LOOP_FREFS:
-        result = replay(values, fref, rtrim)
-        replayed[fref] = result
-        print(f"# replay (fitted curves, reset KCODE, not the model run) {fref / 1e6:.1f} MHz: band {result['band']} "
-              f"D {result['d_count']:.1f} code {result['code']} rtrim {rtrim} vctrl {result['vctrl_lock']:.3f} V")
-    figures, responses = loop_figures(values, replayed)
-    for fref, (bw, peak, loop) in responses.items():
-        print(f"# replay {fref / 1e6:.1f} MHz: kvco {loop.kvco / 1e6:.1f} MHz/V icp {loop.icp * 1e6:.1f} uA "
-              f"gain {loop.gain:.3f} r {loop.ratio:.2f} bw {bw / 1e6:.3f} MHz peaking {peak:.3f} dB")
-    for name, value in figures.items():
-        print(f"replay_{name} = {value:.4f}")
     fit_cpu = cpu_seconds()
 
     # MODEL FROM COLD START
-    if missing_module("run_model"):
-        print("model bench: model/run_model.py is not in the tree, so the model is not run from cold start; "
-              "lock_time_us, settle_time_us, bw_min_mhz, bw_max_mhz and peaking_db are not printed", file=sys.stderr)
-        runs = None
-    else:
-        import run_model
-        runs = {}
-        for fref in sorted(set(LOCK_FREFS + LOOP_FREFS)):
-            folder = work / f"cold_{fref / 1e6:.1f}"
-            folder.mkdir(exist_ok=True)
-            runs[fref] = check_run(fref, run_model.cold_start(case, fref, folder))
-        for fref, run in runs.items():
-            print(f"# model cold start {fref / 1e6:.1f} MHz: band {int(run['band'])} code {int(run['code'])} "
-                  f"rtrim {int(run['rtrim'])} D {float(run['d_count']):.1f} D_lock {float(run['d_lock']):.1f} "
-                  f"vctrl {float(run['vctrl_lock']):.3f} V lock {float(run['lock_time_us']):.2f} us "
-                  f"settle {float(run['settle_time_us']):.2f} us")
-        figures, responses = loop_figures(values, runs)
-        for fref, (bw, peak, loop) in responses.items():
-            print(f"# model loop {fref / 1e6:.1f} MHz: kvco {loop.kvco / 1e6:.1f} MHz/V icp {loop.icp * 1e6:.1f} uA "
-                  f"gain {loop.gain:.3f} r {loop.ratio:.2f} bw {bw / 1e6:.3f} MHz peaking {peak:.3f} dB")
-        print("# from the model: lock and settling worst of 147, 150 and 153 MHz; loop over every run")
-        print(f"lock_time_us = {max(float(runs[fref]['lock_time_us']) for fref in LOCK_FREFS):.4f}")
-        print(f"settle_time_us = {max(float(runs[fref]['settle_time_us']) for fref in LOCK_FREFS):.4f}")
-        for name, value in figures.items():
-            print(f"{name} = {value:.4f}")
+    runs = {}
+    for fref in sorted(set(LOCK_FREFS + LOOP_FREFS)):
+        folder = work / f"cold_{fref / 1e6:.1f}"
+        folder.mkdir(exist_ok=True)
+        runs[fref] = check_run(fref, run_model.cold_start(case, fref, folder))
+    for fref, run in runs.items():
+        print(f"# model cold start {fref / 1e6:.1f} MHz: band {int(run['band'])} code {int(run['code'])} "
+              f"rtrim {int(run['rtrim'])} D {float(run['d_count']):.1f} D_lock {float(run['d_lock']):.1f} "
+              f"vctrl {float(run['vctrl_lock']):.3f} V lock {float(run['lock_time_us']):.2f} us "
+              f"settle {float(run['settle_time_us']):.2f} us")
+    figures, responses = loop_figures(values, runs)
+    for fref, (bw, peak, loop) in responses.items():
+        print(f"# model loop {fref / 1e6:.1f} MHz: kvco {loop.kvco / 1e6:.1f} MHz/V icp {loop.icp * 1e6:.1f} uA "
+              f"gain {loop.gain:.3f} r {loop.ratio:.2f} bw {bw / 1e6:.3f} MHz peaking {peak:.3f} dB")
+    print("# from the model: lock and settling worst of 147, 150 and 153 MHz; loop over every run")
+    print(f"lock_time_us = {max(float(runs[fref]['lock_time_us']) for fref in LOCK_FREFS):.4f}")
+    print(f"settle_time_us = {max(float(runs[fref]['settle_time_us']) for fref in LOCK_FREFS):.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     model_cpu = cpu_seconds() - fit_cpu
 
     # NOISE BUDGET
-    if missing_module("noise"):
-        print("model bench: model/noise.py is not in the tree, so jitter_ps is not printed", file=sys.stderr)
-    elif runs is None:
-        print("model bench: no model run, so no operating point for the noise budget; jitter_ps is not printed",
-              file=sys.stderr)
-    else:
-        import noise
-        worst = None
-        for fref in LOCK_FREFS:
-            run = runs[fref]
-            loop = responses[fref][2]
-            folder = work / f"noise_{fref / 1e6:.1f}"
-            folder.mkdir(exist_ok=True)
-            budget = noise.budget(loop, int(run["band"]), float(run["vctrl_lock"]), int(run["code"]),
-                                  int(run["rtrim"]), folder)
-            jitter = float(budget["jitter_ps"])
-            if not math.isfinite(jitter) or jitter <= 0:
-                raise ModelError(f"the noise budget at {fref / 1e6:.1f} MHz gives {jitter} ps")
-            print(f"# noise budget {fref / 1e6:.1f} MHz (estimate from simulated sensitivities and device noise): "
-                  f"{jitter:.3f} ps rms")
-            worst = jitter if worst is None else max(worst, jitter)
-        print("# estimate from the model: integrated 10 kHz to 75 MHz, worst of 147, 150 and 153 MHz")
-        print(f"jitter_ps = {worst:.4f}")
+    run = runs[NOISE_FREF]
+    folder = work / "noise"
+    folder.mkdir(exist_ok=True)
+    budget = noise.budget(responses[NOISE_FREF][2], int(run["band"]), float(run["vctrl_lock"]), int(run["code"]),
+                          int(run["rtrim"]), folder, values["pfd_reset_ps"] * 1e-12)
+    jitter = float(budget["jitter_ps"])
+    if not math.isfinite(jitter) or jitter <= 0:
+        raise ModelError(f"the noise budget gives {jitter} ps")
+    print(f"# noise budget from the model's operating point at {NOISE_FREF / 1e6:.1f} MHz")
+    noise.print_budget(budget)
     noise_cpu = cpu_seconds() - fit_cpu - model_cpu
     print(f"# cpu fit {fit_cpu:.1f} s, model runs {model_cpu:.1f} s, noise budget {noise_cpu:.1f} s")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -1,4 +1,4 @@
-"""Phase noise by source at tt, drawn from the spectra that the noise bench prints."""
+"""Phase noise by source at tt, drawn from the spectra that the model bench prints."""
 
 import argparse
 import math
@@ -65,7 +65,7 @@ def plot(freq, table, jitter, commit, target=TARGET):
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at 4.8 GHz (dBc/Hz)")
     axes.set_title(f"Locked phase noise by source, tt, schematic; estimate from simulated sensitivities\n"
-                   f"and device noise (noise bench at {commit}); outputs at 2.4 GHz read 6.02 dB lower",
+                   f"and device noise (model bench at {commit}); outputs at 2.4 GHz read 6.02 dB lower",
                    fontsize=7.5)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6.5, loc="lower left", ncol=2)
@@ -78,7 +78,7 @@ def plot(freq, table, jitter, commit, target=TARGET):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", nargs="?", default="signoff/clavenn.toml")
-    parser.add_argument("--bench", default="noise", help="the command bench that runs model/noise.py")
+    parser.add_argument("--bench", default="model", help="the command bench that runs model/noise.py")
     parser.add_argument("--out", default=str(ROOT / "build" / "runs" / "plot_noise"), help="work folder")
     args = parser.parse_args(argv[1:])
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,

@@ -54,18 +54,3 @@ def test_loop_figures_pick_the_worst_in_either_order():
     assert first["peaking_db"] == pytest.approx(responses[147e6][1])
     with pytest.raises(bench.ModelError):
         bench.loop_figures(values, {})
-
-
-def test_replay_of_calibration():
-    values = fitted_case()
-    result = bench.replay(values, 150e6, 10)
-    assert result["band"] == 7
-    # D = (f(1.05) - f(0.65)) / 2 x 256 / fref = 60 MHz / 2 x 256 / 150 MHz = 51.2
-    assert result["d_count"] == pytest.approx(51.2, rel=1e-6)
-    assert result["code"] == round(bench.KCODE / 51.2) - 9
-    assert 0.6 < result["vctrl_lock"] < 1.0
-
-
-def test_missing_module():
-    assert bench.missing_module("no_such_module")
-    assert not bench.missing_module("fit")
