@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Each finding below was worked through as a concrete case, and the plan was changed before any
 circuit was drawn. A second reading of the plan later added the cases R1 to R6. The first loop
 and the changes it brought to the plan were reviewed the same way, which gave the cases L1 to L11
-and P1 to P5 in the sections below, and the loop at every corner gave K1 to K8 and the review of
-their fixes Q1 to Q5. In every table the last column names the test or run that
+and P1 to P5 in the sections below, the loop at every corner gave K1 to K8 and the review of
+their fixes Q1 to Q5, and the control logic with its model gave G1 to G5. In every table the last column names the test or run that
 covers each case, or says that it is not built yet.
 
 .. list-table::
@@ -444,3 +444,81 @@ not built yet stands on the pending list under the key given.
      - major
      - The logic divides the reference by two in a flip-flop, and that 50 % clock drives the divider.
      - Rows ``byp_phase``, ``byp_ratio`` and ``byp_duty`` with the reference at 45 and 55 % duty.
+
+Logic
+-----
+
+The control logic, the real-number model and the start-up, reference and mode repairs were read
+against the specification, the plan and the earlier findings. The ``vco`` bench was rerun at ss and
+ff, the logic bench, a Verilator lint and a Yosys synthesis were run, and the loop was worked through
+the design-point script's closed-loop function with the tuning curves of the ``vco`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Calibration took Kvco as the slope from 0.65 to 1.05 V, but the tuning curve bends, and the
+       other way at each corner. The band rule puts the lock anywhere from 0.62 to 0.95 V, so the loop's
+       gain ran 0.81 to 1.36 times the design at ss and 0.57 to 1.03 at ff (r 2.3 to 5.5), and by the
+       design-point script ss locked at 0.62 V gave 5.13 MHz and ff 2.23 MHz with 2.09 dB.
+     - blocker
+     - The pump code is taken from D_lock = sqrt(D^2 + 8 C E), the slope over 0.4 V of the parabola
+       through the counts at 0.65, 0.85 (doubled) and 1.05 V where it reaches the target, computed by a
+       sequential multiply, root and divide in about 42 logic cycles. Counts that do not rise over both
+       halves, a parabola that never reaches the target or a D_lock outside D / 4 to 4 D set
+       ``cal_fail``. The reach uses the parabola towards the flattening end. The transistor benches'
+       preset takes Kvco the same way.
+     - ``logic`` bench: the written code against the model's curve at 147, 150 and 153 MHz, at band
+       edges and with the band forced to lock at 0.62 to 0.95 V, at every corner's case file, and the
+       code block alone on chosen counts. The ``model`` bench: bandwidth and peaking over every band, code
+       and lock level that calibration leaves at 147 to 153 MHz in 0.5 MHz steps, at every corner
+       (rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking``).
+   * - G2
+     - The pump rows were read at codes 13 and 17 while calibration with the present oscillator writes
+       about 15 to 20 at tt, 24 to 26 at ss and 16 to 18 at ff, so the offset was unmeasured where the
+       part runs (9.75 ps at code 13 at ss against 10).
+     - major
+     - The offset is read worst over codes 12, 17, 22 and 28 and vctrl 0.40, 0.85 and 1.30 V, and the
+       design point's small-signal gain is the worst over the same codes at ss (1.166, at code 22). The
+       circuit is unchanged: 8.24, 9.81 and 6.99 ps at tt, ss and ff, worst at code 12.
+     - Row ``pump_offset`` (``pump_offset`` bench) and ``small_gain_min`` of the ``pump`` bench, both over
+       codes 12 to 28; ``model/design_point.py``; fault ``cp_dummy_sense``.
+   * - G3
+     - The logic bench's case files came from logs of several commits, the oscillator's from one before
+       the bandgap wiring and the start-up repair, with every band's 0.65 and 1.05 V points copied from
+       one band's shape, so the model could not show G1.
+     - major
+     - The ``model`` bench fits every case value at its corner from its own decks, reading each band's
+       curve from 0.50 to 1.15 V from ramps up and down. ``scripts/write_cases.py`` writes the case files
+       from that bench with the commit and a digest of ``ip/``, and the logic bench fails on a case file
+       whose digest is not that of the present ``ip/``.
+     - ``model`` bench at tt, ss and ff; the logic bench's digest check (``tests/test_cases.py``).
+   * - G4
+     - The start-up deck's operating point with en low failed Newton at tt and -40 C, and the gmin
+       stepping that followed drove the kit varactor's log(cosh) term out of range, so one of six
+       start-up runs was void. No run showed the bandgap and oscillator coming up from the supply.
+     - major
+     - The ``vco_start`` deck has no operating point. It ramps every supply from zero over 1 us through
+       1 ohm (``uic``), with bias_pd low, so the bandgap starts from the ramp. The sequencer's
+       synchroniser and state flops (kit cells, 75 MHz clock) raise en two to three cycles after
+       vref_ok, with vctrl held at 0.85 V through the hold resistance onto C1 and the divider enabled
+       with en.
+     - Rows ``vco_start_swing`` and ``vco_start_time`` (the ``vco_start`` deck) at every corner and at
+       -40 and 125 C, all six runs measured.
+   * - G5
+     - Lock waited for a clean window with no timeout, so a loop that never settles left ``lock``,
+       ``lol`` and ``cal_fail`` all low. ``afe_pd`` from the logic drove nothing in the top level.
+     - minor
+     - Every entry to ACQUIRE starts a 1023-cycle wait, after which the sequence stops with
+       ``cal_fail`` high, the pump off and the filter held. A restart would repeat the same band and
+       code, so a lasting fault would cycle with every flag low. The top level's power-down port of
+       refbuf, pfd and rccal is ``afe_pd``. The model's cold start reports the time to settle within
+       30 ps beside the lock time.
+     - ``logic`` bench case of a loop whose feedback edges stay outside the window; the ``model`` bench's
+       ``settle_time_us`` beside ``lock_time_us``.
