@@ -726,7 +726,7 @@ module logic_tb;
     expect_off("pd in band search");
     spi_read(KCODE, value);
     check(value == 16'd1716, $sformatf("KCODE read %0d in power-down, 1716 written", value));
-    spi_write(KCODE, 16'd1319);
+    spi_write(KCODE, 16'd1321);
     pd = 1'b0;
     expect_lock(40.0, "pd released after band search");
 

@@ -50,9 +50,9 @@ R = TAU2 / C1
 C2 = C1 / B
 # The pump's small-signal gain, worst of codes 12, 17, 22 and 28 (1.166 at code 22, the slope of
 # delivered charge between 30 and 100 ps of lead; `signoff sim signoff/clavenn.toml pump --corner
-# ss` at 000caa2, schematic), times the oscillator's step Kvco over its static slope (0.981 from
-# the vco bench at ss).
-GAIN = 1.166 * 0.981
+# ss` at 000caa2, schematic), times the oscillator's step Kvco over its static slope (0.9776 from
+# `make design-point` at 6ad25a5).
+GAIN = 1.166 * 0.9776
 
 # Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt and its trim
 # code 13 (458 uA at code 17). IU_R is the unit times the trimmed R at ss, which the trim holds at
@@ -68,8 +68,9 @@ SPAN = 0.4
 WINDOW = 256
 TARGET = 2048
 # The logic's constant for code = round(KCODE / D) - 9, from the vco, pump and lpf benches at ss
-# (C1 40.31 pF, C2 0.94 pF, GAIN and IU_R above), with D the slope count at the lock level.
-KCODE = 1319
+# (C1 40.31 pF, C2 0.923 pF, GAIN and IU_R above; `make design-point` at 6ad25a5), with D the slope
+# count at the lock level.
+KCODE = 1321
 
 # BENCH FIGURES
 # (bench, figure, scale) for each measured input. C2 is the sum of the loads on vctrl, the filter's

@@ -72,7 +72,7 @@ module clavenn_registers (
       trimq_set      <= 3'd4;
       settle_wait    <= 8'd12;
       start_wait     <= 8'd40;
-      kcode          <= 16'd1319;
+      kcode          <= 16'd1321;
       rc_target      <= 8'd85;
       iq_wait        <= 8'd48;
       lol            <= 1'b0;

@@ -89,7 +89,7 @@ def test_kcode_known_and_gives_the_design_code():
 
 
 def test_kcode_constant_is_the_slow_corners():
-    assert round(dp.kcode(c1=40.31e-12, c2=0.937e-12)) == pytest.approx(dp.KCODE, abs=1)
+    assert round(dp.kcode(c1=40.31e-12, c2=0.923e-12)) == pytest.approx(dp.KCODE, abs=1)
     # 147 MHz/V at ss gives the design code, 170.6 MHz/V at tt a smaller one
     assert dp.logic_code(dp.count_difference(147e6), dp.KCODE) == 17
     assert dp.logic_code(dp.count_difference(170.6e6), dp.KCODE) == 14

@@ -40,7 +40,7 @@ register as it is.
 | | | 6:4 | 4 | rw | trimq used with IQ_FORCE |
 | 0x05 | WAITS | 7:0 | 12 | rw | SETTLE_WAIT, wait after a band or hold change |
 | | | 15:8 | 40 | rw | START_WAIT, wait after vco_en |
-| 0x06 | KCODE | 15:0 | 1319 | rw | pump code constant, code = clamp(round(KCODE / D_lock) - 9, 0, 31) |
+| 0x06 | KCODE | 15:0 | 1321 | rw | pump code constant, code = clamp(round(KCODE / D_lock) - 9, 0, 31) |
 | 0x07 | RC_TARGET | 7:0 | 85 | rw | largest accepted rccal count |
 | 0x08 | IQ_WAIT | 7:0 | 48 | rw | sensor settling wait after a trim code change |
 | 0x10 | STATUS | 0 | 0 | r | lock |
@@ -150,7 +150,7 @@ M + x D / 2 + x^2 C / 2, with D = H - L and C = H + L - 2 M. Where it reaches th
 which is the oscillator's gain where the loop will lock, in the units of D. The code is
 clamp(round(KCODE / D_lock) - 9, 0, 31). The engine forms D^2 and C E by shift and add over 13
 cycles, the root over 16 cycles to a quarter count and the quotient over 7, so the code is
-ready about 42 cycles after the second Kvco count. KCODE 1319 comes from the design point at
+ready about 42 cycles after the second Kvco count. KCODE 1321 comes from the design point at
 ss, where D_lock is about 50 for 147 MHz/V and the code is 17. The pump reference is trimmed
 with the filter's R, so Icp R, and with it the code for a given D_lock, holds at every trim
 code.
