@@ -45,6 +45,7 @@ design-point:
 plots:
 	$(PYTHON) scripts/plot_tuning.py $(CONFIG)
 	$(PYTHON) scripts/plot_lock.py $(CONFIG)
+	$(PYTHON) scripts/plot_phase_noise.py
 
 # Each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings:

@@ -128,22 +128,36 @@ xhigh_po resistor's CPU time).
 
 The loop filter and the pump current follow from the oscillator, pump and filter as their benches
 measure them at the slow corner, by `model/design_point.py` (`make design-point` runs the `vco`,
-`pump` and `lpf` benches at ss and then the script). The table comes from that target at commit
-d72eb13, on the schematic and the design equations, not from the model. Its oscillator is the one
-before the start-up repair and the bandgap wiring. The present oscillator's Kvco at ss is lower
-(117 MHz/V in run L, vvar following the bandgap's sloped output at 125 C), which moves the code
-from 17 to about 24 by the same equations; calibration measures Kvco in any case.
+`pump` and `lpf` benches at ss and then the script). The left table is that target at commit
+6ad25a5, on the schematic and the design equations. The `model` bench then fits the model to its
+own block decks at every corner and folds the fitted loop at the band, code and lock level that
+calibration leaves for every reference from 147 to 153 MHz in 0.5 MHz steps (`signoff sim
+signoff/clavenn.toml model --corner C` at ff23a32, as run by `scripts/write_cases.py`, model).
 
 | Design point (ss, band that holds 4.8 GHz) | Value |
 |---|---|
-| Kvco at 0.85 V, static / over 5 to 25 ns after a step | 147.0 MHz/V / 0.981 of static |
-| Pump small-signal gain at codes 13 and 17 (slope of delivered charge, 30 to 100 ps) | 1.165 |
+| Kvco at 0.85 V, static / over 5 to 25 ns after a step | 118.0 MHz/V / 0.978 of static |
+| Pump small-signal gain, worst of codes 12, 17, 22 and 28 (slope of delivered charge, 30 to 100 ps) | 1.166 |
 | tau2 = R C1, trimmed | 0.25 us |
-| Icp, Icp R | 503 uA, 3.12 V (code 17) |
-| KCODE, RC_TARGET of the design point | 1319, 84 logic cycles |
+| C1, C2 with every load on vctrl | 40.31 pF, 0.923 pF |
+| Icp, Icp R | 628 uA, 3.89 V (code 24) |
+| KCODE, RC_TARGET of the design point | 1321, 84 logic cycles |
 | r, damping | 4.0, 1.0 |
-| -3 dB bandwidth, peaking | 3.46 MHz, 1.35 dB |
+| -3 dB bandwidth, peaking | 3.45 MHz, 1.34 dB |
 | with the pump's sampling | 3.68 MHz, 1.41 dB |
+
+| Fitted loop (`model` bench, model) | tt | ss | ff |
+|---|---|---|---|
+| R at trim code 0, trimmed (kohm) | 5.38, 7.04 | 6.19, 6.19 | 4.57, 7.88 |
+| C1 (pF) | 35.89 | 40.31 | 31.75 |
+| C2 with the filter's, oscillator's and idle pump's loads (pF) | 0.94 | 0.88 | 1.03 |
+| Lowest and highest -3 dB bandwidth over 147 to 153 MHz (MHz) | 3.66, 4.01 | 3.11, 3.49 | 3.51, 3.87 |
+| Highest peaking (dB) | 1.43 | 1.59 | 1.54 |
+
+The pump code is taken from the tuning curve's slope where the loop will lock (the parabola
+through the counts at 0.65, 0.85 and 1.05 V), because the curve bends, and the other way at ss and
+ff. With the slope from 0.65 to 1.05 V, the earlier calibration replayed on the same fitted curves
+gave 2.81 to 4.46 MHz at ss (`model` bench at 7e48842, model), under the 3 MHz of bandwidth_low.
 
 The pump reference is set by three resistors of the filter's make, trimmed by the same code, so
 Icp R moves only with the supply. The kit's xhigh_po resistor shows no temperature coefficient in
@@ -198,16 +212,27 @@ bypass low:
 3. Beside band search the logic times `rccal` and sets `rtrim` by successive approximation, so
    that R C1 is 0.25 us.
 4. In the chosen band the filter is held at 0.65 V and at 1.05 V for 256 reference cycles each.
-   The count difference D gives the pump code, round(KCODE / D) - 9, which is written while the
-   filter is still held. If the band's count is farther from the target than half the window
-   reaches with that D, in either direction, `cal_fail` is set and the sequence stops.
+   The tuning curve bends, and the other way at ss and ff, so the logic takes the gain where the
+   loop will lock. It fits the parabola through the counts at 0.65 V, 0.85 V (the band search's
+   count, doubled) and 1.05 V and takes its slope where it reaches the target,
+   D_lock = sqrt(D^2 + 8 C E), in the units of the count difference D. The pump code,
+   round(KCODE / D_lock) - 9, is written while the filter is still held. `cal_fail` is set and the
+   sequence stops when the counts do not rise over both halves, when the band lies beyond what half
+   the window reaches (judged by the parabola towards the end where the curve flattens and by the
+   straight line towards the other), when the parabola never reaches the target, or when D_lock
+   falls outside D/4 to 4D.
 5. The hold is released and the pump enabled. `lock` rises after 32 logic cycles (64 reference
-   cycles) with the phase window clean, and the I/Q trim then runs once.
+   cycles) with the phase window clean, and the I/Q trim then runs once. If lock has not risen
+   1023 logic cycles (13.4 to 13.9 us) after the loop closed, `cal_fail` is set, the pump is
+   turned off and the filter is held at 0.85 V. Writing RECALIBRATE starts the sequence again.
 
 Loss of lock is 4 dirty windows in any 16; it sets the sticky `lol` flag and, when enabled,
 restarts band search. A watchdog clocked by fb_clk drops `lock` and sets `lol` when the reference
-stops. In the model at 150 MHz the sequence takes about 740 logic cycles (9.9 us) from
-`vco_en` to lock.
+stops. In the model fitted at each corner, lock comes 10.7 to 11.0 us after the sequencer leaves
+its bias state at 147, 150 and 153 MHz, and the edge error at the detector stays within 30 ps from
+about the same time (`model` bench at ff23a32, model). The `vco_start` bench runs step 1 from zero
+supplies: a 1 us ramp, the bandgap raising `vref_ok`, and the sequencer's synchroniser and state
+flops raising en two to three logic cycles later.
 
 | Mode | Pins | Behaviour |
 |---|---|---|
@@ -227,11 +252,11 @@ The SPI port is a mode-0 target sampled on the logic clock (sclk at most a quart
 | 0x00 | CONTROL | restart on loss of lock, I/Q trim enable, forces of band, pump code, rtrim and trim codes, recalibrate |
 | 0x01 to 0x04 | BAND, ICP, RTRIM, TRIM | values used when forced |
 | 0x05 | WAITS | wait after a band or hold change (12), wait after the oscillator's enable (40) |
-| 0x06 | KCODE | pump code constant, 1319 |
+| 0x06 | KCODE | pump code constant, 1321; code = round(KCODE / D_lock) - 9 |
 | 0x07 | RC_TARGET | largest accepted rccal count, 85 |
 | 0x08 | IQ_WAIT | sensor settling wait, 48 |
 | 0x10 | STATUS | lock, cal_fail, lol (write 1 to clear), trims done, sequencer state |
-| 0x11 to 0x16 | BAND_OUT, TRIM_OUT, KVCO_D, COUNT_LOW, COUNT_HIGH, RC_COUNT | results of the last calibration |
+| 0x11 to 0x17 | BAND_OUT, TRIM_OUT, KVCO_D, COUNT_LOW, COUNT_HIGH, RC_COUNT, D_LOCK | results of the last calibration (D_LOCK in quarter counts) |
 | 0x20 to 0x2F | BAND_COUNT n | count of each band visited in the last search |
 
 ## Using it
@@ -246,9 +271,10 @@ On a fresh machine, the typical lock run (the main job):
 
     make lock
 
-It prints the three lock_typical rows. It exits non-zero while the model's row on the same bench
-(model_agreement) has no figure, since the model's comparison with the transistors is not built
-yet.
+It fits the model to the corner's block decks, runs the whole transistor loop to settling and
+prints the three lock_typical rows and model_agreement (`step_err_pct`): the model, started from
+the same preset, against the transistor loop after the 540 ps reference step. At ss and ff the same
+bench runs the transistor loop for 15 reference cycles for that comparison.
 
 and the tests, with the whole sign-off run (this is what `.ci/run` calls):
 
@@ -258,7 +284,7 @@ Other targets: `make vco` (tuning bench at tt), `make logic` (the logic's self-c
 around the model, and its reset test), `make cycles` (ten reference cycles started in lock), `make behavioural` (the loop with behavioural oscillator and dividers), `make design-point`
 (the oscillator, pump and filter benches at ss, then the design point from their figures),
 `make crossings` (each block's shortest bench at the crossings, into `doc/crossings.md`) and
-`make plots` (tuning curves and lock transient in `doc/plots/`).
+`make plots` (tuning curves, lock transient and phase noise by source in `doc/plots/`).
 
 ## Open items
 
