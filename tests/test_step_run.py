@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
 import step_run  # noqa: E402
 
 PERIOD = 1 / 150e6
@@ -117,24 +118,26 @@ def test_garbled_output_fails(text):
 
 # ICARUS
 
-def own_lock_voltage(case, band, target=4.8e9):
-    values = dict(line.split()[:2] for line in case.read_text().splitlines() if line and not line.startswith("#"))
-    volts = [0.40, 0.65, 0.85, 1.05, 1.30]
-    hertz = [float(values[f"vco_f_b{band:02d}_v{round(v * 100):03d}"]) for v in volts]
-    return float(np.interp(target, hertz, volts))
+def own_band_and_lock_voltage(case, fref=150e6):
+    """The band that calibration picks for fref on the case file's curves, and where it reaches 32 fref."""
+    values = fit.read_case(case)
+    band = fit.band_choice(values, fref)
+    volts, hertz = fit.tuning(values, band)
+    return band, float(np.interp(32 * fref, hertz, volts))
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_model_starts_at_the_lead_and_pulls_in(tmp_path):
-    vctrl0 = own_lock_voltage(CASE, 8)
+    band, vctrl0 = own_band_and_lock_voltage(CASE)
     for lead in (540e-12, 270e-12):
-        answer = step_run.phase_step(CASE, 8, 16, 13, vctrl0, lead, 20, tmp_path / f"lead{lead * 1e12:.0f}")
+        answer = step_run.phase_step(CASE, band, 16, 13, vctrl0, lead, 20, tmp_path / f"lead{lead * 1e12:.0f}")
         times = [at for at, _ in answer]
         errors = np.array([error for _, error in answer])
         assert len(answer) == 21
         assert np.diff(times) == pytest.approx([PERIOD] * 20, rel=1e-6)
-        # The first up pulse speeds the oscillator before the feedback edge arrives.
-        assert lead - 2e-12 < errors[0] <= lead
+        # The first up pulse lifts vctrl across C2 (Icp t / C2, a few tenths of a volt by the end of
+        # the pulse) and speeds the oscillator before the feedback edge arrives: a few ps at 540 ps.
+        assert 0.98 * lead < errors[0] <= lead
         # A phase step of a type-2 loop: pulled in over about 15 cycles, then a small overshoot
         assert np.all(np.diff(errors[:12]) < -0.04 * lead)
         assert -0.1 * lead < errors[-1] < 0
