@@ -4,7 +4,7 @@ JOBS ?= 8
 PYTHON ?= python3
 RUNS ?= build/runs
 
-.PHONY: setup test unit signoff lock cycles vco logic behavioural design-point plots crossings
+.PHONY: setup test unit signoff lock cycles vco logic behavioural design-point plots crossings crossings-model
 
 test: setup unit signoff
 
@@ -50,3 +50,7 @@ plots:
 # Each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings:
 	$(PYTHON) scripts/crossings.py --config $(CONFIG)
+
+# The model bench at the crossings, outside CI; writes doc/crossings-model.md
+crossings-model:
+	$(PYTHON) scripts/crossings.py --config $(CONFIG) --benches model --out build/crossings_model --doc doc/crossings-model.md

@@ -626,7 +626,6 @@ def measure(workdir=None, fref_hz_list=FREFS):
 
     if workdir is not None:
         os.environ["SIGNOFF_DIR"] = str(workdir)
-    corner = setting("SIGNOFF_CORNER")
     cpu = {}
     used = ngspice_run.cpu_seconds()
 
@@ -658,7 +657,8 @@ def measure(workdir=None, fref_hz_list=FREFS):
     values["vco_grid_step_v"] = round(GRID[1] - GRID[0], 4)
     values["vco_grid_points"] = len(GRID)
     values["lpf_c2_pf"] = values["lpf_self_pf"] + values["vco_load_pf"] + values["pump_cout_pf"]
-    values.update(IQ[corner])
+    # The sensor's placeholder spreads follow the process, so the crossings take their process's
+    values.update(IQ[setting("SIGNOFF_PROCESS")])
     values.update(IQ_COMMON)
     values.update(MODEL)
     for name, value in values.items():

@@ -14,9 +14,13 @@ transistor PFD, pump, bias and filter around a behavioural oscillator and divide
 corner) and ten transistor cycles started in lock serve in place of the whole run.
 
 The control logic calibrates the loop at start-up. It trims the filter's time constant against a
-replica of R and C1, searches the oscillator band by counting the gated divider, measures Kvco in
-the chosen band and sets the pump code from it. Its self-checking bench closes the loop around a
-real-number model of the analog blocks.
+replica of R and C1, searches the oscillator band by counting the gated divider, measures the
+tuning curve's slope in the chosen band where the loop will lock, and sets the pump code from it.
+Its self-checking bench closes the loop around a real-number model of the analog blocks. The model
+is fitted in CI to block decks run at each corner, locks from cold start with the real logic, and
+is compared with the whole transistor loop on its response to a reference phase step. A noise
+budget from simulated sensitivities and device noise estimates the jitter, and a transistor bench
+measures the reference spur.
 
 ```
                  +-----+ up/upb +----+       +-----+ vctrl +----------------+   +-------+   +-------+ clk_i_p/n
