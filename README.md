@@ -39,94 +39,125 @@ measures the reference spur.
 
 Every figure names its run. "Schematic" means the transistor netlists in `ip/` with junction areas
 and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from an extracted
-layout. "Model" means the real-number model around the real logic, on case files written from the
-block benches (`tests/cases/`). Run N is the sign-off run (`.ci/run` with an empty HOME) of a clean
-clone at commit 209be06. It ended SIGNOFF OPEN: every failing item is on the pending list, and
-the faults were caught 3 of 3. Later commits change documents, the crossings and the pending list
-only. "open" marks a figure that misses its row and stands on the pending list.
+layout. "Model" means the real-number model around the real logic, fitted by the `model` bench to
+its own block decks at that corner. Run O is the sign-off run (`.ci/run` with an empty HOME) of a
+clean clone at commit f99fc68. It ended SIGNOFF OPEN with 66 of 74 rows met: the open rows are the
+I/Q and flow rows on the pending list, and the faults were caught 4 of 4. Later commits change the
+documents, the pending list, the model bench's crossings target and the I/Q placeholder keys of
+the fit (by process in place of corner name, the same values at tt, ss and ff). "open" marks a
+figure that misses its row and stands on the pending list.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.517 | 4.485 | 4.553 | `vco`, N, schematic |
-| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.078 | 5.102 | 5.027 | `vco`, N, schematic |
-| Smallest band overlap (band_overlap) | at least 10 MHz | 85.00 | 51.39 | 80.80 | `vco`, N, schematic |
-| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 32.36 | 39.26 | 27.16 | `vco`, N, schematic |
-| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 158.1 | 118.0 | 157.2 | `vco`, N, schematic |
-| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.9788 | 0.9776 | 0.9763 | `vco`, N, schematic |
-| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.7034 | 0.5582 | 0.7658 | `vco`, N, schematic |
-| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.1094 | -0.2061 | -0.0139 | `vco`, N, schematic |
-| Start-up swing, bands 0, 8, 15, -40 and 125 C (vco_start_swing) | at least 0.5 V | 0.732 (125 C; -40 C void) open | 0.630 | 0.774 | `vco_start`, N, schematic |
-| Start-up time from en, same runs (vco_start_time) | at most 320 ns | 19.2 (125 C; -40 C void) open | 24.1 | 14.9 | `vco_start`, N, schematic |
-| tau2 after trim against 0.25 us (rccal_tau2) | at most 5 % | 1.061 | 0.2454 | 0.0117 | `rccal`, N, schematic |
-| One sensor count over the trip time (rccal_lsb) | at most 2 % | 1.191 | 1.209 | 1.204 | `rccal`, N, schematic |
-| Pump charge gain, worst of 30 to 600 ps (pump_charge_gain) | at least 0.95 | 0.9562 | 0.9513 | 0.9501 | `pump`, N, schematic |
-| Pump static offset, codes 13 and 17 (pump_offset) | at most 10 ps | 7.752 | 9.748 | 6.990 | `pump_offset`, N, schematic |
-| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 58.31 | 90.80 | 61.58 | `pump`, N, schematic |
-| Pump dummy node error (pump_dummy_error) | at most 1 mV | 0.0092 | 0.0090 | 0.0084 | `pump_dummy`, N, schematic |
-| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, N, schematic |
-| Held window flag just outside the window (pfd_pwin_set) | at least 0.9 of the supply | 1.0000 | 1.0000 | 1.0000 | `pfd`, N, schematic |
-| Window flag just inside (pfd_pwin_clear) | at most 0.1 V | 1.4e-04 | 3.3e-04 | 3.6e-04 | `pfd`, N, schematic |
-| Window flag after pwin_clr (pfd_pwin_cleared) | at most 0.1 V | 3.1e-05 | 4.1e-05 | 3.1e-05 | `pfd`, N, schematic |
-| Reference edge into the PFD (refbuf_edge) | at most 60 ps | 28.83 | 35.75 | 24.98 | `refbuf`, N, schematic |
-| Reference delay (refbuf_delay) | at most 250 ps | 108.9 | 141.4 | 87.63 | `refbuf`, N, schematic |
-| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.181 | 3.681 | 4.713 | `tspc16`, N, schematic |
-| Divider count read as the logic reads it (tspc16_count) | exactly 0 | 0 | 0 | 0 | `tspc16`, N, schematic |
-| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.900 | 7.400 | 9.200 | `iqdiv_fmax`, N, schematic |
-| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8.000 | 5.900 | 8.800 | `iqbuf_fmax`, N, schematic |
-| Held filter level error (lpf_hold_level) | at most 10 mV | 1.556 | 1.154 | 2.146 | `lpf`, N, schematic |
-| Held filter settling (lpf_hold_settle) | at most 200 ns | 84.48 | 121.3 | 57.31 | `lpf`, N, schematic |
-| Held level error with both clocks running (calibration_hold_level) | at most 10 mV | 1.556 | 1.155 | 2.146 | `hold`, N, schematic |
-| Bypass phase spacing error, reference at 45 and 55 % (byp_phase) | at most 2 deg | 0.0400 | 0.0500 | 0.0240 | `bypass`, N, schematic |
-| Bypass output over reference period (byp_ratio) | 3.999 to 4.001 | 4.000 | 4.000 | 4.000 | `bypass`, N, schematic |
-| Bypass duty error (byp_duty) | at most 1.5 % | 0.0240 | 0.0410 | 0.0070 | `bypass`, N, schematic |
-| Reference move for 90 mV of supply (vref_supply_v) | at most 3 mV | 0.1410 | 0.0356 | 0.1190 | `vref`, N, schematic |
-| Reference start-up from pd (vref_startup) | at most 1000 ns | 337.6 | 475.2 | 258.9 | `vref`, N, schematic |
-| Reference ready flag after pd falls (vref_ok_time) | at most 1000 ns | 522.3 | 751.9 | 351.3 | `vref`, N, schematic |
-| Reference voltage error when the flag rises (vref_ok_vout) | at most 2 % | 0.0038 | 0.0036 | 0.0147 | `vref`, N, schematic |
-| Reference current error when the flag rises (vref_ok_iout) | at most 2 % | 0.0327 | 0.0093 | 0.0280 | `vref`, N, schematic |
-| Ready flag in power-down (vref_ok_pd) | at most 0.1 V | 6.2e-07 | 1.9e-05 | 6.7e-08 | `vref`, N, schematic |
-| Lock voltage margin after temperature and supply drift (drift_margin) | at least 0.05 V | 0.2329 | 0.3712 | 0.3558 | `drift`, N, schematic |
-| Analog current in power-down (pd_current) | at most 50 uA | 9.301 | 12.80 | 9.541 | `pdcur`, N, schematic |
-| Settling run start error (lock_start) | at least 500 ps | 540.6 | 540.2 | 540.9 | `settle`, N, schematic |
-| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 11.02 | 10.44 | 11.76 | `settle`, N, schematic |
-| Settling run period error (lock_period) | at most 5 ps | 0.4615 | 0.5093 | 0.5072 | `settle`, N, schematic |
-| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32.00 | 32.00 | 32.00 | `cycles`, N, schematic |
-| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | 1.000 | 1.000 | 1.000 | `cycles`, N, schematic |
-| Power in lock, outputs loaded (power) | at most 36 mW | 27.95 |  |  | `cycles`, N, schematic |
-| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 |  |  | `lock`, N, schematic |
-| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 17.23 |  |  | `lock`, N, schematic |
-| Whole loop, period error (lock_typical_period) | at most 5 ps | 0.8642 |  |  | `lock`, N, schematic |
-| Logic bench failed checks (logic_bench) | 0 | 0 |  |  | `logic`, N, model |
-| Calibration that can't succeed ends flagged (logic_calibration_fault) | 1 | 1.000 |  |  | `logic`, N, model |
-| Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  |  | `logic`, N, model |
+| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.517 | 4.485 | 4.553 | `vco`, O, schematic |
+| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.078 | 5.102 | 5.027 | `vco`, O, schematic |
+| Smallest band overlap (band_overlap) | at least 10 MHz | 85 | 51.39 | 80.8 | `vco`, O, schematic |
+| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 32.36 | 39.26 | 27.16 | `vco`, O, schematic |
+| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 158.1 | 118.0 | 157.2 | `vco`, O, schematic |
+| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.9788 | 0.9776 | 0.9763 | `vco`, O, schematic |
+| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.7034 | 0.5582 | 0.7658 | `vco`, O, schematic |
+| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.1094 | -0.2061 | -0.0139 | `vco`, O, schematic |
+| Start-up swing from power-up, bands 0, 8, 15, worst of -40 and 125 C (vco_start_swing) | at least 0.5 V | 0.6858 | 0.5976 | 0.737 | `vco_start`, O, schematic |
+| Start-up time from en, same runs (vco_start_time) | at most 320 ns | 15.51 | 21.9 | 11.56 | `vco_start`, O, schematic |
+| tau2 after trim against 0.25 us (rccal_tau2) | at most 5 % | 1.061 | 0.2454 | 0.01169 | `rccal`, O, schematic |
+| One sensor count over the trip time (rccal_lsb) | at most 2 % | 1.191 | 1.209 | 1.204 | `rccal`, O, schematic |
+| Pump charge gain, worst of 30 to 600 ps (pump_charge_gain) | at least 0.95 | 0.9562 | 0.9513 | 0.9501 | `pump`, O, schematic |
+| Pump static offset, worst of codes 12, 17, 22 and 28 (pump_offset) | at most 10 ps | 8.245 | 9.807 | 6.99 | `pump_offset`, O, schematic |
+| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 58.31 | 90.8 | 61.58 | `pump`, O, schematic |
+| Pump dummy node error (pump_dummy_error) | at most 1 mV | 9.2e-03 | 9.0e-03 | 8.4e-03 | `pump_dummy`, O, schematic |
+| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, O, schematic |
+| Held window flag just outside the window (pfd_pwin_set) | at least 0.9 of the supply | 1 | 1 | 1 | `pfd`, O, schematic |
+| Window flag just inside (pfd_pwin_clear) | at most 0.1 V | 1.4e-04 | 3.3e-04 | 3.6e-04 | `pfd`, O, schematic |
+| Window flag after pwin_clr (pfd_pwin_cleared) | at most 0.1 V | 3.1e-05 | 4.1e-05 | 3.1e-05 | `pfd`, O, schematic |
+| Reference edge into the PFD (refbuf_edge) | at most 60 ps | 28.83 | 35.75 | 24.98 | `refbuf`, O, schematic |
+| Reference delay (refbuf_delay) | at most 250 ps | 108.9 | 141.4 | 87.63 | `refbuf`, O, schematic |
+| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.181 | 3.681 | 4.713 | `tspc16`, O, schematic |
+| Divider count read as the logic reads it (tspc16_count) | exactly 0 | 0 | 0 | 0 | `tspc16`, O, schematic |
+| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, O, schematic |
+| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8 | 5.9 | 8.8 | `iqbuf_fmax`, O, schematic |
+| Held filter level error (lpf_hold_level) | at most 10 mV | 1.556 | 1.154 | 2.146 | `lpf`, O, schematic |
+| Held filter settling (lpf_hold_settle) | at most 200 ns | 84.48 | 121.3 | 57.31 | `lpf`, O, schematic |
+| Held level error with both clocks running (calibration_hold_level) | at most 10 mV | 1.556 | 1.155 | 2.146 | `hold`, O, schematic |
+| Bypass phase spacing error, reference at 45 and 55 % (byp_phase) | at most 2 deg | 0.04 | 0.05 | 0.024 | `bypass`, O, schematic |
+| Bypass output over reference period (byp_ratio) | 3.999 to 4.001 | 4 | 4 | 4 | `bypass`, O, schematic |
+| Bypass duty error (byp_duty) | at most 1.5 % | 0.024 | 0.041 | 7.0e-03 | `bypass`, O, schematic |
+| Reference move for 90 mV of supply (vref_supply_v) | at most 3 mV | 0.141 | 0.0356 | 0.119 | `vref`, O, schematic |
+| Reference start-up from pd (vref_startup) | at most 1000 ns | 337.6 | 475.2 | 258.9 | `vref`, O, schematic |
+| Reference ready flag after pd falls (vref_ok_time) | at most 1000 ns | 522.3 | 751.9 | 351.3 | `vref`, O, schematic |
+| Reference voltage error when the flag rises (vref_ok_vout) | at most 2 % | 3.8e-03 | 3.6e-03 | 0.01472 | `vref`, O, schematic |
+| Reference current error when the flag rises (vref_ok_iout) | at most 2 % | 0.03271 | 9.3e-03 | 0.02798 | `vref`, O, schematic |
+| Ready flag in power-down (vref_ok_pd) | at most 0.1 V | 6.2e-07 | 1.9e-05 | 6.7e-08 | `vref`, O, schematic |
+| Lock voltage margin after temperature and supply drift (drift_margin) | at least 0.05 V | 0.2329 | 0.3712 | 0.3558 | `drift`, O, schematic |
+| Analog current in power-down (pd_current) | at most 50 uA | 9.301 | 12.8 | 9.541 | `pdcur`, O, schematic |
+| Settling run start error (lock_start) | at least 500 ps | 540.6 | 540.2 | 540.9 | `settle`, O, schematic |
+| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 11.02 | 13.03 | 10.32 | `settle`, O, schematic |
+| Settling run period error (lock_period) | at most 5 ps | 0.4615 | 0.6201 | 0.4021 | `settle`, O, schematic |
+| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 | 32 | 32 | `cycles`, O, schematic |
+| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | 1 | 1 | 1 | `cycles`, O, schematic |
+| Power in lock, outputs loaded (power) | at most 36 mW | 27.95 |  |  | `cycles`, O, schematic |
+| Reference spur, PFD, pump and filter in lock with the fitted Kvco (ref_spur; stretch -45) | at most -40 dBc | -66.40 | -67.47 | -68.51 | `spur`, O, schematic |
+| Model against transistors after the 540 ps reference step (model_agreement) | at most 20 % | 5.038 | 6.346 | 5.195 | `lock`, O, model and schematic |
+| Start of calibration to lock, worst of 147, 150, 153 MHz (lock_time) | at most 15 us | 10.75 | 10.95 | 10.82 | `model`, O, model |
+| Lowest -3 dB bandwidth over the bands, codes and lock levels calibration leaves (bandwidth_low) | at least 3 MHz | 3.660 | 3.111 | 3.514 | `model`, O, model |
+| Highest -3 dB bandwidth, same (bandwidth_high) | at most 5 MHz | 4.011 | 3.485 | 3.873 | `model`, O, model |
+| Highest peaking, same (peaking) | at most 2 dB | 1.432 | 1.585 | 1.540 | `model`, O, model |
+| Integrated jitter, 10 kHz to 75 MHz (jitter; stretch 1.1) | at most 1.5 ps rms | 0.4541 | 0.4893 | 0.4035 | `model`, O, estimate from simulated sensitivities and device noise |
+| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 |  |  | `lock`, O, schematic |
+| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 17.23 |  |  | `lock`, O, schematic |
+| Whole loop, period error (lock_typical_period) | at most 5 ps | 0.864 |  |  | `lock`, O, schematic |
+| Logic bench failed checks (logic_bench) | 0 | 0 |  |  | `logic`, O, model |
+| Calibration that can't succeed ends flagged (logic_calibration_fault) | 1 | 1 |  |  | `logic`, O, model |
+| Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  |  | `logic`, O, model |
 
-The whole transistor loop at tt (band 7, pump code 16, preset vctrl 0.821 V) pulls in from 540 ps
-and reads 17.2 ps over its last ten cycles at 580 ns (run N). `doc/plots/lock_transient.png` is
-still the 620 ns run of df1eadb (run H), drawn by `scripts/plot_lock.py --replot`. The logic bench
-runs 4,362 checks over the three corners' case files, among them references of 147, 150 and
+The whole transistor loop at tt (band 7, pump code 16, preset vctrl 0.826 V) pulls in from 540 ps
+and reads 17.2 ps over its last ten cycles at 580 ns (run O). The model, fitted by the same bench
+at the corner and started from the same preset, follows the transistors' feedback phase within
+5.0 % of the step over the whole run at tt, and within 6.3 and 5.2 % over 15 reference cycles of
+the transistor loop at ss and ff (run O). `doc/plots/lock_transient.png` is still the 620 ns run of
+df1eadb (run H), drawn by `scripts/plot_lock.py --replot`. The logic bench runs 5,326 checks over
+the three corners' case files (run O), among them references of 147, 150 and
 153 MHz, band-edge targets, targets out of reach both ways, every order of run, power-down and
-bypass, loss of lock and restart, a stopped reference and register access; the logic fault (the
-band search ending on the other of the two bracketing bands) fails it.
+bypass, loss of lock and restart, a stopped reference, register access, the pump code against the
+model's curve with the band forced to lock at 0.62 to 0.95 V, and a loop that never settles; the
+logic fault (the band search ending on the other of the two bracketing bands) fails it. The model
+fault (the filter resistor's units drawn too short) fails bandwidth_low through the model bench's
+fit.
+
+The jitter is an estimate from simulated sensitivities and device noise, not a noise simulation.
+The oscillator's impulse sensitivity comes from 24 charge kicks in one transient, its device noise
+from `.noise` at eight bias points of the cycle, and the pump's, filter's, bandgap's and vvar's
+noise from `.noise` in lock, all folded through the fitted loop (`model/noise.py`). The pump's
+flicker noise dominates in band (0.39 ps of the 0.45 ps at tt, run O) and the bandgap's reaches
+the oscillator through vvar. The amplitude loop's own noise is not counted; its open-loop bound
+is printed beside the total (0.84 to 1.22 ps, run O). `doc/plots/phase_noise.png` is drawn by
+`scripts/plot_phase_noise.py`, which runs the `model` bench at tt.
+
+The spur bench holds the transistor refbuf, PFD, pump, bias and filter at the feedback phase of
+zero net charge, with the corner's band, pump code and trim, and reads the fundamental of vctrl's
+ripple at fref. Most of that ripple is the up and down currents' time skew inside the reset
+pulse, not their mismatch (note on the ripple in lock).
 
 The tuning curves at tt are in `doc/plots/tuning_curves.png`, drawn by the functions of
 `scripts/plot_tuning.py` from the `vco` log of run L at tt, before the resistor change (the script
 run alone starts the bench itself). Run N's 48 sweep points at tt differ from them by at most
 2.4 MHz.
 
-In the ten-cycle run at tt the loop draws 27.95 mW in lock with its outputs loaded (run N). In
+In the ten-cycle run at tt the loop draws 27.95 mW in lock with its outputs loaded (run O). In
 power-down the analog blocks draw 9.3, 12.8 and 9.5 uA at tt, ss and ff, most of it the logic's
-reference copy toggling at 153 MHz (run L; run N reads the same pd_current figures in its table).
+reference copy toggling at 153 MHz (run O).
 
-Run N took 32.9 minutes on 8 cores and 164.7 minutes of CPU (163.0 user, 1.7 system), pytest
-included, against the 160 that leave room on a 2-core machine; run L took 205.4. By bench, from
-run N's folders (wall minutes of each run with up to 8 at a time): `vco` 8.1 to 8.2 a corner,
-`lock` at tt 31.8 (its preset included), `cycles` 4.9 to 6.4, `settle` 4.7 to 5.1, `pfd` 4.6 to
-5.1, `drift` 2.9 to 3.6, `hold` 2.3 to 2.9, `pump` 1.7 to 2.1, `iqbuf_fmax` 1.2 to 2.7, `tspc16`
-1.8 to 2.0, `iqdiv_fmax` 1.1 to 1.8, `bypass` 1.3 to 1.6, `pump_offset` 1.1 to 1.2, `vco_start`
-1.2 to 1.4 a temperature, `logic` 1.3, the three faults 2.4 together, and `lpf`, `refbuf`, `rccal`,
-`vref`, `pdcur` and `pump_dummy` under half a minute each. Most of the cut from run L is the kit's
-xhigh_po resistor moved to high_po outside the filter's R and its replicas (the note on the
-xhigh_po resistor's CPU time).
+Run O took 45.4 minutes on 8 cores and 244.5 minutes of CPU (241.6 user, 3.0 system), pytest
+included, against the 210 that this release allows (run N, before the model, spur and lock
+comparison, took 164.7). By bench, from run O's folders (wall minutes of each run with up to 8 at
+a time, close to its CPU): `lock` at tt 32.2 (its fit 5.0 and the whole transistor run 24.7 CPU
+minutes), at ss and ff 12.2 and 14.0 (fit 4.8 and 5.7, the 15-cycle transistor run 6.0 and 6.8),
+`vco` 8.5 to 8.8 a corner, `model` 7.6 to 8.6 (6.6 to 7.5 CPU minutes, of which the fit 4.7 to
+5.5 and the noise budget 1.2 to 1.5), `cycles` 5.1 to 6.4, `settle` 5.1 to 5.4, `spur` 4.3 to 4.4,
+`pfd` 4.1 to 4.5, `drift` 2.6 to 3.2, `pump` 2.1 to 2.7, `pump_offset` 2.0 to 2.5, `iqbuf_fmax` 1.1
+to 2.7, `vco_start` 2.2 to 5.2 a temperature, `hold` 1.5 to 1.9, `tspc16` 1.6 to 1.8, `logic` 1.8,
+`bypass` 1.4 to 1.5, `iqdiv_fmax` 0.9 to 1.4, the four faults 12.6 together (the model fault
+reruns the `model` bench at three corners), and `lpf`, `refbuf`, `rccal`, `vref`, `pdcur` and
+`pump_dummy` under half a minute each.
 
 ## Design point
 
@@ -287,7 +318,8 @@ and the tests, with the whole sign-off run (this is what `.ci/run` calls):
 Other targets: `make vco` (tuning bench at tt), `make logic` (the logic's self-checking bench
 around the model, and its reset test), `make cycles` (ten reference cycles started in lock), `make behavioural` (the loop with behavioural oscillator and dividers), `make design-point`
 (the oscillator, pump and filter benches at ss, then the design point from their figures),
-`make crossings` (each block's shortest bench at the crossings, into `doc/crossings.md`) and
+`make crossings` (each block's shortest bench at the crossings, into `doc/crossings.md`),
+`make crossings-model` (the `model` bench at the crossings, into `doc/crossings-model.md`) and
 `make plots` (tuning curves, lock transient and phase noise by source in `doc/plots/`).
 
 ## Open items
