@@ -3,12 +3,13 @@
 At ss_cold (ss, 1.71 V, -40 C, passives high) the `model` bench stops in its oscillator deck: the
 fit of the 20 mV vctrl step at 0.85 V gives a final move of -6.49 MHz, and `preset.fit_step`
 refuses a gain that does not rise with vctrl. No lock time, bandwidth, peaking or jitter is
-printed there. At ff_hot_low and ss_passives_low the same bench meets every row (doc/crossings-model.md).
+printed there. At the other three crossings the same bench meets every row (doc/crossings-model.md).
 
 | Crossing | Lock time (us) | Bandwidth (MHz) | Peaking (dB) | Jitter (ps, estimate) |
 |---|---|---|---|---|
 | ff_hot_low | 10.78 | 4.05 to 4.45 | 1.38 | 0.52 |
 | ss_passives_low | 10.80 | 3.58 to 4.44 | 1.44 | 0.60 |
+| ff_passives_high | 10.68 | 3.08 to 3.64 | 1.60 | 0.40 |
 | ss_cold | not printed | not printed | not printed | not printed |
 
 **Cause (not traced yet).** The step is taken 40 ns after the tank's start, and a 20 mV step moves
