@@ -618,14 +618,31 @@ def step_ratio(fraction, tau_ns, window=STEP_WINDOW_NS):
 
 
 def measure(workdir=None, fref_hz_list=FREFS):
-    """Every case value at the corner from the decks above; also the CPU seconds of each part."""
+    """Every case value at the corner from the decks above, run in workdir; also the CPU seconds of each part.
+
+    The decks take their folder from SIGNOFF_DIR, so it points at workdir for the fit alone and the
+    caller's own decks stay in the caller's folder.
+    """
     import os
+
+    if workdir is None:
+        return measure_here(fref_hz_list)
+    previous = os.environ.get("SIGNOFF_DIR")
+    os.environ["SIGNOFF_DIR"] = str(workdir)
+    try:
+        return measure_here(fref_hz_list)
+    finally:
+        if previous is None:
+            del os.environ["SIGNOFF_DIR"]
+        else:
+            os.environ["SIGNOFF_DIR"] = previous
+
+
+def measure_here(fref_hz_list=FREFS):
     import pump as pump_bench
     import rccal as rccal_bench
     import rccal_trim
 
-    if workdir is not None:
-        os.environ["SIGNOFF_DIR"] = str(workdir)
     cpu = {}
     used = ngspice_run.cpu_seconds()
 
