@@ -144,7 +144,8 @@ run alone starts the bench itself). Run N's 48 sweep points at tt differ from th
 
 In the ten-cycle run at tt the loop draws 27.95 mW in lock with its outputs loaded (run O). In
 power-down the analog blocks draw 9.3, 12.8 and 9.5 uA at tt, ss and ff, most of it the logic's
-reference copy toggling at 153 MHz (run O).
+reference copy toggling at 153 MHz (run O). Leakage at ff and 125 C raises it to 110 uA (the
+`pdcur` bench at ff, 1.71 V and 125 C, `make crossings` at 520f5da).
 
 Run O took 45.4 minutes on 8 cores and 244.5 minutes of CPU (241.6 user, 3.0 system), pytest
 included, against the 210 that this release allows (run N, before the model, spur and lock
@@ -272,7 +273,7 @@ flops raising en two to three logic cycles later.
 | Mode | Pins | Behaviour |
 |---|---|---|
 | Run | pd = 0, bypass = 0 | the start-up sequence, then lock monitoring |
-| Power-down | pd = 1 | sequencer and lock detector reset, analog blocks off, hold released; registers kept and reachable over SPI; under 13 uA of analog current (pd_current) |
+| Power-down | pd = 1 | sequencer and lock detector reset, analog blocks off, hold released; registers kept and reachable over SPI; 9.3 to 12.8 uA of analog current (pd_current) at tt, ss and ff, and 110 uA at ff and 125 C (leakage) |
 | Reference bypass | bypass = 1 | oscillator and pump off; the logic divides the reference by two in a flip-flop and that 50 % clock drives the CML divider, so the four phases run at fref/4 |
 
 Leaving power-down or bypass starts the sequence again from step 1.
