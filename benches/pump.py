@@ -20,12 +20,17 @@ PRESET = 14
 # Calibration with the present oscillator writes about 15 to 20 at tt, 24 to 26 at ss and 16 to 18
 # at ff. The offset row and the design point's small-signal gain are read over a fixed spread that
 # holds all of them, worst over the spread. The offset moves by under 0.5 ps a code over the spread
-# at every corner, so four codes are enough, and they keep the offset bench's CPU time down.
+# at every corner, so four codes are enough, and they keep the offset bench's CPU time down. The
+# small-signal gain at each code is the slope of net charge within 30 ps of zero net charge, where
+# the loop sits when locked.
 LOOP_CODES = (12, 17, 22, 28)
 UNIT_CODE = 17  # the design point's pump unit
 DC_CODES = tuple(sorted(set(CODES + LOOP_CODES + (UNIT_CODE,))))
-SMALL_LEADS = (30e-12, 100e-12)
 GAIN_LEVEL = 0.85
+# Near-lock sweep, one skew a cycle after the coincident start, read at the PFD's inputs
+NEAR_SKEWS = tuple(step * 10e-12 for step in range(-5, 6))
+NEAR_SPAN = 30e-12
+NEAR_POINTS = 4
 WINDOW = (0.40, 0.85, 1.30)
 START_TOLERANCE = 0.05
 COINCIDENT = 2
@@ -40,6 +45,10 @@ MAX_STEP = 50e-12
 # 0.007 away from fixed steps of 2.5 and 5 ps.
 TRTOL_GAIN = 7
 TRTOL_OFFSET = 2
+# The near-lock slope is read from small net charges too. At ff with code 17 and trim 31
+# (schematic, exploratory deck of the bench's chain) trtol 7 read 1.398 with 1.5 ps of scatter
+# between neighbouring points, trtol 2 read 1.379 and trtol 1 read 1.376.
+TRTOL_NEAR = TRTOL_OFFSET
 TAIL = 100e-12
 # The reference reaches the PFD through a kit buffer and refbuf, the feedback through the divider's
 # output stage, which is quicker by 120 ps at tt and 167 ps at ss. A short run measures the
@@ -138,16 +147,69 @@ def event_list():
     return delays
 
 
-def small_list():
-    """Start-up, then a lead and a lag of each small size."""
-    delays = [0.0]
-    for lead in SMALL_LEADS:
-        delays += [lead, -lead]
-    return delays
-
-
 def offset_list():
     return [0.0] * (1 + COINCIDENT)
+
+
+def near_list():
+    """Start-up, then each skew of the near-lock sweep in turn."""
+    return [0.0] + list(NEAR_SKEWS)
+
+
+def zero_charge_gain(skews, charges, icp, span=NEAR_SPAN, points=NEAR_POINTS):
+    """(gain, t0) of net charge against skew at the PFD's inputs: t0 where the charge crosses zero,
+    linear between the points either side, and the least-squares slope over Icp of the points within
+    span of t0. The skews may come in any order."""
+    if len(skews) != len(charges) or len(skews) < points:
+        raise BenchError(f"zero-charge gain needs a charge for each skew and {points} or more of them")
+    if not icp > 0 or not math.isfinite(icp):
+        raise BenchError(f"zero-charge gain needs a positive current, got {icp}")
+    pairs = []
+    for skew, charge in zip(skews, charges):
+        if not isinstance(skew, (int, float)) or not isinstance(charge, (int, float)) \
+                or not math.isfinite(skew) or not math.isfinite(charge):
+            raise BenchError(f"zero-charge gain: garbled point {skew!r}, {charge!r}")
+        pairs.append((float(skew), float(charge)))
+    pairs.sort()
+    if any(later[0] <= earlier[0] for earlier, later in zip(pairs, pairs[1:])):
+        raise BenchError("zero-charge gain: a skew is repeated")
+
+    # Zero crossing
+    zeros = []
+    for (t_a, q_a), (t_b, q_b) in zip(pairs, pairs[1:]):
+        if q_a == 0:
+            zeros.append(t_a)
+        elif q_a * q_b < 0:
+            zeros.append(t_a - q_a * (t_b - t_a) / (q_b - q_a))
+    if pairs[-1][1] == 0:
+        zeros.append(pairs[-1][0])
+    if not zeros:
+        raise BenchError("the net charge does not change sign over the skew sweep")
+    if len(zeros) > 1:
+        raise BenchError(f"the net charge changes sign {len(zeros)} times over the skew sweep")
+    zero = zeros[0]
+
+    # Slope near zero
+    near = [(skew, charge) for skew, charge in pairs if abs(skew - zero) <= span * (1 + 1e-9)]
+    if len(near) < points:
+        raise BenchError(f"only {len(near)} skews lie within {span * 1e12:.0f} ps of zero charge")
+    mean_t = sum(skew for skew, _ in near) / len(near)
+    mean_q = sum(charge for _, charge in near) / len(near)
+    slope = sum((skew - mean_t) * (charge - mean_q) for skew, charge in near) \
+        / sum((skew - mean_t) ** 2 for skew, _ in near)
+    return slope / icp, zero
+
+
+def near_gain(values, chain, icp, capacitance):
+    """(gain, t0) of a near-lock chain from the charge deck's log values with edges."""
+    skews, charges = [], []
+    for cycle in range(1, len(near_list())):
+        q, v_start, v_end, reference, feedback = need(values, [
+            f"q_{chain}_{cycle}", f"v_{chain}_{cycle}", f"v_{chain}_{cycle + 1}",
+            f"tr_{chain}_{cycle}", f"tf_{chain}_{cycle}"])
+        skews.append(feedback - reference)
+        charges.append(q + capacitance * (v_end - v_start))
+    return zero_charge_gain(skews, charges, icp)
 
 
 def offset_chain(volts, code):
@@ -205,20 +267,20 @@ def gain_figures(values, charge, capacitance):
         if abs(value - 1) * lead * 1e12 > IDEAL_WIDTH_PS:
             raise BenchError(f"the ideal source reads a charge gain of {value:.4f} at {lead * 1e12:.0f} ps: the measure is broken")
 
-    # Small-signal gain: the slope of delivered charge between the two small leads, so the PFD's
-    # width error and any offset drop out.
+    # Small-signal gain near lock
     small = {}
+    zeros = {}
     for code in LOOP_CODES:
         icp = need(values, [f"icp_c{code}_v085"])[0]
-        net = [charge(f"s{code}", 1 + 2 * index, capacitance) - charge(f"s{code}", 2 + 2 * index, capacitance)
-               for index in range(len(SMALL_LEADS))]
-        small[f"c{code}"] = (net[-1] - net[0]) / (2 * icp * (SMALL_LEADS[-1] - SMALL_LEADS[0]))
+        small[f"c{code}"], zeros[f"c{code}"] = near_gain(values, f"s{code}", icp, capacitance)
 
     figures = {"charge_gain_min": worst_low(gains)[1], "ideal_gain_min": worst_low(ideal)[1],
                "ideal_gain_max": -worst_low({name: -value for name, value in ideal.items()})[1],
-               "small_gain_min": worst_low(small)[1]}
+               "small_gain_min": worst_low(small)[1],
+               "small_gain_max": -worst_low({name: -value for name, value in small.items()})[1]}
     for name, value in small.items():
         figures[f"small_gain_{name}"] = value
+        figures[f"small_t0_{name}_ps"] = zeros[name] * 1e12
     for name, value in gains.items():
         figures[f"gain_{name}"] = value
     return figures
@@ -466,6 +528,11 @@ def gain_chains(dc):
     return [(f"p{code}", code, GAIN_LEVEL, dc[f"icp_c{code}_v085"] if code == PRESET else None) for code in CODES]
 
 
+def near_deck(chain, wait):
+    """The near-lock sweep of one chain, with its edges."""
+    return charge_deck([chain], near_list(), wait, edges=True, trtol=TRTOL_NEAR)
+
+
 def small_chains():
     return [(f"s{code}", code, GAIN_LEVEL, None) for code in LOOP_CODES]
 
@@ -554,8 +621,8 @@ def main(bench="pump"):
         values.update(numbers(run(f"pump_gain_{chain[0]}", charge_deck([chain], event_list(), wait)),
                               r"[qv]_[a-z0-9]+_\d+"))
     for chain in small_chains():
-        values.update(numbers(run(f"pump_small_{chain[0]}", charge_deck([chain], small_list(), wait)),
-                              r"[qv]_[a-z0-9]+_\d+"))
+        values.update(numbers(run(f"pump_small_{chain[0]}", near_deck(chain, wait)),
+                              rf"(?:[qv]_[a-z0-9]+_\d+|{EDGE_NAMES})"))
     charge = pump_figures(values, dc["cout_ff"] * 1e-15, ("gain",))
 
     printed = {"rtrim_code": trim["code"], **charge, **settle, "feedback_wait_ps": wait * 1e12}

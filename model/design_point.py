@@ -48,10 +48,11 @@ TAU2 = 0.25e-6
 C1 = 36e-12
 R = TAU2 / C1
 C2 = C1 / B
-# The pump's small-signal gain, worst of codes 12, 17, 22 and 28 (1.166 at code 22, the slope of
-# delivered charge between 30 and 100 ps of lead; `signoff sim signoff/clavenn.toml pump --corner
-# ss` at 000caa2, schematic), times the oscillator's step Kvco over its static slope (0.9776 from
-# `make design-point` at 6ad25a5).
+# The pump's small-signal gain, worst of codes 12, 17, 22 and 28 of the slope of net charge within
+# 30 ps of zero net charge, times the oscillator's step Kvco over its static slope (0.9776 from
+# `make design-point` at 6ad25a5). The 1.166 here (code 22) is the earlier reading, the slope
+# between 30 and 100 ps of lead (`signoff sim signoff/clavenn.toml pump --corner ss` at 000caa2,
+# schematic), which misses the steeper slope near zero charge.
 GAIN = 1.166 * 0.9776
 
 # Pump DAC: Icp = Iu (OFFSET + code), code 0 to 31. Iu is the pump bench's unit at tt and its trim

@@ -226,12 +226,13 @@ def oscillator_figures(path):
 # PUMP
 # DC currents of one pump held up and one held down at each code over the window, and the
 # delivered charge of the PFD and pump into the filter. The chain at code 20 reads leads and lags
-# of 30 to 600 ps; the others read 30 and 100 ps only, whose difference is the small-signal gain,
-# at the codes and lock levels calibration leaves.
+# of 30 to 600 ps for the pump model. The others sweep the skew near lock as the pump bench does,
+# whose slope near zero net charge is the small-signal gain, at the codes and lock levels
+# calibration leaves.
 PUMP_DC_CODES = (0, 10, 20, 31)
 PUMP_WIDTHS_PS = (30, 100, 300, 600)
 PUMP_LARGE = ("g20", 20, 0.85)
-PUMP_SMALL = (("c12", 12, 0.85), ("c28", 28, 0.85), ("l20", 20, 0.62), ("h20", 20, 0.95))
+PUMP_SMALL = (("c12", 12, 0.85), ("c20", 20, 0.85), ("c28", 28, 0.85), ("l20", 20, 0.62), ("h20", 20, 0.95))
 PUMP_OFFSET = 9
 
 
@@ -273,12 +274,10 @@ def net_charges(values, chain, cycles, own):
 
 
 def charge_gains(nets, icp, widths_ps):
-    """g(t) = net / (2 Icp t) at each width, and the small-signal gain between the first two."""
-    if icp <= 0 or len(nets) != len(widths_ps) or len(nets) < 2:
+    """g(t) = net / (2 Icp t) at each width."""
+    if icp <= 0 or len(nets) != len(widths_ps) or not nets:
         raise FitError("charge gains need a current and a net charge for each width")
-    large = [net / (2 * icp * width * 1e-12) for net, width in zip(nets, widths_ps)]
-    small = (nets[1] - nets[0]) / (2 * icp * (widths_ps[1] - widths_ps[0]) * 1e-12)
-    return large, small
+    return [net / (2 * icp * width * 1e-12) for net, width in zip(nets, widths_ps)]
 
 
 def pump(bench, trim_code):
@@ -304,24 +303,30 @@ def pump(bench, trim_code):
         "model_pump_align", bench.charge_deck(align, [0.0] * bench.ALIGN_CYCLES, bench.FEEDBACK_WAIT,
                                               edges=True, charges=False, trtol=bench.TRTOL_OFFSET)),
         bench.EDGE_NAMES))
-    chains = [(PUMP_LARGE, PUMP_WIDTHS_PS)] + [(chain, PUMP_WIDTHS_PS[:2]) for chain in PUMP_SMALL]
-    for (name, code, volts), widths in chains:
-        delays = [0.0]
-        for width in widths:
-            delays += [width * 1e-12, -width * 1e-12]
-        log = ngspice_run.run(f"model_pump_{name}", bench.charge_deck([(name, code, volts, None)], delays, wait))
-        found = bench.numbers(log, r"[qv]_[a-z0-9]+_\d+")
+    for name, code, volts in (PUMP_LARGE,) + PUMP_SMALL:
+        if name == PUMP_LARGE[0]:
+            delays = [0.0]
+            for width in PUMP_WIDTHS_PS:
+                delays += [width * 1e-12, -width * 1e-12]
+            deck = bench.charge_deck([(name, code, volts, None)], delays, wait)
+            pattern = r"[qv]_[a-z0-9]+_\d+"
+        else:
+            deck = bench.near_deck((name, code, volts, None), wait)
+            pattern = rf"(?:[qv]_[a-z0-9]+_\d+|{bench.EDGE_NAMES})"
+        found = bench.numbers(ngspice_run.run(f"model_pump_{name}", deck), pattern)
         start = found.get(f"v_{name}_0")
         if start is None or abs(start - volts) > bench.START_TOLERANCE:
             raise FitError(f"pump chain {name} starts at {start} V instead of {volts} V")
         icp = unit_fit_at(sides, code, volts)
-        large, small = charge_gains(net_charges(found, name, len(widths), cout), icp, widths)
         if name == PUMP_LARGE[0]:
-            for width, gain in zip(widths, large):
+            large = charge_gains(net_charges(found, name, len(PUMP_WIDTHS_PS), cout), icp, PUMP_WIDTHS_PS)
+            for width, gain in zip(PUMP_WIDTHS_PS, large):
                 values[f"pump_gain_t{width:03d}"] = gain
-            values[f"pump_small_gain_c{code:02d}_v{round(volts * 100):03d}"] = small
         else:
-            values[f"pump_small_gain_c{code:02d}_v{round(volts * 100):03d}"] = small
+            gain, zero = bench.near_gain(found, name, icp, cout)
+            level = f"c{code:02d}_v{round(volts * 100):03d}"
+            values[f"pump_small_gain_{level}"] = gain
+            values[f"pump_zero_charge_{level}_ps"] = zero * 1e12
     values["pump_feedback_wait_ps"] = wait * 1e12
     return values
 
@@ -338,8 +343,8 @@ def unit_fit_at(sides, code, volts):
 
 
 def small_gain(values, code, volts):
-    """The pump's small-signal delivered gain at a code and vctrl: the code's and the level's
-    departures from the centre chain added."""
+    """The pump's small-signal delivered gain at a code and vctrl, the slope of net charge within
+    30 ps of zero net charge: the code's and the level's departures from the centre chain added."""
     codes = sorted(int(name[len("pump_small_gain_c"):][:2]) for name in values
                    if name.startswith("pump_small_gain_c") and name.endswith("_v085"))
     levels = sorted(int(name[-3:]) / 100 for name in values

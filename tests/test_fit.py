@@ -100,21 +100,114 @@ def test_charge_gains_known_answer_and_sign():
     widths = (30, 100)
     # 1.1 Icp t plus an offset charge of 2 fC in each lead less lag
     nets = [2 * icp * 1.1 * width * 1e-12 + 2e-15 for width in widths]
-    large, small = fit.charge_gains(nets, icp, widths)
-    assert small == pytest.approx(1.1)
+    large = fit.charge_gains(nets, icp, widths)
+    assert large[0] == pytest.approx(1.1 + 2e-15 / (2 * icp * 30e-12))
     assert large[1] == pytest.approx(1.1 + 2e-15 / (2 * icp * 100e-12))
-    swapped, small_swapped = fit.charge_gains([-net for net in nets], icp, widths)
-    assert small_swapped == pytest.approx(-1.1)
+    swapped = fit.charge_gains([-net for net in nets], icp, widths)
+    assert swapped[1] == pytest.approx(-large[1])
     with pytest.raises(fit.FitError):
         fit.charge_gains(nets, 0.0, widths)
-
-
-def test_net_charges_adds_the_pump_side_charge():
-    values = {"q_c_1": 10e-15, "v_c_1": 0.85, "v_c_2": 0.86, "q_c_2": -4e-15, "v_c_3": 0.85}
-    # lead: 10 fC + 0.2 pF x 10 mV; lag: -4 fC + 0.2 pF x -10 mV
-    assert fit.net_charges(values, "c", 1, 0.2e-12) == pytest.approx([12e-15 + 6e-15])
     with pytest.raises(fit.FitError):
-        fit.net_charges({"q_c_1": 1e-15}, "c", 1, 0.2e-12)
+        fit.charge_gains(nets[:1], icp, widths)
+
+
+# Slope near zero charge and zero-charge skew of each fitted chain
+NEAR = {"c12": (1.30, 4e-12), "c20": (1.40, -3e-12), "c28": (1.45, 2e-12), "l20": (1.35, 0.0), "h20": (1.50, 6e-12)}
+
+
+def fake_pump_run(bench, unit=20e-6, logs=None):
+    """A stand-in for ngspice that answers each of the fit's pump decks from known currents and slopes."""
+    def run(name, lines):
+        if logs is not None:
+            logs.append(name)
+        chain = name[len("model_pump_"):]
+        if chain.startswith("dc_c"):
+            code = int(chain[4:])
+            return "\n".join(f"{side}_c{code}_{bench.tag(volts)} = {unit * (9 + code):.6e}"
+                             for side in ("iup", "idn") for volts in bench.WINDOW)
+        if chain == "idle":
+            return "cout = 2e-13"
+        if chain == "align":
+            return "tr_a_0 = 3.3e-9\ntf_a_0 = 3.25e-9\ntr_a_1 = 9.97e-9\ntf_a_1 = 9.92e-9"
+        code, volts = {name: (code, volts) for name, code, volts in (fit.PUMP_LARGE,) + fit.PUMP_SMALL}[chain]
+        icp = unit * (9 + code)
+        out = []
+        if chain == fit.PUMP_LARGE[0]:
+            delays = [0.0]
+            for width in fit.PUMP_WIDTHS_PS:
+                delays += [width * 1e-12, -width * 1e-12]
+            charges = [icp * delay for delay in delays]
+        else:
+            slope, zero = NEAR[chain]
+            delays = bench.near_list()
+            charges = [icp * slope * (delay - zero) for delay in delays]
+            for cycle, delay in enumerate(delays):
+                out += [f"tr_{chain}_{cycle} = {cycle * 6.6e-9:.6e}", f"tf_{chain}_{cycle} = {cycle * 6.6e-9 + delay:.6e}"]
+        for cycle, charge in enumerate(charges):
+            out += [f"q_{chain}_{cycle} = {charge:.6e}", f"v_{chain}_{cycle} = {volts}"]
+        out.append(f"v_{chain}_{len(charges)} = {volts}")
+        return "\n".join(out)
+    return run
+
+
+@pytest.fixture
+def pump_bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    import pump
+    return pump
+
+
+def test_pump_fit_reads_the_slope_near_zero_charge(monkeypatch, pump_bench):
+    monkeypatch.setattr(fit.ngspice_run, "run", fake_pump_run(pump_bench))
+    values = fit.pump(pump_bench, 5)
+    for chain, code, volts in fit.PUMP_SMALL:
+        level = f"c{code:02d}_v{round(volts * 100):03d}"
+        assert values[f"pump_small_gain_{level}"] == pytest.approx(NEAR[chain][0])
+        assert values[f"pump_zero_charge_{level}_ps"] == pytest.approx(NEAR[chain][1] * 1e12)
+    assert values["pump_gain_t030"] == pytest.approx(1.0)
+    assert values["pump_gain_t600"] == pytest.approx(1.0)
+    assert fit.small_gain(values, 20, 0.85) == pytest.approx(1.40)
+    assert fit.small_gain(values, 28, 0.95) == pytest.approx(1.45 + 1.50 - 1.40)
+
+
+def test_pump_fit_near_chains_read_the_edges(monkeypatch, pump_bench):
+    decks = []
+
+    def capture(name, lines):
+        decks.append((name, lines))
+        return fake_pump_run(pump_bench)(name, lines)
+    monkeypatch.setattr(fit.ngspice_run, "run", capture)
+    fit.pump(pump_bench, 5)
+    near = {name: lines for name, lines in decks if name[len("model_pump_"):] in NEAR}
+    assert len(near) == len(fit.PUMP_SMALL)
+    for lines in near.values():
+        assert any(line.startswith(".meas tran tf_") for line in lines)
+        assert f"trtol={pump_bench.TRTOL_NEAR}" in next(line for line in lines if line.startswith(".options"))
+
+
+def test_pump_fit_without_sign_change_fails(monkeypatch, pump_bench):
+    honest = fake_pump_run(pump_bench)
+
+    def shifted(name, lines):
+        log = honest(name, lines)
+        if name == "model_pump_c28":
+            # every charge of the chain moved well into the lead
+            log = "\n".join(f"{line.split(' = ')[0]} = {float(line.split(' = ')[1]) + 1e-13:.6e}"
+                            if line.startswith("q_") else line for line in log.splitlines())
+        return log
+    monkeypatch.setattr(fit.ngspice_run, "run", shifted)
+    with pytest.raises(fit.FitError, match="sign"):
+        fit.pump(pump_bench, 5)
+
+
+@pytest.mark.parametrize("broken", ["tf_l20_4x =", "tf_l20_4 = nan #"])
+def test_pump_fit_missing_or_garbled_edge_fails(monkeypatch, pump_bench, broken):
+    honest = fake_pump_run(pump_bench)
+    monkeypatch.setattr(fit.ngspice_run, "run", lambda name, lines: honest(name, lines).replace("tf_l20_4 =", broken))
+    with pytest.raises(fit.FitError, match="tf_l20_4"):
+        fit.pump(pump_bench, 5)
 
 
 CASE = {"pump_small_gain_c12_v085": 1.10, "pump_small_gain_c20_v085": 1.15, "pump_small_gain_c28_v085": 1.25,

@@ -27,7 +27,7 @@ def charge_values(gain=1.0, offset=0.0, step=0.0, lag_scale=1.0, ideal_gain=1.0,
             values[f"icp_c{code}_{pump.tag(volts)}"] = ICP
     chains = [(f"p{code}", gain, True, pump.event_list()) for code in pump.CODES]
     chains += [(f"i{pump.PRESET}", ideal_gain, False, pump.event_list())]
-    chains += [(f"s{code}", gain, True, pump.small_list()) for code in pump.LOOP_CODES]
+    chains += [(f"s{code}", gain, True, pump.near_list()) for code in pump.LOOP_CODES]
     chains += [(pump.offset_chain(volts, code)[0], gain, True, pump.offset_list())
                for code in pump.LOOP_CODES for volts in pump.WINDOW]
     for chain, chain_gain, own, delays in chains:
@@ -37,6 +37,7 @@ def charge_values(gain=1.0, offset=0.0, step=0.0, lag_scale=1.0, ideal_gain=1.0,
             values[f"v_{chain}_{cycle}"] = volts
             if chain.startswith("o"):
                 delay = leads.get(chain, 0.0)
+            if chain.startswith(("o", "s")):
                 values[f"tr_{chain}_{cycle}"] = 10e-9 * cycle
                 values[f"tf_{chain}_{cycle}"] = 10e-9 * cycle + delay
             charge = chain_gain * ICP * delay * (lag_scale if delay < 0 and own else 1.0) + extra
@@ -120,36 +121,139 @@ def test_own_capacitance_is_added_back():
 def test_small_gain_known():
     figures = pump.pump_figures(charge_values(gain=0.96), CAPACITANCE)
     assert figures["small_gain_min"] == pytest.approx(0.96)
+    assert figures["small_gain_max"] == pytest.approx(0.96)
     assert figures["small_gain_c12"] == pytest.approx(0.96)
     assert figures["small_gain_c28"] == pytest.approx(0.96)
+    assert figures["small_t0_c17_ps"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_small_gain_ignores_offset_and_short_lag_edges():
-    # a constant charge a cycle and the pump's own capacitance cancel in the slope between leads
+def test_small_gain_ignores_offset_and_own_capacitance():
+    # 3 fC a cycle at 500 uA is 6 ps of lead, so the charge crosses zero 6 ps into the lag
     figures = pump.pump_figures(charge_values(offset=3e-15, step=1e-3), CAPACITANCE)
     assert figures["small_gain_min"] == pytest.approx(1.0)
+    assert figures["small_t0_c22_ps"] == pytest.approx(-6.0)
+
+
+def scaled_near(values, code, scale):
+    """A near-lock chain whose charge has the slope `scale`."""
+    for cycle in range(1, len(pump.near_list())):
+        values[f"q_s{code}_{cycle}"] *= scale
 
 
 def test_small_gain_worst_either_order():
     values = charge_values()
-    for code, scale in ((12, 0.9), (28, 1.0)):
-        for cycle in (3, 4):
-            values[f"q_s{code}_{cycle}"] *= scale
-    first = pump.pump_figures(values, CAPACITANCE)["small_gain_min"]
+    scaled_near(values, 12, 1.3)
+    scaled_near(values, 28, 1.4)
+    first = pump.pump_figures(values, CAPACITANCE)
     values = charge_values()
-    for code, scale in ((12, 1.0), (28, 0.9)):
-        for cycle in (3, 4):
-            values[f"q_s{code}_{cycle}"] *= scale
-    second = pump.pump_figures(values, CAPACITANCE)["small_gain_min"]
-    # 100 ps at 0.9 against 30 ps at 1: (180 - 60) / 140
-    assert first == pytest.approx(120 / 140)
-    assert second == pytest.approx(120 / 140)
+    scaled_near(values, 12, 1.4)
+    scaled_near(values, 28, 1.3)
+    second = pump.pump_figures(values, CAPACITANCE)
+    for figures in (first, second):
+        assert figures["small_gain_min"] == pytest.approx(1.0)
+        assert figures["small_gain_max"] == pytest.approx(1.4)
+
+
+def test_small_gain_reads_the_edges_at_the_pfd():
+    # the feedback reaches the PFD 5 ps later than imposed in every cycle: the same charge is read
+    # against skews 5 ps larger, so zero charge moves by 5 ps and the slope stays
+    values = charge_values()
+    for cycle in range(len(pump.near_list())):
+        values[f"tf_s17_{cycle}"] += 5e-12
+    figures = pump.pump_figures(values, CAPACITANCE)
+    assert figures["small_t0_c17_ps"] == pytest.approx(5.0)
+    assert figures["small_gain_c17"] == pytest.approx(1.0)
 
 
 def test_short_lag_lowers_gain():
     # a lag that delivers 0.8 of its charge: (1 + 0.8) / 2
     figures = pump.pump_figures(charge_values(lag_scale=0.8), CAPACITANCE)
     assert figures["charge_gain_min"] == pytest.approx(0.9)
+
+
+# ZERO-CHARGE GAIN
+
+def line_charges(slope, offset_ps, skews=pump.NEAR_SKEWS):
+    return [ICP * (slope * skew + offset_ps * 1e-12) for skew in skews]
+
+
+def test_zero_charge_gain_known():
+    gain, zero = pump.zero_charge_gain(list(pump.NEAR_SKEWS), line_charges(1.4, 7.0), ICP)
+    assert gain == pytest.approx(1.4, rel=0.01)
+    assert zero == pytest.approx(-5e-12)
+
+
+def test_zero_charge_gain_reads_the_centre_not_the_chord():
+    # slope 1.5 within 12 ps of zero and 1.0 beyond, zero at +4 ps: the chord over the sweep reads
+    # about 1.1, the centre slope 1.5 minus what the points at +-20 and +-30 ps pull down
+    def steep(skew):
+        t = skew - 4e-12
+        core = 1.5 * max(-12e-12, min(12e-12, t))
+        return ICP * (core + (t - max(-12e-12, min(12e-12, t))))
+    skews = [step * 2e-12 for step in range(-25, 26)]
+    gain, zero = pump.zero_charge_gain(skews, [steep(skew) for skew in skews], ICP, span=10e-12)
+    assert gain == pytest.approx(1.5, rel=0.01)
+    assert zero == pytest.approx(4e-12)
+    gain, _ = pump.zero_charge_gain(list(pump.NEAR_SKEWS), [steep(skew) for skew in pump.NEAR_SKEWS], ICP)
+    chord = (steep(50e-12) - steep(-50e-12)) / (ICP * 100e-12)
+    assert gain > chord + 0.15
+
+
+def test_zero_charge_gain_either_order():
+    skews = list(pump.NEAR_SKEWS)
+    charges = line_charges(1.2, -3.0)
+    ascending = pump.zero_charge_gain(skews, charges, ICP)
+    descending = pump.zero_charge_gain(skews[::-1], charges[::-1], ICP)
+    assert descending == pytest.approx(ascending)
+    assert ascending[0] == pytest.approx(1.2)
+
+
+def test_zero_charge_gain_swapped_sign_reads_negative():
+    gain, zero = pump.zero_charge_gain(list(pump.NEAR_SKEWS), [-q for q in line_charges(1.2, 6.0)], ICP)
+    assert gain == pytest.approx(-1.2)
+    assert zero == pytest.approx(-5e-12)
+
+
+def test_zero_charge_gain_window():
+    # zero at -42 ps: only -50, -40, -30 and -20 ps lie within 30 ps, exactly the fewest allowed
+    gain, zero = pump.zero_charge_gain(list(pump.NEAR_SKEWS), line_charges(1.1, 46.2), ICP)
+    assert zero == pytest.approx(-42e-12)
+    assert gain == pytest.approx(1.1)
+    # 20 ps steps with zero at -5 ps leave only -20, 0 and 20 ps
+    sparse = [step * 20e-12 for step in range(-3, 4)]
+    with pytest.raises(pump.BenchError, match="within"):
+        pump.zero_charge_gain(sparse, line_charges(1.0, 5.0, sparse), ICP)
+
+
+def test_zero_charge_gain_without_sign_change_fails():
+    with pytest.raises(pump.BenchError, match="sign"):
+        pump.zero_charge_gain(list(pump.NEAR_SKEWS), line_charges(1.0, 60.0), ICP)
+    with pytest.raises(pump.BenchError, match="sign"):
+        pump.zero_charge_gain(list(pump.NEAR_SKEWS), line_charges(1.0, -60.0), ICP)
+
+
+def test_zero_charge_gain_garbled_fails():
+    skews = list(pump.NEAR_SKEWS)
+    charges = line_charges(1.0, 0.0)
+    for broken in (float("nan"), float("inf"), None, "1e-15"):
+        bad = list(charges)
+        bad[3] = broken
+        with pytest.raises(pump.BenchError):
+            pump.zero_charge_gain(skews, bad, ICP)
+    with pytest.raises(pump.BenchError):
+        pump.zero_charge_gain(skews, charges[:-1], ICP)
+    with pytest.raises(pump.BenchError):
+        pump.zero_charge_gain(skews, charges, 0.0)
+    with pytest.raises(pump.BenchError, match="repeated"):
+        pump.zero_charge_gain(skews[:5] + skews[4:5], charges[:6], ICP)
+    wobbly = list(charges)
+    wobbly[1] = -wobbly[1]
+    with pytest.raises(pump.BenchError, match="times"):
+        pump.zero_charge_gain(skews, wobbly, ICP)
+
+
+def test_near_list_known():
+    assert pump.near_list() == pytest.approx([0.0] + [step * 10e-12 for step in range(-5, 6)])
 
 
 # CODES READ
@@ -186,11 +290,10 @@ def test_worst_offset_at_an_inner_code():
 def test_small_gain_worst_at_an_inner_code():
     for low in (17, 22):
         values = charge_values()
-        for cycle in (3, 4):
-            values[f"q_s{low}_{cycle}"] *= 0.9
+        scaled_near(values, low, 0.9)
         figures = pump.pump_figures(values, CAPACITANCE)
-        assert figures["small_gain_min"] == pytest.approx(120 / 140)
-        assert figures[f"small_gain_c{low}"] == pytest.approx(120 / 140)
+        assert figures["small_gain_min"] == pytest.approx(0.9)
+        assert figures[f"small_gain_c{low}"] == pytest.approx(0.9)
 
 
 def test_worst_low_either_order():
@@ -248,6 +351,10 @@ def test_missing_charge_fails():
 def test_missing_small_chain_fails():
     values = charge_values()
     del values["q_s22_3"]
+    with pytest.raises(pump.BenchError):
+        pump.pump_figures(values, CAPACITANCE)
+    values = charge_values()
+    del values["tf_s12_7"]
     with pytest.raises(pump.BenchError):
         pump.pump_figures(values, CAPACITANCE)
 
