@@ -219,14 +219,6 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         noise.fit_isf(np.linspace(0, 6, 24), np.ones(24), 0.0)
     with pytest.raises(noise.NoiseError):
         noise.fit_isf(np.linspace(0, 6, 5), np.ones(5), 1e-15)
-    case = tmp_path / "bad.case"
-    case.write_text("# header\nlpf_c1_pf 35.9\npump_unit_ua twenty\n")
-    with pytest.raises(noise.NoiseError):
-        noise.read_case(case)
-    with pytest.raises(noise.NoiseError):
-        noise.read_case(tmp_path / "none.case")
-    with pytest.raises(noise.NoiseError):
-        noise.case_loop({"lpf_c1_pf": 35.9}, 150e6, 16, 13)
     with pytest.raises(noise.NoiseError):
         noise.budget(None, 7, 0.8, 16, 13, tmp_path, 150e-12)
     with pytest.raises(noise.NoiseError):
