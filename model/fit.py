@@ -1,6 +1,8 @@
 """Model parameters at the corner from short transistor decks of each block, and the case file."""
 
+import contextlib
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -617,25 +619,31 @@ def step_ratio(fraction, tau_ns, window=STEP_WINDOW_NS):
     return 1 - fraction * tau_ns / (stop - start) * (math.exp(-start / tau_ns) - math.exp(-stop / tau_ns))
 
 
-def measure(workdir=None, fref_hz_list=FREFS):
+def measure(workdir=None, fref_hz_list=FREFS, header=None):
     """Every case value at the corner from the decks above, run in workdir; also the CPU seconds of each part.
 
-    The decks take their folder from SIGNOFF_DIR, so it points at workdir for the fit alone and the
-    caller's own decks stay in the caller's folder.
+    The decks take their folder from SIGNOFF_DIR and their models and temperature from
+    SIGNOFF_HEADER, so these point at workdir and header for the fit alone and the caller's own
+    decks keep the caller's folder and header.
     """
-    import os
+    with pointed(SIGNOFF_DIR=workdir, SIGNOFF_HEADER=header):
+        return measure_here(fref_hz_list)
 
-    if workdir is None:
-        return measure_here(fref_hz_list)
-    previous = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = str(workdir)
+
+@contextlib.contextmanager
+def pointed(**names):
+    """The environment with each name that is given a value set to it, restored afterwards."""
+    given = {name: str(value) for name, value in names.items() if value is not None}
+    previous = {name: os.environ.get(name) for name in given}
+    os.environ.update(given)
     try:
-        return measure_here(fref_hz_list)
+        yield
     finally:
-        if previous is None:
-            del os.environ["SIGNOFF_DIR"]
-        else:
-            os.environ["SIGNOFF_DIR"] = previous
+        for name, value in previous.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
 
 
 def measure_here(fref_hz_list=FREFS):

@@ -8,10 +8,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Slow and cold, fast and hot at low supply, and the passives against the transistors.
+# Slow and cold, fast and hot at either supply, and the passives against the transistors.
 CROSSINGS = {
     "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
     "ff_hot_low": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
+    "ff_hot_high": dict(process="ff", vdd=1.89, temp=125, res="low", cap="low"),
     "ss_passives_low": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low"),
     "ff_passives_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
 }

@@ -36,6 +36,7 @@ def test_configuration_adds_each_crossing(tmp_path):
     corners = {corner["name"]: corner for corner in parsed["corner"]}
     assert corners["ss_cold"] == {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"}
     assert corners["ff_hot_low"]["vdd"] == 1.71 and corners["ff_hot_low"]["temp"] == 125
+    assert corners["ff_hot_high"] == {"name": "ff_hot_high", "process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"}
     # the passives run against the transistors' corner
     assert corners["ss_passives_low"]["res"] == "low" and corners["ff_passives_high"]["res"] == "high"
 
@@ -68,6 +69,7 @@ def test_parse_rejects_a_garbled_log(text):
 def test_split_names_at_the_crossing():
     assert crossings.split("iqdiv_fmax_ss_passives_low") == ("iqdiv_fmax", "ss_passives_low")
     assert crossings.split("pfd_ff_hot_low") == ("pfd", "ff_hot_low")
+    assert crossings.split("model_ff_hot_high") == ("model", "ff_hot_high")
     with pytest.raises(RuntimeError):
         crossings.split("pfd_tt")
 
