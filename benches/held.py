@@ -77,14 +77,18 @@ def calibrated(values, runs):
 
 def held(values, runs):
     """Each reference's operating point with the codes of `runs` on the fit `values`, locked where
-    the held band's curve reaches N fref: {fref: point}."""
-    points = {}
+    the held band's curve reaches N fref: {fref: point}, and the references that would lose lock."""
+    points, lost = {}, {}
     for fref, run in runs.items():
         band, code, rtrim = int(run["band"]), int(run["code"]), int(run["rtrim"])
-        level = lock_level(values, band, fref)
+        try:
+            level = lock_level(values, band, fref)
+        except HeldError as error:
+            lost[fref] = str(error)
+            continue
         points[fref] = dict(band=band, code=code, rtrim=rtrim, level=level,
                             response=operating_point(values, band, code, rtrim, level, fref))
-    return points
+    return points, lost
 
 
 def figures(points):
@@ -110,6 +114,13 @@ def trace(label, points):
               f"vctrl {point['level']:.4f} V kvco {loop.kvco / 1e6:.1f} MHz/V icp {loop.icp * 1e6:.2f} uA "
               f"gain {loop.gain:.3f} bw {bandwidth / 1e6:.3f} MHz (continuous {continuous / 1e6:.3f}) "
               f"peaking {peaking:.3f} dB")
+
+
+def show(printed):
+    for name, value in printed.items():
+        if not math.isfinite(value):
+            raise HeldError(f"{name} is {value}")
+        print(f"{name} = {value:.4f}")
 
 
 def main():
@@ -143,30 +154,34 @@ def main():
             runs[temp][fref] = model_bench.check_run(fref, run_model.cold_start(case, fref, folder))
     model_cpu = cpu_seconds() - fit_cpu
 
-    # CALIBRATED AND HELD
+    # CALIBRATED WHERE IT RUNS
     cold, hot = TEMPS
+    print(f"# model at {corner}'s process, supply and passives, references {FREFS[0] / 1e6:.1f} to "
+          f"{FREFS[-1] / 1e6:.1f} MHz; ends: calibrated and run at {cold} and at {hot} C")
     ends = {temp: calibrated(values[temp], runs[temp]) for temp in TEMPS}
-    kept = {hot: held(values[hot], runs[cold]), cold: held(values[cold], runs[hot])}
     for temp in TEMPS:
         trace(f"calibrated and run at {temp} C", ends[temp])
-    trace(f"calibrated at {cold} C, run at {hot} C", kept[hot])
-    trace(f"calibrated at {hot} C, run at {cold} C", kept[cold])
-
     printed = {}
     for temp in TEMPS:
         printed.update({f"ends_{name_of(temp)}_{name}": value for name, value in figures(ends[temp]).items()})
-        printed.update({f"held_{name_of(temp)}_{name}": value for name, value in figures(kept[temp]).items()})
     printed.update({f"ends_{name}": value for name, value in worst(*(figures(ends[t]) for t in TEMPS)).items()})
-    printed.update({f"held_{name}": value for name, value in worst(*(figures(kept[t]) for t in TEMPS)).items()})
-    print(f"# model at {corner}'s process, supply and passives; ends: calibrated and run at {cold} and {hot} C; "
-          f"held_hot: calibrated at {cold} C, run at {hot} C; held_cold: calibrated at {hot} C, run at {cold} C; "
-          f"references {FREFS[0] / 1e6:.1f} to {FREFS[-1] / 1e6:.1f} MHz")
-    for name, value in printed.items():
-        if not math.isfinite(value):
-            raise HeldError(f"{name} is {value}")
-        print(f"{name} = {value:.4f}")
+    show(printed)
+
+    # CODES HELD
+    print(f"# held_hot: calibrated at {cold} C, run at {hot} C; held_cold: calibrated at {hot} C, run at {cold} C")
+    kept, lost = {}, {}
+    for calibration, run in ((cold, hot), (hot, cold)):
+        kept[run], lost[run] = held(values[run], runs[calibration])
+        trace(f"calibrated at {calibration} C, run at {run} C", kept[run])
+        for fref, reason in lost[run].items():
+            print(f"# calibrated at {calibration} C, run at {run} C, {fref / 1e6:.1f} MHz: {reason}")
     print(f"# cpu fits {fit_cpu:.1f} s, model runs {model_cpu:.1f} s")
     print(f"cpu_s = {cpu_seconds():.1f}")
+    if any(lost.values()):
+        raise HeldError(f"with the codes held, {sum(map(len, lost.values()))} references would not hold lock")
+    printed = {f"held_{name_of(temp)}_{name}": value for temp in TEMPS for name, value in figures(kept[temp]).items()}
+    printed.update({f"held_{name}": value for name, value in worst(*(figures(kept[t]) for t in TEMPS)).items()})
+    show(printed)
 
 
 if __name__ == "__main__":

@@ -60,6 +60,12 @@ def test_lock_level_interpolates_between_points():
     assert level == pytest.approx(0.70 + 0.05 * (4.8e9 - 4.79525e9) / (4.804e9 - 4.79525e9), abs=1e-9)
 
 
+def test_held_sets_aside_a_reference_that_would_lose_lock():
+    points, lost = held.held(linear_case(), {150e6: run(0, 20, 10), 4.85e9 / 32: run(0, 20, 10)})
+    assert list(points) == [150e6] and list(lost) == [4.85e9 / 32]
+    assert "would not hold lock" in lost[4.85e9 / 32]
+
+
 def test_lock_level_outside_the_curve_fails():
     values = linear_case()
     # band 0 ends at 4.83 GHz at 1.15 V and band 15 starts at 4.1 GHz
@@ -77,8 +83,8 @@ def test_both_ways_of_holding_give_their_own_figures():
     cold_fit, hot_fit = linear_case(hz_per_v=220e6), linear_case(hz_per_v=120e6, at_050=4.74e9)
     cold_runs = {150e6: run(0, 24, 10, 0.95)}
     hot_runs = {150e6: run(1, 12, 3, 0.90)}
-    on_hot = held.held(hot_fit, cold_runs)[150e6]
-    on_cold = held.held(cold_fit, hot_runs)[150e6]
+    on_hot = held.held(hot_fit, cold_runs)[0][150e6]
+    on_cold = held.held(cold_fit, hot_runs)[0][150e6]
 
     # the cold codes on the hot curve: band 0 reaches 4.8 GHz at 0.5 + 60/120 V
     assert (on_hot["band"], on_hot["code"], on_hot["rtrim"]) == (0, 24, 10)
@@ -108,8 +114,8 @@ def test_calibrated_keeps_the_lock_level_of_the_run():
 def test_figures_and_worst_pick_either_order():
     values = linear_case()
     low, high = run(0, 6, 10), run(0, 31, 10)
-    first = held.figures(held.held(values, {150e6: low, 150.5e6: high}))
-    second = held.figures(held.held(values, {150.5e6: high, 150e6: low}))
+    first = held.figures(held.held(values, {150e6: low, 150.5e6: high})[0])
+    second = held.figures(held.held(values, {150.5e6: high, 150e6: low})[0])
     assert first == pytest.approx(second)
     assert first["bw_min_mhz"] < first["bw_max_mhz"]
 

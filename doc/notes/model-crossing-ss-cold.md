@@ -1,26 +1,37 @@
-# Model bench: the oscillator's step fit at the slow cold crossing
+# Model fit: the oscillator's step at the slow cold crossing
 
-At ss_cold (ss, 1.71 V, -40 C, passives high) the `model` bench stops in its oscillator deck: the
-fit of the 20 mV vctrl step at 0.85 V gives a final move of -6.49 MHz, and `preset.fit_step`
-refuses a gain that does not rise with vctrl. No lock time, bandwidth, peaking or jitter is
-printed there. At the other three crossings the same bench meets every row (doc/crossings-model.md).
+At ss_cold (ss, 1.71 V, -40 C, passives high) the model fit stopped in its oscillator deck. The
+fit of the 20 mV vctrl step from 0.85 V in band 0 gave a final move of -6.49 MHz, and
+`preset.fit_step` refused a gain that does not rise with vctrl. The model and held-code benches
+printed nothing at that crossing.
 
-| Crossing | Lock time (us) | Bandwidth (MHz) | Peaking (dB) | Jitter (ps, estimate) |
-|---|---|---|---|---|
-| ff_hot_low | 10.78 | 4.05 to 4.45 | 1.38 | 0.52 |
-| ss_passives_low | 10.80 | 3.58 to 4.44 | 1.44 | 0.60 |
-| ff_passives_high | 10.68 | 3.08 to 3.64 | 1.60 | 0.40 |
-| ss_cold | not printed | not printed | not printed | not printed |
+## Cause
 
-**Cause (not traced yet).** The step is taken 40 ns after the tank's start, and a 20 mV step moves
-the frequency by only about 2 to 3 MHz. The fit extrapolates the step's final value from one
-exponential lag, so any drift of the tank that is still running at that time enters the fit with
-the step. The amplitude loop settles slowest at low supply and -40 C, so a drift of a few MHz over
-the step's record would explain the sign. The deck's waveform at ss_cold has not been read yet.
+The step was taken 40 ns after the tank's pre-charged start, and the tank had not settled. We ran
+the fit's own oscillator harness at ss and -40 C with band 0 and vctrl held at 0.85 V (100 ns,
+schematic, from the held-code bench's header with `.temp -40`). The amplitude loop rings after the
+start, and the tail bias (`xvco.bias`) and the peak detector (`xvco.peakset`) carry the frequency
+with them:
 
-**Fix (not made yet).** Read the waveform; if the drift is the cause, wait for the tank longer at
-that crossing or fit the drift with the step, and rerun `make crossings-model`.
+| Time (ns) | 12 | 24 | 39 | 52 | 60 | 80 | 100 |
+|---|---|---|---|---|---|---|---|
+| Frequency (MHz) | 5100.8 | 5090.5 | 5115.9 | 5113.3 | 5112.7 | 5112.97 | 5112.95 |
+| xvco.bias (V) | 0.737 | 0.756 | 0.761 | 0.758 | 0.758 | 0.758 | 0.758 |
 
-Runs: `make crossings-model` at d728650 (model bench, four crossings); the earlier run at f99fc68
-also failed at the three other crossings on the fit's I/Q placeholder table, keyed by corner name,
-which d728650 keys by process.
+vvar and iosc stay fixed. Over the step's 12 ns record from 40 ns the frequency falls by 2.6 MHz.
+At -40 C and 1.71 V the tuning curves of every band flatten above about 0.85 V (band 0 reads 5107
+MHz at 0.85 V and 5113 MHz at 1.06 V on the ramps), so the 20 mV step moves the tank by well under
+1 MHz, and the fall of the start swamps it. At tt, ss and ff the loop settles by 35 ns and the
+step's move is several MHz, so the fault stayed hidden there.
+
+## Fix
+
+- The small step now starts 80 ns after the tank's start (`START_WAIT` in the fit), where the
+  frequency at ss_cold has settled within 0.02 MHz. Every later part of the deck moves by 40 ns,
+  which adds about 18 s of CPU to each fit.
+- Each step's fit now reads the frequency over the two 3 ns windows before the step. If the drift
+  between them, carried over the 12 ns record, exceeds a quarter of the step's move, the fit fails
+  and says that the tank has not settled, rather than returning a wrong gain.
+
+The unit tests build the edges of a tank with a known step and lag, with and without a drift of
+2.6 MHz over the record.
