@@ -144,28 +144,30 @@ def main():
     fit_cpu = cpu_seconds()
 
     # CALIBRATION FROM COLD START AT EACH END
-    runs = {}
+    runs, failed = {}, {}
     for temp in TEMPS:
-        runs[temp] = {}
+        runs[temp], failed[temp] = {}, {}
         case = work / f"fit_{name_of(temp)}" / f"logic_{corner}_{name_of(temp)}.case"
         for fref in FREFS:
             folder = work / f"cold_{name_of(temp)}_{fref / 1e6:.1f}"
             folder.mkdir(exist_ok=True)
-            runs[temp][fref] = model_bench.check_run(fref, run_model.cold_start(case, fref, folder))
+            try:
+                runs[temp][fref] = model_bench.check_run(fref, run_model.cold_start(case, fref, folder))
+            except model_bench.ModelError as error:
+                failed[temp][fref] = str(error)
     model_cpu = cpu_seconds() - fit_cpu
 
     # CALIBRATED WHERE IT RUNS
     cold, hot = TEMPS
     print(f"# model at {corner}'s process, supply and passives, references {FREFS[0] / 1e6:.1f} to "
           f"{FREFS[-1] / 1e6:.1f} MHz; ends: calibrated and run at {cold} and at {hot} C")
+    for temp in TEMPS:
+        for fref, reason in failed[temp].items():
+            print(f"# calibration at {temp} C, {fref / 1e6:.1f} MHz: {reason}")
     ends = {temp: calibrated(values[temp], runs[temp]) for temp in TEMPS}
     for temp in TEMPS:
         trace(f"calibrated and run at {temp} C", ends[temp])
-    printed = {}
-    for temp in TEMPS:
-        printed.update({f"ends_{name_of(temp)}_{name}": value for name, value in figures(ends[temp]).items()})
-    printed.update({f"ends_{name}": value for name, value in worst(*(figures(ends[t]) for t in TEMPS)).items()})
-    show(printed)
+    show(gather("ends", ends))
 
     # CODES HELD
     print(f"# held_hot: calibrated at {cold} C, run at {hot} C; held_cold: calibrated at {hot} C, run at {cold} C")
@@ -175,13 +177,27 @@ def main():
         trace(f"calibrated at {calibration} C, run at {run} C", kept[run])
         for fref, reason in lost[run].items():
             print(f"# calibrated at {calibration} C, run at {run} C, {fref / 1e6:.1f} MHz: {reason}")
+    show(gather("held", kept))
     print(f"# cpu fits {fit_cpu:.1f} s, model runs {model_cpu:.1f} s")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    if any(lost.values()):
-        raise HeldError(f"with the codes held, {sum(map(len, lost.values()))} references would not hold lock")
-    printed = {f"held_{name_of(temp)}_{name}": value for temp in TEMPS for name, value in figures(kept[temp]).items()}
-    printed.update({f"held_{name}": value for name, value in worst(*(figures(kept[t]) for t in TEMPS)).items()})
-    show(printed)
+
+    # A reference that did not calibrate or would lose lock leaves the figures incomplete
+    problems = [f"{len(failed[temp])} references did not calibrate at {temp} C" for temp in TEMPS if failed[temp]]
+    problems += [f"{len(lost[temp])} references would not hold lock at {temp} C with the codes held" for temp in TEMPS if lost[temp]]
+    if problems:
+        raise HeldError("; ".join(problems))
+
+
+def gather(prefix, points):
+    """The figures of each temperature's points and the worst of both, under prefix."""
+    printed = {}
+    for temp in TEMPS:
+        if points[temp]:
+            printed.update({f"{prefix}_{name_of(temp)}_{name}": value for name, value in figures(points[temp]).items()})
+    done = [figures(points[temp]) for temp in TEMPS if points[temp]]
+    if done:
+        printed.update({f"{prefix}_{name}": value for name, value in worst(*done).items()})
+    return printed
 
 
 if __name__ == "__main__":

@@ -162,3 +162,17 @@ def test_measure_points_at_the_header_and_folder_and_restores(tmp_path, monkeypa
     with pytest.raises(fit.FitError):
         fit.measure(tmp_path, header=tmp_path / "cold.spice")
     assert "SIGNOFF_HEADER" not in os.environ and os.environ["SIGNOFF_DIR"] == "/run"
+
+
+def test_gather_names_each_end_and_the_worst():
+    values = linear_case()
+    cold = held.held(values, {150e6: run(0, 6, 10)})[0]
+    hot = held.held(values, {150e6: run(0, 31, 10)})[0]
+    printed = held.gather("held", {-40: cold, 125: hot})
+    assert printed["held_cold_bw_min_mhz"] == pytest.approx(cold[150e6]["response"][1] / 1e6)
+    assert printed["held_hot_bw_max_mhz"] == pytest.approx(hot[150e6]["response"][1] / 1e6)
+    assert printed["held_bw_min_mhz"] == printed["held_cold_bw_min_mhz"] < printed["held_bw_max_mhz"] == printed["held_hot_bw_max_mhz"]
+    # an end with no point leaves its own figures out
+    alone = held.gather("held", {-40: {}, 125: hot})
+    assert "held_cold_bw_min_mhz" not in alone and alone["held_bw_min_mhz"] == printed["held_hot_bw_min_mhz"]
+    assert held.gather("held", {-40: {}, 125: {}}) == {}

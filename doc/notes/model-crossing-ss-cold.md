@@ -24,14 +24,29 @@ MHz at 0.85 V and 5113 MHz at 1.06 V on the ramps), so the 20 mV step moves the 
 1 MHz, and the fall of the start swamps it. At tt, ss and ff the loop settles by 35 ns and the
 step's move is several MHz, so the fault stayed hidden there.
 
+With the step moved past the settling, a second fault showed. At ss and -40 C the tank answers
+the small step within its first 1 ns reading (0.36, 0.34, 0.34, 0.35 MHz and so on over the
+record), so no lag is there to fit. The free fit of `preset.fit_step` then took a time constant of
+13 ps, the shortest on its grid, with a fraction of -4.5e5 that only bends the first reading, and
+the fit refused the fraction.
+
 ## Fix
 
 - The small step now starts 80 ns after the tank's start (`START_WAIT` in the fit), where the
   frequency at ss_cold has settled within 0.02 MHz. Every later part of the deck moves by 40 ns,
   which adds about 18 s of CPU to each fit.
-- Each step's fit now reads the frequency over the two 3 ns windows before the step. If the drift
+- Each step's fit reads the frequency over the two 3 ns windows before the step. If the drift
   between them, carried over the 12 ns record, exceeds a quarter of the step's move, the fit fails
   and says that the tank has not settled, rather than returning a wrong gain.
+- The step's time constant is searched from the length of one reading (5 cycles, about 1 ns) up,
+  because a faster lag cannot be told from the step itself. A lag whose size is under three times
+  the rms residual of the fit is taken as none, and the gain is then the readings' mean move.
+  The preset's own use of `preset.fit_step` keeps its old grid.
 
-The unit tests build the edges of a tank with a known step and lag, with and without a drift of
-2.6 MHz over the record.
+At ss and -40 C the fit now reads the small step as 17.3 MHz/V with no lag (step ratio 1.0) and the
+large step from 0.87 to 1.07 V as 6.8 MHz/V with a fraction of 0.60 at the shortest time constant,
+0.98 ns. The tuning curves there flatten above 0.85 V (band 5 reads 4849, 4895 and 4906 MHz at
+0.50, 0.70 and 1.15 V).
+
+The unit tests build the edges of a tank with a known step and lag, with a drift of 2.6 MHz over
+the record of either sign, and with a lag faster than one reading.
