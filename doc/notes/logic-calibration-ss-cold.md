@@ -42,5 +42,9 @@ bias must keep the knee of the curve above the window at -40 C and ss. Neither i
 made yet. Until then the rows `bandwidth_low_temp_ends` and the held-code rows cannot be measured
 at ss.
 
-Run: `signoff sim signoff/clavenn.toml held --corner ss` on the schematic (model), at the commit
-that added the held-code bench.
+The references that do lock give the bench's other figures, which signoff drops because the bench
+exits with the failure (model, from its log): calibrated and run at -40 C the bandwidth is 2.05 to
+5.83 MHz with 2.16 dB of peaking, the low end at 148.5 MHz (band 9, code 31, 0.842 V, 50.6 MHz/V).
+
+Run: `signoff sim signoff/clavenn.toml held --corner ss` on the schematic block decks (model), at
+84996a6.
