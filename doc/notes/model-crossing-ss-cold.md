@@ -53,7 +53,7 @@ the record of either sign, and with a lag faster than one reading.
 
 Runs: the step's failure and the waveform from `signoff sim signoff/clavenn.toml held --corner ss`
 at a0a79d5 (its -40 C fit, schematic) and a 100 ns deck of the same harness; the mended fit from
-the same command at 84996a6, whose fits pass at ss for -40 and 125 C and at ff for both. The model
+the same command at 84996a6 (ss) and f8972f7 (ff), whose fits pass at -40 and 125 C at both. The model
 bench at the crossings (`make crossings-model`) has not been rerun with this fix, so
 doc/crossings-model.md still shows ss_cold as not measured. At ss_cold the model bench will now
 reach calibration, where the references named in the note on calibration at ss and -40 C fail.
