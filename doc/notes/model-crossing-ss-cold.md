@@ -53,7 +53,8 @@ the record of either sign, and with a lag faster than one reading.
 
 Runs: the step's failure and the waveform from `signoff sim signoff/clavenn.toml held --corner ss`
 at a0a79d5 (its -40 C fit, schematic) and a 100 ns deck of the same harness; the mended fit from
-the same command at 84996a6 (ss) and f8972f7 (ff), whose fits pass at -40 and 125 C at both. The model
-bench at the crossings (`make crossings-model`) has not been rerun with this fix, so
-doc/crossings-model.md still shows ss_cold as not measured. At ss_cold the model bench will now
-reach calibration, where the references named in the note on calibration at ss and -40 C fail.
+the same command at 84996a6 (ss) and f8972f7 (ff), whose fits pass at -40 and 125 C at both. `make crossings-model` at 13b50cf
+(doc/crossings-model.md) now reaches calibration at ss_cold, where the model bench stops at 147.5
+MHz as the note on calibration at ss and -40 C explains. At the other crossings the fit's change
+moved the bandwidth by up to 0.12 MHz (ff_passives_high 3.18 to 3.76 MHz against 3.08 to 3.64 at
+d728650), and every row there is still met.
