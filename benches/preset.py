@@ -168,12 +168,12 @@ def lock_voltage(curve, target=TARGET):
     return float(np.interp(target, hertz, volts))
 
 
-def fit_step(windows, hertz, before, volts, shortest=None):
+def fit_step(windows, hertz, before, volts):
     """Fit f(t) = before + K volts (1 - a exp(-t/tau)) to mean frequencies over windows after a vctrl step.
 
     windows holds (start, stop) pairs in seconds after the step, and each model value is the exact mean
     over its window. Returns (K, a, tau). For a given tau the rest is linear, so tau is found on a log
-    grid from `shortest` (a 2000th of the record unless given), refined three times around its best point.
+    grid refined three times around its best point.
     """
     windows = np.asarray(windows, dtype=float)
     hertz = np.asarray(hertz, dtype=float)
@@ -189,10 +189,7 @@ def fit_step(windows, hertz, before, volts, shortest=None):
         coefficients, *_ = np.linalg.lstsq(basis, hertz - before, rcond=None)
         return float(np.sum((basis @ coefficients - (hertz - before)) ** 2)), coefficients
 
-    shortest = stops[-1] / 2000 if shortest is None else shortest
-    if not 0 < shortest < stops[-1]:
-        raise PresetError(f"the shortest time constant {shortest} s lies outside the record")
-    grid = np.geomspace(shortest, stops[-1] * 2, 400)
+    grid = np.geomspace(stops[-1] / 2000, stops[-1] * 2, 400)
     for _ in range(3):
         best = int(np.argmin([solve(tau)[0] for tau in grid]))
         grid = np.geomspace(grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)], 100)

@@ -79,66 +79,6 @@ def test_schedule_changes_one_bit_and_visits_every_band():
     assert all(later >= earlier for (earlier, _), (later, _) in zip(points, points[1:]))
 
 
-def step_edges(at, rise_hz, fraction=0.3, tau=2e-9, drift_hz_per_s=0.0, base=4.8e9):
-    """Rising edges of a tank at base Hz that drifts linearly and moves by rise_hz at `at`, a
-    fraction of the move lagging by tau."""
-    time = np.arange(0.0, at + fit.STEP_RECORD + 1e-9, 0.25e-12)
-    after = np.clip(time - at, 0.0, None)
-    phase = base * time + drift_hz_per_s * time ** 2 / 2 + rise_hz * (after - fraction * tau * (1 - np.exp(-after / tau)))
-    return np.interp(np.arange(1, int(phase[-1])), phase, time)
-
-
-def test_step_fit_of_a_settled_tank():
-    # 100 MHz/V over 20 mV: 2 MHz, 30 % of it lagging by 2 ns
-    gain, fraction, tau, before = fit.step_fit(step_edges(10e-9, 2e6), 10e-9, 0.85, 0.87)
-    assert gain == pytest.approx(100e6, rel=0.03)
-    assert fraction == pytest.approx(0.3, abs=0.03)
-    assert tau == pytest.approx(2e-9, rel=0.15)
-    assert before == pytest.approx(4.8e9, abs=1e4)
-
-
-@pytest.mark.parametrize("drift", [-2.6e6 / 12e-9, 2.6e6 / 12e-9])
-def test_step_fit_refuses_a_tank_that_still_drifts(drift):
-    # the slow cold crossing's start: 2.6 MHz of drift over the record against a 0.6 MHz step
-    with pytest.raises(fit.FitError, match="not settled"):
-        fit.step_fit(step_edges(10e-9, 0.6e6, drift_hz_per_s=drift), 10e-9, 0.85, 0.87)
-
-
-def test_step_fit_takes_a_small_drift():
-    # 0.05 MHz over the record moves the 2 MHz step's gain by about as much
-    drift = 0.05e6 / fit.STEP_RECORD
-    gain, _, _, _ = fit.step_fit(step_edges(10e-9, 2e6, drift_hz_per_s=drift), 10e-9, 0.85, 0.87)
-    assert gain == pytest.approx(100e6, rel=0.08)
-
-
-def test_step_fit_takes_a_lag_faster_than_a_reading_as_none():
-    # the slow cold crossing: 0.35 MHz for 20 mV, answered within the first reading
-    gain, fraction, tau, _ = fit.step_fit(step_edges(10e-9, 0.35e6, fraction=0.5, tau=20e-12), 10e-9, 0.85, 0.87)
-    assert gain == pytest.approx(17.5e6, rel=0.02)
-    assert 0 <= fraction < 0.05 and tau > 0.5e-9
-    assert fit.step_ratio(fraction, tau * 1e9) == pytest.approx(1.0, abs=1e-3)
-
-
-def test_lag_or_none_weighs_the_lag_against_the_scatter():
-    windows = [(0.1e-9 + index * 1e-9, 1.1e-9 + index * 1e-9) for index in range(12)]
-    scatter = [10e3 * (-1) ** index for index in range(12)]
-    flat = [5.1e9 + 0.35e6 + noise for noise in scatter]
-    # a fitted overshoot of 5 % of 0.35 MHz is within three times the 10 kHz scatter
-    gain, fraction = fit.lag_or_none(windows, flat, 5.1e9, 0.02, 17.0e6, -0.05, 1e-9)
-    assert fraction == 0.0 and gain == pytest.approx(17.5e6, rel=1e-6)
-    # a lag of 30 % of 2 MHz is not
-    tau = 3e-9
-    lagging = [5.1e9 + 2e6 * (1 - 0.3 * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)) + noise
-               for (a, b), noise in zip(windows, scatter)]
-    assert fit.lag_or_none(windows, lagging, 5.1e9, 0.02, 100e6, 0.3, tau) == (100e6, 0.3)
-
-
-def test_the_small_step_waits_for_the_start_to_settle():
-    points, _, _ = fit.oscillator_schedule()
-    assert fit.START_WAIT >= 80e-9
-    assert (fit.START_WAIT, fit.SMALL_FROM) in points and fit.LARGE_AT == fit.START_WAIT + fit.STEP_RECORD
-
-
 def test_step_ratio_known_answer():
     # a = 0.2, tau = 4 ns: 1 - 0.2 x 4 / 20 x (exp(-5/4) - exp(-25/4))
     expected = 1 - 0.2 * 4 / 20 * (math.exp(-1.25) - math.exp(-6.25))

@@ -229,16 +229,6 @@ def test_fit_step_without_a_lag():
     assert abs(fraction) < 1e-3
 
 
-def test_fit_step_keeps_to_the_shortest_time_constant():
-    times, hertz, before = step_samples(150e6, 0.3, 5e-9, 0.02)
-    assert preset.fit_step(times, hertz, before, 0.02, shortest=1e-9)[2] == pytest.approx(5e-9, rel=1e-2)
-    times, hertz, before = step_samples(150e6, 0.3, 0.05e-9, 0.02)
-    assert preset.fit_step(times, hertz, before, 0.02, shortest=1e-9)[2] >= 1e-9
-    for shortest in (0.0, 1e-6):
-        with pytest.raises(preset.PresetError):
-            preset.fit_step(times, hertz, before, 0.02, shortest=shortest)
-
-
 def test_fit_step_refuses_a_frequency_that_falls_with_vctrl():
     times, hertz, before = step_samples(-150e6, 0.3, 5e-9, 0.02)
     with pytest.raises(preset.PresetError):

@@ -8,7 +8,6 @@ Each block's shortest bench is run once at the crossings of the specification's 
 |---|---|---|---|---|
 | ss_cold | ss | 1.71 | -40 | high |
 | ff_hot_low | ff | 1.71 | 125 | low |
-| ff_hot_high | ff | 1.89 | 125 | low |
 | ss_passives_low | ss | 1.71 | 125 | low |
 | ff_passives_high | ff | 1.89 | -40 | high |
 
@@ -16,36 +15,30 @@ Each block's shortest bench is run once at the crossings of the specification's 
 
 | Bench | Crossing | Row | Status | Value and limits |
 |---|---|---|---|---|
-| model | ss_cold | lock_time | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: cold start at 147.5 MHz did not lock and settle (cal_fail 1, settle time -1.0 us) |
-| model | ss_cold | bandwidth_low | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: cold start at 147.5 MHz did not lock and settle (cal_fail 1, settle time -1.0 us) |
-| model | ss_cold | bandwidth_high | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: cold start at 147.5 MHz did not lock and settle (cal_fail 1, settle time -1.0 us) |
-| model | ss_cold | peaking | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: cold start at 147.5 MHz did not lock and settle (cal_fail 1, settle time -1.0 us) |
-| model | ss_cold | jitter | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: cold start at 147.5 MHz did not lock and settle (cal_fail 1, settle time -1.0 us) |
-| model | ss_cold | jitter_stretch | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: cold start at 147.5 MHz did not lock and settle (cal_fail 1, settle time -1.0 us) |
-| model | ff_hot_low | lock_time | met | 10.8299 us (at most 15) |
-| model | ff_hot_low | bandwidth_low | met | 4.1891 MHz (at least 3) |
-| model | ff_hot_low | bandwidth_high | met | 4.4157 MHz (at most 5) |
-| model | ff_hot_low | peaking | met | 1.3488 dB (at most 2) |
-| model | ff_hot_low | jitter | met | 0.5236 ps rms (at most 1.5) |
-| model | ff_hot_low | jitter_stretch | met | 0.5236 ps rms (at most 1.1) |
-| model | ff_hot_high | lock_time | met | 10.8163 us (at most 15) |
-| model | ff_hot_high | bandwidth_low | met | 3.8945 MHz (at least 3) |
-| model | ff_hot_high | bandwidth_high | met | 4.1636 MHz (at most 5) |
-| model | ff_hot_high | peaking | met | 1.4214 dB (at most 2) |
-| model | ff_hot_high | jitter | met | 0.4901 ps rms (at most 1.5) |
-| model | ff_hot_high | jitter_stretch | met | 0.4901 ps rms (at most 1.1) |
+| model | ss_cold | lock_time | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
+| model | ss_cold | bandwidth_low | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
+| model | ss_cold | bandwidth_high | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
+| model | ss_cold | peaking | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
+| model | ss_cold | jitter | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
+| model | ss_cold | jitter_stretch | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
+| model | ff_hot_low | lock_time | met | 10.7755 us (at most 15) |
+| model | ff_hot_low | bandwidth_low | met | 4.0471 MHz (at least 3) |
+| model | ff_hot_low | bandwidth_high | met | 4.4473 MHz (at most 5) |
+| model | ff_hot_low | peaking | met | 1.3756 dB (at most 2) |
+| model | ff_hot_low | jitter | met | 0.5211 ps rms (at most 1.5) |
+| model | ff_hot_low | jitter_stretch | met | 0.5211 ps rms (at most 1.1) |
 | model | ss_passives_low | lock_time | met | 10.8027 us (at most 15) |
-| model | ss_passives_low | bandwidth_low | met | 3.6112 MHz (at least 3) |
-| model | ss_passives_low | bandwidth_high | met | 4.4903 MHz (at most 5) |
-| model | ss_passives_low | peaking | met | 1.4313 dB (at most 2) |
-| model | ss_passives_low | jitter | met | 0.6056 ps rms (at most 1.5) |
-| model | ss_passives_low | jitter_stretch | met | 0.6056 ps rms (at most 1.1) |
+| model | ss_passives_low | bandwidth_low | met | 3.5784 MHz (at least 3) |
+| model | ss_passives_low | bandwidth_high | met | 4.4448 MHz (at most 5) |
+| model | ss_passives_low | peaking | met | 1.4405 dB (at most 2) |
+| model | ss_passives_low | jitter | met | 0.6046 ps rms (at most 1.5) |
+| model | ss_passives_low | jitter_stretch | met | 0.6046 ps rms (at most 1.1) |
 | model | ff_passives_high | lock_time | met | 10.6803 us (at most 15) |
-| model | ff_passives_high | bandwidth_low | met | 3.1837 MHz (at least 3) |
-| model | ff_passives_high | bandwidth_high | met | 3.76 MHz (at most 5) |
-| model | ff_passives_high | peaking | met | 1.5938 dB (at most 2) |
-| model | ff_passives_high | jitter | met | 0.4058 ps rms (at most 1.5) |
-| model | ff_passives_high | jitter_stretch | met | 0.4058 ps rms (at most 1.1) |
+| model | ff_passives_high | bandwidth_low | met | 3.0844 MHz (at least 3) |
+| model | ff_passives_high | bandwidth_high | met | 3.6372 MHz (at most 5) |
+| model | ff_passives_high | peaking | met | 1.6034 dB (at most 2) |
+| model | ff_passives_high | jitter | met | 0.4007 ps rms (at most 1.5) |
+| model | ff_passives_high | jitter_stretch | met | 0.4007 ps rms (at most 1.1) |
 
 ## Open
 
@@ -82,14 +75,13 @@ These rows are missed or were not measured at a crossing, and stay open until th
 
 | Bench | Commit |
 |---|---|
-| model | 13b50cf |
+| model | d728650 |
 
 ## Notes
 
 A crossing that a block does not pass is explained in its own note:
 
 - doc/notes/iqbuf-crossing-ss-cold.md
-- doc/notes/model-crossing-ss-cold.md
 - doc/notes/tspc16-crossing-ss-cold.md
 - doc/notes/vco-crossing-misses.md
 - doc/notes/vref-crossing-ss-cold.md
