@@ -173,7 +173,7 @@ signoff/clavenn.toml model --corner C` at ff23a32, as run by `scripts/write_case
 | Design point (ss, band that holds 4.8 GHz) | Value |
 |---|---|
 | Kvco at 0.85 V, static / over 5 to 25 ns after a step | 118.0 MHz/V / 0.978 of static |
-| Pump small-signal gain, worst of codes 12, 17, 22 and 28 (slope of delivered charge, 30 to 100 ps) | 1.166 |
+| Pump small-signal gain, worst of codes 12, 17, 22 and 28, as the design point takes it (slope of delivered charge between 30 and 100 ps; the slope within 30 ps of zero net charge reads 1.218 at ss, see the pending list) | 1.166 |
 | tau2 = R C1, trimmed | 0.25 us |
 | C1, C2 with every load on vctrl | 40.31 pF, 0.923 pF |
 | Icp, Icp R | 628 uA, 3.89 V (code 24) |
