@@ -1,4 +1,4 @@
-vref: vout and iout against a 90 mV supply step, start-up and ready flag from power-down, power
+vref: vout and iout against a 90 mV supply step, start-up and ready flag from power-down, start from a low state, power
 
 * SUPPLIES
 * The block's own supply steps 90 mV down at 3 us and 90 mV up at 5 us, each ramp 100 ns long.
@@ -26,6 +26,18 @@ cw_iref iout 0 40f
 * ok goes to the sequencer's synchroniser through the top's wiring.
 xokload ok 0 0 vlogic vlogic okl sky130_fd_sc_hd__buf_1
 cw_ok ok 0 10f
+
+* LOW START
+* A second copy, powered up from its own supply, starts with the core held near the resting
+* point that the start-up once allowed (a at 0.24 V) and must reach the same output.
+vsup2 vs2 0 {vdd}
+xlow 0 vout2 iout2 ok2 vs2 0 vref
+xfol2 0 vout2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+cw_vvar2 vout2 0 60f
+rsense2 iout2 il2 100
+xiref2 il2 il2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+cw_iref2 iout2 0 40f
+.ic v(xlow.pgate)={vdd-0.704} v(xlow.st)=0.09 v(xlow.a)=0.24 v(xlow.b)=0.22 v(xlow.obias)=0.63
 
 .options method=trap
 
@@ -89,6 +101,12 @@ echo "ok_iout_err_pct = $&ok_iout_err_pct"
 * ZERO STATE LEFT: both outputs above half their design values at the end of start-up
 let started = (v0 gt 0.57) and (i0 gt 18.7e-6)
 echo "started = $&started"
+
+* LOW START: last time vout2 leaves 3 mV of the first copy's final value
+let lowerr = window*abs(v(vout2) - v0)
+meas tran tlow when lowerr=3m fall=last
+let low_start_ns = tlow*1e9
+echo "low_start_ns = $&low_start_ns"
 
 * POWER with pd low, including the delivered current, and in power-down
 meas tran isup avg i(vstep) from=2.8u to=3u

@@ -51,10 +51,13 @@ xldd ld ld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9
 xldo pgate ld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * START-UP
-* A weak pull-up holds st high until the OTA bias carries current, and st then pulls the core
-* gates down. The kill device sinks several times the pull-up once the core runs.
+* A weak pull-up holds st high until the core runs, and st then pulls the core gates down. The
+* kill path sinks several times the pull-up, but only once the OTA bias carries current and a is
+* up at a PNP's Vbe. The OTA bias alone would release the start-up at ss, -40 C and 1.71 V with a
+* near 0.2 V, where the OTA's pair is below threshold and the core can rest.
 xsup st pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xskill st obias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xskill st obias skill vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xskilla skill a vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; off with a at 0.2 V, on from the 0.53 V of 125 C
 xsoff st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xson pgate st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -90,6 +93,7 @@ cw_b b vss 5f
 cw_vout vout vss 20f
 cw_iout iout vss 20f
 cw_st st vss 2f
+cw_skill skill vss 1f
 cw_tmr tmr vss 2f
 cw_ok ok vss 5f
 .ends vref
