@@ -6,7 +6,7 @@ Each finding below was worked through as a concrete case, and the plan was chang
 circuit was drawn. A second reading of the plan later added the cases R1 to R6. The first loop
 and the changes it brought to the plan were reviewed the same way, which gave the cases L1 to L11
 and P1 to P5 in the sections below, the loop at every corner gave K1 to K8 and the review of
-their fixes Q1 to Q5, and the control logic with its model gave G1 to G5. In every table the last column names the test or run that
+their fixes Q1 to Q5, and the control logic with its model gave G1 to G6. In every table the last column names the test or run that
 covers each case, or says that it is not built yet.
 
 .. list-table::
@@ -522,3 +522,9 @@ the design-point script's closed-loop function with the tuning curves of the ``v
        30 ps beside the lock time.
      - ``logic`` bench case of a loop whose feedback edges stay outside the window; the ``model`` bench's
        ``settle_time_us`` beside ``lock_time_us``.
+   * - G6
+     - Near lock the PFD and pump gave 1.2 to 1.4 times Icp, and held codes moved the bandwidth
+       over temperature.
+     - major
+     - Both are read (pump bench, ``held`` bench). The mend is open.
+     - ``small_gain_*``; ``held`` rows.
