@@ -8,6 +8,7 @@ Each block's shortest bench is run once at the crossings of the specification's 
 |---|---|---|---|---|
 | ss_cold | ss | 1.71 | -40 | high |
 | ff_hot_low | ff | 1.71 | 125 | low |
+| ff_hot_high | ff | 1.89 | 125 | low |
 | ss_passives_low | ss | 1.71 | 125 | low |
 | ff_passives_high | ff | 1.89 | -40 | high |
 
@@ -15,41 +16,43 @@ Each block's shortest bench is run once at the crossings of the specification's 
 
 | Bench | Crossing | Row | Status | Value and limits |
 |---|---|---|---|---|
-| model | ss_cold | lock_time | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
-| model | ss_cold | bandwidth_low | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
-| model | ss_cold | bandwidth_high | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
-| model | ss_cold | peaking | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
-| model | ss_cold | jitter | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
-| model | ss_cold | jitter_stretch | not measured | 1 of 1 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench: the frequency moved -6.49 MHz for 20 mV, not up with vctrl |
+| model | ss_cold | lock_time | met | 10.5034 us (at most 15) |
+| model | ss_cold | bandwidth_low | met | 3.4172 MHz (at least 3) |
+| model | ss_cold | bandwidth_high | met | 3.8898 MHz (at most 5) |
+| model | ss_cold | peaking | met | 1.4778 dB (at most 2) |
+| model | ss_cold | jitter | met | 0.4456 ps rms (at most 1.5) |
+| model | ss_cold | jitter_stretch | met | 0.4456 ps rms (at most 1.1) |
 | model | ff_hot_low | lock_time | met | 10.7755 us (at most 15) |
-| model | ff_hot_low | bandwidth_low | met | 4.0471 MHz (at least 3) |
-| model | ff_hot_low | bandwidth_high | met | 4.4473 MHz (at most 5) |
-| model | ff_hot_low | peaking | met | 1.3756 dB (at most 2) |
-| model | ff_hot_low | jitter | met | 0.5211 ps rms (at most 1.5) |
-| model | ff_hot_low | jitter_stretch | met | 0.5211 ps rms (at most 1.1) |
+| model | ff_hot_low | bandwidth_low | met | 6.1282 MHz (at least 3) |
+| model | ff_hot_low | bandwidth_high | missed | 6.7223 MHz (at most 5) |
+| model | ff_hot_low | peaking | met | 1.0636 dB (at most 2) |
+| model | ff_hot_low | jitter | met | 0.422 ps rms (at most 1.5) |
+| model | ff_hot_low | jitter_stretch | met | 0.422 ps rms (at most 1.1) |
+| model | ff_hot_high | lock_time | met | 10.7619 us (at most 15) |
+| model | ff_hot_high | bandwidth_low | met | 6.2823 MHz (at least 3) |
+| model | ff_hot_high | bandwidth_high | missed | 6.8067 MHz (at most 5) |
+| model | ff_hot_high | peaking | met | 1.0559 dB (at most 2) |
+| model | ff_hot_high | jitter | met | 0.383 ps rms (at most 1.5) |
+| model | ff_hot_high | jitter_stretch | met | 0.383 ps rms (at most 1.1) |
 | model | ss_passives_low | lock_time | met | 10.8027 us (at most 15) |
-| model | ss_passives_low | bandwidth_low | met | 3.5784 MHz (at least 3) |
-| model | ss_passives_low | bandwidth_high | met | 4.4448 MHz (at most 5) |
-| model | ss_passives_low | peaking | met | 1.4405 dB (at most 2) |
-| model | ss_passives_low | jitter | met | 0.6046 ps rms (at most 1.5) |
-| model | ss_passives_low | jitter_stretch | met | 0.6046 ps rms (at most 1.1) |
+| model | ss_passives_low | bandwidth_low | met | 3.8682 MHz (at least 3) |
+| model | ss_passives_low | bandwidth_high | met | 4.9363 MHz (at most 5) |
+| model | ss_passives_low | peaking | met | 1.3651 dB (at most 2) |
+| model | ss_passives_low | jitter | met | 0.5844 ps rms (at most 1.5) |
+| model | ss_passives_low | jitter_stretch | met | 0.5844 ps rms (at most 1.1) |
 | model | ff_passives_high | lock_time | met | 10.6803 us (at most 15) |
-| model | ff_passives_high | bandwidth_low | met | 3.0844 MHz (at least 3) |
-| model | ff_passives_high | bandwidth_high | met | 3.6372 MHz (at most 5) |
-| model | ff_passives_high | peaking | met | 1.6034 dB (at most 2) |
-| model | ff_passives_high | jitter | met | 0.4007 ps rms (at most 1.5) |
-| model | ff_passives_high | jitter_stretch | met | 0.4007 ps rms (at most 1.1) |
+| model | ff_passives_high | bandwidth_low | met | 3.8271 MHz (at least 3) |
+| model | ff_passives_high | bandwidth_high | met | 4.5588 MHz (at most 5) |
+| model | ff_passives_high | peaking | met | 1.373 dB (at most 2) |
+| model | ff_passives_high | jitter | met | 0.3418 ps rms (at most 1.5) |
+| model | ff_passives_high | jitter_stretch | met | 0.3418 ps rms (at most 1.1) |
 
 ## Open
 
 These rows are missed or were not measured at a crossing, and stay open until the block is mended:
 
-- lock_time at ss_cold: not measured
-- bandwidth_low at ss_cold: not measured
-- bandwidth_high at ss_cold: not measured
-- peaking at ss_cold: not measured
-- jitter at ss_cold: not measured
-- jitter_stretch at ss_cold: not measured
+- bandwidth_high at ff_hot_low: missed
+- bandwidth_high at ff_hot_high: missed
 
 ## Not run
 
@@ -75,7 +78,7 @@ These rows are missed or were not measured at a crossing, and stay open until th
 
 | Bench | Commit |
 |---|---|
-| model | d728650 |
+| model | ea3bc02 |
 
 ## Notes
 
