@@ -40,82 +40,89 @@ measures the reference spur.
 Every figure names its run. "Schematic" means the transistor netlists in `ip/` with junction areas
 and estimated wire loads (`cw_*`); no block is drawn yet, so nothing here is from an extracted
 layout. "Model" means the real-number model around the real logic, fitted by the `model` bench to
-its own block decks at that corner. Run O is the sign-off run (`.ci/run` with an empty HOME) of a
-clean clone at commit f99fc68. It ended SIGNOFF OPEN with 66 of 74 rows met: the open rows are the
-I/Q and flow rows on the pending list, and the faults were caught 4 of 4. Later commits change the
-documents, the pending list, the model bench's crossings target and the I/Q placeholder keys of
-the fit (by process in place of corner name, the same values at tt, ss and ff). "open" marks a
-figure that misses its row and stands on the pending list.
+its own block decks at that corner. Run R is the sign-off run (`.ci/run` with an empty HOME) of a
+clean clone at commit 1259522. It ended SIGNOFF OPEN with 68 of 81 rows met, and the faults were
+caught 4 of 4. The open rows are the I/Q and flow rows, the bandwidth at ff, the pump's charge gain
+at ff and four rows of the `held` bench, all on the pending list. Later commits change only the
+documents. "open" marks a figure that misses its row and stands on the pending list. The `held`
+bench runs at ss and ff only, where the temperature range's ends bind.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.517 | 4.485 | 4.553 | `vco`, O, schematic |
-| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.078 | 5.102 | 5.027 | `vco`, O, schematic |
-| Smallest band overlap (band_overlap) | at least 10 MHz | 85 | 51.39 | 80.8 | `vco`, O, schematic |
-| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 32.36 | 39.26 | 27.16 | `vco`, O, schematic |
-| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 158.1 | 118.0 | 157.2 | `vco`, O, schematic |
-| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.9788 | 0.9776 | 0.9763 | `vco`, O, schematic |
-| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.7034 | 0.5582 | 0.7658 | `vco`, O, schematic |
-| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.1094 | -0.2061 | -0.0139 | `vco`, O, schematic |
-| Start-up swing from power-up, bands 0, 8, 15, worst of -40 and 125 C (vco_start_swing) | at least 0.5 V | 0.6858 | 0.5976 | 0.737 | `vco_start`, O, schematic |
-| Start-up time from en, same runs (vco_start_time) | at most 320 ns | 15.51 | 21.9 | 11.56 | `vco_start`, O, schematic |
-| tau2 after trim against 0.25 us (rccal_tau2) | at most 5 % | 1.061 | 0.2454 | 0.01169 | `rccal`, O, schematic |
-| One sensor count over the trip time (rccal_lsb) | at most 2 % | 1.191 | 1.209 | 1.204 | `rccal`, O, schematic |
-| Pump charge gain, worst of 30 to 600 ps (pump_charge_gain) | at least 0.95 | 0.9562 | 0.9513 | 0.9501 | `pump`, O, schematic |
-| Pump static offset, worst of codes 12, 17, 22 and 28 (pump_offset) | at most 10 ps | 8.245 | 9.807 | 6.99 | `pump_offset`, O, schematic |
-| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 58.31 | 90.8 | 61.58 | `pump`, O, schematic |
-| Pump dummy node error (pump_dummy_error) | at most 1 mV | 9.2e-03 | 9.0e-03 | 8.4e-03 | `pump_dummy`, O, schematic |
-| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147.0 | 187.5 | 114.5 | `pfd`, O, schematic |
-| Held window flag just outside the window (pfd_pwin_set) | at least 0.9 of the supply | 1 | 1 | 1 | `pfd`, O, schematic |
-| Window flag just inside (pfd_pwin_clear) | at most 0.1 V | 1.4e-04 | 3.3e-04 | 3.6e-04 | `pfd`, O, schematic |
-| Window flag after pwin_clr (pfd_pwin_cleared) | at most 0.1 V | 3.1e-05 | 4.1e-05 | 3.1e-05 | `pfd`, O, schematic |
-| Reference edge into the PFD (refbuf_edge) | at most 60 ps | 28.83 | 35.75 | 24.98 | `refbuf`, O, schematic |
-| Reference delay (refbuf_delay) | at most 250 ps | 108.9 | 141.4 | 87.63 | `refbuf`, O, schematic |
-| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.181 | 3.681 | 4.713 | `tspc16`, O, schematic |
-| Divider count read as the logic reads it (tspc16_count) | exactly 0 | 0 | 0 | 0 | `tspc16`, O, schematic |
-| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, O, schematic |
-| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8 | 5.9 | 8.8 | `iqbuf_fmax`, O, schematic |
-| Held filter level error (lpf_hold_level) | at most 10 mV | 1.556 | 1.154 | 2.146 | `lpf`, O, schematic |
-| Held filter settling (lpf_hold_settle) | at most 200 ns | 84.48 | 121.3 | 57.31 | `lpf`, O, schematic |
-| Held level error with both clocks running (calibration_hold_level) | at most 10 mV | 1.556 | 1.155 | 2.146 | `hold`, O, schematic |
-| Bypass phase spacing error, reference at 45 and 55 % (byp_phase) | at most 2 deg | 0.04 | 0.05 | 0.024 | `bypass`, O, schematic |
-| Bypass output over reference period (byp_ratio) | 3.999 to 4.001 | 4 | 4 | 4 | `bypass`, O, schematic |
-| Bypass duty error (byp_duty) | at most 1.5 % | 0.024 | 0.041 | 7.0e-03 | `bypass`, O, schematic |
-| Reference move for 90 mV of supply (vref_supply_v) | at most 3 mV | 0.141 | 0.0356 | 0.119 | `vref`, O, schematic |
-| Reference start-up from pd (vref_startup) | at most 1000 ns | 337.6 | 475.2 | 258.9 | `vref`, O, schematic |
-| Reference ready flag after pd falls (vref_ok_time) | at most 1000 ns | 522.3 | 751.9 | 351.3 | `vref`, O, schematic |
-| Reference voltage error when the flag rises (vref_ok_vout) | at most 2 % | 3.8e-03 | 3.6e-03 | 0.01472 | `vref`, O, schematic |
-| Reference current error when the flag rises (vref_ok_iout) | at most 2 % | 0.03271 | 9.3e-03 | 0.02798 | `vref`, O, schematic |
-| Ready flag in power-down (vref_ok_pd) | at most 0.1 V | 6.2e-07 | 1.9e-05 | 6.7e-08 | `vref`, O, schematic |
-| Lock voltage margin after temperature and supply drift (drift_margin) | at least 0.05 V | 0.2329 | 0.3712 | 0.3558 | `drift`, O, schematic |
-| Analog current in power-down (pd_current) | at most 50 uA | 9.301 | 12.8 | 9.541 | `pdcur`, O, schematic |
-| Settling run start error (lock_start) | at least 500 ps | 540.6 | 540.2 | 540.9 | `settle`, O, schematic |
-| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 11.02 | 13.03 | 10.32 | `settle`, O, schematic |
-| Settling run period error (lock_period) | at most 5 ps | 0.4615 | 0.6201 | 0.4021 | `settle`, O, schematic |
-| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 | 32 | 32 | `cycles`, O, schematic |
-| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | 1 | 1 | 1 | `cycles`, O, schematic |
-| Power in lock, outputs loaded (power) | at most 36 mW | 27.95 |  |  | `cycles`, O, schematic |
-| Reference spur, PFD, pump and filter in lock with the fitted Kvco (ref_spur; stretch -45) | at most -40 dBc | -66.40 | -67.47 | -68.51 | `spur`, O, schematic |
-| Model against transistors after the 540 ps reference step (model_agreement) | at most 20 % | 5.038 | 6.346 | 5.195 | `lock`, O, model and schematic |
-| Start of calibration to lock, worst of 147, 150, 153 MHz (lock_time) | at most 15 us | 10.75 | 10.95 | 10.82 | `model`, O, model |
-| Lowest -3 dB bandwidth over the bands, codes and lock levels calibration leaves (bandwidth_low) | at least 3 MHz | 3.660 | 3.111 | 3.514 | `model`, O, model |
-| Highest -3 dB bandwidth, same (bandwidth_high) | at most 5 MHz | 4.011 | 3.485 | 3.873 | `model`, O, model |
-| Highest peaking, same (peaking) | at most 2 dB | 1.432 | 1.585 | 1.540 | `model`, O, model |
-| Integrated jitter, 10 kHz to 75 MHz (jitter; stretch 1.1) | at most 1.5 ps rms | 0.4541 | 0.4893 | 0.4035 | `model`, O, estimate from simulated sensitivities and device noise |
-| Whole loop, start error (lock_typical_start) | at least 500 ps | 540.0 |  |  | `lock`, O, schematic |
-| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 17.23 |  |  | `lock`, O, schematic |
-| Whole loop, period error (lock_typical_period) | at most 5 ps | 0.864 |  |  | `lock`, O, schematic |
-| Logic bench failed checks (logic_bench) | 0 | 0 |  |  | `logic`, O, model |
-| Calibration that can't succeed ends flagged (logic_calibration_fault) | 1 | 1 |  |  | `logic`, O, model |
-| Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  |  | `logic`, O, model |
+| Lowest frequency in the window (range_low) | at most 4.70 GHz | 4.517 | 4.485 | 4.553 | `vco`, R, schematic |
+| Highest frequency in the window (range_high) | at least 4.90 GHz | 5.078 | 5.102 | 5.027 | `vco`, R, schematic |
+| Smallest band overlap (band_overlap) | at least 10 MHz | 85 | 51.39 | 80.8 | `vco`, R, schematic |
+| Largest band step near 4.8 GHz (vco_band_step) | at most 45 MHz | 32.36 | 39.26 | 27.16 | `vco`, R, schematic |
+| Kvco at 0.85 V, band nearest 4.8 GHz (vco_kvco) | 100 to 200 MHz/V | 158.1 | 118 | 157.2 | `vco`, R, schematic |
+| Step Kvco over static (vco_kvco_step) | at least 0.95 | 0.9788 | 0.9776 | 0.9763 | `vco`, R, schematic |
+| Single-ended tank swing (vco_swing) | at least 0.5 V | 0.7034 | 0.5582 | 0.7658 | `vco`, R, schematic |
+| Worst excess over a device rating (vco_overstress) | at most 0 V | -0.1094 | -0.2061 | -0.0139 | `vco`, R, schematic |
+| Start-up swing from power-up, bands 0, 8, 15, worst of -40 and 125 C (vco_start_swing) | at least 0.5 V | 0.6866 | 0.597 | 0.735 | `vco_start`, R, schematic |
+| Start-up time from en, same runs (vco_start_time) | at most 320 ns | 16.14 | 22.97 | 11.35 | `vco_start`, R, schematic |
+| tau2 after trim against 0.25 us (rccal_tau2) | at most 5 % | 1.061 | 0.2454 | 0.01169 | `rccal`, R, schematic |
+| One sensor count over the trip time (rccal_lsb) | at most 2 % | 1.191 | 1.209 | 1.204 | `rccal`, R, schematic |
+| Pump charge gain, worst of 30 to 600 ps (pump_charge_gain) | at least 0.95 | 0.9564 | 0.9515 | 0.9498 open | `pump`, R, schematic |
+| Pump static offset, worst of codes 12, 17, 22 and 28 (pump_offset) | at most 10 ps | 8.209 | 9.701 | 6.983 | `pump_offset`, R, schematic |
+| Pump code write settled to 2 % (pump_code_settle) | at most 300 ns | 58.31 | 90.8 | 61.58 | `pump`, R, schematic |
+| Pump dummy node error (pump_dummy_error) | at most 1 mV | 9.2e-03 | 9.0e-03 | 8.4e-03 | `pump_dummy`, R, schematic |
+| PFD reset pulse (pfd_reset) | 100 to 200 ps | 147 | 187.5 | 114.5 | `pfd`, R, schematic |
+| Held window flag just outside the window (pfd_pwin_set) | at least 0.9 of the supply | 1 | 1 | 1 | `pfd`, R, schematic |
+| Window flag just inside (pfd_pwin_clear) | at most 0.1 V | 1.4e-04 | 3.3e-04 | 3.6e-04 | `pfd`, R, schematic |
+| Window flag after pwin_clr (pfd_pwin_cleared) | at most 0.1 V | 3.1e-05 | 4.1e-05 | 3.1e-05 | `pfd`, R, schematic |
+| Reference edge into the PFD (refbuf_edge) | at most 60 ps | 28.83 | 35.75 | 24.98 | `refbuf`, R, schematic |
+| Reference delay (refbuf_delay) | at most 250 ps | 108.9 | 141.4 | 87.63 | `refbuf`, R, schematic |
+| Highest count frequency of the /16 (tspc16_fmax) | at least 2.7 GHz | 4.181 | 3.681 | 4.713 | `tspc16`, R, schematic |
+| Divider count read as the logic reads it (tspc16_count) | exactly 0 | 0 | 0 | 0 | `tspc16`, R, schematic |
+| Highest toggle frequency of the CML /2 (iqdiv_fmax) | at least 5.4 GHz | 8.9 | 7.4 | 9.2 | `iqdiv_fmax`, R, schematic |
+| Highest clock of every converted output (iqbuf_fmax) | at least 5.4 GHz | 8 | 5.9 | 8.8 | `iqbuf_fmax`, R, schematic |
+| Held filter level error (lpf_hold_level) | at most 10 mV | 1.556 | 1.154 | 2.146 | `lpf`, R, schematic |
+| Held filter settling (lpf_hold_settle) | at most 200 ns | 84.48 | 121.3 | 57.31 | `lpf`, R, schematic |
+| Held level error with both clocks running (calibration_hold_level) | at most 10 mV | 1.556 | 1.155 | 2.146 | `hold`, R, schematic |
+| Bypass phase spacing error, reference at 45 and 55 % (byp_phase) | at most 2 deg | 0.04 | 0.05 | 0.024 | `bypass`, R, schematic |
+| Bypass output over reference period (byp_ratio) | 3.999 to 4.001 | 4 | 4 | 4 | `bypass`, R, schematic |
+| Bypass duty error (byp_duty) | at most 1.5 % | 0.024 | 0.041 | 7.0e-03 | `bypass`, R, schematic |
+| Reference move for 90 mV of supply (vref_supply_v) | at most 3 mV | 0.141 | 0.0357 | 0.119 | `vref`, R, schematic |
+| Reference start-up from pd (vref_startup) | at most 1000 ns | 340.3 | 486.3 | 259.8 | `vref`, R, schematic |
+| Reference ready flag after pd falls (vref_ok_time) | at most 1000 ns | 516.6 | 732.6 | 347.3 | `vref`, R, schematic |
+| Reference voltage error when the flag rises (vref_ok_vout) | at most 2 % | 4.7e-03 | 6.0e-03 | 0.01709 | `vref`, R, schematic |
+| Reference current error when the flag rises (vref_ok_iout) | at most 2 % | 6.9e-03 | 2.9e-03 | 3.3e-03 | `vref`, R, schematic |
+| Ready flag in power-down (vref_ok_pd) | at most 0.1 V | 6.2e-07 | 1.9e-05 | 6.7e-08 | `vref`, R, schematic |
+| Reference started with its core at rest, PNPs off (vref_low_start) | at most 1000 ns | 249.3 | 401.8 | 176.1 | `vref`, R, schematic |
+| Lock voltage margin after temperature and supply drift (drift_margin) | at least 0.05 V | 0.2327 | 0.3712 | 0.3558 | `drift`, R, schematic |
+| Analog current in power-down (pd_current) | at most 50 uA | 9.301 | 12.8 | 9.541 | `pdcur`, R, schematic |
+| Settling run start error (lock_start) | at least 500 ps | 540.6 | 540.3 | 540.9 | `settle`, R, schematic |
+| Settling run phase error, last ten cycles (lock_phase) | at most 30 ps | 11.02 | 13.12 | 10.27 | `settle`, R, schematic |
+| Settling run period error (lock_period) | at most 5 ps | 0.4522 | 0.6072 | 0.3764 | `settle`, R, schematic |
+| Oscillator cycles in each of ten reference cycles (lock_cycles_count) | exactly 32 | 32 | 32 | 32 | `cycles`, R, schematic |
+| Sign of the pump's correction for a 40 ps lead (lock_cycles_correction) | +1 | 1 | 1 | 1 | `cycles`, R, schematic |
+| Power in lock, outputs loaded (power) | at most 36 mW | 27.95 |  |  | `cycles`, R, schematic |
+| Reference spur, PFD, pump and filter in lock with the fitted Kvco (ref_spur; stretch -45) | at most -40 dBc | -66.4 | -67.46 | -68.51 | `spur`, R, schematic |
+| Model against transistors after the 540 ps reference step (model_agreement) | at most 20 % | 5.038 | 6.346 | 5.195 | `lock`, R, model and schematic |
+| Start of calibration to lock, worst of 147, 150, 153 MHz (lock_time) | at most 15 us | 10.75 | 10.95 | 10.82 | `model`, R, model |
+| Lowest -3 dB bandwidth over the bands, codes and lock levels calibration leaves (bandwidth_low) | at least 3 MHz | 4.186 | 3.136 | 4.773 | `model`, R, model |
+| Highest -3 dB bandwidth, same (bandwidth_high) | at most 5 MHz | 4.602 | 3.64 | 5.276 open | `model`, R, model |
+| Highest peaking, same (peaking) | at most 2 dB | 1.3 | 1.576 | 1.26 | `model`, R, model |
+| Lowest bandwidth, calibrated and run at -40 C and at 125 C, the corner's supply and passives (bandwidth_low_temp_ends) | at least 3 MHz |  | 3.136 | 4.773 | `held`, R, model |
+| Highest bandwidth, same (bandwidth_high_temp_ends) | at most 5 MHz |  | 3.89 | 6.807 open | `held`, R, model |
+| Highest peaking, same (peaking_temp_ends) | at most 2 dB |  | 1.576 | 1.26 | `held`, R, model |
+| Lowest bandwidth with the codes of a calibration at one end run at the other (bandwidth_low_held) | at least 3 MHz |  | 2.621 open | 4.147 | `held`, R, model |
+| Highest bandwidth, same (bandwidth_high_held) | at most 5 MHz |  | 4.519 | 8.953 open | `held`, R, model |
+| Highest peaking, same (peaking_held) | at most 2 dB |  | 1.778 | 1.434 | `held`, R, model |
+| Integrated jitter, 10 kHz to 75 MHz (jitter; stretch 1.1) | at most 1.5 ps rms | 0.4138 | 0.4797 | 0.3262 | `model`, R, estimate from simulated sensitivities and device noise |
+| Whole loop, start error (lock_typical_start) | at least 500 ps | 540 |  |  | `lock`, R, schematic |
+| Whole loop, phase error over the last ten cycles (lock_typical_phase) | at most 30 ps | 17.23 |  |  | `lock`, R, schematic |
+| Whole loop, period error (lock_typical_period) | at most 5 ps | 0.864 |  |  | `lock`, R, schematic |
+| Logic bench failed checks (logic_bench) | 0 | 0 |  |  | `logic`, R, model |
+| Calibration that can't succeed ends flagged (logic_calibration_fault) | 1 | 1 |  |  | `logic`, R, model |
+| Unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  |  | `logic`, R, model |
 
 The whole transistor loop at tt (band 7, pump code 16, preset vctrl 0.826 V) pulls in from 540 ps
-and reads 17.2 ps over its last ten cycles at 580 ns (run O). The model, fitted by the same bench
+and reads 17.2 ps over its last ten cycles at 580 ns (run R). The model, fitted by the same bench
 at the corner and started from the same preset, follows the transistors' feedback phase within
 5.0 % of the step over the whole run at tt, and within 6.3 and 5.2 % over 15 reference cycles of
-the transistor loop at ss and ff (run O). `doc/plots/lock_transient.png` is still the 620 ns run of
-df1eadb (run H), drawn by `scripts/plot_lock.py --replot`. The logic bench runs 5,326 checks over
-the three corners' case files (run O), among them references of 147, 150 and
+the transistor loop at ss and ff (run R). `doc/plots/lock_transient.png` is still the 620 ns run of
+df1eadb (run H), drawn by `scripts/plot_lock.py --replot`. The logic bench runs 5,324 checks over
+the three corners' case files (run R), among them references of 147, 150 and
 153 MHz, band-edge targets, targets out of reach both ways, every order of run, power-down and
 bypass, loss of lock and restart, a stopped reference, register access, the pump code against the
 model's curve with the band forced to lock at 0.62 to 0.95 V, and a loop that never settles; the
@@ -127,9 +134,9 @@ The jitter is an estimate from simulated sensitivities and device noise, not a n
 The oscillator's impulse sensitivity comes from 24 charge kicks in one transient, its device noise
 from `.noise` at eight bias points of the cycle, and the pump's, filter's, bandgap's and vvar's
 noise from `.noise` in lock, all folded through the fitted loop (`model/noise.py`). The pump's
-flicker noise dominates in band (0.39 ps of the 0.45 ps at tt, run O) and the bandgap's reaches
+flicker noise dominates in band (0.35 ps of the 0.41 ps at tt, run R) and the bandgap's reaches
 the oscillator through vvar. The amplitude loop's own noise is not counted; its open-loop bound
-is printed beside the total (0.84 to 1.22 ps, run O). `doc/plots/phase_noise.png` is drawn by
+is printed beside the total (0.77 to 1.01 ps, run R). `doc/plots/phase_noise.png` is drawn by
 `scripts/plot_phase_noise.py`, which runs the `model` bench at tt.
 
 The spur bench holds the transistor refbuf, PFD, pump, bias and filter at the feedback phase of
@@ -142,23 +149,18 @@ The tuning curves at tt are in `doc/plots/tuning_curves.png`, drawn by the funct
 run alone starts the bench itself). Run N's 48 sweep points at tt differ from them by at most
 2.4 MHz.
 
-In the ten-cycle run at tt the loop draws 27.95 mW in lock with its outputs loaded (run O). In
+In the ten-cycle run at tt the loop draws 27.95 mW in lock with its outputs loaded (run R). In
 power-down the analog blocks draw 9.3, 12.8 and 9.5 uA at tt, ss and ff, most of it the logic's
-reference copy toggling at 153 MHz (run O). Leakage at ff and 125 C raises it to 110 uA (the
+reference copy toggling at 153 MHz (run R). Leakage at ff and 125 C raises it to 110 uA (the
 `pdcur` bench at ff, 1.71 V and 125 C, `make crossings` at 520f5da).
 
-Run O took 45.4 minutes on 8 cores and 244.5 minutes of CPU (241.6 user, 3.0 system), pytest
-included, against the 210 that this release allows (run N, before the model, spur and lock
-comparison, took 164.7). By bench, from run O's folders (wall minutes of each run with up to 8 at
-a time, close to its CPU): `lock` at tt 32.2 (its fit 5.0 and the whole transistor run 24.7 CPU
-minutes), at ss and ff 12.2 and 14.0 (fit 4.8 and 5.7, the 15-cycle transistor run 6.0 and 6.8),
-`vco` 8.5 to 8.8 a corner, `model` 7.6 to 8.6 (6.6 to 7.5 CPU minutes, of which the fit 4.7 to
-5.5 and the noise budget 1.2 to 1.5), `cycles` 5.1 to 6.4, `settle` 5.1 to 5.4, `spur` 4.3 to 4.4,
-`pfd` 4.1 to 4.5, `drift` 2.6 to 3.2, `pump` 2.1 to 2.7, `pump_offset` 2.0 to 2.5, `iqbuf_fmax` 1.1
-to 2.7, `vco_start` 2.2 to 5.2 a temperature, `hold` 1.5 to 1.9, `tspc16` 1.6 to 1.8, `logic` 1.8,
-`bypass` 1.4 to 1.5, `iqdiv_fmax` 0.9 to 1.4, the four faults 12.6 together (the model fault
-reruns the `model` bench at three corners), and `lpf`, `refbuf`, `rccal`, `vref`, `pdcur` and
-`pump_dummy` under half a minute each.
+Run R took 60.8 minutes on 8 cores and 293.4 minutes of CPU (289.8 user, 3.6 system), pytest
+included, against the 210 that this release allows. The benches that print their own CPU time
+took, in CPU minutes: `lock` 30.9 at tt (the whole transistor run 24.9) and 11.7 and 13.0 at ss and
+ff, `held` 13.5 and 14.2 at ss and ff, `model` 7.9 to 9.0 a corner, `settle` 4.2 to 4.5, `cycles`
+3.9 to 4.9, `spur` 3.7 to 3.9 and `drift` 2.8 to 3.5. The four faults took 18.9 minutes of wall
+time together (the model fault reruns the `model` bench at three corners). The other benches do not
+print their CPU time and are not itemized here.
 
 ## Design point
 
@@ -167,8 +169,9 @@ measure them at the slow corner, by `model/design_point.py` (`make design-point`
 `pump` and `lpf` benches at ss and then the script). The left table is that target at commit
 6ad25a5, on the schematic and the design equations. The `model` bench then fits the model to its
 own block decks at every corner and folds the fitted loop at the band, code and lock level that
-calibration leaves for every reference from 147 to 153 MHz in 0.5 MHz steps (`signoff sim
-signoff/clavenn.toml model --corner C` at ff23a32, as run by `scripts/write_cases.py`, model).
+calibration leaves for every reference from 147 to 153 MHz in 0.5 MHz steps (`model` bench in
+run R, model). The fitted loop takes the pump's gain within 30 ps of zero net charge, which the
+design point does not yet (see the pending list), so its bandwidths sit above the target.
 
 | Design point (ss, band that holds 4.8 GHz) | Value |
 |---|---|
@@ -187,8 +190,8 @@ signoff/clavenn.toml model --corner C` at ff23a32, as run by `scripts/write_case
 | R at trim code 0, trimmed (kohm) | 5.38, 7.04 | 6.19, 6.19 | 4.57, 7.88 |
 | C1 (pF) | 35.89 | 40.31 | 31.75 |
 | C2 with the filter's, oscillator's and idle pump's loads (pF) | 0.94 | 0.88 | 1.03 |
-| Lowest and highest -3 dB bandwidth over 147 to 153 MHz (MHz) | 3.66, 4.01 | 3.11, 3.49 | 3.51, 3.87 |
-| Highest peaking (dB) | 1.43 | 1.59 | 1.54 |
+| Lowest and highest -3 dB bandwidth over 147 to 153 MHz (MHz) | 4.19, 4.60 | 3.14, 3.64 | 4.77, 5.28 |
+| Highest peaking (dB) | 1.30 | 1.58 | 1.26 |
 
 The pump code is taken from the tuning curve's slope where the loop will lock (the parabola
 through the counts at 0.65, 0.85 and 1.05 V), because the curve bends, and the other way at ss and
@@ -217,7 +220,7 @@ ends on the synchronised trip.
 | iqdiv | `ip/iqdiv.sp` | CML divide-by-two for I and Q, bypass clock input, duty and quadrature trim |
 | iqbuf | `ip/iqbuf.sp` | four CML-to-CMOS converters (differential pair into a cross-coupled latch with an interpolating output) and drivers, a fifth for the divider with a dummy on Q |
 | tspc16 | `ip/tspc16.sp` | four TSPC divide-by-two stages behind a restoring input inverter, with an input gate that also resets them, readable states |
-| vref | `ip/vref.sp` | bandgap on the vertical PNP: a current (37.7 uA at tt) and a voltage (1.143 V at 27 C) that do not follow the supply, the voltage falling with temperature by a PNP's Vbe slope, and a ready flag from a timer started by the core's current |
+| vref | `ip/vref.sp` | bandgap on the vertical PNP: a current (37.7 uA at tt) and a voltage (1.143 V at 27 C) that do not follow the supply, the voltage falling with temperature by a PNP's Vbe slope, a start-up released only once the core's PNPs conduct, and a ready flag from a timer started by the core's current |
 | coil | `ip/models/coil.sp` | coil pi model, 1.5 nH differential, Q = 10 at 4.8 GHz (outside the drawn block) |
 | control logic | `rtl/*.sv` | sequencer and modes, time-constant trim, band search with the Kvco count and pump code, lock and loss-of-lock detection with a watchdog on fb_clk, SPI registers, I/Q trim search; top module `clavenn_ctrl` |
 | model | `model/*.sv` | real-number blocks around the real logic, moving from edge to edge, with the filter solved in closed form between edges |
@@ -264,9 +267,9 @@ bypass low:
 
 Loss of lock is 4 dirty windows in any 16; it sets the sticky `lol` flag and, when enabled,
 restarts band search. A watchdog clocked by fb_clk drops `lock` and sets `lol` when the reference
-stops. In the model fitted at each corner, lock comes 10.7 to 11.0 us after the sequencer leaves
+stops. In the model fitted at each corner, lock comes 10.3 to 11.0 us after the sequencer leaves
 its bias state at 147, 150 and 153 MHz, and the edge error at the detector stays within 30 ps from
-about the same time (`model` bench at ff23a32, model). The `vco_start` bench runs step 1 from zero
+about the same time (`model` bench in run R, model). The `vco_start` bench runs step 1 from zero
 supplies: a 1 us ramp, the bandgap raising `vref_ok`, and the sequencer's synchroniser and state
 flops raising en two to three logic cycles later.
 
