@@ -28,8 +28,8 @@ xokload ok 0 0 vlogic vlogic okl sky130_fd_sc_hd__buf_1
 cw_ok ok 0 10f
 
 * LOW START
-* A second copy, powered up from its own supply, starts with the core held near the resting
-* point that the start-up once allowed (a at 0.24 V) and must reach the same output.
+* A second copy on its own supply starts with both PNPs off (a at 0.24 V), a state the core can
+* rest in at ss, -40 C and 1.71 V without its start-up, and must reach the same output.
 vsup2 vs2 0 {vdd}
 xlow 0 vout2 iout2 ok2 vs2 0 vref
 xfol2 0 vout2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
