@@ -18,11 +18,14 @@ xdut pd vout iout ok vdut 0 vref
 * vout drives the gate of the varactor bias follower's input device and 60 fF of wire. iout
 * feeds the oscillator's reference diode through a 100 ohm sense resistor, which also keeps
 * the trapezoidal ringing of the line's capacitance out of the current reading.
+.subckt vref_load vout iout il
 xfol 0 vout 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 cw_vvar vout 0 60f
 rsense iout il 100
 xiref il il 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 cw_iref iout 0 40f
+.ends vref_load
+xload vout iout il vref_load
 * ok goes to the sequencer's synchroniser through the top's wiring.
 xokload ok 0 0 vlogic vlogic okl sky130_fd_sc_hd__buf_1
 cw_ok ok 0 10f
@@ -32,11 +35,7 @@ cw_ok ok 0 10f
 * rest in at ss, -40 C and 1.71 V without its start-up, and must reach the same output.
 vsup2 vs2 0 {vdd}
 xlow 0 vout2 iout2 ok2 vs2 0 vref
-xfol2 0 vout2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-cw_vvar2 vout2 0 60f
-rsense2 iout2 il2 100
-xiref2 il2 il2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-cw_iref2 iout2 0 40f
+xload2 vout2 iout2 il2 vref_load
 .ic v(xlow.pgate)={vdd-0.704} v(xlow.st)=0.09 v(xlow.a)=0.24 v(xlow.b)=0.22 v(xlow.obias)=0.63
 
 .options method=trap
