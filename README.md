@@ -43,8 +43,9 @@ layout. "Model" means the real-number model around the real logic, fitted by the
 its own block decks at that corner. Run R is the sign-off run (`.ci/run` with an empty HOME) of a
 clean clone at commit 1259522. It ended SIGNOFF OPEN with 68 of 81 rows met, and the faults were
 caught 4 of 4. The open rows are the I/Q and flow rows, the bandwidth at ff, the pump's charge gain
-at ff and three rows of the `held` bench, all on the pending list. Later commits change only
-documents, comments and the text of one row's description. "open" marks a figure that misses its
+at ff and three rows of the `held` bench, all on the pending list. Later commits change
+documents, comments, the text of one row's description and the `vref` deck's layout (one load
+subcircuit for both copies, every `vref` figure unchanged). "open" marks a figure that misses its
 row and stands on the pending list. The `held` bench runs at ss and ff only, where the temperature
 range's ends bind.
 
